@@ -1,0 +1,33 @@
+# Nipe: lane, blocks, model and tests
+SIGNOFF ?= signoff
+CONFIG := signoff/nipe.toml
+CORNER ?= tt
+PYTHON ?= python3
+BLOCK_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv tap1_loop retime pi_step
+
+.PHONY: setup lane blocks model plots test
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# the whole transistor lane at one corner, through signoff
+lane:
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+# every block bench at one corner
+blocks:
+	@for bench in $(BLOCK_BENCHES); do \
+	  echo "== $$bench $(CORNER)"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+model:
+	$(PYTHON) -m pytest -q tests/test_channel.py tests/test_model.py
+
+plots:
+	$(PYTHON) channel/plot_loss.py
+
+# what CI runs
+test:
+	$(PYTHON) -m pytest -q
+	$(SIGNOFF) run $(CONFIG)

@@ -1,0 +1,1 @@
+"""Nipe statistical model: channel, pulse responses, statistical eye and reference adaptation."""

@@ -1,0 +1,379 @@
+"""Lane model, statistical eye, reference adaptation and plots on a synthetic channel with known answers."""
+import copy
+import itertools
+import struct
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+from scipy.stats import norm
+
+from model.adapt import Settings, adapt
+from model.eye import pulse_cursors, quantised_taps, statistical_eye
+from model.lane import Codes, Lane, SamplePath, raised_cosine_step, transfer_on_grid
+from model.measure import eye_at_clock
+from model.plots import eye_plot, training_plot
+
+UI = 625.0
+CHANNEL_DELAY_PS = 3000.0
+TAP_STEP_MV = 7.0
+
+
+class TwoPoleChannel:
+    """Test channel: two real poles and a flat delay, driven from 100 ohm differential."""
+
+    def __init__(self, pole_hz=372e6):
+        self.pole_hz = pole_hz
+
+    def sdd21(self, freq_hz):
+        freq_hz = np.asarray(freq_hz, dtype=float)
+        return (np.exp(-2j * np.pi * freq_hz * CHANNEL_DELAY_PS * 1e-12)
+                / (1 + 1j * freq_hz / self.pole_hz) ** 2)
+
+    def pad_transfer(self, freq_hz, zin_rx=None):
+        zin = 100.0 if zin_rx is None else np.asarray(zin_rx)
+        return self.sdd21(freq_hz) * zin / (zin + 100.0)
+
+
+def driver(bits):
+    """1.6 Vppd open circuit with 3.5 dB one-tap de-emphasis, in volts."""
+    symbols = 2.0 * np.asarray(bits) - 1.0
+    previous = np.concatenate(([symbols[0]], symbols[:-1]))
+    main, post = 0.8 * (1 + 10 ** (-3.5 / 20)) / 2, -0.8 * (1 - 10 ** (-3.5 / 20)) / 2
+    return main * symbols + post * previous
+
+
+def prbs7(count):
+    state, out = 0x7F, np.empty(count, dtype=np.int8)
+    for i in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        out[i] = bit
+    return out
+
+
+def synthetic_blocks():
+    freq = np.logspace(6, np.log10(20e9), 60)
+    zin = 1 / (1 / 100 + 2j * np.pi * freq * 100e-15)
+    gains = 10 ** ((-6 + 12 * np.arange(16) / 15) / 20)
+    vga = [g / (1 + 1j * freq / 3e9) * np.exp(-2j * np.pi * freq * 30e-12) for g in gains]
+    summer = np.exp(-2j * np.pi * freq * 20e-12) / (1 + 1j * freq / 4e9)
+    codes = np.arange(-15, 16)
+    return {
+        "corner": "tt", "vdd": 1.8, "temp": 27, "bit_rate": 1.6e9,
+        "bench": {"t0_ps": 1000.0, "clock_i_rise_ps": 1100.0},
+        "frontend": {"freq_hz": freq.tolist(), "zin_re": zin.real.tolist(), "zin_im": zin.imag.tolist()},
+        "vga": {"freq_hz": freq.tolist(), "h_re": [v.real.tolist() for v in vga],
+                "h_im": [v.imag.tolist() for v in vga]},
+        "summer": {"freq_hz": freq.tolist(), "h_re": summer.real.tolist(), "h_im": summer.imag.tolist()},
+        "taps": {"weight_mv": [(TAP_STEP_MV * codes).tolist()] * 3},
+        "tap_delay_ps": [450.0, 1000.0, 1600.0],
+        "tap_rise_ps": [80.0, 80.0, 80.0],
+        "slicer": {"trim_mv_per_code": 4.0, "aperture_ps": 30.0},
+        "pi": {"data_ck_ps": ((400 + np.arange(64) * 1250 / 64) % 1250).tolist()},
+        "clock_skew_ps": {"edge": 5.0, "error": 3.0},
+    }
+
+
+@pytest.fixture(scope="module")
+def lane():
+    return Lane.from_blocks(synthetic_blocks(), TwoPoleChannel(), driver=driver)
+
+
+@pytest.fixture(scope="module")
+def trained(lane):
+    return adapt(lane, bits=prbs7(127), seed=3)
+
+
+# pulse responses
+
+def test_driver_fir_from_levels(lane):
+    ratio = 10 ** (-3.5 / 20)
+    assert lane.fir_mv[:2] == pytest.approx([400 * (1 + ratio), -400 * (1 - ratio)], abs=1e-6)
+    assert np.all(np.abs(lane.fir_mv[2:]) < 1e-6)
+
+
+def test_pulse_sums_to_dc_gain(lane):
+    # the samples of a pulse one UI apart add up to its DC response at any phase
+    dc_gain = 0.5 * 10 ** ((-6 + 12 * 8 / 15) / 20)
+    for phase in (-200.0, 0.0, 150.0):
+        assert lane.cursors(8, np.array([phase]))[0].sum() == pytest.approx(
+            dc_gain * lane.fir_mv.sum(), rel=2e-3)
+
+
+def test_pulse_is_causal_and_delayed(lane):
+    pulse = lane.pulse(8)
+    peak = np.max(pulse)
+    assert np.max(np.abs(pulse[lane.t_ps < CHANNEL_DELAY_PS - 100])) < 1e-3 * peak
+    assert CHANNEL_DELAY_PS < lane.cursor_ps < CHANNEL_DELAY_PS + 4 * UI
+    assert lane.cursor_vga_ps < lane.cursor_ps
+
+
+def test_gain_codes_span_12_db(lane):
+    ratio = np.max(lane.pulse(15)) / np.max(lane.pulse(0))
+    assert 20 * np.log10(ratio) == pytest.approx(12.0, abs=0.05)
+
+
+def test_transfer_interpolation_and_roll_off():
+    freq = np.logspace(6, 10, 80)
+    pole = 2e9
+
+    def exact(f):
+        return np.exp(-2j * np.pi * f * 50e-12) / (1 + 1j * f / pole)
+
+    grid = np.linspace(0, 40e9, 4001)
+    moved = transfer_on_grid(freq, exact(freq), grid)
+    inside = grid <= 1e10
+    assert np.max(np.abs(moved[inside] - exact(grid[inside]))) < 2e-3
+    assert np.all(np.diff(np.abs(moved[~inside])) < 0)
+    assert moved[0] == pytest.approx(1.0, abs=1e-3)
+
+
+# DFE and waveforms
+
+def test_waveform_matches_sample_path_with_partial_tap(lane):
+    # tap 1 reaching the summer 655 ps after its clock lands halfway up its edge at the sample
+    blocks = synthetic_blocks()
+    blocks["tap_delay_ps"][0] = UI + 30.0
+    late = Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
+    codes = Codes(gain=8, tap1=10, tap2=3, tap3=1, pi_data=40)
+    kernel = late.feedback_kernel(codes.taps)
+    assert kernel[:3] == pytest.approx([35.0, 21.0, 7.0 + 35.0])
+
+    bits = prbs7(200)
+    decided = SamplePath(late, bits, noise_mv=0.0, jitter_ps=0.0).run(codes, bits.size)
+    n = np.arange(20, 180)
+    t = np.linspace(late.t_sample(40, 15), late.t_sample(40, 185), 20001)
+    even, odd = late.summer_waveform(bits, codes, t)
+    times = late.t_sample(40, n)
+    waveform = np.where(decided["half"][n] == 0, np.interp(times, t, even), np.interp(times, t, odd))
+    assert np.max(np.abs(waveform - decided["summer_mv"][n])) < 0.05
+
+
+def test_tap_steps_at_its_delay(lane):
+    bits = prbs7(120)
+    codes = Codes(gain=8, tap1=10, pi_data=40)
+    t = lane.t_sample(40, 60) + np.arange(0.0, 4 * UI, 1.0)
+    with_tap = lane.summer_waveform(bits, codes, t)
+    without = lane.summer_waveform(bits, Codes(gain=8, pi_data=40), t)
+    decided = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0).run(codes, bits.size)["data"]
+
+    # the odd decision of bit 61 steps the even summer's tap 1 at its clock edge plus 450 ps
+    target = 1 - (61 + lane.first_half(40)) % 2
+    difference = without[target] - with_tap[target]
+    centre = lane.t_sample(40, 61) - 30.0 + 450.0
+    settled = np.interp(centre + 100.0, t, difference)
+    assert settled == pytest.approx(70.0 * (2 * decided[61] - 1))
+    if decided[61] != decided[59]:
+        assert np.interp(centre, t, difference) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_raised_cosine_edge_10_90():
+    x = np.linspace(-200, 200, 400001)
+    duration = 80.0 / 0.5903
+    step = raised_cosine_step(x, duration)
+    rise = x[np.argmax(step >= 0.9)] - x[np.argmax(step >= 0.1)]
+    assert rise == pytest.approx(80.0, abs=0.1)
+    assert raised_cosine_step(0.0, duration) == pytest.approx(0.5)
+
+
+def test_model_eye_measured_like_transistors(lane, trained):
+    codes, _ = trained
+    bits = prbs7(300)
+    path = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0)
+    decided = path.run(codes, bits.size)
+    n = np.arange(40, 260)
+    t = np.arange(lane.t_sample(codes.pi_data, 30), lane.t_sample(codes.pi_data, 270), 2.0)
+    waves = lane.summer_waveform(bits, codes, t)
+    for half in (0, 1):
+        mine = n[decided["half"][n] == half]
+        edges = lane.t_sample(codes.pi_data, mine) - lane.aperture_ps
+        eye = eye_at_clock(t, waves[half], edges, bits[mine], lane.aperture_ps,
+                           np.arange(-400.0, 400.1, 5.0))
+        samples = decided["summer_mv"][mine]
+        expected = samples[bits[mine] == 1].min() - samples[bits[mine] == 0].max()
+        assert eye.height_mv == pytest.approx(expected, abs=0.1)
+        assert eye.height_mv > 100.0
+
+
+# adaptation
+
+def test_adaptation_cancels_post_cursors(lane, trained):
+    codes, trace = trained
+    phase = lane.sample_phase(codes.pi_data)
+    cursors = lane.cursors(codes.gain, np.array([phase]))[0]
+    zero = np.searchsorted(lane.k, 0)
+    expected = cursors[zero + 1:zero + 4] / TAP_STEP_MV
+    assert np.all(np.abs(np.array(codes.taps) - expected) <= 2.0)
+    assert abs(codes.tap1 - expected[0]) <= 1.5
+    # gain sets the level of ones near dLev, within 1.5 gain steps of 0.8 dB
+    assert abs(20 * np.log10(cursors[zero] / (4.0 * codes.dlev))) < 1.2
+    assert len(trace["gain"]) == Settings().words
+
+
+def test_cdr_locks_near_eye_centre(lane, trained):
+    codes, trace = trained
+    eye = lane.statistical_eye(codes, np.arange(-300.0, 300.1, 5.0))
+    locked = lane.sample_phase(codes.pi_data)
+    assert abs(locked - eye.best_phase_ps(1e-12)) < 40.0
+    assert np.ptp(trace["pi_data"][-500:] % 64) <= 3 or np.ptp((trace["pi_data"][-500:] + 32) % 64) <= 3
+
+
+def test_cdr_tracks_100_ppm(lane):
+    _, trace = adapt(lane, bits=prbs7(127), seed=4, ppm=100.0, settings=Settings(words=3000))
+    phase = trace["phase_ps"][1000:]
+    assert np.max(np.abs(phase)) < UI / 4
+    assert np.mean(trace["integral"][-200:]) == pytest.approx(-100e-6 * 16 * UI / (1250 / 64) * 4096,
+                                                              rel=0.15)
+
+
+def test_codes_wrap_edge_clock():
+    codes = Codes(pi_data=50)
+    assert (codes.pi_edge, codes.pi_error) == (2, 50)
+    assert codes.as_dict()["offsets"]["edge_odd"] == 0
+
+
+# statistical eye
+
+def flat(main, isi=()):
+    def cursors(phases):
+        phases = np.asarray(phases)
+        return np.full(phases.size, main), np.tile(np.asarray(isi, dtype=float), (phases.size, 1))
+    return cursors
+
+
+@pytest.mark.parametrize("ber", [1e-12, 1e-15])
+def test_stat_eye_single_cursor(ber):
+    eye = statistical_eye(flat(100.0), np.array([0.0]), noise_mv=1.0, jitter_ps=10.0, bers=(ber,))
+    assert eye.opening_mv[ber][0] == pytest.approx(200.0 - 2 * norm.isf(ber), abs=0.1)
+
+
+def test_stat_eye_single_cursor_7_03_sigma():
+    eye = statistical_eye(flat(100.0), np.array([0.0]), noise_mv=2.0, jitter_ps=0.0, bers=(1e-12,))
+    assert eye.opening_mv[1e-12][0] == pytest.approx(200.0 - 2 * 7.034 * 2.0, abs=0.1)
+
+
+def test_stat_eye_one_isi_cursor():
+    # half of the ones sit 20 mV low, so the quantile is taken at twice the BER
+    eye = statistical_eye(flat(100.0, [20.0]), np.array([0.0]), noise_mv=1.0, jitter_ps=0.0,
+                          bers=(1e-12,))
+    assert eye.opening_mv[1e-12][0] == pytest.approx(2 * (80.0 - norm.isf(2e-12)), abs=0.1)
+
+
+def test_stat_eye_jitter_through_slope():
+    slope = 0.5
+
+    def ramp(phases):
+        phases = np.asarray(phases)
+        return 100.0 + slope * phases, np.zeros((phases.size, 0))
+
+    eye = statistical_eye(ramp, np.array([0.0, 40.0]), noise_mv=1.0, jitter_ps=10.0, bers=(1e-12,))
+    sigma = np.hypot(1.0, slope * 10.0)
+    expected = 2 * (100.0 + slope * np.array([0.0, 40.0])) - 2 * norm.isf(1e-12) * sigma
+    assert eye.opening_mv[1e-12] == pytest.approx(expected, abs=0.3)
+
+
+def test_stat_eye_width_of_triangle():
+    height, half_width = 100.0, 300.0
+    t = np.arange(-2000.0, 2000.0, 1.0)
+    pulse = height * np.clip(1 - np.abs(t) / half_width, 0, None)
+    eye = statistical_eye(pulse_cursors(t, pulse, 0.0, span=(-2, 3)), np.arange(-500.0, 500.1, 2.0),
+                          noise_mv=1.0, jitter_ps=0.0, bers=(1e-12,))
+    expected = 2 * half_width * (1 - norm.isf(1e-12) / height) / UI
+    assert eye.width_ui(1e-12) == pytest.approx(expected, abs=0.005)
+    assert eye.best_phase_ps(1e-12) == pytest.approx(0.0, abs=2.0)
+
+
+def test_stat_eye_taps_cancel_post_cursors():
+    t = np.arange(-2000.0, 4000.0, 1.0)
+    post = [40.0, 20.0, 10.0]
+    pulse = sum(h * np.clip(1 - np.abs(t - m * UI) / 200.0, 0, None)
+                for m, h in enumerate([120.0] + post))
+    weights = TAP_STEP_MV * np.tile(np.arange(-15, 16), (3, 1))
+    codes = quantised_taps(post, weights)
+    assert codes == [6, 3, 1]
+    taps_mv = [TAP_STEP_MV * c for c in codes]
+    eye = statistical_eye(pulse_cursors(t, pulse, 0.0, taps_mv), np.array([0.0]), noise_mv=1.0,
+                          jitter_ps=0.0, bers=(1e-12,))
+    residual = np.abs(np.array(post) - taps_mv)
+    # worst residual pattern has probability 1/8, so its quantile is taken at 8 times the BER
+    assert eye.opening_mv[1e-12][0] == pytest.approx(
+        2 * (120.0 - residual.sum() - norm.isf(8e-12)), abs=0.2)
+
+
+@pytest.mark.parametrize("ber", [1e-12, 1e-15])
+def test_stat_eye_matches_enumeration(ber):
+    isi = np.random.default_rng(4).uniform(-25.0, 25.0, 12)
+    levels = np.array(list(itertools.product([-1, 1], repeat=12))) @ isi + 150.0
+    exact = 2 * brentq(lambda v: np.log(np.mean(norm.cdf(v - levels))) - np.log(ber),
+                       levels.min() - 20.0, 150.0)
+    eye = statistical_eye(flat(150.0, isi), np.array([0.0]), noise_mv=1.0, jitter_ps=0.0,
+                          bers=(ber,))
+    assert eye.opening_mv[ber][0] == pytest.approx(exact, abs=0.1)
+
+
+def test_stat_eye_tail_on_wide_grid():
+    # the main cursor moves 1.2 V across the phases, so one shared grid would be long
+    def ramp(phases):
+        phases = np.asarray(phases)
+        return 100.0 + 2.0 * phases, np.tile([0.5, 0.3], (phases.size, 1))
+
+    phases = np.arange(-40.0, 301.0, 10.0)
+    eye = statistical_eye(ramp, phases, noise_mv=1.0, jitter_ps=0.0, bers=(1e-15,))
+    expected = 2 * (100.0 + 2.0 * phases - 0.8) - 2 * norm.isf(4e-15)
+    assert eye.opening_mv[1e-15] == pytest.approx(expected, abs=0.1)
+
+
+def test_stat_eye_needs_noise():
+    with pytest.raises(ValueError, match="noise"):
+        statistical_eye(flat(100.0), np.array([0.0]), noise_mv=0.0)
+
+
+# blocks file
+
+def test_blocks_missing_key_raises():
+    blocks = synthetic_blocks()
+    del blocks["pi"]
+    with pytest.raises(KeyError, match="pi"):
+        Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda b: b["taps"].update(weight_mv=b["taps"]["weight_mv"][:2]), "shape"),
+    (lambda b: b["pi"].update(data_ck_ps=b["pi"]["data_ck_ps"][:63]), "shape"),
+    (lambda b: b["vga"].update(h_re=b["vga"]["h_re"][:15]), "vga response"),
+    (lambda b: b.update(tap_rise_ps=[900.0, 80.0, 80.0]), "two UI"),
+    (lambda b: b.update(tap_delay_ps=[450.0, 10.0, 1600.0]), "tap 2"),
+    (lambda b: b["pi"]["data_ck_ps"].__setitem__(5, float("nan")), "NaN"),
+])
+def test_blocks_garbled_raise(change, message):
+    blocks = copy.deepcopy(synthetic_blocks())
+    change(blocks)
+    with pytest.raises((ValueError, KeyError), match=message):
+        Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
+
+
+# plots
+
+def png_size(path):
+    with open(path, "rb") as handle:
+        header = handle.read(24)
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+def test_plots_written(tmp_path, lane, trained):
+    codes, trace = trained
+    bits = prbs7(200)
+    t = np.arange(lane.t_sample(codes.pi_data, 20), lane.t_sample(codes.pi_data, 180), 2.0)
+    even, _ = lane.summer_waveform(bits, codes, t)
+    edges = lane.clock_i_rise_ps + lane.data_ck_ps[codes.pi_data] + 1250.0 * np.arange(10, 90)
+    eye_plot(tmp_path / "eye.png", t, even, edges, "summer even, model, synthetic channel test")
+    training_plot(tmp_path / "training.png", trace, "training, model, synthetic channel test")
+    assert png_size(tmp_path / "eye.png") == (800, 500)
+    assert png_size(tmp_path / "training.png") == (800, 500)
+
+
+def test_plot_title_must_name_source(tmp_path):
+    with pytest.raises(ValueError, match="model, schematic or extracted"):
+        eye_plot(tmp_path / "eye.png", [0, 1], [0, 1], [0.5], "summer eye")

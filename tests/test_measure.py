@@ -1,4 +1,6 @@
 """Known-answer and bad-input tests of the measurement code."""
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -224,8 +226,8 @@ def test_energy_pulsed_over_whole_bits():
     assert energy == pytest.approx(11.25, rel=1e-3)
 
 
-def test_energy_from_ngspice_current():
-    t, vectors = read_wrdata(CASES / "wrdata_rc.txt", ["v(in)", "v(out)", "i(vdd)"])
+def test_energy_from_ngspice_current(rc_wrdata):
+    t, vectors = read_wrdata(rc_wrdata, ["v(in)", "v(out)", "i(vdd)"])
     assert vectors["i(vdd)"][0] == pytest.approx(-10e-3)
     energy = energy_pj_per_bit(t, vectors["i(vdd)"], 1.8, 1.6e9, (625e-12, 7 * 625e-12))
     assert energy == pytest.approx(11.25, rel=1e-6)
@@ -246,10 +248,20 @@ def test_energy_bad_inputs_raise():
         energy_pj_per_bit(t, broken, 1.8, 1.6e9, (0.0, 5e-9))
 
 
-# ngspice output
+# ngspice output, made fresh from tests/cases/wrdata_rc.cir for each test session
 
-def test_read_wrdata_case():
-    t, vectors = read_wrdata(CASES / "wrdata_rc.txt", ["v(in)", "v(out)", "i(vdd)"])
+@pytest.fixture(scope="module")
+def rc_wrdata(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wrdata")
+    shutil.copy(CASES / "wrdata_rc.cir", folder)
+    result = subprocess.run(["ngspice", "-b", "wrdata_rc.cir"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not (folder / "wrdata_rc.txt").exists():
+        pytest.fail(f"ngspice could not run the wrdata case: {result.stderr[-500:]}")
+    return folder / "wrdata_rc.txt"
+
+
+def test_read_wrdata_case(rc_wrdata):
+    t, vectors = read_wrdata(rc_wrdata, ["v(in)", "v(out)", "i(vdd)"])
     assert t[0] == 0.0 and t[-1] == pytest.approx(5e-9)
     assert np.all(np.diff(t) > 0)
     assert vectors["v(in)"].max() == pytest.approx(1.0)
@@ -257,16 +269,16 @@ def test_read_wrdata_case():
     assert 0 < vectors["v(out)"][np.searchsorted(t, 1.1e-9)] < 1.0
 
 
-def test_read_wrdata_header(tmp_path):
-    text = (CASES / "wrdata_rc.txt").read_text()
+def test_read_wrdata_header(tmp_path, rc_wrdata):
+    text = rc_wrdata.read_text()
     path = tmp_path / "named.txt"
     path.write_text(" time v(in) time v(out) time i(vdd)\n" + text)
     t, vectors = read_wrdata(path, ["v(in)", "v(out)", "i(vdd)"])
     assert t.size == text.count("\n")
 
 
-def garble(tmp_path, change):
-    lines = (CASES / "wrdata_rc.txt").read_text().splitlines(keepends=True)
+def garble(tmp_path, source, change):
+    lines = source.read_text().splitlines(keepends=True)
     path = tmp_path / "garbled.txt"
     path.write_text(change(lines))
     return path
@@ -284,14 +296,14 @@ def garble(tmp_path, change):
     ("garbage", lambda lines: "".join(lines[:9]) + lines[9].replace(lines[9].split()[3], "x1", 1)
      + "".join(lines[10:]), "unparsed"),
 ])
-def test_read_wrdata_garbled_raises(tmp_path, name, change, message):
+def test_read_wrdata_garbled_raises(tmp_path, rc_wrdata, name, change, message):
     with pytest.raises(ValueError, match=message):
-        read_wrdata(garble(tmp_path, change), ["v(in)", "v(out)", "i(vdd)"])
+        read_wrdata(garble(tmp_path, rc_wrdata, change), ["v(in)", "v(out)", "i(vdd)"])
 
 
-def test_read_wrdata_wrong_columns_raises():
+def test_read_wrdata_wrong_columns_raises(rc_wrdata):
     with pytest.raises(ValueError, match="columns"):
-        read_wrdata(CASES / "wrdata_rc.txt", ["v(in)", "v(out)"])
+        read_wrdata(rc_wrdata, ["v(in)", "v(out)"])
 
 
 def test_read_wrdata_missing_file_raises(tmp_path):

@@ -1,1 +1,1 @@
-wrdata_rc.txt is the output of `ngspice -b wrdata_rc.cir` run in this folder.
+The measurement tests run `ngspice -b wrdata_rc.cir` in a temporary folder and read its `wrdata` output.

@@ -1,0 +1,62 @@
+* StrongARM slicer with trim pair, symmetric SR latch and fan-out buffer
+
+.subckt rx_slicer inp inn trimp trimn clk q qb qbuf qbufb vdd vss
+
+* clocked tail
+XMt tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode switch for the pair
+
+* input pair and trim pair
+XM1 x1 inp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset sigma near 11 mV before trim
+XM2 x2 inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset sigma near 11 mV before trim
+XMa1 x1 trimp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pair, trim gain near 0.5
+XMa2 x2 trimn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pair, trim gain near 0.5
+
+* regenerative pairs, on1 falls for a one
+XM3 on1 on2 x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ latch gain
+XM4 on2 on1 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ latch gain
+XM5 on1 on2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ latch gain
+XM6 on2 on1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ latch gain
+
+* precharge, inner nodes too so that no decision is remembered
+XMp1 on1 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settled to 1 mV in half a cycle at ss
+XMp2 on2 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settled to 1 mV in half a cycle at ss
+XMeq on1 clk on2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalises the last millivolts
+XMp3 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inner nodes
+XMp4 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inner nodes
+
+* set and reset, active high
+* The StrongARM outputs drive only these inverters. A latch driver on them would
+* load each side by the state of q, and the threshold would follow the last decision.
+XMsn s on1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near 0.8 V, after regeneration
+XMsp s on1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ trips near 0.8 V
+XMrn r on2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near 0.8 V
+XMrp r on2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ trips near 0.8 V
+
+* active-low copies for the pull-ups
+XMsbn sb s vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ drives the q pull-up
+XMsbp sb s vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise is not in the path
+XMrbn rb r vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ drives the qb pull-up
+XMrbp rb r vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise is not in the path
+
+* SR latch: each output has its own driver, so q and qb move together
+XMqu q sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 fF up in 50 ps at tt
+XMqd q r vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 fF down in 50 ps at tt
+XMbu qb rb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 fF up in 50 ps at tt
+XMbd qb s vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 fF down in 50 ps at tt
+
+* keepers, each cut off by the driver that overrides it
+XMkqu1 kqu qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds through precharge
+XMkqu2 q r kqu vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while reset
+XMkqd2 q sb kqd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while set
+XMkqd1 kqd qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds through precharge
+XMkbu1 kbu q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds through precharge
+XMkbu2 qb s kbu vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while set
+XMkbd2 qb rb kbd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while reset
+XMkbd1 kbd q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds through precharge
+
+* fan-out buffer, one inversion from the opposite output
+XMfn qbuf qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 25 fF in 50 ps
+XMfp qbuf qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 fF in 50 ps
+XMgn qbufb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 25 fF in 50 ps
+XMgp qbufb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 fF in 50 ps
+.ends rx_slicer

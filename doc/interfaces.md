@@ -85,3 +85,14 @@ Bytes are launched on the falling edge of `ck4` and captured by the logic on its
 `q0` is the earliest bit of every byte. The data deserialiser's first rank also gives the DFE its taps 2 and 3: `t2e` is the even half's own decision two bits back, `t3e` the odd decision three bits back, both clocked on `ckb` (the odd half's sampling edge), and `t2o`/`t3o` likewise for the odd half on `ck`. The `b` outputs are complements.
 
 `rx_clkdiv` divides the data clock by 4 (`ck4`, 200 MHz) and 8 (`ck8`, the 100 MHz word clock). `por_n` resets it at once and is released on the data clock.
+
+## Rules for the logic
+
+The logic is not built yet. These rules come from the blocks as they are measured and bind its design.
+
+| Rule | Reason |
+|---|---|
+| Capture the three bytes on the rising edge of `ck4`. The flow constrains these inputs with the minimum and maximum `ck4`-to-`q` delays measured on `rx_deser` and `rx_clkdiv` at the corners | the bytes are launched on the falling edge |
+| Never reset `rx_clkdiv`. Leave reset through a two-flop synchroniser on `ck8` after `por_n` | the word clock stops while the divider is reset |
+| After every change of an error slicer's threshold, discard that slicer's error samples for 16 words, and hold each threshold for at least 256 words | the trim DAC takes 90 ns (9 words) at ss_cold to settle to one step after a 65-code step |
+| Change a tap, gain or PI code by at most one step a word, and a sign only at zero weight | unit-weighted wires then toggle one at a time |

@@ -136,7 +136,7 @@ XMsn ckd ck4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 
 XMsp ckd ck4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the pulse width
 XMpn1 ldp ck4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMpn2 ldp ckd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, ends the pulse
-XMpp1 lp ckd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 4x for the series pair, held on while ckd rises
+XMpp1 lp ckd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 4x for the series pair, at the supply so lp is charged when ck4 falls
 XMpp2 ldp ck4 lp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 4x, nearest the output as it switches first
 XMln ldn ldp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sixteen minimum gates
 XMlp ldn ldp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 2x for the pfet's mobility

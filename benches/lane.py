@@ -3,6 +3,7 @@
 
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -30,6 +31,12 @@ POR_RELEASE_PS = 5000.0
 SETTLING_BITS = 60
 
 
+# log lines that make a run's results worthless
+FATAL = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|singular matrix|could not find|"
+                   r"interrupted due to error|unable to open|too (few|many) parameters|undefined parameter|"
+                   r"no such command|aborted", re.IGNORECASE)
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -52,7 +59,7 @@ class Run:
     def spice(self, name, body):
         deck = self.dir / f"{name}.sp"
         deck.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
-                        f".include {ROOT}/blocks/rx_lane.spice\n{body}\n.end\n")
+                        f".include {ROOT}/blocks/rx_lane.spice\n.options klu\n{body}\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -60,9 +67,7 @@ class Run:
         log = result.stdout + result.stderr
         (self.dir / f"{name}.log").write_text(log)
         self.last_log = log
-        trouble = [line for line in log.splitlines()
-                   if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-                   or "singular matrix" in line.lower() or "could not find" in line.lower()]
+        trouble = [line for line in log.splitlines() if FATAL.search(line)]
         if result.returncode != 0 or trouble:
             raise SpiceError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(trouble[:5]))
         return log
@@ -127,7 +132,7 @@ def measure_pi(run, clocks, clock_rise):
 def measure_calibration(run, clocks, clock_rise):
     """Clock delays in the whole lane at code 0 for all three interpolators."""
     codes = decks.Codes(pi_data=0, pi_edge=0, pi_error=0)
-    run.spice("calibration", decks.clock_tree_deck(codes, clocks, "calibration.txt"))
+    run.spice("calibration", decks.calibration_deck(codes, clocks, "calibration.txt"))
     names = ["ckd", "ckdb", "cke", "ckeb", "ckr", "ckrb"]
     t, v = measure.read_wrdata(run.path("calibration.txt"), names)
     t = t * 1e12
@@ -142,29 +147,42 @@ def measure_calibration(run, clocks, clock_rise):
 
 
 def measure_aperture(run, clocks, clock_rise):
-    """Sampling instant after the slicer's clock: sweep the input step across the third clock edge."""
-    nominal = clock_rise + 2 * decks.CLOCK_PERIOD_PS
-    steps = [nominal - 200 + 10 * k for k in range(41)]
+    """Sampling instant after the slicer's clock: an input step swept across the third clock edge.
+
+    A first run with the step held off finds that edge at the slicer, whose delay from the bench
+    clock differs a lot between corners; the sweep then straddles it.
+    """
+    late = clock_rise + 20 * decks.CLOCK_PERIOD_PS
+    run.spice("aperture_edge", decks.aperture_deck(clocks, run.vdd, [late], "aperture_edge"))
+    t, v = measure.read_wrdata(run.path("aperture_edge0"), ["ck", "q"])
+    rises = crossings(t * 1e12, v["ck"], run.vdd / 2)
+    edge = rises[rises > clock_rise + 1.5 * decks.CLOCK_PERIOD_PS][0]
+
+    steps = [edge - 150 + 10 * k for k in range(31)]
     run.spice("aperture", decks.aperture_deck(clocks, run.vdd, steps, "aperture"))
     results = []
     for index, step in enumerate(steps):
         t, v = measure.read_wrdata(run.path(f"aperture{index}"), ["ck", "q"])
         t, ck, q = t * 1e12, v["ck"], v["q"]
         rises = crossings(t, ck, run.vdd / 2)
-        edge = rises[np.argmin(abs(rises - nominal - 300))]
-        decided = np.interp(edge + 500, t, q) > run.vdd / 2
-        results.append((step - edge, decided))
+        sampled = rises[np.argmin(abs(rises - edge))]
+        decided = np.interp(sampled + 500, t, q) > run.vdd / 2
+        results.append((step - sampled, decided))
     # the step moves the input from low to high: the decision is high while the step comes before sampling
     highs = [offset for offset, decided in results if decided]
     lows = [offset for offset, decided in results if not decided]
-    if not highs or not lows:
-        raise SpiceError("aperture: the decision never changed over the sweep")
+    if not highs or not lows or max(highs) > min(lows):
+        raise SpiceError(f"aperture: no single change of decision over the sweep ({results})")
     return 0.5 * (max(highs) + min(lows))
 
 
 def measure_tap_timing(run, clocks, clock_rise):
-    """Delay and rise of each tap's step on the odd summer after the clock edge that decided it."""
-    even_edge = clock_rise + 2 * decks.CLOCK_PERIOD_PS
+    """Delay and rise of each tap's step on the odd summer after the clock edge that decided it.
+
+    The flip comes four clock periods after the clocks start, so that the decision before it has
+    reached tap 3 through the deserialiser's flip-flops and the latch's power-up state has gone.
+    """
+    even_edge = clock_rise + 4 * decks.CLOCK_PERIOD_PS
     flips = [("e", even_edge - UI / 2, 1), ("o", even_edge + UI / 2, 2), ("e", even_edge - UI / 2, 3)]
     run.spice("tapstep", decks.tap_step_deck(clocks, run.vdd, flips, "tapstep"))
     delays, rises = [], []

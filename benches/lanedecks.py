@@ -257,7 +257,7 @@ def aperture_deck(clock_text, vdd, step_ps, out_file):
     ]
     control = []
     for index, step in enumerate(step_ps):
-        control += [f"alterparam tstep={step}p", "reset", "tran 5p 4n",
+        control += [f"alterparam tstep={step}p", "reset", "tran 5p 5n",
                     f"wrdata {out_file}{index} v(ck) v(q)"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
@@ -306,29 +306,22 @@ def tap_step_deck(clock_text, vdd, flips, out_file):
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def clock_tree_deck(codes, clock_text, out_file):
-    """The three interpolators and clock buffers with every load they have in the lane (six slicers,
-    three deserialisers and the divider) and the lane's wire estimates; data still."""
-    levels = {net: level for net, level in code_levels(codes).items() if net.startswith("p")}
-    pis = []
-    for name, pi, ib in (("d", "pd", 0), ("e", "pe", 1), ("r", "pr", 2)):
-        cells = " ".join(f"{pi}c{j}" for j in range(16))
-        pis.append(f"Xpi_{name} ckip ckin ckqp ckqn {cells} {pi}si {pi}sq pi{name}_p pi{name}_n ib_pi{ib} vdd 0 rx_pi")
-        pis.append(f"Xcb_{name} pi{name}_p pi{name}_n ck{name} ck{name}b ib_cb{ib} vdd 0 rx_clkbuf")
-    slicers = []
-    for name, clock in (("de", "ckd"), ("do", "ckdb"), ("re", "ckr"), ("ro", "ckrb"), ("ee", "cke"), ("eo", "ckeb")):
-        slicers.append(f"Xsl_{name} sin_p sin_n 0 0 {clock} q_{name} qb_{name} b_{name} bb_{name} vdd 0 rx_slicer")
-    deser = [f"Xdes_{k} b_de b_do ckd ckdb ck4 " + " ".join(f"q{k}_{i}" for i in range(8))
-             + " " + " ".join(f"t{k}_{i}" for i in range(8)) + " vdd 0 rx_deser" for k in range(3)]
-    return "\n".join([
-        bias_instance({f"ib_pi{i}": f"ib_pi{i}" for i in range(3)} | {f"ib_cb{i}": f"ib_cb{i}" for i in range(3)}),
-        *pis, *slicers, *deser, "Xdiv ckd por_n ck4 ck8 vdd 0 rx_clkdiv",
-        "Cw_ckd ckd 0 20f", "Cw_ckdb ckdb 0 20f", "Cw_cke cke 0 10f", "Cw_ckeb ckeb 0 10f",
-        "Cw_ckr ckr 0 10f", "Cw_ckrb ckrb 0 10f", "Cw_ck4 ck4 0 15f",
-        "Vsin_p sin_p 0 dc 1.41", "Vsin_n sin_n 0 dc 1.39",
-        supplies(), pin_sources(levels), clock_text,
-        ".control", "tran 10p 6n",
-        f"wrdata {out_file} v(ckd) v(ckdb) v(cke) v(ckeb) v(ckr) v(ckrb)", ".endc", ""])
+def calibration_deck(codes, clock_text, out_file):
+    """The whole lane with the data still and every clock running: clock delays at the slicers."""
+    return f"""
+{lane_instance()}
+{supplies(node=LANE_SUPPLY)}
+{pin_sources(code_levels(codes))}
+{clock_text}
+Vtxp txp 0 dc 1.2
+Vtxn txn 0 dc 1.2
+Rtxp txp padp 50
+Rtxn txn padn 50
+.control
+tran {TRAN_STEP_PS}p 6n
+wrdata {out_file} v(xlane.ckd) v(xlane.ckdb) v(xlane.cke) v(xlane.ckeb) v(xlane.ckr) v(xlane.ckrb)
+.endc
+"""
 
 
 LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap", "xlane.vgan",

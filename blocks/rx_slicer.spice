@@ -11,6 +11,13 @@ XM2 x2 inn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMa1 x1 trimp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pair, trim gain near 0.5
 XMa2 x2 trimn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pair, trim gain near 0.5
 
+* kickback cancellation
+* Each input also couples to the opposite drain node through a dummy with half
+* the pair's width (two overlaps), so the differential kick on the summer output
+* from the drain nodes' unequal fall cancels.
+XMk1 x2 inp x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the overlap of XM1
+XMk2 x1 inn x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the overlap of XM2
+
 * regenerative pairs, on1 falls for a one
 XM3 on1 on2 x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ latch gain
 XM4 on2 on1 x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ latch gain
@@ -33,16 +40,25 @@ XMrn r on2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XMrp r on2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ trips near 0.8 V
 
 * active-low copies for the pull-ups
-XMsbn sb s vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ drives the q pull-up
+XMsbn sb s vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 um pull-up gate in 25 ps at ss
 XMsbp sb s vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise is not in the path
-XMrbn rb r vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.43 as=0.43 pd=3.58 ps=3.58 $ drives the qb pull-up
+XMrbn rb r vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 um pull-up gate in 25 ps at ss
 XMrbp rb r vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise is not in the path
 
-* SR latch: each output has its own driver, so q and qb move together
-XMqu q sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 fF up in 50 ps at tt
-XMqd q r vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 fF down in 50 ps at tt
-XMbu qb rb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 fF up in 50 ps at tt
-XMbd qb s vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 fF down in 50 ps at tt
+* delayed copies for the pull-downs
+* The pull-downs switch one slow inverter after the pull-ups, so the rising
+* output is near vdd before the other one falls. One tap-1 steering device then
+* always carries the DAC current and the pair's common source does not collapse.
+XMsdn sd sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fall is not in the path
+XMsdp sd sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ weak, sets the delay of the falling output
+XMrdn rd rb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fall is not in the path
+XMrdp rd rb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ weak, sets the delay of the falling output
+
+* SR latch: each output has its own driver, and the rising output leads
+XMqu q sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 fF to 90 % in 40 ps at ss
+XMqd q rd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF down in 60 ps at ss
+XMbu qb rb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 fF to 90 % in 40 ps at ss
+XMbd qb sd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF down in 60 ps at ss
 
 * keepers, each cut off by the driver that overrides it
 XMkqu1 kqu qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds through precharge

@@ -73,9 +73,7 @@ XMbp1 pb cb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 p
 XMbp2 eb sgnb pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum NOR
 .ends rx_summer_cell1
 
-* tap 1: as the others, but with the sign chosen in each cell and wide
-* steering devices so that their common source recovers quickly after a
-* decision edge
+* tap 1: as the others, but with the sign chosen in each cell
 .subckt rx_summer_tap1 outp outn sgn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 dp dn vb vdd vss
 Xc0 c0 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
 Xc1 c1 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
@@ -98,11 +96,14 @@ Cw_m m vss 4f $ wire along 15 cells
 XMinn sgnb sgn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 XMinp sgnb sgn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 
-* steering pairs; two fingers halve the drain on the output
-XMap outp dp sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low 1/gm at 140 uA for a fast source
-XMan outn dn sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low 1/gm at 140 uA for a fast source
-XMbp outn dp sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ crossed for a negative sign
-XMbn outp dn sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ crossed for a negative sign
+* steering pairs
+* The slicer's latch raises one decision before it drops the other, so these
+* devices need not be wide to hold the common source. They are kept small
+* because both pairs load each decision wire and each output.
+XMap outp dp sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gate load on the latch output near 10 fF
+XMan outn dn sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gate load on the latch output near 10 fF
+XMbp outn dp sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ crossed for a negative sign
+XMbn outp dn sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ crossed for a negative sign
 
 * split pair for disabled cells
 XMmp outp vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 70 uA, long for output resistance

@@ -49,7 +49,8 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - Sharp bench clock edges into a fast PI summing node gave 19 to 30 degrees of INL.
      - medium
      - The PI's inputs are slew-shaped so that weighted edges overlap.
-     - ``pi`` at ss_cold and ss_hot, and once at tt.
+     - ``pi`` at ss_cold and ss_hot (4.77 and 3.34 degrees of INL), and once at tt: 4.43 degrees
+       (schematic, ``signoff sim signoff/nipe.toml pi --corner tt`` on commit a21e1c9).
    * - R6
      - Taps 2 and 3 switching near the sampling instant made the scan contour fall inside a
        statistical eye with constant taps.
@@ -68,7 +69,9 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - medium
      - Series transmission-gate mute at the VGA input tied to the termination centre tap. The trim
        steps by the majority over a window of words and ends after a fixed count.
-     - ``vga.mute_isolation_db``. The start-up case is pending with the logic bench.
+     - The ``vga`` bench prints ``vga.mute_isolation_db``: 84.8 dB from the pads to the VGA
+       output at the highest gain, up to 3.2 GHz (schematic, ``signoff sim signoff/nipe.toml vga
+       --corner tt``). No row holds it yet. The start-up case is pending with the logic bench.
    * - R9
      - Run times were booked too low, so benches could time out.
      - medium
@@ -104,8 +107,9 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - high
      - Both summers, their tap-1 DACs and the data slicers become one drawn cell, extracted and
        put back into the lane and into ``tap1_loop``.
-     - Not built yet: ``summer_eye`` and ``summer_eye_width`` stay pending until the extracted
-       core runs, and the schematic figures are printed beside them.
+     - Not built yet. ``summer_eye`` and ``summer_eye_width`` are met on the schematic, so
+       signoff takes them off its own list, and they stay open in ``signoff/pending`` as
+       ``summer_eye_extracted``, with the schematic figures, until the extracted core runs.
    * - R14
      - Bytes launched on the rising ``ck4`` edge into logic that captures on the same edge can
        change under the logic's clock-tree delay at the fast corner.

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +5,7 @@ import pytest
 
 from channel import make_backplane
 from model import channel, prbs, stimulus
+from tests.spice import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LADDER = ROOT / "channel" / "backplane.spice"
@@ -16,25 +15,6 @@ UI = 625e-12
 @pytest.fixture(scope="module")
 def line():
     return channel.load()
-
-
-def run_ngspice(deck_text, folder, output):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the ladder cannot be checked")
-    deck = folder / "deck.sp"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, timeout=180)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or "error" in log.lower():
-        pytest.fail(f"ngspice failed (exit {result.returncode}):\n{log[-2000:]}")
-    path = folder / output
-    if not path.exists():
-        pytest.fail(f"ngspice wrote no {output}:\n{log[-2000:]}")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        pytest.fail(f"{output} holds no usable data")
-    return data
 
 
 # loss and match
@@ -141,8 +121,6 @@ quit
     data = run_ngspice(deck, tmp_path, "pulse.txt")
     assert data[-1, 0] > 13.99e-9, "ngspice stopped early"
     time, volts = data[:, 0] - start, data[:, 1]
-    keep = np.concatenate((np.diff(time) > 0, [True]))   # breakpoints repeat a time
-    time, volts = time[keep], volts[keep]
 
     model_time, model_volts = line.pulse_response(span_ui=24)
     spice_peak, spice_cursors = channel.cursors(time, volts, UI, pre=1, post=4)
@@ -180,8 +158,7 @@ quit
 """
     data = run_ngspice(deck, tmp_path, "prbs.txt")
     assert data[-1, 0] > 47.99e-9, "ngspice stopped early"
-    keep = np.concatenate((np.diff(data[:, 0]) > 0, [True]))
-    time, volts = data[keep, 0], data[keep, 1]
+    time, volts = data[:, 0], data[:, 1]
 
     pulse_time, pulse = line.pulse_response(span_ui=160)
     levels = stimulus.driver_levels(bits)

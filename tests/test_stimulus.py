@@ -1,32 +1,11 @@
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
 from model import prbs, stimulus
+from tests.spice import run_ngspice
 
 UI = 625e-12
-
-
-def run_ngspice(deck_text, folder, output):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the sources cannot be checked")
-    deck = folder / "deck.sp"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, timeout=120)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or "error" in log.lower():
-        pytest.fail(f"ngspice failed (exit {result.returncode}):\n{log[-2000:]}")
-    path = folder / output
-    if not path.exists():
-        pytest.fail(f"ngspice wrote no {output}:\n{log[-2000:]}")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        pytest.fail(f"{output} holds no usable data")
-    keep = np.concatenate((np.diff(data[:, 0]) > 0, [True]))
-    return data[keep]
 
 
 def rising_crossings(time, volts, level=0.0):

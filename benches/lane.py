@@ -66,7 +66,6 @@ class Run:
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         log = result.stdout + result.stderr
         (self.dir / f"{name}.log").write_text(log)
-        self.last_log = log
         trouble = [line for line in log.splitlines() if FATAL.search(line)]
         if result.returncode != 0 or trouble:
             raise SpiceError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(trouble[:5]))

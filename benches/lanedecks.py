@@ -28,6 +28,11 @@ class Codes:
 
 # code wires
 
+def tap_pins(tap):
+    """A tap's sign pin then its 15 unit-cell pins, as rx_summer and rx_lane order them."""
+    return [f"t{tap}s"] + [f"t{tap}c{i}" for i in range(15)]
+
+
 def gain_wires(code):
     if not 0 <= code <= 15:
         raise ValueError(f"gain code {code} outside 0..15")
@@ -63,7 +68,7 @@ def lane_pins():
     pins = "padp padn vref por_n ckip ckin ckqp ckqn mute".split()
     pins += [f"g{i}" for i in range(15)]
     for tap in (1, 2, 3):
-        pins += [f"t{tap}s"] + [f"t{tap}c{i}" for i in range(15)]
+        pins += tap_pins(tap)
     for name in SLICERS:
         pins += [f"o{name}{bit}" for bit in range(6, -1, -1)]
     for pi in ("pd", "pe", "pr"):
@@ -79,9 +84,7 @@ def code_levels(codes):
     levels = {"mute": codes.mute}
     levels.update({f"g{i}": w for i, w in enumerate(gain_wires(codes.gain))})
     for tap, code in zip((1, 2, 3), codes.taps):
-        wires = tap_wires(code)
-        levels[f"t{tap}s"] = wires[0]
-        levels.update({f"t{tap}c{i}": w for i, w in enumerate(wires[1:])})
+        levels.update(zip(tap_pins(tap), tap_wires(code)))
     for name in SLICERS:
         wires = offset_wires(codes.offsets[name])
         levels.update({f"o{name}{6 - i}": w for i, w in enumerate(wires)})
@@ -102,16 +105,6 @@ def lane_instance():
     return "Xlane " + " ".join(lane_pins()) + " rx_lane"
 
 
-def static_clocks():
-    """Bench clock pins held still through their 50 ohm sources (I high, Q low)."""
-    return "\n".join([
-        "Vckip ckip_s 0 dc 1.5", "Rckip ckip_s ckip 50",
-        "Vckin ckin_s 0 dc 1.0", "Rckin ckin_s ckin 50",
-        "Vckqp ckqp_s 0 dc 1.0", "Rckqp ckqp_s ckqp 50",
-        "Vckqn ckqn_s 0 dc 1.5", "Rckqn ckqn_s ckqn 50",
-    ])
-
-
 def supplies(por_release_ps=None, node="vdd"):
     """Supply, reference and the power-on pin, held low until por_release_ps when given."""
     lines = [f"Vdd {node} 0 dc {{vdd}}", "Vref vref 0 dc 0.6"]
@@ -125,12 +118,13 @@ def supplies(por_release_ps=None, node="vdd"):
 
 # measurement decks
 
-def summer_pins(name, outp, outn, decisions, ibias):
-    """rx_summer's ports with the taps wired to the shared code pins."""
-    pins = ["vgap", "vgan", outp, outn]
-    for tap in (1, 2, 3):
-        pins += [f"t{tap}s"] + [f"t{tap}c{i}" for i in range(15)]
-    return f"X{name} " + " ".join(pins + list(decisions) + [ibias, "vdd", "0"]) + " rx_summer"
+SUMMER_CODE_PINS = tap_pins(1) + tap_pins(2) + tap_pins(3)
+
+
+def summer_instance(name, inputs, outputs, decisions, ibias):
+    """rx_summer with its taps wired to the bench's code pins t1s, t1c0 and so on."""
+    pins = [*inputs, *outputs, *SUMMER_CODE_PINS, *decisions, ibias, "vdd", "0"]
+    return f"X{name} " + " ".join(pins) + " rx_summer"
 
 
 def ac_deck(codes, vdd, out_file):
@@ -155,8 +149,10 @@ def ac_deck(codes, vdd, out_file):
                       | {f"ib_dac{i}": f"ib_dac{i}" for i in range(6)}),
         "Xfront padp padn inp inn cm vdd 0 rx_frontend",
         "Xvga inp inn cm vgap vgan " + " ".join(f"g{i}" for i in range(15)) + " mute ib_vga vdd 0 rx_vga",
-        summer_pins("sum_e", "sep", "sen", ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"], "ib_sum0"),
-        summer_pins("sum_o", "sop", "son", ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"], "ib_sum1"),
+        summer_instance("sum_e", ["vgap", "vgan"], ["sep", "sen"], ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"],
+                        "ib_sum0"),
+        summer_instance("sum_o", ["vgap", "vgan"], ["sop", "son"], ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"],
+                        "ib_sum1"),
     ]
     for index, (name, p, n) in enumerate(slicers):
         lines.append(f"Xtrim_{name} 0 0 0 0 0 0 0 tr_{name}_p tr_{name}_n ib_dac{index} vdd 0 rx_trimdac")
@@ -177,15 +173,11 @@ def ac_deck(codes, vdd, out_file):
 
 def tap_dc_deck(vdd):
     """One summer with its two slicers as load; every tap code with the decision at 1 and at 0."""
-    pins = ["vinp", "vinn", "sp", "sn"]
-    for tap in (1, 2, 3):
-        pins += [f"t{tap}s"] + [f"t{tap}c{i}" for i in range(15)]
-    pins += ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n", "ib", "vdd", "0"]
-    sources = [f"Vpin_{p} {p} 0 dc 0" for p in pins if p.startswith("t")]
-    sources += [f"Vpin_{p} {p} 0 dc 0" for p in ("d1p", "d1n", "d2p", "d2n", "d3p", "d3n")]
+    decisions = ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"]
+    sources = [f"Vpin_{p} {p} 0 dc 0" for p in SUMMER_CODE_PINS + decisions]
     body = [
-        "Xbias vref ib_vga ib nc1 nc2 nc3 nc4 nc5 nc6 nc7 nc8 nc9 nc10 nc11 nc12 nc13 vdd 0 rx_bias",
-        "Xsum " + " ".join(pins) + " rx_summer",
+        bias_instance({"ib_sum0": "ib"}),
+        summer_instance("sum", ["vinp", "vinn"], ["sp", "sn"], decisions, "ib"),
         "Xload1 sp sn 0 0 0 q1 qb1 b1 bb1 vdd 0 rx_slicer",
         "Xload2 sp sn 0 0 0 q2 qb2 b2 bb2 vdd 0 rx_slicer",
         supplies(), "\n".join(sources),
@@ -194,8 +186,7 @@ def tap_dc_deck(vdd):
     control = []
     for tap in (1, 2, 3):
         for code in range(-15, 16):
-            wires = tap_wires(code)
-            for name, w in zip([f"t{tap}s"] + [f"t{tap}c{i}" for i in range(15)], wires):
+            for name, w in zip(tap_pins(tap), tap_wires(code)):
                 control.append(f"alter Vpin_{name} dc = {vdd if w else 0}")
             for level in (1, 0):
                 control.append(f"alter Vpin_d{tap}p dc = {vdd if level else 0}")
@@ -203,7 +194,7 @@ def tap_dc_deck(vdd):
                 control.append("op")
                 control.append("let delta = v(sp) - v(sn)")
                 control.append('echo "tapdc $&delta"')
-        for name in [f"t{tap}s"] + [f"t{tap}c{i}" for i in range(15)]:
+        for name in tap_pins(tap):
             control.append(f"alter Vpin_{name} dc = 0")
         control.append(f"alter Vpin_d{tap}p dc = 0")
         control.append(f"alter Vpin_d{tap}n dc = 0")
@@ -268,11 +259,6 @@ def tap_step_deck(clock_text, vdd, flips, out_file):
     flips gives (slicer, time_ps, tap) for each run: the slicer whose input changes sign and the tap that is
     enabled at code 15 on the odd summer, so the odd summer's output steps once.
     """
-    summer_pins = ["vinp", "vinn", "sp", "sn"]
-    for tap in (1, 2, 3):
-        summer_pins += [f"t{tap}s"] + [f"t{tap}c{i}" for i in range(15)]
-    summer_pins += ["dq_e", "dqb_e", "t2o", "t2ob", "t3o", "t3ob", "ib_sum", "vdd", "0"]
-    code_pins = [p for p in summer_pins if p.startswith("t") and p[1] in "123" and p[2] in "sc"]
     lines = [
         bias_instance({"ib_sum1": "ib_sum", "ib_cb0": "ib_cb", "ib_dac0": "ib_dac0", "ib_dac1": "ib_dac1"}),
         "Xcb ckip ckin ck ckb ib_cb vdd 0 rx_clkbuf",
@@ -282,7 +268,8 @@ def tap_step_deck(clock_text, vdd, flips, out_file):
         "Xsl_o op on top ton ckb dq_o dqb_o db_o dbb_o vdd 0 rx_slicer",
         "Xdes db_e db_o ck ckb ck4 q0 q1 q2 q3 q4 q5 q6 q7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd 0 rx_deser",
         "Xdiv ck vdd ck4 ck8 vdd 0 rx_clkdiv",
-        "Xsum " + " ".join(summer_pins) + " rx_summer",
+        summer_instance("sum", ["vinp", "vinn"], ["sp", "sn"], ["dq_e", "dqb_e", "t2o", "t2ob", "t3o", "t3ob"],
+                        "ib_sum"),
         "Xload1 sp sn 0 0 0 l1 lb1 lbb1 lbbb1 vdd 0 rx_slicer",
         "Xload2 sp sn 0 0 0 l2 lb2 lbb2 lbbb2 vdd 0 rx_slicer",
         "Vinp vinp 0 dc 1.4", "Vinn vinn 0 dc 1.4",
@@ -292,13 +279,13 @@ def tap_step_deck(clock_text, vdd, flips, out_file):
         "Vop op 0 pwl(0 1.38 {to} 1.38 {to+20p} 1.42)",
         "Von on 0 pwl(0 1.42 {to} 1.42 {to+20p} 1.38)",
         supplies(), clock_text,
-    ] + [f"Vpin_{p} {p} 0 dc 0" for p in code_pins]
+    ] + [f"Vpin_{p} {p} 0 dc 0" for p in SUMMER_CODE_PINS]
     control = []
     for index, (slicer, time_ps, tap) in enumerate(flips):
         # reset reloads the netlist, so the code wires are altered after it
         control += [f"alterparam te={time_ps if slicer == 'e' else 1e6}p",
                     f"alterparam to={time_ps if slicer == 'o' else 1e6}p", "reset"]
-        for pin in code_pins:
+        for pin in SUMMER_CODE_PINS:
             on = pin.startswith(f"t{tap}c")
             control.append(f"alter Vpin_{pin} dc = {vdd if on else 0}")
         control += [f"tran 5p {(time_ps + 2500) * 1e-3:.3f}n",

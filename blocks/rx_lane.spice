@@ -97,12 +97,9 @@ Cw_ckeb ckeb vss 10f $ wire
 Cw_ckr ckr vss 10f $ wire
 Cw_ckrb ckrb vss 10f $ wire
 
-* The edge and error clocks drive two slicers each. These dummy loads stand for the data clock's
-* deserialisers and divider, so the three buffers have the same delay and edge = data + 16 codes holds.
-XCbal_cke cke vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF
-XCbal_ckeb ckeb vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF
-XCbal_ckr ckr vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF
-XCbal_ckrb ckrb vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF
+* dummy loads, so the edge and error clock buffers see the data clock's load
+Xld_e cke ckeb vss rx_ckload
+Xld_r ckr ckrb vss rx_ckload
 
 * deserialisers; the edge one takes the odd edge slicer on de
 Xdes_d db_e db_o ckd ckdb ck4 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7

@@ -14,7 +14,7 @@ XMa2 x2 trimn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 p
 * kickback cancellation
 * Each input also couples to the opposite drain node through a dummy with half
 * the pair's width (two overlaps), so the differential kick on the summer output
-* from the drain nodes' unequal fall cancels.
+* from the drain nodes' unequal fall cancels to first order.
 XMk1 x2 inp x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the overlap of XM1
 XMk2 x1 inn x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the overlap of XM2
 

@@ -57,7 +57,7 @@ make test      # pytest, then signoff run signoff/nipe.toml over every bench and
 
 ## Lane run time
 
-A 20-bit lane run at tt, timed before the lane bench's `minutes` was set, took 214 CPU s of transient for 15.75 ns, plus 172 to 234 s to expand the kit's subcircuits for the lane's 3000-odd devices (one ngspice thread; that run had the first-cut deserialisers, before they were made smaller). The first 250-bit run at tt then took 4508 CPU s of transient, 18 CPU s a bit. In run S the lane transient took 5.7 to 6.5 CPU s a bit over the five corners and each corner's whole lane bench 1900 to 2250 CPU s, after the deserialisers were made smaller and the decks moved to the KLU solver. The lane bench's time-out is 240 minutes a corner, so that two corners sharing a core still finish. `signoff run` runs the five corners side by side, and run S took 38 minutes on 8 cores, with block benches running beside it. A second `.ci/run` on a clean clone of commit 0907fcd (the same circuits, nothing else on the machine) took 21 minutes, with 3.3 to 3.5 CPU s a bit of lane transient, and gave the same lane figures.
+A 20-bit lane run at tt (schematic, a local run of the lane deck), timed before the lane bench's `minutes` was set, took 214 CPU s of transient for 15.75 ns, plus 172 to 234 s to expand the kit's subcircuits for the lane's 3000-odd devices (one ngspice thread; that run had the first-cut deserialisers, before they were made smaller). The first 250-bit run at tt (a local run of `benches/lane.py` on the blocks of that time) then took 4508 CPU s of transient, 18 CPU s a bit. In run S the lane transient took 5.7 to 6.5 CPU s a bit over the five corners and each corner's whole lane bench 1900 to 2250 CPU s, after the deserialisers were made smaller and the decks moved to the KLU solver. The lane bench's time-out is 90 minutes a corner, about 2.4 times the slowest corner's 2250 CPU s; signoff runs as many benches at once as it has cores (8 ngspice runs side by side were seen on this machine). `signoff run` runs the five corners side by side, and run S took 38 minutes on 8 cores, with block benches running beside it. A second `.ci/run` on a clean clone of commit 0907fcd (the same circuits, nothing else on the machine) took 21 minutes, with 3.3 to 3.5 CPU s a bit of lane transient, and gave the same lane figures.
 
 ## Layout of the repository
 

@@ -66,4 +66,4 @@ The tap-1 loop was 586 ps at ss_cold and 604 ps at ss_hot with the first latch; 
 
 ## Channel and bench
 
-The backplane is 1.0 m of FR4 with two connectors, a 120-section RLGC ladder with skin-effect and dielectric branches: 14.99 dB of differential loss at 800 MHz. Its pulse response at the pads through the bench driver (800 mVppd, 3.5 dB de-emphasis) has cursors h-1 to h3 of 5.1, 120.5, 28.8, 15.3 and 11.6 mV (model, `model/channel.py`). The loss plot is `doc/plots/channel_loss.png`.
+The backplane is 1.0 m of FR4 with two connectors, a 120-section RLGC ladder with skin-effect and dielectric branches: 14.99 dB of differential loss at 800 MHz (model, the line's S21 from `channel/backplane.param`; `tests/test_channel.py` holds it and the ladder to it). Its pulse response at the pads through the bench driver (800 mVppd, 3.5 dB de-emphasis) has cursors h-1 to h3 of 5.1, 120.5, 28.8, 15.3 and 11.6 mV (model, `model/channel.py`). The loss plot is `doc/plots/channel_loss.png`.

@@ -25,6 +25,7 @@ Every block is a subcircuit in `blocks/NAME.spice` with exactly the port order g
 | `rx_trimdac` | `code6 code5 code4 code3 code2 code1 code0 trimp trimn ibias vdd vss` |
 | `rx_pi` | `ip in qp qn c0 ... c15 si sq outp outn ibias vdd vss` |
 | `rx_clkbuf` | `inp inn ck ckb ibias vdd vss` |
+| `rx_ckload` | `ck ckb vss`, a dummy load on the edge and error clock pairs |
 | `rx_deser` | `de do ck ckb ck4 q0 ... q7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd vss` |
 | `rx_clkdiv` | `ck por_n ck4 ck8 vdd vss` |
 | `rx_bias` | `vref ib_vga ib_sum0 ib_sum1 ib_pi0 ib_pi1 ib_pi2 ib_cb0 ib_cb1 ib_cb2 ib_dac0 ... ib_dac5 vdd vss` |
@@ -94,5 +95,5 @@ The logic is not built yet. These rules come from the blocks as they are measure
 |---|---|
 | Capture the three bytes on the rising edge of `ck4`. The flow constrains these inputs with the minimum and maximum `ck4`-to-`q` delays measured on `rx_deser` and `rx_clkdiv` at the corners | the bytes are launched on the falling edge |
 | Never reset `rx_clkdiv`. Leave reset through a two-flop synchroniser on `ck8` after `por_n` | the word clock stops while the divider is reset |
-| After every change of an error slicer's threshold, discard that slicer's error samples for 16 words, and hold each threshold for at least 256 words | the trim DAC takes 90 ns (9 words) at ss_cold to settle to one step after a 65-code step |
+| After every change of an error slicer's threshold, discard that slicer's error samples for 16 words, and hold each threshold for at least 256 words | the trim DAC takes 90 ns (9 words) at ss_cold to settle to one step after a 65-code step (schematic, the trim DAC's own settling deck, run while the slicer was designed and not committed) |
 | Change a tap, gain or PI code by at most one step a word, and a sign only at zero weight | unit-weighted wires then toggle one at a time |

@@ -15,6 +15,6 @@ Latch changes tried in the bench on a local copy of `rx_slicer`, so that the ris
 
 The last one closes the loop at both slow corners with 38 ps to spare.
 
-Fix, now in `rx_slicer` and `rx_summer`: each latch output has an 8 um two-finger pull-up driven from sb or rb (whose nfets are 3 um), and its pull-down is driven through one more weak inverter, so the rising output is near vdd before the other falls and one tap-1 steering device always carries the DAC current. Because the source no longer collapses, the tap-1 steering devices went down to 4 um, which also lightens the latch's load. Each StrongARM input has a half-width dummy on the opposite drain node to cancel the differential kick on the summer output.
+Fix, now in `rx_slicer` and `rx_summer`: each latch output has an 8 um two-finger pull-up driven from sb or rb (whose nfets are 3 um), and its pull-down is driven through one more weak inverter, so the rising output is near vdd before the other falls and one tap-1 steering device always carries the DAC current. Because the source no longer collapses, the tap-1 steering devices went down to 4 um, which also lightens the latch's load. Each StrongARM input has a half-width dummy on the opposite drain node to cancel, to first order, the differential kick on the summer output.
 
 `signoff sim signoff/nipe.toml tap1_loop --corner ss_cold,ss_hot` (schematic) then gave 370 ps at ss_cold and 397 ps at ss_hot against 545 ps, with no wrong decision. The same change kept the slicer's trimmed offset at 2.03 mV worst over 20 samples at tt and the tap-1 rows (range 108 to 112 mV, step at most 7.5 mV, monotonic) at the five corners (`signoff sim signoff/nipe.toml slicer tap1`).

@@ -23,7 +23,12 @@ RAISED_COSINE_10_90 = (np.arccos(-0.8) - np.arccos(0.8)) / np.pi
 
 @dataclass
 class Codes:
-    """Codes the logic loads into the lane. Taps are signed, -15 to 15."""
+    """Codes the logic loads into the lane. Taps are signed, -15 to 15.
+
+    offsets are the six slicers' trim codes. The error slicers add +dlev or -dlev to theirs unless
+    SamplePath.run is given their whole codes. The edge and error interpolators run edge_offset and
+    scan_offset codes after the data one, and rswap swaps the error decisions before retiming.
+    """
     gain: int = 8
     tap1: int = 0
     tap2: int = 0
@@ -31,6 +36,10 @@ class Codes:
     dlev: int = 32
     offsets: tuple = (0, 0, 0, 0, 0, 0)
     pi_data: int = 0
+    edge_offset: int = 16
+    scan_offset: int = 0
+    mute: int = 0
+    rswap: int = 0
 
     @property
     def taps(self):
@@ -38,16 +47,17 @@ class Codes:
 
     @property
     def pi_edge(self):
-        return (self.pi_data + 16) % PI_CODES
+        return (self.pi_data + self.edge_offset) % PI_CODES
 
     @property
     def pi_error(self):
-        return self.pi_data
+        return (self.pi_data + self.scan_offset) % PI_CODES
 
     def as_dict(self):
         return {"gain": self.gain, "tap1": self.tap1, "tap2": self.tap2, "tap3": self.tap3,
                 "dlev": self.dlev, "offsets": dict(zip(SLICERS, self.offsets)),
-                "pi_data": self.pi_data, "pi_edge": self.pi_edge, "pi_error": self.pi_error}
+                "pi_data": self.pi_data, "pi_edge": self.pi_edge, "pi_error": self.pi_error,
+                "mute": self.mute, "rswap": self.rswap}
 
 
 def raised_cosine_step(x_ps, duration_ps):
@@ -163,6 +173,9 @@ class Lane:
         self.data_ck_ps = _array("pi", "data_ck_ps", blocks, (PI_CODES,))
         self.skew_edge_ps = float(blocks["clock_skew_ps"]["edge"])
         self.skew_error_ps = float(blocks["clock_skew_ps"]["error"])
+        # what reaches the slicers from the pads while the VGA is muted, as a share of the unmuted path
+        isolation_db = blocks.get("vga_mute_isolation_db")
+        self.mute_share = 0.0 if isolation_db is None else 10 ** (-float(isolation_db) / 20)
         if self.offset_mv.shape != (6,):
             raise ValueError("slicer.offset_mv must hold six values")
 
@@ -272,18 +285,23 @@ class Lane:
         """Absolute data sampling instant of bit n, in ps."""
         return self.t0_ps + self.cursor_ps + np.asarray(n) * UI_PS + self.sample_phase(pi_code)
 
-    def edge_offset_ps(self, pi_data):
+    def edge_offset_ps(self, pi_data, edge_offset=16):
         """Edge sample after the data sample of the bit before it (about UI/2)."""
-        delta = (self.data_ck_ps[(pi_data + 16) % PI_CODES] + self.skew_edge_ps
+        delta = (self.data_ck_ps[(pi_data + edge_offset) % PI_CODES] + self.skew_edge_ps
                  - self.data_ck_ps[pi_data]) % PERIOD_PS
         if not 0 < delta < UI_PS:
             raise ValueError(f"edge clock {delta:.1f} ps after the data clock at code {pi_data}")
         return delta
 
-    def error_offset_ps(self, pi_data):
-        """Error sample against the data sample of the same bit."""
-        return float(wrap(self.data_ck_ps[pi_data] + self.skew_error_ps - self.data_ck_ps[pi_data],
-                          PERIOD_PS))
+    def error_offset_ps(self, pi_data, scan_offset=0):
+        """Error sample against the data sample of the same bit, scan_offset codes later.
+
+        The table's own step is taken about its nominal one, so an offset of half a period or more
+        keeps its sign.
+        """
+        nominal = scan_offset * PERIOD_PS / PI_CODES
+        measured = self.data_ck_ps[(pi_data + scan_offset) % PI_CODES] - self.data_ck_ps[pi_data]
+        return float(wrap(measured - nominal, PERIOD_PS) + nominal + self.skew_error_ps)
 
     # DFE
 
@@ -459,9 +477,14 @@ class SamplePath:
         self.phase_ps = None
         self.pi_code = None
         self.first = 0
+        self.last_error = 0
 
-    def run(self, codes, count, error_sign=1):
-        """Decisions of the next count samples. error_sign (scalar or per sample) sets +dLev or -dLev."""
+    def run(self, codes, count, error_sign=1, error_codes=None):
+        """Decisions of the next count samples. error_sign (scalar or per sample) sets +dLev or -dLev;
+        error_codes, when given, is the even and odd error slicers' whole codes and replaces it.
+
+        With codes.rswap the error bits come out as the retiming mux delivers them, each one bit late.
+        """
         lane = self.lane
         if self.phase_ps is None:
             self.phase_ps = lane.sample_phase(codes.pi_data)
@@ -489,26 +512,37 @@ class SamplePath:
         def noise():
             return self.rng.normal(0.0, self.noise_mv, count) if self.noise_mv else 0.0
 
+        share = lane.mute_share if codes.mute else 1.0
+
         # data slicers with the DFE
         tau = lane.cursor_ps + local
-        data_linear = lane.linear("summer", codes.gain, self.padded, index, tau + jitter()) + noise()
+        data_linear = share * lane.linear("summer", codes.gain, self.padded, index, tau + jitter()) + noise()
         guess = 2.0 * self.bits[np.clip(bit, 0, self.bits.size - 1)] - 1.0
         data, summer = decide(data_linear, lane.thresholds(codes, half),
                               lane.feedback_kernel(codes.taps), self.history, guess)
         symbols = np.concatenate((self.history, 2.0 * data - 1.0))
 
         # error slicers, same feedback seen a little later or earlier
-        epsilon = lane.error_offset_ps(codes.pi_data)
+        epsilon = lane.error_offset_ps(codes.pi_data, codes.scan_offset)
         kernel = lane.feedback_kernel(codes.taps, epsilon)
-        error_linear = lane.linear("summer", codes.gain, self.padded, index, tau + epsilon + jitter())
+        error_linear = share * lane.linear("summer", codes.gain, self.padded, index,
+                                           tau + epsilon + jitter())
         feedback = np.convolve(symbols, np.concatenate(([0.0], kernel)))[HISTORY:HISTORY + count]
-        signs = np.broadcast_to(np.asarray(error_sign), (count,))
-        error = error_linear - feedback + noise() > lane.thresholds(codes, half, signs)
+        if error_codes is None:
+            signs = np.broadcast_to(np.asarray(error_sign), (count,))
+            thresholds = lane.thresholds(codes, half, signs)
+        else:
+            thresholds = lane.offset_mv[2 + half] + lane.trim_mv * np.asarray(error_codes)[half]
+        error = error_linear - feedback + noise() > thresholds
+        if codes.rswap:
+            error, self.last_error = np.concatenate(([self.last_error], error[:-1])), error[-1]
+        else:
+            self.last_error = error[-1]
 
         # edge slicers on the VGA output, between the previous sample and this one
-        delta = lane.edge_offset_ps(codes.pi_data)
+        delta = lane.edge_offset_ps(codes.pi_data, codes.edge_offset)
         edge_tau = lane.cursor_ps + local - UI_PS + delta + jitter()
-        edge_linear = lane.linear("vga", codes.gain, self.padded, index, edge_tau) + noise()
+        edge_linear = share * lane.linear("vga", codes.gain, self.padded, index, edge_tau) + noise()
         edge_half = 4 + (half + 1) % 2
         edge = edge_linear > (lane.offset_mv[edge_half]
                               + lane.trim_mv * np.asarray(codes.offsets)[edge_half])

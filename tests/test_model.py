@@ -231,6 +231,53 @@ def test_codes_wrap_edge_clock():
     codes = Codes(pi_data=50)
     assert (codes.pi_edge, codes.pi_error) == (2, 50)
     assert codes.as_dict()["offsets"]["edge_odd"] == 0
+    assert (Codes(pi_data=60, scan_offset=-3).pi_error, Codes(pi_data=60, scan_offset=7).pi_error) == (57, 3)
+
+
+# sample path as the logic drives it
+
+def test_muted_path_sees_only_thresholds(lane):
+    # muted, taps at zero: every slicer compares its noise with its own threshold
+    bits = prbs7(127)
+    path = SamplePath(lane, np.resize(bits, 4000), noise_mv=1.0, jitter_ps=0.0, seed=5)
+    codes = Codes(offsets=(2, -2, 1, -1, -3, 3), mute=1)
+    out = path.run(codes, 2000, error_codes=(1, -1))
+    even = out["half"] == 0
+    assert np.mean(out["data"][even]) < 1e-3 and np.mean(out["data"][~even]) > 1 - 1e-3
+    assert np.mean(out["error"][even]) < 0.25 and np.mean(out["error"][~even]) > 0.75
+    assert 0.9 < np.mean(out["edge"][out["half"] == 1]) and np.mean(out["edge"][even]) < 0.1
+
+
+def test_error_codes_replace_dlev(lane, trained):
+    codes, _ = trained
+    bits = np.resize(prbs7(127), 3000)
+    by_sign = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0).run(codes, 2000, error_sign=-1)
+    whole = [codes.offsets[2] - codes.dlev, codes.offsets[3] - codes.dlev]
+    by_code = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0).run(codes, 2000, error_codes=whole)
+    assert np.array_equal(by_sign["error"], by_code["error"])
+    high = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0).run(codes, 2000, error_codes=(63, 63))
+    assert not np.any(high["error"])
+
+
+def test_rswap_delays_error_bits_by_one(lane, trained):
+    codes, _ = trained
+    bits = np.resize(prbs7(127), 3000)
+    plain = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0)
+    swapped = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0)
+    swap = Codes(**{**codes.__dict__, "rswap": 1})
+    first, second = plain.run(codes, 500), plain.run(codes, 500)
+    late_first, late_second = swapped.run(swap, 500), swapped.run(swap, 500)
+    assert np.array_equal(late_first["error"][1:], first["error"][:-1])
+    assert late_second["error"][0] == first["error"][-1]
+    assert np.array_equal(late_second["error"][1:], second["error"][:-1])
+    assert np.array_equal(late_first["data"], first["data"])
+
+
+def test_scan_offset_moves_error_sample(lane):
+    # the synthetic table steps exactly 1250/64 ps a code, so the offset is the code count times that
+    for offset in (-20, -1, 0, 5, 31, 40):
+        expected = offset * 1250 / 64 + 3.0
+        assert lane.error_offset_ps(10, offset) == pytest.approx(expected, abs=1e-9)
 
 
 # statistical eye

@@ -21,6 +21,8 @@ class Settings:
     gain_words: int = 256
     words: int = 2560
     batch: int = 4
+    frame_words: int = 64
+    blank_words: int = 16
 
 
 def sign(value):
@@ -32,6 +34,8 @@ def adapt(lane, bits=None, start=None, settings=None, seed=1, noise_mv=1.0, jitt
 
     The CDR runs from the first word, the gain loop after lock_words and the taps after a further
     gain_words. Codes are applied a batch of words at a time, which stands for the logic's latency.
+    The error slicers' threshold alternates between +dLev and -dLev every frame_words, and the first
+    blank_words of each frame are not used, because the trim DAC is still settling to the new code.
     """
     settings = settings or Settings()
     start = start or Codes()
@@ -42,7 +46,7 @@ def adapt(lane, bits=None, start=None, settings=None, seed=1, noise_mv=1.0, jitt
     bits = np.resize(np.asarray(bits, dtype=np.int8), total_bits)
     path = SamplePath(lane, bits, noise_mv=noise_mv, jitter_ps=jitter_ps, ppm=ppm, seed=seed)
 
-    offsets = tuple(int(round(-offset / lane.trim_mv)) for offset in lane.offset_mv)
+    offsets = tuple(lane.trim_code(-offset) for offset in lane.offset_mv)
     gain, taps, pi_data = start.gain, list(start.taps), start.pi_data
     integral = accumulator = gain_votes = 0
     tap_votes = [0, 0, 0]
@@ -52,7 +56,8 @@ def adapt(lane, bits=None, start=None, settings=None, seed=1, noise_mv=1.0, jitt
     for first_word in range(0, settings.words, settings.batch):
         words = min(settings.batch, settings.words - first_word)
         codes = Codes(gain, *taps, dlev=start.dlev, offsets=offsets, pi_data=pi_data)
-        frame = np.where((first_word + np.arange(words)) % 2 == 0, 1, -1)
+        word_numbers = first_word + np.arange(words)
+        frame = np.where((word_numbers // settings.frame_words) % 2 == 0, 1, -1)
         out = path.run(codes, words * WORD_BITS, np.repeat(frame, WORD_BITS))
 
         for w in range(words):
@@ -74,8 +79,9 @@ def adapt(lane, bits=None, start=None, settings=None, seed=1, noise_mv=1.0, jitt
                 pi_data, accumulator = (pi_data - 1) % PI_CODES, accumulator + ONE
             accumulator = int(np.clip(accumulator, -ONE + 1, ONE - 1))
 
-            # error slicer samples whose data matches this frame's threshold sign
-            usable = data == (frame[w] > 0)
+            # error slicer samples whose data matches this frame's threshold sign, once settled
+            settled = word % settings.frame_words >= settings.blank_words
+            usable = (data == (frame[w] > 0)) & settled
             above = 2 * error[usable].astype(int) - 1
 
             if word >= settings.lock_words:

@@ -15,6 +15,10 @@ DRIVER_PAD_F = 200e-15  # bench driver pad, each side
 RX_PAD_F = 200e-15      # receiver pad and ESD, each side
 LADDER_BAND_HZ = 6e9    # the ladder stops passing a little above this
 
+# far-end crosstalk from one aggressor pair, model only
+FEXT_DB = -30.0         # against the through path at FEXT_REF_HZ
+FEXT_REF_HZ = 800e6
+
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _PARAM_LINE = re.compile(
@@ -222,6 +226,11 @@ class Backplane:
     def ladder_sdd21(self, freq_hz):
         return _sdd21(self.ladder_network(freq_hz))
 
+    def fext_sdd21(self, freq_hz):
+        """Differential transfer from the aggressor's driver to the victim's far end."""
+        freq_hz = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+        return fext_coupling(freq_hz) * self.sdd21(freq_hz)
+
     def pad_transfer(self, freq_hz, zin_rx=None, ladder=False):
         """V(pads) / V(driver open-circuit source), both differential.
 
@@ -307,6 +316,23 @@ def cursors(time_s, volts, ui_s, pre=1, post=3):
     if instants[0] < time_s[0] or instants[-1] > time_s[-1]:
         raise ValueError("the cursors run past the ends of the record")
     return peak, np.interp(instants, time_s, volts)
+
+
+def fext_coupling(freq_hz, ratio_db=FEXT_DB, ref_hz=FEXT_REF_HZ):
+    """Far-end crosstalk transfer as a share of the through path's, -K j f / f_ref.
+
+    Far-end crosstalk on a coupled pair is the time derivative of the aggressor's wave, scaled by
+    the coupled length and by the difference of the inductive and capacitive coupling, and it
+    travels beside the aggressor, so it suffers the through path's loss on the way. Against the
+    through path it therefore rises 20 dB a decade and has no DC part. The sign is that of an
+    inductively dominated (microstrip-like) coupling. K sets the ratio at f_ref to ratio_db.
+    """
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    if not np.all(np.isfinite(freq_hz)) or np.any(freq_hz < 0):
+        raise ValueError("FEXT frequencies must be finite and not negative")
+    if ref_hz <= 0 or not np.isfinite(ratio_db):
+        raise ValueError("FEXT reference frequency must be positive and its ratio finite")
+    return -10 ** (ratio_db / 20) * 1j * freq_hz / ref_hz
 
 
 def load(path=None):

@@ -67,13 +67,19 @@ def ones_cdf(main_mv, isi_mv, noise_mv, lowest_mv, bins, bin_mv):
     return np.clip(cdf, 0.0, 1.0)
 
 
-def statistical_eye(cursors, phases_ps, noise_mv=1.0, jitter_ps=10.0, bers=(1e-12, 1e-15), step_ps=1.0):
+def statistical_eye(cursors, phases_ps, noise_mv=1.0, jitter_ps=10.0, bers=(1e-12, 1e-15), step_ps=1.0,
+                    small_mv=None):
     """Opening at each BER against phase. cursors(phases) gives the main cursor and the other
     cursors (residual ISI after the DFE) in mV.
 
     Jitter is applied by averaging the sample distribution over the Gaussian spread of the sampling
     instant, which is the local-slope conversion without linearising the pulse. Ones and zeros are
     mirror images, so the opening is twice the BER quantile of the ones about a threshold of 0.
+
+    Cursors smaller than small_mv (an eighth of the noise unless given) join the noise as a Gaussian
+    of their summed power. A sum of independent +-a terms has tails below that Gaussian's (Hoeffding's
+    bound), so this only lowers the opening, and it keeps the long channel tail and the aggressor's
+    many small cursors from costing a factor per cursor.
     """
     if noise_mv <= 0:
         raise ValueError("the statistical eye needs noise_mv > 0")
@@ -86,6 +92,11 @@ def statistical_eye(cursors, phases_ps, noise_mv=1.0, jitter_ps=10.0, bers=(1e-1
         reach, fine = 0, phases
     main, isi = cursors(fine)
     isi = np.asarray(isi, dtype=float).reshape(fine.size, -1)
+    small_mv = noise_mv / 8 if small_mv is None else small_mv
+    small = np.max(np.abs(isi), axis=0) < small_mv
+    if np.any(small):
+        noise_mv = float(np.sqrt(noise_mv ** 2 + np.max(np.sum(isi[:, small] ** 2, axis=1))))
+        isi = isi[:, ~small]
 
     # each phase gets its own short grid, because rounding noise summed over a long empty stretch
     # below the distribution would swamp a 1e-15 tail; the grids share one lattice

@@ -1,4 +1,5 @@
 """Linear receive path built from the measured blocks, with the DFE and the slicers' sampling instants."""
+import copy
 from dataclasses import dataclass
 
 import numpy as np
@@ -13,6 +14,13 @@ FFT_POINTS = 16384
 PRE_PS = 8 * UI_PS
 DRIVER_EDGE_PS = 60.0
 HISTORY = 9
+TRIM_CODES = 63
+
+# The aggressor's bits run at the victim's rate from the same far-end clock, a fixed 0.3 UI later.
+FEXT_PHASE_UI = 0.3
+
+# A code change reaches the wires half a UI before the first sample of the word.
+CODE_CHANGE_UI = 0.5
 
 # order of the six slicers in Codes.offsets and in the blocks file's optional offset list
 SLICERS = ("data_even", "data_odd", "error_even", "error_odd", "edge_even", "edge_odd")
@@ -81,6 +89,110 @@ def _array(section, key, blocks, shape=None):
     if not np.all(np.isfinite(value)):
         raise ValueError(f"blocks {section}.{key} holds NaN or infinite values")
     return value
+
+
+class MixedUnits:
+    """Pulse responses mixed from several lanes', formed for a node and gain code when first asked."""
+
+    def __init__(self, parts):
+        self.parts = parts
+        self.cache = {}
+
+    def __getitem__(self, node):
+        return _MixedNode(self, node)
+
+
+class _MixedNode:
+    def __init__(self, units, node):
+        self.units = units
+        self.node = node
+
+    def __getitem__(self, gain):
+        key = (self.node, int(gain))
+        cache = self.units.cache
+        if key not in cache:
+            cache[key] = sum(weight * units[self.node][gain] for units, weight in self.units.parts)
+        return cache[key]
+
+
+def trim_table(slicer):
+    """Trim codes and the threshold shift at each, in mV at the slicer input, through code 0.
+
+    The measured codes come from slicer.trim_codes and slicer.trim_threshold_mv. Beyond the outer
+    ones the end segments are carried on to the full code range. An older file with only
+    slicer.trim_mv_per_code gives a straight line.
+    """
+    if "trim_threshold_mv" not in slicer:
+        try:
+            per_code = float(slicer["trim_mv_per_code"])
+        except KeyError:
+            raise KeyError("blocks slicer has neither trim_threshold_mv nor trim_mv_per_code") from None
+        if not np.isfinite(per_code):
+            raise ValueError("blocks slicer.trim_mv_per_code is not finite")
+        return np.array([-TRIM_CODES, 0.0, TRIM_CODES]), per_code * np.array([-TRIM_CODES, 0.0, TRIM_CODES])
+
+    codes = np.asarray(slicer.get("trim_codes", ()), dtype=float)
+    shifts = np.asarray(slicer["trim_threshold_mv"], dtype=float)
+    if codes.ndim != 1 or codes.shape != shifts.shape or codes.size < 2:
+        raise ValueError("blocks slicer.trim_codes and trim_threshold_mv must be lists of one length, "
+                         "two or more")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(shifts))):
+        raise ValueError("blocks slicer.trim_threshold_mv holds NaN or infinite values")
+    if np.any(codes == 0) or codes.min() >= 0 or codes.max() <= 0 or np.any(np.abs(codes) > TRIM_CODES):
+        raise ValueError("blocks slicer.trim_codes must lie on both sides of 0, within +-63, without 0")
+    order = np.argsort(codes)
+    zero = np.searchsorted(codes[order], 0)
+    codes = np.insert(codes[order], zero, 0.0)
+    shifts = np.insert(shifts[order], zero, 0.0)
+    if np.any(np.diff(codes) <= 0):
+        raise ValueError("blocks slicer.trim_codes repeats a code")
+    low = shifts[0] + (shifts[0] - shifts[1]) / (codes[1] - codes[0]) * (-TRIM_CODES - codes[0])
+    high = shifts[-1] + (shifts[-1] - shifts[-2]) / (codes[-1] - codes[-2]) * (TRIM_CODES - codes[-1])
+    if codes[0] > -TRIM_CODES:
+        codes, shifts = np.concatenate(([-TRIM_CODES], codes)), np.concatenate(([low], shifts))
+    if codes[-1] < TRIM_CODES:
+        codes, shifts = np.concatenate((codes, [TRIM_CODES])), np.concatenate((shifts, [high]))
+    return codes, shifts
+
+
+def tap_update(blocks):
+    """Each tap's delay and settling after its code wires change, in ps; zeros if not measured.
+
+    An older file may give one delay and one settling time for all three taps.
+    """
+    update = blocks.get("tap_update_ps")
+    if update is None:
+        return np.zeros(3), np.zeros(3)
+    try:
+        delay = np.broadcast_to(np.asarray(update["delay"], dtype=float), (3,)).copy()
+        rise = np.broadcast_to(np.asarray(update["rise"], dtype=float), (3,)).copy()
+    except (KeyError, TypeError, ValueError):
+        raise ValueError("blocks tap_update_ps must hold a delay and a rise in ps, one or three of each") from None
+    if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(rise))) or np.any(delay < 0) \
+            or np.any(rise <= 0) or np.any(delay + rise > 2 * UI_PS):
+        raise ValueError(f"blocks tap_update_ps delay {delay} and rise {rise} are not short steps")
+    return delay, rise
+
+
+def retime_windows(blocks):
+    """Error-sample offsets against the data sample that the error path retimes right, by rswap.
+
+    A setting that has not been measured maps to None, and the sample path then retimes every
+    error bit right with it.
+    """
+    windows = {0: None, 1: None}
+    given = blocks.get("retime_window_ps")
+    if given is None:
+        return windows
+    for rswap, key in ((0, "plain"), (1, "swapped")):
+        limits = given.get(key)
+        if limits is None:
+            continue
+        limits = np.asarray(limits, dtype=float)
+        if limits.shape != (2,) or not np.all(np.isfinite(limits)) or limits[0] >= limits[1]:
+            raise ValueError(f"blocks retime_window_ps.{key} must be two finite limits, low then high")
+        windows[rswap] = (float(limits[0]), float(limits[1]))
+    return windows
 
 
 def transfer_on_grid(freq_hz, h, grid_hz):
@@ -154,10 +266,9 @@ def levels_mv(levels_v):
 class Lane:
     """Pulse responses, DFE and sampling instants of one corner."""
 
-    def __init__(self, t_ps, unit_vga, unit_summer, fir_mv, blocks, driver):
+    def __init__(self, t_ps, units, fir_mv, blocks, driver):
         self.t_ps = t_ps
-        self.unit_vga = unit_vga
-        self.unit_summer = unit_summer
+        self.units = units
         self.fir_mv = fir_mv
         self.driver = driver
         self.corner = blocks.get("corner", "")
@@ -167,7 +278,10 @@ class Lane:
         self.tap_weight_mv = _array("taps", "weight_mv", blocks, (3, 2 * TAP_CODES + 1))
         self.tap_delay_ps = _array("tap_delay_ps", None, blocks, (3,))
         self.tap_rise_ps = _array("tap_rise_ps", None, blocks, (3,))
-        self.trim_mv = float(blocks["slicer"]["trim_mv_per_code"])
+        self.trim_codes, self.trim_table_mv = trim_table(blocks["slicer"])
+        self.trim_mv = float(np.interp(8, self.trim_codes, self.trim_table_mv)
+                             - np.interp(-8, self.trim_codes, self.trim_table_mv)) / 16
+        self.trim_tau_ps = 1e3 * float(blocks["slicer"].get("trim_tau_ns", 0.0))
         self.aperture_ps = float(blocks["slicer"]["aperture_ps"])
         self.offset_mv = np.asarray(blocks["slicer"].get("offset_mv", [0.0] * 6), dtype=float)
         self.data_ck_ps = _array("pi", "data_ck_ps", blocks, (PI_CODES,))
@@ -176,8 +290,13 @@ class Lane:
         # what reaches the slicers from the pads while the VGA is muted, as a share of the unmuted path
         isolation_db = blocks.get("vga_mute_isolation_db")
         self.mute_share = 0.0 if isolation_db is None else 10 ** (-float(isolation_db) / 20)
+        self.tap_update_delay_ps, self.tap_update_rise_ps = tap_update(blocks)
+        self.retime_window_ps = retime_windows(blocks)
+        self.fext_offset_ps = FEXT_PHASE_UI * UI_PS
         if self.offset_mv.shape != (6,):
             raise ValueError("slicer.offset_mv must hold six values")
+        if self.trim_tau_ps < 0 or not np.isfinite(self.trim_tau_ps):
+            raise ValueError("slicer.trim_tau_ns must be a time constant of zero or more")
 
         self.tap_duration_ps = self.tap_rise_ps / RAISED_COSINE_10_90
         if np.any(self.tap_duration_ps >= 2 * UI_PS) or np.any(self.tap_rise_ps <= 0):
@@ -186,17 +305,29 @@ class Lane:
 
         self.cursor_ps = self._peak(self.pulse(GAIN_CODES // 2, "summer"))
         self.cursor_vga_ps = self._peak(self.pulse(GAIN_CODES // 2, "vga"))
+        # where this lane's own eye sits; a blend keeps cursor_ps as its reference and moves this one
+        self.own_cursor_ps = self.cursor_ps
+        unit_vga = units["vga"]
         significant = np.flatnonzero(np.max(np.abs(unit_vga), axis=0) > 1e-5 * np.max(np.abs(unit_vga)))
         start, stop = t_ps[significant[0]], t_ps[significant[-1]]
         self.k = np.arange(min(-1, int(np.floor((start - self.cursor_ps - 2 * UI_PS) / UI_PS))),
                            max(HISTORY + 1, int(np.ceil((stop - self.cursor_ps + 2 * UI_PS) / UI_PS))) + 1)
         self._shares = {}
+        self._stacks = {}
+        self._parts = None
         for delta in (0.0, self.error_offset_ps(0)):
             self.tap_shares(delta)
 
     @classmethod
     def from_blocks(cls, blocks, channel, driver=None, driver_edge_ps=DRIVER_EDGE_PS):
-        """Pulse responses at every gain code from the blocks file and the channel."""
+        """Pulse responses at every gain code from the blocks file and the channel.
+
+        The far-end crosstalk aggressor takes the through path with the coupling of
+        model.channel.fext_coupling in front, so its responses at the VGA and the summer are kept
+        beside the victim's.
+        """
+        from model.channel import fext_coupling
+
         if driver is None:
             from model.stimulus import driver_levels as driver
         dt_ps = UI_PS / SAMPLES_PER_UI
@@ -227,27 +358,61 @@ class Lane:
 
         shift = int(round(PRE_PS / dt_ps))
         t_ps = (np.arange(FFT_POINTS) - shift) * dt_ps
-        unit_vga = np.empty((GAIN_CODES, FFT_POINTS))
-        unit_summer = np.empty((GAIN_CODES, FFT_POINTS))
+        coupling = fext_coupling(grid)
+        units = {name: np.empty((GAIN_CODES, FFT_POINTS))
+                 for name in ("vga", "summer", "fext_vga", "fext_summer")}
+
+        def to_time(spectrum):
+            return np.roll(np.fft.irfft(spectrum, FFT_POINTS) / (dt_ps * 1e-12), shift)
+
         for code in range(GAIN_CODES):
             at_vga = source * pad * transfer_on_grid(vga["freq_hz"], h_vga[code], grid)
-            unit_vga[code] = np.roll(np.fft.irfft(at_vga, FFT_POINTS) / (dt_ps * 1e-12), shift)
-            unit_summer[code] = np.roll(np.fft.irfft(at_vga * h_summer, FFT_POINTS)
-                                        / (dt_ps * 1e-12), shift)
-        for name, unit in (("vga", unit_vga), ("summer", unit_summer)):
+            units["vga"][code] = to_time(at_vga)
+            units["summer"][code] = to_time(at_vga * h_summer)
+            units["fext_vga"][code] = to_time(coupling * at_vga)
+            units["fext_summer"][code] = to_time(coupling * at_vga * h_summer)
+        for name, unit in units.items():
             tail = np.max(np.abs(unit[:, -FFT_POINTS // 20:]))
             head = np.max(np.abs(unit[:, :shift // 2]))
             if max(tail, head) > 1e-3 * np.max(np.abs(unit)):
                 raise ValueError(f"{name} pulse response does not settle inside the "
                                  f"{FFT_POINTS * dt_ps / 1e3:.0f} ns window")
 
-        return cls(t_ps, unit_vga, unit_summer, driver_fir(driver), blocks, driver)
+        return cls(t_ps, units, driver_fir(driver), blocks, driver)
+
+    def blend(self, parts):
+        """A lane with this one's timing and reference instants and the block parameters mixed from
+        (lane, weight) pairs, for a supply and temperature between grid points.
+
+        The pulse responses keep their own delays, so a slower data path moves the eye under the
+        fixed reference. Responses are mixed only for the gain codes asked for.
+        """
+        weights = np.array([weight for _, weight in parts], dtype=float)
+        if np.any(weights < 0) or abs(weights.sum() - 1) > 1e-9:
+            raise ValueError(f"blend weights {weights} must be positive and add up to 1")
+        lanes = [lane for lane, _ in parts]
+        if any(not np.array_equal(lane.trim_codes, self.trim_codes) for lane in lanes):
+            raise ValueError("lanes to blend measure the trim DAC at different codes")
+        if any(not np.array_equal(lane.k, self.k) for lane in lanes):
+            raise ValueError("lanes to blend must share their range of cursors")
+        mixed = copy.copy(self)
+        mixed.units = MixedUnits([(lane.units, weight) for lane, weight in parts])
+        mixed._stacks = {}
+        mixed._parts = [(lane, float(weight)) for lane, weight in parts if weight > 0]
+        for name in ("tap_weight_mv", "trim_table_mv", "data_ck_ps", "offset_mv"):
+            setattr(mixed, name, sum(weight * getattr(lane, name) for lane, weight in parts))
+        mixed.trim_mv = sum(weight * lane.trim_mv for lane, weight in parts)
+        mixed.own_cursor_ps = sum(weight * lane.cursor_ps for lane, weight in parts)
+        return mixed
 
     # pulse responses
 
     def unit(self, gain, node="summer"):
-        """Response in mV to 1 mV of driver source held for one UI."""
-        return {"summer": self.unit_summer, "vga": self.unit_vga}[node][gain]
+        """Response in mV to 1 mV of driver source held for one UI.
+
+        node is "summer" or "vga" for the victim, "fext_summer" or "fext_vga" for the aggressor.
+        """
+        return self.units[node][gain]
 
     def pulse(self, gain, node="summer"):
         """Response in mV to one symbol of the driver, de-emphasis included, against t_ps."""
@@ -263,10 +428,17 @@ class Lane:
         return self.t_ps[i] + 0.5 * dt_ps * (left - right) / (left - 2 * middle + right)
 
     def cursors(self, gain, phase_ps, node="summer"):
-        """Pulse samples at phase + m UI from the cursor, for m in self.k."""
-        cursor = self.cursor_ps if node == "summer" else self.cursor_vga_ps
+        """Pulse samples at phase + m UI from the cursor, for m in self.k.
+
+        An aggressor's node is sampled against its victim's cursor.
+        """
+        cursor = self.cursor_ps if node.endswith("summer") else self.cursor_vga_ps
         times = cursor + np.asarray(phase_ps, dtype=float)[..., None] + self.k * UI_PS
         return np.interp(times, self.t_ps, self.pulse(gain, node), left=0.0, right=0.0)
+
+    def fext_cursors(self, gain, phase_ps, node="summer"):
+        """The aggressor's pulse samples at a victim sample phase + m UI, for m in self.k."""
+        return self.cursors(gain, np.asarray(phase_ps, dtype=float) - self.fext_offset_ps, "fext_" + node)
 
     # clocks
 
@@ -336,13 +508,14 @@ class Lane:
         """Feedback in mV per symbol of decision n - m, m = 1..HISTORY."""
         return self.tap_weights(taps) @ self.tap_shares(delta_ps)
 
-    def thresholds(self, codes, half, error_sign=0):
-        """Data (error_sign 0) or error slicer thresholds in mV for the given halves."""
-        half = np.asarray(half)
-        base = 0 if np.all(np.asarray(error_sign) == 0) else 2
-        slicer = base + half
-        code = np.asarray(codes.offsets)[slicer] + np.asarray(error_sign) * codes.dlev
-        return self.offset_mv[slicer] + self.trim_mv * code
+    def trim_threshold_mv(self, code):
+        """Threshold shift of a slicer at a trim code (a settling DAC may sit between codes)."""
+        return np.interp(code, self.trim_codes, self.trim_table_mv)
+
+    def trim_code(self, shift_mv):
+        """Whole trim code whose threshold shift comes nearest to shift_mv."""
+        codes = np.arange(-TRIM_CODES, TRIM_CODES + 1)
+        return int(codes[np.argmin(np.abs(self.trim_threshold_mv(codes) - shift_mv))])
 
     # waveforms
 
@@ -351,17 +524,56 @@ class Lane:
 
     def linear(self, node, gain, padded, index, tau_ps):
         """Linear output sum_k L[n - k] u(tau + k UI) for bits index into padded levels."""
-        unit = self.unit(gain, node)
+        return self.linear_many(gain, [(node, 0, index, tau_ps)], np.asarray(padded)[None, :])[0]
+
+    def _windows(self, gain, nodes):
+        """The pulse responses of nodes at one gain as tables [lower or upper sample, node, phase within
+        the UI, UI], zero-padded by the width of k on both sides and viewed as windows of that width."""
+        key = (int(gain), nodes)
+        if key not in self._stacks:
+            width = self.k.size
+            tables = []
+            for node in nodes:
+                unit = self.unit(gain, node)
+                lower = unit.reshape(-1, SAMPLES_PER_UI).T
+                upper = np.append(unit[1:], 0.0).reshape(-1, SAMPLES_PER_UI).T
+                tables.append(np.stack((lower, upper)))
+            table = np.pad(np.stack(tables, axis=1), ((0, 0), (0, 0), (0, 0), (width, width)))
+            self._stacks[key] = np.lib.stride_tricks.sliding_window_view(table, width, axis=3)
+        return self._stacks[key]
+
+    def linear_many(self, gain, requests, sources):
+        """linear() for several (node, source, index, tau_ps) requests at once, source indexing the
+        rows of sources, the padded levels of each bit stream. One gather serves them all, which is
+        what keeps a word of the sample path cheap. A blend sums its lanes' outputs, since the output
+        is linear in the pulse response."""
+        if self._parts:
+            outputs = [lane.linear_many(gain, requests, sources) for lane, _ in self._parts]
+            return [sum(weight * values[i] for (_, weight), values in zip(self._parts, outputs))
+                    for i in range(len(requests))]
+        nodes = tuple(sorted({node for node, _, _, _ in requests}))
+        windows = self._windows(gain, nodes)
+        width = self.k.size
+        counts = [np.size(tau) for _, _, _, tau in requests]
+        tau = np.concatenate([np.atleast_1d(np.asarray(t, dtype=float)) for _, _, _, t in requests])
+        index = np.concatenate([np.broadcast_to(np.asarray(i), (n,)) for (_, _, i, _), n in zip(requests, counts)])
+        node_row = np.repeat([nodes.index(node) for node, _, _, _ in requests], counts)
+        source_row = np.repeat([source for _, source, _, _ in requests], counts)
 
         # the grid holds a whole number of samples per UI, so every k shares one interpolation fraction
-        position = (np.asarray(tau_ps, dtype=float) - self.t_ps[0]) / (self.t_ps[1] - self.t_ps[0])
+        # and the samples of one row are one contiguous window of a table by phase within the UI
+        position = (tau - self.t_ps[0]) / (self.t_ps[1] - self.t_ps[0])
         below = np.floor(position).astype(int)
-        fraction = (position - below)[:, None]
-        sample = below[:, None] + self.k * SAMPLES_PER_UI
-        inside = (sample >= 0) & (sample < unit.size - 1)
-        sample = np.where(inside, sample, 0)
-        response = np.where(inside, (1 - fraction) * unit[sample] + fraction * unit[sample + 1], 0.0)
-        return np.sum(response * padded[np.asarray(index)[:, None] - self.k], axis=1)
+        fraction = position - below
+        phase, start = np.mod(below, SAMPLES_PER_UI), below // SAMPLES_PER_UI + self.k[0] + width
+        if start.min() < 0 or start.max() >= windows.shape[3]:
+            raise ValueError("sample instant outside the pulse responses")
+        levels = np.lib.stride_tricks.sliding_window_view(sources, width, axis=1)[
+            source_row, index - self.k[-1]][:, ::-1]
+        lower = np.einsum("ij,ij->i", windows[0, node_row, phase, start], levels)
+        upper = np.einsum("ij,ij->i", windows[1, node_row, phase, start], levels)
+        values = lower + fraction * (upper - lower)
+        return np.split(values, np.cumsum(counts)[:-1])
 
     def padding(self):
         """Held levels before bit 0 and after the last bit, enough to reach back to t0."""
@@ -397,11 +609,12 @@ class Lane:
             outputs.append(linear - feedback)
         return outputs[0], outputs[1]
 
-    def statistical_eye(self, codes, phases_ps, node="summer", scan_from_ps=None, **options):
+    def statistical_eye(self, codes, phases_ps, node="summer", scan_from_ps=None, fext=True, **options):
         """Statistical eye at the data slicer against phase from the cursor, taps frozen at codes.
 
         With scan_from_ps the data clock stays at that phase and only the sample moves, as in the
-        logic's eye scan. Otherwise the taps' timing moves with the sample.
+        logic's eye scan. Otherwise the taps' timing moves with the sample. With fext the
+        aggressor's cursors join the residual ISI, since its bits are independent of the victim's.
         """
         from model.eye import statistical_eye
 
@@ -413,7 +626,10 @@ class Lane:
                     kernel = self.feedback_kernel(codes.taps, delta)
                     coefficients[i, np.searchsorted(self.k, 1):][:HISTORY] -= kernel
             zero = np.searchsorted(self.k, 0)
-            return coefficients[:, zero], np.delete(coefficients, zero, axis=1)
+            isi = np.delete(coefficients, zero, axis=1)
+            if fext:
+                isi = np.hstack((isi, self.fext_cursors(codes.gain, phases, node)))
+            return coefficients[:, zero], isi
 
         return statistical_eye(effective, phases_ps, **options)
 
@@ -430,24 +646,35 @@ def staircase(t_ps, centres, symbols, duration_ps):
             + (following - current) * raised_cosine_step(t_ps - following_centre, duration_ps))
 
 
+def feedback_of(symbols, kernel, count):
+    """Feedback sum_m kernel[m-1] s[n-m] for the last count symbols; kernel is shared or one row a sample."""
+    m = kernel.shape[-1]
+    if kernel.ndim == 1:
+        return np.convolve(symbols, np.concatenate(([0.0], kernel)))[m:m + count]
+    past = np.lib.stride_tricks.sliding_window_view(symbols[:-1], m)[-count:, ::-1]
+    return np.sum(past * kernel, axis=1)
+
+
 def decide(linear, thresholds, kernel, history, guess):
     """DFE decisions: d[n] = linear[n] - sum_m kernel[m-1] s[n-m] > threshold[n], s = 2d - 1.
 
-    Starts from a guess of the decisions and iterates, since a guess that reproduces itself is the
-    unique causal solution. Falls back to a plain loop when errors chain.
+    kernel is one row shared by every sample or one row a sample. Starts from a guess of the
+    decisions and iterates, since a guess that reproduces itself is the unique causal solution.
+    Falls back to a plain loop when errors chain.
     """
-    m = kernel.size
+    kernel = np.asarray(kernel, dtype=float)
+    m = kernel.shape[-1]
     symbols = np.concatenate((history[-m:], guess)).astype(float)
-    taps = np.concatenate(([0.0], kernel))
     for _ in range(4):
-        feedback = np.convolve(symbols, taps)[m:m + linear.size]
+        feedback = feedback_of(symbols, kernel, linear.size)
         new = np.where(linear - feedback > thresholds, 1.0, -1.0)
         if np.array_equal(new, symbols[m:]):
             return new > 0, linear - feedback
         symbols[m:] = new
     output = np.empty(linear.size)
     for n in range(linear.size):
-        output[n] = linear[n] - np.dot(kernel, symbols[m + n - 1::-1][:m])
+        row = kernel if kernel.ndim == 1 else kernel[n]
+        output[n] = linear[n] - np.dot(row, symbols[m + n - 1::-1][:m])
         symbols[m + n] = 1.0 if output[n] > thresholds[n] else -1.0
     return symbols[m:] > 0, output
 
@@ -457,10 +684,17 @@ class SamplePath:
 
     ppm is the far end's frequency offset against the bench clocks (positive: its bits are shorter).
     The sampling phase is kept unwrapped, so a phase that drifts a whole UI samples a bit twice or
-    skips one, as the hardware would.
+    skips one, as the hardware would. aggressor_bits, when given, drive the far-end crosstalk
+    aggressor at the victim's rate.
+
+    Between calls the path keeps what the circuits keep: the six trim DACs settle towards a new
+    code with the measured time constant, a tap reaches its new weight after its update time, and
+    the error path remembers each error slicer's last decision for bits that fall outside the
+    retiming window. The lane attribute may be replaced between calls by one with other block
+    parameters (the drift plant does so), and the clock delay then moves the phase too.
     """
 
-    def __init__(self, lane, bits, noise_mv=1.0, jitter_ps=10.0, ppm=0.0, seed=1):
+    def __init__(self, lane, bits, noise_mv=1.0, jitter_ps=10.0, ppm=0.0, seed=1, aggressor_bits=None):
         self.lane = lane
         self.bits = np.asarray(bits, dtype=np.int8)
         self.noise_mv = noise_mv
@@ -471,13 +705,50 @@ class SamplePath:
         levels = lane.levels(self.bits)
         self.padded = np.concatenate((np.full(self.pad, levels[0]), levels,
                                       np.full(self.pad, levels[-1])))
+        self.aggressor = None
+        if aggressor_bits is not None:
+            aggressor = lane.levels(np.resize(np.asarray(aggressor_bits, dtype=np.int8), self.bits.size))
+            self.aggressor = np.concatenate((np.full(self.pad, aggressor[0]), aggressor,
+                                             np.full(self.pad, aggressor[-1])))
+        self.sources = self.padded[None, :] if self.aggressor is None else np.stack((self.padded, self.aggressor))
         self.initial_history = np.full(HISTORY, 1.0 if levels[0] > 0 else -1.0)
         self.history = self.initial_history.copy()
         self.samples = 0
         self.phase_ps = None
-        self.pi_code = None
+        self.clock_ps = None
         self.first = 0
         self.last_error = 0
+        self.error_tail = np.zeros(2, dtype=bool)
+        self.dac = None
+        self.taps = None
+
+    def _dac_codes(self, targets):
+        """Each trim DAC's code as the slicers see it at every sample, settling towards targets."""
+        if self.dac is None:
+            self.dac = targets[:, 0].astype(float)
+        tau = self.lane.trim_tau_ps
+        if tau <= 0:
+            self.dac = targets[:, -1].astype(float)
+            return targets.astype(float)
+        keep = np.exp(-UI_PS / tau)
+        from scipy.signal import lfilter
+        codes, _ = lfilter([1 - keep], [1.0, -keep], targets, axis=1, zi=keep * self.dac[:, None])
+        self.dac = codes[:, -1]
+        return codes
+
+    def _kernels(self, taps, delta_ps, count):
+        """Feedback kernel, one row a sample while a tap code change is still arriving."""
+        lane = self.lane
+        kernel = lane.feedback_kernel(taps, delta_ps)
+        if self.taps is None or self.taps == tuple(taps) or not np.any(lane.tap_update_rise_ps > 0):
+            return kernel
+        elapsed = (np.arange(count) + CODE_CHANGE_UI)[:, None] * UI_PS - lane.tap_update_delay_ps[None, :]
+        share = raised_cosine_step(elapsed, lane.tap_update_rise_ps[None, :] / RAISED_COSINE_10_90)
+        if np.all(share[0] >= 1.0):
+            return kernel
+        old, new = lane.tap_weights(self.taps), lane.tap_weights(taps)
+        weights = old[None, :] + share * (new - old)[None, :]
+        return weights @ lane.tap_shares(delta_ps)
 
     def run(self, codes, count, error_sign=1, error_codes=None):
         """Decisions of the next count samples. error_sign (scalar or per sample) sets +dLev or -dLev;
@@ -486,13 +757,13 @@ class SamplePath:
         With codes.rswap the error bits come out as the retiming mux delivers them, each one bit late.
         """
         lane = self.lane
+        clock = lane.data_ck_ps[codes.pi_data]
         if self.phase_ps is None:
             self.phase_ps = lane.sample_phase(codes.pi_data)
             self.first = lane.first_half(codes.pi_data)
         else:
-            self.phase_ps += wrap(lane.data_ck_ps[codes.pi_data] - lane.data_ck_ps[self.pi_code],
-                                  PERIOD_PS)
-        self.pi_code = codes.pi_data
+            self.phase_ps += wrap(clock - self.clock_ps, PERIOD_PS)
+        self.clock_ps = clock
 
         # sampling phase and the bit each sample lands on
         receiver = self.samples + np.arange(count)
@@ -514,41 +785,64 @@ class SamplePath:
 
         share = lane.mute_share if codes.mute else 1.0
 
-        # data slicers with the DFE
+        # trim DAC codes in force at each sample: data, error, edge slicers
+        offsets = np.asarray(codes.offsets, dtype=float)
+        targets = np.repeat(offsets[:, None], count, axis=1)
+        if error_codes is None:
+            signs = np.broadcast_to(np.asarray(error_sign, dtype=float), (count,))
+            targets[2:4] += signs[None, :] * codes.dlev
+        else:
+            targets[2:4] = np.asarray(error_codes, dtype=float)[:, None]
+        dac = self._dac_codes(targets)
+        samples = np.arange(count)
+
+        def threshold(first_slicer, halves):
+            slicer = first_slicer + halves
+            return lane.offset_mv[slicer] + lane.trim_threshold_mv(dac[slicer, samples])
+
+        # every slicer's linear part in one pass: data and error on the summer, edge on the VGA output
+        # between the previous sample and this one; the aggressor adds its own bits at its own phase
         tau = lane.cursor_ps + local
-        data_linear = share * lane.linear("summer", codes.gain, self.padded, index, tau + jitter()) + noise()
+        epsilon = lane.error_offset_ps(codes.pi_data, codes.scan_offset)
+        delta = lane.edge_offset_ps(codes.pi_data, codes.edge_offset)
+        draws = [(jitter(), noise()) for _ in range(3)]
+        instants = [("summer", tau + draws[0][0]), ("summer", tau + epsilon + draws[1][0]),
+                    ("vga", tau - UI_PS + delta + draws[2][0])]
+        requests = [(node, 0, index, instant) for node, instant in instants]
+        if self.aggressor is not None:
+            requests += [("fext_" + node, 1, index, instant - lane.fext_offset_ps) for node, instant in instants]
+        parts = lane.linear_many(codes.gain, requests, self.sources)
+        if self.aggressor is not None:
+            parts = [victim + aggressor for victim, aggressor in zip(parts[:3], parts[3:])]
+        data_linear, error_linear, edge_linear = (share * part + draw[1] for part, draw in zip(parts, draws))
+
+        # data slicers with the DFE
         guess = 2.0 * self.bits[np.clip(bit, 0, self.bits.size - 1)] - 1.0
-        data, summer = decide(data_linear, lane.thresholds(codes, half),
-                              lane.feedback_kernel(codes.taps), self.history, guess)
+        data, summer = decide(data_linear, threshold(0, half),
+                              self._kernels(codes.taps, 0.0, count), self.history, guess)
         symbols = np.concatenate((self.history, 2.0 * data - 1.0))
 
         # error slicers, same feedback seen a little later or earlier
-        epsilon = lane.error_offset_ps(codes.pi_data, codes.scan_offset)
-        kernel = lane.feedback_kernel(codes.taps, epsilon)
-        error_linear = share * lane.linear("summer", codes.gain, self.padded, index,
-                                           tau + epsilon + jitter())
-        feedback = np.convolve(symbols, np.concatenate(([0.0], kernel)))[HISTORY:HISTORY + count]
-        if error_codes is None:
-            signs = np.broadcast_to(np.asarray(error_sign), (count,))
-            thresholds = lane.thresholds(codes, half, signs)
+        feedback = feedback_of(symbols, self._kernels(codes.taps, epsilon, count), count)
+        raw = error_linear - feedback > threshold(2, half)
+
+        # an error bit sampled outside the retiming window is that slicer's previous decision
+        window = lane.retime_window_ps[1 if codes.rswap else 0]
+        if window is not None and not window[0] <= epsilon <= window[1]:
+            error = np.concatenate((self.error_tail, raw))[:count]
         else:
-            thresholds = lane.offset_mv[2 + half] + lane.trim_mv * np.asarray(error_codes)[half]
-        error = error_linear - feedback + noise() > thresholds
+            error = raw
+        self.error_tail = np.concatenate((self.error_tail, raw))[-2:]
         if codes.rswap:
             error, self.last_error = np.concatenate(([self.last_error], error[:-1])), error[-1]
         else:
             self.last_error = error[-1]
 
-        # edge slicers on the VGA output, between the previous sample and this one
-        delta = lane.edge_offset_ps(codes.pi_data, codes.edge_offset)
-        edge_tau = lane.cursor_ps + local - UI_PS + delta + jitter()
-        edge_linear = share * lane.linear("vga", codes.gain, self.padded, index, edge_tau) + noise()
-        edge_half = 4 + (half + 1) % 2
-        edge = edge_linear > (lane.offset_mv[edge_half]
-                              + lane.trim_mv * np.asarray(codes.offsets)[edge_half])
+        edge = edge_linear > threshold(4, (half + 1) % 2)
 
         self.history = symbols[-HISTORY:]
         self.samples += count
+        self.taps = tuple(codes.taps)
         return {"data": data.astype(np.int8), "error": error.astype(np.int8),
                 "edge": edge.astype(np.int8), "summer_mv": summer, "bit": bit, "phase_ps": phase,
                 "half": half}

@@ -75,12 +75,16 @@ def driver_lines(bits, t0_ps, node_p, node_n, name="drv", ui_ps=UI_PS, edge_ps=E
 
 
 def clock_lines(name_p, name_n, node_p, node_n, phase_deg, freq_hz=CLOCK_HZ, start_ps=0.0,
-                edge_ps=CLOCK_EDGE_PS, low_v=CLOCK_LOW_V, high_v=CLOCK_HIGH_V):
+                edge_ps=CLOCK_EDGE_PS, low_v=CLOCK_LOW_V, high_v=CLOCK_HIGH_V, midpoint_start=False):
     """SPICE text of one differential bench clock from 50 ohm sources.
 
     Each line swings low_v to high_v with linear edges of edge_ps. The clock lags
     a clock of phase 0 by phase_deg. Returns the text and the time in seconds of
     the first rising zero crossing of V(node_p) - V(node_n).
+
+    With midpoint_start both lines sit at the middle of the swing until that first
+    crossing and then run as usual, so the circuit starts from its balanced operating
+    point and AC-coupled stages behind it need no long settling.
     """
     if freq_hz <= 0 or edge_ps <= 0:
         raise ValueError("frequency and edge must be positive")
@@ -89,13 +93,24 @@ def clock_lines(name_p, name_n, node_p, node_n, phase_deg, freq_hz=CLOCK_HZ, sta
         raise ValueError("edges leave no flat top")
     delay_ps = start_ps + (phase_deg % 360) / 360 * period_ps
     width_ps = period_ps / 2 - edge_ps   # 50 % duty at the mid-swing crossings
+    crossing_ps = delay_ps + edge_ps / 2
     timing = f"{_ps(delay_ps)} {_ps(edge_ps)} {_ps(edge_ps)} {_ps(width_ps)} {_ps(period_ps)}"
     text = [f"* clock {name_p}/{name_n}: {freq_hz / 1e6:g} MHz, {phase_deg:g} degrees"]
     for name, node, first, second in ((name_p, node_p, low_v, high_v),
                                       (name_n, node_n, high_v, low_v)):
-        text.append(f"V{name} {name}_src 0 PULSE({first:g} {second:g} {timing})")
+        if midpoint_start:
+            top = crossing_ps + edge_ps / 2
+            points = [(0.0, (low_v + high_v) / 2), (crossing_ps, (low_v + high_v) / 2), (top, second),
+                      (top + width_ps, second), (top + width_ps + edge_ps, first),
+                      (top + 2 * width_ps + edge_ps, first), (top + period_ps, second)]
+            if crossing_ps == 0:
+                points.pop(0)
+            shape = " ".join(f"{_ps(t)} {v:g}" for t, v in points)
+            text.append(f"V{name} {name}_src 0 PWL({shape}) r={_ps(top)}")
+        else:
+            text.append(f"V{name} {name}_src 0 PULSE({first:g} {second:g} {timing})")
         text.append(f"R{name} {name}_src {node} {SOURCE_OHM:g}")
-    return "\n".join(text) + "\n", (delay_ps + edge_ps / 2) * 1e-12
+    return "\n".join(text) + "\n", crossing_ps * 1e-12
 
 
 def _symbols(bits, previous):

@@ -180,3 +180,36 @@ quit
     assert line_i.max() == pytest.approx(1.5, abs=1e-3)
     falling = rising_crossings(time, -clock_i)
     assert falling[0] - rising_i[0] == pytest.approx(625e-12, abs=1e-12)
+
+
+def test_clocks_from_their_midpoint(tmp_path):
+    text_i, cross_i = stimulus.clock_lines("ckip", "ckin", "ip", "in", 0, midpoint_start=True)
+    text_q, cross_q = stimulus.clock_lines("ckqp", "ckqn", "qp", "qn", 90, midpoint_start=True)
+    _, plain_q = stimulus.clock_lines("ckqp", "ckqn", "qp", "qn", 90)
+    assert cross_q == plain_q
+    deck = f"""clock check
+{text_i}
+{text_q}
+Cip ip 0 1f
+Cin in 0 1f
+Cqp qp 0 1f
+Cqn qn 0 1f
+.control
+set num_threads=1
+tran 1p 4n
+wrdata out.txt v(ip,in) v(qp,qn) v(qp)
+quit
+.endc
+.end
+"""
+    data = run_ngspice(deck, tmp_path, "out.txt")
+    time, clock_i, clock_q, line_q = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    assert line_q[0] == pytest.approx(1.25, abs=1e-6)
+    assert np.max(np.abs(clock_q[time < cross_q - 1e-12])) < 1e-6
+    rising_i = rising_crossings(time, clock_i, 0.25)
+    rising_q = rising_crossings(time, clock_q, 0.25)
+    # the first edge is half an edge; every later one is a whole edge on the usual grid
+    assert rising_q[1:] - rising_i[1:len(rising_q)] == pytest.approx(312.5e-12, abs=1e-12)
+    assert np.diff(rising_q)[1:] == pytest.approx(1.25e-9, abs=1e-12)
+    falling = rising_crossings(time, -clock_q)
+    assert falling[0] - cross_q == pytest.approx(625e-12, abs=1e-12)

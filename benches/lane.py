@@ -2,10 +2,6 @@
 """Lane bench: measure the blocks at the corner, adapt on the model, then run PRBS7 through the transistor lane."""
 
 import json
-import os
-import re
-import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,7 +12,9 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import blocks as block_measurements  # noqa: E402
 import lanedecks as decks  # noqa: E402
+from blocks import Run, SpiceError  # noqa: E402
 from model import channel as channel_model  # noqa: E402
 from model import measure, plots, prbs, stimulus  # noqa: E402
 from model.adapt import adapt  # noqa: E402
@@ -31,50 +29,6 @@ POR_RELEASE_PS = 5000.0
 SETTLING_BITS = 60
 
 
-# log lines that make a run's results worthless
-FATAL = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|singular matrix|could not find|"
-                   r"interrupted due to error|unable to open|too (few|many) parameters|undefined parameter|"
-                   r"no such command|aborted", re.IGNORECASE)
-
-
-class SpiceError(RuntimeError):
-    pass
-
-
-class Run:
-    """One corner's working folder, header and cells, and the CPU that its ngspice runs used."""
-
-    def __init__(self):
-        try:
-            self.dir = Path(os.environ["SIGNOFF_DIR"])
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-        except KeyError as missing:
-            raise SystemExit(f"lane: {missing} is not set; run this bench through signoff")
-        self.cpu = {}
-
-    def spice(self, name, body):
-        deck = self.dir / f"{name}.sp"
-        deck.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
-                        f".include {ROOT}/blocks/rx_lane.spice\n.options klu\n{body}\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        log = result.stdout + result.stderr
-        (self.dir / f"{name}.log").write_text(log)
-        trouble = [line for line in log.splitlines() if FATAL.search(line)]
-        if result.returncode != 0 or trouble:
-            raise SpiceError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(trouble[:5]))
-        return log
-
-    def path(self, name):
-        return str(self.dir / name)
-
-
 def clock_text():
     """The bench's quadrature clocks and the time of the I clock's first rising crossing."""
     text_i, rise_i = stimulus.clock_lines("ckip", "ckin", "ckip", "ckin", 0.0)
@@ -82,135 +36,13 @@ def clock_text():
     return text_i + text_q, rise_i * 1e12
 
 
-# block measurements
-
-def measure_ac(run, codes):
-    run.spice("ac", decks.ac_deck(codes, run.vdd, "ac.txt"))
-    zin, vga, summer = None, [], None
-    names = ["padp", "padn", "srcp", "srcn", "vgap", "vgan", "sep", "sen", "sop", "son"]
-    for gain in range(16):
-        freq, v = measure.read_wrdata(run.path(f"ac.txt.g{gain}"), names, complex_values=True)
-        pads = v["padp"] - v["padn"]
-        current = (v["srcp"] - v["padp"]) / 50.0
-        if zin is None:
-            zin = pads / current
-        vga.append((v["vgap"] - v["vgan"]) / pads)
-        if gain == 8:
-            summer = (v["sep"] - v["sen"]) / (v["vgap"] - v["vgan"])
-    return {
-        "frontend": {"freq_hz": freq.tolist(), "zin_re": zin.real.tolist(), "zin_im": zin.imag.tolist()},
-        "vga": {"freq_hz": freq.tolist(), "h_re": [h.real.tolist() for h in vga],
-                "h_im": [h.imag.tolist() for h in vga]},
-        "summer": {"freq_hz": freq.tolist(), "h_re": summer.real.tolist(), "h_im": summer.imag.tolist()},
-    }
-
-
-def measure_taps(run):
-    log = run.spice("taps", decks.tap_dc_deck(run.vdd))
-    values = np.array([float(line.split()[1]) for line in log.splitlines() if line.startswith("tapdc ")]) * 1e3
-    if values.size != 186:
-        raise SpiceError(f"taps: {values.size} operating points, expected 186")
-    pairs = values.reshape(3, 31, 2)
-    # feedback weight: half the output change between d = 1 and d = 0, positive when it subtracts from a one
-    return {"weight_mv": (-(pairs[:, :, 0] - pairs[:, :, 1]) / 2).tolist()}
-
-
-def measure_pi(run, clocks, clock_rise):
-    run.spice("pi", decks.pi_deck(clocks, run.vdd, "pi_code"))
-    edges = []
-    for code in range(64):
-        t, v = measure.read_wrdata(run.path(f"pi_code{code}"), ["ck"])
-        rises = crossings(t * 1e12, v["ck"], run.vdd / 2)
-        late = rises[rises > 1600.0]
-        if late.size == 0:
-            raise SpiceError(f"pi: no clock edge at code {code}")
-        edges.append((late[0] - clock_rise) % decks.CLOCK_PERIOD_PS)
-    return np.unwrap(np.array(edges) * 2 * np.pi / decks.CLOCK_PERIOD_PS) * decks.CLOCK_PERIOD_PS / (2 * np.pi)
-
-
-def measure_calibration(run, clocks, clock_rise):
-    """Clock delays in the whole lane at code 0 for all three interpolators."""
-    codes = decks.Codes(pi_data=0, pi_edge=0, pi_error=0)
-    run.spice("calibration", decks.calibration_deck(codes, clocks, "calibration.txt"))
-    names = ["ckd", "ckdb", "cke", "ckeb", "ckr", "ckrb"]
-    t, v = measure.read_wrdata(run.path("calibration.txt"), names)
-    t = t * 1e12
-    first = {}
-    for name in names:
-        rises = crossings(t, v[name], run.vdd / 2)
-        late = rises[rises > 3000.0]
-        if late.size == 0:
-            raise SpiceError(f"calibration: {name} does not run")
-        first[name] = (late[0] - clock_rise) % decks.CLOCK_PERIOD_PS
-    return first
-
-
-def measure_aperture(run, clocks, clock_rise):
-    """Sampling instant after the slicer's clock: an input step swept across the third clock edge.
-
-    A first run with the step held off finds that edge at the slicer, whose delay from the bench
-    clock differs a lot between corners; the sweep then straddles it.
-    """
-    late = clock_rise + 20 * decks.CLOCK_PERIOD_PS
-    run.spice("aperture_edge", decks.aperture_deck(clocks, run.vdd, [late], "aperture_edge"))
-    t, v = measure.read_wrdata(run.path("aperture_edge0"), ["ck", "q"])
-    rises = crossings(t * 1e12, v["ck"], run.vdd / 2)
-    edge = rises[rises > clock_rise + 1.5 * decks.CLOCK_PERIOD_PS][0]
-
-    steps = [edge - 150 + 10 * k for k in range(31)]
-    run.spice("aperture", decks.aperture_deck(clocks, run.vdd, steps, "aperture"))
-    results = []
-    for index, step in enumerate(steps):
-        t, v = measure.read_wrdata(run.path(f"aperture{index}"), ["ck", "q"])
-        t, ck, q = t * 1e12, v["ck"], v["q"]
-        rises = crossings(t, ck, run.vdd / 2)
-        sampled = rises[np.argmin(abs(rises - edge))]
-        decided = np.interp(sampled + 500, t, q) > run.vdd / 2
-        results.append((step - sampled, decided))
-    # the step moves the input from low to high: the decision is high while the step comes before sampling
-    highs = [offset for offset, decided in results if decided]
-    lows = [offset for offset, decided in results if not decided]
-    if not highs or not lows or max(highs) > min(lows):
-        raise SpiceError(f"aperture: no single change of decision over the sweep ({results})")
-    return 0.5 * (max(highs) + min(lows))
-
-
-def measure_tap_timing(run, clocks, clock_rise):
-    """Delay and rise of each tap's step on the odd summer after the clock edge that decided it.
-
-    The flip comes four clock periods after the clocks start, so that the decision before it has
-    reached tap 3 through the deserialiser's flip-flops and the latch's power-up state has gone.
-    """
-    even_edge = clock_rise + 4 * decks.CLOCK_PERIOD_PS
-    flips = [("e", even_edge - UI / 2, 1), ("o", even_edge + UI / 2, 2), ("e", even_edge - UI / 2, 3)]
-    run.spice("tapstep", decks.tap_step_deck(clocks, run.vdd, flips, "tapstep"))
-    delays, rises = [], []
-    for index, (slicer, flip_ps, tap) in enumerate(flips):
-        t, v = measure.read_wrdata(run.path(f"tapstep{index}"), ["ck", "ckb", "sp", "sn"])
-        t = t * 1e12
-        edges = crossings(t, v["ck"] if slicer == "e" else v["ckb"], run.vdd / 2)
-        deciding = edges[edges > flip_ps][0]
-        out = (v["sp"] - v["sn"]) * 1e3
-        before = np.median(out[(t > deciding - 300) & (t < deciding)])
-        after = np.median(out[t > t[-1] - 300])
-        if abs(after - before) < 20:
-            raise SpiceError(f"tapstep: tap {tap} made no step ({after - before:.1f} mV)")
-        share = (out - before) / (after - before)
-        late = t > deciding
-        t10 = crossings(t[late], share[late], 0.1, rising=True)[0]
-        t50 = crossings(t[late], share[late], 0.5, rising=True)[0]
-        t90 = crossings(t[late], share[late], 0.9, rising=True)[0]
-        delays.append(t50 - deciding)
-        rises.append(t90 - t10)
-    return delays, rises
-
-
 # lane run
 
 def lane_run(run, codes, clocks, bits):
     driver = stimulus.driver_lines(bits, T0_PS, "txp", "txn")
     stop = T0_PS + (len(bits) + 2) * UI
-    run.spice("lane", decks.lane_deck(codes, driver, clocks, ROOT, POR_RELEASE_PS, stop, "lane.txt"))
+    run.spice("lane", decks.lane_deck(codes, driver, clocks, ROOT, POR_RELEASE_PS, stop, "lane.txt"),
+              bypass=False)
     names = decks.LANE_ANALOG + decks.LANE_DIGITAL + ["i(vdd)"]
     t, v = measure.read_wrdata(run.path("lane.txt"), names)
     return t * 1e12, v
@@ -222,21 +54,9 @@ def main():
     clocks, clock_rise = clock_text()
     print(f"lane: corner {run.corner}, {run.vdd} V, {run.temp} C; measuring the blocks")
 
-    blocks = {"corner": run.corner, "vdd": run.vdd, "temp": run.temp, "bit_rate": 1.6e9,
-              "bench": {"t0_ps": T0_PS, "clock_i_rise_ps": clock_rise}}
-    blocks.update(measure_ac(run, decks.Codes()))
-    blocks["taps"] = measure_taps(run)
-    small = measure_pi(run, clocks, clock_rise)
-    lane_clocks = measure_calibration(run, clocks, clock_rise)
-    shift = ((lane_clocks["ckd"] - small[0] + decks.CLOCK_PERIOD_PS / 2) % decks.CLOCK_PERIOD_PS
-             - decks.CLOCK_PERIOD_PS / 2)
-    blocks["pi"] = {"data_ck_ps": (small + shift).tolist()}
-    blocks["clock_skew_ps"] = {"edge": lane_clocks["cke"] - lane_clocks["ckd"],
-                               "error": lane_clocks["ckr"] - lane_clocks["ckd"]}
-    blocks["slicer"] = {"trim_mv_per_code": 4.0, "aperture_ps": measure_aperture(run, clocks, clock_rise)}
-    delays, rises = measure_tap_timing(run, clocks, clock_rise)
-    blocks["tap_delay_ps"], blocks["tap_rise_ps"] = delays, rises
+    blocks = block_measurements.measure_blocks(run, T0_PS)
     (run.dir / "blocks.json").write_text(json.dumps(blocks, indent=1))
+    block_measurements.report(blocks)
 
     lane = Lane.from_blocks(blocks, channel_model.load())
     codes, trace = adapt(lane, seed=1)

@@ -120,6 +120,72 @@ def supplies(por_release_ps=None, node="vdd"):
 
 SUMMER_CODE_PINS = tap_pins(1) + tap_pins(2) + tap_pins(3)
 
+# summer output resistance, the source of every slicer input in the lane
+SUMMER_OHM = 840
+
+# gain codes measured away from the corner's own supply and temperature
+GRID_GAINS = (0, 5, 10, 15)
+MUTE_GAIN = 8
+
+# trim codes whose threshold shift the model interpolates, with code 0 as reference
+TRIM_CODES = (-32, -8, 0, 8, 32)
+
+AC_NODES = ["padp", "padn", "srcp", "srcn", "vgap", "vgan", "sep", "sen", "sop", "son"]
+
+
+class Pins:
+    """Bench levels at a deck's digital pins and the control lines that change them.
+
+    Every pin is a DC source named after its net, so alter can reach it, and a high pin sits at
+    the supply in force. point() moves the deck to another supply and temperature, and keeps the
+    high pins on the new supply.
+    """
+
+    def __init__(self, levels):
+        self.levels = dict(levels)
+        self.vdd = None
+
+    def sources(self):
+        return pin_sources(self.levels)
+
+    def point(self, vdd, temp):
+        self.vdd = vdd
+        return [f"option temp={temp:g}", f"alter Vdd dc = {vdd:g}"] + [
+            f"alter Vpin_{net} dc = {vdd:g}" for net, level in sorted(self.levels.items()) if level]
+
+    def set(self, changes):
+        lines = []
+        for net, level in changes.items():
+            if net not in self.levels:
+                raise KeyError(f"deck has no pin {net}")
+            if self.levels[net] != level:
+                lines.append(f"alter Vpin_{net} dc = {self.vdd if level else 0:g}")
+                self.levels[net] = level
+        return lines
+
+
+def gain_levels(code):
+    return {f"g{i}": w for i, w in enumerate(gain_wires(code))}
+
+
+def tap_levels(tap, code):
+    return dict(zip(tap_pins(tap), tap_wires(code)))
+
+
+def decision_levels(tap, level):
+    return {f"d{tap}p": level, f"d{tap}n": 1 - level}
+
+
+def offset_levels(prefix, code):
+    return {f"{prefix}{6 - i}": w for i, w in enumerate(offset_wires(code))}
+
+
+def pi_levels(prefix, code):
+    wires = pi_wires(code)
+    levels = {f"{prefix}c{j}": w for j, w in enumerate(wires[:16])}
+    levels[f"{prefix}si"], levels[f"{prefix}sq"] = wires[16], wires[17]
+    return levels
+
 
 def summer_instance(name, inputs, outputs, decisions, ibias):
     """rx_summer with its taps wired to the bench's code pins t1s, t1c0 and so on."""
@@ -127,173 +193,355 @@ def summer_instance(name, inputs, outputs, decisions, ibias):
     return f"X{name} " + " ".join(pins) + " rx_summer"
 
 
-def ac_deck(codes, vdd, out_file):
+def bias_instance(taps, name="Xbias"):
+    """rx_bias with the named outputs wired and the rest left to their own diode loads.
+
+    Every output is the same 25 uA mirror, so a deck may take any of them for any block.
+    """
+    names = ["ib_vga", "ib_sum0", "ib_sum1", "ib_pi0", "ib_pi1", "ib_pi2", "ib_cb0", "ib_cb1", "ib_cb2"]
+    names += [f"ib_dac{i}" for i in range(6)]
+    nets = [taps.get(name_, f"nc_{name[1:]}_{name_}") for name_ in names]
+    return f"{name} vref " + " ".join(nets) + " vdd 0 rx_bias"
+
+
+def echo(tag, *values):
+    """Control lines that print tag and values (vector names) on one log line."""
+    lets = [f"let echo_{i} = {value}" for i, value in enumerate(values)]
+    return lets + [f'echo "{tag} ' + " ".join(f"$&echo_{i}" for i in range(len(values))) + '"']
+
+
+def ac_deck(points, out_prefix):
     """The analog path (termination, VGA, both summers, six slicers as load) with the clocks low and the
     tap decisions held; pads driven differentially through 50 ohm a side; one AC run a gain code.
 
-    The clocked blocks stay out of this deck: their latches and flip-flops give the whole lane no
-    unique operating point to linearise about.
+    The first point gets every gain code and the muted VGA at MUTE_GAIN, the others GRID_GAINS. Each
+    point prints the common modes at the VGA and summer outputs from its operating point. The clocked
+    blocks stay out of this deck: their latches and flip-flops give the whole lane no unique operating
+    point to linearise about. The load slicers share one trim DAC at code zero, which holds their trim
+    gates at the level the lane's DACs give them.
     """
-    levels = code_levels(codes)
-    levels = {net: level for net, level in levels.items() if net[0] in "gmt"}
-    alters = []
-    for gain in range(16):
-        wires = gain_wires(gain)
-        step = [f"alter Vpin_g{i} dc = {vdd if w else 0}" for i, w in enumerate(wires)]
-        alters.append("\n".join(step) + f"\nac dec 25 1e7 3e10\nwrdata {out_file}.g{gain} "
-                      "v(padp) v(padn) v(srcp) v(srcn) v(vgap) v(vgan) v(sep) v(sen) v(sop) v(son)")
-    slicers = [("de", "sep", "sen"), ("re", "sep", "sen"), ("do", "sop", "son"), ("ro", "sop", "son"),
-               ("ee", "vgap", "vgan"), ("eo", "vgap", "vgan")]
+    pins = Pins({**gain_levels(MUTE_GAIN), "mute": 0,
+                 **{pin: 0 for pin in SUMMER_CODE_PINS},
+                 **decision_levels(1, 1), **decision_levels(2, 1), **decision_levels(3, 1)})
     lines = [
-        bias_instance({"ib_vga": "ib_vga", "ib_sum0": "ib_sum0", "ib_sum1": "ib_sum1"}
-                      | {f"ib_dac{i}": f"ib_dac{i}" for i in range(6)}),
+        bias_instance({"ib_vga": "ib_vga", "ib_sum0": "ib_sum0", "ib_sum1": "ib_sum1", "ib_dac0": "ib_dac0"}),
         "Xfront padp padn inp inn cm vdd 0 rx_frontend",
         "Xvga inp inn cm vgap vgan " + " ".join(f"g{i}" for i in range(15)) + " mute ib_vga vdd 0 rx_vga",
         summer_instance("sum_e", ["vgap", "vgan"], ["sep", "sen"], ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"],
                         "ib_sum0"),
         summer_instance("sum_o", ["vgap", "vgan"], ["sop", "son"], ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"],
                         "ib_sum1"),
+        "Xtrim 0 0 0 0 0 0 0 trp trn ib_dac0 vdd 0 rx_trimdac",
     ]
-    for index, (name, p, n) in enumerate(slicers):
-        lines.append(f"Xtrim_{name} 0 0 0 0 0 0 0 tr_{name}_p tr_{name}_n ib_dac{index} vdd 0 rx_trimdac")
-        lines.append(f"Xsl_{name} {p} {n} tr_{name}_p tr_{name}_n 0 q_{name} qb_{name} b_{name} bb_{name} "
-                     "vdd 0 rx_slicer")
+    for name, p, n in (("de", "sep", "sen"), ("re", "sep", "sen"), ("do", "sop", "son"),
+                       ("ro", "sop", "son"), ("ee", "vgap", "vgan"), ("eo", "vgap", "vgan")):
+        lines.append(f"Xsl_{name} {p} {n} trp trn 0 q_{name} qb_{name} b_{name} bb_{name} vdd 0 rx_slicer")
     lines += [
         "Cw_vgap vgap 0 25f", "Cw_vgan vgan 0 25f",
         "Cw_sep sep 0 10f", "Cw_sen sen 0 10f", "Cw_sop sop 0 10f", "Cw_son son 0 10f",
-        supplies(), pin_sources(levels),
-        "Vpin_d1p d1p 0 dc {vdd}", "Vpin_d1n d1n 0 dc 0", "Vpin_d2p d2p 0 dc {vdd}",
-        "Vpin_d2n d2n 0 dc 0", "Vpin_d3p d3p 0 dc {vdd}", "Vpin_d3n d3n 0 dc 0",
+        supplies(), pins.sources(),
         "Vsp srcp_dc 0 dc 1.2 ac 0.5", "Vsn srcn_dc 0 dc 1.2 ac -0.5",
         "Rsp srcp_dc srcp 0.001", "Rsn srcn_dc srcn 0.001",
         "Rdp srcp padp 50", "Rdn srcn padn 50",
     ]
-    return "\n".join(lines) + "\n.control\n" + "\n".join(alters) + "\n.endc\n"
+    control = []
+    saves = " ".join(f"v({node})" for node in AC_NODES)
+    for index, (vdd, temp) in enumerate(points):
+        control += pins.point(vdd, temp)
+        control += ["op"] + echo(f"accm {index}", "(v(vgap) + v(vgan)) / 2", "(v(sep) + v(sen)) / 2",
+                                 "(v(sop) + v(son)) / 2")
+        for gain in range(16) if index == 0 else GRID_GAINS:
+            control += pins.set(gain_levels(gain))
+            control += ["ac dec 10 1e7 3e10", f"wrdata {out_prefix}.p{index}.g{gain} {saves}"]
+        if index == 0:
+            control += pins.set({**gain_levels(MUTE_GAIN), "mute": 1})
+            control += ["ac dec 10 1e7 3e10", f"wrdata {out_prefix}.p0.mute {saves}"]
+            control += pins.set({"mute": 0})
+    return "\n".join(lines) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def tap_dc_deck(vdd):
-    """One summer with its two slicers as load; every tap code with the decision at 1 and at 0."""
+def tap_dc_deck(points, input_cm, corner_states, grid_states, update_code=8):
+    """One summer with its two slicers as load, its input at the VGA's common mode at each point; the
+    output at each listed (tap, code) with the decision at 1 and at 0.
+
+    At the first point a short transient then adds one cell to each tap in turn (the wires t1c, t2c
+    and t3c at update_code), for the time a tap takes to follow its code.
+    """
     decisions = ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"]
-    sources = [f"Vpin_{p} {p} 0 dc 0" for p in SUMMER_CODE_PINS + decisions]
+    pins = Pins({**{pin: 0 for pin in SUMMER_CODE_PINS}, **decision_levels(1, 1), **decision_levels(2, 1),
+                 **decision_levels(3, 1)})
+    stepped = [f"t{tap}c{update_code}" for tap in (1, 2, 3)]
+    step_at = [0.4, 1.6, 2.8]
+    sources = []
+    for net, level in sorted(pins.levels.items()):
+        if net in stepped:
+            start = step_at[stepped.index(net)]
+            sources.append(f"Vpin_{net} {net} 0 dc 0 pwl(0 0 {start}n 0 {start + 0.05:.2f}n {{vdd}})")
+        else:
+            sources.append(f"Vpin_{net} {net} 0 dc {{{'vdd' if level else '0'}}}")
     body = [
         bias_instance({"ib_sum0": "ib"}),
         summer_instance("sum", ["vinp", "vinn"], ["sp", "sn"], decisions, "ib"),
         "Xload1 sp sn 0 0 0 q1 qb1 b1 bb1 vdd 0 rx_slicer",
         "Xload2 sp sn 0 0 0 q2 qb2 b2 bb2 vdd 0 rx_slicer",
+        "Cw_sp sp 0 10f", "Cw_sn sn 0 10f",
         supplies(), "\n".join(sources),
         "Vinp vinp 0 dc 1.4", "Vinn vinn 0 dc 1.4",
     ]
     control = []
-    for tap in (1, 2, 3):
-        for code in range(-15, 16):
-            for name, w in zip(tap_pins(tap), tap_wires(code)):
-                control.append(f"alter Vpin_{name} dc = {vdd if w else 0}")
+    for index, (vdd, temp) in enumerate(points):
+        control += pins.point(vdd, temp)
+        control += [f"alter Vinp dc = {input_cm[index]:.6f}", f"alter Vinn dc = {input_cm[index]:.6f}"]
+        for tap, code in corner_states if index == 0 else grid_states:
+            changes = {pin: 0 for pin in SUMMER_CODE_PINS}
+            changes.update(tap_levels(tap, code))
+            control += pins.set(changes)
             for level in (1, 0):
-                control.append(f"alter Vpin_d{tap}p dc = {vdd if level else 0}")
-                control.append(f"alter Vpin_d{tap}n dc = {0 if level else vdd}")
-                control.append("op")
-                control.append("let delta = v(sp) - v(sn)")
-                control.append('echo "tapdc $&delta"')
-        for name in tap_pins(tap):
-            control.append(f"alter Vpin_{name} dc = 0")
-        control.append(f"alter Vpin_d{tap}p dc = 0")
-        control.append(f"alter Vpin_d{tap}n dc = 0")
+                control += pins.set(decision_levels(tap, level))
+                control += ["op"] + echo(f"tapdc {index} {tap} {code} {level}", "v(sp) - v(sn)")
+            control += pins.set(decision_levels(tap, 1))
+        if index == 0:
+            # the stepped wires follow their PWL in the transient, so their DC levels are dropped
+            changes = {pin: 0 for pin in SUMMER_CODE_PINS}
+            for tap in (1, 2, 3):
+                changes.update(tap_levels(tap, update_code))
+            changes.update({net: 0 for net in stepped})
+            control += pins.set(changes)
+            control += ["tran 5p 4n", "wrdata tapupdate.txt v(sp) v(sn) " + " ".join(f"v({net})" for net in stepped)]
     return "\n".join(body) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def bias_instance(taps):
-    """rx_bias with the named outputs wired and the rest left to their own diode loads."""
-    names = ["ib_vga", "ib_sum0", "ib_sum1", "ib_pi0", "ib_pi1", "ib_pi2", "ib_cb0", "ib_cb1", "ib_cb2"]
-    names += [f"ib_dac{i}" for i in range(6)]
-    nets = [taps.get(name, f"nc_{name}") for name in names]
-    return "Xbias vref " + " ".join(nets) + " vdd 0 rx_bias"
+def slicer_loads(name):
+    """The lane's load on a slicer's outputs: the other half's tap-1 pair and wire, the deserialiser input."""
+    return "\n".join([f"Cw_{name}_q q_{name} 0 15f", f"Cw_{name}_qb qb_{name} 0 15f",
+                      f"Cw_{name}_b b_{name} 0 10f", f"Cw_{name}_bb bb_{name} 0 10f"])
 
 
-def pi_deck(clock_text, vdd, out_prefix):
-    """One interpolator and clock buffer with two slicers and the estimated deserialiser load; a short run a code."""
-    code_pins = [f"c{j}" for j in range(16)] + ["si", "sq"]
-    lines = [
-        bias_instance({"ib_pi0": "ib_pi", "ib_cb0": "ib_cb"}),
-        "Xpi ckip ckin ckqp ckqn " + " ".join(code_pins) + " pp pn ib_pi vdd 0 rx_pi",
-        "Xcb pp pn ck ckb ib_cb vdd 0 rx_clkbuf",
-        "Xload_e sl_p sl_n 0 0 ck q1 qb1 b1 bb1 vdd 0 rx_slicer",
-        "Xload_o sl_p sl_n 0 0 ckb q2 qb2 b2 bb2 vdd 0 rx_slicer",
-        "Vsl_p sl_p 0 dc 1.4", "Vsl_n sl_n 0 dc 1.4",
-        "Cdes_ck ck 0 80f $ three deserialisers, the divider and wire, estimated",
-        "Cdes_ckb ckb 0 80f $ estimated as above",
-        supplies(), clock_text,
-    ] + [f"Vpin_{p} {p} 0 dc 0" for p in code_pins]
+def data_clock_load(ck, ckb, inputs, trim, tag=""):
+    """What the data clock buffer drives in the lane: both data slicers, the deserialisers' and the
+    divider's clock pins (rx_ckload stands for them in the lane too) and the wire."""
+    p, n = inputs
+    return "\n".join([
+        f"Xsl_e{tag} {p} {n} {trim[0]} {trim[1]} {ck} q_e{tag} qb_e{tag} b_e{tag} bb_e{tag} vdd 0 rx_slicer",
+        f"Xsl_o{tag} {p} {n} {trim[0]} {trim[1]} {ckb} q_o{tag} qb_o{tag} b_o{tag} bb_o{tag} vdd 0 rx_slicer",
+        slicer_loads(f"e{tag}"), slicer_loads(f"o{tag}"),
+        f"Xld{tag} {ck} {ckb} 0 rx_ckload",
+        f"Cw_{ck} {ck} 0 20f $ wire to two slicers, three deserialisers and the divider, as in rx_lane",
+        f"Cw_{ckb} {ckb} 0 20f",
+    ])
+
+
+def trim_deck(points, input_cm, corner_span_mv=250.0, corner_cycles=11, grid_cycles=6):
+    """Slicers behind their own trim DACs at TRIM_CODES, each input searched for its threshold.
+
+    One transient a point runs a successive approximation: the control section pauses it after every
+    decision, halves each slicer's bracket by its decision and moves the input for the next clock
+    edge while the slicers precharge. The clock comes from a 50 ohm pulse through two inverters like
+    the clock buffer's last stages, so it starts low and every slicer starts precharged. Every slicer
+    is driven from the summer's output resistance at the summer's common mode. At the first point
+    each bracket spans +-corner_span_mv, and later points search 3 mV and 12 % either side of the
+    first point's thresholds. Prints "trim POINT SLICER LOW HIGH" in volts for each point.
+    """
+    count = len(TRIM_CODES)
+    levels = {}
+    for i, code in enumerate(TRIM_CODES):
+        levels.update(offset_levels(f"o{i}_", code))
+    pins = Pins(levels)
+    lines = [bias_instance({f"ib_dac{i}": f"ib{i}" for i in range(count)}),
+             "Vclk sclk 0 pulse(0 {vdd} 0.2n 100p 100p 525p 1.25n)", "Rclk sclk ck0 50",
+             "XMc1n ck1 ck0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "XMc1p ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "XMc2n ck ck1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2",
+             "XMc2p ck ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2",
+             "Cw_ck ck 0 20f"]
+    for i in range(count):
+        wires = " ".join(f"o{i}_{bit}" for bit in range(6, -1, -1))
+        lines += [f"Xtrim{i} {wires} trp{i} trn{i} ib{i} vdd 0 rx_trimdac",
+                  f"Xsl{i} inp{i} inn{i} trp{i} trn{i} ck q_{i} qb_{i} b_{i} bb_{i} vdd 0 rx_slicer",
+                  slicer_loads(str(i)),
+                  f"Vinp{i} sinp{i} 0 dc 1.4", f"Vinn{i} sinn{i} 0 dc 1.4",
+                  f"Rinp{i} sinp{i} inp{i} {SUMMER_OHM}", f"Rinn{i} sinn{i} inn{i} {SUMMER_OHM}",
+                  f"Cw_inp{i} inp{i} 0 10f", f"Cw_inn{i} inn{i} 0 10f"]
+    lines += [supplies(), pins.sources()]
+
+    # each decision is read 700 ps after its clock edge, while the clock is low
+    def read_at(cycle):
+        return f"{0.95 + 1.25 * cycle:.2f}n"
+
+    def move_inputs(cm, middles):
+        lines = []
+        for i, middle in enumerate(middles):
+            lines += [f"let inp = {cm:.6f} + ({middle}) / 2", f"let inn = {cm:.6f} - ({middle}) / 2",
+                      f"alter Vinp{i} dc = $&inp", f"alter Vinn{i} dc = $&inn"]
+        return lines
+
     control = []
-    for code in range(64):
-        for pin, w in zip(code_pins, pi_wires(code)):
-            control.append(f"alter Vpin_{pin} dc = {vdd if w else 0}")
-        control.append(f"tran {TRAN_STEP_PS}p 3.2n")
-        control.append(f"wrdata {out_prefix}{code} v(ck)")
+    for index, (vdd, temp) in enumerate(points):
+        cycles = corner_cycles if index == 0 else grid_cycles
+        cm = input_cm[index]
+        if index == 0:
+            centres = ["0"] * count
+            spans = [f"{corner_span_mv * 1e-3:g}"] * count
+        else:
+            centres = [f"$first{i}" for i in range(count)]
+            spans = [f"(3e-3 + 0.12 * abs($first{i}))" for i in range(count)]
+        control += pins.point(vdd, temp)
+        control += move_inputs(cm, centres)
+        control += [f"stop when time > {read_at(0)}", f"tran 10p {read_at(cycles - 1)}",
+                    f"let lo = vector({count})", f"let hi = vector({count})"]
+        for i, (centre, span) in enumerate(zip(centres, spans)):
+            control += [f"let lo[{i}] = {centre} - {span}", f"let hi[{i}] = {centre} + {span}"]
+        for cycle in range(cycles):
+            control += ["let mid = (lo + hi) / 2", "let last = length(time) - 1"]
+            for i in range(count):
+                # a one means the input was above the threshold
+                control += [f"if v(q_{i})[last] > {vdd / 2:g}", f"let hi[{i}] = mid[{i}]", "else",
+                            f"let lo[{i}] = mid[{i}]", "end"]
+            if cycle < cycles - 1:
+                control += ["let mid = (lo + hi) / 2"]
+                control += move_inputs(cm, [f"mid[{i}]" for i in range(count)])
+                control += ["delete all"]
+                if cycle < cycles - 2:
+                    control += [f"stop when time > {read_at(cycle + 1)}"]
+                control += ["resume"]
+        if index == 0:
+            control += [f"let first{i} = (lo[{i}] + hi[{i}]) / 2" for i in range(count)]
+            control += [f'set first{i} = "$&first{i}"' for i in range(count)]
+        for i in range(count):
+            control += echo(f"trim {index} {i}", f"lo[{i}]", f"hi[{i}]")
+        control += ["destroy all"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def aperture_deck(clock_text, vdd, step_ps, out_file):
-    """One slicer behind its clock buffer; the input steps from -20 to +20 mV at tstep, moved by alterparam."""
-    lines = [
-        bias_instance({"ib_cb0": "ib_cb", "ib_dac0": "ib_dac"}),
-        "Xcb ckip ckin ck ckb ib_cb vdd 0 rx_clkbuf",
-        "Xtrim 0 0 0 0 0 0 0 trp trn ib_dac vdd 0 rx_trimdac",
-        "Xsl inp inn trp trn ck q qb b bb vdd 0 rx_slicer",
-        "Xdummy inp inn trp trn ckb q2 qb2 b2 bb2 vdd 0 rx_slicer",
-        f".param tstep={step_ps[0]}p",
-        "Vinp inp_s 0 pwl(0 1.39 {tstep} 1.39 {tstep+5p} 1.41)",
-        "Vinn inn_s 0 pwl(0 1.41 {tstep} 1.41 {tstep+5p} 1.39)",
-        "Rinp inp_s inp 50", "Rinn inn_s inn 50",
-        supplies(), clock_text,
-    ]
-    control = []
-    for index, step in enumerate(step_ps):
-        control += [f"alterparam tstep={step}p", "reset", "tran 5p 5n",
-                    f"wrdata {out_file}{index} v(ck) v(q)"]
+def trim_settling_deck(code, input_cm, out_file, step_ns=1.0, stop_ns=60.0):
+    """One trim DAC with its slicer as load, its code stepped from zero to code by the logic's wires."""
+    sources = []
+    for net, level in sorted(offset_levels("c", code).items()):
+        if level:
+            sources.append(f"Vpin_{net} {net} 0 pwl(0 0 {step_ns:g}n 0 {step_ns + 0.1:g}n {{vdd}})")
+        else:
+            sources.append(f"Vpin_{net} {net} 0 dc 0")
+    wires = " ".join(f"c{bit}" for bit in range(6, -1, -1))
+    lines = [bias_instance({"ib_dac0": "ib"}),
+             f"Xtrim {wires} trp trn ib vdd 0 rx_trimdac",
+             "Xsl inp inn trp trn 0 q_s qb_s b_s bb_s vdd 0 rx_slicer", slicer_loads("s"),
+             f"Vinp inp 0 dc {input_cm:.6f}", f"Vinn inn 0 dc {input_cm:.6f}",
+             supplies()] + sources
+    control = [f"tran 50p {stop_ns:g}n", f"wrdata {out_file} v(trp) v(trn)"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def tap_step_deck(clock_text, vdd, flips, out_file):
-    """Both data slicers, the data deserialiser and the odd summer; one slicer input flips once, one tap enabled.
+def pwl_pin(net, changes, vdd_param="vdd"):
+    """A code pin driven as the logic drives it: (time_ps, level) changes with 50 ps edges."""
+    level = changes[0][1]
+    points = [f"0 {{{vdd_param if level else 0}}}"]
+    for time_ps, new in changes[1:]:
+        if new != level:
+            points += [f"{time_ps:.1f}p {{{vdd_param if level else 0}}}",
+                       f"{time_ps + 50:.1f}p {{{vdd_param if new else 0}}}"]
+            level = new
+    return f"Vpin_{net} {net} 0 pwl({' '.join(points)})"
 
-    flips gives (slicer, time_ps, tap) for each run: the slicer whose input changes sign and the tap that is
-    enabled at code 15 on the odd summer, so the odd summer's output steps once.
+
+def pi_deck(clock_text, points, input_cm, change_ps, table_stop_ps, grid_stop_ps, out_prefix):
+    """One interpolator, clock buffer and data-clock load; at the first point its code steps 0, 1, ... 63
+    by the logic's wires at the times change_ps, one wire a step, and later points run only while it
+    still holds code 0. The clocks start at their midpoints. The load slicers' trim gates sit at their
+    input level, since only their clock pins matter here.
+    """
+    if len(change_ps) != 63:
+        raise ValueError(f"{len(change_ps)} code changes given, 63 expected")
+    schedule = [0.0] + list(change_ps)
+    names = [f"c{j}" for j in range(16)] + ["si", "sq"]
+    sources = [pwl_pin(net, [(time_ps, pi_wires(code)[wire]) for code, time_ps in enumerate(schedule)])
+               for wire, net in enumerate(names)]
+    lines = [bias_instance({"ib_pi0": "ib_pi", "ib_cb0": "ib_cb"}),
+             "Vsl_p slp 0 dc 1.4", "Vsl_n sln 0 dc 1.4",
+             "Xpi ckip ckin ckqp ckqn " + " ".join(names) + " pp pn ib_pi vdd 0 rx_pi",
+             "Xcb pp pn ck ckb ib_cb vdd 0 rx_clkbuf",
+             data_clock_load("ck", "ckb", ("slp", "sln"), ("slp", "sln")),
+             supplies(), clock_text] + sources
+    control = []
+    for index, (vdd, temp) in enumerate(points):
+        # the code pins follow their PWL, so only the supply and temperature move here
+        control += [f"option temp={temp:g}", f"alter Vdd dc = {vdd:g}",
+                    f"alter Vsl_p dc = {input_cm[index]:.6f}", f"alter Vsl_n dc = {input_cm[index]:.6f}",
+                    f"tran {2 * TRAN_STEP_PS}p {table_stop_ps if index == 0 else grid_stop_ps:.0f}p",
+                    f"wrdata {out_prefix}.p{index} v(ck)", "destroy all"]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+
+
+def aperture_deck(clock_text, vdd, input_cm, edge_window_ps, trials=7, span_ps=150.0):
+    """The data slicer behind its clock buffer with the lane's data-clock load; its input steps from
+    -10 to +10 mV and the step is bisected against the second clock edge in edge_window_ps.
+
+    A first run with the step held off finds that edge. Prints "aperture EDGE LOW HIGH" in seconds:
+    the sampling instant lies between edge + LOW and edge + HIGH.
+    """
+    lines = [bias_instance({"ib_cb0": "ib_cb", "ib_dac0": "ib_dac"}),
+             "Xcb ckip ckin ck ckb ib_cb vdd 0 rx_clkbuf",
+             "Xtrim 0 0 0 0 0 0 0 trp trn ib_dac vdd 0 rx_trimdac",
+             data_clock_load("ck", "ckb", ("inp", "inn"), ("trp", "trn")),
+             ".param tstep=1u",
+             f"Vinp inp_s 0 pwl(0 {input_cm - 0.005:.6f} {{tstep}} {input_cm - 0.005:.6f} {{tstep+5p}} {input_cm + 0.005:.6f})",
+             f"Vinn inn_s 0 pwl(0 {input_cm + 0.005:.6f} {{tstep}} {input_cm + 0.005:.6f} {{tstep+5p}} {input_cm - 0.005:.6f})",
+             "Rinp inp_s inp 50", "Rinn inn_s inn 50",
+             supplies(), clock_text]
+    low, high = edge_window_ps
+    control = [f"tran {TRAN_STEP_PS}p {high * 1e-3 + 0.6:.3f}n",
+               f"meas tran edge when v(ck)={vdd / 2:g} rise=1 from={low:.0f}p to={high:.0f}p",
+               'set edge_s = "$&edge"', "destroy", "setplot const", "let edge = $edge_s",
+               f"let lo = {-span_ps * 1e-12:.4e}", f"let hi = {span_ps * 1e-12:.4e}", f"repeat {trials}",
+               "let mid = (lo + hi) / 2", "let at = edge + mid", "let stop = edge + 5e-10",
+               "alterparam tstep = $&at", "reset", "tran 5p $&stop",
+               "let decided = v(q_e)[length(time) - 1]", 'set decided_s = "$&decided"',
+               "destroy", "setplot const", "let decided = $decided_s",
+               # a one means the input had already risen at the sampling instant
+               f"if decided > {vdd / 2:g}", "let lo = mid", "else", "let hi = mid", "end", "end"]
+    control += echo("aperture", "edge", "lo", "hi")
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+
+
+def tap_step_deck(clock_text, even_flip_ps, odd_flip_ps, stop_ps, out_file):
+    """Both data slicers, the data deserialiser and the odd summer with taps 1, 2 and 3 at code 15.
+
+    The even slicer's input changes sign once at even_flip_ps, which steps tap 1 and, three bits on,
+    tap 3 of the odd summer; the odd slicer's input changes sign at odd_flip_ps, which steps tap 2.
     """
     lines = [
         bias_instance({"ib_sum1": "ib_sum", "ib_cb0": "ib_cb", "ib_dac0": "ib_dac0", "ib_dac1": "ib_dac1"}),
         "Xcb ckip ckin ck ckb ib_cb vdd 0 rx_clkbuf",
+        "Cw_ck ck 0 20f $ wire to two slicers, three deserialisers and the divider, as in rx_lane",
+        "Cw_ckb ckb 0 20f",
+        "Cdes_ck ck 0 30f $ clock pins of the other two deserialisers, estimated as half of rx_ckload",
+        "Cdes_ckb ckb 0 30f",
         "Xtrim_e 0 0 0 0 0 0 0 tep ten ib_dac0 vdd 0 rx_trimdac",
         "Xtrim_o 0 0 0 0 0 0 0 top ton ib_dac1 vdd 0 rx_trimdac",
         "Xsl_e ep en tep ten ck dq_e dqb_e db_e dbb_e vdd 0 rx_slicer",
         "Xsl_o op on top ton ckb dq_o dqb_o db_o dbb_o vdd 0 rx_slicer",
+        "Cw_dbe db_e 0 10f", "Cw_dbo db_o 0 10f",
         "Xdes db_e db_o ck ckb ck4 q0 q1 q2 q3 q4 q5 q6 q7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd 0 rx_deser",
         "Xdiv ck vdd ck4 ck8 vdd 0 rx_clkdiv",
         summer_instance("sum", ["vinp", "vinn"], ["sp", "sn"], ["dq_e", "dqb_e", "t2o", "t2ob", "t3o", "t3ob"],
                         "ib_sum"),
         "Xload1 sp sn 0 0 0 l1 lb1 lbb1 lbbb1 vdd 0 rx_slicer",
         "Xload2 sp sn 0 0 0 l2 lb2 lbb2 lbbb2 vdd 0 rx_slicer",
+        "Cw_sp sp 0 10f", "Cw_sn sn 0 10f",
+        "Cw_dqe dq_e 0 15f", "Cw_dqbe dqb_e 0 15f", "Cw_t2o t2o 0 15f", "Cw_t2ob t2ob 0 15f",
+        "Cw_t3o t3o 0 15f", "Cw_t3ob t3ob 0 15f",
         "Vinp vinp 0 dc 1.4", "Vinn vinn 0 dc 1.4",
-        ".param te=1u to=1u",
-        "Vep ep 0 pwl(0 1.38 {te} 1.38 {te+20p} 1.42)",
-        "Ven en 0 pwl(0 1.42 {te} 1.42 {te+20p} 1.38)",
-        "Vop op 0 pwl(0 1.38 {to} 1.38 {to+20p} 1.42)",
-        "Von on 0 pwl(0 1.42 {to} 1.42 {to+20p} 1.38)",
+        f"Vep ep 0 pwl(0 1.38 {even_flip_ps:.1f}p 1.38 {even_flip_ps + 20:.1f}p 1.42)",
+        f"Ven en 0 pwl(0 1.42 {even_flip_ps:.1f}p 1.42 {even_flip_ps + 20:.1f}p 1.38)",
+        f"Vop op 0 pwl(0 1.38 {odd_flip_ps:.1f}p 1.38 {odd_flip_ps + 20:.1f}p 1.42)",
+        f"Von on 0 pwl(0 1.42 {odd_flip_ps:.1f}p 1.42 {odd_flip_ps + 20:.1f}p 1.38)",
         supplies(), clock_text,
-    ] + [f"Vpin_{p} {p} 0 dc 0" for p in SUMMER_CODE_PINS]
-    control = []
-    for index, (slicer, time_ps, tap) in enumerate(flips):
-        # reset reloads the netlist, so the code wires are altered after it
-        control += [f"alterparam te={time_ps if slicer == 'e' else 1e6}p",
-                    f"alterparam to={time_ps if slicer == 'o' else 1e6}p", "reset"]
-        for pin in SUMMER_CODE_PINS:
-            on = pin.startswith(f"t{tap}c")
-            control.append(f"alter Vpin_{pin} dc = {vdd if on else 0}")
-        control += [f"tran 5p {(time_ps + 2500) * 1e-3:.3f}n",
-                    f"wrdata {out_file}{index} v(ck) v(ckb) v(sp) v(sn)"]
+        pin_sources({pin: int(not pin.endswith("s")) for pin in SUMMER_CODE_PINS}),
+    ]
+    control = [f"tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p", f"wrdata {out_file} v(ck) v(ckb) v(sp) v(sn)"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def calibration_deck(codes, clock_text, out_file):
+def calibration_deck(codes, clock_text, out_file, stop_ps):
     """The whole lane with the data still and every clock running: clock delays at the slicers."""
     return f"""
 {lane_instance()}
@@ -305,10 +553,100 @@ Vtxn txn 0 dc 1.2
 Rtxp txp padp 50
 Rtxn txn padn 50
 .control
-tran {TRAN_STEP_PS}p 6n
+tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p
 wrdata {out_file} v(xlane.ckd) v(xlane.ckdb) v(xlane.cke) v(xlane.ckeb) v(xlane.ckr) v(xlane.ckrb)
 .endc
 """
+
+
+def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_points, bit, upper_ps, lower_ps,
+                trials=5):
+    """The error slicers into the error deserialiser, their clock phi after the data clock; phi bisected
+    for the latest and the earliest error sample whose decision the first rank still retimes right.
+
+    The even error slicer's input changes from +0.5 to -0.5 mV a side before its sample of bit `bit`
+    and the odd one's the other way one bit later, so both edges of the decision are tried. A bit is
+    retimed right when the first rank holds the earlier decision 200 ps before the retiming edge that
+    belongs to it (the opposite data-clock edge one UI after the data sample of that bit) and the new
+    one 400 ps after it. error_clock_points is the I clock's PWL for one line, (time_ps, volts); the
+    error clock and the inputs are that waveform moved by shift = phi + one period, so that phi may be
+    negative, and each trial moves them by alter. upper_ps and lower_ps give (passing phi, failing phi)
+    for each search. Prints "retime SEARCH PHI ACTUAL RIGHT" a trial, in seconds.
+    """
+    period = CLOCK_PERIOD_PS
+    first_sample = bench_rise_ps + (bit - 1) * period
+    lines = [
+        bias_instance({"ib_cb0": "ib_cbd", "ib_cb1": "ib_cbr", "ib_dac0": "ib_dac"}),
+        "Xcbd ckip ckin ckd ckdb ib_cbd vdd 0 rx_clkbuf",
+        "Xcbr ckrp ckrn ckr ckrb ib_cbr vdd 0 rx_clkbuf",
+        data_clock_load("ckd", "ckdb", ("dinp", "dinn"), ("trp", "trn"), "d"),
+        "Cw_ckr ckr 0 10f $ wire", "Cw_ckrb ckrb 0 10f $ wire", "Xld_r ckr ckrb 0 rx_ckload",
+        "Xtrim 0 0 0 0 0 0 0 trp trn ib_dac vdd 0 rx_trimdac",
+        "Xsl_re rinp rinn trp trn ckr rq_e rqb_e rb_e rbb_e vdd 0 rx_slicer",
+        "Xsl_ro rinp_o rinn_o trp trn ckrb rq_o rqb_o rb_o rbb_o vdd 0 rx_slicer",
+        "Cw_rqe rq_e 0 15f", "Cw_rqbe rqb_e 0 15f", "Cw_rqo rq_o 0 15f", "Cw_rqbo rqb_o 0 15f",
+        "Cw_rbe rb_e 0 10f $ wire to the deserialiser", "Cw_rbo rb_o 0 10f",
+        "Xdes rb_e rb_o ckd ckdb 0 q0 q1 q2 q3 q4 q5 q6 q7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd 0 rx_deser",
+        f"Vdinp dinp 0 dc {input_cm:.6f}", f"Vdinn dinn 0 dc {input_cm:.6f}",
+        "Rrp ckrp_s ckrp 50", "Rrn ckrn_s ckrn 50",
+        f"Rep rinp_s rinp {SUMMER_OHM}", f"Ren rinn_s rinn {SUMMER_OHM}",
+        f"Rop rinp_o_s rinp_o {SUMMER_OHM}", f"Ron rinn_o_s rinn_o {SUMMER_OHM}",
+        supplies(), data_clock_text,
+    ]
+
+    # waveforms as (time_ps, volts) before the shift; the inputs change 200 ps before their samples
+    low, high = 1.0, 1.5
+    ckn = [(t, low + high - v) for t, v in error_clock_points]
+    change_even = first_sample - 200
+    change_odd = change_even + period / 2
+    waveforms = {
+        "Vrp ckrp_s": error_clock_points, "Vrn ckrn_s": ckn,
+        "Vep rinp_s": [(0, input_cm + 5e-4), (change_even, input_cm + 5e-4), (change_even + 20, input_cm - 5e-4)],
+        "Ven rinn_s": [(0, input_cm - 5e-4), (change_even, input_cm - 5e-4), (change_even + 20, input_cm + 5e-4)],
+        "Vop rinp_o_s": [(0, input_cm - 5e-4), (change_odd, input_cm - 5e-4), (change_odd + 20, input_cm + 5e-4)],
+        "Von rinn_o_s": [(0, input_cm + 5e-4), (change_odd, input_cm + 5e-4), (change_odd + 20, input_cm - 5e-4)],
+    }
+    control = ["setplot const"]
+    for index, (source, points) in enumerate(waveforms.items()):
+        name = source.split()[0]
+        flat = []
+        for t, v in points:
+            flat += [f"{t * 1e-12:.6e}", f"{v:.6f}"]
+        lines.append(f"{source} 0 pwl({' '.join(flat)})")
+        control += [f"compose base{index} values {' '.join(flat)}",
+                    f"compose mask{index} values {' '.join(['1', '0'] * len(points))}"]
+        # the first point stays at time zero
+        control += [f"let mask{index}[0] = 0"]
+
+    data_edge = bench_rise_ps + bit * period + 100
+    half = vdd / 2
+    stop = bench_rise_ps + (bit + 1) * period + 1000
+    for search, (passing, failing) in (("upper", upper_ps), ("lower", lower_ps)):
+        control += ["setplot const", f"let pass = {passing * 1e-12:.4e}", f"let fail = {failing * 1e-12:.4e}",
+                    f"repeat {trials}", "setplot const", "let phi = (pass + fail) / 2",
+                    f"let shift = phi + {period * 1e-12:.4e}"]
+        for index, source in enumerate(waveforms):
+            name = source.split()[0].lower()
+            control += [f"let moved = base{index} + shift * mask{index}", f"alter @{name}[pwl] = moved"]
+        control += [f"tran {2 * TRAN_STEP_PS}p {stop:.0f}p",
+                    f"meas tran de when v(ckd)={half:g} rise=1 from={data_edge:.0f}p",
+                    "let after = de + 1e-12",
+                    f"meas tran ce when v(ckdb)={half:g} rise=1 from=$&after",
+                    "let after = ce + 1e-12",
+                    f"meas tran co when v(ckd)={half:g} rise=1 from=$&after",
+                    "let after = de + phi - 3e-10",
+                    f"meas tran re when v(ckr)={half:g} rise=1 from=$&after",
+                    "let at = ce - 2e-10", "meas tran e_before find v(t2e) at=$&at",
+                    "let at = ce + 4e-10", "meas tran e_after find v(t2e) at=$&at",
+                    "let at = co - 2e-10", "meas tran o_before find v(t2o) at=$&at",
+                    "let at = co + 4e-10", "meas tran o_after find v(t2o) at=$&at",
+                    f"let right = (e_before gt {half:g}) * (e_after lt {half:g}) * (o_before lt {half:g})"
+                    f" * (o_after gt {half:g})",
+                    "let actual = re - de"]
+        control += echo(f"retime {search}", "phi", "actual", "right")
+        control += ['set right_s = "$&right"', "destroy", "setplot const", "let right = $right_s",
+                    "if right > 0.5", "let pass = phi", "else", "let fail = phi", "end", "end"]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
 LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap", "xlane.vgan",

@@ -1,0 +1,557 @@
+"""Block measurements for the model at the corner and on the supply and temperature grid of the drift run."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lanedecks as decks  # noqa: E402
+from model import measure, stimulus  # noqa: E402
+from model.measure import crossings  # noqa: E402
+
+UI = decks.UI_PS
+PERIOD = decks.CLOCK_PERIOD_PS
+GRID_VDD = (1.71, 1.8, 1.89)
+GRID_TEMP = (-40.0, 27.0, 125.0)
+
+# the supply step at the typical corner goes to the low end, where the CML stages lose headroom
+TYPICAL_STEP_VDD = 1.71
+
+# code 0 steers no current through a tap's pair, so its weight is zero and is not run
+TAP_CORNER_CODES = {1: (-15, -8, 8, 15), 2: (-15, -8, 8, 15), 3: (-15, -8, 8, 15)}
+TAP_GRID_CODES = {1: (-15, 15), 2: (15,), 3: (15,)}
+# the clock path settles to 0.2 ps by the third edge after the clocks start at their midpoints
+PI_SETTLED_PS = 3900.0
+PI_DELAY_GUESS_PS = 550.0
+SUMMER_GAIN = 8
+GRID_SUMMER_GAIN = 10
+RETIME_BIT = 2
+
+# log lines that make a run's results worthless
+FATAL = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|singular matrix|could not find|"
+                   r"interrupted due to error|unable to open|too (few|many) parameters|undefined parameter|"
+                   r"no such command|aborted|no such vector|measure.*failed", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class Run:
+    """One corner's working folder, header and cells, and the CPU that its ngspice runs used."""
+
+    def __init__(self):
+        try:
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"blocks: {missing} is not set; run this bench through signoff")
+        self.cpu = {}
+
+    def spice(self, name, body, bypass=True):
+        """Run one deck. Measurement decks let quiet devices skip their evaluation (bypass), which
+        moves clock edges by under 0.3 ps and thresholds by under one search step."""
+        deck = self.dir / f"{name}.sp"
+        options = "klu bypass=1" if bypass else "klu"
+        deck.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
+                        f".include {ROOT}/blocks/rx_lane.spice\n.options {options}\n{body}\n.end\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        log = result.stdout + result.stderr
+        (self.dir / f"{name}.log").write_text(log)
+        trouble = [line for line in log.splitlines() if FATAL.search(line)]
+        if result.returncode != 0 or trouble:
+            raise SpiceError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(trouble[:5]))
+        return log
+
+    def path(self, name):
+        return str(self.dir / name)
+
+
+def drift_path(vdd, temp):
+    """Grid points that the drift run visits from the corner, in order.
+
+    It trains at the corner, ramps the temperature to the far end of the range through every grid
+    temperature on the way, then steps the supply to the other end of its range.
+    """
+    if vdd not in GRID_VDD or temp not in GRID_TEMP:
+        raise ValueError(f"corner {vdd} V, {temp} C is not on the grid")
+    far = max(GRID_TEMP, key=lambda t: abs(t - temp))
+    ramp = [t for t in GRID_TEMP if min(temp, far) < t <= max(temp, far) and t != temp]
+    ramp.sort(key=lambda t: abs(t - temp))
+    other = TYPICAL_STEP_VDD if vdd == GRID_VDD[1] else GRID_VDD[2] if vdd == GRID_VDD[0] else GRID_VDD[0]
+    return [(vdd, temp)] + [(vdd, t) for t in ramp] + [(other, far)]
+
+
+def echoed(log, tag, fields):
+    """Rows of numbers that a deck echoed after tag, each with the given count of fields."""
+    rows = []
+    for line in log.splitlines():
+        if line.startswith(tag + " "):
+            parts = line[len(tag):].split()
+            if len(parts) != fields:
+                raise SpiceError(f"{tag}: line {line!r} has {len(parts)} fields, {fields} expected")
+            try:
+                rows.append([float(part) for part in parts])
+            except ValueError:
+                raise SpiceError(f"{tag}: unparsed line {line!r}") from None
+    return rows
+
+
+def settled_clocks():
+    """The bench's quadrature clocks from their midpoints, and the I clock's first rising crossing in ps."""
+    text_i, rise_i = stimulus.clock_lines("ckip", "ckin", "ckip", "ckin", 0.0, midpoint_start=True)
+    text_q, _ = stimulus.clock_lines("ckqp", "ckqn", "ckqp", "ckqn", 90.0, midpoint_start=True)
+    return text_i + text_q, rise_i * 1e12
+
+
+def rising_after(t_ps, v, level, after_ps, name):
+    edges = crossings(t_ps, v, level)
+    late = edges[edges > after_ps]
+    if late.size == 0:
+        raise SpiceError(f"{name}: no rising edge after {after_ps:.0f} ps")
+    return late[0]
+
+
+# analog path
+
+def measure_ac(run, points):
+    """Pads to VGA at every gain code and VGA to summer, at the corner and the grid points' codes.
+
+    Returns the corner's frontend, vga and summer entries, the mute isolation, the grid entries and
+    the common modes (VGA, even summer) at each point.
+    """
+    log = run.spice("ac", decks.ac_deck(points, "ac"))
+    cms = echoed(log, "accm", 4)
+    if [int(row[0]) for row in cms] != list(range(len(points))):
+        raise SpiceError(f"ac: common modes printed for points {[row[0] for row in cms]}")
+
+    def read(name):
+        freq, v = measure.read_wrdata(run.path(name), decks.AC_NODES, complex_values=True)
+        pads = v["padp"] - v["padn"]
+        vga = v["vgap"] - v["vgan"]
+        return freq, pads, vga, v
+
+    corner = {}
+    vga_corner = []
+    for gain in range(16):
+        freq, pads, vga, v = read(f"ac.p0.g{gain}")
+        vga_corner.append(vga / pads)
+        if gain == 0:
+            current = (v["srcp"] - v["padp"]) / 50.0
+            zin = pads / current
+        if gain == SUMMER_GAIN:
+            summer = (v["sep"] - v["sen"]) / vga
+    corner["frontend"] = {"freq_hz": freq.tolist(), "zin_re": zin.real.tolist(), "zin_im": zin.imag.tolist()}
+    corner["vga"] = {"freq_hz": freq.tolist(), "h_re": [h.real.tolist() for h in vga_corner],
+                     "h_im": [h.imag.tolist() for h in vga_corner]}
+    corner["summer"] = {"freq_hz": freq.tolist(), "h_re": summer.real.tolist(), "h_im": summer.imag.tolist()}
+
+    # isolation over the data band, taken where the muted path leaks most
+    _, pads, vga, _ = read("ac.p0.mute")
+    leak = np.abs(vga / pads) / np.abs(vga_corner[decks.MUTE_GAIN])
+    band = freq <= 1.6e9
+    isolation_db = float(-20 * np.log10(np.max(leak[band])))
+
+    grid = []
+    for index, (vdd, temp) in enumerate(points):
+        responses = []
+        for gain in decks.GRID_GAINS:
+            freq_g, pads, vga, v = read(f"ac.p{index}.g{gain}")
+            if not np.array_equal(freq_g, freq):
+                raise SpiceError("ac: grid frequencies differ from the corner's")
+            responses.append(vga / pads)
+            if gain == GRID_SUMMER_GAIN:
+                summer = (v["sep"] - v["sen"]) / vga
+        grid.append({"vdd": vdd, "temp": temp,
+                     "vga": {"gains": list(decks.GRID_GAINS), "h_re": [h.real.tolist() for h in responses],
+                             "h_im": [h.imag.tolist() for h in responses]},
+                     "summer": {"gain": GRID_SUMMER_GAIN, "h_re": summer.real.tolist(),
+                                "h_im": summer.imag.tolist()}})
+    common_modes = [(row[1], row[2]) for row in cms]
+    return corner, isolation_db, grid, freq.tolist(), common_modes
+
+
+def tap_weights(rows, point, codes):
+    """Feedback weight at each (tap, code) of one point: half the output change between d = 1 and d = 0,
+    positive when it subtracts from a one, in mV."""
+    table = {(int(r[1]), int(r[2]), int(r[3])): r[4] for r in rows if int(r[0]) == point}
+    weights = {}
+    for tap, tap_codes in codes.items():
+        for code in tap_codes:
+            try:
+                weights[tap, code] = -(table[tap, code, 1] - table[tap, code, 0]) / 2 * 1e3
+            except KeyError:
+                raise SpiceError(f"taps: point {point} has no output for tap {tap} at code {code}") from None
+    return weights
+
+
+def corner_tap_table(weights):
+    """Every code of the three taps, interpolated between the measured codes and zero at code 0.
+    The unit cells make the weight nearly straight in the code, so this stays within 0.1 mV of a
+    run of every code."""
+    codes = np.arange(-15, 16)
+    table = []
+    for tap, tap_codes in TAP_CORNER_CODES.items():
+        known = np.array(sorted(tap_codes + (0,)))
+        table.append(np.interp(codes, known, [weights.get((tap, c), 0.0) for c in known]))
+    return np.array(table)
+
+
+def measure_taps(run, points, vga_cm):
+    """Tap weights at the corner and the grid points, and each tap's update time at the corner."""
+    corner_states = [(tap, code) for tap, tap_codes in TAP_CORNER_CODES.items() for code in tap_codes]
+    grid_states = [(tap, code) for tap, tap_codes in TAP_GRID_CODES.items() for code in tap_codes]
+    log = run.spice("taps", decks.tap_dc_deck(points, vga_cm, corner_states, grid_states))
+    rows = echoed(log, "tapdc", 5)
+    expected = 2 * (len(corner_states) + len(grid_states) * (len(points) - 1))
+    if len(rows) != expected:
+        raise SpiceError(f"taps: {len(rows)} operating points, {expected} expected")
+    table = corner_tap_table(tap_weights(rows, 0, TAP_CORNER_CODES))
+    grid = []
+    for index in range(len(points)):
+        weights = tap_weights(rows, index, TAP_GRID_CODES if index else TAP_CORNER_CODES)
+        grid.append({tap: {"codes": list(codes), "weight_mv": [weights[tap, c] for c in codes]}
+                     for tap, codes in TAP_GRID_CODES.items()})
+    return {"weight_mv": table.tolist()}, grid, tap_update(run)
+
+
+def tap_update(run):
+    """Each tap's change after one of its code wires steps: the delay from the wire's 50 % point to the
+    output's first 50 % crossing, and the time from its first 10 % crossing until it stays within 10 %
+    of the new level, in ps. The cell's switching kicks the output past its new level first, so the
+    second figure stands for the whole settling and not for a 10-90 % edge."""
+    names = ["sp", "sn"] + [f"t{tap}c8" for tap in (1, 2, 3)]
+    t, v = measure.read_wrdata(run.path("tapupdate.txt"), names)
+    t = t * 1e12
+    out = (v["sp"] - v["sn"]) * 1e3
+    delays, rises = [], []
+    for tap in (1, 2, 3):
+        wire = v[f"t{tap}c8"]
+        start = crossings(t, wire, wire.max() / 2)
+        if start.size != 1:
+            raise SpiceError(f"tapupdate: wire of tap {tap} crossed {start.size} times, once expected")
+        start = start[0]
+        before = np.median(out[(t > start - 300) & (t < start)])
+        after = np.median(out[(t > start + 900) & (t < start + 1150)])
+        if abs(after - before) < 2:
+            raise SpiceError(f"tapupdate: tap {tap} moved {after - before:.2f} mV for one cell")
+        share = (out - before) / (after - before)
+        late = (t > start - 50) & (t < start + 1150)
+        first = [crossings(t[late], share[late], level) for level in (0.1, 0.5)]
+        if any(found.size == 0 for found in first):
+            raise SpiceError(f"tapupdate: tap {tap} never reached half its step")
+        away = t[late][np.abs(share[late] - 1) > 0.1]
+        delays.append(first[1][0] - start)
+        rises.append(away[-1] - first[0][0])
+    return {"delay": delays, "rise": rises}
+
+
+# slicer thresholds and the trim DAC
+
+def measure_trim(run, points, summer_cm):
+    """Threshold shift of a slicer at each of decks.TRIM_CODES against code 0, in mV, at every point."""
+    log = run.spice("trim", decks.trim_deck(points, summer_cm))
+    rows = echoed(log, "trim", 4)
+    count = len(decks.TRIM_CODES)
+    if len(rows) != count * len(points):
+        raise SpiceError(f"trim: {len(rows)} thresholds, {count * len(points)} expected")
+    zero = decks.TRIM_CODES.index(0)
+    result = []
+    for index in range(len(points)):
+        mine = sorted((r for r in rows if int(r[0]) == index), key=lambda r: r[1])
+        low, high = (np.array([r[k] for r in mine]) * 1e3 for k in (2, 3))
+        if index == 0:
+            ends_low, ends_high = np.full(count, -250.0), np.full(count, 250.0)
+        else:
+            first = np.array(result[0]["absolute_mv"])
+            span = 3.0 + 0.12 * np.abs(first)
+            ends_low, ends_high = first - span, first + span
+        resolution = np.max(high - low)
+        if np.any(low - ends_low < resolution / 2) or np.any(ends_high - high < resolution / 2):
+            raise SpiceError(f"trim: a threshold at point {index} sits at the end of its search "
+                             f"({np.round(low, 2)} to {np.round(high, 2)} mV)")
+        thresholds = (low + high) / 2
+        shifts = thresholds - thresholds[zero]
+        result.append({"codes": [c for c in decks.TRIM_CODES if c], "absolute_mv": thresholds,
+                       "threshold_mv": [float(s) for c, s in zip(decks.TRIM_CODES, shifts) if c]})
+    for entry in result:
+        entry["absolute_mv"] = entry["absolute_mv"].tolist()
+    return result
+
+
+def measure_trim_settling(run, summer_cm, code=32):
+    """Time constant of the trim DAC's differential output after a code step, from a least-squares fit
+    of one exponential to the part after the first 10 %."""
+    run.spice("trimsettle", decks.trim_settling_deck(code, summer_cm, "trimsettle.txt"))
+    t, v = measure.read_wrdata(run.path("trimsettle.txt"), ["trp", "trn"])
+    t = t * 1e9
+    diff = (v["trp"] - v["trn"]) * 1e3
+    before = np.median(diff[t < 0.9])
+    return fit_settling(t, diff, 1.0, before)
+
+
+def fit_settling(t_ns, v, step_ns, before):
+    """Time constant in ns of a single-pole settling from before towards its final value after step_ns."""
+    from scipy.optimize import curve_fit
+
+    t_ns, v = np.asarray(t_ns, dtype=float), np.asarray(v, dtype=float)
+    after = t_ns > step_ns
+    if np.count_nonzero(after) < 10:
+        raise SpiceError("trimsettle: too few points after the step")
+    guess_final = v[after][-1]
+    if abs(guess_final - before) < 1.0:
+        raise SpiceError(f"trimsettle: the output moved {guess_final - before:.2f} mV")
+    share = (v - before) / (guess_final - before)
+    fit = after & (share > 0.1)
+    t0 = t_ns[fit][0]
+    tau_guess = max(1e-3, np.interp(1 - np.exp(-1), share[after], t_ns[after]) - step_ns)
+
+    def model(t, final, amplitude, tau):
+        return final - amplitude * np.exp(-(t - t0) / tau)
+
+    try:
+        (final, amplitude, tau), _ = curve_fit(model, t_ns[fit], v[fit],
+                                               p0=(guess_final, guess_final - v[fit][0], tau_guess))
+    except RuntimeError as failure:
+        raise SpiceError(f"trimsettle: no exponential fits ({failure})") from None
+    residual = np.max(np.abs(model(t_ns[fit], final, amplitude, tau) - v[fit]))
+    if not np.isfinite(tau) or tau <= 0 or residual > 0.05 * abs(final - before):
+        raise SpiceError(f"trimsettle: single-pole fit off by {residual:.2f} mV (tau {tau:.2f} ns)")
+    return float(tau)
+
+
+# clocks
+
+def measure_pi(run, points, summer_cm, clocks, clock_rise):
+    """Data-clock delay from the bench's I clock at all 64 codes at the corner, and at code 0 at every
+    point, in ps.
+
+    One run steps the code once a clock period after the clock path has settled for three periods.
+    Each change comes about half a UI after the data clock's rising edge for the code before, away
+    from both edges, and the next rising edge is read for the new code. The code-0 delay is the
+    first rising edge after PI_SETTLED_PS, as in the grid points' own runs.
+    """
+    step = PERIOD / 64
+    first = clock_rise + PI_DELAY_GUESS_PS + 3 * PERIOD + UI / 2
+    changes = [first + (code - 1) * (PERIOD + step) for code in range(1, 64)]
+    table_stop = changes[-1] + PERIOD
+    grid_stop = changes[0]
+    run.spice("pi", decks.pi_deck(clocks, points, summer_cm, changes, table_stop, grid_stop, "pi"))
+
+    grid = []
+    for index, (vdd, _) in enumerate(points):
+        t, v = measure.read_wrdata(run.path(f"pi.p{index}"), ["ck"])
+        t = t * 1e12
+        edges = crossings(t, v["ck"], vdd / 2)
+        falls = crossings(t, v["ck"], vdd / 2, rising=False)
+        settled = edges[edges > PI_SETTLED_PS]
+        if settled.size == 0:
+            raise SpiceError(f"pi: no clock edge after {PI_SETTLED_PS:.0f} ps at point {index}")
+        grid.append((settled[0] - clock_rise) % PERIOD)
+        if index:
+            continue
+        bounds = [PI_SETTLED_PS - 200.0] + changes + [table_stop]
+        delays = []
+        for code in range(64):
+            inside = edges[(edges > bounds[code]) & (edges < bounds[code + 1])]
+            if inside.size != 1:
+                raise SpiceError(f"pi: {inside.size} clock edges for code {code}, one expected")
+            delays.append((inside[0] - clock_rise) % PERIOD)
+        near = np.min(np.abs(np.concatenate((edges, falls))[:, None] - np.array(changes)[None, :]))
+        if near < 100.0:
+            raise SpiceError(f"pi: a code change came {near:.0f} ps from a clock edge")
+    table = np.unwrap(np.array(delays) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
+    grid = np.array(grid)
+    grid = table[0] + (grid - grid[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+    return table, grid
+
+
+def measure_calibration(run, clocks, clock_rise):
+    """Clock delays in the whole lane at code 0 for all three interpolators, read after the clock path
+    has settled as in the interpolator's own run."""
+    codes = decks.Codes(pi_data=0, pi_edge=0, pi_error=0)
+    stop = PI_SETTLED_PS + PERIOD + 100.0
+    run.spice("calibration", decks.calibration_deck(codes, clocks, "calibration.txt", stop))
+    names = ["ckd", "ckdb", "cke", "ckeb", "ckr", "ckrb"]
+    t, v = measure.read_wrdata(run.path("calibration.txt"), names)
+    t = t * 1e12
+    return {name: (rising_after(t, v[name], run.vdd / 2, PI_SETTLED_PS, f"calibration {name}")
+                   - clock_rise) % PERIOD for name in names}
+
+
+def measure_aperture(run, summer_cm, clocks, clock_rise, delay_ps):
+    """Sampling instant after the slicer's clock edge, with the lane's data-clock load and the input at
+    the summer's common mode."""
+    edge = clock_rise + PERIOD + delay_ps
+    log = run.spice("aperture", decks.aperture_deck(clocks, run.vdd, summer_cm, (edge - 400, edge + 400)))
+    rows = echoed(log, "aperture", 3)
+    if len(rows) != 1:
+        raise SpiceError(f"aperture: {len(rows)} results, one expected")
+    _, low, high = rows[0]
+    if high - low > 5e-12 or min(abs(low), abs(high)) > 149e-12:
+        raise SpiceError(f"aperture: bisection ended at {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+    return 0.5 * (low + high) * 1e12
+
+
+def measure_tap_timing(run, clocks, clock_rise):
+    """Delay and rise of each tap's step on the odd summer after the clock edge that decided it.
+
+    The even slicer's input flips four clock periods after the clocks start, so the decision before it
+    has reached tap 3 through the deserialiser's flip-flops and the latch's power-up state has gone.
+    """
+    even_edge = clock_rise + 4 * PERIOD
+    even_flip = even_edge - UI / 2
+    odd_flip = even_edge + 2 * PERIOD + UI / 2 - UI
+    stop = even_edge + 2 * PERIOD + UI / 2 + 2200.0
+    run.spice("tapstep", decks.tap_step_deck(clocks, even_flip, odd_flip, stop, "tapstep.txt"))
+    t, v = measure.read_wrdata(run.path("tapstep.txt"), ["ck", "ckb", "sp", "sn"])
+    t = t * 1e12
+    out = (v["sp"] - v["sn"]) * 1e3
+    even_deciding = rising_after(t, v["ck"], run.vdd / 2, even_flip, "tapstep ck")
+    odd_deciding = rising_after(t, v["ckb"], run.vdd / 2, odd_flip, "tapstep ckb")
+    # (tap, deciding edge, window for the level before, window for the level after) in ps after the edge
+    steps = [(1, even_deciding, (-300, 0), (500, 900)), (3, even_deciding, (500, 900), (1900, 2300)),
+             (2, odd_deciding, (-300, 0), (1100, 1500))]
+    delays, rises = [0.0] * 3, [0.0] * 3
+    for tap, deciding, before_window, after_window in steps:
+        before = np.median(out[(t > deciding + before_window[0]) & (t < deciding + before_window[1])])
+        after = np.median(out[(t > deciding + after_window[0]) & (t < deciding + after_window[1])])
+        if abs(after - before) < 20:
+            raise SpiceError(f"tapstep: tap {tap} made no step ({after - before:.1f} mV)")
+        share = (out - before) / (after - before)
+        window = (t > deciding + before_window[1]) & (t < deciding + after_window[0])
+        marks = []
+        for level in (0.1, 0.5, 0.9):
+            found = crossings(t[window], share[window], level)
+            if found.size == 0:
+                raise SpiceError(f"tapstep: tap {tap} never crossed {level:.0%} of its step")
+            marks.append(found[0])
+        delays[tap - 1] = marks[1] - deciding
+        rises[tap - 1] = marks[2] - marks[0]
+    return delays, rises
+
+
+def measure_retime(run, summer_cm, clocks, clock_rise):
+    """Range of error-sample offsets against the data sample that the plain error path retimes right, in ps.
+
+    Each limit lies between the last passing and the last failing trial's measured offset.
+    """
+    upper, lower = (100.0, 600.0), (-600.0, -1200.0)
+    stop = clock_rise + (RETIME_BIT + 1) * PERIOD + 1000
+    error_clock = clock_points(clock_rise, stop + 2 * PERIOD)
+    data_text = "\n".join(line for line in clocks.splitlines() if "ckq" not in line) + "\n"
+    log = run.spice("retime", decks.retime_deck(data_text, run.vdd, summer_cm, clock_rise, error_clock,
+                                                RETIME_BIT, upper, lower))
+    limits = []
+    for search in ("upper", "lower"):
+        trials = echoed(log, f"retime {search}", 3)
+        if not trials:
+            raise SpiceError(f"retime: no {search} trials printed")
+        passed = [actual for _, actual, right in trials if right > 0.5]
+        failed = [actual for _, actual, right in trials if right <= 0.5]
+        if not passed or not failed:
+            raise SpiceError(f"retime: the {search} limit lies outside the search "
+                             f"({len(passed)} trials passed, {len(failed)} failed)")
+        limits.append(0.5 * (passed[-1] + failed[-1]) * 1e12)
+    return [limits[1], limits[0]]
+
+
+def clock_points(clock_rise, stop_ps, low=1.0, high=1.5, edge=100.0):
+    """The I clock's p line from its midpoint as (time_ps, volts), as stimulus.clock_lines makes it."""
+    middle = (low + high) / 2
+    points = [(0.0, middle), (clock_rise, middle), (clock_rise + edge / 2, high)]
+    t = clock_rise + edge / 2
+    while t < stop_ps:
+        points += [(t + PERIOD / 2 - edge, high), (t + PERIOD / 2, low), (t + PERIOD - edge, low),
+                   (t + PERIOD, high)]
+        t += PERIOD
+    return points
+
+
+# all of it
+
+def measure_blocks(run, t0_ps):
+    """Every block parameter that the model reads, at the corner and along the drift path.
+
+    t0_ps is when the bench driver sends bit 0 in the lane run that the model stands beside.
+    """
+    clocks, clock_rise = settled_clocks()
+    points = drift_path(run.vdd, run.temp)
+    started = time.process_time()
+
+    blocks = {"corner": run.corner, "vdd": run.vdd, "temp": run.temp, "bit_rate": 1.6e9,
+              "bench": {"t0_ps": t0_ps, "clock_i_rise_ps": clock_rise}}
+    corner, isolation_db, ac_grid, freq, common_modes = measure_ac(run, points)
+    blocks.update(corner)
+    blocks["vga_mute_isolation_db"] = isolation_db
+    vga_cm = [cm[0] for cm in common_modes]
+    summer_cm = [cm[1] for cm in common_modes]
+
+    blocks["taps"], tap_grid, blocks["tap_update_ps"] = measure_taps(run, points, vga_cm)
+    trim = measure_trim(run, points, summer_cm)
+
+    table, grid_delays = measure_pi(run, points, summer_cm, clocks, clock_rise)
+    lane_clocks = measure_calibration(run, clocks, clock_rise)
+    shift = ((lane_clocks["ckd"] - table[0] + PERIOD / 2) % PERIOD - PERIOD / 2)
+    blocks["pi"] = {"data_ck_ps": (table + shift).tolist(), "small_deck_ps": table.tolist()}
+    blocks["clock_skew_ps"] = {"edge": lane_clocks["cke"] - lane_clocks["ckd"],
+                               "error": lane_clocks["ckr"] - lane_clocks["ckd"]}
+
+    blocks["slicer"] = {
+        "trim_codes": trim[0]["codes"], "trim_threshold_mv": trim[0]["threshold_mv"],
+        "trim_tau_ns": measure_trim_settling(run, summer_cm[0]),
+        "aperture_ps": measure_aperture(run, summer_cm[0], clocks, clock_rise, table[0] + shift),
+    }
+    blocks["tap_delay_ps"], blocks["tap_rise_ps"] = measure_tap_timing(run, clocks, clock_rise)
+    blocks["retime_window_ps"] = {"plain": measure_retime(run, summer_cm[0], clocks, clock_rise),
+                                 "swapped": None}
+
+    blocks["grid"] = {
+        "freq_hz": freq, "points": [
+            {**ac_grid[i], "vga_cm": vga_cm[i], "summer_cm": summer_cm[i],
+             "taps": {str(tap): entry for tap, entry in tap_grid[i].items()},
+             "trim": {"codes": trim[i]["codes"], "threshold_mv": trim[i]["threshold_mv"]},
+             "pi": {"code0_ps": float(grid_delays[i])}}
+            for i in range(len(points))]}
+    blocks["cpu_s"] = dict(run.cpu) | {"python": time.process_time() - started}
+    return blocks
+
+
+def report(blocks):
+    """The block figures and each deck's CPU time, as log lines that carry no figure for signoff."""
+    slicer = blocks["slicer"]
+    steps = ", ".join(f"{code:+d}: {mv:.2f}" for code, mv in zip(slicer["trim_codes"], slicer["trim_threshold_mv"]))
+    lines = [f"trim threshold shift by code, mV (schematic): {steps}",
+             f"trim DAC time constant (schematic): {slicer['trim_tau_ns']:.2f} ns",
+             f"sampling instant after the clock edge (schematic): {slicer['aperture_ps']:.1f} ps",
+             f"VGA mute isolation (schematic): {blocks['vga_mute_isolation_db']:.1f} dB",
+             "error retiming window, plain (schematic): {:.1f} to {:.1f} ps".format(
+                 *blocks["retime_window_ps"]["plain"]),
+             "tap update delay and settling (schematic): " + ", ".join(
+                 f"tap {k + 1} {d:.0f}/{r:.0f} ps" for k, (d, r) in
+                 enumerate(zip(blocks["tap_update_ps"]["delay"], blocks["tap_update_ps"]["rise"])))]
+    for point in blocks["grid"]["points"]:
+        trim = ", ".join(f"{mv:.2f}" for mv in point["trim"]["threshold_mv"])
+        lines.append(f"grid {point['vdd']:.2f} V {point['temp']:.0f} C (schematic): tap 1 at +15 "
+                     f"{point['taps']['1']['weight_mv'][-1]:.2f} mV, trim at {point['trim']['codes']} "
+                     f"{trim} mV, data clock at code 0 {point['pi']['code0_ps']:.1f} ps")
+    lines.append("block decks, CPU s: " + ", ".join(f"{name} {cpu:.1f}" for name, cpu in blocks["cpu_s"].items())
+                 + f"; total {sum(blocks['cpu_s'].values()):.0f}")
+    for line in lines:
+        print(f"lane: {line}")

@@ -61,13 +61,10 @@ class Run:
             raise SystemExit(f"blocks: {missing} is not set; run this bench through signoff")
         self.cpu = {}
 
-    def spice(self, name, body, bypass=True):
-        """Run one deck. Measurement decks let quiet devices skip their evaluation (bypass), which
-        moves clock edges by under 0.3 ps and thresholds by under one search step."""
+    def spice(self, name, body):
         deck = self.dir / f"{name}.sp"
-        options = "klu bypass=1" if bypass else "klu"
         deck.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
-                        f".include {ROOT}/blocks/rx_lane.spice\n.options {options}\n{body}\n.end\n")
+                        f".include {ROOT}/blocks/rx_lane.spice\n.options klu\n{body}\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -92,7 +89,7 @@ def drift_path(vdd, temp):
     if vdd not in GRID_VDD or temp not in GRID_TEMP:
         raise ValueError(f"corner {vdd} V, {temp} C is not on the grid")
     far = max(GRID_TEMP, key=lambda t: abs(t - temp))
-    ramp = [t for t in GRID_TEMP if min(temp, far) < t <= max(temp, far) and t != temp]
+    ramp = [t for t in GRID_TEMP if t != temp and min(temp, far) <= t <= max(temp, far)]
     ramp.sort(key=lambda t: abs(t - temp))
     other = TYPICAL_STEP_VDD if vdd == GRID_VDD[1] else GRID_VDD[2] if vdd == GRID_VDD[0] else GRID_VDD[0]
     return [(vdd, temp)] + [(vdd, t) for t in ramp] + [(other, far)]
@@ -267,31 +264,41 @@ def tap_update(run):
 def measure_trim(run, points, summer_cm):
     """Threshold shift of a slicer at each of decks.TRIM_CODES against code 0, in mV, at every point."""
     log = run.spice("trim", decks.trim_deck(points, summer_cm))
-    rows = echoed(log, "trim", 4)
-    count = len(decks.TRIM_CODES)
-    if len(rows) != count * len(points):
-        raise SpiceError(f"trim: {len(rows)} thresholds, {count * len(points)} expected")
-    zero = decks.TRIM_CODES.index(0)
+    return trim_thresholds(echoed(log, "trim", 4), len(points))
+
+
+def trim_thresholds(rows, count):
+    """Thresholds from the trim deck's (point, slicer, low, high) rows in volts, for count points.
+
+    A threshold whose bracket ended at either end of its search never changed the slicer's decision
+    there, so it fails.
+    """
+    codes = decks.TRIM_CODES
+    if len(rows) != len(codes) * count:
+        raise SpiceError(f"trim: {len(rows)} thresholds, {len(codes) * count} expected")
     result = []
-    for index in range(len(points)):
+    for index in range(count):
         mine = sorted((r for r in rows if int(r[0]) == index), key=lambda r: r[1])
+        if [int(r[1]) for r in mine] != list(range(len(codes))):
+            raise SpiceError(f"trim: point {index} gave slicers {[r[1] for r in mine]}")
         low, high = (np.array([r[k] for r in mine]) * 1e3 for k in (2, 3))
+        if np.any(high <= low):
+            raise SpiceError(f"trim: a bracket at point {index} is empty")
         if index == 0:
-            ends_low, ends_high = np.full(count, -250.0), np.full(count, 250.0)
+            ends_low = np.full(len(codes), -decks.TRIM_CORNER_SPAN_MV)
+            ends_high = np.full(len(codes), decks.TRIM_CORNER_SPAN_MV)
         else:
             first = np.array(result[0]["absolute_mv"])
-            span = 3.0 + 0.12 * np.abs(first)
+            span = decks.TRIM_GRID_SPAN[0] + decks.TRIM_GRID_SPAN[1] * np.abs(first)
             ends_low, ends_high = first - span, first + span
         resolution = np.max(high - low)
         if np.any(low - ends_low < resolution / 2) or np.any(ends_high - high < resolution / 2):
             raise SpiceError(f"trim: a threshold at point {index} sits at the end of its search "
                              f"({np.round(low, 2)} to {np.round(high, 2)} mV)")
         thresholds = (low + high) / 2
-        shifts = thresholds - thresholds[zero]
-        result.append({"codes": [c for c in decks.TRIM_CODES if c], "absolute_mv": thresholds,
-                       "threshold_mv": [float(s) for c, s in zip(decks.TRIM_CODES, shifts) if c]})
-    for entry in result:
-        entry["absolute_mv"] = entry["absolute_mv"].tolist()
+        shifts = thresholds - thresholds[codes.index(0)]
+        result.append({"codes": [c for c in codes if c], "absolute_mv": thresholds.tolist(),
+                       "threshold_mv": [float(s) for c, s in zip(codes, shifts) if c]})
     return result
 
 
@@ -359,27 +366,30 @@ def measure_pi(run, points, summer_cm, clocks, clock_rise):
         t, v = measure.read_wrdata(run.path(f"pi.p{index}"), ["ck"])
         t = t * 1e12
         edges = crossings(t, v["ck"], vdd / 2)
-        falls = crossings(t, v["ck"], vdd / 2, rising=False)
-        settled = edges[edges > PI_SETTLED_PS]
-        if settled.size == 0:
-            raise SpiceError(f"pi: no clock edge after {PI_SETTLED_PS:.0f} ps at point {index}")
-        grid.append((settled[0] - clock_rise) % PERIOD)
-        if index:
-            continue
-        bounds = [PI_SETTLED_PS - 200.0] + changes + [table_stop]
-        delays = []
-        for code in range(64):
-            inside = edges[(edges > bounds[code]) & (edges < bounds[code + 1])]
-            if inside.size != 1:
-                raise SpiceError(f"pi: {inside.size} clock edges for code {code}, one expected")
-            delays.append((inside[0] - clock_rise) % PERIOD)
-        near = np.min(np.abs(np.concatenate((edges, falls))[:, None] - np.array(changes)[None, :]))
-        if near < 100.0:
-            raise SpiceError(f"pi: a code change came {near:.0f} ps from a clock edge")
-    table = np.unwrap(np.array(delays) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
+        grid.append((rising_after(t, v["ck"], vdd / 2, PI_SETTLED_PS, f"pi point {index}") - clock_rise) % PERIOD)
+        if index == 0:
+            table = pi_table(edges, crossings(t, v["ck"], vdd / 2, rising=False), changes, table_stop,
+                             clock_rise)
     grid = np.array(grid)
     grid = table[0] + (grid - grid[0] + PERIOD / 2) % PERIOD - PERIOD / 2
     return table, grid
+
+
+def pi_table(rises, falls, changes, stop_ps, clock_rise):
+    """Delay of each code's rising edge from the bench clock, unwrapped, in ps. Code 0's edge is the one
+    between PI_SETTLED_PS and the first change, and every later code's the one between its own change
+    and the next."""
+    bounds = [PI_SETTLED_PS] + list(changes) + [stop_ps]
+    delays = []
+    for code in range(len(bounds) - 1):
+        inside = rises[(rises > bounds[code]) & (rises < bounds[code + 1])]
+        if inside.size != 1:
+            raise SpiceError(f"pi: {inside.size} clock edges for code {code}, one expected")
+        delays.append((inside[0] - clock_rise) % PERIOD)
+    near = np.min(np.abs(np.concatenate((rises, falls))[:, None] - np.array(changes)[None, :]))
+    if near < 100.0:
+        raise SpiceError(f"pi: a code change came {near:.0f} ps from a clock edge")
+    return np.unwrap(np.array(delays) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
 
 
 def measure_calibration(run, clocks, clock_rise):
@@ -400,11 +410,16 @@ def measure_aperture(run, summer_cm, clocks, clock_rise, delay_ps):
     the summer's common mode."""
     edge = clock_rise + PERIOD + delay_ps
     log = run.spice("aperture", decks.aperture_deck(clocks, run.vdd, summer_cm, (edge - 400, edge + 400)))
-    rows = echoed(log, "aperture", 3)
+    return aperture_from(echoed(log, "aperture", 3))
+
+
+def aperture_from(rows):
+    """Sampling instant after the clock edge in ps from the aperture deck's (edge, low, high) line."""
     if len(rows) != 1:
         raise SpiceError(f"aperture: {len(rows)} results, one expected")
     _, low, high = rows[0]
-    if high - low > 5e-12 or min(abs(low), abs(high)) > 149e-12:
+    # the search spans +-150 ps, so an end of the bracket there means the decision never changed
+    if not 0 < high - low <= 5e-12 or max(abs(low), abs(high)) > 149.9e-12:
         raise SpiceError(f"aperture: bisection ended at {low * 1e12:.1f} to {high * 1e12:.1f} ps")
     return 0.5 * (low + high) * 1e12
 
@@ -458,17 +473,26 @@ def measure_retime(run, summer_cm, clocks, clock_rise):
     data_text = "\n".join(line for line in clocks.splitlines() if "ckq" not in line) + "\n"
     log = run.spice("retime", decks.retime_deck(data_text, run.vdd, summer_cm, clock_rise, error_clock,
                                                 RETIME_BIT, upper, lower))
+    return retime_limits(echoed(log, "retime upper", 3), echoed(log, "retime lower", 3))
+
+
+def retime_limits(upper, lower):
+    """Lower and upper window limits in ps from each search's (phi, measured offset, right) trials in
+    seconds: each lies halfway between the last passing and the last failing trial's offset."""
     limits = []
-    for search in ("upper", "lower"):
-        trials = echoed(log, f"retime {search}", 3)
+    for search, trials in (("upper", upper), ("lower", lower)):
         if not trials:
             raise SpiceError(f"retime: no {search} trials printed")
-        passed = [actual for _, actual, right in trials if right > 0.5]
-        failed = [actual for _, actual, right in trials if right <= 0.5]
+        if any(right not in (0.0, 1.0) for _, _, right in trials):
+            raise SpiceError(f"retime: a {search} trial was judged neither right nor wrong")
+        passed = [actual for _, actual, right in trials if right]
+        failed = [actual for _, actual, right in trials if not right]
         if not passed or not failed:
             raise SpiceError(f"retime: the {search} limit lies outside the search "
                              f"({len(passed)} trials passed, {len(failed)} failed)")
         limits.append(0.5 * (passed[-1] + failed[-1]) * 1e12)
+    if limits[1] >= limits[0]:
+        raise SpiceError(f"retime: the window from {limits[1]:.0f} to {limits[0]:.0f} ps is empty")
     return [limits[1], limits[0]]
 
 

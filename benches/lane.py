@@ -41,8 +41,7 @@ def clock_text():
 def lane_run(run, codes, clocks, bits):
     driver = stimulus.driver_lines(bits, T0_PS, "txp", "txn")
     stop = T0_PS + (len(bits) + 2) * UI
-    run.spice("lane", decks.lane_deck(codes, driver, clocks, ROOT, POR_RELEASE_PS, stop, "lane.txt"),
-              bypass=False)
+    run.spice("lane", decks.lane_deck(codes, driver, clocks, ROOT, POR_RELEASE_PS, stop, "lane.txt"))
     names = decks.LANE_ANALOG + decks.LANE_DIGITAL + ["i(vdd)"]
     t, v = measure.read_wrdata(run.path("lane.txt"), names)
     return t * 1e12, v

@@ -130,6 +130,10 @@ MUTE_GAIN = 8
 # trim codes whose threshold shift the model interpolates, with code 0 as reference
 TRIM_CODES = (-32, -8, 0, 8, 32)
 
+# the threshold search spans +-250 mV at the corner and 3 mV and 12 % either side of that elsewhere
+TRIM_CORNER_SPAN_MV = 250.0
+TRIM_GRID_SPAN = (3.0, 0.12)
+
 AC_NODES = ["padp", "padn", "srcp", "srcn", "vgap", "vgan", "sep", "sen", "sop", "son"]
 
 
@@ -331,7 +335,7 @@ def data_clock_load(ck, ckb, inputs, trim, tag=""):
     ])
 
 
-def trim_deck(points, input_cm, corner_span_mv=250.0, corner_cycles=11, grid_cycles=6):
+def trim_deck(points, input_cm, corner_cycles=11, grid_cycles=6):
     """Slicers behind their own trim DACs at TRIM_CODES, each input searched for its threshold.
 
     One transient a point runs a successive approximation: the control section pauses it after every
@@ -339,8 +343,8 @@ def trim_deck(points, input_cm, corner_span_mv=250.0, corner_cycles=11, grid_cyc
     edge while the slicers precharge. The clock comes from a 50 ohm pulse through two inverters like
     the clock buffer's last stages, so it starts low and every slicer starts precharged. Every slicer
     is driven from the summer's output resistance at the summer's common mode. At the first point
-    each bracket spans +-corner_span_mv, and later points search 3 mV and 12 % either side of the
-    first point's thresholds. Prints "trim POINT SLICER LOW HIGH" in volts for each point.
+    each bracket spans TRIM_CORNER_SPAN_MV, and later points search TRIM_GRID_SPAN (mV, share) either
+    side of the first point's thresholds. Prints "trim POINT SLICER LOW HIGH" in volts a point.
     """
     count = len(TRIM_CODES)
     levels = {}
@@ -381,10 +385,11 @@ def trim_deck(points, input_cm, corner_span_mv=250.0, corner_cycles=11, grid_cyc
         cm = input_cm[index]
         if index == 0:
             centres = ["0"] * count
-            spans = [f"{corner_span_mv * 1e-3:g}"] * count
+            spans = [f"{TRIM_CORNER_SPAN_MV * 1e-3:g}"] * count
         else:
             centres = [f"$first{i}" for i in range(count)]
-            spans = [f"(3e-3 + 0.12 * abs($first{i}))" for i in range(count)]
+            fixed, share = TRIM_GRID_SPAN
+            spans = [f"({fixed * 1e-3:g} + {share:g} * abs($first{i}))" for i in range(count)]
         control += pins.point(vdd, temp)
         control += move_inputs(cm, centres)
         control += [f"stop when time > {read_at(0)}", f"tran 10p {read_at(cycles - 1)}",

@@ -26,6 +26,27 @@ def test_loss_at_800mhz_is_15db(line):
     assert -20 * np.log10(abs(line.ladder_sdd21(f)[0])) == pytest.approx(15.0, abs=0.2)
 
 
+def test_fext_is_30db_below_the_through_path_at_800mhz(line):
+    f = np.array([80e6, 800e6, 1.6e9])
+    ratio_db = 20 * np.log10(np.abs(line.fext_sdd21(f) / line.sdd21(f)))
+    assert ratio_db[1] == pytest.approx(-30.0, abs=0.1)
+    # a derivative coupling: 20 dB a decade below 800 MHz, 6 dB an octave above
+    assert ratio_db[0] == pytest.approx(-50.0, abs=0.1)
+    assert ratio_db[2] == pytest.approx(-30.0 + 20 * np.log10(2), abs=0.1)
+
+
+def test_fext_coupling_has_no_dc_and_the_sign_of_a_derivative():
+    assert channel.fext_coupling(np.array([0.0]))[0] == 0
+    # -j K f / f_ref: the phase is -90 degrees at every frequency
+    assert np.degrees(np.angle(channel.fext_coupling(np.array([1e8, 5e9])))) == pytest.approx([-90.0, -90.0])
+
+
+@pytest.mark.parametrize("freq", [np.array([-1e6]), np.array([np.nan])])
+def test_fext_coupling_rejects_garbled_frequencies(freq):
+    with pytest.raises(ValueError):
+        channel.fext_coupling(freq)
+
+
 def test_ladder_matches_line_to_3ghz(line):
     # The ladder was sized to these figures (0.03 dB and 2.1 degrees to 1.6 GHz,
     # 0.64 dB and 3.3 degrees to 3 GHz at 120 sections), with a little margin.

@@ -10,7 +10,7 @@ from scipy.stats import norm
 
 from model.adapt import Settings, adapt
 from model.eye import pulse_cursors, quantised_taps, statistical_eye
-from model.lane import Codes, Lane, SamplePath, raised_cosine_step, transfer_on_grid
+from model.lane import HISTORY, Codes, Lane, SamplePath, raised_cosine_step, transfer_on_grid
 from model.measure import eye_at_clock
 from model.plots import eye_plot, training_plot
 
@@ -424,3 +424,234 @@ def test_plots_written(tmp_path, lane, trained):
 def test_plot_title_must_name_source(tmp_path):
     with pytest.raises(ValueError, match="model, schematic or extracted"):
         eye_plot(tmp_path / "eye.png", [0, 1], [0, 1], [0.5], "summer eye")
+
+
+# far-end crosstalk
+
+K_FEXT = 10 ** (-30 / 20)
+FEXT_REF_HZ = 800e6
+
+
+def test_fext_pulse_is_the_scaled_derivative(lane):
+    # -K j f / f_ref is -K / (2 pi f_ref) d/dt, so the aggressor's pulse is the victim's slope scaled
+    for node in ("summer", "vga"):
+        victim = lane.pulse(8, node)
+        slope = np.gradient(victim, lane.t_ps) * 1e12
+        expected = -K_FEXT / (2 * np.pi * FEXT_REF_HZ) * slope
+        aggressor = lane.pulse(8, "fext_" + node)
+        assert np.max(np.abs(aggressor - expected)) < 0.01 * np.max(np.abs(expected))
+
+
+def test_fext_30db_below_in_the_responses(lane):
+    dt = (lane.t_ps[1] - lane.t_ps[0]) * 1e-12
+    freq = np.fft.rfftfreq(lane.t_ps.size, dt)
+    at = np.argmin(np.abs(freq - FEXT_REF_HZ))
+    victim = np.fft.rfft(lane.unit(8, "summer"))[at]
+    aggressor = np.fft.rfft(lane.unit(8, "fext_summer"))[at]
+    expected_db = -30.0 + 20 * np.log10(freq[at] / FEXT_REF_HZ)
+    assert 20 * np.log10(abs(aggressor / victim)) == pytest.approx(expected_db, abs=0.1)
+
+
+def test_eye_with_fext_known_answer(lane, trained):
+    codes, _ = trained
+    phase = lane.sample_phase(codes.pi_data)
+    zero = np.searchsorted(lane.k, 0)
+    offset = lane.fext_offset_ps
+    victim = lane.pulse(codes.gain, "summer")
+    slope = np.gradient(victim, lane.t_ps) * 1e12
+    derivative_pulse = -K_FEXT / (2 * np.pi * FEXT_REF_HZ) * slope
+
+    def cursors(phases):
+        coefficients = lane.cursors(codes.gain, phases)
+        coefficients[:, zero + 1:][:, :HISTORY] -= lane.feedback_kernel(codes.taps)
+        times = lane.cursor_ps + np.asarray(phases)[:, None] - offset + lane.k * UI
+        aggressor = np.interp(times, lane.t_ps, derivative_pulse, left=0.0, right=0.0)
+        return coefficients[:, zero], np.hstack((np.delete(coefficients, zero, axis=1), aggressor))
+
+    expected = statistical_eye(cursors, np.array([phase]), bers=(1e-12,)).opening_mv[1e-12][0]
+    with_fext = lane.statistical_eye(codes, np.array([phase]), bers=(1e-12,)).opening_mv[1e-12][0]
+    without = lane.statistical_eye(codes, np.array([phase]), bers=(1e-12,), fext=False).opening_mv[1e-12][0]
+    assert with_fext == pytest.approx(expected, abs=0.2)
+    assert with_fext < without - 0.5
+
+
+def test_aggressor_in_the_sample_path(lane, trained):
+    codes, _ = trained
+    bits = np.resize(prbs7(127), 4000)
+    aggressor = np.random.default_rng(9).integers(0, 2, 4000)
+    plain = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0).run(codes, 3000)
+    crossed = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0, aggressor_bits=aggressor).run(codes, 3000)
+    difference = (crossed["summer_mv"] - plain["summer_mv"])[200:]
+    # independent +-1 symbols through the aggressor's pulse: the rms is the root of its summed squares
+    phase = lane.sample_phase(codes.pi_data)
+    expected = np.sqrt(np.sum(lane.fext_cursors(codes.gain, phase) ** 2))
+    assert np.sqrt(np.mean(difference ** 2)) == pytest.approx(expected, rel=0.08)
+    # a still aggressor couples nothing, since the coupling has no DC part
+    steady = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0, aggressor_bits=np.ones(4000, int))
+    assert np.max(np.abs(steady.run(codes, 3000)["summer_mv"] - plain["summer_mv"])) < 1e-3
+
+
+# trim thresholds
+
+def measured_trim(blocks, shifts, codes=(-32, -8, 8, 32)):
+    blocks = copy.deepcopy(blocks)
+    blocks["slicer"] = {"trim_codes": list(codes), "trim_threshold_mv": list(shifts), "aperture_ps": 30.0}
+    return blocks
+
+
+def test_trim_table_through_zero_and_beyond():
+    lane = Lane.from_blocks(measured_trim(synthetic_blocks(), [-150.0, -36.0, 38.0, 148.0]),
+                            TwoPoleChannel(), driver=driver)
+    assert lane.trim_threshold_mv(0) == 0.0
+    assert lane.trim_threshold_mv(8) == pytest.approx(38.0)
+    assert lane.trim_threshold_mv(20) == pytest.approx(38.0 + (148.0 - 38.0) / 2)
+    assert lane.trim_threshold_mv(-4) == pytest.approx(-18.0)
+    # the last segment carries on to code 63
+    assert lane.trim_threshold_mv(63) == pytest.approx(148.0 + 31 * (148.0 - 38.0) / 24)
+    assert lane.trim_mv == pytest.approx((38.0 + 36.0) / 16)
+    assert lane.trim_code(37.5) == 8 and lane.trim_code(-150.0) == -32
+
+
+def test_wrong_trim_sign_reaches_the_model():
+    lane = Lane.from_blocks(measured_trim(synthetic_blocks(), [150.0, 37.0, -37.0, -150.0]),
+                            TwoPoleChannel(), driver=driver)
+    assert lane.trim_threshold_mv(8) == pytest.approx(-37.0)
+    assert lane.trim_code(37.0) == -8
+
+
+def test_older_blocks_file_gives_a_straight_trim_line(lane):
+    assert lane.trim_threshold_mv(np.array([-63, 8, 63])) == pytest.approx([-252.0, 32.0, 252.0])
+    assert lane.retime_window_ps == {0: None, 1: None}
+    assert np.all(lane.tap_update_delay_ps == 0)
+
+
+@pytest.mark.parametrize("codes,shifts,message", [
+    ((-32, -8, 8, 32), (-150.0, -37.0, float("nan"), 150.0), "NaN"),
+    ((-32, -8, 8), (-150.0, -37.0, 37.0, 150.0), "one length"),
+    ((8, 32), (37.0, 150.0), "both sides"),
+    ((-32, 0, 32), (-150.0, 0.0, 150.0), "without 0"),
+    ((-32, 8, 8, 32), (-150.0, 37.0, 37.0, 150.0), "repeats"),
+    ((-70, 32), (-300.0, 150.0), "63"),
+])
+def test_trim_garbled_raise(codes, shifts, message):
+    with pytest.raises(ValueError, match=message):
+        Lane.from_blocks(measured_trim(synthetic_blocks(), shifts, codes), TwoPoleChannel(), driver=driver)
+
+
+def test_trim_missing_raises():
+    blocks = synthetic_blocks()
+    del blocks["slicer"]["trim_mv_per_code"]
+    with pytest.raises(KeyError, match="trim"):
+        Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
+
+
+def test_trim_dac_settles_with_its_time_constant():
+    # muted and silent, the even data slicer decides 1 while its threshold sits below zero; the code
+    # steps from +8 to -8 (+37 to -37 mV), so the threshold crosses zero tau ln 2 after the step
+    blocks = measured_trim(synthetic_blocks(), [-148.0, -37.0, 37.0, 148.0])
+    blocks["slicer"]["trim_tau_ns"] = 20.0
+    lane = Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
+    path = SamplePath(lane, np.resize(prbs7(127), 2000), noise_mv=0.0, jitter_ps=0.0)
+    start = path.run(Codes(offsets=(8, 8, 0, 0, 0, 0), mute=1), 16)
+    assert not np.any(start["data"])
+    out = path.run(Codes(offsets=(-8, -8, 0, 0, 0, 0), mute=1), 200)
+    first = np.flatnonzero(out["data"])[0]
+    crossing_ui = 20e3 * np.log(2) / UI
+    assert crossing_ui - 2 <= first <= crossing_ui + 2
+    assert np.all(out["data"][first + 2:])
+
+
+def test_tap_change_reaches_the_summer_after_its_update_time():
+    blocks = synthetic_blocks()
+    blocks["tap_update_ps"] = {"delay": [500.0, 500.0, 500.0], "rise": [100.0, 100.0, 100.0]}
+    late = Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
+    bits = np.resize(prbs7(127), 400)
+    codes = Codes(gain=8, tap1=4, pi_data=40)
+    changed = Codes(gain=8, tap1=10, pi_data=40)
+    slow = SamplePath(late, bits, noise_mv=0.0, jitter_ps=0.0)
+    slow.run(codes, 64)
+    first = slow.run(changed, 64)
+    quick = SamplePath(late, bits, noise_mv=0.0, jitter_ps=0.0)
+    quick.taps = None
+    quick.run(changed, 64)
+    again = quick.run(changed, 64)
+    # the change lands 500 ps after a point half a UI before sample 0: sample 0 still has most of the
+    # old weight, sample 1 (1.5 UI on) the new one
+    old_kernel = late.feedback_kernel(codes.taps)
+    new_kernel = late.feedback_kernel(changed.taps)
+    assert first["summer_mv"][1] == pytest.approx(again["summer_mv"][1], abs=1e-9)
+    difference = first["summer_mv"][0] - again["summer_mv"][0]
+    assert abs(difference) > 1.0
+    assert abs(difference) <= np.sum(np.abs(new_kernel - old_kernel)) + 1e-9
+
+
+@pytest.mark.parametrize("update", [{"delay": [100.0, -1.0, 100.0], "rise": 50.0},
+                                    {"delay": 100.0, "rise": 0.0}, {"delay": 100.0}])
+def test_tap_update_garbled_raise(update):
+    blocks = synthetic_blocks()
+    blocks["tap_update_ps"] = update
+    with pytest.raises(ValueError, match="tap_update_ps"):
+        Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
+
+
+# retiming window
+
+def windowed_lane(window):
+    blocks = synthetic_blocks()
+    blocks["retime_window_ps"] = {"plain": window, "swapped": None}
+    return Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
+
+
+@pytest.mark.parametrize("scan_offset", [-12, 10])
+def test_error_bit_outside_the_window_is_the_previous_decision(trained, scan_offset):
+    codes, _ = trained
+    codes = Codes(**{**codes.__dict__, "scan_offset": scan_offset})
+    bits = np.resize(prbs7(127), 3000)
+    free = SamplePath(windowed_lane(None), bits, noise_mv=0.0, jitter_ps=0.0).run(codes, 1000)
+    # scan offset -12 codes is about -234 ps and +10 about +195 ps; the window keeps -100 to +100
+    lane = windowed_lane([-100.0, 100.0])
+    outside = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0).run(codes, 1000)
+    assert not -100 <= lane.error_offset_ps(codes.pi_data, scan_offset) <= 100
+    assert np.array_equal(outside["error"][2:], free["error"][:-2])
+    inside = SamplePath(windowed_lane([-300.0, 300.0]), bits, noise_mv=0.0, jitter_ps=0.0).run(codes, 1000)
+    assert np.array_equal(inside["error"], free["error"])
+
+
+@pytest.mark.parametrize("window", [[100.0, -100.0], [0.0, float("nan")], [1.0, 2.0, 3.0]])
+def test_retime_window_garbled_raise(window):
+    with pytest.raises(ValueError, match="retime_window_ps"):
+        windowed_lane(window)
+
+
+# blends of lanes
+
+def test_blend_of_one_lane_is_that_lane(lane, trained):
+    codes, _ = trained
+    bits = np.resize(prbs7(127), 2000)
+    mixed = lane.blend([(lane, 0.25), (lane, 0.75)])
+    alone = SamplePath(lane, bits, noise_mv=1.0, jitter_ps=10.0, seed=3).run(codes, 1000)
+    blended = SamplePath(mixed, bits, noise_mv=1.0, jitter_ps=10.0, seed=3).run(codes, 1000)
+    assert np.allclose(alone["summer_mv"], blended["summer_mv"])
+    assert np.array_equal(alone["error"], blended["error"])
+
+
+def test_blend_mixes_responses_and_parameters(lane):
+    blocks = synthetic_blocks()
+    blocks["vga"]["h_re"] = [(2 * np.array(row)).tolist() for row in blocks["vga"]["h_re"]]
+    blocks["vga"]["h_im"] = [(2 * np.array(row)).tolist() for row in blocks["vga"]["h_im"]]
+    blocks["pi"]["data_ck_ps"] = (np.array(blocks["pi"]["data_ck_ps"]) + 40.0).tolist()
+    louder = Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
+    mixed = lane.blend([(lane, 0.75), (louder, 0.25)])
+    assert mixed.pulse(8) == pytest.approx(1.25 * lane.pulse(8), abs=1e-9)
+    assert mixed.data_ck_ps == pytest.approx(lane.data_ck_ps + 10.0)
+    padded = np.random.default_rng(2).choice([-400.0, 400.0], 600)
+    index = np.arange(300, 316)
+    tau = lane.cursor_ps + np.linspace(-50.0, 50.0, 16)
+    assert mixed.linear("summer", 8, padded, index, tau) == pytest.approx(
+        1.25 * lane.linear("summer", 8, padded, index, tau))
+
+
+@pytest.mark.parametrize("weights", [(0.5, 0.6), (-0.5, 1.5)])
+def test_blend_weights_must_add_up(lane, weights):
+    with pytest.raises(ValueError, match="weights"):
+        lane.blend([(lane, weights[0]), (lane, weights[1])])

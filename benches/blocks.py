@@ -34,7 +34,8 @@ PI_SETTLED_PS = 3900.0
 PI_DELAY_GUESS_PS = 550.0
 SUMMER_GAIN = 8
 GRID_SUMMER_GAIN = 10
-RETIME_BIT = 2
+# the error clock's first edge after its start is lost, so bit 3 is the first with a decision before it
+RETIME_BIT = 3
 
 # log lines that make a run's results worthless
 FATAL = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|singular matrix|could not find|"
@@ -467,12 +468,12 @@ def measure_retime(run, summer_cm, clocks, clock_rise):
 
     Each limit lies between the last passing and the last failing trial's measured offset.
     """
-    upper, lower = (100.0, 600.0), (-600.0, -1200.0)
+    upper, lower = (-250.0, 600.0), (-400.0, -1250.0)
     stop = clock_rise + (RETIME_BIT + 1) * PERIOD + 1000
     error_clock = clock_points(clock_rise, stop + 2 * PERIOD)
     data_text = "\n".join(line for line in clocks.splitlines() if "ckq" not in line) + "\n"
     log = run.spice("retime", decks.retime_deck(data_text, run.vdd, summer_cm, clock_rise, error_clock,
-                                                RETIME_BIT, upper, lower))
+                                                RETIME_BIT, upper, lower, upper_trials=5, lower_trials=4))
     return retime_limits(echoed(log, "retime upper", 3), echoed(log, "retime lower", 3))
 
 

@@ -565,7 +565,7 @@ wrdata {out_file} v(xlane.ckd) v(xlane.ckdb) v(xlane.cke) v(xlane.ckeb) v(xlane.
 
 
 def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_points, bit, upper_ps, lower_ps,
-                trials=5):
+                upper_trials=5, lower_trials=5):
     """The error slicers into the error deserialiser, their clock phi after the data clock; phi bisected
     for the latest and the earliest error sample whose decision the first rank still retimes right.
 
@@ -626,7 +626,8 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
     data_edge = bench_rise_ps + bit * period + 100
     half = vdd / 2
     stop = bench_rise_ps + (bit + 1) * period + 1000
-    for search, (passing, failing) in (("upper", upper_ps), ("lower", lower_ps)):
+    for search, (passing, failing), trials in (("upper", upper_ps, upper_trials),
+                                               ("lower", lower_ps, lower_trials)):
         control += ["setplot const", f"let pass = {passing * 1e-12:.4e}", f"let fail = {failing * 1e-12:.4e}",
                     f"repeat {trials}", "setplot const", "let phi = (pass + fail) / 2",
                     f"let shift = phi + {period * 1e-12:.4e}"]

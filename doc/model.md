@@ -1,0 +1,113 @@
+# The lane model
+
+The model in `model/` stands in for the receive lane wherever a transistor run would be too slow: the reference adaptation that gives the lane bench its codes, the statistical eye, and the sample-level path that the logic's bench closes its loops through. It is built from the backplane's own parameters (`channel/backplane.param`, the same file the SPICE ladder uses) and from block measurements that `benches/blocks.py` makes at the corner, so every corner gets its own model. Its error rates are estimates at 1 mV rms input noise and 10 ps rms random jitter.
+
+## How it is built
+
+`Lane.from_blocks` takes the blocks file and the channel. The driver's one-UI pulse goes through the channel's pad transfer (with the measured input impedance of `rx_frontend`), the VGA's measured transfer at each of the 16 gain codes and the summer's measured transfer, and an inverse FFT gives the pulse response at the VGA output (edge slicers) and at the summer output (data and error slicers). The DFE subtracts the measured tap weights, each arriving at the measured delay after the clock edge that decided it, with its measured rise. Sampling instants come from the measured interpolator table, shifted onto the whole lane's own clock delay, plus the slicer's aperture.
+
+## Far-end crosstalk
+
+One aggressor pair runs beside the victim through the backplane. Far-end crosstalk on coupled lines is the time derivative of the aggressor's wave, scaled by the coupled length and by the difference between the inductive and capacitive coupling, and it travels with the aggressor, so it sees the through path's loss. Against the through path the coupling is therefore
+
+    H_fext(f) / H_thru(f) = -K j f / f_ref,   K = 10^(-30/20),  f_ref = 800 MHz
+
+which is exactly 30 dB below the through path at 800 MHz, rises 20 dB a decade, has no DC part and has the sign of an inductively dominated (microstrip-like) coupling (`model.channel.fext_coupling`). The aggressor has its own driver, like the victim's with 3.5 dB de-emphasis, sends its own PRBS31 at the victim's rate (both come from the far end's one clock) and its bits lag the victim's by 0.3 UI (`FEXT_PHASE_UI`). It enters at the pads, so the mute, the VGA and the summer act on it as on the victim.
+
+In the statistical eye the aggressor's pulse samples join the residual ISI as independent cursors. In the sample-level path the aggressor's bits are a second stream added at its own phase (`SamplePath(..., aggressor_bits=...)`). The lane bench's comparison with the transistor lane leaves the aggressor out, because the transistor lane has none.
+
+At tt (model, blocks from the lane bench run of this change, codes from the reference adaptation: gain 11, taps 6/3/2) the aggressor's cursors add up to 3.2 mV (2.1 mV rms) at the best phase, and it takes 4.0 mV off the opening at 1e-12 (151.2 to 147.2 mVppd) and 0.007 UI off the width (0.558 to 0.551 UI). Moving its phase across a whole UI moves the opening between 146.2 and 149.3 mV.
+
+Cursors smaller than an eighth of the noise (the channel's long resistive tail and most of the aggressor's) join the noise as a Gaussian of their summed power. A sum of independent ±a terms has tails below that Gaussian (Hoeffding's bound), so this only lowers the opening.
+
+## Block parameters
+
+| Parameter | Deck (`benches/lanedecks.py`) | Where | Blocks key |
+|---|---|---|---|
+| input impedance, VGA transfer at every gain code, summer transfer | `ac_deck`, one AC run a code, 10 points a decade | corner | `frontend`, `vga`, `summer` |
+| VGA transfer at codes 0, 5, 10, 15 and summer transfer | `ac_deck` | every grid point | `grid.points[].vga`, `.summer` |
+| mute isolation, the least over the band to 1.6 GHz | `ac_deck`, muted at code 8 | corner | `vga_mute_isolation_db` |
+| tap weights at codes ±8 and ±15 of each tap, with the decision at 1 and 0 | `tap_dc_deck`, operating points | corner | `taps.weight_mv` (interpolated through 0) |
+| tap weights at ±15 (tap 1) and +15 (taps 2, 3) | `tap_dc_deck` | every grid point | `grid.points[].taps` |
+| each tap's update time after one cell wire steps | `tap_dc_deck`, short transient | corner | `tap_update_ps` |
+| threshold shift at trim codes -32, -8, +8, +32 against code 0 | `trim_deck`, successive approximation in one transient | corner and every grid point | `slicer.trim_codes`, `slicer.trim_threshold_mv`, `grid.points[].trim` |
+| trim DAC time constant after a step from 0 to +32 | `trim_settling_deck` | corner | `slicer.trim_tau_ns` |
+| interpolator table at all 64 codes | `pi_deck`, the code stepped once a period after settling | corner | `pi.small_deck_ps` |
+| data-clock delay at code 0 | `pi_deck` | every grid point | `grid.points[].pi.code0_ps` |
+| clock delays in the whole lane at code 0 | `calibration_deck` | corner | shift onto `pi.data_ck_ps`, `clock_skew_ps` |
+| sampling instant after the clock edge | `aperture_deck`, bisected | corner | `slicer.aperture_ps` |
+| each tap's delay and rise after its deciding edge | `tap_step_deck` | corner | `tap_delay_ps`, `tap_rise_ps` |
+| error retiming window, plain | `retime_deck`, bisected | corner | `retime_window_ps.plain` |
+
+The decks load each block as the lane does. The data clock buffer carries both data slicers, `rx_ckload` (the lane's stand-in for the deserialisers' and the divider's clock pins) and 20 fF of wire, about 110 fF in all, and slicer inputs sit at the summer's common mode at that point (R24). Slicers are driven from the summer's 840 ohm output resistance, which adds the slicers' kickback to the trim step: at tt a code moves the threshold 4.66 mV through 840 ohm against 4.1 mV through 50 ohm.
+
+The interpolator table is read after the clock path has settled (R25). The clocks start at their midpoints, the code holds 0 for three periods, and then each code step toggles one wire half a UI after the edge it follows, so every code's edge comes a whole settled period later. At ss_cold the table lies 10.1 ps later on average than the `pi` bench's, whose load is lighter, and its code-dependent part within 3.8 ps of it (schematic, this deck and the `pi` bench run once each at ss_cold with their delays printed). The table only reaches the model shifted onto the whole lane's clock, so the constant part does not matter.
+
+The trim DAC is measured, not assumed (R20). The model interpolates the threshold shift through the four measured codes and zero and carries the outer segments on to ±63, so a DAC with its sign wired the wrong way reaches the model as a falling table. `Lane.trim_threshold_mv(code)` gives the table and `Lane.trim_code(mv)` its inverse, and `Lane.trim_mv` is the small-signal step around code 0.
+
+A blocks file written before this change still loads: without the new keys the trim is a straight line at `slicer.trim_mv_per_code`, taps change at once, every error bit is retimed right and the plant has no grid to drift on.
+
+## Supply and temperature
+
+The drift run trains at the corner's own supply and temperature, ramps the temperature to the far end of -40 to 125 °C through every grid temperature on the way, then steps the supply to the other end of its range (`drift_path` in `benches/blocks.py`). At tt the temperature goes to 125 °C, the end farther from 27 °C, and the supply steps down to 1.71 V, because hot and low is where the CML stages lose headroom and gain. So tt visits (1.8 V, 27 °C), (1.8 V, 125 °C) and (1.71 V, 125 °C), and ss_cold visits (1.71 V, -40 °C), (1.71 V, 27 °C), (1.71 V, 125 °C) and (1.89 V, 125 °C).
+
+Only the small decks run at the grid points, each in one ngspice run that moves the supply and the temperature by `alter` and `option temp` between points. The whole-lane calibration runs once at the corner and its shift is carried to every point.
+
+`model.drift.grid_blocks` turns each grid point into a blocks file for that point. The VGA transfer at each gain code is the corner's times the point's ratio to the corner in the grid deck, interpolated over the code in log-magnitude and phase. The summer transfer and each tap's weights scale by their own ratios, the trim table is the point's own, and the interpolator table moves by the change of the code-0 delay.
+
+At tt (schematic, lane bench run of this change):
+
+| Grid point | VGA gain at 200 MHz, codes 0/5/10/15 (dB) | Summer (dB) | Tap 1/2/3 at +15 (mV) | Trim shift at -32/-8/+8/+32 (mV) | Data clock at code 0 (ps) |
+|---|---|---|---|---|---|
+| 1.8 V, 27 °C | -5.67 / -1.74 / 2.04 / 6.02 | -0.60 | 110.19 / 108.71 / 108.71 | -149.41 / -37.11 / 36.87 / 149.17 | 493.5 |
+| 1.8 V, 125 °C | -5.77 / -2.02 / 1.58 / 5.41 | -1.09 | 109.76 / 107.97 / 107.97 | -141.76 / -35.46 / 35.50 / 141.79 | 504.7 |
+| 1.71 V, 125 °C | -5.79 / -2.10 / 1.46 / 5.28 | -1.12 | 108.64 / 106.56 / 106.56 | -141.10 / -35.22 / 35.26 / 141.14 | 527.6 |
+
+## Sample-level path
+
+`SamplePath.run(codes, count, error_codes=...)` gives the data, edge and error decisions of the next samples from the codes in force. Between calls it keeps what the circuits keep:
+
+- each of the six trim DACs settles towards a new code with the measured time constant (17.6 ns at tt), so a threshold change reaches its slicer over the following words;
+- a tap reaches its new weight after its update time, counted from half a UI before the word's first sample (at tt the change is half done 123 ps after the wire and settles within 10 % 154 ps after its 10 % point for tap 1, 85 and 130 ps for taps 2 and 3, whose cells kick the output past its new level first);
+- an error bit sampled outside the retiming window comes out as that slicer's previous decision. The window is taken against the data sample (at tt -860 to +290 ps for `rswap` = 0, with a 1 mV slicer input).
+
+The window for `rswap` = 1 needs `rx_scanmux`, which is not built yet. Its key, `retime_window_ps.swapped`, stays empty until the mux's retiming deck measures it, and the path retimes every swapped error bit right meanwhile.
+
+The reference adaptation (`model/adapt.py`) holds the error slicers' threshold for frames of 64 words and leaves the first 16 words of each frame out of its votes, because the trim DAC takes that long to settle.
+
+## Drift plant
+
+`model.drift.DriftPlant` is the lane for the logic's bench during the drift run. Its `word(codes, error_codes)` returns the 16 decisions of each kind of the next word, as `SamplePath.run` does, with the block parameters of that word's supply and temperature blended from the two grid points either side. The far end sends PRBS31 at +100 ppm, the aggressor its own PRBS31, with 1 mV rms noise, 10 ps rms jitter and a fixed seed. A slower data path moves the eye under the plant's fixed reference, and a slower clock path moves the sampling instant, so the CDR has both to follow.
+
+```python
+from model import channel
+from model.drift import DriftPath, DriftPlant
+
+points = [(p["vdd"], p["temp"]) for p in blocks["grid"]["points"]]
+path = DriftPath(points, train_words=4000, ramp_words=40000, step_words=1, hold_words=4000)
+plant = DriftPlant(blocks, channel.load(), path, ppm=100.0, mismatch_mv=2.0)
+out = plant.word(codes, error_codes)          # once a word
+plant.opening_mv()                            # estimated opening at 1e-12, now
+plant.slips                                   # CDR slips so far
+```
+
+`mismatch_mv` is the bound on a trimmed slicer's offset drift over the grid. It grows with the temperature ramp and moves each error slicer against the data slicer of its half, and the two halves apart (`DRIFT_SIGNS`), which is the worst case for the level and offset loops (R15). `opening_mv()` is the statistical eye at the data phase with the last word's parameters and codes, less twice the worse data slicer's residual threshold. `slips` counts the sampling instant crossing into another bit of the data path as it is at that word.
+
+On this machine, loaded with other simulations, a word costs about 1.4 ms on one grid point and 2.6 ms during the ramp, where two grid points' outputs are added, with the aggressor in both. The sample-level path without the aggressor costs 1.1 to 1.6 ms a word against 1.5 to 1.7 ms for the path before this change, timed side by side. `opening_mv()` costs about 75 ms.
+
+## Measurement cost
+
+| Deck | CPU s at tt, lane bench before this change | CPU s at tt, this change |
+|---|---|---|
+| AC | 49 | 35 (corner and two grid points) |
+| tap DC | 116 | 27 (corner and two grid points, with the tap update transient) |
+| interpolator | 144 | 48 (table and two grid points) |
+| whole-lane calibration | 78 | 51 |
+| aperture | 115 | 14 |
+| tap step timing | 123 | 32 |
+| trim thresholds | | 35 (corner and two grid points) |
+| trim DAC settling | | 2 |
+| retiming window | | 69 |
+| total | 626 | 315 |
+
+Both columns are from `signoff sim signoff/nipe.toml lane --corner tt` on this machine while other simulations ran beside them. The earlier figures are the wall-clock times between the writing of each deck and its log in a run with one ngspice at a time, which stand for its CPU seconds. The grid adds a point at the slow and fast corners.

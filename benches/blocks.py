@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lanedecks as decks  # noqa: E402
 from model import measure, stimulus  # noqa: E402
+from model.lane import GAIN_CODES, across_codes  # noqa: E402
 from model.measure import crossings  # noqa: E402
 
 UI = decks.UI_PS
@@ -29,11 +30,16 @@ TYPICAL_STEP_VDD = 1.71
 # code 0 steers no current through a tap's pair, so its weight is zero and is not run
 TAP_CORNER_CODES = {1: (-15, -8, 8, 15), 2: (-15, -8, 8, 15), 3: (-15, -8, 8, 15)}
 TAP_GRID_CODES = {1: (-15, 15), 2: (15,), 3: (15,)}
+
 # the clock path settles to 0.2 ps by the third edge after the clocks start at their midpoints
 PI_SETTLED_PS = 3900.0
+
+# Code changes aim half a UI after a data-clock edge guessed 550 ps after the bench clock's; a guess
+# 250 ps out either way still keeps them clear of both clock edges, which measure_pi checks.
 PI_DELAY_GUESS_PS = 550.0
-SUMMER_GAIN = 8
-GRID_SUMMER_GAIN = 10
+
+SUMMER_GAIN = 9
+
 # the error clock's first edge after its start is lost, so bit 3 is the first with a decision before it
 RETIME_BIT = 3
 
@@ -146,18 +152,21 @@ def measure_ac(run, points):
         return freq, pads, vga, v
 
     corner = {}
-    vga_corner = []
-    for gain in range(16):
+    measured = []
+    for gain in decks.CORNER_GAINS:
         freq, pads, vga, v = read(f"ac.p0.g{gain}")
-        vga_corner.append(vga / pads)
-        if gain == 0:
+        measured.append(vga / pads)
+        if gain == decks.CORNER_GAINS[0]:
             current = (v["srcp"] - v["padp"]) / 50.0
             zin = pads / current
         if gain == SUMMER_GAIN:
             summer = (v["sep"] - v["sen"]) / vga
+    # the unit-weighted gain cells make the response smooth in the code, so the codes between
+    # the measured ones are interpolated (within 0.3 mV of a run of every code on the pulse at tt)
+    vga_corner = across_codes(decks.CORNER_GAINS, measured, np.arange(GAIN_CODES))
     corner["frontend"] = {"freq_hz": freq.tolist(), "zin_re": zin.real.tolist(), "zin_im": zin.imag.tolist()}
     corner["vga"] = {"freq_hz": freq.tolist(), "h_re": [h.real.tolist() for h in vga_corner],
-                     "h_im": [h.imag.tolist() for h in vga_corner]}
+                     "h_im": [h.imag.tolist() for h in vga_corner], "measured_gains": list(decks.CORNER_GAINS)}
     corner["summer"] = {"freq_hz": freq.tolist(), "h_re": summer.real.tolist(), "h_im": summer.imag.tolist()}
 
     # isolation over the data band, taken where the muted path leaks most
@@ -174,12 +183,12 @@ def measure_ac(run, points):
             if not np.array_equal(freq_g, freq):
                 raise SpiceError("ac: grid frequencies differ from the corner's")
             responses.append(vga / pads)
-            if gain == GRID_SUMMER_GAIN:
+            if gain == SUMMER_GAIN:
                 summer = (v["sep"] - v["sen"]) / vga
         grid.append({"vdd": vdd, "temp": temp,
                      "vga": {"gains": list(decks.GRID_GAINS), "h_re": [h.real.tolist() for h in responses],
                              "h_im": [h.imag.tolist() for h in responses]},
-                     "summer": {"gain": GRID_SUMMER_GAIN, "h_re": summer.real.tolist(),
+                     "summer": {"gain": SUMMER_GAIN, "h_re": summer.real.tolist(),
                                 "h_im": summer.imag.tolist()}})
     common_modes = [(row[1], row[2]) for row in cms]
     return corner, isolation_db, grid, freq.tolist(), common_modes
@@ -406,11 +415,12 @@ def measure_calibration(run, clocks, clock_rise):
                    - clock_rise) % PERIOD for name in names}
 
 
-def measure_aperture(run, summer_cm, clocks, clock_rise, delay_ps):
+def measure_aperture(run, summer_cm, clocks, clock_rise):
     """Sampling instant after the slicer's clock edge, with the lane's data-clock load and the input at
-    the summer's common mode."""
-    edge = clock_rise + PERIOD + delay_ps
-    log = run.spice("aperture", decks.aperture_deck(clocks, run.vdd, summer_cm, (edge - 400, edge + 400)))
+    the summer's common mode. The clock buffer alone delays the bench clock by 100 to 900 ps at every
+    corner, so its second edge lies in that window after the bench's second crossing."""
+    second = clock_rise + PERIOD
+    log = run.spice("aperture", decks.aperture_deck(clocks, run.vdd, summer_cm, (second + 100, second + 900)))
     return aperture_from(echoed(log, "aperture", 3))
 
 
@@ -541,7 +551,7 @@ def measure_blocks(run, t0_ps):
     blocks["slicer"] = {
         "trim_codes": trim[0]["codes"], "trim_threshold_mv": trim[0]["threshold_mv"],
         "trim_tau_ns": measure_trim_settling(run, summer_cm[0]),
-        "aperture_ps": measure_aperture(run, summer_cm[0], clocks, clock_rise, table[0] + shift),
+        "aperture_ps": measure_aperture(run, summer_cm[0], clocks, clock_rise),
     }
     blocks["tap_delay_ps"], blocks["tap_rise_ps"] = measure_tap_timing(run, clocks, clock_rise)
     blocks["retime_window_ps"] = {"plain": measure_retime(run, summer_cm[0], clocks, clock_rise),

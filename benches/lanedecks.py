@@ -123,9 +123,10 @@ SUMMER_CODE_PINS = tap_pins(1) + tap_pins(2) + tap_pins(3)
 # summer output resistance, the source of every slicer input in the lane
 SUMMER_OHM = 840
 
-# gain codes measured away from the corner's own supply and temperature
-GRID_GAINS = (0, 5, 10, 15)
-MUTE_GAIN = 8
+# VGA gain codes measured at the corner and away from it; the model interpolates the rest
+CORNER_GAINS = (0, 3, 6, 9, 12, 15)
+GRID_GAINS = (0, 6, 9, 15)
+MUTE_GAIN = 9
 
 # trim codes whose threshold shift the model interpolates, with code 0 as reference
 TRIM_CODES = (-32, -8, 0, 8, 32)
@@ -218,7 +219,7 @@ def ac_deck(points, out_prefix):
     """The analog path (termination, VGA, both summers, six slicers as load) with the clocks low and the
     tap decisions held; pads driven differentially through 50 ohm a side; one AC run a gain code.
 
-    The first point gets every gain code and the muted VGA at MUTE_GAIN, the others GRID_GAINS. Each
+    The first point gets CORNER_GAINS and the muted VGA at MUTE_GAIN, the others GRID_GAINS. Each
     point prints the common modes at the VGA and summer outputs from its operating point. The clocked
     blocks stay out of this deck: their latches and flip-flops give the whole lane no unique operating
     point to linearise about. The load slicers share one trim DAC at code zero, which holds their trim
@@ -254,7 +255,7 @@ def ac_deck(points, out_prefix):
         control += pins.point(vdd, temp)
         control += ["op"] + echo(f"accm {index}", "(v(vgap) + v(vgan)) / 2", "(v(sep) + v(sen)) / 2",
                                  "(v(sop) + v(son)) / 2")
-        for gain in range(16) if index == 0 else GRID_GAINS:
+        for gain in CORNER_GAINS if index == 0 else GRID_GAINS:
             control += pins.set(gain_levels(gain))
             control += ["ac dec 10 1e7 3e10", f"wrdata {out_prefix}.p{index}.g{gain} {saves}"]
         if index == 0:

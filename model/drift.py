@@ -11,7 +11,7 @@ import copy
 
 import numpy as np
 
-from model.lane import GAIN_CODES, TAP_CODES, UI_PS, Lane, SamplePath
+from model.lane import GAIN_CODES, TAP_CODES, UI_PS, Lane, SamplePath, across_codes
 from model.prbs import prbs31
 
 WORD_BITS = 16
@@ -22,19 +22,6 @@ WORD_BITS = 16
 DRIFT_SIGNS = np.array([1.0, -1.0, -1.0, 1.0, 1.0, -1.0])
 
 AGGRESSOR_SEED = 0x2AAAAAAA
-
-
-def _ratio_over_codes(measured_codes, ratios, codes):
-    """Complex ratios measured at some codes carried to every code: log-magnitude and unwrapped phase
-    interpolated linearly, held beyond the ends."""
-    ratios = np.asarray(ratios)
-    magnitude = np.log(np.abs(ratios))
-    phase = np.unwrap(np.angle(ratios), axis=0)
-    out = np.empty((len(codes), ratios.shape[1]), dtype=complex)
-    for column in range(ratios.shape[1]):
-        out[:, column] = np.exp(np.interp(codes, measured_codes, magnitude[:, column])
-                                + 1j * np.interp(codes, measured_codes, phase[:, column]))
-    return out
 
 
 def grid_blocks(blocks):
@@ -70,7 +57,7 @@ def grid_blocks(blocks):
         if gains != reference["vga"]["gains"]:
             raise ValueError("grid points measured the VGA at different gain codes")
         ratios = complex_of(point["vga"]) / complex_of(reference["vga"])
-        vga = corner_vga * _ratio_over_codes(gains, ratios, np.arange(GAIN_CODES))
+        vga = corner_vga * across_codes(gains, ratios, np.arange(GAIN_CODES))
         moved["vga"] = {"freq_hz": freq.tolist(), "h_re": vga.real.tolist(), "h_im": vga.imag.tolist()}
         summer = corner_summer * complex_of(point["summer"]) / complex_of(reference["summer"])
         moved["summer"] = {"freq_hz": freq.tolist(), "h_re": summer.real.tolist(), "h_im": summer.imag.tolist()}

@@ -195,6 +195,19 @@ def retime_windows(blocks):
     return windows
 
 
+def across_codes(measured_codes, responses, codes):
+    """Complex responses measured at some codes carried to others: log-magnitude and unwrapped phase
+    interpolated linearly in the code, held beyond the ends. responses is [code, frequency]."""
+    responses = np.asarray(responses, dtype=complex)
+    magnitude = np.log(np.abs(responses))
+    phase = np.unwrap(np.angle(responses), axis=0)
+    out = np.empty((len(codes), responses.shape[1]), dtype=complex)
+    for column in range(responses.shape[1]):
+        out[:, column] = np.exp(np.interp(codes, measured_codes, magnitude[:, column])
+                                + 1j * np.interp(codes, measured_codes, phase[:, column]))
+    return out
+
+
 def transfer_on_grid(freq_hz, h, grid_hz):
     """Measured transfer moved onto the FFT grid.
 

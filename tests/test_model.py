@@ -655,3 +655,17 @@ def test_blend_mixes_responses_and_parameters(lane):
 def test_blend_weights_must_add_up(lane, weights):
     with pytest.raises(ValueError, match="weights"):
         lane.blend([(lane, weights[0]), (lane, weights[1])])
+
+
+def test_across_codes_interpolates_gain_in_db_and_phase():
+    from model.lane import across_codes
+    freq = np.array([1e8, 1e9])
+    measured = [0, 3, 15]
+    gains = 10 ** (np.array([-6.0, -3.6, 6.0]) / 20)
+    delays = np.array([30e-12, 33e-12, 45e-12])
+    responses = gains[:, None] * np.exp(-2j * np.pi * freq[None, :] * delays[:, None])
+    out = across_codes(measured, responses, np.arange(16))
+    assert 20 * np.log10(np.abs(out[1, 0])) == pytest.approx(-6.0 + 2.4 / 3, abs=1e-9)
+    assert 20 * np.log10(np.abs(out[9, 1])) == pytest.approx(-3.6 + 9.6 / 2, abs=1e-9)
+    assert -np.angle(out[9, 1]) / (2 * np.pi * 1e9) == pytest.approx(39e-12, abs=1e-15)
+    assert out[15] == pytest.approx(responses[2])

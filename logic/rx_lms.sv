@@ -113,74 +113,90 @@ module rx_lms (
     assign usable      = live ? (frame_positive ? data : ~data) : 16'h0000;
     assign transitions = data ^ history[17:2];
 
+    // votes of the word, registered, so the loops below act one word later
     logic signed [5:0] gain_vote;
     logic signed [5:0] tap_vote [3];
     logic signed [5:0] mid_vote [2];
     logic signed [5:0] edge_vote [2];
+    logic              vote_live, vote_valid, vote_pair_end;
 
-    always_comb begin
-        gain_vote = -votes(usable, ~(error ^ data));
-        for (int k = 0; k < 3; k++)
-            tap_vote[k] = votes(usable, ~(error ^ history[17 - k -: 16]));
-        mid_vote[0]  = votes(usable & EVEN, error);
-        mid_vote[1]  = votes(usable & ODD, error);
-        // edge bit j comes from the odd edge slicer for even j
-        edge_vote[0] = votes(transitions & ODD, edges);
-        edge_vote[1] = votes(transitions & EVEN, edges);
+    always_ff @(posedge ck8 or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_vote     <= '0;
+            for (int k = 0; k < 3; k++) tap_vote[k] <= '0;
+            for (int h = 0; h < 2; h++) begin
+                mid_vote[h]  <= '0;
+                edge_vote[h] <= '0;
+            end
+            vote_live     <= 1'b0;
+            vote_valid    <= 1'b0;
+            vote_pair_end <= 1'b0;
+        end else begin
+            gain_vote <= -votes(usable, ~(error ^ data));
+            for (int k = 0; k < 3; k++)
+                tap_vote[k] <= votes(usable, ~(error ^ history[17 - k -: 16]));
+            mid_vote[0] <= votes(usable & EVEN, error);
+            mid_vote[1] <= votes(usable & ODD, error);
+            // edge bit j comes from the odd edge slicer for even j
+            edge_vote[0]  <= votes(transitions & ODD, edges);
+            edge_vote[1]  <= votes(transitions & EVEN, edges);
+            vote_live     <= live;
+            vote_valid    <= word_valid && !freeze;
+            vote_pair_end <= pair_end;
+        end
     end
 
     // limits, slower in tracking
-    logic [17:0] gain_step, tap_step, offset_step;
+    logic [17:0] gain_step, tap_step;
+    logic signed [19:0] offset_step;
 
     assign gain_step   = tracking ? {6'd0, gain_limit} << track_shift : {6'd0, gain_limit};
     assign tap_step    = tracking ? {6'd0, tap_limit} << track_shift : {6'd0, tap_limit};
-    assign offset_step = {6'd0, offset_limit};
+    assign offset_step = $signed({8'd0, offset_limit});
 
     // gain and taps
-    logic signed [18:0] gain_sum, gain_next;
+    logic signed [18:0] gain_sum, gain_total;
     logic signed [18:0] tap_sum [3];
-    logic signed [18:0] tap_next [3];
+    logic signed [18:0] tap_total [3];
     logic               gain_on, taps_on;
 
-    assign gain_on = gain_run && gain_enable && live;
-    assign taps_on = taps_run && taps_enable && live;
-
-    always_comb begin
-        gain_next = gain_sum + 19'(gain_vote);
-        for (int k = 0; k < 3; k++) tap_next[k] = tap_sum[k] + 19'(tap_vote[k]);
-    end
+    assign gain_on    = gain_run && gain_enable && vote_live && !freeze;
+    assign taps_on    = taps_run && taps_enable && vote_live && !freeze;
+    assign gain_total = gain_sum + 19'(gain_vote);
 
     always_ff @(posedge ck8 or negedge rst_n) begin
         if (!rst_n) begin
             gain     <= 4'd8;
             gain_sum <= '0;
         end else if (gain_on) begin
-            if (gain_next >= $signed({1'b0, gain_step})) begin
+            if (gain_total >= $signed({1'b0, gain_step})) begin
                 gain_sum <= '0;
                 if (gain != 4'd15) gain <= gain + 4'd1;
-            end else if (-gain_next >= $signed({1'b0, gain_step})) begin
+            end else if (-gain_total >= $signed({1'b0, gain_step})) begin
                 gain_sum <= '0;
                 if (gain != 4'd0) gain <= gain - 4'd1;
             end else begin
-                gain_sum <= gain_next;
+                gain_sum <= gain_total;
             end
         end
     end
 
     for (genvar k = 0; k < 3; k++) begin : tap_loop
+        assign tap_total[k] = tap_sum[k] + 19'(tap_vote[k]);
+
         always_ff @(posedge ck8 or negedge rst_n) begin
             if (!rst_n) begin
                 taps[k]    <= '0;
                 tap_sum[k] <= '0;
             end else if (taps_on) begin
-                if (tap_next[k] >= $signed({1'b0, tap_step})) begin
+                if (tap_total[k] >= $signed({1'b0, tap_step})) begin
                     tap_sum[k] <= '0;
                     if ($signed(taps[k]) != 5'sd15) taps[k] <= taps[k] + 5'd1;
-                end else if (-tap_next[k] >= $signed({1'b0, tap_step})) begin
+                end else if (-tap_total[k] >= $signed({1'b0, tap_step})) begin
                     tap_sum[k] <= '0;
                     if ($signed(taps[k]) != -5'sd15) taps[k] <= taps[k] - 5'd1;
                 end else begin
-                    tap_sum[k] <= tap_next[k];
+                    tap_sum[k] <= tap_total[k];
                 end
             end
         end
@@ -230,13 +246,9 @@ module rx_lms (
         end
     end
 
-    // offset tracking in traffic
+    // trim codes: majority at start-up, then the midpoint and edge loops in tracking
     logic signed [19:0] mid_sum [2];
     logic signed [19:0] edge_sum [2];
-    logic               mid_on, edge_on;
-
-    assign mid_on  = tracking && offsets_enable && live;
-    assign edge_on = tracking && offsets_enable && word_valid && !freeze;
 
     function automatic logic signed [19:0] saturate_add(input logic signed [19:0] sum,
                                                          input logic signed [5:0] vote);
@@ -247,60 +259,63 @@ module rx_lms (
         else                          saturate_add = wide[19:0];
     endfunction
 
-    // step of -1, 0 or +1 for each trim code this word
-    logic signed [1:0] trim_step [6];
-    logic signed [19:0] mid_next [2];
-    logic signed [19:0] edge_next [2];
-    logic               mid_fire [2];
-    logic               edge_fire [2];
+    // more ones than zeros with the input muted: the threshold sits below zero
+    logic signed [1:0] majority [6];
+
+    for (genvar i = 0; i < 6; i++) begin : trim_majority
+        logic [7:0] twice;
+
+        assign twice       = {trim_ones[i] + 7'(word_ones[i]), 1'b0};
+        assign majority[i] = twice > window_bits ? 2'sd1 : twice < window_bits ? -2'sd1 : 2'sd0;
+    end
+
+    // the midpoint moves both slicers of a half, once per pair of frames
+    logic signed [19:0] mid_total [2];
+    logic signed [19:0] edge_total [2];
+    logic               mid_on, edge_on;
+    logic [1:0]         mid_fire, edge_fire;
+
+    assign mid_on  = tracking && offsets_enable && vote_live && !freeze;
+    assign edge_on = tracking && offsets_enable && vote_valid;
+
+    for (genvar h = 0; h < 2; h++) begin : offset_loops
+        assign mid_total[h]  = saturate_add(mid_sum[h], mid_vote[h]);
+        assign edge_total[h] = saturate_add(edge_sum[h], edge_vote[h]);
+        assign mid_fire[h]   = mid_on && vote_pair_end &&
+                               (mid_total[h] >= offset_step || -mid_total[h] >= offset_step);
+        assign edge_fire[h]  = edge_on && (edge_total[h] >= offset_step || -edge_total[h] >= offset_step);
+
+        always_ff @(posedge ck8 or negedge rst_n) begin
+            if (!rst_n) begin
+                mid_sum[h]  <= '0;
+                edge_sum[h] <= '0;
+            end else begin
+                if (mid_on)  mid_sum[h]  <= mid_fire[h] ? '0 : mid_total[h];
+                if (edge_on) edge_sum[h] <= edge_fire[h] ? '0 : edge_total[h];
+            end
+        end
+    end
+
+    // one step of -1, 0 or +1 for each trim code
+    logic signed [1:0] step [6];
 
     always_comb begin
-        for (int i = 0; i < 6; i++) trim_step[i] = 2'sd0;
-        for (int h = 0; h < 2; h++) begin
-            mid_next[h]  = mid_on ? saturate_add(mid_sum[h], mid_vote[h]) : mid_sum[h];
-            edge_next[h] = edge_on ? saturate_add(edge_sum[h], edge_vote[h]) : edge_sum[h];
-            mid_fire[h]  = mid_on && pair_end &&
-                           (mid_next[h] >= $signed({2'b0, offset_step}) ||
-                            -mid_next[h] >= $signed({2'b0, offset_step}));
-            edge_fire[h] = edge_on &&
-                           (edge_next[h] >= $signed({2'b0, offset_step}) ||
-                            -edge_next[h] >= $signed({2'b0, offset_step}));
-        end
-
-        if (window_end) begin
-            for (int i = 0; i < 6; i++) begin
-                // more ones than zeros with the input muted: the threshold sits below zero
-                if ({trim_ones[i] + 7'(word_ones[i]), 1'b0} > {1'b0, window_bits})
-                    trim_step[i] = 2'sd1;
-                else if ({trim_ones[i] + 7'(word_ones[i]), 1'b0} < {1'b0, window_bits})
-                    trim_step[i] = -2'sd1;
-            end
-        end
-
+        for (int i = 0; i < 6; i++) step[i] = window_end ? majority[i] : 2'sd0;
         for (int h = 0; h < 2; h++) begin
             if (mid_fire[h]) begin
-                trim_step[h]     = mid_next[h] > 0 ? 2'sd1 : -2'sd1;
-                trim_step[2 + h] = mid_next[h] > 0 ? 2'sd1 : -2'sd1;
+                step[h]     = mid_total[h] > 0 ? 2'sd1 : -2'sd1;
+                step[2 + h] = step[h];
             end
-            if (edge_fire[h])
-                trim_step[4 + h] = edge_next[h] > 0 ? 2'sd1 : -2'sd1;
+            if (edge_fire[h]) step[4 + h] = edge_total[h] > 0 ? 2'sd1 : -2'sd1;
         end
     end
 
     always_ff @(posedge ck8 or negedge rst_n) begin
         if (!rst_n) begin
-            for (int h = 0; h < 2; h++) begin
-                mid_sum[h]  <= '0;
-                edge_sum[h] <= '0;
-            end
-            for (int i = 0; i < 6; i++) offsets[i] <= '0;
+            offsets <= '0;
         end else begin
-            for (int h = 0; h < 2; h++) begin
-                mid_sum[h]  <= mid_fire[h] ? '0 : mid_next[h];
-                edge_sum[h] <= edge_fire[h] ? '0 : edge_next[h];
-            end
             for (int i = 0; i < 6; i++)
-                offsets[i] <= clamp_code(8'($signed(offsets[i])) + 8'(trim_step[i]));
+                offsets[i] <= clamp_code(8'($signed(offsets[i])) + 8'(step[i]));
         end
     end
 

@@ -24,23 +24,20 @@ module rx_prbs (
     localparam logic [2:0] LOSS_WORDS = 3'd4;
     localparam logic [4:0] LOSS_ERRORS = 5'd4;
 
-    // state bit i holds the bit sent i + 1 bits ago
-    function automatic logic feedback(input logic [30:0] state, input logic [1:0] kind);
-        case (kind)
-            2'd0:    feedback = state[6] ^ state[5];
-            2'd1:    feedback = state[14] ^ state[13];
-            default: feedback = state[30] ^ state[27];
-        endcase
-    endfunction
-
-    // next 16 predicted bits, advancing on the received bits or on the predictions
+    // state bit i holds the bit sent i + 1 bits ago; the new bit is state[L - 1] ^ state[T - 1]
     function automatic logic [46:0] advance(input logic [30:0] state, input logic [15:0] received,
                                             input logic use_received, input logic [1:0] kind);
         logic [15:0] predicted;
         logic [30:0] next;
+        logic [4:0]  length, tap;
+        case (kind)
+            2'd0:    {length, tap} = {5'd6, 5'd5};
+            2'd1:    {length, tap} = {5'd14, 5'd13};
+            default: {length, tap} = {5'd30, 5'd27};
+        endcase
         next = state;
         for (int i = 0; i < 16; i++) begin
-            predicted[i] = feedback(next, kind);
+            predicted[i] = next[length] ^ next[tap];
             next = {next[29:0], use_received ? received[i] : predicted[i]};
         end
         advance = {next, predicted};

@@ -168,48 +168,45 @@ module rx_regs (
         end
     end
 
-    // read back
-    logic [31:0] selected;
-
-    always_comb begin
-        case (reg_addr)
-            ID:            selected = ID_VALUE;
-            CONTROL:       selected = {19'd0, scan_enable, 2'd0, prbs_order, 3'd0, freeze,
-                                       offsets_enable, taps_enable, gain_enable, cdr_enable};
-            STATUS:        selected = {21'd0, frame_positive, |faults, scan_active, scan_done,
-                                       scan_busy, prbs_locked, locked, 1'b0, step};
-            FAULTS:        selected = {20'd0, faults};
-            GAIN:          selected = {28'd0, gain};
-            TAPS:          selected = {11'd0, taps[2], 3'd0, taps[1], 3'd0, taps[0]};
-            TRIM_DATA:     selected = {17'd0, trims[1], 1'b0, trims[0]};
-            TRIM_ERROR:    selected = {17'd0, trims[3], 1'b0, trims[2]};
-            TRIM_EDGE:     selected = {17'd0, trims[5], 1'b0, trims[4]};
-            ERROR_CODES:   selected = {17'd0, error_codes[1], 1'b0, error_codes[0]};
-            PI:            selected = {10'd0, pi_error, 2'd0, pi_edge, 2'd0, pi_data};
-            CDR_INTEGRAL:  selected = {{16{integral[15]}}, integral};
-            DLEV:          selected = {26'd0, dlev};
-            GAIN_LIMIT:    selected = {20'd0, gain_limit};
-            TAP_LIMIT:     selected = {20'd0, tap_limit};
-            OFFSET_LIMIT:  selected = {20'd0, offset_limit};
-            TRACK_SHIFT:   selected = {30'd0, track_shift};
-            TRIM_WINDOW:   selected = {24'd0, trim_window};
-            FRAME_WORDS:   selected = {20'd0, frame_words};
-            CDR_GAINS:     selected = {8'd0, cdr_ki, 4'd0, cdr_kp};
-            PRBS_ERRORS:   selected = prbs_errors;
-            PRBS_WORDS:    selected = prbs_words;
-            SCAN_POINT:    selected = {15'd0, scan_half, 1'b0, scan_threshold, 2'd0, scan_phase};
-            SCAN_BITS:     selected = scan_bits;
-            SCAN_MISMATCH: selected = scan_mismatches;
-            SCAN_COUNTED:  selected = scan_counted;
-            SCAN_STATE:    selected = {23'd0, rswap, 2'd0, scan_offset};
-            SCAN_ONES:     selected = scan_ones;
-            default:       selected = 32'd0;
-        endcase
-    end
-
+    // read back, registered
     always_ff @(posedge ck8 or negedge rst_n) begin
-        if (!rst_n) reg_rdata <= '0;
-        else        reg_rdata <= selected;
+        if (!rst_n) begin
+            reg_rdata <= '0;
+        end else begin
+            case (reg_addr)
+                ID:            reg_rdata <= ID_VALUE;
+                CONTROL:       reg_rdata <= {19'd0, scan_enable, 2'd0, prbs_order, 3'd0, freeze,
+                                             offsets_enable, taps_enable, gain_enable, cdr_enable};
+                STATUS:        reg_rdata <= {21'd0, frame_positive, |faults, scan_active, scan_done,
+                                             scan_busy, prbs_locked, locked, 1'b0, step};
+                FAULTS:        reg_rdata <= {20'd0, faults};
+                GAIN:          reg_rdata <= {28'd0, gain};
+                TAPS:          reg_rdata <= {11'd0, taps[2], 3'd0, taps[1], 3'd0, taps[0]};
+                TRIM_DATA:     reg_rdata <= {17'd0, trims[1], 1'b0, trims[0]};
+                TRIM_ERROR:    reg_rdata <= {17'd0, trims[3], 1'b0, trims[2]};
+                TRIM_EDGE:     reg_rdata <= {17'd0, trims[5], 1'b0, trims[4]};
+                ERROR_CODES:   reg_rdata <= {17'd0, error_codes[1], 1'b0, error_codes[0]};
+                PI:            reg_rdata <= {10'd0, pi_error, 2'd0, pi_edge, 2'd0, pi_data};
+                CDR_INTEGRAL:  reg_rdata <= {{16{integral[15]}}, integral};
+                DLEV:          reg_rdata <= {26'd0, dlev};
+                GAIN_LIMIT:    reg_rdata <= {20'd0, gain_limit};
+                TAP_LIMIT:     reg_rdata <= {20'd0, tap_limit};
+                OFFSET_LIMIT:  reg_rdata <= {20'd0, offset_limit};
+                TRACK_SHIFT:   reg_rdata <= {30'd0, track_shift};
+                TRIM_WINDOW:   reg_rdata <= {24'd0, trim_window};
+                FRAME_WORDS:   reg_rdata <= {20'd0, frame_words};
+                CDR_GAINS:     reg_rdata <= {8'd0, cdr_ki, 4'd0, cdr_kp};
+                PRBS_ERRORS:   reg_rdata <= prbs_errors;
+                PRBS_WORDS:    reg_rdata <= prbs_words;
+                SCAN_POINT:    reg_rdata <= {15'd0, scan_half, 1'b0, scan_threshold, 2'd0, scan_phase};
+                SCAN_BITS:     reg_rdata <= scan_bits;
+                SCAN_MISMATCH: reg_rdata <= scan_mismatches;
+                SCAN_COUNTED:  reg_rdata <= scan_counted;
+                SCAN_STATE:    reg_rdata <= {23'd0, rswap, 2'd0, scan_offset};
+                SCAN_ONES:     reg_rdata <= scan_ones;
+                default:       reg_rdata <= 32'd0;
+            endcase
+        end
     end
 
 endmodule

@@ -39,7 +39,7 @@ module rx_wires (
 );
 
     function automatic logic [14:0] thermometer15(input logic [3:0] count);
-        for (int i = 0; i < 15; i++) thermometer15[i] = count > 4'(i);
+        thermometer15 = 15'((16'd1 << count) - 16'd1);
     endfunction
 
     // n = 16 q + k: k cells on Q in even quadrants and 16 - k in odd ones; I is negative in
@@ -47,7 +47,7 @@ module rx_wires (
     function automatic logic [17:0] pi_wires(input logic [5:0] code);
         logic [4:0] on_q;
         on_q = code[4] ? 5'd16 - {1'b0, code[3:0]} : {1'b0, code[3:0]};
-        for (int j = 0; j < 16; j++) pi_wires[j] = on_q > 5'(j);
+        pi_wires[15:0] = 16'((17'd1 << on_q) - 17'd1);
         pi_wires[16] = code[5] ^ code[4];
         pi_wires[17] = code[5];
     endfunction
@@ -75,11 +75,11 @@ module rx_wires (
         gain_next = gain_now;
         if (gain > gain_now)      gain_next = gain_now + 4'd1;
         else if (gain < gain_now) gain_next = gain_now - 4'd1;
-
-        pd_next = toward(pd_now, pi_data);
-        pe_next = toward(pe_now, pi_edge);
-        pr_next = toward(pr_now, pi_error);
     end
+
+    always_comb pd_next = toward(pd_now, pi_data);
+    always_comb pe_next = toward(pe_now, pi_edge);
+    always_comb pr_next = toward(pr_now, pi_error);
 
     for (genvar k = 0; k < 3; k++) begin : tap_cells
         logic       want_negative;

@@ -20,7 +20,7 @@ its own.
 from dataclasses import dataclass, field
 
 import numpy as np
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
 from model.lane import Codes, PI_CODES, SamplePath
 
@@ -166,15 +166,17 @@ class Wires:
         return breaks
 
 
+BIT_TEXT = bytes.maketrans(b"\x00\x01", b"01")
+
+
 def pack_word(out):
     """Plant decisions to the bench's 48-bit word, {error, edge, data}, bit 0 the earliest."""
-    weights = 1 << np.arange(WORD_BITS, dtype=np.int64)
     value = 0
     for shift, name in ((0, "data"), (16, "edge"), (32, "error")):
-        bits = np.asarray(out[name], dtype=np.int64)
-        if bits.shape != (WORD_BITS,) or np.any((bits != 0) & (bits != 1)):
+        text = np.asarray(out[name], dtype=np.uint8).tobytes()
+        if len(text) != WORD_BITS or text.translate(None, b"\x00\x01"):
             raise ValueError(f"plant gave {name} bits {out[name]!r}, 16 zeros and ones expected")
-        value |= int(bits @ weights) << shift
+        value |= int(text[::-1].translate(BIT_TEXT), 2) << shift
     return value
 
 
@@ -210,6 +212,7 @@ class LogicBench:
         self.step_words = {}
         self.watchers = []
         self.released = False
+        self.word_done = Event()
         dut.por_n.value = 0
         dut.bench_word.value = 0
         dut.reg_addr.value = 0
@@ -243,6 +246,7 @@ class LogicBench:
                 codes, error_codes = wires.codes()
                 dut.bench_word.value = pack_word(self.plant.word(codes, error_codes))
             self.words += 1
+            self.word_done.set()
 
     async def power_on(self, hold_ns=40):
         """Hold por_n low, then release it; the divider restarts on the data clock."""
@@ -259,9 +263,9 @@ class LogicBench:
     async def until(self, condition, limit):
         """Run until condition(wires) holds at a word, at most limit words; True if it held."""
         for _ in range(limit):
-            await RisingEdge(self.dut.ck8)
-            await FallingEdge(self.dut.ck8)
-            if self.wires is not None and condition(self.wires):
+            self.word_done.clear()
+            await self.word_done.wait()
+            if condition(self.wires):
                 return True
         return False
 

@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BLOCK_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv tap1_loop retime pi_step
 
-.PHONY: setup lane blocks model plots test
+.PHONY: setup lane blocks model logic synth plots test
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,6 +23,14 @@ blocks:
 
 model:
 	$(PYTHON) -m pytest -q tests/test_channel.py tests/test_model.py
+
+# the logic bench around the model, with its reset test
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# the logic through Yosys for sky130hd, failing on a latch, an inferred memory or a warning
+synth:
+	$(PYTHON) logic/synth.py build/synth
 
 plots:
 	$(PYTHON) channel/plot_loss.py

@@ -27,6 +27,7 @@ def script(sources, top, folder, liberty):
         "proc",
         "opt_clean",
         f"tee -q -o {folder}/latches.txt select -list t:$dlatch t:$adlatch t:$dlatchsr",
+        f"tee -q -o {folder}/check.txt check",
         "memory -nomap",
         f"tee -q -o {folder}/memories.txt select -list t:$mem t:$mem_v2",
         f"synth -top {top} -flatten",
@@ -38,11 +39,15 @@ def script(sources, top, folder, liberty):
     ]) + "\n"
 
 
-def listed(path):
-    """Objects a `select -list` wrote, one a line, without the module prefix."""
+def text(path):
     if not path.exists():
         raise SynthesisError(f"Yosys wrote no {path.name}")
-    return [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    return path.read_text()
+
+
+def listed(path):
+    """Objects that a `select -list` wrote, one a line."""
+    return [line.strip() for line in text(path).splitlines() if line.strip()]
 
 
 def synthesise(folder, sources=SOURCES, top="rx_logic", timeout_s=600):
@@ -67,13 +72,16 @@ def synthesise(folder, sources=SOURCES, top="rx_logic", timeout_s=600):
     if run.returncode != 0:
         raise SynthesisError(f"Yosys failed ({run.returncode}): {(run.stderr or run.stdout).strip()[-800:]}")
 
-    log = (folder / "yosys.log").read_text()
+    log = text(folder / "yosys.log")
     warnings = [line.strip() for line in log.splitlines() if re.match(r"\s*Warning:", line)]
+    # read_slang turns an always_comb that keeps a value into a loop through a mux, not a $dlatch
+    loops = [line.strip() for line in text(folder / "check.txt").splitlines()
+             if "found logic loop" in line]
     area = re.search(r"Chip area for (?:top )?module '\\?%s':\s*([\d.]+)" % top,
-                     (folder / "stat.txt").read_text())
+                     text(folder / "stat.txt"))
     if area is None:
         raise SynthesisError("Yosys stat gave no chip area")
-    return {"latches": listed(folder / "latches.txt") + listed(folder / "mapped_latches.txt"),
+    return {"latches": listed(folder / "latches.txt") + listed(folder / "mapped_latches.txt") + loops,
             "memories": listed(folder / "memories.txt"), "warnings": warnings,
             "area_um2": float(area.group(1))}
 

@@ -23,6 +23,8 @@ BLOCKS = ROOT / "tests" / "cases" / "blocks_tt.json"
 OFFSETS_MV = [23.0, -17.5, 31.2, -8.4, 12.7, -26.3]
 OUT_OF_RANGE_MV = 300.0
 FAULT_SLICER = "error_odd"
+# offset added in tracking to the even data, error and edge slicers, three trim codes
+SHIFT_MV = 12.0
 SLICER_INDEX = {"data_even": 0, "data_odd": 1, "error_even": 2, "error_odd": 3, "edge_even": 4,
                 "edge_odd": 5}
 
@@ -37,7 +39,7 @@ def cases():
     return [
         ("startup_0ppm", "startup", {**common, "ppm": 0.0, "scan": True}),
         ("startup_+100ppm", "startup", {**common, "ppm": 100.0}),
-        ("startup_-100ppm", "startup", {**common, "ppm": -100.0}),
+        ("startup_-100ppm", "startup", {**common, "ppm": -100.0, "shift_mv": SHIFT_MV}),
         ("calibration_fault", "calibration_fault", {**common, "offsets_mv": beyond,
                                                     "slicer": FAULT_SLICER}),
         ("word_clock_reset", "word_clock_reset", common),
@@ -76,6 +78,10 @@ def report_startup(name, results):
     print(f"logic: {name}: trim codes {results.get('trim_codes')}")
     print(f"logic: {name}: offset left after trim, mV (model offset plus trim code): " +
           ", ".join(f"{slicer} {value:+.1f}" for slicer, value in residuals.items()))
+    if "tracking" in results:
+        shift = results["tracking"]
+        print(f"logic: {name}: trim codes {shift['before']} moved to {shift['after']} after "
+              f"{shift['shift_mv']:+g} mV on the even data, error and edge slicers")
     for point in results.get("scan", []):
         print(f"logic: {name}: scan phase {point['phase']:+d}, threshold {point['threshold']:+d}, "
               f"half {point['half']}: {point['mismatches']} mismatches, {point['ones']} ones "

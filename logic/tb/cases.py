@@ -58,6 +58,10 @@ def model_plant(lane, params, words):
                       jitter_ps=params.get("jitter_ps", 10.0), seed=params.get("seed", 1))
 
 
+def follow_words(params):
+    return params.get("follow_words", 3072) if params.get("shift_mv") else 0
+
+
 def trim_residuals(lane, trims):
     """Offset left at each slicer: its own offset plus the trim code's threshold shift, in mV."""
     return {name: float(lane.offset_mv[i] + lane.trim_mv * code)
@@ -83,7 +87,7 @@ async def bring_up(dut, params, checks, reference=False):
     lane = model_lane(params)
     scan_words = 8 * (params.get("scan_bits", 2048) // 8 + 200) if params.get("scan") else 0
     bench = LogicBench(dut, model_plant(lane, params, limit + params.get("track_words", 256)
-                                        + scan_words + 512))
+                                        + scan_words + follow_words(params) + 512))
     bench.start()
     trim = watch_trim(bench)
     await bench.power_on()
@@ -152,6 +156,8 @@ async def startup(dut):
         record["reference"] = compare_reference(lane, params, record["codes"], checks)
     if params.get("scan"):
         record["scan"] = await scan_points(bench, params, checks)
+    if params.get("shift_mv"):
+        record["tracking"] = await follow_offsets(bench, lane, params, record["codes"], checks)
 
     record["checks"] = checks.items
     save(record)
@@ -308,6 +314,31 @@ async def prbs_checker(dut):
         checks.add(f"PRBS{order} generator follows its polynomial", is_prbs(pattern, order))
 
     save({"counts": counts, "checks": checks.items})
+
+
+async def follow_offsets(bench, lane, params, codes, checks):
+    """In tracking, the even half's data and error slicers and the even edge slicer move up
+    together; the midpoint and edge loops must follow them and leave the others alone."""
+    shift = params["shift_mv"]
+    moved = [SLICERS.index(name) for name in ("data_even", "error_even", "edge_even")]
+    for index in moved:
+        lane.offset_mv[index] += shift
+    await bench.run(follow_words(params))
+    before, after = codes["offsets"], (await bench.read_codes())["offsets"]
+
+    expected = -shift / lane.trim_mv
+    for index, name in enumerate(SLICERS):
+        change = after[index] - before[index]
+        detail = f"code {before[index]} to {after[index]}"
+        if index in moved:
+            checks.add(f"{name} follows {shift:+g} mV in tracking",
+                       np.sign(change) == np.sign(expected) and 2 <= abs(change) <= abs(expected) + 1,
+                       f"{detail}, {expected:+.1f} in full")
+        else:
+            checks.add(f"{name} holds in tracking", abs(change) <= 1, detail)
+    faults = await bench.faults()
+    checks.add("no fault flag while following", not faults, ", ".join(faults) or "none")
+    return {"shift_mv": shift, "before": before, "after": after}
 
 
 async def scan_point(bench, phase, threshold, half, bits, limit=4000):

@@ -7,13 +7,13 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from logicbench import (CONTROL_DEFAULT, FAULTS, PRBS_CLEAR, SCAN_ENABLE, SCAN_START, STEPS,
-                        WORD_BITS, LogicBench, ModelPlant, Wires)
+from logicbench import (CONTROL_DEFAULT, FAULTS, PRBS_CLEAR, STEPS, WORD_BITS, LogicBench,
+                        ModelPlant, Wires)
 from model import channel as channel_model
 from model import prbs
 from model.lane import SLICERS, Lane
 
-STEP_TRIM, STEP_UNMUTE, STEP_LOCK, STEP_TRACKING = 1, 2, 3, 6
+STEP_TRIM, STEP_UNMUTE, STEP_TRACKING = 1, 2, 6
 TRIMMED_OFFSET_MV = 12.0
 REFERENCE_CODES = 2
 PRBS_ORDERS = {7: prbs.prbs7, 15: prbs.prbs15, 31: prbs.prbs31}
@@ -90,9 +90,7 @@ async def bring_up(dut, params, checks, reference=False):
                                         + scan_words + follow_words(params) + 512))
     bench.start()
     trim = watch_trim(bench)
-    await bench.power_on()
-
-    reached = await bench.until(lambda wires: wires.step == STEP_TRACKING, limit)
+    reached = await bench.start_up(limit)
     checks.add("reaches tracking", reached, f"step {STEPS[bench.wires.step]} after {bench.words} words")
     await bench.run(params.get("track_words", 256))
 
@@ -341,31 +339,13 @@ async def follow_offsets(bench, lane, params, codes, checks):
     return {"shift_mv": shift, "before": before, "after": after}
 
 
-async def scan_point(bench, phase, threshold, half, bits, limit=4000):
-    """One eye-scan point through the registers: mismatches, bits counted and data ones."""
-    await bench.write("scan_point", (phase & 0x3F) | (threshold & 0x7F) << 8 | half << 16)
-    await bench.write("scan_bits", bits)
-    await bench.write("control", CONTROL_DEFAULT | SCAN_ENABLE)
-    await bench.write("command", SCAN_START)
-    for _ in range(limit):
-        status = await bench.read("status")
-        if status >> 7 & 1 and not status >> 6 & 1:
-            break
-    else:
-        raise RuntimeError(f"scan point {phase}, {threshold}, {half} did not finish")
-    return {"phase": phase, "threshold": threshold, "half": half,
-            "mismatches": await bench.read("scan_mismatches"),
-            "counted": await bench.read("scan_counted"), "ones": await bench.read("scan_ones"),
-            "state": await bench.read("scan_state")}
-
-
 async def scan_points(bench, params, checks):
     """Scan points with known answers on the trained lane."""
     bits = params.get("scan_bits", 2048)
     points = []
 
     async def point(phase, threshold, half):
-        result = await scan_point(bench, phase, threshold, half, bits)
+        result = await bench.scan_point(phase, threshold, half, bits)
         points.append(result)
         return result
 
@@ -393,9 +373,7 @@ async def scan_points(bench, params, checks):
 
     after = await bench.read_codes()
 
-    # back to traffic
-    await bench.write("control", CONTROL_DEFAULT)
-    await bench.run(80)
+    await bench.scan_off()
     state = await bench.read("scan_state")
     frozen = all(before[key] == after[key] for key in ("gain", "taps", "offsets"))
     checks.add("codes held while scanning", frozen,

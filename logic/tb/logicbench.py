@@ -312,6 +312,38 @@ class LogicBench:
                           "pi_data": pi_wires.pi_data, "pi_edge": pi_wires.pi_edge,
                           "pi_error": pi_wires.pi_error}}
 
+    async def start_up(self, limit=4000):
+        """Power on and run until the sequencer reaches tracking; True if it did within limit words."""
+        await self.power_on()
+        return await self.until(lambda wires: wires.step == STEPS.index("tracking"), limit)
+
+    async def scan_point(self, phase, threshold, half, bits, limit=4000):
+        """One eye-scan point through the registers, leaving the scanner enabled for the next.
+
+        phase is the error clock's offset in PI codes (-32 to 31), threshold the chosen error
+        slicer's threshold in trim codes above its own trim (-63 to 63) and half 0 for the even
+        slicers. Returns the mismatches, the bits counted and the data ones among them.
+        """
+        await self.write("scan_point", (phase & 0x3F) | (threshold & 0x7F) << 8 | half << 16)
+        await self.write("scan_bits", bits)
+        await self.write("control", CONTROL_DEFAULT | SCAN_ENABLE)
+        await self.write("command", SCAN_START)
+        for _ in range(limit):
+            status = await self.read("status")
+            if status >> 7 & 1 and not status >> 6 & 1:
+                break
+        else:
+            raise RuntimeError(f"scan point {phase}, {threshold}, {half} did not finish")
+        return {"phase": phase, "threshold": threshold, "half": half,
+                "mismatches": await self.read("scan_mismatches"),
+                "counted": await self.read("scan_counted"), "ones": await self.read("scan_ones"),
+                "state": await self.read("scan_state")}
+
+    async def scan_off(self, words=80):
+        """Leave the scanner and give it time to bring the error clock back."""
+        await self.write("control", CONTROL_DEFAULT)
+        await self.run(words)
+
     async def faults(self):
         value = await self.read("faults")
         return [name for bit, name in enumerate(FAULTS) if value >> bit & 1]

@@ -41,10 +41,12 @@ def build(folder):
     return runner
 
 
-def run_case(folder, case, params=None, runner=None):
-    """Run one named case of cases.py with its parameters and return its results.
+def run_case(folder, case, params=None, runner=None, module="cases", paths=()):
+    """Run one named case with its parameters and return its results.
 
-    The results are the case's own dict plus "cpu_s", the CPU seconds of its simulator process.
+    The case is a cocotb test in module (cases.py here, or a bench's own module found on paths).
+    It reads its parameters with cases.parameters() and writes its dict with cases.save(). The
+    results are that dict plus "cpu_s", the CPU seconds of its simulator process.
     """
     folder = Path(folder).resolve()
     runner = runner or build(folder)
@@ -54,7 +56,7 @@ def run_case(folder, case, params=None, runner=None):
     params_file.write_text(json.dumps(params or {}, indent=1))
     results_file.unlink(missing_ok=True)
     # the runner hands its own sys.path to the simulator's Python as PYTHONPATH
-    for entry in (str(ROOT), str(TB)):
+    for entry in (str(ROOT), str(TB), *map(str, paths)):
         if entry not in sys.path:
             sys.path.insert(0, entry)
     environment = {"NIPE_LOGIC_PARAMS": str(params_file), "NIPE_LOGIC_RESULTS": str(results_file),
@@ -62,7 +64,7 @@ def run_case(folder, case, params=None, runner=None):
 
     cpu = _children_cpu()
     try:
-        runner.test(test_module="cases", hdl_toplevel=TOP, testcase=case, build_dir=folder,
+        runner.test(test_module=module, hdl_toplevel=TOP, testcase=case, build_dir=folder,
                     test_dir=work, extra_env=environment, log_file=work / "sim.log")
     except SystemExit as failure:
         raise CaseError(f"case {case} stopped the simulator ({failure.code}); see {work / 'sim.log'}") from None

@@ -172,20 +172,20 @@ The generator runs the selected polynomial from reset, x^7 + x^6 + 1, x^15 + x^1
 
 The bench closes every loop through the model's sample-level path. `logic/tb/tb_rx_logic.sv` holds the 800 MHz data clock, a model of `rx_clkdiv` whose `ck4` and `ck8` stop while `por_n` holds it in reset, and the byte launch on `ck4` falling. `logic/tb/logicbench.py` is the library: power-on, register reads and writes, and the word loop around a plant. A plant is any object with `word(codes, error_codes)` that returns 16 data, edge and error decisions, and `ModelPlant` wraps `model.lane.SamplePath`. Every word, at `ck8` falling, the loop decodes the wires into `Codes` and the error slicers' whole codes, checks the wire rules above, and sends the plant's decisions as the two byte loads of the next word, so the bench adds no latency of its own. If the model's first sample falls on the odd half, one sample is dropped so that words start on the even half.
 
-`logic/tb/runner.py` builds the Icarus simulation once into a folder and runs a named case of `logic/tb/cases.py` with its parameters, returning the case's results as a dict. Its `train(blocks, folder, ...)` runs a start-up on the model of one corner's blocks file and returns the codes read through the registers; it took 15.8 CPU s at tt, Icarus build included (blocks file of `tests/cases/blocks_tt.json`, a local run on commit 4b3b24f).
+`logic/tb/runner.py` builds the Icarus simulation once into a folder and runs a named case of `logic/tb/cases.py` with its parameters, returning the case's results as a dict. Its `train(blocks, folder, ...)` runs a start-up on the model of one corner's blocks file and returns the codes read through the registers; it took 13.4 CPU s at tt, Icarus build included (blocks file of `tests/cases/blocks_tt.json`, a local run on commit 9207fe7).
 
 `benches/logic.py` (`make logic`) runs the Icarus reset test (`logic/tb/reset_test.sv`) and the cases below on the model built from `tests/cases/blocks_tt.json` with the backplane channel. The far end sends PRBS31 from the first word, muted or not, with 1 mV rms noise, 10 ps rms jitter and seed 1. The bench gives the model's six slicers offsets of +23.0, -17.5, +31.2, -8.4, +12.7 and -26.3 mV (data, error, edge; even, odd), chosen within the 33 mV that the slicer bench measured before trim, so that every slicer has to be trimmed. It prints `failures`, `calibration_fault_flagged`, `unknown_output_bits` and its CPU time, and exits non-zero if a case cannot run.
 
 | Case | Checks | CPU s |
 |---|---|---|
-| start-up, 0 ppm, then six scan points | tracking, no fault flag, registers against wires, wire rules, offset after trim within 12 mV, gain and taps within 2 codes of `model.adapt.adapt` on the same lane; scan points with known answers, codes held while scanning, return to traffic | 23.6 |
-| start-up, +100 ppm | as above without the scan | 18.0 |
-| start-up, -100 ppm, then an offset shift in tracking | as above; after 12 mV is added to the even data, error and edge slicers, their trims move 2 or 3 codes down and the others hold | 26.5 |
-| calibration that can't succeed | the odd error slicer at +300 mV, beyond the trim's ±252 mV, must raise its own fault flag and no other | 6.9 |
-| word clock held in reset | `por_n` low mid-sequence stops `ck8`, mutes and resets at once; the trim step follows the release and completes | 7.1 |
-| PRBS7, 15 and 31 | checker lock, exact counts of 10 planted errors, generator against its polynomial | 2.9 |
+| start-up, 0 ppm, then six scan points | tracking, no fault flag, registers against wires, wire rules, offset after trim within 12 mV, gain and taps within 2 codes of `model.adapt.adapt` on the same lane; scan points with known answers, codes held while scanning, return to traffic | 25.1 |
+| start-up, +100 ppm | as above without the scan | 18.4 |
+| start-up, -100 ppm, then an offset shift in tracking | as above; after 12 mV is added to the even data, error and edge slicers, their trims move 2 or 3 codes down and the others hold | 29.2 |
+| calibration that can't succeed | the odd error slicer at +300 mV, beyond the trim's ±252 mV, must raise its own fault flag and no other | 7.3 |
+| word clock held in reset | `por_n` low mid-sequence stops `ck8`, mutes and resets at once; the trim step follows the release and completes | 8.7 |
+| PRBS7, 15 and 31 | checker lock, exact counts of 10 planted errors, generator against its polynomial | 4.6 |
 
-Results of run L1 (`make logic` on commit 4b3b24f, model): 61 checks, `failures = 0`, `calibration_fault_flagged = 1`, `unknown_output_bits = 0`, 86 CPU s for the whole bench.
+Results of run L1 (`make logic` on commit 9207fe7, model): 61 checks, `failures = 0`, `calibration_fault_flagged = 1`, `unknown_output_bits = 0`, 94.6 CPU s for the whole bench. The machine was shared, and the same bench took 73 to 101 CPU s in other runs of the same day.
 
 | Start-up (model, run L1) | 0 ppm | +100 ppm | -100 ppm |
 |---|---|---|---|
@@ -199,8 +199,8 @@ The offset left after trim, the model's slicer offset plus the trim code times 4
 
 The reset test holds `por_n` low for four words with the clocks running and the bytes changing, then counts unknown or floating output bits in reset, four words after release, on every one of the 256 register addresses and 64 words later. It found none (run L1).
 
-A planted fault, `tests/faults/cdr_votes_swapped.patch`, swaps the phase detector's early and late counts. On a scratch copy of commit 1f28f4c with the patch applied, the bench reported `failures = 9` (model): the CDR still declares lock, but at the crossings, so gain and taps end 4 to 11 codes from the reference and the scan points at the eye centre count 17 to 47 mismatches.
+A planted fault, `tests/faults/cdr_votes_swapped.patch`, swaps the phase detector's early and late counts. On a scratch copy of commit 9207fe7 with the patch applied, the bench reported `failures = 12` (model): the CDR still declares lock, but at the crossings, so gain and taps end 4 to 11 codes from the reference, the scan points at the eye centre count 17 to 27 mismatches, and the offset loops follow the shift in tracking by at most one code.
 
 ## Synthesis
 
-`make synth` runs `logic/synth.py`, which reads the RTL into Yosys with `read_slang`, synthesises it for sky130hd with the typical Liberty (`tt_025C_1v80`) and fails on a latch, a loop left by an always_comb that keeps its value, an inferred memory or any Yosys warning. `tests/test_logic_synth.py` runs it and plants a latch, a memory and a broken source to show that each is caught. On commit 4b3b24f it found no latch, no memory and no warning, and Yosys estimated 79,521 µm² of cells before placement. The OpenROAD flow with its slow and fast corners is a separate step.
+`make synth` runs `logic/synth.py`, which reads the RTL into Yosys with `read_slang`, synthesises it for sky130hd with the typical Liberty (`tt_025C_1v80`) and fails on a latch, a loop left by an always_comb that keeps its value, an inferred memory or any Yosys warning. `tests/test_logic_synth.py` runs it and plants a latch, a memory and a broken source to show that each is caught. On commit 9207fe7 it found no latch, no memory and no warning, and Yosys estimated 79,521 µm² of cells before placement (25 CPU s). The OpenROAD flow with its slow and fast corners is a separate step.

@@ -167,6 +167,19 @@ class Wires:
 
 
 BIT_TEXT = bytes.maketrans(b"\x00\x01", b"01")
+WEAK_LEVELS = str.maketrans("LH", "01")
+
+
+def resolved(value):
+    """A LogicArray as an unsigned integer, or None if any bit is unknown or floating.
+
+    The value is read through its text because LogicArray.is_resolvable builds one object a bit,
+    which cost more than the model's own word in the word loop.
+    """
+    text = str(value).translate(WEAK_LEVELS)
+    if text.count("0") + text.count("1") != len(text):
+        return None
+    return int(text, 2)
 
 
 def pack_word(out):
@@ -228,13 +241,13 @@ class LogicBench:
         dut = self.dut
         while True:
             await FallingEdge(dut.ck8)
-            value = dut.observed.value
-            if not value.is_resolvable:
+            value = resolved(dut.observed.value)
+            if value is None:
                 # the clock's first edge from its unknown start, before any reset
                 if self.released:
                     self.breaks.append((self.words, "unknown or floating bits on the wires"))
                 continue
-            wires = Wires.decode(value.to_unsigned())
+            wires = Wires.decode(value)
             for text in wires.breaks + (wires.steps_from(self.wires) if self.wires else []):
                 self.breaks.append((self.words, text))
             if wires.step not in self.step_words:
@@ -317,17 +330,22 @@ class LogicBench:
         await self.power_on()
         return await self.until(lambda wires: wires.step == STEPS.index("tracking"), limit)
 
-    async def scan_point(self, phase, threshold, half, bits, limit=4000):
+    async def scan_point(self, phase, threshold, half, bits, limit=4000, control=CONTROL_DEFAULT,
+                         wait=False):
         """One eye-scan point through the registers, leaving the scanner enabled for the next.
 
         phase is the error clock's offset in PI codes (-32 to 31), threshold the chosen error
         slicer's threshold in trim codes above its own trim (-63 to 63) and half 0 for the even
-        slicers. Returns the mismatches, the bits counted and the data ones among them.
+        slicers. control is written with scan enable added. With wait the status is first read
+        after the words that the count needs, which saves reads on long points. Returns the
+        mismatches, the bits counted and the data ones among them.
         """
         await self.write("scan_point", (phase & 0x3F) | (threshold & 0x7F) << 8 | half << 16)
         await self.write("scan_bits", bits)
-        await self.write("control", CONTROL_DEFAULT | SCAN_ENABLE)
+        await self.write("control", control | SCAN_ENABLE)
         await self.write("command", SCAN_START)
+        if wait:
+            await self.run(-(-bits // 8))
         for _ in range(limit):
             status = await self.read("status")
             if status >> 7 & 1 and not status >> 6 & 1:

@@ -59,8 +59,12 @@ def run_case(folder, case, params=None, runner=None, module="cases", paths=()):
     for entry in (str(ROOT), str(TB), *map(str, paths)):
         if entry not in sys.path:
             sys.path.insert(0, entry)
+    # The cases check with their own records, so pytest's assertion rewriting, which costs
+    # seconds of imports a case, is left out. NumPy's BLAS runs on one thread, as every
+    # simulator here does.
     environment = {"NIPE_LOGIC_PARAMS": str(params_file), "NIPE_LOGIC_RESULTS": str(results_file),
-                   "COCOTB_LOG_LEVEL": "INFO"}
+                   "COCOTB_LOG_LEVEL": "INFO", "COCOTB_REWRITE_ASSERTION_FILES": "",
+                   "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
 
     cpu = _children_cpu()
     try:

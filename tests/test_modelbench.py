@@ -1,0 +1,127 @@
+"""The model bench's edge search, phase choice, loop rates and drift run length."""
+import asyncio
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import modelbench  # noqa: E402
+
+
+def search(inside, start, outward, low=-20, high=20):
+    """find_edge on a probe that says inside for the codes in the set, and the codes probed."""
+    probed = []
+
+    async def probe(code):
+        probed.append(code)
+        return code in inside
+
+    edge = asyncio.run(modelbench.find_edge(probe, start, outward, low, high))
+    return edge, probed
+
+
+@pytest.mark.parametrize("start", [10, 9, 6, 5, 11, 13, 16])
+def test_edge_found_from_any_start(start):
+    edge, probed = search(set(range(-5, 11)), start, +1)
+    assert (edge.inside, edge.found, edge.position) == (10, True, 10.5)
+    assert 10 in probed and 11 in probed
+
+
+@pytest.mark.parametrize("start", [-8, -7, -4, -12])
+def test_edge_found_going_the_other_way(start):
+    edge, _ = search(set(range(-8, 3)), start, -1)
+    assert (edge.inside, edge.found, edge.position) == (-8, True, -8.5)
+
+
+def test_a_right_prediction_costs_two_points():
+    _, probed = search(set(range(-5, 11)), 10, +1)
+    assert probed == [10, 11]
+    _, probed = search(set(range(-5, 11)), 11, +1)
+    assert probed == [11, 10]
+
+
+def test_inward_steps_do_not_jump_a_narrow_contour():
+    # inside only from 1 to 3, outside on both sides, as a threshold near the eye's corner
+    edge, probed = search({1, 2, 3}, 9, +1)
+    assert (edge.inside, edge.found) == (3, True)
+    assert probed == [9, 8, 7, 6, 5, 4, 3]
+
+
+def test_search_gives_up_after_its_points():
+    edge, probed = search(set(range(-5, 11)), 19, +1)
+    assert len(probed) == modelbench.SEARCH_POINTS
+    assert not edge.found
+
+
+def test_edge_beyond_the_range_is_a_bound():
+    edge, _ = search(set(range(-20, 21)), 15, +1)
+    assert (edge.inside, edge.found, edge.position) == (20, False, 20.5)
+    edge, _ = search(set(), -15, -1)
+    assert not edge.found
+
+
+def test_phases_spread_inside_the_contour():
+    phases = modelbench.choose_phases(-13, 11, 9)
+    assert phases == [-12, -9, -6, -4, -1, 2, 4, 7, 10]
+    with pytest.raises(ValueError):
+        modelbench.choose_phases(-3, 4, 9)
+
+
+def test_loop_rates_from_the_limits():
+    rates = modelbench.loop_rates()
+    assert rates["gain"] == pytest.approx(7.5 / 128)
+    assert rates["taps"] == pytest.approx(7.5 / 128)
+    assert rates["midpoint"] == pytest.approx(1 / 512)
+    assert rates["edge"] == pytest.approx(4 / 512)
+    assert rates["cdr"] == pytest.approx(0.25)
+    slower = modelbench.loop_rates({**modelbench.LIMITS, "gain_limit": 64, "track_shift": 3})
+    assert slower["gain"] == pytest.approx(7.5 / 512)
+
+
+def test_run_length_at_a_tenth_of_each_rate():
+    rates = modelbench.loop_rates()
+    quiet = {loop: 0.0 for loop in rates}
+    changes = {"ramp": {**quiet, "midpoint": 1.0, "gain": 7.0}, "step": {**quiet, "gain": 2.0}}
+    schedule = modelbench.schedule_for(changes, rates)
+    assert schedule["ramp_words"] == 5120
+    assert schedule["hold_words"] == modelbench.MIN_PART_WORDS
+    changes["step"]["gain"] = 14.0
+    assert modelbench.schedule_for(changes, rates)["hold_words"] == 2390
+    nothing = modelbench.schedule_for({"ramp": quiet, "step": quiet}, rates)
+    assert nothing["ramp_words"] == nothing["hold_words"] == modelbench.MIN_PART_WORDS
+
+
+def test_changes_along_the_path(monkeypatch):
+    import numpy as np
+
+    targets = {"cold": {"gain": np.array([9]), "cdr": np.array([63]), "midpoint": np.array([-6, 4])},
+               "hot": {"gain": np.array([13]), "cdr": np.array([1]), "midpoint": np.array([-6, 2])}}
+    adapted = []
+
+    def fake_targets(lane):
+        adapted.append(lane)
+        return targets[lane]
+
+    monkeypatch.setattr(modelbench, "code_targets", fake_targets)
+    cold, hot = "cold", "hot"
+    changes = modelbench.changes_along({"train": cold, "ramped": hot, "stepped": hot})
+    assert changes["ramp"] == {"gain": 4.0, "cdr": 2.0, "midpoint": 2.0}
+    assert changes["step"] == {"gain": 0.0, "cdr": 0.0, "midpoint": 0.0}
+    assert adapted == ["cold", "hot"]
+    changes = modelbench.changes_along({"train": hot, "ramped": cold, "stepped": cold})
+    assert changes["ramp"] == {"gain": 4.0, "cdr": 2.0, "midpoint": 2.0}
+
+
+def test_garbled_offsets_fail():
+    with pytest.raises(ValueError):
+        modelbench.with_offsets(object(), [1.0, 2.0])
+    with pytest.raises(ValueError):
+        modelbench.with_offsets(object(), [1.0, 2.0, 3.0, 4.0, 5.0, float("nan")])
+
+
+def test_one_lane_along_the_whole_path_is_not_adapted(monkeypatch):
+    monkeypatch.setattr(modelbench, "code_targets", lambda lane: pytest.fail("adapted"))
+    changes = modelbench.changes_along({"train": "corner", "ramped": "corner", "stepped": "corner"})
+    assert set(changes["ramp"].values()) == set(changes["step"].values()) == {0.0}

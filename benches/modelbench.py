@@ -71,11 +71,14 @@ JITTER_PS = 10.0
 SEED = 1
 DRIFT_PPM = 100.0
 SCAN_PPM = 0.0
-START_WORDS = 4000
+# the sequencer's time-outs add up to 5696 words, so tracking comes within this however it goes
+START_WORDS = 6144
 SETTLE_WORDS = 512
 MIN_PART_WORDS = 1024
 OPENING_WORDS = 8
+OPENING_TILE_PS = 80.0
 SEARCH_POINTS = 8
+MAX_SCAN_POINTS = 32
 SCAN_BITS = 20000
 SCAN_PHASES = 9
 SCAN_RANGE = (-24, 24)
@@ -198,28 +201,31 @@ class StandInPlant(ModelPlant):
         """Opening at 1e-12 of the statistical eye at the present data phase, less twice the
         larger residual offset of the two data slicers."""
         phase = self.phase_ps if self.phase_ps is not None else self.lane.sample_phase(codes.pi_data)
-        key = (codes.gain, codes.taps)
-        curve = self.curves.get(key)
-        if curve is None or not curve[0][0] <= phase <= curve[0][-1]:
-            # one curve a gain and tap setting, over a window around the phase in force
-            phases = np.arange(phase - 60.0, phase + 60.1, 5.0)
+        phase = float(wrap(phase, UI_PS))
+
+        # the eye is worked out in 80 ps tiles of phase for each gain and tap setting, so a CDR
+        # that wanders over the whole UI costs a bounded number of tiles
+        tile = int(np.floor(phase / OPENING_TILE_PS))
+        key = (codes.gain, codes.taps, tile)
+        if key not in self.curves:
+            phases = tile * OPENING_TILE_PS + np.arange(0.0, OPENING_TILE_PS + 1.0, 5.0)
             eye = self.lane.statistical_eye(codes, phases, noise_mv=self.path.noise_mv,
                                             jitter_ps=self.path.jitter_ps, bers=(OPENING_BER,),
                                             step_ps=2.5)
-            curve = (phases, eye.opening_mv[OPENING_BER])
-            self.curves[key] = curve
+            self.curves[key] = (phases, eye.opening_mv[OPENING_BER])
         residual = [self.lane.offset_mv[half] + contour.trim_shift_mv(self.lane, codes.offsets[half])
                     for half in (0, 1)]
-        return float(np.interp(phase, *curve) - 2 * max(abs(value) for value in residual))
+        return float(np.interp(phase, *self.curves[key]) - 2 * max(abs(value) for value in residual))
 
 
-async def find_edge(probe, start, outward, low, high):
+async def find_edge(probe, start, outward, low, high, points=SEARCH_POINTS):
     """Edge on whole codes along one direction, searched from a predicted inside code.
 
     probe(code) measures one point and says whether it lies inside the contour. From an inside
     start the steps go outward, one code for two steps and doubling after, and the bracket is
     then bisected. From an outside start they go inward one code at a time, because the rate
-    rises again past the far side of a narrow contour.
+    rises again past the far side of a narrow contour. After the given number of points, or at
+    the end of the range, an edge not yet bracketed is a bound.
     """
     code = min(max(start, low), high)
     inside = outside = None
@@ -234,14 +240,13 @@ async def find_edge(probe, start, outward, low, high):
             break
         direction = outward if outside is None else -outward
         following = min(max(code + direction * step, low), high)
-        if following == code or probes >= SEARCH_POINTS:
-            # the side never changed inside the range, so the edge is only a bound
+        if following == code or probes >= points:
             last = code if inside is not None else code - outward
             return contour.Edge(int(last), outward, found=False)
         code = following
         if outside is None and probes >= 2:
             step *= 2
-    while abs(outside - inside) > 1 and probes < SEARCH_POINTS:
+    while abs(outside - inside) > 1 and probes < points:
         middle = inside + outward * (abs(outside - inside) // 2)
         if await probe(middle):
             inside = middle
@@ -252,11 +257,12 @@ async def find_edge(probe, start, outward, low, high):
 
 
 def choose_phases(left, right, count):
-    """count scan offsets spread over the inside of the predicted contour, edges excluded."""
-    chosen = np.unique(np.round(np.linspace(left + 1, right - 1, count)).astype(int))
-    if chosen.size < count:
-        raise ValueError(f"the predicted contour spans offsets {left} to {right}, too few for "
-                         f"{count} phases")
+    """Up to count scan offsets spread over the inside of the predicted contour, its outermost
+    offsets left out unless it is too narrow for anything else."""
+    if right < left:
+        raise ValueError(f"contour from offset {left} to {right}")
+    inner = (left + 1, right - 1) if right - left >= 2 else (left, right)
+    chosen = np.unique(np.round(np.linspace(*inner, count)).astype(int))
     return [int(offset) for offset in chosen]
 
 
@@ -292,6 +298,9 @@ def run(lane, folder, drift=None, offsets_mv=OFFSETS_MV):
     folder.mkdir(parents=True, exist_ok=True)
     lane = with_offsets(lane, offsets_mv)
     stand_in = drift is None
+    if stand_in and (ROOT / "model" / "drift.py").exists():
+        raise ValueError("model/drift.py is there, so the drift run must be given its drift model "
+                         "rather than the stand-in")
     drift = StandInDrift(lane) if stand_in else drift
     cpu = {}
 
@@ -383,34 +392,41 @@ def report_scan(scan):
     print(f"model: scan: trained at 0 ppm, gain {codes['gain']}, taps {codes['taps']}, trims "
           f"{codes['offsets']}, data PI {scan['trained_pi']}, fault flags "
           f"{', '.join(scan['faults']) or 'none'}")
+    if "no_contour" in scan:
+        print(f"model: scan: the statistical eye has no contour at the trained codes "
+              f"({scan['no_contour']}), so no point was scanned and no scan figure is printed")
+        return {}
     print(f"model: scan: data phase {scan['trained_phase_ps']:+.1f} ps from the cursor over the "
           f"{scan['trained_words']} words before the scan, {scan['scan_phase_ps']:+.1f} ps "
-          f"({scan['scan_phase_rms_ps']:.1f} ps rms) while counting")
+          f"({scan['scan_phase_rms_ps']:.1f} ps rms) while counting; phase edges at threshold "
+          f"codes {scan['centre_codes']} (even, odd)")
     print("model: scan: edge, half, at, predicted, measured, difference, points (code: mismatches/base)")
     for edge in scan["edges"]:
-        where = f"offset {edge['phase']:+d}" if edge["kind"] != "phase" else "threshold 0"
+        where = f"offset {edge['phase']:+d}" if edge["kind"] != "phase" else "centre"
         points = " ".join(f"{point['code']:+d}:{point['mismatches']}/{point['base']}"
                           for point in edge["points"])
         print(f"model: scan: {edge['kind']:5s} {edge['half']} {where:11s} {edge['predicted']:+6.1f} "
-              f"{edge['measured']:+6.1f}{'' if edge['found'] else ' (range end)'} "
+              f"{edge['measured']:+6.1f}{'' if edge['found'] else ' (bound)'} "
               f"{abs(edge['measured'] - edge['predicted']):4.1f}  {points}")
-    phase = [edge for edge in scan["edges"] if edge["kind"] == "phase"]
-    threshold = [edge for edge in scan["edges"] if edge["kind"] != "phase"]
-    phase_error, _ = contour.worst_difference([edge["measured"] for edge in phase],
-                                              [edge["predicted"] for edge in phase])
-    threshold_error, _ = contour.worst_difference([edge["measured"] for edge in threshold],
-                                                  [edge["predicted"] for edge in threshold])
-    unfound = [edge for edge in scan["edges"] if not edge["found"]]
-    if unfound:
-        print(f"model: scan: {len(unfound)} edges lay beyond the searched range, and their "
-              "differences are bounds")
     counted = [point["counted"] for point in scan["points"]]
     print(f"model: scan: {len(counted)} points, {scan['words']} words in the session; gain, taps "
           f"and trims {'held' if scan['codes_held'] else 'MOVED'} while scanning; "
           f"{scan['wire_break_count']} wire rule breaks; fault flags after the scan "
           f"{', '.join(scan['faults']) or 'none'}")
-    return {"scan_phase_error_codes": phase_error, "scan_threshold_error_steps": threshold_error,
-            "scan_bits_per_point": int(min(counted))}
+
+    figures = {"scan_bits_per_point": int(min(counted))}
+    for figure, kinds in (("scan_phase_error_codes", ("phase",)),
+                          ("scan_threshold_error_steps", ("upper", "lower"))):
+        edges = [edge for edge in scan["edges"] if edge["kind"] in kinds]
+        worst, _ = contour.worst_difference([edge["measured"] for edge in edges],
+                                            [edge["predicted"] for edge in edges])
+        if all(edge["found"] for edge in edges):
+            figures[figure] = worst
+        else:
+            # a bound is the least the difference can be, so it can prove no pass
+            print(f"model: scan: {figure} is not printed: an edge was not bracketed within the "
+                  f"search's points or the scan range, and the difference is at least {worst:.1f}")
+    return figures
 
 
 def report_drift(drift):

@@ -9,8 +9,8 @@ from cases import parameters, save
 from logicbench import CONTROL_DEFAULT, FREEZE, PRBS_CLEAR, STEPS, LogicBench, ModelPlant, signed
 from model import contour, prbs
 from model.lane import PI_CODES, UI_PS
-from modelbench import (ADAPTED, GAIN_RAILS, LIMITS, TAP_RAIL, TRIM_RAIL, WORD_BITS, StandInDrift,
-                        choose_phases, find_edge, lane_codes)
+from modelbench import (ADAPTED, GAIN_RAILS, LIMITS, MAX_SCAN_POINTS, SEARCH_POINTS, TAP_RAIL,
+                        TRIM_RAIL, WORD_BITS, StandInDrift, choose_phases, find_edge, lane_codes)
 
 TRACKING = STEPS.index("tracking")
 TRAINED_WORDS = 256
@@ -78,7 +78,7 @@ async def scan(dut):
     lane, _ = load(params)
     bits, ber = params["bits"], params["ber"]
     low, high = params["range"]
-    plan_words = 60 * (bits // 8 + 120)
+    plan_words = (MAX_SCAN_POINTS + 8) * (bits // 8 + 120)
     bench = LogicBench(dut, ModelPlant(lane, far_end(params["start_words"] + plan_words), ppm=params["ppm"],
                                        noise_mv=params["noise_mv"], jitter_ps=params["jitter_ps"],
                                        seed=params["seed"]))
@@ -106,47 +106,63 @@ async def scan(dut):
     record["trained_words"] = len(trained)
     codes = lane_codes({**found, "pi_data": record["trained_pi"]})
     trims = found["offsets"][2:4]
+    centres = [contour.centre_code(lane, half, trims[half]) for half in (0, 1)]
+    record["centre_codes"] = centres
     eye = contour.scan_eye(lane, codes, list(range(low, high + 1)), record["trained_phase_ps"],
                            noise_mv=params["noise_mv"], jitter_ps=params["jitter_ps"])
-    predicted_left, _, zero_rates = contour.phase_edges(eye, lane, 0, trims[0], ber)
-    _, predicted_right, _ = contour.phase_edges(eye, lane, 1, trims[1], ber)
+    try:
+        predicted_left, _, zero_rates = contour.phase_edges(eye, lane, 0, trims[0], ber, centres[0])
+        _, predicted_right, _ = contour.phase_edges(eye, lane, 1, trims[1], ber, centres[1])
+    except ValueError as closed:
+        # no contour to hold the scan to; the points are not measured, so the bench prints
+        # no scan figure and says why
+        record["no_contour"] = str(closed)
+        await bench.scan_off()
+        record["words"] = bench.words
+        save(record)
+        return
     phases = choose_phases(predicted_left.inside, predicted_right.inside, params["phases"])
     predicted = {half: contour.threshold_edges(eye, lane, half, trims[half], ber) for half in (0, 1)}
     index = {int(offset): i for i, offset in enumerate(eye.offsets)}
     record["contour"] = [{"offset": int(offset), "phase_ps": float(eye.phases_ps[i]),
-                          "upper_mv": contour.level_at(eye, i, ber), "rate_at_zero": zero_rates[int(offset)]}
+                          "upper_mv": contour.level_at(eye, i, ber), "rate_at_centre": zero_rates[int(offset)]}
                          for i, offset in enumerate(eye.offsets)]
 
     scanner = Scanner(bench, bits, ber, pi_codes)
-
-    async def search(kind, half, phase, start, outward, span):
-        first = len(scanner.points)
-        if kind == "phase":
-            async def probe(code):
-                return (await scanner.point(code, 0, half, kind))["inside"]
+    searches = [("phase", 0, None, predicted_left)]
+    for number, phase in enumerate(phases):
+        half = number // 2 % 2
+        upper, lower, _ = predicted[half]
+        if number % 2 == 0:
+            searches.append(("upper", half, phase, upper[index[phase]]))
         else:
-            async def probe(code):
+            searches.append(("lower", half, phase, lower[index[phase]]))
+    searches.append(("phase", 1, None, predicted_right))
+
+    # Left edge on the even half, then the phases from left to right, alternating the side of
+    # the contour and, in pairs, the half, then the right edge on the odd half. Every search
+    # keeps two points for each one after it, so a poor prediction cannot run the scan away.
+    for number, (kind, half, phase, start) in enumerate(searches):
+        first = len(scanner.points)
+        later = len(searches) - number - 1
+        allowed = max(2, min(SEARCH_POINTS, MAX_SCAN_POINTS - first - 2 * later))
+        if kind == "phase":
+            span = (low, high)
+
+            async def probe(code, half=half):
+                return (await scanner.point(code, centres[half], half, kind))["inside"]
+        else:
+            span = (-TRIM_RAIL - trims[half], TRIM_RAIL - trims[half])
+
+            async def probe(code, half=half, phase=phase, kind=kind):
                 return (await scanner.point(phase, code, half, kind))["inside"]
-        measured = await find_edge(probe, start.inside, outward, *span)
+        measured = await find_edge(probe, start.inside, start.outward, *span, points=allowed)
         record["edges"].append({
             "kind": kind, "half": half, "phase": phase, "predicted": start.position,
             "measured": measured.position, "found": measured.found,
             "points": [{"code": point["phase"] if kind == "phase" else point["threshold"],
                         "mismatches": point["mismatches"], "base": point["base"]}
                        for point in scanner.points[first:]]})
-
-    # left edge on the even half, then the phases from left to right, alternating the side of
-    # the contour and, in pairs, the half, then the right edge on the odd half
-    await search("phase", 0, 0, predicted_left, -1, (low, high))
-    for number, phase in enumerate(phases):
-        half = number // 2 % 2
-        upper, lower, _ = predicted[half]
-        span = (-TRIM_RAIL - trims[half], TRIM_RAIL - trims[half])
-        if number % 2 == 0:
-            await search("upper", half, phase, upper[index[phase]], +1, span)
-        else:
-            await search("lower", half, phase, lower[index[phase]], -1, span)
-    await search("phase", 1, 0, predicted_right, +1, (low, high))
 
     after = await bench.read_codes()
     await bench.scan_off()

@@ -1,4 +1,4 @@
-"""Eye-scan contour that the statistical eye predicts, with the data clock held while the error sample moves."""
+"""Eye-scan contour that the statistical eye predicts, the data clock held while the error sample moves."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -99,7 +99,7 @@ class Edge:
 
     inside is the outermost code whose rate is at most the BER, outward the direction (+1 or -1)
     in which the rate rises, and position lies half a code beyond inside. found is False when
-    every code up to the end of the range was inside, and position is then a bound.
+    every code up to the end of the range was inside, or none was, and position is then a bound.
     """
     inside: int
     outward: int
@@ -110,31 +110,39 @@ class Edge:
         return self.inside + 0.5 * self.outward
 
 
+def centre_code(lane, half, trim):
+    """Threshold code above the trim whose level lies nearest 0 mV, the eye's vertical centre."""
+    codes = np.arange(-TRIM_CODES - trim, TRIM_CODES - trim + 1)
+    return int(codes[np.argmin(np.abs(error_threshold_mv(lane, half, trim, codes)))])
+
+
 def threshold_edges(eye, lane, half, trim, ber=SCAN_BER):
     """Upper and lower edges of the contour at every offset, in threshold codes above the trim.
 
     A code is inside the upper edge when at most ber of the ones mismatch, and inside the lower
-    edge when at most ber of the zeros do. Also gives the fractional crossing codes.
+    edge when at most ber of the zeros do. The upper edge lies the way the level rises with the
+    code, which a trim DAC of the wrong sign reverses. Also gives the fractional crossing codes.
     """
     check_ber(ber)
     codes = np.arange(-TRIM_CODES - trim, TRIM_CODES - trim + 1)
     levels = error_threshold_mv(lane, half, trim, codes)
+    rising = 1 if levels[-1] > levels[0] else -1
     upper, lower, crossings = [], [], []
     for index in range(eye.offsets.size):
         ones, zeros, _ = eye.rates(index, levels)
-        upper.append(lattice_edge(codes, ones <= ber, +1))
-        lower.append(lattice_edge(codes, zeros <= ber, -1))
+        upper.append(lattice_edge(codes, ones <= ber, rising))
+        lower.append(lattice_edge(codes, zeros <= ber, -rising))
         quantile = level_at(eye, index, ber)
         crossings.append((fractional_code(codes, levels, quantile),
                           fractional_code(codes, levels, -quantile)))
     return upper, lower, crossings
 
 
-def phase_edges(eye, lane, half, trim, ber=SCAN_BER):
-    """Left and right edges in scan offset codes at threshold code 0, where at most ber of all
-    bits mismatch, and the rate at each offset."""
+def phase_edges(eye, lane, half, trim, ber=SCAN_BER, code=0):
+    """Left and right edges in scan offset codes at one threshold code, where at most ber of all
+    bits mismatch, and the rate at each offset. Raises ValueError when no offset is inside."""
     check_ber(ber)
-    level = float(error_threshold_mv(lane, half, trim, 0))
+    level = float(error_threshold_mv(lane, half, trim, code))
     rates = np.array([eye.rates(index, level)[2] for index in range(eye.offsets.size)])
     order = np.argsort(eye.offsets)
     offsets, ordered = eye.offsets[order], rates[order]
@@ -168,10 +176,13 @@ def fractional_code(codes, levels, level):
 
 
 def lattice_edge(codes, inside, outward):
-    """Edge on whole codes: the last inside code before the rate passes the BER going outward."""
+    """Edge on whole codes: the last inside code before the rate passes the BER going outward.
+
+    With no code inside, the edge is not found and lies half a code short of the range's inner end.
+    """
     inside = np.asarray(inside, dtype=bool)
     if not inside.any():
-        raise ValueError("no code lies inside the contour")
+        return Edge(int(codes[0] if outward > 0 else codes[-1]) - outward, outward, found=False)
     if outward > 0:
         last = int(np.flatnonzero(inside)[-1])
         return Edge(int(codes[last]), +1, last < codes.size - 1)

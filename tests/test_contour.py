@@ -73,6 +73,29 @@ def test_threshold_contour_known_answer():
     assert crossings_odd[0][0] == pytest.approx(expected_upper[0] + 1.5, abs=0.02)
 
 
+def test_trim_of_the_wrong_sign_turns_the_contour_round():
+    lane = TriangleLane(trim_mv=-4.0)
+    trim = -2
+    eye = eye_of(lane, [0])
+    upper, lower, crossings = contour.threshold_edges(eye, lane, 0, trim)
+
+    # level of code t is 3 - 4 (t - 2) mV, so the ones' side lies at negative codes
+    quantile = lane.height_mv - norm.isf(1e-3) * NOISE_MV
+    expected_upper = (3.0 - quantile) / 4.0 - trim
+    assert crossings[0][0] == pytest.approx(expected_upper, abs=0.02)
+    assert (upper[0].outward, lower[0].outward) == (-1, +1)
+    assert upper[0].inside == int(np.ceil(expected_upper))
+    assert lower[0].inside == int(np.floor((3.0 + quantile) / 4.0 - trim))
+
+
+def test_centre_code():
+    # levels 3 + 4 (t - 2): -1 mV at t = 1 and +3 mV at t = 2
+    assert contour.centre_code(TriangleLane(), 0, -2) == 1
+    # levels -3 + 4 (t - 2) and, with the sign wrong, 3 - 4 (t - 2): both cross 0 at t = 2.75
+    assert contour.centre_code(TriangleLane(), 1, -2) == 3
+    assert contour.centre_code(TriangleLane(trim_mv=-4.0), 0, -2) == 3
+
+
 def test_threshold_contour_scales_with_trim_step():
     lane = TriangleLane(trim_mv=2.0)
     eye = eye_of(lane, [0])
@@ -111,6 +134,25 @@ def test_phase_edges_of_a_narrower_eye():
     edges_narrow = contour.phase_edges(eye_of(narrow), narrow, 0, 0)
     assert edges_narrow[0].inside > edges_wide[0].inside + 4
     assert edges_narrow[1].inside < edges_wide[1].inside - 3
+
+
+def test_phase_edges_at_another_threshold_code():
+    lane = TriangleLane()
+    trim, code = 0, 10
+    left, right, _ = contour.phase_edges(eye_of(lane), lane, 0, trim, code=code)
+    level = 3.0 + 4.0 * (trim + code)
+    edge_left = brentq(lambda p: rate_at_zero_threshold(lane, p, level) - 1e-3, -lane.left_ps, 0)
+    edge_right = brentq(lambda p: rate_at_zero_threshold(lane, p, level) - 1e-3, 0, lane.right_ps)
+    assert left.inside == int(np.ceil(edge_left / CODE_PS))
+    assert right.inside == int(np.floor(edge_right / CODE_PS))
+
+
+def test_lattice_edge_with_no_code_inside():
+    codes = np.arange(-5, 6)
+    edge = contour.lattice_edge(codes, np.zeros(codes.size, dtype=bool), +1)
+    assert (edge.found, edge.position) == (False, -5.5)
+    edge = contour.lattice_edge(codes, np.zeros(codes.size, dtype=bool), -1)
+    assert (edge.found, edge.position) == (False, 5.5)
 
 
 def test_edge_not_found_at_the_end_of_the_range():

@@ -54,6 +54,14 @@ def test_search_gives_up_after_its_points():
     assert len(probed) == modelbench.SEARCH_POINTS
     assert not edge.found
 
+    async def probe(code):
+        probed.append(code)
+        return code <= 10
+
+    probed = []
+    edge = asyncio.run(modelbench.find_edge(probe, 8, +1, -20, 20, points=2))
+    assert probed == [8, 9] and not edge.found
+
 
 def test_edge_beyond_the_range_is_a_bound():
     edge, _ = search(set(range(-20, 21)), 15, +1)
@@ -63,10 +71,12 @@ def test_edge_beyond_the_range_is_a_bound():
 
 
 def test_phases_spread_inside_the_contour():
-    phases = modelbench.choose_phases(-13, 11, 9)
-    assert phases == [-12, -9, -6, -4, -1, 2, 4, 7, 10]
+    assert modelbench.choose_phases(-13, 11, 9) == [-12, -9, -6, -4, -1, 2, 4, 7, 10]
+    assert modelbench.choose_phases(-3, 4, 9) == [-2, -1, 0, 1, 2, 3]
+    assert modelbench.choose_phases(2, 3, 9) == [2, 3]
+    assert modelbench.choose_phases(5, 5, 9) == [5]
     with pytest.raises(ValueError):
-        modelbench.choose_phases(-3, 4, 9)
+        modelbench.choose_phases(4, 3, 9)
 
 
 def test_loop_rates_from_the_limits():

@@ -6,6 +6,6 @@ Cause: three costs outside the model and the RTL. Reading the wires, `LogicArray
 
 Fix: the word loop reads the vector's text and converts it once (`resolved` in `logic/tb/logicbench.py`), the runner sets `COCOTB_REWRITE_ASSERTION_FILES` empty because the cases keep their own check records, and both the runner and the model bench hold OpenBLAS to one thread. The same start-up then took 8.1 CPU s in Icarus and 6.4 CPU s in Verilator with the same codes and step words, the logic and cocotb alone cost 0.48 ms a word in Icarus with a plant that returns zeros, and the drift session took 22.9 CPU s. The logic bench went from 73 to 101 CPU s to 62.8 CPU s with `failures = 0`.
 
-Verilator is not used. Its build took 38 to 51 CPU s (with and without C++ optimisation), which is more than the 0.6 to 0.9 ms a word that it saves over Icarus on the bench's 65,000 words, and a bench may keep no build between corners.
+Verilator is not used. Its build took 38 to 51 CPU s (with and without C++ optimisation), and a bench may keep no build between corners. Against the 39 to 58 CPU s that its 0.6 to 0.9 ms a word would save over the bench's 65,000 words, it would gain at most about 20 CPU s a corner, for a second simulator build to keep.
 
 Figures in this note: CPU times of local runs of `runner.train`, of single model bench cases and of `signoff sim signoff/nipe.toml logic` on the working tree of commit 5489b4b before and after commit 16f8982, on a machine shared with other work (model).

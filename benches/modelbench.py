@@ -431,7 +431,7 @@ def report_scan(scan):
 
 def report_drift(drift):
     print(f"model: drift: tracking from word {drift['tracking_word']}, {drift['words']} words in all, "
-          f"fault flags {', '.join(drift['faults']) or 'none'}")
+          f"step {drift['step_at_end']} at the end, fault flags {', '.join(drift['faults']) or 'none'}")
     low = drift["least_opening"]
     print(f"model: drift: least opening {low['mv']:.1f} mV at word {low['word']} (gain {low['gain']}, "
           f"taps {low['taps']}, data PI {low['pi_data']}), from {drift['openings']} samples")

@@ -271,6 +271,7 @@ async def drift(dut):
     record["prbs_locked"] = (await bench.read("status")) >> 5 & 1
     record["faults"] = await bench.faults()
     record["codes"] = await bench.read_codes()
+    record["step_at_end"] = STEPS[bench.wires.step]
     record.update({"tracking_word": marks["tracking"], "path_word": marks["path"], "words": bench.words,
                    "slips": plant.slips - marks["slips"], "least_opening": openings["least"],
                    "openings": openings["count"], "rails": rails.rails,

@@ -128,37 +128,44 @@ class DriftPlant:
 
     word(codes, error_codes) gives the 16 data, edge and error decisions of the next word from the
     codes in force, as SamplePath.run(codes, 16, error_codes=...) does, with the block parameters of
-    that word's supply and temperature. The far end sends PRBS31 at ppm against the bench clocks and
-    the aggressor its own PRBS31. mismatch_mv is the bound on each slicer's trimmed offset drift; it
-    grows with the temperature ramp and moves the slicers in the directions of DRIFT_SIGNS.
+    that word's supply and temperature. The far end sends PRBS31 (or the given bits) at ppm against
+    the bench clocks and the aggressor its own PRBS31. mismatch_mv is the bound on each slicer's
+    trimmed offset drift; it grows with the temperature ramp and moves the slicers in the directions
+    of DRIFT_SIGNS. With hold_at_corner the plant stays at the corner until start_path() and then
+    runs the path from the start of its ramp.
     """
 
     def __init__(self, blocks, channel, path, ppm=100.0, noise_mv=1.0, jitter_ps=10.0, seed=1,
-                 mismatch_mv=0.0, fext=True):
-        self.lanes = [Lane.from_blocks(entry, channel) for entry in grid_blocks(blocks)]
-        # one range of cursors for every grid point, so their outputs add up sample for sample
-        first = min(lane.k[0] for lane in self.lanes)
-        last = max(lane.k[-1] for lane in self.lanes)
-        for lane in self.lanes:
-            lane.k = np.arange(first, last + 1)
-            lane._stacks = {}
+                 mismatch_mv=0.0, fext=True, bits=None, hold_at_corner=False, lanes=None):
+        self.lanes = lanes if lanes is not None else grid_lanes(blocks, channel)
         grid_points = [(entry["vdd"], entry["temp"]) for entry in blocks["grid"]["points"]]
         if [tuple(point) for point in path.points] != [tuple(point) for point in grid_points]:
             raise ValueError("the drift path must visit the grid points in the blocks file's order")
         self.drift_path = path
         self.mismatch_mv = float(mismatch_mv)
         count = WORD_BITS * (path.words + 64)
-        bits = prbs31(count)
-        aggressor = prbs31(count, AGGRESSOR_SEED) if fext else None
+        bits = prbs31(count) if bits is None else np.asarray(bits, dtype=np.int8)
+        aggressor = prbs31(bits.size, AGGRESSOR_SEED) if fext else None
         self.path = SamplePath(self.lanes[0], bits, noise_mv=noise_mv, jitter_ps=jitter_ps, ppm=ppm, seed=seed,
                                aggressor_bits=aggressor)
         self.noise_mv, self.jitter_ps, self.fext = noise_mv, jitter_ps, fext
         self.words = 0
+        self.start = None if hold_at_corner else 0
         self.slips = 0
         self.lane = self.lanes[0]
         self._weights = None
         self._bit_slot = None
         self.codes = None
+
+    def start_path(self):
+        """Start the drift path's ramp at the next word."""
+        if self.start is None:
+            self.start = self.words - self.drift_path.train_words
+
+    def _path_word(self):
+        if self.start is None:
+            return 0
+        return min(self.words - self.start, self.drift_path.words - 1)
 
     def _lane_at(self, word):
         _, _, weights, progress = self.drift_path.at(word)
@@ -170,9 +177,9 @@ class DriftPlant:
         return self.lane
 
     def word(self, codes, error_codes):
-        if self.words >= self.drift_path.words:
+        if self.start == 0 and self.words >= self.drift_path.words:
             raise ValueError(f"the drift path ends after {self.drift_path.words} words")
-        lane = self._lane_at(self.words)
+        lane = self._lane_at(self._path_word())
         self.path.lane = lane
         if self.words == 0 and lane.first_half(codes.pi_data):
             # the word starts on an even sample, so an odd first sample is dropped
@@ -185,7 +192,7 @@ class DriftPlant:
         drift = lane.own_cursor_ps - lane.cursor_ps
         slot = np.round((out["phase_ps"] - drift) / UI_PS).astype(int)
         previous = slot[0] if self._bit_slot is None else self._bit_slot
-        self.slips += int(np.count_nonzero(np.diff(np.concatenate(([previous], slot)))))
+        self.slips += int(np.sum(np.abs(np.diff(np.concatenate(([previous], slot))))))
         self._bit_slot = slot[-1]
         self.codes = codes
         self.words += 1
@@ -193,7 +200,7 @@ class DriftPlant:
 
     def conditions(self):
         """Supply, temperature and ramp progress of the next word."""
-        vdd, temp, _, progress = self.drift_path.at(min(self.words, self.drift_path.words - 1))
+        vdd, temp, _, progress = self.drift_path.at(self._path_word())
         return {"vdd": vdd, "temp": temp, "progress": progress}
 
     def sampling_phase_ps(self):
@@ -215,3 +222,55 @@ class DriftPlant:
         dac = self.path.dac if self.path.dac is not None else np.asarray(codes.offsets, dtype=float)
         residual = np.abs(lane.offset_mv[:2] + lane.trim_threshold_mv(dac[:2]))
         return float(eye.opening_mv[ber][0] - 2 * residual.max())
+
+
+def grid_lanes(blocks, channel, offsets_mv=None):
+    """One Lane a grid point, sharing one range of cursors so that their outputs add sample for sample."""
+    lanes = [Lane.from_blocks(entry, channel) for entry in grid_blocks(blocks)]
+    first = min(lane.k[0] for lane in lanes)
+    last = max(lane.k[-1] for lane in lanes)
+    for lane in lanes:
+        lane.k = np.arange(first, last + 1)
+        lane._stacks = {}
+        if offsets_mv is not None:
+            lane.offset_mv = np.asarray(offsets_mv, dtype=float)
+    return lanes
+
+
+class DriftModel:
+    """The drift model as the model bench takes it (benches/modelbench.py).
+
+    points() gives the lanes where the path starts, where its ramp ends and after the supply step,
+    and plant(schedule, bits, ppm, noise_mv, jitter_ps, seed) a DriftPlant that holds the corner
+    until start_path(), ramps over schedule["ramp_words"], steps the supply at one word boundary and
+    holds for schedule["hold_words"]. It pickles as its blocks file and builds its lanes on first use.
+    """
+
+    def __init__(self, blocks, offsets_mv=None, mismatch_mv=0.0, fext=True):
+        self.blocks = blocks
+        self.offsets_mv = None if offsets_mv is None else [float(value) for value in offsets_mv]
+        self.mismatch_mv = float(mismatch_mv)
+        self.fext = fext
+        self._lanes = None
+
+    def __getstate__(self):
+        return {key: value for key, value in self.__dict__.items() if key != "_lanes"} | {"_lanes": None}
+
+    def lanes(self):
+        if self._lanes is None:
+            from model import channel
+            self._lanes = grid_lanes(self.blocks, channel.load(), self.offsets_mv)
+        return self._lanes
+
+    def grid_points(self):
+        return [(entry["vdd"], entry["temp"]) for entry in self.blocks["grid"]["points"]]
+
+    def points(self):
+        lanes = self.lanes()
+        return {"train": lanes[0], "ramped": lanes[-2], "stepped": lanes[-1]}
+
+    def plant(self, schedule, bits, ppm, noise_mv, jitter_ps, seed):
+        path = DriftPath(self.grid_points(), 1, schedule["ramp_words"], 1, schedule["hold_words"])
+        return DriftPlant(self.blocks, None, path, ppm=ppm, noise_mv=noise_mv, jitter_ps=jitter_ps, seed=seed,
+                          mismatch_mv=self.mismatch_mv, fext=self.fext, bits=bits, hold_at_corner=True,
+                          lanes=self.lanes())

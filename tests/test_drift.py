@@ -164,3 +164,30 @@ def test_plant_phase_follows_the_clock_delay():
         plant.word(codes, (32, -32))
     assert plant.path.phase_ps - before == pytest.approx(36.0, abs=1e-6)
     assert abs(plant.sampling_phase_ps()) <= UI_PS / 2
+
+
+# the drift model as the model bench takes it
+
+def test_drift_model_holds_the_corner_until_the_path_starts():
+    import pickle
+    from model.drift import DriftModel
+    from model.prbs import prbs31
+
+    model = pickle.loads(pickle.dumps(DriftModel(drifting_blocks(), offsets_mv=[1, -1, 2, -2, 3, -3])))
+    points = model.points()
+    assert points["train"].offset_mv == pytest.approx([1, -1, 2, -2, 3, -3])
+    assert np.max(points["stepped"].pulse(3)) == pytest.approx(0.7 * np.max(points["train"].pulse(3)), rel=1e-6)
+    plant = model.plant({"settle_words": 5, "ramp_words": 20, "hold_words": 10}, prbs31(16 * 200), 0.0,
+                        1.0, 10.0, 1)
+    codes = Codes(gain=8, tap1=8, tap2=2, pi_data=40)
+    for _ in range(30):
+        plant.word(codes, (32, -32))
+    assert plant.conditions() == {"vdd": 1.8, "temp": 27.0, "progress": 0.0}
+    plant.start_path()
+    for _ in range(10):
+        plant.word(codes, (32, -32))
+    assert plant.conditions()["temp"] == pytest.approx(27.0 + 11 / 20 * 98.0)
+    for _ in range(60):
+        plant.word(codes, (32, -32))
+    assert plant.conditions()["vdd"] == pytest.approx(1.71)
+    assert np.isfinite(plant.opening_mv(codes)) and plant.slips == 0

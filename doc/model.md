@@ -91,6 +91,8 @@ plant.opening_mv()                            # estimated opening at 1e-12, now
 plant.slips                                   # CDR slips so far
 ```
 
+The model bench (`benches/modelbench.py`) takes the same plant through `model.drift.DriftModel(blocks, offsets_mv=..., mismatch_mv=...)`, whose `points()` gives the lanes where the path starts, where the ramp ends and after the step, and whose `plant(schedule, bits, ppm, noise_mv, jitter_ps, seed)` holds the corner until the bench calls `start_path()`. It pickles as its blocks file and builds its lanes where it is used.
+
 `mismatch_mv` is the bound on a trimmed slicer's offset drift over the grid. It grows with the temperature ramp and moves each error slicer against the data slicer of its half, and the two halves apart (`DRIFT_SIGNS`), which is the worst case for the level and offset loops (R15). `opening_mv()` is the statistical eye at the data phase with the last word's parameters and codes, less twice the worse data slicer's residual threshold. `slips` counts the sampling instant crossing into another bit of the data path as it is at that word.
 
 On this machine, loaded with other simulations, a word costs about 1.4 ms on one grid point and 2.6 ms during the ramp, where two grid points' outputs are added, with the aggressor in both. The sample-level path without the aggressor costs 1.1 to 1.6 ms a word against 1.5 to 1.7 ms for the path before this change, timed side by side. `opening_mv()` costs about 75 ms.

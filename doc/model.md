@@ -16,7 +16,7 @@ which is exactly 30 dB below the through path at 800 MHz, rises 20 dB a decade, 
 
 In the statistical eye the aggressor's pulse samples join the residual ISI as independent cursors. In the sample-level path the aggressor's bits are a second stream added at its own phase (`SamplePath(..., aggressor_bits=...)`). The lane bench's comparison with the transistor lane leaves the aggressor out, because the transistor lane has none.
 
-At tt (model, blocks from the lane bench run of this change, codes from the reference adaptation: gain 11, taps 6/3/2) the aggressor's cursors add up to 3.2 mV (2.1 mV rms) at the best phase, and it takes 4.0 mV off the opening at 1e-12 (151.2 to 147.2 mVppd) and 0.007 UI off the width (0.558 to 0.551 UI). Moving its phase across a whole UI moves the opening between 146.2 and 149.3 mV.
+At tt (model, blocks from the lane bench's final run of this change, codes from the reference adaptation: gain 11, taps 5/3/2) the aggressor's cursors add up to 3.0 mV (2.0 mV rms) at the best phase. It takes 4.1 mV off the opening at 1e-12 (148.1 to 144.0 mVppd) and 0.008 UI off the width (0.557 to 0.549 UI), and at 1e-15 4.6 mV (141.3 to 136.7 mVppd) and 0.009 UI (0.517 to 0.508 UI). Moving its phase across a whole UI moves the opening at 1e-12 between 142.9 and 146.1 mV.
 
 Cursors smaller than an eighth of the noise (the channel's long resistive tail and most of the aggressor's) join the noise as a Gaussian of their summed power. A sum of independent ±a terms has tails below that Gaussian (Hoeffding's bound), so this only lowers the opening.
 
@@ -24,9 +24,9 @@ Cursors smaller than an eighth of the noise (the channel's long resistive tail a
 
 | Parameter | Deck (`benches/lanedecks.py`) | Where | Blocks key |
 |---|---|---|---|
-| input impedance, VGA transfer at every gain code, summer transfer | `ac_deck`, one AC run a code, 10 points a decade | corner | `frontend`, `vga`, `summer` |
-| VGA transfer at codes 0, 5, 10, 15 and summer transfer | `ac_deck` | every grid point | `grid.points[].vga`, `.summer` |
-| mute isolation, the least over the band to 1.6 GHz | `ac_deck`, muted at code 8 | corner | `vga_mute_isolation_db` |
+| input impedance, VGA transfer at gain codes 0, 3, 6, 9, 12, 15 (the rest interpolated), summer transfer | `ac_deck`, one AC run a code, 10 points a decade | corner | `frontend`, `vga`, `summer` |
+| VGA transfer at codes 0, 6, 9, 15 and summer transfer | `ac_deck` | every grid point | `grid.points[].vga`, `.summer` |
+| mute isolation, the least over the band to 1.6 GHz | `ac_deck`, muted at code 9 | corner | `vga_mute_isolation_db` |
 | tap weights at codes ±8 and ±15 of each tap, with the decision at 1 and 0 | `tap_dc_deck`, operating points | corner | `taps.weight_mv` (interpolated through 0) |
 | tap weights at ±15 (tap 1) and +15 (taps 2, 3) | `tap_dc_deck` | every grid point | `grid.points[].taps` |
 | each tap's update time after one cell wire steps | `tap_dc_deck`, short transient | corner | `tap_update_ps` |
@@ -38,6 +38,8 @@ Cursors smaller than an eighth of the noise (the channel's long resistive tail a
 | sampling instant after the clock edge | `aperture_deck`, bisected | corner | `slicer.aperture_ps` |
 | each tap's delay and rise after its deciding edge | `tap_step_deck` | corner | `tap_delay_ps`, `tap_rise_ps` |
 | error retiming window, plain | `retime_deck`, bisected | corner | `retime_window_ps.plain` |
+
+The gain cells are unit-weighted, so the VGA's response is smooth in the code: interpolating the codes between every third one in log-magnitude and phase moves the pulse response by at most 0.26 mV of its 151 mV peak and the eye at 1e-12 by 0.15 mV at tt, against a run of every code.
 
 The decks load each block as the lane does. The data clock buffer carries both data slicers, `rx_ckload` (the lane's stand-in for the deserialisers' and the divider's clock pins) and 20 fF of wire, about 110 fF in all, and slicer inputs sit at the summer's common mode at that point (R24). Slicers are driven from the summer's 840 ohm output resistance, which adds the slicers' kickback to the trim step: at tt a code moves the threshold 4.66 mV through 840 ohm against 4.1 mV through 50 ohm.
 
@@ -69,7 +71,7 @@ At tt (schematic, lane bench run of this change):
 
 - each of the six trim DACs settles towards a new code with the measured time constant (17.6 ns at tt), so a threshold change reaches its slicer over the following words;
 - a tap reaches its new weight after its update time, counted from half a UI before the word's first sample (at tt the change is half done 123 ps after the wire and settles within 10 % 154 ps after its 10 % point for tap 1, 85 and 130 ps for taps 2 and 3, whose cells kick the output past its new level first);
-- an error bit sampled outside the retiming window comes out as that slicer's previous decision. The window is taken against the data sample (at tt -860 to +290 ps for `rswap` = 0, with a 1 mV slicer input).
+- an error bit sampled outside the retiming window comes out as that slicer's previous decision. The window is taken against the data sample with a 1 mV slicer input: -863 to +284 ps at tt and -1026 to +93 ps at ss_cold for `rswap` = 0. At ss_cold the odd slicer's rising decision takes 561 ps, so plain retiming reaches only 0.15 UI past the data sample there.
 
 The window for `rswap` = 1 needs `rx_scanmux`, which is not built yet. Its key, `retime_window_ps.swapped`, stays empty until the mux's retiming deck measures it, and the path retimes every swapped error bit right meanwhile.
 
@@ -95,21 +97,23 @@ The model bench (`benches/modelbench.py`) takes the same plant through `model.dr
 
 `mismatch_mv` is the bound on a trimmed slicer's offset drift over the grid. It grows with the temperature ramp and moves each error slicer against the data slicer of its half, and the two halves apart (`DRIFT_SIGNS`), which is the worst case for the level and offset loops (R15). `opening_mv()` is the statistical eye at the data phase with the last word's parameters and codes, less twice the worse data slicer's residual threshold. `slips` counts the sampling instant crossing into another bit of the data path as it is at that word.
 
+For example, with the reference CDR of `model/adapt.py` and gain, taps and trims held at their trained codes, an 8001-word path at tt (1000 words at the corner, a 6000-word ramp to 125 °C, the step to 1.71 V and 1000 words held, with a 2 mV mismatch bound) slipped no bit, and its least estimated opening was 109.5 mV against 148 mV at the start (model, a local run on the blocks of the lane bench's final run). The logic's own loops follow the drift in the model bench.
+
 On this machine, loaded with other simulations, a word costs about 1.4 ms on one grid point and 2.6 ms during the ramp, where two grid points' outputs are added, with the aggressor in both. The sample-level path without the aggressor costs 1.1 to 1.6 ms a word against 1.5 to 1.7 ms for the path before this change, timed side by side. `opening_mv()` costs about 75 ms.
 
 ## Measurement cost
 
 | Deck | CPU s at tt, lane bench before this change | CPU s at tt, this change |
 |---|---|---|
-| AC | 49 | 35 (corner and two grid points) |
-| tap DC | 116 | 27 (corner and two grid points, with the tap update transient) |
-| interpolator | 144 | 48 (table and two grid points) |
-| whole-lane calibration | 78 | 51 |
-| aperture | 115 | 14 |
-| tap step timing | 123 | 32 |
-| trim thresholds | | 35 (corner and two grid points) |
+| AC | 49 | 25 (corner and two grid points) |
+| tap DC | 116 | 30 (corner and two grid points, with the tap update transient) |
+| interpolator | 144 | 56 (table and two grid points) |
+| whole-lane calibration | 78 | 60 |
+| aperture | 115 | 15 |
+| tap step timing | 123 | 34 |
+| trim thresholds | | 38 (corner and two grid points) |
 | trim DAC settling | | 2 |
-| retiming window | | 69 |
-| total | 626 | 315 |
+| retiming window | | 70 |
+| total | 626 | 332 |
 
-Both columns are from `signoff sim signoff/nipe.toml lane --corner tt` on this machine while other simulations ran beside them. The earlier figures are the wall-clock times between the writing of each deck and its log in a run with one ngspice at a time, which stand for its CPU seconds. The grid adds a point at the slow and fast corners.
+Both columns are from `signoff sim signoff/nipe.toml lane --corner tt` on this machine, the second while other simulations ran beside it (load about 4 on 8 cores). The earlier figures are the wall-clock times between the writing of each deck and its log in a run with one ngspice at a time, which stand for its CPU seconds. At ss_cold the grid has three points besides the corner and the same decks took 374 CPU s (a local driver run of `benches/blocks.py`, load about 4), which is above the 4 CPU minutes aimed at; the retiming window, the whole-lane calibration and the interpolator table take half of it.

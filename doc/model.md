@@ -97,7 +97,7 @@ The model bench (`benches/modelbench.py`) takes the same plant through `model.dr
 
 `mismatch_mv` is the bound on a trimmed slicer's offset drift over the grid. It grows with the temperature ramp and moves each error slicer against the data slicer of its half, and the two halves apart (`DRIFT_SIGNS`), which is the worst case for the level and offset loops (R15). `opening_mv()` is the statistical eye at the data phase with the last word's parameters and codes, less twice the worse data slicer's residual threshold. `slips` counts the sampling instant crossing into another bit of the data path as it is at that word.
 
-For example, with the reference CDR of `model/adapt.py` and gain, taps and trims held at their trained codes, an 8001-word path at tt (1000 words at the corner, a 6000-word ramp to 125 °C, the step to 1.71 V and 1000 words held, with a 2 mV mismatch bound) slipped no bit, and its estimated opening, sampled every 500 words, went from 124 to 141 mV at the corner (the CDR's dither moves the phase by up to 30 ps) to 109.5 to 113 mV at 1.71 V and 125 °C (model, a local run on the blocks of the lane bench's final run). The logic's own loops follow the drift in the model bench.
+For example, with the reference CDR of `model/adapt.py` and gain, taps and trims held at their trained codes, an 8001-word path at tt (1000 words at the corner, a 6000-word ramp to 125 °C, the step to 1.71 V and 1000 words held, with a 2 mV mismatch bound) slipped no bit, and its estimated opening, sampled every 500 words, was 124 and 138 mV at the corner (the CDR's dither moves the phase by up to 30 ps) and 109.5 to 113 mV at 1.71 V and 125 °C (model, a local run on the blocks of the lane bench's final run). The logic's own loops follow the drift in the model bench.
 
 On this machine, loaded with other simulations, a word costs about 1.4 ms on one grid point and 2.6 ms during the ramp, where two grid points' outputs are added, with the aggressor in both. The sample-level path without the aggressor costs 1.1 to 1.6 ms a word against 1.5 to 1.7 ms for the path before this change, timed side by side. `opening_mv()` costs about 75 ms.
 

@@ -57,13 +57,13 @@ Only the small decks run at the grid points, each in one ngspice run that moves 
 
 `model.drift.grid_blocks` turns each grid point into a blocks file for that point. The VGA transfer at each gain code is the corner's times the point's ratio to the corner in the grid deck, interpolated over the code in log-magnitude and phase. The summer transfer and each tap's weights scale by their own ratios, the trim table is the point's own, and the interpolator table moves by the change of the code-0 delay.
 
-At tt (schematic, lane bench run of this change):
+At tt (schematic, the lane bench's final run of this change):
 
-| Grid point | VGA gain at 200 MHz, codes 0/5/10/15 (dB) | Summer (dB) | Tap 1/2/3 at +15 (mV) | Trim shift at -32/-8/+8/+32 (mV) | Data clock at code 0 (ps) |
+| Grid point | VGA gain at 200 MHz, codes 0/6/9/15 (dB) | Summer (dB) | Tap 1/2/3 at +15 (mV) | Trim shift at -32/-8/+8/+32 (mV) | Data clock at code 0 (ps) |
 |---|---|---|---|---|---|
-| 1.8 V, 27 °C | -5.67 / -1.74 / 2.04 / 6.02 | -0.60 | 110.19 / 108.71 / 108.71 | -149.41 / -37.11 / 36.87 / 149.17 | 493.5 |
-| 1.8 V, 125 °C | -5.77 / -2.02 / 1.58 / 5.41 | -1.09 | 109.76 / 107.97 / 107.97 | -141.76 / -35.46 / 35.50 / 141.79 | 504.7 |
-| 1.71 V, 125 °C | -5.79 / -2.10 / 1.46 / 5.28 | -1.12 | 108.64 / 106.56 / 106.56 | -141.10 / -35.22 / 35.26 / 141.14 | 527.6 |
+| 1.8 V, 27 °C | -5.67 / -0.98 / 1.27 / 6.02 | -0.60 | 110.19 / 108.71 / 108.71 | -149.41 / -37.11 / 36.87 / 149.17 | 493.5 |
+| 1.8 V, 125 °C | -5.77 / -1.30 / 0.85 / 5.41 | -1.09 | 109.76 / 107.97 / 107.97 | -141.76 / -35.46 / 35.50 / 141.79 | 504.7 |
+| 1.71 V, 125 °C | -5.79 / -1.39 / 0.73 / 5.28 | -1.12 | 108.64 / 106.56 / 106.56 | -141.10 / -35.22 / 35.26 / 141.14 | 527.6 |
 
 ## Sample-level path
 

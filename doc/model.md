@@ -47,7 +47,7 @@ The interpolator table is read after the clock path has settled (R25). The clock
 
 The trim DAC is measured, not assumed (R20). The model interpolates the threshold shift through the four measured codes and zero and carries the outer segments on to ±63, so a DAC with its sign wired the wrong way reaches the model as a falling table. `Lane.trim_threshold_mv(code)` gives the table and `Lane.trim_code(mv)` its inverse, and `Lane.trim_mv` is the small-signal step around code 0.
 
-The measured step moves the lane's own figures. With dLev at 32 codes, the gain loop now holds the level of ones at 149 mV instead of the 128 mV that 4.0 mV a code gave, so at tt the reference adaptation ends at gain 11 and taps 5/3/2 instead of gain 9 and taps 5/2/2, and the lane bench's summer eye is 212.7 mVppd and 0.874 UI instead of 176.4 mVppd and 0.876 UI, with no bit error in 172 and the model within 6.6 % of it instead of 6.8 % (schematic and model, `signoff sim signoff/nipe.toml lane --corner tt` on commit 8e4b1f1 against the same run on commit 5059d38).
+The measured step moves the lane's own figures. With dLev at 32 codes, the gain loop now holds the level of ones at 149 mV instead of the 128 mV that 4.0 mV a code gave, so at tt the reference adaptation ends at gain 11 and taps 5/3/2 instead of gain 9 and taps 5/2/2, and the lane bench's summer eye is 212.7 mVppd and 0.874 UI instead of 176.4 mVppd and 0.876 UI, with no bit error in 172 and the model within 6.6 % of it instead of 6.8 % (schematic and model, `signoff sim signoff/nipe.toml lane --corner tt` on commit 8e4b1f1 against the same command on commit 5059d38 with a change to the model alone).
 
 A blocks file written before this change still loads: without the new keys the trim is a straight line at `slicer.trim_mv_per_code`, taps change at once, every error bit is retimed right and the plant has no grid to drift on.
 

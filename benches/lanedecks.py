@@ -1,5 +1,6 @@
 """Deck text for the lane bench: code wires, bench sources and the block measurement decks."""
 
+import os
 from dataclasses import dataclass, field
 
 UI_PS = 625.0
@@ -24,6 +25,7 @@ class Codes:
     pi_edge: int = 16
     pi_error: int = 0
     mute: int = 0
+    rswap: int = 0
 
 
 # code wires
@@ -65,7 +67,7 @@ def pi_wires(code):
 
 def lane_pins():
     """rx_lane's ports in order, named as the bench names its nets."""
-    pins = "padp padn vref por_n ckip ckin ckqp ckqn mute".split()
+    pins = "padp padn vref por_n ckip ckin ckqp ckqn mute rswap".split()
     pins += [f"g{i}" for i in range(15)]
     for tap in (1, 2, 3):
         pins += tap_pins(tap)
@@ -81,7 +83,7 @@ def lane_pins():
 
 def code_levels(codes):
     """Net name to logic level for every digital pin of the lane."""
-    levels = {"mute": codes.mute}
+    levels = {"mute": codes.mute, "rswap": codes.rswap}
     levels.update({f"g{i}": w for i, w in enumerate(gain_wires(codes.gain))})
     for tap, code in zip((1, 2, 3), codes.taps):
         levels.update(zip(tap_pins(tap), tap_wires(code)))
@@ -321,13 +323,27 @@ LANE_DIGITAL = (["ck4", "ck8"] + [f"qd{k}" for k in range(8)] + [f"qe{k}" for k 
 def lane_deck(codes, driver_text, clock_text, root, por_release_ps, stop_ps, out_file):
     """Bench driver, channel, pads and the whole lane from power-on; PRBS through to the bytes."""
     saves = " ".join(f"v({n})" for n in LANE_ANALOG + LANE_DIGITAL)
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise RuntimeError("lane deck: PDK_ROOT is not set, so the logic's clock buffers have no netlist")
+
+    # The logic's clock roots: route, first clock buffer and the next level of its tree, estimated.
+    # The buffers have their own supply, so the IP's energy leaves them out.
+    clock_roots = ["Vlogic vlogic 0 dc {vdd}"]
+    for pin, buffer, tree_ff in (("ck8", "clkbuf_16", 150), ("ck4", "clkbuf_8", 60)):
+        clock_roots += [f"Cw_{pin} {pin} 0 25f",
+                        f"X{pin}_root {pin} 0 0 vlogic vlogic {pin}_tree sky130_fd_sc_hd__{buffer}",
+                        f"C{pin}_tree {pin}_tree 0 {tree_ff}f"]
+    clock_roots = "\n".join(clock_roots)
     return f"""
 .include {root}/channel/backplane.param
 .include {root}/channel/backplane.spice
+.include {kit}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 {driver_text}
 Xchp txp padp backplane
 Xchn txn padn backplane
 {lane_instance()}
+{clock_roots}
 {supplies(por_release_ps, node=LANE_SUPPLY)}
 {pin_sources(code_levels(codes))}
 {clock_text}

@@ -1,6 +1,6 @@
 * Nipe receive lane, top-level wiring
 
-.subckt rx_lane padp padn vref por_n ckip ckin ckqp ckqn mute
+.subckt rx_lane padp padn vref por_n ckip ckin ckqp ckqn mute rswap
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14
 + t1s t1c0 t1c1 t1c2 t1c3 t1c4 t1c5 t1c6 t1c7 t1c8 t1c9 t1c10 t1c11 t1c12 t1c13 t1c14
 + t2s t2c0 t2c1 t2c2 t2c3 t2c4 t2c5 t2c6 t2c7 t2c8 t2c9 t2c10 t2c11 t2c12 t2c13 t2c14
@@ -75,8 +75,8 @@ Xsl_ee vgap vgan tr_ee_p tr_ee_n cke eq_e eqb_e eb_e ebb_e vdd vss rx_slicer
 Xsl_eo vgap vgan tr_eo_p tr_eo_n ckeb eq_o eqb_o eb_o ebb_o vdd vss rx_slicer
 Cw_dbe db_e vss 10f $ wire to the deserialiser
 Cw_dbo db_o vss 10f $ wire
-Cw_rbe rb_e vss 10f $ wire
-Cw_rbo rb_o vss 10f $ wire
+Cw_rbe rbb_e vss 10f $ wire to the scan mux
+Cw_rbo rbb_o vss 10f $ wire
 Cw_ebe eb_e vss 10f $ wire
 Cw_ebo eb_o vss 10f $ wire
 
@@ -101,10 +101,15 @@ Cw_ckrb ckrb vss 10f $ wire
 Xld_e cke ckeb vss rx_ckload
 Xld_r ckr ckrb vss rx_ckload
 
+* error retiming swap, set by the eye scanner
+Xmux rbb_e rbb_o rswap rm_e rm_o vdd vss rx_scanmux
+Cw_rme rm_e vss 3f $ wire, the mux sits at the deserialiser
+Cw_rmo rm_o vss 3f $ wire
+
 * deserialisers; the edge one takes the odd edge slicer on de
 Xdes_d db_e db_o ckd ckdb ck4 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7
 + t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd vss rx_deser
-Xdes_r rb_e rb_o ckd ckdb ck4 qr0 qr1 qr2 qr3 qr4 qr5 qr6 qr7
+Xdes_r rm_e rm_o ckd ckdb ck4 qr0 qr1 qr2 qr3 qr4 qr5 qr6 qr7
 + nc_r_t2e nc_r_t2eb nc_r_t3e nc_r_t3eb nc_r_t2o nc_r_t2ob nc_r_t3o nc_r_t3ob vdd vss rx_deser
 Xdes_e eb_o eb_e ckd ckdb ck4 qe0 qe1 qe2 qe3 qe4 qe5 qe6 qe7
 + nc_e_t2e nc_e_t2eb nc_e_t3e nc_e_t3eb nc_e_t2o nc_e_t2ob nc_e_t3o nc_e_t3ob vdd vss rx_deser

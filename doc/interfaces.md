@@ -27,8 +27,12 @@ Every block is a subcircuit in `blocks/NAME.spice` with exactly the port order g
 | `rx_clkbuf` | `inp inn ck ckb ibias vdd vss` |
 | `rx_ckload` | `ck ckb vss`, a dummy load on the edge and error clock pairs |
 | `rx_deser` | `de do ck ckb ck4 q0 ... q7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd vss` |
+| `rx_scanmux` | `evenb oddb rswap de do vdd vss` |
 | `rx_clkdiv` | `ck por_n ck4 ck8 vdd vss` |
 | `rx_bias` | `vref ib_vga ib_sum0 ib_sum1 ib_pi0 ib_pi1 ib_pi2 ib_cb0 ib_cb1 ib_cb2 ib_dac0 ... ib_dac5 vdd vss` |
+| `rx_lane` | `padp padn vref por_n ckip ckin ckqp ckqn mute rswap g0 ... g14`, the tap wires `t1s t1c0 ... t1c14` then taps 2 and 3 alike, the offset codes `ode6 ... ode0 odo6 ... odo0 ore6 ... ore0 oro6 ... oro0 oee6 ... oee0 oeo6 ... oeo0`, the interpolator wires `pdc0 ... pdc15 pdsi pdsq pec0 ... pec15 pesi pesq prc0 ... prc15 prsi prsq`, then `ck4 ck8 qd0 ... qd7 qe0 ... qe7 qr0 ... qr7 vdd vss` |
+
+In the offset codes the second letter is the slicer (`d` data, `r` error, `e` edge) and the third its half. The interpolator wires are those of the data (`pd`), edge (`pe`) and error (`pr`) interpolators.
 
 ## Analog path
 
@@ -62,6 +66,8 @@ The bench gives quadrature 800 MHz clocks `ckip ckin ckqp ckqn` from 50 ohm sour
 
 **Interpolator code.** Code n (0 to 63) delays the output by n/64 of a 1.25 ns period (19.5 ps a code). With quadrant q = n div 16 and k = n mod 16, the number of cells steered to Q is k for even q and 16 - k for odd q. Cell j is on Q when `cj` = 1, and cells fill from `c0` upwards. `si` = 1 for q = 1 or 2 (I negative) and `sq` = 1 for q = 2 or 3 (Q negative). Each sign therefore changes only while its weight is zero, and one code step toggles exactly one wire.
 
+At the quadrant steps (15 to 16, 31 to 32, 47 to 48 and 63 to 0) a cell and a sign toggle together. From 15 to 16, for example, `c15` moves the last cell to Q and `si` turns I negative just as its weight reaches zero. The two wires come from different flip-flops, and while one has switched and the other has not, one cell carries its phase with the wrong sign. The `pi_step` bench covers this skew: it moves the sign wire 150 ps before, with and 150 ps after the cell wire at each of these steps and holds the largest edge move within its row.
+
 There are three interpolators and three clock buffers: data (`ck`/`ckb`), edge (data + 16 codes) and error (data + scan offset, 0 in traffic).
 
 | Clock | Drives |
@@ -75,12 +81,14 @@ There are three interpolators and three clock buffers: data (`ck`/`ckb`), edge (
 
 The three deserialisers are wired alike: `ck` and `ckb` are the data clock. `de` is captured on `ckb` rising and `do` on `ck` rising. For data and error, `de` is the even slicer and `do` the odd slicer. For the edge deserialiser `de` is the odd edge slicer and `do` the even one, so that each edge bit is retimed on the data-clock edge of its own polarity 1.5 UI after it is sampled, while data and error bits are retimed on the opposite edge 1 UI after.
 
+**Scan mux.** `rx_scanmux` sits between the error slicers and their deserialiser. It takes the error slicers' `qbufb` outputs (`evenb`, `oddb`) and gives the true decisions on `de` and `do`. With `rswap` = 0 the even error decision goes to `de` and the odd one to `do`, as for the data. With `rswap` = 1 they trade places, so each error decision is retimed on the data-clock edge of its own polarity, 2 UI after it is sampled, and error byte bit k then holds the error decision of bit m + k - 1. The error clock can then sit later against the data sample than the 1 UI retiming allows. The eye scanner sets `rswap` for positive phase offsets of the error clock and realigns the error word by one bit. In traffic `rswap` is 0. The ranges of error-clock offset that each setting retimes correctly are measured by the `retime` bench and listed in the datasheet.
+
 Bytes are launched on the falling edge of `ck4` and captured by the logic on its rising edge. With data bit index m, the bits of one load are
 
 | Byte | `q[k]` holds |
 |---|---|
 | data | data decision of bit m + k |
-| error | error decision at the sampling instant of bit m + k |
+| error | error decision at the sampling instant of bit m + k (with `rswap` = 1, of bit m + k - 1) |
 | edge | edge decision between bits m + k - 1 and m + k |
 
 `q0` is the earliest bit of every byte. The data deserialiser's first rank also gives the DFE its taps 2 and 3: `t2e` is the even half's own decision two bits back, `t3e` the odd decision three bits back, both clocked on `ckb` (the odd half's sampling edge), and `t2o`/`t3o` likewise for the odd half on `ck`. The `b` outputs are complements.

@@ -298,7 +298,7 @@ while j < 15
   alter vt1c$&j dc = vddv
   let j = j + 1
 end
-tran 1p 6n
+tran 5p 6n
 let vout = 1000 * (v(outp) - v(outn))
 meas tran final_up find vout at=3.4n
 meas tran final_down find vout at=5.9n

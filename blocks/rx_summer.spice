@@ -55,7 +55,11 @@ XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 * A sign switch in series with the pair's common source would add its channel
 * capacitance to that node and slow tap-1 settling, so the sign is decoded here.
 .subckt rx_summer_cell1 c sgn sgnb sa sb m vb vdd vss
-XMsrc x vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.12 nf=1 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ 9.3 uA, 0.37 of the bias diode
+* The source is two L = 1 devices in series, so it matches the bias diode's
+* channel length with four times the area of a tap-2 cell. The step's spread
+* from mismatch then halves, and the largest step keeps its margin to 8 mV.
+XMsrc x vb xs vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ about 8.7 uA, 0.35 of the bias diode
+XMsrc2 xs vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ step 7.1 mV at ff_cold
 XMa sa ea x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sa light
 XMb sb eb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sb light
 XMoff m cb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
@@ -106,8 +110,11 @@ XMbp outn dp sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 
 XMbn outp dn sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ crossed for a negative sign
 
 * split pair for disabled cells
-XMmp outp vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 70 uA, long for output resistance
-XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 70 uA, long for output resistance
+* Near full code the pair carries one or two cells' current in weak inversion,
+* where its Vth mismatch tips most of that current to one side. The pair is
+* therefore long and wide, so the last steps keep their size under mismatch.
+XMmp outp vdd m vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sigma Vth 1.2 mV, W/L as before
+XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sigma Vth 1.2 mV, W/L as before
 .ends rx_summer_tap1
 
 .subckt rx_summer inp inn outp outn

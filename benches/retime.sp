@@ -1,4 +1,4 @@
-retime: slow slicer decisions at 1 mV into the first rank of the deserialisers
+retime: slow slicer decisions at 1 mV into the first rank of the deserialisers, and the error path's window
 
 .param vcm = {vdd - 0.4}
 
@@ -34,6 +34,8 @@ Cw_cke cke vss 10f $ wire
 Cw_ckeb ckeb vss 10f $ wire
 Cw_ckr ckr vss 10f $ wire
 Cw_ckrb ckrb vss 10f $ wire
+Xld_e cke ckeb vss rx_ckload
+Xld_r ckr ckrb vss rx_ckload
 
 * slicer input from 50 ohm, +-0.5 mV a side around the summer's common mode; pattern set below
 Vinp sinp 0 pwl(0 {vcm} 1n {vcm})
@@ -53,8 +55,14 @@ Xsl_ee inp inn trimp trimn cke eq_e eqb_e eb_e ebb_e vdd vss rx_slicer
 Xsl_eo inp inn trimp trimn ckeb eq_o eqb_o eb_o ebb_o vdd vss rx_slicer
 Cw_dbe db_e vss 10f $ wire to the deserialiser
 Cw_dbo db_o vss 10f $ wire
-Cw_rbe rb_e vss 10f $ wire
-Cw_rbo rb_o vss 10f $ wire
+Cw_rbe rqb_e vss 10f $ wire to the scan mux
+Cw_rbo rqb_o vss 10f $ wire
+
+* error retiming swap; the control section drives rswap
+Vrswap rswap 0 pwl(0 0 1n 0)
+Xmux rqb_e rqb_o rswap rm_e rm_o vdd vss rx_scanmux
+Cw_rme rm_e vss 3f $ wire
+Cw_rmo rm_o vss 3f $ wire
 Cw_ebe eb_e vss 10f $ wire
 Cw_ebo eb_o vss 10f $ wire
 
@@ -72,7 +80,7 @@ Cw_dqbo dqb_o vss 15f $ wire
 * deserialisers on the data clock; the edge one takes the odd edge slicer on de
 Xdes_d db_e db_o ckd ckdb ck4 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7
 + t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd vss rx_deser
-Xdes_r rb_e rb_o ckd ckdb ck4 qr0 qr1 qr2 qr3 qr4 qr5 qr6 qr7
+Xdes_r rm_e rm_o ckd ckdb ck4 qr0 qr1 qr2 qr3 qr4 qr5 qr6 qr7
 + r_t2e r_t2eb r_t3e r_t3eb r_t2o r_t2ob r_t3o r_t3ob vdd vss rx_deser
 Xdes_e eb_o eb_e ckd ckdb ck4 qe0 qe1 qe2 qe3 qe4 qe5 qe6 qe7
 + e_t2e e_t2eb e_t3e e_t3eb e_t2o e_t2ob e_t3o e_t3ob vdd vss rx_deser
@@ -197,13 +205,13 @@ while ncase < 6
     let rv = v(t2o)
   end
   if ncase eq 2
-    let qv = v(rb_e)
+    let qv = v(rm_e)
     let sv = xup(v(ckr), time, half)
     let tv = rckdb
     let rv = v(r_t2e)
   end
   if ncase eq 3
-    let qv = v(rb_o)
+    let qv = v(rm_o)
     let sv = xup(v(ckrb), time, half)
     let tv = rckd
     let rv = v(r_t2o)
@@ -266,6 +274,353 @@ while ncase < 6
 end
 print mismatched_bits late_decisions bits_checked ones_decided
 print data_slack_ps error_slack_ps edge_slack_ps
+
+* Error-path window. The error clock steps through offsets against the data
+* clock, one period a point, first with rswap low and then high, and every even
+* and odd error sample is checked against the slicer's own decision. The
+* first sweep is in steps of four interpolator codes, from -20 to +24 codes
+* without rswap and from -24 to +20 with it, so each reaches past half a UI
+* from the data sample on its far side. The second fills in the codes between the
+* last good and the first bad point at the two ends where the settings hand
+* over (the upper end without rswap and the lower end with it).
+setplot const
+let code = 625p / 32
+let dd = tref - 1.25n * floor(tref / 1.25n)
+let nsettle = 3
+let ngap = 2
+let ncoarse = 12
+let nofs_lo = 0
+let nofs_hi = 0
+let nofs_lofail = 1e3
+let nofs_hifail = 1e3
+let sw_lo = 0
+let sw_hi = 0
+let sw_lofail = 1e3
+let sw_hifail = 1e3
+let window_points = 0
+let window_wrong_decisions = 0
+let window_noswap_min_ps = 0
+let window_noswap_max_ps = 0
+let window_swap_min_ps = 0
+let window_swap_max_ps = 0
+let window_found = 1
+let stage = 0
+while stage < 2
+  setplot const
+
+* schedule: offset in codes, rswap and whether the period is a point. The
+* discarded periods between the settings move the offset in two steps, because
+* the clock's edges must stay in order, and three periods at the end give the
+* last points their next decision and capture.
+  if stage eq 0
+    let n0 = ncoarse
+    let n1 = ncoarse
+    let c0 = vector(ncoarse) * 4 - 20
+    let c1 = vector(ncoarse) * 4 - 24
+  else
+    let n0 = 0
+    let n1 = 0
+    if nofs_hifail lt 1e3
+      let n0 = nofs_hifail - nofs_hi - 1
+    end
+    if sw_lofail lt 1e3
+      let n1 = sw_lo - sw_lofail - 1
+    end
+    if n0 + n1 eq 0
+      break
+    end
+    let c0 = vector(n0 + 2) + nofs_hi + 1
+    let c1 = sw_lo - 1 - vector(n1 + 2)
+  end
+  let np = 1 + nsettle + n0 + ngap + n1 + 3
+  let cs = vector(np) * 0
+  let sws = vector(np) * 0
+  let point = vector(np) * 0
+  let k = 1
+  while k lt np
+    if k le nsettle
+      let cs[k] = c0[0]
+    end
+    if k gt nsettle
+      if k le nsettle + n0
+        let cs[k] = c0[k - nsettle - 1]
+        let point[k] = 1
+      end
+    end
+    if k gt nsettle + n0
+      let sws[k] = 1
+      if k le nsettle + n0 + ngap
+        let cs[k] = cs[nsettle + n0] + (c1[0] - cs[nsettle + n0]) * (k - nsettle - n0) / ngap
+      end
+      if k gt nsettle + n0 + ngap
+        if k le nsettle + n0 + ngap + n1
+          let cs[k] = c1[k - nsettle - n0 - ngap - 1]
+          let point[k] = 1
+        else
+          let cs[k] = cs[k - 1]
+        end
+      end
+    end
+    let k = k + 1
+  end
+
+* error clock: period k rises at k * 1.25 ns plus its offset
+  let rp = vector(8 * np + 2)
+  let rn = vector(8 * np + 2)
+  let rp[0] = 0
+  let rp[1] = 1.0
+  let rn[0] = 0
+  let rn[1] = 1.5
+  let k = 1
+  while k lt np
+    let tk = k * 1.25n + cs[k] * code
+    let rp[8 * k - 6] = tk - 50p
+    let rp[8 * k - 5] = 1.0
+    let rp[8 * k - 4] = tk + 50p
+    let rp[8 * k - 3] = 1.5
+    let rp[8 * k - 2] = tk + 575p
+    let rp[8 * k - 1] = 1.5
+    let rp[8 * k] = tk + 675p
+    let rp[8 * k + 1] = 1.0
+    let rn[8 * k - 6] = tk - 50p
+    let rn[8 * k - 5] = 1.5
+    let rn[8 * k - 4] = tk + 50p
+    let rn[8 * k - 3] = 1.0
+    let rn[8 * k - 2] = tk + 575p
+    let rn[8 * k - 1] = 1.0
+    let rn[8 * k] = tk + 675p
+    let rn[8 * k + 1] = 1.5
+    let k = k + 1
+  end
+  let tstopw = np * 1.25n + 1n
+  let rp[8 * np - 6] = tstopw + 1n
+  let rp[8 * np - 5] = 1.0
+  let rp[8 * np - 4] = tstopw + 2n
+  let rp[8 * np - 3] = 1.0
+  let rp[8 * np - 2] = tstopw + 3n
+  let rp[8 * np - 1] = 1.0
+  let rp[8 * np] = tstopw + 4n
+  let rp[8 * np + 1] = 1.0
+  let rn[8 * np - 6] = tstopw + 1n
+  let rn[8 * np - 5] = 1.5
+  let rn[8 * np - 4] = tstopw + 2n
+  let rn[8 * np - 3] = 1.5
+  let rn[8 * np - 2] = tstopw + 3n
+  let rn[8 * np - 1] = 1.5
+  let rn[8 * np] = tstopw + 4n
+  let rn[8 * np + 1] = 1.5
+  alter @vrp[pwl] = rp
+  alter @vrn[pwl] = rn
+
+* rswap, switched in the first discarded period of the second setting
+  let tsw = (nsettle + n0 + 1) * 1.25n
+  let swp = vector(6)
+  let swp[0] = 0
+  let swp[1] = 0
+  let swp[2] = tsw
+  let swp[3] = 0
+  let swp[4] = tsw + 100p
+  let swp[5] = vd
+  alter @vrswap[pwl] = swp
+
+* input: +-0.5 mV held across each error sample, the even sample alternating
+* from period to period and the odd one its opposite
+  let ns = 2 * np
+  let si = vector(ns)
+  let sv = vector(ns)
+  let k = 0
+  while k lt np
+    let tk = k * 1.25n + cs[k] * code + dd + 30p
+    let si[2 * k] = tk
+    let si[2 * k + 1] = tk + 625p
+    let sv[2 * k] = 1 - 2 * (k - 2 * floor(k / 2))
+    let sv[2 * k + 1] = -sv[2 * k]
+    let k = k + 1
+  end
+  let pp = vector(4 * ns)
+  let pn = vector(4 * ns)
+  let i = 0
+  while i lt ns
+    if i eq 0
+      let ta = 0
+    else
+      let ta = (si[i - 1] + si[i]) / 2 + 25p
+    end
+    if i eq ns - 1
+      let tb = tstopw + 1n
+    else
+      let tb = (si[i] + si[i + 1]) / 2 - 25p
+    end
+    let pp[4 * i] = ta
+    let pp[4 * i + 1] = vc + 0.5m * sv[i]
+    let pp[4 * i + 2] = tb
+    let pp[4 * i + 3] = vc + 0.5m * sv[i]
+    let pn[4 * i] = ta
+    let pn[4 * i + 1] = vc - 0.5m * sv[i]
+    let pn[4 * i + 2] = tb
+    let pn[4 * i + 3] = vc - 0.5m * sv[i]
+    let i = i + 1
+  end
+  alter @vinp[pwl] = pp
+  alter @vinn[pwl] = pn
+  tran 20p $&tstopw
+
+* each point: the error sample's clock edge te, the data sample td whose bit it
+* stands for, the capture edge tc, the slicer's decision and the retimed bit
+  let rckd = xup(v(ckd), time, half)
+  let rckdb = xup(v(ckdb), time, half)
+  let rckr = xup(v(ckr), time, half)
+  let rckrb = xup(v(ckrb), time, half)
+  let xo = vector(np) * 0
+  let ok = vector(np) * 0
+  let k = 1
+  while k lt np
+    if point[k] eq 1
+      let okk = 1
+      let xsum = 0
+      let h = 0
+      while h lt 2
+        let tn = k * 1.25n + cs[k] * code + h * 625p + dd
+        if h eq 0
+          let ev = rckr
+          let dv = rckd
+          let qv = v(rb_e)
+        else
+          let ev = rckrb
+          let dv = rckdb
+          let qv = v(rb_o)
+        end
+        let te = vecmin(ev + (ev le tn - 300p))
+        let td = vecmin(dv + (dv le te - cs[k] * code - 300p))
+        let tnext = vecmin(ev + (ev le te + 300p))
+        if sws[k] eq 0
+          let lat = 300p
+        else
+          let lat = 925p
+        end
+        if h + sws[k] eq 1
+          let tc = vecmin(rckd + (rckd le td + lat))
+          let rv = v(r_t2o)
+        else
+          let tc = vecmin(rckdb + (rckdb le td + lat))
+          let rv = v(r_t2e)
+        end
+        let dec = mean(qv * (time ge tnext - 35p) * (time le tnext - 5p)) / mean((time ge tnext - 35p) * (time le tnext - 5p)) gt half
+        let ret = mean(rv * (time ge tc + 1.215n) * (time le tc + 1.245n)) / mean((time ge tc + 1.215n) * (time le tc + 1.245n)) gt half
+        if abs(ret - dec) gt 0
+          let okk = 0
+        end
+        if dec ne (sv[2 * k + h] gt 0)
+          let window_wrong_decisions = window_wrong_decisions + 1
+        end
+        let xsum = xsum + te - td
+        let window_points = window_points + 1
+        let h = h + 1
+      end
+      let xo[k] = xsum / 2
+      let ok[k] = okk
+    end
+    let k = k + 1
+  end
+
+  let xo_ps = xo / 1p
+  print cs sws point xo_ps ok
+
+* longest run of good points for each setting, in codes and seconds
+  let setting = 0
+  while setting lt 2
+    if setting eq 0
+      let kfirst = nsettle + 1
+      let nset = n0
+    else
+      let kfirst = nsettle + n0 + ngap + 1
+      let nset = n1
+    end
+    if stage eq 0
+      let best = 0
+      let streak = 0
+      let j = 0
+      while j lt nset
+        if ok[kfirst + j] eq 1
+          let streak = streak + 1
+          if streak gt best
+            let best = streak
+            let jend = j
+          end
+        else
+          let streak = 0
+        end
+        let j = j + 1
+      end
+      if best eq 0
+        echo "retime: no offset retimes every error bit"
+        let window_found = 0
+        let jend = 0
+      end
+      let jbeg = jend - best + 1
+      let clo = cs[kfirst + jbeg]
+      let chi = cs[kfirst + jend]
+      let xlo = xo[kfirst + jbeg]
+      let xhi = xo[kfirst + jend]
+      let clofail = 1e3
+      let chifail = 1e3
+      if jbeg gt 0
+        let clofail = cs[kfirst + jbeg - 1]
+      end
+      if jend lt nset - 1
+        let chifail = cs[kfirst + jend + 1]
+      end
+      if setting eq 0
+        let nofs_lo = clo
+        let nofs_hi = chi
+        let nofs_lofail = clofail
+        let nofs_hifail = chifail
+        let window_noswap_min_ps = xlo / 1p
+        let window_noswap_max_ps = xhi / 1p
+      else
+        let sw_lo = clo
+        let sw_hi = chi
+        let sw_lofail = clofail
+        let sw_hifail = chifail
+        let window_swap_min_ps = xlo / 1p
+        let window_swap_max_ps = xhi / 1p
+      end
+    else
+
+* the second sweep moves away from the good end one code at a time
+      let j = 0
+      let going = 1
+      while j lt nset
+        if going eq 1
+          if ok[kfirst + j] eq 1
+            if setting eq 0
+              let window_noswap_max_ps = xo[kfirst + j] / 1p
+            else
+              let window_swap_min_ps = xo[kfirst + j] / 1p
+            end
+          else
+            let going = 0
+          end
+        end
+        let j = j + 1
+      end
+    end
+    let setting = setting + 1
+  end
+
+  let stage = stage + 1
+end
+let window_noswap_min_ui = window_noswap_min_ps / 625
+let window_noswap_max_ui = window_noswap_max_ps / 625
+let window_swap_min_ui = window_swap_min_ps / 625
+let window_swap_max_ui = window_swap_max_ps / 625
+let window_sweep_noswap_min_ui = -20 / 32
+let window_sweep_swap_max_ui = 20 / 32
+print window_sweep_noswap_min_ui window_sweep_swap_max_ui window_points window_wrong_decisions
+if window_found
+  print window_noswap_min_ps window_noswap_max_ps window_swap_min_ps window_swap_max_ps
+  print window_noswap_min_ui window_noswap_max_ui window_swap_min_ui window_swap_max_ui
+end
 .endc
 
 .end

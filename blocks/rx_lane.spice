@@ -75,8 +75,8 @@ Xsl_ee vgap vgan tr_ee_p tr_ee_n cke eq_e eqb_e eb_e ebb_e vdd vss rx_slicer
 Xsl_eo vgap vgan tr_eo_p tr_eo_n ckeb eq_o eqb_o eb_o ebb_o vdd vss rx_slicer
 Cw_dbe db_e vss 10f $ wire to the deserialiser
 Cw_dbo db_o vss 10f $ wire
-Cw_rbe rbb_e vss 10f $ wire to the scan mux
-Cw_rbo rbb_o vss 10f $ wire
+Cw_rbe rqb_e vss 10f $ wire to the scan mux
+Cw_rbo rqb_o vss 10f $ wire
 Cw_ebe eb_e vss 10f $ wire
 Cw_ebo eb_o vss 10f $ wire
 
@@ -102,7 +102,9 @@ Xld_e cke ckeb vss rx_ckload
 Xld_r ckr ckrb vss rx_ckload
 
 * error retiming swap, set by the eye scanner
-Xmux rbb_e rbb_o rswap rm_e rm_o vdd vss rx_scanmux
+* The error slicers' latch outputs drive no tap, so the mux takes qb itself and
+* stands in the place of the fan-out buffer, adding no stage to the error path.
+Xmux rqb_e rqb_o rswap rm_e rm_o vdd vss rx_scanmux
 Cw_rme rm_e vss 3f $ wire, the mux sits at the deserialiser
 Cw_rmo rm_o vss 3f $ wire
 

@@ -58,7 +58,7 @@ A sign changes only while c is zero.
 
 **Trim DAC and slicer threshold.** The offset code is sign (`code6`, 1 = negative) and magnitude (`code5` to `code0`, binary). A code of value v moves the slicer's threshold to `inp - inn = +4 mV * v` (±252 mV), so the error slicer's level dLev is a code too. The DAC's output is filtered well below the word rate.
 
-**Slicer.** A StrongARM evaluates on the rising edge of `clk` and precharges while `clk` is low. `q` = 1 when `inp - inn` was above the threshold. `q`/`qb` come from an SR latch whose outputs switch together and drive only the other half's tap-1 switches. `qbuf`/`qbufb` carry every other load.
+**Slicer.** A StrongARM evaluates on the rising edge of `clk` and precharges while `clk` is low. `q` = 1 when `inp - inn` was above the threshold. `q`/`qb` come from an SR latch whose outputs switch together and drive only the other half's tap-1 switches (on the error slicers, which feed no tap, `qb` drives the scan mux). `qbuf`/`qbufb` carry every other load.
 
 ## Clock path
 
@@ -81,7 +81,7 @@ There are three interpolators and three clock buffers: data (`ck`/`ckb`), edge (
 
 The three deserialisers are wired alike: `ck` and `ckb` are the data clock. `de` is captured on `ckb` rising and `do` on `ck` rising. For data and error, `de` is the even slicer and `do` the odd slicer. For the edge deserialiser `de` is the odd edge slicer and `do` the even one, so that each edge bit is retimed on the data-clock edge of its own polarity 1.5 UI after it is sampled, while data and error bits are retimed on the opposite edge 1 UI after.
 
-**Scan mux.** `rx_scanmux` sits between the error slicers and their deserialiser. It takes the error slicers' `qbufb` outputs (`evenb`, `oddb`) and gives the true decisions on `de` and `do`. With `rswap` = 0 the even error decision goes to `de` and the odd one to `do`, as for the data. With `rswap` = 1 they trade places, so each error decision is retimed on the data-clock edge of its own polarity, 2 UI after it is sampled, and error byte bit k then holds the error decision of bit m + k - 1. The error clock can then sit later against the data sample than the 1 UI retiming allows. The eye scanner sets `rswap` for positive phase offsets of the error clock and realigns the error word by one bit. In traffic `rswap` is 0. The ranges of error-clock offset that each setting retimes correctly are measured by the `retime` bench and listed in the datasheet.
+**Scan mux.** `rx_scanmux` sits between the error slicers and their deserialiser. It takes the error slicers' `qb` outputs (`evenb`, `oddb`), which drive no tap, and gives the true decisions on `de` and `do` in one stage, as the slicers' own fan-out buffers would. With `rswap` = 0 the even error decision goes to `de` and the odd one to `do`, as for the data. With `rswap` = 1 they trade places, so each error decision is retimed on the data-clock edge of its own polarity, 2 UI after it is sampled, and error byte bit k then holds the error decision of bit m + k - 1. The error clock can then sit later against the data sample than the 1 UI retiming allows. The eye scanner sets `rswap` for positive phase offsets of the error clock and realigns the error word by one bit. In traffic `rswap` is 0. The ranges of error-clock offset that each setting retimes correctly are measured by the `retime` bench and listed in the datasheet.
 
 Bytes are launched on the falling edge of `ck4` and captured by the logic on its rising edge. With data bit index m, the bits of one load are
 

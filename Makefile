@@ -4,8 +4,12 @@ CONFIG := signoff/nipe.toml
 CORNER ?= tt
 PYTHON ?= python3
 BLOCK_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv tap1_loop retime pi_step
+CROSSED := benches/crossed/crossed.toml
+CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
+CROSSED_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv retime
+JOBS ?= 3
 
-.PHONY: setup lane blocks model plots test
+.PHONY: setup lane blocks model plots test crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,6 +24,14 @@ blocks:
 	  echo "== $$bench $(CORNER)"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# each block's shortest bench at the crossed corners, outside CI; the summary is build/crossed/summary.txt
+crossed:
+	mkdir -p build
+	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/crossed \
+	  > build/crossed.log 2>&1; status=$$?; \
+	  grep -E '^(row |[a-z0-9_]+ [a-z0-9_]+: )' build/crossed.log > build/crossed/summary.txt; \
+	  cat build/crossed/summary.txt; exit $$status
 
 model:
 	$(PYTHON) -m pytest -q tests/test_channel.py tests/test_model.py

@@ -55,11 +55,10 @@ XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 * A sign switch in series with the pair's common source would add its channel
 * capacitance to that node and slow tap-1 settling, so the sign is decoded here.
 .subckt rx_summer_cell1 c sgn sgnb sa sb m vb vdd vss
-* The source is two L = 1 devices in series, so it matches the bias diode's
-* channel length with four times the area of a tap-2 cell. The step's spread
-* from mismatch then halves, and the largest step keeps its margin to 8 mV.
-XMsrc x vb xs vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ about 8.7 uA, 0.35 of the bias diode
-XMsrc2 xs vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ step 7.1 mV at ff_cold
+* The source is two L = 1 devices in series with four times the area of a
+* tap-2 cell, so the step's spread from mismatch halves.
+XMsrc x vb xs vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ a quarter of the replica diode
+XMsrc2 xs vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ a quarter of the replica diode
 XMa sa ea x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sa light
 XMb sb eb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sb light
 XMoff m cb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
@@ -79,21 +78,33 @@ XMbp2 eb sgnb pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 
 
 * tap 1: as the others, but with the sign chosen in each cell
 .subckt rx_summer_tap1 outp outn sgn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 dp dn vb vdd vss
-Xc0 c0 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc1 c1 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc2 c2 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc3 c3 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc4 c4 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc5 c5 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc6 c6 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc7 c7 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc8 c8 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc9 c9 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc10 c10 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc11 c11 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc12 c12 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc13 c13 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc14 c14 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
+
+* gate of the unit sources
+* A stack of two sources does not follow the single bias diode over the
+* corners, because its upper device stands on the lower one's drain. The cells
+* therefore take their gate from a stacked diode of their own shape, fed with
+* four cells' current through one L = 1 device on the bias diode, as every
+* other current in the summer is.
+XMrn rg vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4.36 nf=4 ad=0.63 as=0.63 pd=5.54 ps=5.54 $ 36 uA, four cells of about 9 uA, a 6.4 to 7 mV step over the corners
+XMrp1 rg rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 % sigma on the four cells' current
+XMrp2 vbs rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 % sigma on the four cells' current
+XMrd1 vbs vbs rds vss sky130_fd_pr__nfet_01v8 L=1 W=8.64 nf=4 ad=1.25 as=1.25 pd=10.48 ps=10.48 $ four unit sources in parallel
+XMrd2 rds vbs vss vss sky130_fd_pr__nfet_01v8 L=1 W=8.64 nf=4 ad=1.25 as=1.25 pd=10.48 ps=10.48 $ four unit sources in parallel
+Xc0 c0 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc1 c1 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc2 c2 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc3 c3 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc4 c4 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc5 c5 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc6 c6 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc7 c7 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc8 c8 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc9 c9 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc10 c10 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc11 c11 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc12 c12 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc13 c13 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc14 c14 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
 Cw_sa sa vss 4f $ wire along 15 cells
 Cw_sb sb vss 4f $ wire along 15 cells
 Cw_m m vss 4f $ wire along 15 cells

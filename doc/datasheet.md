@@ -8,6 +8,9 @@ The runs named below:
 
 - **Run S**: `signoff run signoff/nipe.toml` through `.ci/run` on a clean clone of commit a21e1c9, 2026-12-20.
 - **Run B**: `signoff sim signoff/nipe.toml frontend vga bias clkbuf deser clkdiv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit a21e1c9, 2026-12-20. These benches hold no row, so `signoff run` does not run them.
+- **Run C**: `signoff sim signoff/nipe.toml BENCH --corner CORNER`, one bench and corner at a time, on the netlists of commit adb82a4, 2026-12-20: `tap1` at the five corners and with 20 samples at ff_hot, `tap1_loop` at ss_cold and ss_hot, `retime` at ss_cold, ss_hot, ff_cold and ff_hot, and `slicer` at tt (no mismatch and 20 samples), ss_cold, ff_cold and ff_hot. The `retime` and `slicer` runs at ss_cold, ff_cold and tt were made just before that commit, on block netlists equal to its own (they use no summer).
+- **Run X**: the crossed corners below, `signoff sim benches/crossed/crossed.toml` on the netlists of commit adb82a4, 2026-12-20. The light benches (frontend, VGA, bias, interpolator, clock buffer, deserialiser and divider) ran just before that commit, on a summer without the tap-1 replica bias, which they use only as the VGA's load.
+- **Run L**: `signoff sim signoff/nipe.toml lane --corner tt` on commit adb82a4, 2026-12-20.
 
 ## Lane
 
@@ -29,6 +32,8 @@ PRBS7 through the bench driver, the backplane and the pads, 250 bits a corner, s
 
 The eye at tt is `doc/plots/summer_eye_tt.png` and the reference adaptation at tt is `doc/plots/training_tt.png`, both from run S.
 
+Run L repeats the lane at tt with the scan mux in the error path (`rswap` = 0), the tap-1 DAC with stacked unit sources and the logic's clock roots on `ck8` and `ck4`. It sent PRBS7 with no error in 172 bits compared, and the 1200 word bits checked all matched the slicers' decisions. The word clock gave 16 edges after the power-on pin. The summer eye (worse half) was 167 mVppd and 0.88 UI, against 178.6 mVppd and 0.882 UI in the model on the same bits and codes, a difference of 7%. The energy was 11.99 pJ/bit. The model's reference adaptation chose gain 9, taps 6/2/2, dLev 32 and PI codes 11/27/11. The lane transient took 8.18 CPU s a bit, and the whole bench 2818 CPU s, on a machine shared with other simulations.
+
 ## Blocks
 
 | Block | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
@@ -41,13 +46,17 @@ The eye at tt is `doc/plots/summer_eye_tt.png` and the reference adaptation at t
 | rx_vga | supply, mA | 1.15 | 1.02 | 0.97 | 1.37 | 1.30 | B |
 | rx_vga | mute isolation, pads to output up to 3.2 GHz, dB | 84.8 | | | | | B |
 | rx_bias | each 25 µA output, µA | 25.2 | 22.7 | 21.2 | 30.0 | 28.0 | B |
-| rx_summer | tap-1 range, mV | 110.2 | 108.4 | 108.3 | 111.8 | 110.6 | S |
-| rx_summer | largest tap-1 step, mV (limit 8) | 7.40 | 7.28 | 7.26 | 7.51 | 7.42 | S |
-| rx_summer | non-monotonic tap-1 steps | 0 | 0 | 0 | 0 | 0 | S |
-| rx_summer | supply, µA | 951 | 848 | 780 | 1153 | 1066 | S |
-| rx_slicer + rx_trimdac | worst offset after trim, 20 samples, mV (limit 12) | 2.03 | | | | | S |
-| rx_slicer | worst offset before trim, 20 samples, mV | 32.9 | | | | | S |
-| tap-1 loop | clock edge to odd summer within 1 LSB, ps (limit 545) | | 370 | 397 | | | S |
+| rx_summer | tap-1 range, mV | 101.5 | 97.8 | 102.0 | 101.4 | 103.7 | C |
+| rx_summer | largest tap-1 step, mV (limit 8) | 6.79 | 6.55 | 6.82 | 6.79 | 6.94 | C |
+| rx_summer | largest tap-1 step, 20 samples, mV (limit 8) | | | | | 6.91 to 7.37 | C |
+| rx_summer | tap-1 range, 20 samples, mV | | | | | 101.4 to 105.7 | C |
+| rx_summer | non-monotonic tap-1 steps | 0 | 0 | 0 | 0 | 0 | C |
+| rx_summer | supply, µA | 1014 | 901 | 838 | 1224 | 1140 | C |
+| rx_slicer + rx_trimdac | worst offset after trim, 20 samples, mV (limit 12) | 2.70 | | | | | C |
+| rx_slicer | worst offset before trim, 20 samples, mV | 29.2 | | | | | C |
+| rx_slicer | threshold change with the previous decision, mV (project limit 1) | under 0.05 | 0.14 | | | | C |
+| rx_slicer + rx_trimdac | drift of the trimmed threshold over the supply and temperature grid, mV (project limit 8) | 6.03, worst of 20 samples | 0.09 | | | | C |
+| tap-1 loop | clock edge to odd summer within 1 LSB, ps (limit 545) | | 375 | 416 | | | C |
 | rx_pi | codes, non-monotonic steps | | 64, 0 | 64, 0 | | | S |
 | rx_pi | INL, degrees | | 4.77 | 3.34 | | | S |
 | rx_pi + rx_clkbuf | largest edge move while the code steps, ps (limit 39) | | 21.2 | 15.1 | 10.6 | 10.8 | S |
@@ -58,11 +67,86 @@ The eye at tt is `doc/plots/summer_eye_tt.png` and the reference adaptation at t
 | rx_clkbuf | supply, mA | 0.75 | 0.65 | 0.68 | 0.85 | 0.94 | B |
 | rx_deser | byte errors | 0 | 0 | 0 | 0 | 0 | B |
 | rx_deser | byte valid before / after ck4 rising, ns | 2.24 / 2.70 | 2.11 / 2.79 | 2.13 / 2.76 | 2.30 / 2.66 | 2.29 / 2.66 | B |
-| rx_deser + retiming | retimed bits wrong, of 180 | | 0 | 0 | | | S |
+| rx_deser + rx_scanmux | retimed bits wrong, of 180 | | 0 | 0 | 0 | 0 | C |
+| rx_deser + rx_scanmux | error decision ahead of its capture edge, worst, ps (data path in brackets) | | 47.7 (68.7) | 113.8 (133.7) | 338.4 (344.8) | 325.7 (318.0) | C |
 | rx_clkdiv | ck4 delay after the data clock, ps | 253 | 328 | 330 | 196 | 209 | B |
 | rx_clkdiv | word-clock edges after reset release, of 4 | 4 | 4 | 4 | 4 | 4 | B |
 
 The tap-1 loop was 586 ps at ss_cold and 604 ps at ss_hot with the first latch; the cause and the fix are in `doc/failures/tap1loop-latch-crossing.md`. The PI's INL at tt is 4.43 degrees, 64 codes, monotonic (`signoff sim signoff/nipe.toml pi --corner tt` on commit a21e1c9, schematic).
+
+The slicer's figures come from a bench that evaluates twice for every trial: the first edge decides +50 or -50 mV, and the second the trial input, so each threshold is found after a previous one and after a previous zero, and the larger is reported. The slicer drives the summer's tap-1 steering quad as drawn and is driven through the summer's 840 ohm load resistor. Its trimmed code is then held at 1.71 and 1.89 V by -40 and 125 °C, and the drift is the largest move of either threshold from its value at the corner. The worst drift, 6.03 mV, is a sample trimmed to code -4 whose threshold moves by +6.0 mV at 1.89 V and -40 °C. The other 19 samples stay within 3.6 mV, with a standard deviation of 1.4 mV over the 20. The project row bounds the drift at 8 mV, which leaves 2 mV above the worst sample, and the model applies that bound to a data slicer and an error slicer in opposite directions. Before this bench, with one evaluation a trial, a 50 ohm source and a lighter load on `q` and `qb`, the worst offset after trim was 2.03 mV and before trim 32.9 mV (run S).
+
+### StrongARM output dip
+
+While the StrongARM regenerates, both of its outputs fall before one of them returns to the supply. The output that ends high must stay above the trip point of its set or reset inverter, or that inverter starts to pulse the wrong side of the latch. The slicer bench measures this with the trimmed code, a previous zero and the input 1 mV above the threshold, in one transient. The trip point is the static one of a copy of the set inverter in the bench, with the same sizes.
+
+| Run C | lowest point of the output that ends high, V | inverter's static trip point, V | margin, mV | highest point of the other inverter's output, V |
+|---|---|---|---|---|
+| ss_cold, no mismatch | 0.847 | 0.788 | +59 | 0.026 |
+| tt, no mismatch | 0.893 | 0.882 | +11 | 0.263 |
+| tt, 20 samples | 0.874 to 0.917 | 0.865 to 0.908 | -15 to +33 | 0.150 to 0.372 |
+| ff_cold, no mismatch | 0.896 | 0.888 | +8 | 0.377 |
+| ff_hot, no mismatch | 0.988 | 0.992 | -4 | 0.495 |
+
+At ss_cold the dip stays 59 mV above the trip point. At tt and ff_cold the margin is under 12 mV, and at ff_hot, as in some mismatch samples at tt, the dip goes a few millivolts below the trip point (the bench's inverter copy has its own mismatch, drawn apart from the slicer's). The other side's inverter output then rises to 0.50 V at most. Every decision was still right, and in a local copy of the ff_hot deck the next inverter's output (`rb`) fell by only 53 mV from the supply during that pulse. The margin is an open item. In the same local deck, set and reset inverters with a 1.5 µm pfet in place of 2.5 µm kept the other inverter's output under 0.24 V at ff_hot, but that change has not been run through the slicer, loop, retiming and lane benches.
+
+### Error retiming window
+
+The `retime` bench steps the error clock against the data clock in steps of four interpolator codes, then one code at the two ends where the settings hand over, and checks every even and odd error bit against the slicer's decision (1 mV input). The window is the range of offsets, measured at the slicers' clock pins, over which every bit was retimed right. A window that reaches the end of the sweep (-20 codes with `rswap` = 0, +20 codes with `rswap` = 1) is shown with "at most" or "at least", because its end lies outside the sweep.
+
+| Run C | `rswap` = 0, ps | `rswap` = 0, UI | `rswap` = 1, ps | `rswap` = 1, UI |
+|---|---|---|---|---|
+| ss_cold | at most -389 to +72 | at most -0.623 to +0.115 | -395 to at least +384 | -0.633 to at least +0.615 |
+| ss_hot | at most -391 to +116 | at most -0.626 to +0.186 | -392 to at least +388 | -0.627 to at least +0.620 |
+| ff_cold | at most -398 to +343 | at most -0.636 to +0.549 | -242 to at least +382 | -0.388 to at least +0.611 |
+| ff_hot | at most -400 to +324 | at most -0.639 to +0.519 | -244 to at least +381 | -0.391 to at least +0.609 |
+
+The scanner uses `rswap` = 0 up to offset 0 and `rswap` = 1 from one code on, so the two windows together reach from at least -0.62 UI to at least +0.61 UI around the data sample at every corner. The statistical eye at 1e-3 spans about -0.45 to +0.33 UI at tt (model, on the first lane's block measurements). With the scan mux in place the error decision reaches its deserialiser 47.7 ps ahead of the capture edge at ss_cold, against 154 ps without the mux (`retime` at ss_cold on commit bec0a56, whose error clock buffers had no dummy load). The cause and the sizing are in `doc/failures/scanmux-error-path-delay.md`.
+
+## Crossed corners
+
+The specification's ranges also allow slow devices at the high supply, fast devices at the low supply, and passives that fall the other way from the devices. Each block's shortest bench was run once at four such crossings (run X). `make crossed` runs them through `benches/crossed/crossed.toml`, a configuration outside `signoff/` that CI does not run, and writes a summary to `build/crossed/summary.txt`. Run X ran the same command in parts (the light benches, then `tap1` and `slicer`, then `retime`, and `slicer` once more after its offset row had been given its `as_printed` entry) so that no more than three ngspice runs were going at once. It took about 114 CPU minutes: 40 for the light benches, 13 for `tap1` and the first `slicer` run, 9 for the second and 52 for `retime`. Its rows repeat the block rows that hold at every corner, with their limits. The passives' crossings take the cold point of the slow corner and the hot point of the fast corner.
+
+| Crossing | Devices | Supply, V | Temperature, °C | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.89 | -40 | high |
+| ff_hot_lv | ff | 1.71 | 125 | low |
+| ss_cold_rc_low | ss | 1.71 | -40 | low |
+| ff_hot_rc_high | ff | 1.89 | 125 | high |
+
+| Block | Figure | ss_cold_hv | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Limit | Result |
+|---|---|---|---|---|---|---|---|
+| rx_frontend | differential termination, ohm | 110.2 | 88.4 | 84.3 | 115.7 | | the spread of the five corners (85.0 to 114.8) grows to 84 to 116 |
+| rx_frontend | return loss, dB | 24.5 | 23.0 | 20.6 | 22.1 | | |
+| rx_vga | gain over 16 codes, dB | -5.3 to 6.8 | -6.0 to 4.8 | -5.4 to 6.0 | -5.9 to 5.5 | | |
+| rx_vga | bandwidth at the highest gain, GHz | 2.05 | 2.50 | 2.41 | 2.21 | | |
+| rx_vga | output common mode, V | 1.49 | 1.31 | 1.32 | 1.48 | | |
+| rx_bias | each 25 µA output, µA | 22.9 | 27.8 | 30.2 | 21.2 | | |
+| rx_summer | tap-1 range, mV | 103.4 | 99.1 | 94.9 | 105.1 | at least 90 | met |
+| rx_summer | largest tap-1 step, mV | 6.92 | 6.63 | 6.35 | 7.03 | at most 8 | met |
+| rx_summer | non-monotonic tap-1 steps | 0 | 0 | 0 | 0 | 0 | met |
+| rx_slicer + rx_trimdac | offset after trim, no mismatch, mV | 0.03 | 0.02 | 0.09 | 0.02 | at most 12 | met |
+| rx_slicer | threshold change with the previous decision, mV | under 0.05 | under 0.05 | 0.11 | under 0.05 | at most 1 | met |
+| rx_slicer | dip margin to the set inverter's trip point, mV | +29 | -4 | +59 | -3 | | open item |
+| rx_slicer | highest point of the other inverter's output during the dip, V | 0.10 | 0.42 | 0.03 | 0.49 | | open item |
+| rx_pi | codes, non-monotonic steps | 64, 0 | 64, 0 | 64, 0 | 64, 0 | 64, 0 | met |
+| rx_pi | INL, degrees | 4.08 | 6.71 | 7.79 | 3.44 | at most 15 | met |
+| rx_pi | smallest and largest step, ps | 13.6, 24.8 | 11.3, 30.4 | 10.7, 36.3 | 14.5, 24.8 | | |
+| rx_clkbuf | delay, ps | 270 | 181 | 345 | 194 | | |
+| rx_clkbuf | true-to-complement skew, ps | 11.5 | 4.4 | 7.9 | 2.8 | | |
+| rx_clkbuf | duty cycle, % | 50.8 | 50.2 | 50.5 | 50.1 | | |
+| rx_deser | byte errors | 0 | 0 | 0 | 0 | 0 | met |
+| rx_deser | tap output settled after the clock, ps | 152 | 146 | 194 | 128 | | |
+| rx_clkdiv | word-clock edges after reset release, of 4 | 4 | 4 | 4 | 4 | 4 | met |
+| rx_clkdiv | ck4 delay after the data clock, ps | 264 | 240 | 328 | 209 | | |
+| rx_deser + rx_scanmux | retimed bits wrong, of 180 | 0 | 0 | 0 | 0 | 0 | met |
+| rx_deser + rx_scanmux | error decision ahead of its capture edge, worst, ps | 200.8 | 270.9 | 49.8 | 313.8 | | |
+| rx_deser + rx_scanmux | window with `rswap` = 0, UI | at most -0.624 to +0.372 | at most -0.638 to +0.424 | at most -0.638 to +0.143 | at most -0.628 to +0.530 | down to -0.5 and up to +0.0625 | met, by reading (see below) |
+| rx_deser + rx_scanmux | window with `rswap` = 1, UI | -0.504 to at least +0.620 | -0.392 to at least +0.608 | -0.649 to at least +0.599 | -0.380 to at least +0.619 | down to -0.031 and up to +0.5 | met, by reading (see below) |
+
+The `retime` window rows were added to the crossed configuration after run X, so run X printed those figures without judging them, and the table compares them with the rows' limits.
+
+At the two fast, hot crossings the StrongARM output that ends high dips a few millivolts below the static trip point of its set or reset inverter, even without mismatch, and the other inverter's output rises to 0.42 and 0.49 V. Every decision was still right. The same margin is small at tt (see the slicer above), so it is kept as an open item, not as a row. Lowering the inverters' trip point (a narrower pfet) would mend it, at some cost in the latch's delay and so in the tap-1 loop.
 
 ## Channel and bench
 

@@ -9,7 +9,7 @@ CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 CROSSED_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv retime
 JOBS ?= 3
 
-.PHONY: setup lane blocks model plots test crossed
+.PHONY: setup lane blocks model logic synth plots test crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -35,6 +35,14 @@ crossed:
 
 model:
 	$(PYTHON) -m pytest -q tests/test_channel.py tests/test_model.py
+
+# the logic bench around the model, with its reset test
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# the logic through Yosys for sky130hd, failing on a latch, an inferred memory or a warning
+synth:
+	$(PYTHON) logic/synth.py build/synth
 
 plots:
 	$(PYTHON) channel/plot_loss.py

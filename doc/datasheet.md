@@ -88,7 +88,7 @@ While the StrongARM regenerates, both of its outputs fall before one of them ret
 | ff_cold, no mismatch | 0.896 | 0.888 | +8 | 0.377 |
 | ff_hot, no mismatch | 0.988 | 0.992 | -4 | 0.495 |
 
-At ss_cold the dip stays 59 mV above the trip point. At tt and ff_cold the margin is under 12 mV, and at ff_hot, as in some mismatch samples at tt, the dip goes a few millivolts below the trip point (the bench's inverter copy has its own mismatch, drawn apart from the slicer's). The other side's inverter output then rises to 0.50 V at most. Every decision was still right, and in a local copy of the ff_hot deck the next inverter's output (`rb`) fell by only 53 mV from the supply during that pulse. The margin is an open item. In the same local deck, set and reset inverters with a 1.5 µm pfet in place of 2.5 µm kept the other inverter's output under 0.24 V at ff_hot, but that change has not been run through the slicer, loop, retiming and lane benches.
+At ss_cold the dip stays 59 mV above the trip point. At tt and ff_cold the margin is under 12 mV, and at ff_hot, as in some mismatch samples at tt, the dip goes a few millivolts below the trip point (the bench's inverter copy has its own mismatch, drawn apart from the slicer's). The other side's inverter output then rises to 0.50 V at most. Every decision was still right, and in a local copy of the ff_hot deck the next inverter's output (`rb`) fell by only 53 mV from the supply during that pulse. The margin is an open item. In the same local deck, set and reset inverters with a 1.5 µm pfet in place of 2.5 µm kept the other inverter's output under 0.24 V at ff_hot, and a local copy of the `tap1_loop` deck at ss_cold with that change took 392 ps against 375 ps. That change has not been run through the slicer, retiming and lane benches.
 
 ### Error retiming window
 

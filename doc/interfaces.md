@@ -64,9 +64,9 @@ A sign changes only while c is zero.
 
 The bench gives quadrature 800 MHz clocks `ckip ckin ckqp ckqn` from 50 ohm sources with 100 ps edges, each line swinging 1.0 to 1.5 V, with Q lagging I by 90 degrees.
 
-**Interpolator code.** Code n (0 to 63) delays the output by n/64 of a 1.25 ns period (19.5 ps a code). With quadrant q = n div 16 and k = n mod 16, the number of cells steered to Q is k for even q and 16 - k for odd q. Cell j is on Q when `cj` = 1, and cells fill from `c0` upwards. `si` = 1 for q = 1 or 2 (I negative) and `sq` = 1 for q = 2 or 3 (Q negative). Each sign therefore changes only while its weight is zero, and one code step toggles exactly one wire.
+**Interpolator code.** Code n (0 to 63) delays the output by n/64 of a 1.25 ns period (19.5 ps a code). With quadrant q = n div 16 and k = n mod 16, the number of cells steered to Q is k for even q and 16 - k for odd q. Cell j is on Q when `cj` = 1, and cells fill from `c0` upwards. `si` = 1 for q = 1 or 2 (I negative) and `sq` = 1 for q = 2 or 3 (Q negative). Each sign therefore changes only while its weight is zero, and one code step toggles exactly one cell wire.
 
-At the quadrant steps (15 to 16, 31 to 32, 47 to 48 and 63 to 0) a cell and a sign toggle together. From 15 to 16, for example, `c15` moves the last cell to Q and `si` turns I negative just as its weight reaches zero. The two wires come from different flip-flops, and while one has switched and the other has not, one cell carries its phase with the wrong sign. The `pi_step` bench covers this skew: it moves the sign wire 150 ps before, with and 150 ps after the cell wire at each of these steps and holds the largest edge move within its row.
+At the quadrant steps (15 to 16, 31 to 32, 47 to 48 and 63 to 0) a sign toggles with the cell. From 15 to 16, for example, `c15` moves the last cell to Q and `si` turns I negative just as its weight reaches zero. The two wires come from different flip-flops, and while one has switched and the other has not, one cell carries its phase with the wrong sign. The `pi_step` bench covers this skew: it moves the sign wire 150 ps before, with and 150 ps after the cell wire at each of these steps and holds the largest edge move within its row.
 
 There are three interpolators and three clock buffers: data (`ck`/`ckb`), edge (data + 16 codes) and error (data + scan offset, 0 in traffic).
 

@@ -55,7 +55,10 @@ XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 * A sign switch in series with the pair's common source would add its channel
 * capacitance to that node and slow tap-1 settling, so the sign is decoded here.
 .subckt rx_summer_cell1 c sgn sgnb sa sb m vb vdd vss
-XMsrc x vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.12 nf=1 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ 9.3 uA, 0.37 of the bias diode
+* The source is two L = 1 devices in series with four times the area of a
+* tap-2 cell, so the step's spread from mismatch halves.
+XMsrc x vb xs vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ a quarter of the replica diode
+XMsrc2 xs vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ a quarter of the replica diode
 XMa sa ea x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sa light
 XMb sb eb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sb light
 XMoff m cb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
@@ -75,21 +78,33 @@ XMbp2 eb sgnb pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 
 
 * tap 1: as the others, but with the sign chosen in each cell
 .subckt rx_summer_tap1 outp outn sgn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 dp dn vb vdd vss
-Xc0 c0 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc1 c1 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc2 c2 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc3 c3 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc4 c4 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc5 c5 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc6 c6 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc7 c7 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc8 c8 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc9 c9 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc10 c10 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc11 c11 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc12 c12 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc13 c13 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
-Xc14 c14 sgn sgnb sa sb m vb vdd vss rx_summer_cell1
+
+* gate of the unit sources
+* A stack of two sources does not follow the single bias diode over the
+* corners, because its upper device stands on the lower one's drain. The cells
+* therefore take their gate from a stacked diode of their own shape, fed with
+* four cells' current through one L = 1 device on the bias diode, as every
+* other current in the summer is.
+XMrn rg vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4.36 nf=4 ad=0.63 as=0.63 pd=5.54 ps=5.54 $ 36 uA, four cells of about 9 uA, a 6.4 to 7 mV step over the corners
+XMrp1 rg rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 % sigma on the four cells' current
+XMrp2 vbs rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 % sigma on the four cells' current
+XMrd1 vbs vbs rds vss sky130_fd_pr__nfet_01v8 L=1 W=8.64 nf=4 ad=1.25 as=1.25 pd=10.48 ps=10.48 $ four unit sources in parallel
+XMrd2 rds vbs vss vss sky130_fd_pr__nfet_01v8 L=1 W=8.64 nf=4 ad=1.25 as=1.25 pd=10.48 ps=10.48 $ four unit sources in parallel
+Xc0 c0 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc1 c1 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc2 c2 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc3 c3 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc4 c4 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc5 c5 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc6 c6 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc7 c7 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc8 c8 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc9 c9 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc10 c10 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc11 c11 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc12 c12 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc13 c13 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Xc14 c14 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
 Cw_sa sa vss 4f $ wire along 15 cells
 Cw_sb sb vss 4f $ wire along 15 cells
 Cw_m m vss 4f $ wire along 15 cells
@@ -106,8 +121,11 @@ XMbp outn dp sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 
 XMbn outp dn sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ crossed for a negative sign
 
 * split pair for disabled cells
-XMmp outp vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 70 uA, long for output resistance
-XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 70 uA, long for output resistance
+* Near full code the pair carries one or two cells' current in weak inversion,
+* where its Vth mismatch tips most of that current to one side. The pair is
+* therefore long and wide, so the last steps keep their size under mismatch.
+XMmp outp vdd m vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sigma Vth 1.2 mV, W/L as before
+XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sigma Vth 1.2 mV, W/L as before
 .ends rx_summer_tap1
 
 .subckt rx_summer inp inn outp outn

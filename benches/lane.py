@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: measure the blocks at the corner, adapt on the model, then run PRBS7 through the transistor lane."""
+"""Lane bench: measure the blocks at the corner, train the logic on the model, then run PRBS7 through the transistor lane."""
 
 import json
 import sys
@@ -11,13 +11,14 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import blocks as block_measurements  # noqa: E402
 import lanedecks as decks  # noqa: E402
+import runner as logic_runner  # noqa: E402
 from blocks import Run, SpiceError  # noqa: E402
 from model import channel as channel_model  # noqa: E402
 from model import measure, plots, prbs, stimulus  # noqa: E402
-from model.adapt import adapt  # noqa: E402
 from model.lane import Lane  # noqa: E402
 from model.measure import crossings  # noqa: E402
 
@@ -58,12 +59,14 @@ def main():
     block_measurements.report(blocks)
 
     lane = Lane.from_blocks(blocks, channel_model.load())
-    codes, trace = adapt(lane, seed=1)
-    print("lane: codes from the model's reference adaptation (the logic takes this over later): "
-          f"gain {codes.gain}, taps {codes.taps}, dlev {codes.dlev}, "
-          f"pi {codes.pi_data}/{codes.pi_edge}/{codes.pi_error}")
-    plots.training_plot(run.dir / "training.png", trace,
-                        f"Reference adaptation on the model, {run.corner} (benches/lane.py)")
+    codes, record = logic_runner.train(blocks, run.dir / "logic", seed=1, trace=True)
+    print(f"lane: codes that rx_logic found on the model ({record['cpu_s']:.1f} CPU s, tracking from word "
+          f"{record['step_words'].get('tracking')}): gain {codes.gain}, taps {codes.taps}, dlev {codes.dlev}, "
+          f"trims {list(codes.offsets)}, pi {codes.pi_data}/{codes.pi_edge}/{codes.pi_error}")
+    print(f"lane: fault flags after training: {', '.join(record['faults']) or 'none'}")
+    print(f"training_cpu_s = {record['cpu_s']:.1f}")
+    plots.training_plot(run.dir / "training.png", record["trace"],
+                        f"rx_logic training on the model, {run.corner} (benches/lane.py)")
 
     bits = prbs.prbs7(LANE_BITS, PRBS_SEED)
     offsets = dict(zip(decks.SLICERS, codes.offsets))
@@ -176,6 +179,6 @@ def report(run, lane, codes, bits, t, v, lane_cpu):
 if __name__ == "__main__":
     try:
         main()
-    except (SpiceError, ValueError) as failure:
+    except (SpiceError, ValueError, logic_runner.CaseError) as failure:
         print(f"lane: FAILED: {failure}", file=sys.stderr)
         sys.exit(1)

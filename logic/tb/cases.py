@@ -11,6 +11,7 @@ from logicbench import (CONTROL_DEFAULT, FAULTS, PRBS_CLEAR, STEPS, WORD_BITS, L
                         ModelPlant, Wires)
 from model import channel as channel_model
 from model import prbs
+from model.drift import AGGRESSOR_SEED
 from model.lane import SLICERS, Lane
 
 STEP_TRIM, STEP_UNMUTE, STEP_TRACKING = 1, 2, 6
@@ -54,8 +55,10 @@ def model_lane(params):
 
 def model_plant(lane, params, words):
     bits = prbs.prbs31(WORD_BITS * (words + 64))
+    aggressor = prbs.prbs31(bits.size, AGGRESSOR_SEED) if params.get("fext", True) else None
     return ModelPlant(lane, bits, ppm=params.get("ppm", 0.0), noise_mv=params.get("noise_mv", 1.0),
-                      jitter_ps=params.get("jitter_ps", 10.0), seed=params.get("seed", 1))
+                      jitter_ps=params.get("jitter_ps", 10.0), seed=params.get("seed", 1),
+                      aggressor_bits=aggressor)
 
 
 def follow_words(params):
@@ -64,7 +67,7 @@ def follow_words(params):
 
 def trim_residuals(lane, trims):
     """Offset left at each slicer: its own offset plus the trim code's threshold shift, in mV."""
-    return {name: float(lane.offset_mv[i] + lane.trim_mv * code)
+    return {name: float(lane.offset_mv[i] + lane.trim_threshold_mv(code))
             for i, (name, code) in enumerate(zip(SLICERS, trims))}
 
 
@@ -81,6 +84,19 @@ def watch_trim(bench):
     return record
 
 
+def watch_codes(bench):
+    """Gain, taps, data PI code and step on the wires, a list each, one entry a word."""
+    trace = {name: [] for name in ("gain", "tap1", "tap2", "tap3", "pi_data", "step")}
+
+    def watcher(word, wires):
+        for name, value in (("gain", wires.gain), ("tap1", wires.taps[0]), ("tap2", wires.taps[1]),
+                            ("tap3", wires.taps[2]), ("pi_data", wires.pi_data), ("step", wires.step)):
+            trace[name].append(value)
+
+    bench.watchers.append(watcher)
+    return trace
+
+
 async def bring_up(dut, params, checks, reference=False):
     """Power on with the far end live and run to tracking; the codes and a record of the run."""
     limit = params.get("words", 4000)
@@ -90,6 +106,7 @@ async def bring_up(dut, params, checks, reference=False):
                                         + scan_words + follow_words(params) + 512))
     bench.start()
     trim = watch_trim(bench)
+    trace = watch_codes(bench) if params.get("trace") else None
     reached = await bench.start_up(limit)
     checks.add("reaches tracking", reached, f"step {STEPS[bench.wires.step]} after {bench.words} words")
     await bench.run(params.get("track_words", 256))
@@ -112,6 +129,8 @@ async def bring_up(dut, params, checks, reference=False):
               "step_words": {STEPS[step]: word for step, word in sorted(bench.step_words.items())},
               "wire_breaks": [f"word {word}: {text}" for word, text in bench.breaks[:20]],
               "wire_break_count": len(bench.breaks)}
+    if trace is not None:
+        record["trace"] = trace
     if "trims" in trim:
         record["trim_codes"] = dict(zip(SLICERS, trim["trims"]))
         record["trim_residual_mv"] = trim_residuals(lane, trim["trims"])

@@ -81,18 +81,20 @@ def run_case(folder, case, params=None, runner=None, module="cases", paths=()):
 
 
 def train(blocks, folder, ppm=0.0, seed=1, channel=None, offsets_mv=None, words=4000,
-          track_words=256, noise_mv=1.0, jitter_ps=10.0):
+          track_words=256, noise_mv=1.0, jitter_ps=10.0, fext=True, trace=False):
     """Codes that rx_logic finds on the model of one corner, and a record of its start-up.
 
     blocks is the dict that benches/lane.py writes as blocks.json, channel the backplane's
     parameter file (model.channel's own by default) and folder a scratch folder, where the
     simulation is built once and reused. The far end sends PRBS31 from the first word with
-    the given noise, jitter and frequency offset. The logic runs from power-on to tracking,
-    then track_words more, and its codes are read through the registers.
+    the given noise, jitter and frequency offset, and the crosstalk aggressor its own PRBS31
+    unless fext is False. The logic runs from power-on to tracking, then track_words more, and
+    its codes are read through the registers.
 
     Returns (codes, record): codes is a model.lane.Codes with gain, taps, dLev, the six
     slicers' own trim codes and the data PI code; record holds the fault flags ("faults"),
-    the word at which each step began ("step_words"), the checks made on the way and "cpu_s".
+    the word at which each step began ("step_words"), the checks made on the way, "cpu_s", and
+    with trace the gain, taps, data PI code and step on the wires of every word ("trace").
     Raises CaseError if the simulation cannot run or the logic never reaches tracking.
     """
     from model.lane import Codes
@@ -103,7 +105,7 @@ def train(blocks, folder, ppm=0.0, seed=1, channel=None, offsets_mv=None, words=
     blocks_file.write_text(json.dumps(blocks))
     params = {"blocks": str(blocks_file), "channel": channel and str(channel), "ppm": ppm,
               "seed": seed, "offsets_mv": offsets_mv, "words": words, "track_words": track_words,
-              "noise_mv": noise_mv, "jitter_ps": jitter_ps}
+              "noise_mv": noise_mv, "jitter_ps": jitter_ps, "fext": fext, "trace": trace}
     record = run_case(folder, "train", params)
     if not any(item["name"] == "reaches tracking" and item["passed"] for item in record["checks"]):
         raise CaseError(f"the logic did not reach tracking in {words} words ({record['step_words']})")

@@ -55,10 +55,13 @@ XMsrc x ibs vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=5 ad=0.81 as=0.81 pd=7.
 XMsa sa vdd x vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.1 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
 XMsb sb vss x vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.1 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
 
-* a copy of rx_slicer's set inverter (XMsn, XMsp), for its DC trip point
+* copies of rx_slicer's set and reset inverters, for their DC trip points
 Vtrip tin 0 0.9
-XMtn tout tin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtn tout tin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtp tout tin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
+Vtrip2 tin2 0 0.9
+XMun tout2 tin2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMup tout2 tin2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
 
 * qbuf and qbufb: wire and about 10 fF of gate, more than the deserialiser input it drives
 Cw_qbuf qbuf vss 10f $ wire to the deserialiser
@@ -110,6 +113,10 @@ let grid_temp[0] = -40
 let grid_temp[1] = 125
 let grid_temp[2] = -40
 let grid_temp[3] = 125
+let lsb_guess = 0.004
+let clo_tried = 0
+let chi_tried = 0
+let trials = 0
 let job = 0
 while job < nj
 
@@ -133,21 +140,54 @@ while job < nj
     end
   end
 
-* code, previous decision and search span
+* Each threshold lies within centre +- span and is found to res. A search
+* with a guess probes the guess first and then steps away from it, doubling
+* the step, until the threshold is bracketed, and bisects from there. The
+* steps are powers of two of res, so the result is as fine as a bisection of
+* the whole span.
   let prev = 1 - 2 * (job - 2 * floor(job / 2))
+  let res = 1/32 * 0.001
+  let span = 0.008
+  let gallop = 1
+  let step = 0.000125
   if job lt 2
     let code = 0
     let centre = 0
-    let span = 0.256
+    let guess = 0
+    if job eq 0
+      let span = 0.256
+      let step = 0.008
+    end
   end
   if job eq 2
 
 * the two codes that the offset loop dithers between: with the input at zero
-* after a previous one, q = 1 asks for a higher code
+* after a previous one, q = 1 asks for a higher code. The search starts at the
+* code that the untrimmed threshold and a nominal step predict.
     let clo = -64
     let chi = 64
+    let cprobe = floor(-th[0] / 1000 / lsb_guess)
+    if cprobe lt -63
+      let cprobe = -63
+    end
+    if cprobe gt 63
+      let cprobe = 63
+    end
+    let cstep = 1
+    let cgallop = 1
     while chi - clo > 1
-      let cmid = floor((clo + chi) / 2)
+      if cgallop
+        let cmid = cprobe
+        if cmid le clo
+          let cgallop = 0
+        end
+        if cmid ge chi
+          let cgallop = 0
+        end
+      end
+      if cgallop eq 0
+        let cmid = floor((clo + chi) / 2)
+      end
       let mag = abs(cmid)
       if cmid < 0
         alter vc6 dc = vddv
@@ -182,46 +222,62 @@ while job < nj
       destroy
       setplot const
       let qv = $q_s
+      let trials = trials + 1
       if qv > vddv / 2
         let clo = cmid
+        let clo_tried = 1
+        let cprobe = cmid + cstep
       else
         let chi = cmid
+        let chi_tried = 1
+        let cprobe = cmid - cstep
       end
+      let cstep = 2 * cstep
     end
     if clo < -63
       let clo = -63
+      let clo_tried = 0
     end
     if chi > 63
       let chi = 63
+      let chi_tried = 0
     end
   end
-  if job ge 2
-    if job lt 4
-      let code = clo
+
+* A dither code's threshold with a previous one was seen at zero input in
+* the code search, so that half of its span is left out.
+  if job eq 2
+    let code = clo
+    let centre = 0
+    let gallop = 0
+  end
+  if job eq 4
+    let code = chi
+    let centre = 0
+    let step = 0.0005
+    let guess = th[2] / 1000 + lsb_guess
+    if clo ne 0
+      let guess = th[2] / 1000 + (th[2] - th[0]) / 1000 / clo
     end
   end
-  if job ge 4
+
+* The second threshold of a code is searched from the first.
+  if job - 2 * floor(job / 2) eq 1
     if job lt 6
-      let code = chi
-    end
-  end
-  if job ge 2
-    if job lt 6
-      let centre = 0
-      let span = 0.008
+      let centre = th[job - 1] / 1000
+      let guess = centre
+      let span = 0.004
     end
   end
   if job ge 6
     let code = trim_code
     let centre = th[trim_job + 1 - (1 + prev) / 2] / 1000
-    let span = 0.008
-  end
-
-* The second threshold of a code is searched close to the first.
-  if job - 2 * floor(job / 2) eq 1
-    if job lt 6
-      let centre = th[job - 1] / 1000
-      let span = 0.004
+    let res = 1/16 * 0.001
+    let step = 0.000125
+    if prev eq 1
+      let gallop = 0
+    else
+      let guess = th[job - 1] / 1000 + (th[trim_job + 1] - th[trim_job]) / 1000
     end
   end
 
@@ -239,15 +295,33 @@ while job < nj
     let b = b + 1
   end
 
-* threshold by bisection on the input difference, to 0.05 mV, or 0.1 mV on the grid
+* threshold search on the input difference
   let lo = centre - span
   let hi = centre + span
-  let res = 0.00005
-  if job ge 6
-    let res = 0.0001
+  if job eq 2
+    if clo_tried
+      let hi = 0
+    end
   end
-  while hi - lo > res
-    let mid = (lo + hi) / 2
+  if job eq 4
+    if chi_tried
+      let lo = 0
+    end
+  end
+  let probe = guess
+  while hi - lo > 1.01 * res
+    if gallop
+      let mid = probe
+      if mid le lo
+        let gallop = 0
+      end
+      if mid ge hi
+        let gallop = 0
+      end
+    end
+    if gallop eq 0
+      let mid = (lo + hi) / 2
+    end
     let pp = vector(8) * 0
     let pp[1] = vcmv + 0.025 * prev
     let pp[2] = 0.85n
@@ -270,11 +344,15 @@ while job < nj
     destroy
     setplot const
     let qv = $q_s
+    let trials = trials + 1
     if qv > vddv / 2
       let hi = mid
+      let probe = mid - step
     else
       let lo = mid
+      let probe = mid + step
     end
+    let step = 2 * step
   end
   let th[job] = 1000 * (lo + hi) / 2
   if abs(th[job] / 1000 - centre) gt span - 0.0002
@@ -299,26 +377,6 @@ while job < nj
       let trim_job = 4
       let offset_after_mv = worst_hi
     end
-
-* The dip: one transient with the trimmed code, a previous zero and the
-* input 1 mV above the threshold. The StrongARM output that ends high (on2
-* for a one) dips with the other before the pair regenerates. The set and
-* reset inverters trip where on1's inverter output crosses mid-rail.
-    let pp = vector(8) * 0
-    let pp[1] = vcmv - 0.025
-    let pp[2] = 0.85n
-    let pp[3] = vcmv - 0.025
-    let pp[4] = 0.9n
-    let pp[5] = vcmv + (th[trim_job + 1] + 1) / 2000
-    let pp[6] = 3n
-    let pp[7] = vcmv + (th[trim_job + 1] + 1) / 2000
-    let pn = 2 * vcmv - pp
-    let pn[0] = 0
-    let pn[2] = 0.85n
-    let pn[4] = 0.9n
-    let pn[6] = 3n
-    alter @vinp[pwl] = pp
-    alter @vinn[pwl] = pn
     let mag = abs(trim_code)
     if trim_code < 0
       alter vc6 dc = vddv
@@ -331,36 +389,98 @@ while job < nj
       alter vc$&b dc = vddv * bitv
       let b = b + 1
     end
-    let halfv = vddv / 2
-    save v(q) v(xdut.on1) v(xdut.on2) v(xdut.s) v(xdut.r) v(tout)
-    tran 2p 2.1n
-    meas tran dip_min_v min v(xdut.on2) from=1.3n to=2.0n
-    meas tran dip_glitch_v max v(xdut.r) from=1.3n to=2.0n
-    let nq = length(time)
-    let qv = v(q)[nq - 1]
-    let r1 = dip_min_v
-    let r3 = dip_glitch_v
-    set dip_s = "$&r1"
-    set glitch_s = "$&r3"
-    set q_s = "$&qv"
-    destroy
-    setplot const
-    let dip_min_v = $dip_s
-    let dip_glitch_v = $glitch_s
-    let dip_q = $q_s
 
-* static trip point of the set inverter's copy
-    dc vtrip 0.3 1.3 0.002
-    meas dc trip_v when v(tout)=$&halfv fall=1
-    let tv = trip_v
-    set trip_s = "$&tv"
-    destroy
-    setplot const
-    let trip_v = $trip_s
+* The dip: with the trimmed code, a one after a previous zero and the input
+* 1 mV above that threshold, then a zero after a previous one 1 mV below its
+* threshold. Both StrongARM outputs fall before the pair regenerates, and the
+* one that ends high (on2 for a one) must stay above the trip point of the
+* inverter it drives, or that inverter (r for a one) pulses the wrong side of
+* the latch.
+    let halfv = vddv / 2
+    let dip_min = vector(2)
+    let dip_glitch = vector(2)
+    let dip_wrong = 0
+    save v(q) v(xdut.on1) v(xdut.on2) v(xdut.s) v(xdut.r) v(tout) v(tout2)
+    let side = 0
+    while side < 2
+      let sgn = 1 - 2 * side
+      let tin_mv = th[trim_job + 1 - side] + sgn
+      let pp = vector(8) * 0
+      let pp[1] = vcmv - 0.025 * sgn
+      let pp[2] = 0.85n
+      let pp[3] = vcmv - 0.025 * sgn
+      let pp[4] = 0.9n
+      let pp[5] = vcmv + tin_mv / 2000
+      let pp[6] = 3n
+      let pp[7] = vcmv + tin_mv / 2000
+      let pn = 2 * vcmv - pp
+      let pn[0] = 0
+      let pn[2] = 0.85n
+      let pn[4] = 0.9n
+      let pn[6] = 3n
+      alter @vinp[pwl] = pp
+      alter @vinn[pwl] = pn
+      tran 2p 2.1n
+      let high_side = (1 - side) * v(xdut.on2) + side * v(xdut.on1)
+      let other_inv = (1 - side) * v(xdut.r) + side * v(xdut.s)
+      meas tran dmin min high_side from=1.3n to=2.0n
+      meas tran dglitch max other_inv from=1.3n to=2.0n
+      let nq = length(time)
+      let qv = v(q)[nq - 1]
+      let r1 = dmin
+      let r2 = dglitch
+      set dmin_s = "$&r1"
+      set dglitch_s = "$&r2"
+      set q_s = "$&qv"
+      destroy
+      setplot const
+      let dip_min[side] = $dmin_s
+      let dip_glitch[side] = $dglitch_s
+      let qv = $q_s
+      let want = 1 - side
+      let got = qv gt halfv
+      if got ne want
+        let dip_wrong = dip_wrong + 1
+      end
+      let side = side + 1
+    end
+
+* static trip points of the two copies, by bisection on the operating point
+    let slo = 0.3
+    let shi = 1.3
+    let rlo = 0.3
+    let rhi = 1.3
+    while shi - slo > 0.0001
+      let smid = (slo + shi) / 2
+      let rmid = (rlo + rhi) / 2
+      alter vtrip dc = $&smid
+      alter vtrip2 dc = $&rmid
+      op
+      let o1 = v(tout)
+      let o2 = v(tout2)
+      set o1_s = "$&o1"
+      set o2_s = "$&o2"
+      destroy
+      setplot const
+      let o1 = $o1_s
+      let o2 = $o2_s
+      if o1 > halfv
+        let slo = smid
+      else
+        let shi = smid
+      end
+      if o2 > halfv
+        let rlo = rmid
+      else
+        let rhi = rmid
+      end
+    end
+    let trip_set_v = (slo + shi) / 2
+    let trip_reset_v = (rlo + rhi) / 2
   end
   let job = job + 1
 end
-print th found
+print th found trials
 
 * A threshold that ends at the edge of its span was not found, so the figures
 * that use it are left out and their rows fail.
@@ -412,12 +532,24 @@ else
   echo "drift of the trimmed threshold is outside the search span"
 end
 
-* the dip against the set and reset inverters' trip point
-if dip_q > vddv / 2
-  let dip_margin_mv = 1000 * (dip_min_v - trip_v)
-  print dip_min_v trip_v dip_glitch_v dip_margin_mv
+* the dip against the trip point of the inverter on the high side, worse of the two decisions
+if dip_wrong eq 0
+  let dip_one_min_v = dip_min[0]
+  let dip_zero_min_v = dip_min[1]
+  let dip_one_margin_mv = 1000 * (dip_min[0] - trip_reset_v)
+  let dip_zero_margin_mv = 1000 * (dip_min[1] - trip_set_v)
+  let dip_margin_mv = dip_one_margin_mv
+  if dip_zero_margin_mv lt dip_margin_mv
+    let dip_margin_mv = dip_zero_margin_mv
+  end
+  let dip_glitch_v = dip_glitch[0]
+  if dip_glitch[1] gt dip_glitch_v
+    let dip_glitch_v = dip_glitch[1]
+  end
+  print dip_one_min_v dip_zero_min_v trip_reset_v trip_set_v dip_one_margin_mv dip_zero_margin_mv
+  print dip_margin_mv dip_glitch_v
 else
-  echo "the dip transient did not decide a one"
+  echo "the dip transients did not decide as their inputs ask"
 end
 .endc
 

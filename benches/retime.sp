@@ -110,8 +110,17 @@ Xdiv ckd por_n ck4 ck8 vdd vss rx_clkdiv
 Cw_ck4 ck4 vss 15f $ wire to three deserialisers and the logic
 Cw_ck8 ck8 vss 30f $ wire and the logic's clock root, estimate
 
+.option klu
+
 .control
 set num_threads=1
+
+* Only the waveforms that the checks read are kept. Every let in ngspice
+* searches the current plot, so with every node saved the bit checks below
+* took about 25 s of CPU.
+save v(ckd) v(ckdb) v(ckr) v(ckrb) v(cke) v(ckeb)
+save v(db_e) v(db_o) v(rm_e) v(rm_o) v(eb_e) v(eb_o) v(rb_e) v(rb_o)
+save v(t2e) v(t2o) v(r_t2e) v(r_t2o) v(e_t2e) v(e_t2o)
 let vd = @vdd[dc]
 let half = vd / 2
 let vc = vd - 0.4
@@ -120,10 +129,11 @@ let vc = vd - 0.4
 define xup(y, t, th) (t[0,length(t)-2] + (th - y[0,length(y)-2]) / ((y[1,length(y)-1] - y[0,length(y)-2]) * ((y[0,length(y)-2] lt th) * (y[1,length(y)-1] ge th)) + 1 - (y[0,length(y)-2] lt th) * (y[1,length(y)-1] ge th)) * (t[1,length(t)-1] - t[0,length(t)-2])) * (y[0,length(y)-2] lt th) * (y[1,length(y)-1] ge th)
 define xdn(y, t, th) xup(-y, t, -th)
 
-* first pass: where the data clock reaches the slicers
-tran 20p 8n
+* first pass: where the data clock reaches the slicers, its first rising edge
+* after 3.75 ns. By then its edges lie within 1 ps of whole periods.
+tran 20p 5.25n
 let r = xup(v(ckd), time, half)
-let tr = vecmin(r + (r le 5n))
+let tr = vecmin(r + (r le 3.75n))
 set tref_text = "$&tr"
 setplot const
 let tref = $tref_text
@@ -174,7 +184,8 @@ end
 alter @vinp[pwl] = pp
 alter @vinn[pwl] = pn
 let tend = tstart + ninst * 312.5p
-let tstop = tend + 2n
+* The checks below read nothing after tend.
+let tstop = tend + 0.1n
 tran 20p $&tstop
 
 * For every capture edge T of a first-rank flip-flop, the slicer's decision is

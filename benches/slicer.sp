@@ -57,11 +57,11 @@ XMsb sb vss x vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.1 nf=1 ad=0.61 as=0.61 pd=4
 
 * copies of rx_slicer's set and reset inverters, for their DC trip points
 Vtrip tin 0 0.9
-XMtn tout tin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtp tout tin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
+XMtn tout tin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMtp tout tin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vtrip2 tin2 0 0.9
-XMun tout2 tin2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMup tout2 tin2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
+XMun tout2 tin2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMup tout2 tin2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * qbuf and qbufb: wire and about 10 fF of gate, more than the deserialiser input it drives
 Cw_qbuf qbuf vss 10f $ wire to the deserialiser

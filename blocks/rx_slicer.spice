@@ -37,10 +37,10 @@ XMp4 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 * Both outputs fall together before the pair regenerates, towards the level at
 * which they would balance (0.84 V at tt, 0.93 V at ff_hot). The inverters trip
 * below that level, so the side that ends high does not pulse its own inverter.
-XMsn s on1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip 0.82 V at tt and 0.89 V at ff_hot, under the balance level
-XMsp s on1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ 2.5 um for a fast rise once tripped
-XMrn r on2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip 0.82 V at tt and 0.89 V at ff_hot, under the balance level
-XMrp r on2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ 2.5 um for a fast rise once tripped
+XMsn s on1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trip 0.83 V at tt and 0.91 V at ff_hot, under the balance level
+XMsp s on1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the nfet, the old inverter's load on the StrongARM
+XMrn r on2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trip 0.83 V at tt and 0.91 V at ff_hot, under the balance level
+XMrp r on2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the nfet, the old inverter's load on the StrongARM
 
 * active-low copies for the pull-ups
 XMsbn sb s vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 um pull-up gate in 25 ps at ss

@@ -10,6 +10,7 @@ The runs named below:
 - **Run B**: `signoff sim signoff/nipe.toml frontend vga bias clkbuf deser clkdiv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit a21e1c9, 2026-12-20. These benches hold no row, so `signoff run` does not run them.
 - **Run C**: `signoff sim signoff/nipe.toml BENCH --corner CORNER`, one bench and corner at a time, on the netlists of commit adb82a4, 2026-12-20: `tap1` at the five corners and with 20 samples at ff_hot, `tap1_loop` at ss_cold and ss_hot, `retime` at ss_cold, ss_hot, ff_cold and ff_hot, and `slicer` at tt (no mismatch and 20 samples), ss_cold, ff_cold and ff_hot. The `retime` and `slicer` runs at ss_cold, ff_cold and tt were made just before that commit, on block netlists equal to its own (they use no summer).
 - **Run X**: the crossed corners below, `signoff sim benches/crossed/crossed.toml` on the netlists of commit adb82a4, 2026-12-20. The light benches (frontend, VGA, bias, interpolator, clock buffer, deserialiser and divider) ran just before that commit, on a summer without the tap-1 replica bias, which they use only as the VGA's load.
+- **Run D**: `signoff sim signoff/nipe.toml BENCH --corner CORNER` on the netlists of commit c7e7cc5, 2026-12-20, with the resized set and reset inverters of the slicer: `slicer` at tt (no mismatch and 20 samples), ss_cold, ss_hot, ff_cold and ff_hot, `tap1_loop` at ss_cold and ss_hot, and `retime` at ss_cold, ss_hot, ff_cold and ff_hot, then `signoff sim benches/crossed/crossed.toml slicer` at the four crossed corners.
 - **Run L**: `signoff sim signoff/nipe.toml lane --corner tt` on commit adb82a4, 2026-12-20.
 
 ## Lane
@@ -52,11 +53,12 @@ Run L repeats the lane at tt with the scan mux in the error path (`rswap` = 0), 
 | rx_summer | tap-1 range, 20 samples, mV | | | | | 101.4 to 105.7 | C |
 | rx_summer | non-monotonic tap-1 steps | 0 | 0 | 0 | 0 | 0 | C |
 | rx_summer | supply, µA | 1014 | 901 | 838 | 1224 | 1140 | C |
-| rx_slicer + rx_trimdac | worst offset after trim, 20 samples, mV (limit 12) | 2.70 | | | | | C |
-| rx_slicer | worst offset before trim, 20 samples, mV | 29.2 | | | | | C |
-| rx_slicer | threshold change with the previous decision, mV (project limit 1) | under 0.05 | 0.14 | | | | C |
-| rx_slicer + rx_trimdac | drift of the trimmed threshold over the supply and temperature grid, mV (project limit 8) | 6.03, worst of 20 samples | 0.09 | | | | C |
-| tap-1 loop | clock edge to odd summer within 1 LSB, ps (limit 545) | | 375 | 416 | | | C |
+| rx_slicer + rx_trimdac | worst offset after trim, 20 samples, mV (limit 12) | 2.69 | | | | | D |
+| rx_slicer | worst offset before trim, 20 samples, mV | 29.2 | | | | | D |
+| rx_slicer | threshold change with the previous decision, mV (project limit 1) | under 0.05 | 0.14 | | | | D |
+| rx_slicer + rx_trimdac | drift of the trimmed threshold over the supply and temperature grid, mV (project limit 8) | 6.06, worst of 20 samples | 0.09 | | | | D |
+| rx_slicer | lowest point of the StrongARM output that ends high, above its inverter's trip point, 1 mV input, mV (project limit 20) | 59.4; 32.0, worst of 20 samples | 86.1 | 68.4 | 54.7 | 82.2 | D |
+| tap-1 loop | clock edge to odd summer within 1 LSB, ps (limit 545) | | 387 | 427 | | | D |
 | rx_pi | codes, non-monotonic steps | | 64, 0 | 64, 0 | | | S |
 | rx_pi | INL, degrees | | 4.77 | 3.34 | | | S |
 | rx_pi + rx_clkbuf | largest edge move while the code steps, ps (limit 39) | | 21.2 | 15.1 | 10.6 | 10.8 | S |
@@ -67,41 +69,44 @@ Run L repeats the lane at tt with the scan mux in the error path (`rswap` = 0), 
 | rx_clkbuf | supply, mA | 0.75 | 0.65 | 0.68 | 0.85 | 0.94 | B |
 | rx_deser | byte errors | 0 | 0 | 0 | 0 | 0 | B |
 | rx_deser | byte valid before / after ck4 rising, ns | 2.24 / 2.70 | 2.11 / 2.79 | 2.13 / 2.76 | 2.30 / 2.66 | 2.29 / 2.66 | B |
-| rx_deser + rx_scanmux | retimed bits wrong, of 180 | | 0 | 0 | 0 | 0 | C |
-| rx_deser + rx_scanmux | error decision ahead of its capture edge, worst, ps (data path in brackets) | | 47.7 (68.7) | 113.8 (133.7) | 338.4 (344.8) | 325.7 (318.0) | C |
+| rx_deser + rx_scanmux | retimed bits wrong, of 180 | | 0 | 0 | 0 | 0 | D |
+| rx_deser + rx_scanmux | error decision ahead of its capture edge, worst, ps (data path in brackets) | | 31.7 (51.5) | 97.7 (117.3) | 337.0 (330.2) | 306.5 (301.8) | D |
 | rx_clkdiv | ck4 delay after the data clock, ps | 253 | 328 | 330 | 196 | 209 | B |
 | rx_clkdiv | word-clock edges after reset release, of 4 | 4 | 4 | 4 | 4 | 4 | B |
 
 The tap-1 loop was 586 ps at ss_cold and 604 ps at ss_hot with the first latch; the cause and the fix are in `doc/failures/tap1loop-latch-crossing.md`. The PI's INL at tt is 4.43 degrees, 64 codes, monotonic (`signoff sim signoff/nipe.toml pi --corner tt` on commit a21e1c9, schematic).
 
-The slicer's figures come from a bench that evaluates twice for every trial: the first edge decides +50 or -50 mV, and the second the trial input, so each threshold is found after a previous one and after a previous zero, and the larger is reported. The slicer drives the summer's tap-1 steering quad as drawn and is driven through the summer's 840 ohm load resistor. Its trimmed code is then held at 1.71 and 1.89 V by -40 and 125 °C, and the drift is the largest move of either threshold from its value at the corner. The worst drift, 6.03 mV, is a sample trimmed to code -4 whose threshold moves by +6.0 mV at 1.89 V and -40 °C. The other 19 samples stay within 3.6 mV, with a standard deviation of 1.4 mV over the 20. The project row bounds the drift at 8 mV, which leaves 2 mV above the worst sample, and the model applies that bound to a data slicer and an error slicer in opposite directions. Before this bench, with one evaluation a trial, a 50 ohm source and a lighter load on `q` and `qb`, the worst offset after trim was 2.03 mV and before trim 32.9 mV (run S).
+The slicer's figures come from a bench that evaluates twice for every trial: the first edge decides +50 or -50 mV, and the second the trial input, so each threshold is found after a previous one and after a previous zero, and the larger is reported. The slicer drives the summer's tap-1 steering quad as drawn and is driven through the summer's 840 ohm load resistor. Its trimmed code is then held at 1.71 and 1.89 V by -40 and 125 °C, and the drift is the largest move of either threshold from its value at the corner. Each threshold is bisected to 1/32 mV at the corner and 1/16 mV on the grid, and a search whose answer can be predicted (the threshold after the other previous decision, the trimmed code, a grid point's second threshold) starts from that prediction and widens its step until the threshold is bracketed. The worst drift, 6.06 mV, is a sample trimmed to code -4 whose threshold moves by +6.1 mV at 1.89 V and -40 °C. The other 19 samples stay within 3.6 mV, with a standard deviation of 1.4 mV over the 20. The project row bounds the drift at 8 mV, which leaves 2 mV above the worst sample, and the model applies that bound to a data slicer and an error slicer in opposite directions. Before this bench, with one evaluation a trial, a 50 ohm source and a lighter load on `q` and `qb`, the worst offset after trim was 2.03 mV and before trim 32.9 mV (run S).
 
 ### StrongARM output dip
 
-While the StrongARM regenerates, both of its outputs fall before one of them returns to the supply. The output that ends high must stay above the trip point of its set or reset inverter, or that inverter starts to pulse the wrong side of the latch. The slicer bench measures this with the trimmed code, a previous zero and the input 1 mV above the threshold, in one transient. The trip point is the static one of a copy of the set inverter in the bench, with the same sizes.
+While the StrongARM regenerates, both of its outputs fall before one of them returns to the supply. The output that ends high must stay above the trip point of the set or reset inverter that it drives, or that inverter pulses the wrong side of the latch while the other one sets it. With a small input both outputs fall towards the level at which the pair would balance (0.84 V at tt, 0.93 V at ff_hot, with the input on the threshold), so the inverters are sized to trip a little below that level, with a 1.5 µm nfet and a 2 µm pfet.
 
-| Run C | lowest point of the output that ends high, V | inverter's static trip point, V | margin, mV | highest point of the other inverter's output, V |
+The slicer bench measures the dip with the trimmed code in two transients, a one after a previous zero with the input 1 mV above its threshold and a zero after a previous one 1 mV below, and compares each lowest point with the static trip point of its own copy of the inverter. The margin is the worse of the two, and the rows `slicer_dip_margin` (20 samples at tt) and `slicer_dip_margin_corners` (every corner) hold it at 20 mV or more. The copies' mismatch is drawn apart from the slicer's own, so with mismatch the margin is a sample of the spread, not the margin of that slicer's own inverter.
+
+| Run D | lowest point of the output that ends high, V | trip point, V | margin, mV | highest point of the other inverter's output, V |
 |---|---|---|---|---|
-| ss_cold, no mismatch | 0.847 | 0.788 | +59 | 0.026 |
-| tt, no mismatch | 0.893 | 0.882 | +11 | 0.263 |
-| tt, 20 samples | 0.874 to 0.917 | 0.865 to 0.908 | -15 to +33 | 0.150 to 0.372 |
-| ff_cold, no mismatch | 0.896 | 0.888 | +8 | 0.377 |
-| ff_hot, no mismatch | 0.988 | 0.992 | -4 | 0.495 |
+| tt, no mismatch | 0.893 | 0.834 | +59.4 | 0.122 |
+| tt, 20 samples | 0.873 to 0.918 | 0.818 to 0.853 | +32.0 to +58.3 | 0.115 to 0.182 |
+| ss_cold | 0.848 | 0.762 | +86.1 | 0.016 |
+| ss_hot | 0.906 | 0.837 | +68.4 | 0.104 |
+| ff_cold | 0.896 | 0.841 | +54.7 | 0.184 |
+| ff_hot | 0.988 | 0.905 | +82.2 | 0.207 |
 
-At ss_cold the dip stays 59 mV above the trip point. At tt and ff_cold the margin is under 12 mV, and at ff_hot, as in some mismatch samples at tt, the dip goes a few millivolts below the trip point (the bench's inverter copy has its own mismatch, drawn apart from the slicer's). The other side's inverter output then rises to 0.50 V at most. Every decision was still right, and in a local copy of the ff_hot deck the next inverter's output (`rb`) fell by only 53 mV from the supply during that pulse. The margin is an open item. In the same local deck, set and reset inverters with a 1.5 µm pfet in place of 2.5 µm kept the other inverter's output under 0.24 V at ff_hot, and a local copy of the `tap1_loop` deck at ss_cold with that change took 392 ps against 375 ps. That change has not been run through the slicer, retiming and lane benches.
+The earlier inverters (1 µm nfet, 2.5 µm pfet) tripped above the balance level at every corner. With them the margin was +11 mV at tt, -15 mV in the worst of 20 samples and -4 mV at ff_hot, for a one after a zero, and the other inverter's output rose to 0.50 V (run C). Every decision was still right. The resize costs 12 ps in the tap-1 loop at ss_cold and 11 ps at ss_hot, and 16 ps of the error path's setup at ss_cold. The cause, the sizes tried and a first fix that narrowed the retiming window below its row are in `doc/failures/slicer-set-reset-trip.md`.
 
 ### Error retiming window
 
 The `retime` bench steps the error clock against the data clock in steps of four interpolator codes, then one code at the two ends where the settings hand over, and checks every even and odd error bit against the slicer's decision (1 mV input). The window is the range of offsets, measured at the slicers' clock pins, over which every bit was retimed right. A window that reaches the end of the sweep (-20 codes with `rswap` = 0, +20 codes with `rswap` = 1) is shown with "at most" or "at least", because its end lies outside the sweep.
 
-| Run C | `rswap` = 0, ps | `rswap` = 0, UI | `rswap` = 1, ps | `rswap` = 1, UI |
+| Run D | `rswap` = 0, ps | `rswap` = 0, UI | `rswap` = 1, ps | `rswap` = 1, UI |
 |---|---|---|---|---|
-| ss_cold | at most -389 to +72 | at most -0.623 to +0.115 | -395 to at least +384 | -0.633 to at least +0.615 |
+| ss_cold | at most -389 to +72 | at most -0.623 to +0.115 | -463 to at least +385 | -0.740 to at least +0.615 |
 | ss_hot | at most -391 to +116 | at most -0.626 to +0.186 | -392 to at least +388 | -0.627 to at least +0.620 |
-| ff_cold | at most -398 to +343 | at most -0.636 to +0.549 | -242 to at least +382 | -0.388 to at least +0.611 |
-| ff_hot | at most -400 to +324 | at most -0.639 to +0.519 | -244 to at least +381 | -0.391 to at least +0.609 |
+| ff_cold | at most -398 to +343 | at most -0.636 to +0.549 | -243 to at least +382 | -0.389 to at least +0.610 |
+| ff_hot | at most -399 to +304 | at most -0.639 to +0.486 | -243 to at least +381 | -0.390 to at least +0.610 |
 
-The scanner uses `rswap` = 0 up to offset 0 and `rswap` = 1 from one code on, so the two windows together reach from at least -0.62 UI to at least +0.61 UI around the data sample at every corner. The statistical eye at 1e-3 spans about -0.45 to +0.33 UI at tt (model, on the first lane's block measurements). With the scan mux in place the error decision reaches its deserialiser 47.7 ps ahead of the capture edge at ss_cold, against 154 ps without the mux (`retime` at ss_cold on commit bec0a56, whose error clock buffers had no dummy load). The cause and the sizing are in `doc/failures/scanmux-error-path-delay.md`.
+The scanner uses `rswap` = 0 up to offset 0 and `rswap` = 1 from one code on, so the two windows together reach from at least -0.62 UI to at least +0.61 UI around the data sample at every corner. The statistical eye at 1e-3 spans about -0.45 to +0.33 UI at tt (model, on the first lane's block measurements). With the scan mux in place the error decision reaches its deserialiser 31.7 ps ahead of the capture edge at ss_cold (47.7 ps with the earlier set and reset inverters, run C), against 154 ps without the mux (`retime` at ss_cold on commit bec0a56, whose error clock buffers had no dummy load). The cause and the sizing are in `doc/failures/scanmux-error-path-delay.md`.
 
 ## Crossed corners
 
@@ -125,10 +130,10 @@ The specification's ranges also allow slow devices at the high supply, fast devi
 | rx_summer | tap-1 range, mV | 103.4 | 99.1 | 94.9 | 105.1 | at least 90 | met |
 | rx_summer | largest tap-1 step, mV | 6.92 | 6.63 | 6.35 | 7.03 | at most 8 | met |
 | rx_summer | non-monotonic tap-1 steps | 0 | 0 | 0 | 0 | 0 | met |
-| rx_slicer + rx_trimdac | offset after trim, no mismatch, mV | 0.03 | 0.02 | 0.09 | 0.02 | at most 12 | met |
-| rx_slicer | threshold change with the previous decision, mV | under 0.05 | under 0.05 | 0.11 | under 0.05 | at most 1 | met |
-| rx_slicer | dip margin to the set inverter's trip point, mV | +29 | -4 | +59 | -3 | | open item |
-| rx_slicer | highest point of the other inverter's output during the dip, V | 0.10 | 0.42 | 0.03 | 0.49 | | open item |
+| rx_slicer + rx_trimdac | offset after trim, no mismatch, mV | 0.03 | 0.03 | 0.13 | 0.03 | at most 12 | met |
+| rx_slicer | threshold change with the previous decision, mV | under 0.05 | under 0.05 | 0.17 | under 0.05 | at most 1 | met |
+| rx_slicer | lowest point of the StrongARM output that ends high, above its inverter's trip point, 1 mV input, mV | +64.6 | +66.1 | +87.0 | +83.1 | at least 20 | met, by reading (see below) |
+| rx_slicer | highest point of the other inverter's output during the dip, V | 0.05 | 0.18 | 0.02 | 0.21 | | |
 | rx_pi | codes, non-monotonic steps | 64, 0 | 64, 0 | 64, 0 | 64, 0 | 64, 0 | met |
 | rx_pi | INL, degrees | 4.08 | 6.71 | 7.79 | 3.44 | at most 15 | met |
 | rx_pi | smallest and largest step, ps | 13.6, 24.8 | 11.3, 30.4 | 10.7, 36.3 | 14.5, 24.8 | | |
@@ -146,7 +151,7 @@ The specification's ranges also allow slow devices at the high supply, fast devi
 
 The `retime` window rows were added to the crossed configuration after run X, so run X printed those figures without judging them, and the table compares them with the rows' limits.
 
-At the two fast, hot crossings the StrongARM output that ends high dips a few millivolts below the static trip point of its set or reset inverter, even without mismatch, and the other inverter's output rises to 0.42 and 0.49 V. Every decision was still right. The same margin is small at tt (see the slicer above), so it is kept as an open item, not as a row. Lowering the inverters' trip point (a narrower pfet) would mend it, at some cost in the latch's delay and so in the tap-1 loop.
+The slicer's four rows come from run D, on the resized set and reset inverters, and the others from run X. The crossed configuration has no row for the dip, so its figure is compared here with the limit of the project rows `slicer_dip_margin` and `slicer_dip_margin_corners`. With the earlier inverters (run X) the output that ends high dipped 4 and 3 mV below their trip point at the two fast, hot crossings, and the other inverter's output rose to 0.42 and 0.49 V. The `retime` rows were not run again on the resized inverters, which take 16 ps more at ss_cold with a 1 mV input (see the slicer above).
 
 ## Channel and bench
 

@@ -244,8 +244,9 @@ while job < nj
     end
   end
 
-* A dither code's threshold with a previous one was seen at zero input in
-* the code search, so that half of its span is left out.
+* The code search saw each dither code at zero input after a previous one,
+* so that half of the span is left out below. chi's threshold is guessed one
+* trim step above clo's, the step taken from code 0 and clo.
   if job eq 2
     let code = clo
     let centre = 0

@@ -22,6 +22,10 @@ FEXT_PHASE_UI = 0.3
 # A code change reaches the wires half a UI before the first sample of the word.
 CODE_CHANGE_UI = 0.5
 
+# reach of the sample path's instants from the cursor: the data sample, the edge sample half a UI
+# before it and the error sample up to about 30 scan codes away, with jitter and the aggressor's lag
+SPAN_UI = 2.5
+
 # order of the six slicers in Codes.offsets and in the blocks file's optional offset list
 SLICERS = ("data_even", "data_odd", "error_even", "error_odd", "edge_even", "edge_odd")
 
@@ -146,7 +150,7 @@ def trim_table(slicer):
     shifts = np.insert(shifts[order], zero, 0.0)
     if np.any(np.diff(codes) <= 0):
         raise ValueError("blocks slicer.trim_codes repeats a code")
-    low = shifts[0] + (shifts[0] - shifts[1]) / (codes[1] - codes[0]) * (-TRIM_CODES - codes[0])
+    low = shifts[0] + (shifts[1] - shifts[0]) / (codes[1] - codes[0]) * (-TRIM_CODES - codes[0])
     high = shifts[-1] + (shifts[-1] - shifts[-2]) / (codes[-1] - codes[-2]) * (TRIM_CODES - codes[-1])
     if codes[0] > -TRIM_CODES:
         codes, shifts = np.concatenate(([-TRIM_CODES], codes)), np.concatenate(([low], shifts))
@@ -327,9 +331,19 @@ class Lane:
                            max(HISTORY + 1, int(np.ceil((stop - self.cursor_ps + 2 * UI_PS) / UI_PS))) + 1)
         self._shares = {}
         self._stacks = {}
+        self._spans = {}
+        self._layouts = {}
+        self._levels = None
+        self._kernels = {}
         self._parts = None
         for delta in (0.0, self.error_offset_ps(0)):
             self.tap_shares(delta)
+
+    def __getstate__(self):
+        # the gather tables and level windows are views many times the size of what they view
+        state = dict(self.__dict__)
+        state["_stacks"], state["_levels"] = {}, None
+        return state
 
     @classmethod
     def from_blocks(cls, blocks, channel, driver=None, driver_edge_ps=DRIVER_EDGE_PS):
@@ -411,6 +425,9 @@ class Lane:
         mixed = copy.copy(self)
         mixed.units = MixedUnits([(lane.units, weight) for lane, weight in parts])
         mixed._stacks = {}
+        mixed._spans = {}
+        mixed._levels = None
+        mixed._kernels = {}
         mixed._parts = [(lane, float(weight)) for lane, weight in parts if weight > 0]
         for name in ("tap_weight_mv", "trim_table_mv", "data_ck_ps", "offset_mv"):
             setattr(mixed, name, sum(weight * getattr(lane, name) for lane, weight in parts))
@@ -519,7 +536,10 @@ class Lane:
 
     def feedback_kernel(self, taps, delta_ps=0.0):
         """Feedback in mV per symbol of decision n - m, m = 1..HISTORY."""
-        return self.tap_weights(taps) @ self.tap_shares(delta_ps)
+        key = (tuple(int(tap) for tap in taps), round(float(delta_ps), 6))
+        if key not in self._kernels:
+            self._kernels[key] = self.tap_weights(taps) @ self.tap_shares(delta_ps)
+        return self._kernels[key]
 
     def trim_threshold_mv(self, code):
         """Threshold shift of a slicer at a trim code (a settling DAC may sit between codes)."""
@@ -539,10 +559,11 @@ class Lane:
         """Linear output sum_k L[n - k] u(tau + k UI) for bits index into padded levels."""
         return self.linear_many(gain, [(node, 0, index, tau_ps)], np.asarray(padded)[None, :])[0]
 
-    def _windows(self, gain, nodes):
+    def _windows(self, gain, nodes, span):
         """The pulse responses of nodes at one gain as tables [lower or upper sample, node, phase within
-        the UI, UI], zero-padded by the width of k on both sides and viewed as windows of that width."""
-        key = (int(gain), nodes)
+        the UI, UI], zero-padded by the width of k on both sides and viewed as windows as wide as the
+        span of cursors (first, last)."""
+        key = (int(gain), nodes, span)
         if key not in self._stacks:
             width = self.k.size
             tables = []
@@ -552,41 +573,120 @@ class Lane:
                 upper = np.append(unit[1:], 0.0).reshape(-1, SAMPLES_PER_UI).T
                 tables.append(np.stack((lower, upper)))
             table = np.pad(np.stack(tables, axis=1), ((0, 0), (0, 0), (0, 0), (width, width)))
-            self._stacks[key] = np.lib.stride_tricks.sliding_window_view(table, width, axis=3)
+            self._stacks[key] = np.lib.stride_tricks.sliding_window_view(table, span[1] - span[0] + 1, axis=3)
         return self._stacks[key]
 
-    def linear_many(self, gain, requests, sources):
+    def sample_span(self, gain, small_mv):
+        """Cursors that the sample path sums at one gain, and what it leaves to the noise.
+
+        A symbol's cursor is small when it stays under small_mv at every sampling instant within
+        SPAN_UI of the cursor, at the victim's and the aggressor's nodes alike. The path sums the
+        unit-response cursors from three before the first large symbol cursor (the driver's FIR
+        has four taps) to the last large one. Returns ((first, last), instants, rms): rms maps each
+        node to the rms in mV, at each of the instants (ps, against the lane's time axis), of what
+        the cursors outside leave behind. As in the statistical eye, those are independent +-a
+        terms whose sum has tails below a Gaussian of the same power (Hoeffding's bound).
+        """
+        key = (int(gain), float(small_mv))
+        if key not in self._spans:
+            taus = self.cursor_ps + np.arange(-SPAN_UI * UI_PS, SPAN_UI * UI_PS + 1.0, UI_PS / SAMPLES_PER_UI)
+            nodes = ("summer", "vga", "fext_summer", "fext_vga")
+            large = np.zeros(self.k.size, dtype=bool)
+            for node in nodes:
+                symbol = np.interp(taus[:, None] + self.k[None, :] * UI_PS, self.t_ps, self.pulse(gain, node),
+                                   left=0.0, right=0.0)
+                large |= np.max(np.abs(symbol), axis=0) >= small_mv
+            found = np.flatnonzero(large)
+            if found.size == 0:
+                first, last = self.k[0], self.k[-1]
+            else:
+                first = max(int(self.k[found[0]]) - (len(self.fir_mv) - 1), int(self.k[0]))
+                last = int(self.k[found[-1]])
+            outside = (self.k < first) | (self.k > last)
+            rms = {}
+            for node in nodes:
+                unit = np.interp(taus[:, None] + self.k[None, :] * UI_PS, self.t_ps, self.unit(gain, node),
+                                 left=0.0, right=0.0) * outside[None, :]
+                # each symbol's share of the left-out part: the FIR taps over the unit cursors outside
+                taps = len(self.fir_mv)
+                left_out = sum(weight * np.pad(unit, ((0, 0), (m, taps - 1 - m)))
+                               for m, weight in enumerate(self.fir_mv))
+                rms[node] = np.sqrt(np.sum(left_out ** 2, axis=1))
+            self._spans[key] = ((first, last), taus, rms)
+        return self._spans[key]
+
+    def folded_rms(self, gain, node, small_mv, instants_ps):
+        """rms in mV that the sample path leaves to the noise at a node at each sampling instant,
+        for a blend the weighted sum of its lanes', since the lanes' tails move together."""
+        if self._parts:
+            key = (int(gain), node, float(small_mv))
+            if key not in self._spans:
+                taus = self._parts[0][0].sample_span(gain, small_mv)[1]
+                self._spans[key] = (taus, sum(weight * lane.folded_rms(gain, node, small_mv, taus)
+                                              for lane, weight in self._parts))
+            taus, rms = self._spans[key]
+            return np.interp(instants_ps, taus, rms)
+        _, taus, rms = self.sample_span(gain, small_mv)
+        return np.interp(instants_ps, taus, rms[node])
+
+    def linear_many(self, gain, requests, sources, small_mv=None):
         """linear() for several (node, source, index, tau_ps) requests at once, source indexing the
         rows of sources, the padded levels of each bit stream. One gather serves them all, which is
         what keeps a word of the sample path cheap. A blend sums its lanes' outputs, since the output
-        is linear in the pulse response."""
-        if self._parts:
-            outputs = [lane.linear_many(gain, requests, sources) for lane, _ in self._parts]
-            return [sum(weight * values[i] for (_, weight), values in zip(self._parts, outputs))
-                    for i in range(len(requests))]
+        is linear in the pulse response. With small_mv, only the cursors of sample_span are summed,
+        and the caller adds what is left out to its noise (folded_rms). A blend gathers from its mixed
+        pulse responses, which is the mix of its lanes' outputs."""
         nodes = tuple(sorted({node for node, _, _, _ in requests}))
-        windows = self._windows(gain, nodes)
+        if small_mv is None:
+            span = (int(self.k[0]), int(self.k[-1]))
+        elif self._parts:
+            # a blend sums every cursor that any of its lanes sums
+            spans = [lane.sample_span(gain, small_mv)[0] for lane, _ in self._parts]
+            span = (min(first for first, _ in spans), max(last for _, last in spans))
+        else:
+            span = self.sample_span(gain, small_mv)[0]
+        windows = self._windows(gain, nodes, span)
         width = self.k.size
         counts = [np.size(tau) for _, _, _, tau in requests]
-        tau = np.concatenate([np.atleast_1d(np.asarray(t, dtype=float)) for _, _, _, t in requests])
-        index = np.concatenate([np.broadcast_to(np.asarray(i), (n,)) for (_, _, i, _), n in zip(requests, counts)])
-        node_row = np.repeat([nodes.index(node) for node, _, _, _ in requests], counts)
-        source_row = np.repeat([source for _, source, _, _ in requests], counts)
+
+        # rows of each request in the gather, the same every word of a sample path
+        layout = (nodes, tuple(counts), tuple((node, source) for node, source, _, _ in requests))
+        if layout not in self._layouts:
+            self._layouts[layout] = (
+                np.repeat([nodes.index(node) for node, _, _, _ in requests], counts),
+                np.repeat([source for _, source, _, _ in requests], counts),
+                np.cumsum(counts))
+        node_row, source_row, ends = self._layouts[layout]
+        tau = np.concatenate([np.atleast_1d(t) for _, _, _, t in requests]).astype(float, copy=False)
+        shared = requests[0][2]
+        if all(i is shared for _, _, i, _ in requests) and np.ndim(shared) == 1 and len(set(counts)) == 1:
+            index = np.tile(shared, len(requests))
+        else:
+            index = np.concatenate([np.broadcast_to(i, (n,)) for (_, _, i, _), n in zip(requests, counts)])
 
         # the grid holds a whole number of samples per UI, so every k shares one interpolation fraction
         # and the samples of one row are one contiguous window of a table by phase within the UI
         position = (tau - self.t_ps[0]) / (self.t_ps[1] - self.t_ps[0])
         below = np.floor(position).astype(int)
         fraction = position - below
-        phase, start = np.mod(below, SAMPLES_PER_UI), below // SAMPLES_PER_UI + self.k[0] + width
+        phase, start = np.mod(below, SAMPLES_PER_UI), below // SAMPLES_PER_UI + span[0] + width
         if start.min() < 0 or start.max() >= windows.shape[3]:
             raise ValueError("sample instant outside the pulse responses")
-        levels = np.lib.stride_tricks.sliding_window_view(sources, width, axis=1)[
-            source_row, index - self.k[-1]][:, ::-1]
-        lower = np.einsum("ij,ij->i", windows[0, node_row, phase, start], levels)
-        upper = np.einsum("ij,ij->i", windows[1, node_row, phase, start], levels)
-        values = lower + fraction * (upper - lower)
-        return np.split(values, np.cumsum(counts)[:-1])
+        if small_mv is not None and np.abs(tau - self.cursor_ps).max() > SPAN_UI * UI_PS:
+            raise ValueError(f"sample instant more than {SPAN_UI} UI from the cursor, where sample_span "
+                             "has not looked")
+        levels = self._level_windows(sources, span[1] - span[0] + 1)[source_row, index - span[1]][:, ::-1]
+        both = np.einsum("kij,ij->ki", windows[:, node_row, phase, start], levels)
+        values = both[0] + fraction * (both[1] - both[0])
+        return [values[end - count:end] for end, count in zip(ends, counts)]
+
+    def _level_windows(self, sources, width):
+        """Windows of width levels over each row of sources, kept for the sources last asked for."""
+        held = self._levels
+        if held is None or held[0] is not sources or held[1] != width:
+            self._levels = held = (sources, width,
+                                   np.lib.stride_tricks.sliding_window_view(sources, width, axis=1))
+        return held[2]
 
     def padding(self):
         """Held levels before bit 0 and after the last bit, enough to reach back to t0."""
@@ -698,7 +798,9 @@ class SamplePath:
     ppm is the far end's frequency offset against the bench clocks (positive: its bits are shorter).
     The sampling phase is kept unwrapped, so a phase that drifts a whole UI samples a bit twice or
     skips one, as the hardware would. aggressor_bits, when given, drive the far-end crosstalk
-    aggressor at the victim's rate.
+    aggressor at the victim's rate. With fold, cursors under an eighth of the noise at every
+    instant (the channel's long tail and most of the aggressor's) join the noise as a Gaussian of
+    their power, as in the statistical eye (Lane.sample_span).
 
     Between calls the path keeps what the circuits keep: the six trim DACs settle towards a new
     code with the measured time constant, a tap reaches its new weight after its update time, and
@@ -707,10 +809,12 @@ class SamplePath:
     parameters (the drift plant does so), and the clock delay then moves the phase too.
     """
 
-    def __init__(self, lane, bits, noise_mv=1.0, jitter_ps=10.0, ppm=0.0, seed=1, aggressor_bits=None):
+    def __init__(self, lane, bits, noise_mv=1.0, jitter_ps=10.0, ppm=0.0, seed=1, aggressor_bits=None,
+                 fold=False):
         self.lane = lane
         self.bits = np.asarray(bits, dtype=np.int8)
         self.noise_mv = noise_mv
+        self.small_mv = noise_mv / 8 if fold and noise_mv > 0 else None
         self.jitter_ps = jitter_ps
         self.ppm = ppm
         self.rng = np.random.default_rng(seed)
@@ -736,18 +840,37 @@ class SamplePath:
         self.taps = None
 
     def _dac_codes(self, targets):
-        """Each trim DAC's code as the slicers see it at every sample, settling towards targets."""
+        """Each trim DAC's code as the slicers see it at every sample, settling towards targets, and
+        whether every DAC has settled on its target (within a millionth of a code)."""
         if self.dac is None:
             self.dac = targets[:, 0].astype(float)
+        held = targets[:, :1]
+        if np.all(targets == held) and np.all(np.abs(self.dac - held[:, 0]) < 1e-6):
+            self.dac = held[:, 0].astype(float)
+            return None
         tau = self.lane.trim_tau_ps
         if tau <= 0:
             self.dac = targets[:, -1].astype(float)
             return targets.astype(float)
         keep = np.exp(-UI_PS / tau)
-        from scipy.signal import lfilter
-        codes, _ = lfilter([1 - keep], [1.0, -keep], targets, axis=1, zi=keep * self.dac[:, None])
+        if np.all(targets == held):
+            # one target for the whole call: the settling in closed form
+            codes = held + (self.dac[:, None] - held) * keep ** np.arange(1, targets.shape[1] + 1)[None, :]
+        else:
+            from scipy.signal import lfilter
+            codes, _ = lfilter([1 - keep], [1.0, -keep], targets, axis=1, zi=keep * self.dac[:, None])
         self.dac = codes[:, -1]
         return codes
+
+    def noise_rms(self, lane, gain, node, instants_ps):
+        """Noise at a node at each sampling instant, with what the folded cursors leave to it."""
+        if self.small_mv is None:
+            return np.full(np.shape(instants_ps), float(self.noise_mv))
+        folded = lane.folded_rms(gain, node, self.small_mv, instants_ps) ** 2
+        if self.aggressor is not None:
+            folded = folded + lane.folded_rms(gain, "fext_" + node, self.small_mv,
+                                              np.asarray(instants_ps) - lane.fext_offset_ps) ** 2
+        return np.sqrt(self.noise_mv ** 2 + folded)
 
     def _kernels(self, taps, delta_ps, count):
         """Feedback kernel, one row a sample while a tap code change is still arriving."""
@@ -793,8 +916,10 @@ class SamplePath:
         def jitter():
             return self.rng.normal(0.0, self.jitter_ps, count) if self.jitter_ps else 0.0
 
-        def noise():
-            return self.rng.normal(0.0, self.noise_mv, count) if self.noise_mv else 0.0
+        def noise(node, instants):
+            if not self.noise_mv:
+                return 0.0
+            return self.rng.standard_normal(count) * self.noise_rms(lane, codes.gain, node, instants)
 
         share = lane.mute_share if codes.mute else 1.0
 
@@ -808,9 +933,12 @@ class SamplePath:
             targets[2:4] = np.asarray(error_codes, dtype=float)[:, None]
         dac = self._dac_codes(targets)
         samples = np.arange(count)
+        settled = lane.offset_mv + lane.trim_threshold_mv(self.dac) if dac is None else None
 
         def threshold(first_slicer, halves):
             slicer = first_slicer + halves
+            if settled is not None:
+                return settled[slicer]
             return lane.offset_mv[slicer] + lane.trim_threshold_mv(dac[slicer, samples])
 
         # every slicer's linear part in one pass: data and error on the summer, edge on the VGA output
@@ -818,13 +946,13 @@ class SamplePath:
         tau = lane.cursor_ps + local
         epsilon = lane.error_offset_ps(codes.pi_data, codes.scan_offset)
         delta = lane.edge_offset_ps(codes.pi_data, codes.edge_offset)
-        draws = [(jitter(), noise()) for _ in range(3)]
-        instants = [("summer", tau + draws[0][0]), ("summer", tau + epsilon + draws[1][0]),
-                    ("vga", tau - UI_PS + delta + draws[2][0])]
+        nominal = [("summer", tau), ("summer", tau + epsilon), ("vga", tau - UI_PS + delta)]
+        draws = [(jitter(), noise(node, instant)) for node, instant in nominal]
+        instants = [(node, instant + draw[0]) for (node, instant), draw in zip(nominal, draws)]
         requests = [(node, 0, index, instant) for node, instant in instants]
         if self.aggressor is not None:
             requests += [("fext_" + node, 1, index, instant - lane.fext_offset_ps) for node, instant in instants]
-        parts = lane.linear_many(codes.gain, requests, self.sources)
+        parts = lane.linear_many(codes.gain, requests, self.sources, self.small_mv)
         if self.aggressor is not None:
             parts = [victim + aggressor for victim, aggressor in zip(parts[:3], parts[3:])]
         data_linear, error_linear, edge_linear = (share * part + draw[1] for part, draw in zip(parts, draws))

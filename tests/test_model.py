@@ -491,6 +491,54 @@ def test_aggressor_in_the_sample_path(lane, trained):
     assert np.max(np.abs(steady.run(codes, 3000)["summer_mv"] - plain["summer_mv"])) < 1e-3
 
 
+# cursors left to the noise
+
+def test_folded_cursors_join_the_noise(lane, trained):
+    codes, _ = trained
+    small = 0.5
+    (first, last), _, _ = lane.sample_span(codes.gain, small)
+    phase = lane.sample_phase(codes.pi_data)
+
+    # every symbol cursor of 0.5 mV or more is summed whole, through the driver's four FIR taps
+    symbol = lane.cursors(codes.gain, np.array([phase]))[0]
+    large = lane.k[np.abs(symbol) >= small]
+    assert first <= large.min() - 3 and last >= large.max()
+    assert first > lane.k[0] or last < lane.k[-1]
+
+    # what is left out of random bits has the rms that folded_rms gives, at the data sample and
+    # half a UI either side
+    bits = np.random.default_rng(3).integers(0, 2, 6000).astype(np.int8)
+    path = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0)
+    index = np.arange(200, 5000) + path.pad
+    for shift in (0.0, -UI / 2, UI / 2):
+        tau = np.full(index.size, lane.cursor_ps + phase + shift)
+        whole = lane.linear("summer", codes.gain, path.padded, index, tau)
+        folded = lane.linear_many(codes.gain, [("summer", 0, index, tau)], path.padded[None, :], small)[0]
+        expected = lane.folded_rms(codes.gain, "summer", small, tau[0])
+        assert expected > 0.005
+        assert np.std(whole - folded) == pytest.approx(expected, rel=0.1)
+
+    # a path that folds adds that power to its own noise, aggressor included
+    instants = lane.cursor_ps + phase + np.array([-100.0, 0.0, 100.0])
+    noisy = SamplePath(lane, bits, noise_mv=1.0, fold=True)
+    assert noisy.small_mv == 1.0 / 8
+    expected = np.sqrt(1.0 + lane.folded_rms(codes.gain, "summer", 1.0 / 8, instants) ** 2)
+    assert noisy.noise_rms(lane, codes.gain, "summer", instants) == pytest.approx(expected)
+    crossed = SamplePath(lane, bits, noise_mv=1.0, fold=True, aggressor_bits=bits[::-1])
+    aggressor = lane.folded_rms(codes.gain, "fext_summer", 1.0 / 8, instants - lane.fext_offset_ps)
+    assert crossed.noise_rms(lane, codes.gain, "summer", instants) == pytest.approx(np.sqrt(expected ** 2 + aggressor ** 2))
+    assert np.all(SamplePath(lane, bits, noise_mv=1.0).noise_rms(lane, codes.gain, "summer", instants) == 1.0)
+
+
+def test_folded_path_stays_near_the_whole_one(lane, trained):
+    codes, _ = trained
+    bits = np.resize(prbs7(127), 6000)
+    whole = SamplePath(lane, bits, noise_mv=1.0, jitter_ps=0.0, seed=2).run(codes, 5000)
+    folded = SamplePath(lane, bits, noise_mv=1.0, jitter_ps=0.0, seed=2, fold=True).run(codes, 5000)
+    assert np.array_equal(whole["data"], folded["data"])
+    assert np.std(whole["summer_mv"] - folded["summer_mv"]) < 0.5
+
+
 # trim thresholds
 
 def measured_trim(blocks, shifts, codes=(-32, -8, 8, 32)):
@@ -506,8 +554,10 @@ def test_trim_table_through_zero_and_beyond():
     assert lane.trim_threshold_mv(8) == pytest.approx(38.0)
     assert lane.trim_threshold_mv(20) == pytest.approx(38.0 + (148.0 - 38.0) / 2)
     assert lane.trim_threshold_mv(-4) == pytest.approx(-18.0)
-    # the last segment carries on to code 63
+    # the outer segments carry on to codes -63 and 63
     assert lane.trim_threshold_mv(63) == pytest.approx(148.0 + 31 * (148.0 - 38.0) / 24)
+    assert lane.trim_threshold_mv(-63) == pytest.approx(-150.0 - 31 * (150.0 - 36.0) / 24)
+    assert lane.trim_code(-200.0) == -43
     assert lane.trim_mv == pytest.approx((38.0 + 36.0) / 16)
     assert lane.trim_code(37.5) == 8 and lane.trim_code(-150.0) == -32
 

@@ -195,12 +195,13 @@ def pack_word(out):
 
 class ModelPlant:
     """The model's sample-level path as a plant, with the far end sending the given bits and the
-    crosstalk aggressor its own, when given."""
+    crosstalk aggressor its own, when given. The path folds the cursors under an eighth of the
+    noise into the noise, as the statistical eye does, which saves a third of its time a word."""
 
     def __init__(self, lane, bits, ppm=0.0, noise_mv=1.0, jitter_ps=10.0, seed=1, aggressor_bits=None):
         self.lane = lane
         self.path = SamplePath(lane, bits, noise_mv=noise_mv, jitter_ps=jitter_ps, ppm=ppm, seed=seed,
-                               aggressor_bits=aggressor_bits)
+                               aggressor_bits=aggressor_bits, fold=True)
         self.started = False
 
     def word(self, codes, error_codes):

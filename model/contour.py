@@ -64,6 +64,43 @@ class ScanEye:
         zeros = self.ones_below(index, -np.asarray(threshold_mv, dtype=float))
         return ones, zeros, 0.5 * (ones + zeros)
 
+    def level(self, index, rate):
+        """Level below which the given share of the ones falls, at offsets[index]."""
+        return float(np.interp(np.log10(rate), np.log10(RATES[::-1]), self.quantile_mv[index][::-1]))
+
+
+class WanderingScanEye:
+    """The scan eye of a data clock that moved between PI codes while the points were counted:
+    the eyes at each code, weighted by the share of counted words spent at it.
+
+    The error clock follows the data clock at its offset, so a point's mismatch rate is the
+    rate at each data code averaged over the words, which is what the scanner's count adds up.
+    """
+
+    def __init__(self, eyes, weights):
+        weights = np.asarray(weights, dtype=float)
+        if len(eyes) == 0 or len(eyes) != weights.size or np.any(weights <= 0) \
+                or not np.all(np.isfinite(weights)):
+            raise ValueError("a wandering scan eye needs one positive weight for each eye")
+        if any(not np.array_equal(eye.offsets, eyes[0].offsets) for eye in eyes):
+            raise ValueError("the eyes of a wandering scan eye must share their offsets")
+        self.eyes = list(eyes)
+        self.weights = weights / weights.sum()
+        self.offsets = eyes[0].offsets
+
+    def ones_below(self, index, level_mv):
+        return sum(weight * eye.ones_below(index, level_mv) for eye, weight in zip(self.eyes, self.weights))
+
+    rates = ScanEye.rates
+
+    def level(self, index, rate):
+        """Level below which the given share of the ones falls, at offsets[index], found on
+        the spread of the eyes' own levels."""
+        quantiles = np.concatenate([eye.quantile_mv[index] for eye in self.eyes])
+        levels = np.linspace(quantiles.min(), quantiles.max(), 2001)
+        shares = np.log10(np.maximum(self.ones_below(index, levels), 1e-300))
+        return float(np.interp(np.log10(rate), shares, levels))
+
 
 def scan_eye(lane, codes, offsets, data_phase_ps=None, noise_mv=1.0, jitter_ps=10.0, step_ps=2.5):
     """Statistical eye at the error samples of the given scan offsets (PI codes).
@@ -91,6 +128,26 @@ def scan_eye(lane, codes, offsets, data_phase_ps=None, noise_mv=1.0, jitter_ps=1
     if not np.all(np.isfinite(quantiles)) or np.any(np.diff(quantiles, axis=1) > 1e-9):
         raise ValueError("statistical eye gave quantiles that do not fall with the rate")
     return ScanEye(offsets, phases, float(data_phase_ps), quantiles)
+
+
+def wandering_scan_eye(lane, codes, offsets, words_at, noise_mv=1.0, jitter_ps=10.0, step_ps=2.5):
+    """Scan eye at the given offsets with the data clock spread over PI codes as words_at says
+    ({data PI code: words}). Each code's eye has the data sample at that code's own phase, the
+    error sample its offset after it and the taps' timing tied to it."""
+    from dataclasses import replace
+
+    shares = {int(code): count for code, count in words_at.items() if count > 0}
+    if not shares:
+        raise ValueError("no counted words to weight the data clock's codes with")
+    eyes, weights = [], []
+    for code, count in sorted(shares.items()):
+        if not 0 <= code < PI_CODES:
+            raise ValueError(f"data PI code {code} outside 0..{PI_CODES - 1}")
+        at_code = replace(codes, pi_data=code)
+        eyes.append(scan_eye(lane, at_code, offsets, lane.sample_phase(code), noise_mv=noise_mv,
+                             jitter_ps=jitter_ps, step_ps=step_ps))
+        weights.append(count)
+    return WanderingScanEye(eyes, weights)
 
 
 @dataclass
@@ -161,9 +218,35 @@ def phase_edges(eye, lane, half, trim, ber=SCAN_BER, code=0):
             dict(zip(eye.offsets.tolist(), rates.tolist())))
 
 
+def wandering_phase_edge(lane, codes, words_at, half, trim, ber, code, outward, around, span, width=4,
+                         **options):
+    """Phase edge along outward (-1 left, +1 right) at one threshold code with the data clock
+    spread as words_at says. The offsets within width of around are taken first, and the window
+    widens until the edge lies inside it or reaches the end of span (low, high), where the edge
+    is a bound."""
+    low, high = span
+    first, last = max(low, around - width), min(high, around + width)
+    while True:
+        eye = wandering_scan_eye(lane, codes, list(range(first, last + 1)), words_at, **options)
+        try:
+            left, right, _ = phase_edges(eye, lane, half, trim, ber, code)
+        except ValueError:
+            if first == low and last == high:
+                raise
+            first, last = max(low, first - width), min(high, last + width)
+            continue
+        edge = left if outward < 0 else right
+        if edge.found or (first == low if outward < 0 else last == high):
+            return Edge(edge.inside, outward, edge.found)
+        if outward < 0:
+            first = max(low, first - width)
+        else:
+            last = min(high, last + width)
+
+
 def level_at(eye, index, ber):
     """Level below which ber of the ones fall, at offsets[index]."""
-    return float(np.interp(np.log10(ber), np.log10(RATES[::-1]), eye.quantile_mv[index][::-1]))
+    return eye.level(index, ber)
 
 
 def fractional_code(codes, levels, level):

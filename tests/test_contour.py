@@ -209,3 +209,70 @@ def test_closed_eye_fails():
     lane = TriangleLane(height_mv=4.0)
     with pytest.raises(ValueError):
         contour.phase_edges(eye_of(lane, range(-4, 4)), lane, 0, 0)
+
+
+# the data clock as it wandered while the points were counted
+
+class WanderingLane(TriangleLane):
+    """The triangle eye with the data clock moving one PI code of phase for each code from 10."""
+
+    def sample_phase(self, pi_code):
+        return (pi_code - 10) * CODE_PS
+
+
+def wandering(lane, offsets, words_at):
+    return contour.wandering_scan_eye(lane, Codes(), list(offsets), words_at, noise_mv=NOISE_MV, jitter_ps=0.0)
+
+
+def test_wandering_eye_of_one_code_is_the_plain_eye():
+    lane = TriangleLane()
+    plain = eye_of(lane, [-6, 0, 5])
+    mixed = wandering(lane, [-6, 0, 5], {3: 250})
+    levels = np.linspace(-80.0, 80.0, 17)
+    for index in range(3):
+        for got, expected in zip(mixed.rates(index, levels), plain.rates(index, levels)):
+            assert got == pytest.approx(expected, rel=1e-9)
+        assert mixed.level(index, 1e-3) == pytest.approx(plain.level(index, 1e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("weights", [(1, 3), (3, 1)])
+def test_wandering_eye_weights_each_code_by_its_words(weights):
+    lane = WanderingLane()
+    mixed = wandering(lane, [4], {9: weights[0], 11: weights[1]})
+    # code 9 samples one code early and code 11 one code late, on the plain triangle
+    early, late = eye_of(TriangleLane(), [3]), eye_of(TriangleLane(), [5])
+    share = weights[0] / sum(weights)
+    for level in (20.0, 60.0, 90.0):
+        expected = share * early.ones_below(0, level) + (1 - share) * late.ones_below(0, level)
+        assert mixed.ones_below(0, level) == pytest.approx(expected, rel=1e-6)
+    rate = mixed.ones_below(0, mixed.level(0, 1e-3))
+    assert rate == pytest.approx(1e-3, rel=0.02)
+
+
+def test_wandering_eye_garbled_fails():
+    lane = TriangleLane()
+    with pytest.raises(ValueError):
+        wandering(lane, [0], {})
+    with pytest.raises(ValueError):
+        wandering(lane, [0], {64: 10})
+    with pytest.raises(ValueError):
+        contour.WanderingScanEye([eye_of(lane, [0]), eye_of(lane, [1])], [1, 1])
+    with pytest.raises(ValueError):
+        contour.WanderingScanEye([eye_of(lane, [0])], [-1])
+
+
+def test_wandering_phase_edge_matches_the_whole_eye():
+    lane = TriangleLane()
+    left, right, _ = contour.phase_edges(eye_of(lane), lane, 0, 1)
+    for outward, expected in ((-1, left), (+1, right)):
+        for around in (expected.inside, expected.inside - 7 * outward, expected.inside + 6 * outward):
+            edge = contour.wandering_phase_edge(lane, Codes(), {5: 100}, 0, 1, 1e-3, 0, outward, around,
+                                                (-32, 31), noise_mv=NOISE_MV, jitter_ps=0.0)
+            assert (edge.inside, edge.outward, edge.found) == (expected.inside, outward, True)
+
+
+def test_wandering_phase_edge_at_the_end_of_the_range_is_a_bound():
+    lane = TriangleLane()
+    edge = contour.wandering_phase_edge(lane, Codes(), {5: 100}, 0, 1, 1e-3, 0, -1, -2, (-4, 4),
+                                        noise_mv=NOISE_MV, jitter_ps=0.0)
+    assert (edge.inside, edge.found) == (-4, False)

@@ -23,6 +23,13 @@ DRIFT_SIGNS = np.array([1.0, -1.0, -1.0, 1.0, 1.0, -1.0])
 
 AGGRESSOR_SEED = 0x2AAAAAAA
 
+# The plant's block parameters move in steps of 1/BLEND_STEPS of a grid segment, about 0.3 C of a
+# ramp. Its opening is worked out at blends in steps of 1/OPENING_STEPS and in tiles of phase.
+BLEND_STEPS = 200
+OPENING_STEPS = 2
+OPENING_TILE_PS = 80.0
+OPENING_PHASE_STEP_PS = 5.0
+
 
 def grid_blocks(blocks):
     """One blocks dict a grid point: the corner's measurements moved by what the grid decks saw there."""
@@ -147,13 +154,14 @@ class DriftPlant:
         bits = prbs31(count) if bits is None else np.asarray(bits, dtype=np.int8)
         aggressor = prbs31(bits.size, AGGRESSOR_SEED) if fext else None
         self.path = SamplePath(self.lanes[0], bits, noise_mv=noise_mv, jitter_ps=jitter_ps, ppm=ppm, seed=seed,
-                               aggressor_bits=aggressor)
+                               aggressor_bits=aggressor, fold=True)
         self.noise_mv, self.jitter_ps, self.fext = noise_mv, jitter_ps, fext
         self.words = 0
         self.start = None if hold_at_corner else 0
         self.slips = 0
         self.lane = self.lanes[0]
         self._weights = None
+        self._curves = {}
         self._bit_slot = None
         self.codes = None
 
@@ -169,9 +177,11 @@ class DriftPlant:
 
     def _lane_at(self, word):
         _, _, weights, progress = self.drift_path.at(word)
-        key = tuple((index, round(weight, 4)) for index, weight in weights)
+        # the blend moves in steps of BLEND_STEPS of a grid segment
+        share = round(weights[-1][1] * BLEND_STEPS) / BLEND_STEPS
+        key = ((weights[0][0], 1.0),) if len(weights) == 1 else ((weights[0][0], 1.0 - share), (weights[1][0], share))
         if key != self._weights:
-            self.lane = self.lanes[0].blend([(self.lanes[index], weight) for index, weight in weights])
+            self.lane = self.lanes[0].blend([(self.lanes[index], weight) for index, weight in key])
             self._weights = key
         self.lane.offset_mv = self.lanes[0].offset_mv + DRIFT_SIGNS * self.mismatch_mv * progress
         return self.lane
@@ -211,17 +221,50 @@ class DriftPlant:
     def opening_mv(self, codes=None, ber=1e-12):
         """Estimated vertical opening at ber at the data phase, with the last word's block parameters
         and codes, less twice the worse data slicer's residual threshold (its offset and trim code, as
-        its DAC has settled). An estimate at the plant's noise and jitter, aggressor included."""
+        its DAC has settled). An estimate at the plant's noise and jitter, aggressor included.
+
+        The eye is worked out over a tile of phases for each gain and tap setting at the grid
+        segment's blends in steps of 1/OPENING_STEPS, and taken between them at the word's phase
+        and blend, so that a run that asks every few words costs a bounded number of eyes.
+        """
         codes = codes or self.codes
         if codes is None:
             raise ValueError("no word has run yet, so there are no codes in force")
-        lane = self.lane
-        eye = lane.statistical_eye(codes, np.array([self.sampling_phase_ps()]), noise_mv=self.noise_mv,
-                                   jitter_ps=self.jitter_ps, bers=(ber,), fext=self.fext,
-                                   step_ps=max(self.jitter_ps / 4, 0.5))
+        phase = self.sampling_phase_ps()
+        tile = int(np.floor(phase / OPENING_TILE_PS))
+        _, _, weights, _ = self.drift_path.at(max(self._path_word() - 1, 0))
+        if len(weights) == 1:
+            weights = [(weights[0][0], 1.0), (weights[0][0], 0.0)]
+        (lower, lower_weight), (upper, upper_weight) = weights
+        position = upper_weight * OPENING_STEPS
+        below = min(int(np.floor(position)), OPENING_STEPS - 1)
+        share = position - below
+        opening = 0.0
+        for step, weight in ((below, 1.0 - share), (below + 1, share)):
+            if weight <= 0.0:
+                continue
+            phases, curve = self._opening_curve(codes, lower, upper, step, tile, ber)
+            opening += weight * float(np.interp(phase, phases, curve))
         dac = self.path.dac if self.path.dac is not None else np.asarray(codes.offsets, dtype=float)
-        residual = np.abs(lane.offset_mv[:2] + lane.trim_threshold_mv(dac[:2]))
-        return float(eye.opening_mv[ber][0] - 2 * residual.max())
+        residual = np.abs(self.lane.offset_mv[:2] + self.lane.trim_threshold_mv(dac[:2]))
+        return opening - 2 * float(residual.max())
+
+    def opening_eyes(self):
+        """Statistical eyes worked out for opening_mv so far."""
+        return len(self._curves)
+
+    def _opening_curve(self, codes, lower, upper, step, tile, ber):
+        """Opening at ber over one tile of phases on the blend step/OPENING_STEPS of the way from
+        grid point lower to upper."""
+        key = (codes.gain, tuple(codes.taps), lower, upper, step, tile, ber)
+        if key not in self._curves:
+            share = step / OPENING_STEPS
+            lane = self.lanes[0].blend([(self.lanes[lower], 1.0 - share), (self.lanes[upper], share)])
+            phases = tile * OPENING_TILE_PS + np.arange(0.0, OPENING_TILE_PS + 1.0, OPENING_PHASE_STEP_PS)
+            eye = lane.statistical_eye(codes, phases, noise_mv=self.noise_mv, jitter_ps=self.jitter_ps,
+                                       bers=(ber,), fext=self.fext, step_ps=max(self.jitter_ps / 4, 0.5))
+            self._curves[key] = (phases, eye.opening_mv[ber])
+        return self._curves[key]
 
 
 def grid_lanes(blocks, channel, offsets_mv=None):
@@ -232,6 +275,7 @@ def grid_lanes(blocks, channel, offsets_mv=None):
     for lane in lanes:
         lane.k = np.arange(first, last + 1)
         lane._stacks = {}
+        lane._spans = {}
         if offsets_mv is not None:
             lane.offset_mv = np.asarray(offsets_mv, dtype=float)
     return lanes
@@ -266,8 +310,15 @@ class DriftModel:
         return [(entry["vdd"], entry["temp"]) for entry in self.blocks["grid"]["points"]]
 
     def points(self):
+        """Lanes where the path starts, where the ramp ends and after the supply step. The last two
+        carry the slicers' whole drift, because the ramp has run its course there."""
         lanes = self.lanes()
-        return {"train": lanes[0], "ramped": lanes[-2], "stepped": lanes[-1]}
+        moved = []
+        for lane in (lanes[-2], lanes[-1]):
+            lane = copy.copy(lane)
+            lane.offset_mv = lane.offset_mv + DRIFT_SIGNS * self.mismatch_mv
+            moved.append(lane)
+        return {"train": lanes[0], "ramped": moved[0], "stepped": moved[1]}
 
     def plant(self, schedule, bits, ppm, noise_mv, jitter_ps, seed):
         path = DriftPath(self.grid_points(), 1, schedule["ramp_words"], 1, schedule["hold_words"])

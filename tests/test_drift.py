@@ -191,3 +191,30 @@ def test_drift_model_holds_the_corner_until_the_path_starts():
         plant.word(codes, (32, -32))
     assert plant.conditions()["vdd"] == pytest.approx(1.71)
     assert np.isfinite(plant.opening_mv(codes)) and plant.slips == 0
+
+
+def test_drift_model_points_carry_the_slicer_drift():
+    from model.drift import DriftModel
+
+    offsets = [1.0, -1.0, 2.0, -2.0, 3.0, -3.0]
+    points = DriftModel(drifting_blocks(), offsets_mv=offsets, mismatch_mv=8.0).points()
+    assert points["train"].offset_mv == pytest.approx(offsets)
+    for name in ("ramped", "stepped"):
+        assert points[name].offset_mv == pytest.approx(np.array(offsets) + 8.0 * DRIFT_SIGNS)
+    # the lanes at the ends keep their own block parameters
+    assert points["ramped"].trim_threshold_mv(32) == pytest.approx(0.95 * 150.0)
+
+
+def test_plant_opening_between_the_grid_blends():
+    path = DriftPath(POINTS, 1, 40, 1, 5)
+    plant = DriftPlant(drifting_blocks(), TwoPoleChannel(), path, ppm=0.0, noise_mv=0.5, jitter_ps=2.0)
+    codes = Codes(gain=8, tap1=8, tap2=2, pi_data=40)
+    for words in (7, 11):
+        for _ in range(words):
+            plant.word(codes, (32, -32))
+        lane = plant.lane
+        eye = lane.statistical_eye(codes, np.array([plant.sampling_phase_ps()]), noise_mv=0.5, jitter_ps=2.0,
+                                   bers=(1e-12,), step_ps=0.5).opening_mv[1e-12][0]
+        dac = plant.path.dac
+        residual = np.max(np.abs(lane.offset_mv[:2] + lane.trim_threshold_mv(dac[:2])))
+        assert plant.opening_mv(codes) == pytest.approx(eye - 2 * residual, abs=0.1)

@@ -34,6 +34,9 @@ TAP_GRID_CODES = {1: (-15, 15), 2: (15,), 3: (15,)}
 # the clock path settles to 0.2 ps by the third edge after the clocks start at their midpoints
 PI_SETTLED_PS = 3900.0
 
+# interpolator codes measured at the corner; the ones between are interpolated
+PI_TABLE_STEP = 2
+
 # Code changes aim half a UI after a data-clock edge guessed 550 ps after the bench clock's; a guess
 # 250 ps out either way still keeps them clear of both clock edges, which measure_pi checks.
 PI_DELAY_GUESS_PS = 550.0
@@ -47,6 +50,9 @@ RETIME_BIT = 3
 FATAL = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|singular matrix|could not find|"
                    r"interrupted due to error|unable to open|too (few|many) parameters|undefined parameter|"
                    r"no such command|aborted|no such vector|measure.*failed", re.IGNORECASE)
+
+
+RECOVERED = re.compile(r"^\s*Note: Transient op finished successfully", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -78,13 +84,30 @@ class Run:
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         log = result.stdout + result.stderr
         (self.dir / f"{name}.log").write_text(log)
-        trouble = [line for line in log.splitlines() if FATAL.search(line)]
+        trouble = log_trouble(log)
         if result.returncode != 0 or trouble:
             raise SpiceError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(trouble[:5]))
         return log
 
     def path(self, name):
         return str(self.dir / name)
+
+
+def log_trouble(log):
+    """Lines of an ngspice log that make its results worthless.
+
+    When the operating point fails by gmin and source stepping, ngspice goes on to a transient
+    operating point, and a singular matrix met on the way is no fault once that has finished.
+    """
+    lines = log.splitlines()
+    trouble = []
+    for number, line in enumerate(lines):
+        if not FATAL.search(line):
+            continue
+        if "singular matrix" in line.lower() and any(RECOVERED.search(later) for later in lines[number + 1:]):
+            continue
+        trouble.append(line)
+    return trouble
 
 
 def drift_path(vdd, temp):
@@ -277,6 +300,43 @@ def measure_trim(run, points, summer_cm):
     return trim_thresholds(echoed(log, "trim", 4), len(points))
 
 
+def measure_thresholds(run, codes, input_cm, name="thresholds"):
+    """Absolute threshold of a slicer behind its trim DAC at each of the given whole codes, in mV,
+    searched as the trim deck searches the corner's codes."""
+    log = run.spice(name, decks.trim_deck([(run.vdd, run.temp)], [input_cm], codes=tuple(codes)))
+    return thresholds_at(echoed(log, "trim", 4), len(codes))
+
+
+def threshold_error_steps(lane, slicer, code, measured_mv):
+    """Distance between a slicer's measured threshold at a whole trim code and the model's at the
+    same code (its offset plus the trim table), in trim steps of the table around that code, and
+    the model's threshold and step in mV."""
+    model_mv = float(lane.offset_mv[slicer] + lane.trim_threshold_mv(code))
+    low, high = max(code - 1, -63), min(code + 1, 63)
+    step = abs(float(lane.trim_threshold_mv(high) - lane.trim_threshold_mv(low))) / (high - low)
+    if not step > 0:
+        raise ValueError(f"the trim table does not move at code {code}")
+    return abs(measured_mv - model_mv) / step, model_mv, step
+
+
+def thresholds_at(rows, count):
+    """Thresholds in mV from one point's (point, slicer, low, high) rows in volts. A bracket that
+    ended at either end of the search never saw the slicer's decision change, so it fails."""
+    if len(rows) != count or sorted(int(r[1]) for r in rows) != list(range(count)) \
+            or any(int(r[0]) != 0 for r in rows):
+        raise SpiceError(f"thresholds: {len(rows)} rows for {count} slicers at one point")
+    rows = sorted(rows, key=lambda r: r[1])
+    low, high = (np.array([r[k] for r in rows]) * 1e3 for k in (2, 3))
+    if np.any(high <= low):
+        raise SpiceError("thresholds: a bracket is empty")
+    resolution = np.max(high - low)
+    span = decks.TRIM_CORNER_SPAN_MV
+    if np.any(low + span < resolution / 2) or np.any(span - high < resolution / 2):
+        raise SpiceError(f"thresholds: a threshold sits at the end of its search "
+                         f"({np.round(low, 2)} to {np.round(high, 2)} mV)")
+    return ((low + high) / 2).tolist()
+
+
 def trim_thresholds(rows, count):
     """Thresholds from the trim deck's (point, slicer, low, high) rows in volts, for count points.
 
@@ -359,17 +419,19 @@ def measure_pi(run, points, summer_cm, clocks, clock_rise):
     """Data-clock delay from the bench's I clock at all 64 codes at the corner, and at code 0 at every
     point, in ps.
 
-    One run steps the code once a clock period after the clock path has settled for three periods.
-    Each change comes about half a UI after the data clock's rising edge for the code before, away
-    from both edges, and the next rising edge is read for the new code. The code-0 delay is the
-    first rising edge after PI_SETTLED_PS, as in the grid points' own runs.
+    One run steps the code by PI_TABLE_STEP once a clock period after the clock path has settled for
+    three periods. Each change comes about half a UI after the data clock's rising edge for the code
+    before, away from both edges, and the next rising edge is read for the new code. The codes between
+    are interpolated (pi_codes_between). The code-0 delay is the first rising edge after
+    PI_SETTLED_PS, as in the grid points' own runs.
     """
     step = PERIOD / 64
+    codes = list(range(0, 64, PI_TABLE_STEP))
     first = clock_rise + PI_DELAY_GUESS_PS + 3 * PERIOD + UI / 2
-    changes = [first + (code - 1) * (PERIOD + step) for code in range(1, 64)]
+    changes = [first + (number - 1) * (PERIOD + PI_TABLE_STEP * step) for number in range(1, len(codes))]
     table_stop = changes[-1] + PERIOD
     grid_stop = changes[0]
-    run.spice("pi", decks.pi_deck(clocks, points, summer_cm, changes, table_stop, grid_stop, "pi"))
+    run.spice("pi", decks.pi_deck(clocks, points, summer_cm, codes, changes, table_stop, grid_stop, "pi"))
 
     grid = []
     for index, (vdd, _) in enumerate(points):
@@ -378,11 +440,37 @@ def measure_pi(run, points, summer_cm, clocks, clock_rise):
         edges = crossings(t, v["ck"], vdd / 2)
         grid.append((rising_after(t, v["ck"], vdd / 2, PI_SETTLED_PS, f"pi point {index}") - clock_rise) % PERIOD)
         if index == 0:
-            table = pi_table(edges, crossings(t, v["ck"], vdd / 2, rising=False), changes, table_stop,
-                             clock_rise)
+            measured = pi_table(edges, crossings(t, v["ck"], vdd / 2, rising=False), changes, table_stop,
+                                clock_rise)
+    table = pi_codes_between(codes, measured)
     grid = np.array(grid)
     grid = table[0] + (grid - grid[0] + PERIOD / 2) % PERIOD - PERIOD / 2
     return table, grid
+
+
+def pi_codes_between(codes, delays):
+    """All 64 codes' delays from those measured at every PI_TABLE_STEP-th code, in ps.
+
+    The interpolator's error against a straight line repeats in each quadrant and turns at the
+    quadrant's ends, where a sign wire changes, so the codes between are taken from a cubic through
+    the measured codes of their own quadrant and both its ends. At tt this stays within 1.6 ps of
+    a table measured at every code.
+    """
+    from scipy.interpolate import CubicSpline
+
+    codes = np.asarray(codes)
+    delays = np.asarray(delays, dtype=float)
+    step = PERIOD / 64
+    if codes.size != delays.size or not np.array_equal(codes, np.arange(0, 64, PI_TABLE_STEP)):
+        raise ValueError(f"interpolator codes {codes.tolist()} are not every {PI_TABLE_STEP}th from 0")
+    knots = np.append(codes, 64)
+    residual = np.append(delays, delays[0] + PERIOD) - knots * step
+    table = np.empty(64)
+    for quadrant in range(4):
+        mine = (knots >= 16 * quadrant) & (knots <= 16 * quadrant + 16)
+        inside = np.arange(16 * quadrant, 16 * quadrant + 16)
+        table[inside] = CubicSpline(knots[mine], residual[mine])(inside) + inside * step
+    return table
 
 
 def pi_table(rises, falls, changes, stop_ps, clock_rise):
@@ -402,12 +490,14 @@ def pi_table(rises, falls, changes, stop_ps, clock_rise):
     return np.unwrap(np.array(delays) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
 
 
-def measure_calibration(run, clocks, clock_rise):
-    """Clock delays in the whole lane at code 0 for all three interpolators, read after the clock path
-    has settled as in the interpolator's own run."""
+def measure_calibration(run, clocks, clock_rise, summer_cm, vga_cm):
+    """Clock delays at code 0 for all three interpolators, in the lane's clock paths with every block
+    that they clock, read after the clock path has settled as in the interpolator's own run. The
+    lane's data path, which these delays do not see, is left out: at tt and ss_cold the whole lane
+    gave the same delays within 0.6 ps."""
     codes = decks.Codes(pi_data=0, pi_edge=0, pi_error=0)
     stop = PI_SETTLED_PS + PERIOD + 100.0
-    run.spice("calibration", decks.calibration_deck(codes, clocks, "calibration.txt", stop))
+    run.spice("calibration", decks.clock_tree_deck(codes, clocks, summer_cm, vga_cm, "calibration.txt", stop))
     names = ["ckd", "ckdb", "cke", "ckeb", "ckr", "ckrb"]
     t, v = measure.read_wrdata(run.path("calibration.txt"), names)
     t = t * 1e12
@@ -474,17 +564,19 @@ def measure_tap_timing(run, clocks, clock_rise):
 
 
 def measure_retime(run, summer_cm, clocks, clock_rise):
-    """Range of error-sample offsets against the data sample that the plain error path retimes right, in ps.
+    """Ranges of error-sample offsets against the data sample that the error path retimes right, in
+    ps, with rswap low ("plain") and high ("swapped").
 
     Each limit lies between the last passing and the last failing trial's measured offset.
     """
-    upper, lower = (-250.0, 600.0), (-400.0, -1250.0)
-    stop = clock_rise + (RETIME_BIT + 1) * PERIOD + 1000
+    stop = clock_rise + (RETIME_BIT + 2) * PERIOD + 1000
     error_clock = clock_points(clock_rise, stop + 2 * PERIOD)
     data_text = "\n".join(line for line in clocks.splitlines() if "ckq" not in line) + "\n"
     log = run.spice("retime", decks.retime_deck(data_text, run.vdd, summer_cm, clock_rise, error_clock,
-                                                RETIME_BIT, upper, lower, upper_trials=5, lower_trials=4))
-    return retime_limits(echoed(log, "retime upper", 3), echoed(log, "retime lower", 3))
+                                                RETIME_BIT))
+    return {setting: retime_limits(echoed(log, f"retime {setting} upper", 3),
+                                   echoed(log, f"retime {setting} lower", 3))
+            for setting in ("plain", "swapped")}
 
 
 def retime_limits(upper, lower):
@@ -542,7 +634,7 @@ def measure_blocks(run, t0_ps):
     trim = measure_trim(run, points, summer_cm)
 
     table, grid_delays = measure_pi(run, points, summer_cm, clocks, clock_rise)
-    lane_clocks = measure_calibration(run, clocks, clock_rise)
+    lane_clocks = measure_calibration(run, clocks, clock_rise, summer_cm[0], vga_cm[0])
     shift = ((lane_clocks["ckd"] - table[0] + PERIOD / 2) % PERIOD - PERIOD / 2)
     blocks["pi"] = {"data_ck_ps": (table + shift).tolist(), "small_deck_ps": table.tolist()}
     blocks["clock_skew_ps"] = {"edge": lane_clocks["cke"] - lane_clocks["ckd"],
@@ -554,8 +646,7 @@ def measure_blocks(run, t0_ps):
         "aperture_ps": measure_aperture(run, summer_cm[0], clocks, clock_rise),
     }
     blocks["tap_delay_ps"], blocks["tap_rise_ps"] = measure_tap_timing(run, clocks, clock_rise)
-    blocks["retime_window_ps"] = {"plain": measure_retime(run, summer_cm[0], clocks, clock_rise),
-                                 "swapped": None}
+    blocks["retime_window_ps"] = measure_retime(run, summer_cm[0], clocks, clock_rise)
 
     blocks["grid"] = {
         "freq_hz": freq, "points": [
@@ -568,7 +659,7 @@ def measure_blocks(run, t0_ps):
     return blocks
 
 
-def report(blocks):
+def report(blocks, bench="lane"):
     """The block figures and each deck's CPU time, as log lines that carry no figure for signoff."""
     slicer = blocks["slicer"]
     steps = ", ".join(f"{code:+d}: {mv:.2f}" for code, mv in zip(slicer["trim_codes"], slicer["trim_threshold_mv"]))
@@ -576,8 +667,10 @@ def report(blocks):
              f"trim DAC time constant (schematic): {slicer['trim_tau_ns']:.2f} ns",
              f"sampling instant after the clock edge (schematic): {slicer['aperture_ps']:.1f} ps",
              f"VGA mute isolation (schematic): {blocks['vga_mute_isolation_db']:.1f} dB",
-             "error retiming window, plain (schematic): {:.1f} to {:.1f} ps".format(
+             "error retiming window, rswap low (schematic): {:.1f} to {:.1f} ps".format(
                  *blocks["retime_window_ps"]["plain"]),
+             "error retiming window, rswap high (schematic): {:.1f} to {:.1f} ps".format(
+                 *blocks["retime_window_ps"]["swapped"]),
              "tap update delay and settling (schematic): " + ", ".join(
                  f"tap {k + 1} {d:.0f}/{r:.0f} ps" for k, (d, r) in
                  enumerate(zip(blocks["tap_update_ps"]["delay"], blocks["tap_update_ps"]["rise"])))]
@@ -589,4 +682,4 @@ def report(blocks):
     lines.append("block decks, CPU s: " + ", ".join(f"{name} {cpu:.1f}" for name, cpu in blocks["cpu_s"].items())
                  + f"; total {sum(blocks['cpu_s'].values()):.0f}")
     for line in lines:
-        print(f"lane: {line}")
+        print(f"{bench}: {line}")

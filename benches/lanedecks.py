@@ -338,8 +338,8 @@ def data_clock_load(ck, ckb, inputs, trim, tag=""):
     ])
 
 
-def trim_deck(points, input_cm, corner_cycles=11, grid_cycles=6):
-    """Slicers behind their own trim DACs at TRIM_CODES, each input searched for its threshold.
+def trim_deck(points, input_cm, corner_cycles=11, grid_cycles=6, codes=TRIM_CODES):
+    """Slicers behind their own trim DACs at the given codes, each input searched for its threshold.
 
     One transient a point runs a successive approximation: the control section pauses it after every
     decision, halves each slicer's bracket by its decision and moves the input for the next clock
@@ -349,9 +349,9 @@ def trim_deck(points, input_cm, corner_cycles=11, grid_cycles=6):
     each bracket spans TRIM_CORNER_SPAN_MV, and later points search TRIM_GRID_SPAN (mV, share) either
     side of the first point's thresholds. Prints "trim POINT SLICER LOW HIGH" in volts a point.
     """
-    count = len(TRIM_CODES)
+    count = len(codes)
     levels = {}
-    for i, code in enumerate(TRIM_CODES):
+    for i, code in enumerate(codes):
         levels.update(offset_levels(f"o{i}_", code))
     pins = Pins(levels)
     lines = [bias_instance({f"ib_dac{i}": f"ib{i}" for i in range(count)}),
@@ -451,17 +451,17 @@ def pwl_pin(net, changes, vdd_param="vdd"):
     return f"Vpin_{net} {net} 0 pwl({' '.join(points)})"
 
 
-def pi_deck(clock_text, points, input_cm, change_ps, table_stop_ps, grid_stop_ps, out_prefix):
-    """One interpolator, clock buffer and data-clock load; at the first point its code steps 0, 1, ... 63
-    by the logic's wires at the times change_ps, one wire a step, and later points run only while it
-    still holds code 0. The clocks start at their midpoints. The load slicers' trim gates sit at their
-    input level, since only their clock pins matter here.
+def pi_deck(clock_text, points, input_cm, codes, change_ps, table_stop_ps, grid_stop_ps, out_prefix):
+    """One interpolator, clock buffer and data-clock load; at the first point its code starts at
+    codes[0] and takes each later code at the times change_ps by the logic's wires, and later points
+    run only while it still holds codes[0]. The clocks start at their midpoints. The load slicers'
+    trim gates sit at their input level, since only their clock pins matter here.
     """
-    if len(change_ps) != 63:
-        raise ValueError(f"{len(change_ps)} code changes given, 63 expected")
+    if len(change_ps) != len(codes) - 1:
+        raise ValueError(f"{len(change_ps)} code changes given for {len(codes)} codes")
     schedule = [0.0] + list(change_ps)
     names = [f"c{j}" for j in range(16)] + ["si", "sq"]
-    sources = [pwl_pin(net, [(time_ps, pi_wires(code)[wire]) for code, time_ps in enumerate(schedule)])
+    sources = [pwl_pin(net, [(time_ps, pi_wires(code)[wire]) for code, time_ps in zip(codes, schedule)])
                for wire, net in enumerate(names)]
     lines = [bias_instance({"ib_pi0": "ib_pi", "ib_cb0": "ib_cb"}),
              "Vsl_p slp 0 dc 1.4", "Vsl_n sln 0 dc 1.4",
@@ -549,37 +549,82 @@ def tap_step_deck(clock_text, even_flip_ps, odd_flip_ps, stop_ps, out_file):
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def calibration_deck(codes, clock_text, out_file, stop_ps):
-    """The whole lane with the data still and every clock running: clock delays at the slicers."""
-    return f"""
-{lane_instance()}
-{supplies(node=LANE_SUPPLY)}
-{pin_sources(code_levels(codes))}
-{clock_text}
-Vtxp txp 0 dc 1.2
-Vtxn txn 0 dc 1.2
-Rtxp txp padp 50
-Rtxn txn padn 50
-.control
-tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p
-wrdata {out_file} v(xlane.ckd) v(xlane.ckdb) v(xlane.cke) v(xlane.ckeb) v(xlane.ckr) v(xlane.ckrb)
-.endc
-"""
+def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps):
+    """The lane's three clock paths with every block that they clock, wired and loaded as in rx_lane,
+    and the data path left out: the slicers' inputs sit at the summer's and the VGA's common mode and
+    share one trim DAC at code zero. Clock delays at the slicers.
+
+    At ss_cold the operating point fails by gmin and by source stepping, which cost more than the
+    rest of the run, before ngspice's transient operating point finds it, so the deck goes from the
+    first failed iteration straight to a 200 ns transient operating point.
+    """
+    pins = {net: level for net, level in code_levels(codes).items() if net[:2] in ("pd", "pe", "pr")}
+    lines = [
+        bias_instance({"ib_pi0": "ib_pi0", "ib_pi1": "ib_pi1", "ib_pi2": "ib_pi2", "ib_cb0": "ib_cb0",
+                       "ib_cb1": "ib_cb1", "ib_cb2": "ib_cb2", "ib_dac0": "ib_dac"}),
+        "Xtrim 0 0 0 0 0 0 0 trp trn ib_dac vdd 0 rx_trimdac",
+        f"Vsum sum_cm 0 dc {summer_cm:.6f}", f"Vvga vga_cm 0 dc {vga_cm:.6f}",
+        "Xsl_de sum_cm sum_cm trp trn ckd dq_e dqb_e db_e dbb_e vdd 0 rx_slicer",
+        "Xsl_do sum_cm sum_cm trp trn ckdb dq_o dqb_o db_o dbb_o vdd 0 rx_slicer",
+        "Xsl_re sum_cm sum_cm trp trn ckr rq_e rqb_e rb_e rbb_e vdd 0 rx_slicer",
+        "Xsl_ro sum_cm sum_cm trp trn ckrb rq_o rqb_o rb_o rbb_o vdd 0 rx_slicer",
+        "Xsl_ee vga_cm vga_cm trp trn cke eq_e eqb_e eb_e ebb_e vdd 0 rx_slicer",
+        "Xsl_eo vga_cm vga_cm trp trn ckeb eq_o eqb_o eb_o ebb_o vdd 0 rx_slicer",
+        "Cw_dqe dq_e 0 15f $ wire and the other half's tap-1 cells", "Cw_dqbe dqb_e 0 15f",
+        "Cw_dqo dq_o 0 15f", "Cw_dqbo dqb_o 0 15f",
+        "Cw_dbe db_e 0 10f $ wire to the deserialiser", "Cw_dbo db_o 0 10f",
+        "Cw_rbe rqb_e 0 10f $ wire to the scan mux", "Cw_rbo rqb_o 0 10f",
+        "Cw_ebe eb_e 0 10f", "Cw_ebo eb_o 0 10f",
+        "Xpi_d ckip ckin ckqp ckqn " + " ".join(f"pdc{j}" for j in range(16)) + " pdsi pdsq pid_p pid_n ib_pi0 vdd 0 rx_pi",
+        "Xpi_e ckip ckin ckqp ckqn " + " ".join(f"pec{j}" for j in range(16)) + " pesi pesq pie_p pie_n ib_pi1 vdd 0 rx_pi",
+        "Xpi_r ckip ckin ckqp ckqn " + " ".join(f"prc{j}" for j in range(16)) + " prsi prsq pir_p pir_n ib_pi2 vdd 0 rx_pi",
+        "Xcb_d pid_p pid_n ckd ckdb ib_cb0 vdd 0 rx_clkbuf",
+        "Xcb_e pie_p pie_n cke ckeb ib_cb1 vdd 0 rx_clkbuf",
+        "Xcb_r pir_p pir_n ckr ckrb ib_cb2 vdd 0 rx_clkbuf",
+        "Cw_ckd ckd 0 20f $ wire to two slicers, three deserialisers and the divider", "Cw_ckdb ckdb 0 20f",
+        "Cw_cke cke 0 10f", "Cw_ckeb ckeb 0 10f", "Cw_ckr ckr 0 10f", "Cw_ckrb ckrb 0 10f",
+        "Xld_e cke ckeb 0 rx_ckload", "Xld_r ckr ckrb 0 rx_ckload",
+        "Vrswap rswap 0 dc 0",
+        "Xmux rqb_e rqb_o rswap rm_e rm_o vdd 0 rx_scanmux",
+        "Cw_rme rm_e 0 3f", "Cw_rmo rm_o 0 3f",
+        "Xdes_d db_e db_o ckd ckdb ck4 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd 0 rx_deser",
+        "Xdes_r rm_e rm_o ckd ckdb ck4 qr0 qr1 qr2 qr3 qr4 qr5 qr6 qr7 "
+        "r_t2e r_t2eb r_t3e r_t3eb r_t2o r_t2ob r_t3o r_t3ob vdd 0 rx_deser",
+        "Xdes_e eb_o eb_e ckd ckdb ck4 qe0 qe1 qe2 qe3 qe4 qe5 qe6 qe7 "
+        "e_t2e e_t2eb e_t3e e_t3eb e_t2o e_t2ob e_t3o e_t3ob vdd 0 rx_deser",
+        "Cw_t2e t2e 0 15f $ wire to the even summer", "Cw_t2eb t2eb 0 15f", "Cw_t3e t3e 0 15f", "Cw_t3eb t3eb 0 15f",
+        "Cw_t2o t2o 0 15f $ wire to the odd summer", "Cw_t2ob t2ob 0 15f", "Cw_t3o t3o 0 15f", "Cw_t3ob t3ob 0 15f",
+        "Cw_ck4 ck4 0 15f $ wire to three deserialisers and the pin",
+        "Xdiv ckd vdd ck4 ck8 vdd 0 rx_clkdiv",
+        supplies(), pin_sources(pins), clock_text,
+    ]
+    control = ["optran 1 0 0 1n 200n 0", f"tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p",
+               f"wrdata {out_file} v(ckd) v(ckdb) v(cke) v(ckeb) v(ckr) v(ckrb)"]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_points, bit, upper_ps, lower_ps,
-                upper_trials=5, lower_trials=5):
-    """The error slicers into the error deserialiser, their clock phi after the data clock; phi bisected
-    for the latest and the earliest error sample whose decision the first rank still retimes right.
+# Error retiming searches: name, rswap, (passing, failing) error-clock offset in ps, trials. The
+# scanner reaches about -470 to +470 ps and takes rswap low up to 0 and high from +20 ps. The
+# windows' ends lie 70 to 480 ps outside that (tt and ss_cold), so brackets of 150 to 250 ps
+# place them well enough for the model.
+RETIME_SEARCHES = (("plain upper", 0, (-100.0, 500.0), 2), ("plain lower", 0, (-400.0, -1250.0), 2),
+                   ("swapped upper", 1, (300.0, 1300.0), 2), ("swapped lower", 1, (100.0, -700.0), 2))
+
+
+def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_points, bit, searches=RETIME_SEARCHES):
+    """The error slicers into the error deserialiser through rx_scanmux, as in the lane, their clock
+    phi after the data clock; phi bisected for the latest and the earliest error sample whose
+    decision the first rank still retimes right, with rswap low and high.
 
     The even error slicer's input changes from +0.5 to -0.5 mV a side before its sample of bit `bit`
-    and the odd one's the other way one bit later, so both edges of the decision are tried. A bit is
-    retimed right when the first rank holds the earlier decision 200 ps before the retiming edge that
-    belongs to it (the opposite data-clock edge one UI after the data sample of that bit) and the new
+    and the odd one's the other way one bit later, so both edges of the decision are tried. With
+    rswap low a bit is retimed on the opposite data-clock edge one UI after its data sample, with
+    rswap high on the same-polarity edge two UI after it, through the other half's first rank. It
+    is retimed right when that rank holds the earlier decision 200 ps before the edge and the new
     one 400 ps after it. error_clock_points is the I clock's PWL for one line, (time_ps, volts); the
-    error clock and the inputs are that waveform moved by shift = phi + one period, so that phi may be
-    negative, and each trial moves them by alter. upper_ps and lower_ps give (passing phi, failing phi)
-    for each search. Prints "retime SEARCH PHI ACTUAL RIGHT" a trial, in seconds.
+    error clock and the inputs are that waveform moved by shift = phi + one period, so that phi may
+    be negative, and each trial moves them by alter. searches holds (name, rswap, (passing phi,
+    failing phi), trials). Prints "retime NAME PHI ACTUAL RIGHT" a trial, in seconds.
     """
     period = CLOCK_PERIOD_PS
     first_sample = bench_rise_ps + (bit - 1) * period
@@ -592,9 +637,11 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
         "Xtrim 0 0 0 0 0 0 0 trp trn ib_dac vdd 0 rx_trimdac",
         "Xsl_re rinp rinn trp trn ckr rq_e rqb_e rb_e rbb_e vdd 0 rx_slicer",
         "Xsl_ro rinp_o rinn_o trp trn ckrb rq_o rqb_o rb_o rbb_o vdd 0 rx_slicer",
-        "Cw_rqe rq_e 0 15f", "Cw_rqbe rqb_e 0 15f", "Cw_rqo rq_o 0 15f", "Cw_rqbo rqb_o 0 15f",
-        "Cw_rbe rb_e 0 10f $ wire to the deserialiser", "Cw_rbo rb_o 0 10f",
-        "Xdes rb_e rb_o ckd ckdb 0 q0 q1 q2 q3 q4 q5 q6 q7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd 0 rx_deser",
+        "Cw_rqbe rqb_e 0 10f $ wire to the scan mux", "Cw_rqbo rqb_o 0 10f",
+        "Vrswap rswap 0 dc 0",
+        "Xmux rqb_e rqb_o rswap rm_e rm_o vdd 0 rx_scanmux",
+        "Cw_rme rm_e 0 3f $ wire, the mux sits at the deserialiser", "Cw_rmo rm_o 0 3f",
+        "Xdes rm_e rm_o ckd ckdb 0 q0 q1 q2 q3 q4 q5 q6 q7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd 0 rx_deser",
         f"Vdinp dinp 0 dc {input_cm:.6f}", f"Vdinn dinn 0 dc {input_cm:.6f}",
         "Rrp ckrp_s ckrp 50", "Rrn ckrn_s ckrn 50",
         f"Rep rinp_s rinp {SUMMER_OHM}", f"Ren rinn_s rinn {SUMMER_OHM}",
@@ -616,7 +663,6 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
     }
     control = ["setplot const"]
     for index, (source, points) in enumerate(waveforms.items()):
-        name = source.split()[0]
         flat = []
         for t, v in points:
             flat += [f"{t * 1e-12:.6e}", f"{v:.6f}"]
@@ -628,31 +674,38 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
 
     data_edge = bench_rise_ps + bit * period + 100
     half = vdd / 2
-    stop = bench_rise_ps + (bit + 1) * period + 1000
-    for search, (passing, failing), trials in (("upper", upper_ps, upper_trials),
-                                               ("lower", lower_ps, lower_trials)):
-        control += ["setplot const", f"let pass = {passing * 1e-12:.4e}", f"let fail = {failing * 1e-12:.4e}",
+    for name, rswap, (passing, failing), trials in searches:
+        # the swapped odd bit is retimed half a period later
+        stop = bench_rise_ps + (bit + 1) * period + 1000 + (period / 2 + 100 if rswap else 0)
+        control += ["setplot const", f"alter Vrswap dc = {vdd if rswap else 0:g}",
+                    f"let pass = {passing * 1e-12:.4e}", f"let fail = {failing * 1e-12:.4e}",
                     f"repeat {trials}", "setplot const", "let phi = (pass + fail) / 2",
                     f"let shift = phi + {period * 1e-12:.4e}"]
         for index, source in enumerate(waveforms):
-            name = source.split()[0].lower()
-            control += [f"let moved = base{index} + shift * mask{index}", f"alter @{name}[pwl] = moved"]
+            name_ = source.split()[0].lower()
+            control += [f"let moved = base{index} + shift * mask{index}", f"alter @{name_}[pwl] = moved"]
+        # de is the data sample of the even bit, ce and co the opposite and same-polarity edges after it
         control += [f"tran {2 * TRAN_STEP_PS}p {stop:.0f}p",
                     f"meas tran de when v(ckd)={half:g} rise=1 from={data_edge:.0f}p",
                     "let after = de + 1e-12",
                     f"meas tran ce when v(ckdb)={half:g} rise=1 from=$&after",
                     "let after = ce + 1e-12",
                     f"meas tran co when v(ckd)={half:g} rise=1 from=$&after",
+                    "let after = co + 1e-12",
+                    f"meas tran cf when v(ckdb)={half:g} rise=1 from=$&after",
                     "let after = de + phi - 3e-10",
-                    f"meas tran re when v(ckr)={half:g} rise=1 from=$&after",
-                    "let at = ce - 2e-10", "meas tran e_before find v(t2e) at=$&at",
-                    "let at = ce + 4e-10", "meas tran e_after find v(t2e) at=$&at",
-                    "let at = co - 2e-10", "meas tran o_before find v(t2o) at=$&at",
-                    "let at = co + 4e-10", "meas tran o_after find v(t2o) at=$&at",
+                    f"meas tran re when v(ckr)={half:g} rise=1 from=$&after"]
+        # plain: the even decision on t2e at ce, the odd on t2o at co; swapped: the even on t2o at
+        # co, the odd on t2e at cf
+        even, odd = (("t2e", "ce"), ("t2o", "co")) if not rswap else (("t2o", "co"), ("t2e", "cf"))
+        control += [f"let at = {even[1]} - 2e-10", f"meas tran e_before find v({even[0]}) at=$&at",
+                    f"let at = {even[1]} + 4e-10", f"meas tran e_after find v({even[0]}) at=$&at",
+                    f"let at = {odd[1]} - 2e-10", f"meas tran o_before find v({odd[0]}) at=$&at",
+                    f"let at = {odd[1]} + 4e-10", f"meas tran o_after find v({odd[0]}) at=$&at",
                     f"let right = (e_before gt {half:g}) * (e_after lt {half:g}) * (o_before lt {half:g})"
                     f" * (o_after gt {half:g})",
                     "let actual = re - de"]
-        control += echo(f"retime {search}", "phi", "actual", "right")
+        control += echo(f"retime {name}", "phi", "actual", "right")
         control += ['set right_s = "$&right"', "destroy", "setplot const", "let right = $right_s",
                     "if right > 0.5", "let pass = phi", "else", "let fail = phi", "end", "end"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"

@@ -116,6 +116,76 @@ def test_trim_garbled_rows_fail(rows):
         blocks.trim_thresholds(rows, 1)
 
 
+# thresholds at whole codes, and the dLev row's arithmetic
+
+def test_thresholds_at_the_codes_loaded():
+    assert blocks.thresholds_at(trim_rows([146.1, 136.8]), 2) == pytest.approx([146.1, 136.8])
+    assert blocks.thresholds_at(trim_rows([136.8, 146.1])[::-1], 2) == pytest.approx([136.8, 146.1])
+
+
+@pytest.mark.parametrize("rows", [
+    trim_rows([146.1]),
+    trim_rows([146.1, 249.97]),
+    trim_rows([-249.97, 136.8]),
+    trim_rows([146.1, 136.8], point=1),
+    [[0, 0, 0.15, 0.14], [0, 1, 0.13, 0.14]],
+])
+def test_thresholds_garbled_or_at_the_end_fail(rows):
+    with pytest.raises(SpiceError):
+        blocks.thresholds_at(rows, 2)
+
+
+class LineTrim:
+    """The model's side of the dLev row: a straight trim table through its own offset."""
+
+    def __init__(self, mv_per_code, offset_mv=0.0):
+        self.mv_per_code = mv_per_code
+        self.offset_mv = np.array([0.0, 0.0, offset_mv, -offset_mv, 0.0, 0.0])
+
+    def trim_threshold_mv(self, code):
+        return self.mv_per_code * np.asarray(code, dtype=float)
+
+
+def test_threshold_error_in_steps():
+    steps, model_mv, step = blocks.threshold_error_steps(LineTrim(4.6), 2, 32, 146.1)
+    assert (model_mv, step) == pytest.approx((147.2, 4.6))
+    assert steps == pytest.approx(1.1 / 4.6)
+    # the model's offset counts, with its own sign for each slicer
+    assert blocks.threshold_error_steps(LineTrim(4.6, 3.0), 3, 30, 137.0)[0] == pytest.approx(2.0 / 4.6)
+    assert blocks.threshold_error_steps(LineTrim(4.6, 3.0), 2, 30, 137.0)[0] == pytest.approx(4.0 / 4.6)
+    # a DAC of the wrong sign is about twice its threshold away
+    assert blocks.threshold_error_steps(LineTrim(4.6), 2, 32, -147.2)[0] == pytest.approx(64.0)
+    # a step of 2.3 mV doubles the error
+    assert blocks.threshold_error_steps(LineTrim(2.3), 2, 32, 73.6 + 2.3)[0] == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        blocks.threshold_error_steps(LineTrim(0.0), 2, 32, 0.0)
+
+
+# ngspice logs
+
+RECOVERED_OP = """Note: Starting source stepping
+Warning: singular matrix:  check node xlane.cke
+
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_singular_matrix_before_a_transient_operating_point_is_no_fault():
+    assert blocks.log_trouble(RECOVERED_OP) == []
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: singular matrix:  check node xlane.cke\nWarning: source stepping failed\n",
+    "Note: Transient op finished successfully\nWarning: singular matrix:  check node a\n",
+    RECOVERED_OP + "Error: timestep too small\n",
+    RECOVERED_OP.replace("finished successfully", "failed"),
+])
+def test_unrecovered_or_other_faults_fail(log):
+    assert blocks.log_trouble(log)
+
+
 # trim DAC settling
 
 def test_settling_time_constant_of_an_exponential():
@@ -246,6 +316,24 @@ def test_pi_table_missing_edge_fails():
     rises, falls, changes, stop = pi_edges(delays)
     with pytest.raises(SpiceError, match="code 20"):
         blocks.pi_table(np.delete(rises, 23), falls, changes, stop, 50.0)
+
+
+def test_pi_codes_between_the_measured_ones():
+    codes = np.arange(0, 64, 2)
+    step = blocks.PERIOD / 64
+    # an error that is a cubic within each quadrant, turning at the quadrant's ends, is exact
+    within = np.arange(64) % 16
+    error = 0.004 * within * (within - 16) * (within - 7)
+    delays = 480.0 + np.arange(64) * step + error
+    assert blocks.pi_codes_between(codes, delays[codes]) == pytest.approx(delays, abs=1e-9)
+    # a table that wraps past the period carries on
+    assert blocks.pi_codes_between(codes, delays[codes] + 900.0)[63] == pytest.approx(delays[63] + 900.0)
+
+
+@pytest.mark.parametrize("codes", [np.arange(0, 64, 4), np.arange(1, 64, 2), np.arange(0, 62, 2)])
+def test_pi_codes_between_refuses_other_codes(codes):
+    with pytest.raises(ValueError):
+        blocks.pi_codes_between(codes, 500.0 + codes * 19.5)
 
 
 # clocks

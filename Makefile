@@ -9,7 +9,7 @@ CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 CROSSED_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv retime
 JOBS ?= 3
 
-.PHONY: setup lane blocks model logic synth plots test crossed
+.PHONY: setup lane blocks model modeltests logic synth plots test crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -33,8 +33,14 @@ crossed:
 	  grep -E '^(row |[a-z0-9_]+ [a-z0-9_]+: )' build/crossed.log > build/crossed/summary.txt; \
 	  cat build/crossed/summary.txt; exit $$status
 
+# the model bench at one corner: block measurements, drift run and eye scan, through signoff
 model:
-	$(PYTHON) -m pytest -q tests/test_channel.py tests/test_model.py
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# the model's unit tests
+modeltests:
+	$(PYTHON) -m pytest -q tests/test_channel.py tests/test_model.py tests/test_drift.py tests/test_contour.py \
+	  tests/test_modelbench.py
 
 # the logic bench around the model, with its reset test
 logic:

@@ -1,7 +1,13 @@
 #!/usr/bin/env python3
-"""Lane bench: measure the blocks at the corner, train the logic on the model, then run PRBS7 through the transistor lane."""
+"""Lane and model benches: the blocks measured at the corner, then the transistor lane or the model's runs.
+
+Without an argument it is the lane bench, which trains the logic on the model and runs PRBS7 through
+the transistor lane. With the argument "model" it is the model bench, which runs the logic through
+the drift run and the eye scan on the model built from the same measurements.
+"""
 
 import json
+import resource
 import sys
 import time
 from pathlib import Path
@@ -15,10 +21,12 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import blocks as block_measurements  # noqa: E402
 import lanedecks as decks  # noqa: E402
+import modelbench  # noqa: E402
 import runner as logic_runner  # noqa: E402
 from blocks import Run, SpiceError  # noqa: E402
 from model import channel as channel_model  # noqa: E402
 from model import measure, plots, prbs, stimulus  # noqa: E402
+from model.drift import DriftModel  # noqa: E402
 from model.lane import Lane  # noqa: E402
 from model.measure import crossings  # noqa: E402
 
@@ -28,6 +36,9 @@ PRBS_SEED = 0x5A
 T0_PS = 2000.0
 POR_RELEASE_PS = 5000.0
 SETTLING_BITS = 60
+
+# bound on a trimmed slicer's drift over the supply and temperature grid, the slicer_drift row
+SLICER_DRIFT_MV = 8.0
 
 
 def clock_text():
@@ -48,16 +59,39 @@ def lane_run(run, codes, clocks, bits):
     return t * 1e12, v
 
 
-def main():
+def main(mode):
     run = Run()
-    started = time.process_time()
-    clocks, clock_rise = clock_text()
-    print(f"lane: corner {run.corner}, {run.vdd} V, {run.temp} C; measuring the blocks")
-
+    print(f"{mode}: corner {run.corner}, {run.vdd} V, {run.temp} C; measuring the blocks")
     blocks = block_measurements.measure_blocks(run, T0_PS)
     (run.dir / "blocks.json").write_text(json.dumps(blocks, indent=1))
-    block_measurements.report(blocks)
+    block_measurements.report(blocks, mode)
+    if mode == "model":
+        model_bench(run, blocks)
+    else:
+        lane_bench(run, blocks)
+    print(f"cpu_s = {bench_cpu():.1f}")
 
+
+def bench_cpu():
+    """CPU seconds of this process and every simulator it has run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def model_bench(run, blocks):
+    lane = Lane.from_blocks(blocks, channel_model.load())
+    drift = DriftModel(blocks, offsets_mv=modelbench.OFFSETS_MV, mismatch_mv=SLICER_DRIFT_MV)
+    decks_cpu = sum(run.cpu.values())
+    try:
+        modelbench.run(lane, run.dir / "model", drift=drift)
+    finally:
+        print(f"model: CPU s: block decks {decks_cpu:.0f}, whole bench {bench_cpu():.0f}")
+
+
+def lane_bench(run, blocks):
+    started = time.process_time()
+    clocks, _ = clock_text()
     lane = Lane.from_blocks(blocks, channel_model.load())
     codes, record = logic_runner.train(blocks, run.dir / "logic", seed=1, trace=True)
     print(f"lane: codes that rx_logic found on the model ({record['cpu_s']:.1f} CPU s, tracking from word "
@@ -67,6 +101,7 @@ def main():
     print(f"training_cpu_s = {record['cpu_s']:.1f}")
     plots.training_plot(run.dir / "training.png", record["trace"],
                         f"rx_logic training on the model, {run.corner} (benches/lane.py)")
+    dlev_check(run, blocks, lane, codes)
 
     bits = prbs.prbs7(LANE_BITS, PRBS_SEED)
     offsets = dict(zip(decks.SLICERS, codes.offsets))
@@ -79,6 +114,20 @@ def main():
     lane_cpu = sum(run.cpu.values()) - cpu_before
     report(run, lane, codes, bits, t, v, lane_cpu)
     print(f"lane: bench CPU {time.process_time() - started + sum(run.cpu.values()):.0f} s")
+
+
+def dlev_check(run, blocks, lane, codes):
+    """The error slicers' thresholds at the whole codes that the lane loads (own trim plus dLev),
+    transistors behind their trim DACs against the model at the same codes (R20)."""
+    whole = [int(np.clip(trim + codes.dlev, -63, 63)) for trim in codes.offsets[2:4]]
+    measured = block_measurements.measure_thresholds(run, whole, blocks["grid"]["points"][0]["summer_cm"], "dlev")
+    errors = []
+    for half, (code, circuit_mv) in enumerate(zip(whole, measured)):
+        steps, model_mv, step = block_measurements.threshold_error_steps(lane, 2 + half, code, circuit_mv)
+        errors.append(steps)
+        print(f"lane: error slicer {'even' if half == 0 else 'odd'} at code {code:+d}: {circuit_mv:.2f} mV "
+              f"(schematic) against {model_mv:.2f} mV (model), {steps:.2f} steps of {step:.2f} mV")
+    print(f"dlev_error_steps = {max(errors):.2f}")
 
 
 def report(run, lane, codes, bits, t, v, lane_cpu):
@@ -177,8 +226,12 @@ def report(run, lane, codes, bits, t, v, lane_cpu):
 
 
 if __name__ == "__main__":
+    chosen = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if chosen not in ("lane", "model"):
+        print(f"lane: unknown bench {chosen!r}; give none for the lane bench or 'model'", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
-    except (SpiceError, ValueError, logic_runner.CaseError) as failure:
-        print(f"lane: FAILED: {failure}", file=sys.stderr)
+        main(chosen)
+    except (SpiceError, ValueError, KeyError, OSError, logic_runner.CaseError) as failure:
+        print(f"{chosen}: FAILED: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -33,9 +33,6 @@ rate, so after it the run holds for ten times the words that each loop needs to 
 step's change. Neither part is shorter than 1024 words (two midpoint decisions). For example a
 data slicer whose trim code moves by one over the ramp needs 5120 words, and 7 gain codes (5.6 dB
 at 0.8 dB a code) need 1190, so the midpoint loop sets the length.
-
-Until the drift model is there, StandInDrift below holds the corner's lane at fixed parameters
-through the whole run, so every change is zero and both parts get the 1024-word floor.
 """
 
 import copy
@@ -60,9 +57,8 @@ for entry in (ROOT, ROOT / "logic" / "tb", ROOT / "benches"):
         sys.path.insert(0, str(entry))
 
 import runner  # noqa: E402
-from logicbench import ModelPlant  # noqa: E402
 from model import contour  # noqa: E402
-from model.lane import UI_PS, wrap  # noqa: E402
+from model.lane import UI_PS  # noqa: E402
 
 BLOCKS = ROOT / "tests" / "cases" / "blocks_tt.json"
 
@@ -76,7 +72,6 @@ START_WORDS = 6144
 SETTLE_WORDS = 512
 MIN_PART_WORDS = 1024
 OPENING_WORDS = 8
-OPENING_TILE_PS = 80.0
 SEARCH_POINTS = 8
 MAX_SCAN_POINTS = 32
 SCAN_BITS = 20000
@@ -89,9 +84,13 @@ WIDTH_BER = 1e-15
 # slicer bench measured before trim, so that every slicer has to be trimmed.
 OFFSETS_MV = [23.0, -17.5, 31.2, -8.4, 12.7, -26.3]
 
+# bound on a trimmed slicer's drift over the supply and temperature grid, the slicer_drift row
+SLICER_DRIFT_MV = 8.0
+
 # loop defaults of rx_logic, which the drift session reads back from the registers
 LIMITS = {"gain_limit": 32, "tap_limit": 32, "offset_limit": 512, "track_shift": 2,
           "frame_words": 256, "cdr_gains": 1024 | 2 << 16}
+# words the logic blanks after a threshold change, and the scanner after reaching a point's offset
 BLANK_WORDS = 16
 WORD_BITS = 16
 
@@ -159,65 +158,6 @@ def schedule_for(changes, rates):
     return {"settle_words": SETTLE_WORDS, "ramp_words": words("ramp"), "hold_words": words("step")}
 
 
-class StandInDrift:
-    """Stand-in for the drift model: the corner's lane at its own supply and temperature for the
-    whole run. It lets the drift run and its figures work end to end, and proves no drift."""
-
-    def __init__(self, lane):
-        self.lane = lane
-
-    def points(self):
-        return {"train": self.lane, "ramped": self.lane, "stepped": self.lane}
-
-    def plant(self, schedule, bits, ppm, noise_mv, jitter_ps, seed):
-        return StandInPlant(self.lane, bits, ppm=ppm, noise_mv=noise_mv, jitter_ps=jitter_ps, seed=seed)
-
-
-class StandInPlant(ModelPlant):
-    """The sample path at fixed parameters, with the slip count and the estimated opening that
-    the drift run reads."""
-
-    def __init__(self, lane, bits, **options):
-        super().__init__(lane, bits, **options)
-        self.slips = 0
-        self.slip_index = None
-        self.phase_ps = None
-        self.curves = {}
-
-    def start_path(self):
-        """The path starts here; at fixed parameters nothing changes."""
-
-    def word(self, codes, error_codes):
-        out = super().word(codes, error_codes)
-        # a sample that lands a whole UI away from where it was is a bit read twice or skipped
-        index = np.round(out["phase_ps"] / UI_PS).astype(int)
-        previous = index[0] if self.slip_index is None else self.slip_index
-        self.slips += int(np.sum(np.abs(np.diff(np.concatenate(([previous], index))))))
-        self.slip_index = int(index[-1])
-        self.phase_ps = float(wrap(out["phase_ps"][-1], UI_PS))
-        return out
-
-    def opening_mv(self, codes):
-        """Opening at 1e-12 of the statistical eye at the present data phase, less twice the
-        larger residual offset of the two data slicers."""
-        phase = self.phase_ps if self.phase_ps is not None else self.lane.sample_phase(codes.pi_data)
-        phase = float(wrap(phase, UI_PS))
-
-        # the eye is worked out in 80 ps tiles of phase for each gain and tap setting, so a CDR
-        # that wanders over the whole UI costs a bounded number of tiles
-        tile = int(np.floor(phase / OPENING_TILE_PS))
-        key = (codes.gain, codes.taps, tile)
-        if key not in self.curves:
-            phases = tile * OPENING_TILE_PS + np.arange(0.0, OPENING_TILE_PS + 1.0, 5.0)
-            eye = self.lane.statistical_eye(codes, phases, noise_mv=self.path.noise_mv,
-                                            jitter_ps=self.path.jitter_ps, bers=(OPENING_BER,),
-                                            step_ps=2.5)
-            self.curves[key] = (phases, eye.opening_mv[OPENING_BER])
-        residual = [self.lane.offset_mv[half] + contour.trim_shift_mv(self.lane, codes.offsets[half])
-                    for half in (0, 1)]
-        return float(np.interp(phase, *self.curves[key]) - 2 * max(abs(value) for value in residual))
-
-
 async def find_edge(probe, start, outward, low, high, points=SEARCH_POINTS):
     """Edge on whole codes along one direction, searched from a predicted inside code.
 
@@ -283,25 +223,20 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(lane, folder, drift=None, offsets_mv=OFFSETS_MV):
+def run(lane, folder, drift, offsets_mv=OFFSETS_MV):
     """Drift run and eye scan of the logic on a corner's model; prints the figures and returns them.
 
     lane is the corner's model.lane.Lane, given the slicer offsets offsets_mv unless that is None.
-    drift is the drift model: an object with points() (the lanes at "train", "ramped" and
-    "stepped") and plant(schedule, bits, ppm, noise_mv, jitter_ps, seed), which gives the drift
-    plant (word, start_path, opening_mv and slips, as StandInPlant has them). It is pickled into
-    folder for the simulator's Python, so it must be importable there. Without it the stand-in
-    runs. Raises runner.CaseError when a session cannot run, after printing what it has.
+    drift is the drift model (model.drift.DriftModel): points() gives the lanes at "train",
+    "ramped" and "stepped", and plant(schedule, bits, ppm, noise_mv, jitter_ps, seed) the drift
+    plant, with word, start_path, opening_mv and slips. It is pickled into folder for the
+    simulator's Python, so it must be importable there. Raises runner.CaseError when a session
+    cannot run, after printing what it has.
     """
     started, children = time.process_time(), children_cpu()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     lane = with_offsets(lane, offsets_mv)
-    stand_in = drift is None
-    if stand_in and (ROOT / "model" / "drift.py").exists():
-        raise ValueError("model/drift.py is there, so the drift run must be given its drift model "
-                         "rather than the stand-in")
-    drift = StandInDrift(lane) if stand_in else drift
     cpu = {}
 
     # run length from the path
@@ -310,8 +245,8 @@ def run(lane, folder, drift=None, offsets_mv=OFFSETS_MV):
     changes = changes_along(drift.points())
     schedule = schedule_for(changes, rates)
     cpu["run length"] = time.process_time() - clock
-    plant_name = "stand-in at fixed parameters (StandInDrift)" if stand_in else type(drift).__name__
-    print(f"model: drift plant: {plant_name}")
+    print(f"model: drift plant: {type(drift).__name__}, slicer drift bound "
+          f"{getattr(drift, 'mismatch_mv', 0.0):g} mV")
     for part in ("ramp", "step"):
         print(f"model: code changes over the {part}: " + ", ".join(
             f"{loop} {change:g} (at most {rates[loop]:.4g} a word)"
@@ -320,7 +255,7 @@ def run(lane, folder, drift=None, offsets_mv=OFFSETS_MV):
           f"words of temperature ramp, supply step, {schedule['hold_words']} words held")
 
     (folder / "lane.pickle").write_bytes(pickle.dumps(lane))
-    (folder / "drift.pickle").write_bytes(pickle.dumps(None if stand_in else drift))
+    (folder / "drift.pickle").write_bytes(pickle.dumps(drift))
     common = {"lane": str(folder / "lane.pickle"), "drift": str(folder / "drift.pickle"),
               "noise_mv": NOISE_MV, "jitter_ps": JITTER_PS, "seed": SEED, "start_words": START_WORDS}
 
@@ -335,9 +270,12 @@ def run(lane, folder, drift=None, offsets_mv=OFFSETS_MV):
             "range": SCAN_RANGE, "ber": contour.SCAN_BER},
             runner=simulation, module="modelcases", paths=[ROOT / "benches"])
         cpu["scan session"] = scan["cpu_s"]
+        cpu["of which model path"] = scan.get("model_cpu_s", float("nan"))
         if "error" in scan:
             raise runner.CaseError(f"scan session: {scan['error']}")
-        figures.update(report_scan(scan))
+        clock = time.process_time()
+        figures.update(report_scan(scan, lane))
+        cpu["scan prediction"] = time.process_time() - clock
         clock = time.process_time()
         figures["eye_width_1e15_ui"] = eye_width(lane, scan["codes"])
         cpu["eye width"] = time.process_time() - clock
@@ -349,6 +287,9 @@ def run(lane, folder, drift=None, offsets_mv=OFFSETS_MV):
             **common, "ppm": DRIFT_PPM, "schedule": schedule, "opening_words": OPENING_WORDS},
             runner=simulation, module="modelcases", paths=[ROOT / "benches"])
         cpu["drift session"] = run_drift["cpu_s"]
+        cpu["of which drift plant"] = run_drift.get("model_cpu_s", float("nan"))
+        cpu[f"and its openings ({run_drift.get('opening_eyes', 0)} eyes)"] = run_drift.get("opening_cpu_s",
+                                                                                       float("nan"))
         if "error" in run_drift:
             raise runner.CaseError(f"drift session: {run_drift['error']}")
         figures.update(report_drift(run_drift))
@@ -363,8 +304,7 @@ def run(lane, folder, drift=None, offsets_mv=OFFSETS_MV):
         print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.3f}")
     total = time.process_time() - started + children_cpu() - children
     print("model: CPU s: " + ", ".join(f"{part} {seconds:.1f}" for part, seconds in cpu.items())
-          + f", whole bench {total:.1f}")
-    print(f"cpu_s = {total:.1f}")
+          + f", drift run and scan {total:.1f}")
     if failures:
         raise runner.CaseError("; ".join(str(failure) for failure in failures))
     return figures
@@ -387,7 +327,50 @@ def eye_width(lane, found):
     return eye.width_ui(WIDTH_BER)
 
 
-def report_scan(scan):
+def counted_words(clock, first, phase, bits):
+    """Data PI codes of the words that a scan point counted. clock holds (data PI code, scan offset)
+    of every word; the point's words are those from first on whose error clock sat at the point's
+    offset, after the scanner's blanked words, for as many words as the count of one half's bits
+    takes."""
+    settled = [code for code, offset in clock[first:] if offset == phase][BLANK_WORDS:]
+    return settled[:-(-bits // (WORD_BITS // 2))]
+
+
+def words_at_codes(points):
+    """Counted words at each data PI code over the given scan points."""
+    total = {}
+    for point in points:
+        for code, count in point["data_codes"].items():
+            total[int(code)] = total.get(int(code), 0) + count
+    return total
+
+
+def predict_edges(lane, scan, ber=contour.SCAN_BER, span=SCAN_RANGE):
+    """Each scanned edge where the statistical eye puts it with the data clock spread over the PI
+    codes as it was while that edge's points were counted. Adds "predicted" and "predicted_found"
+    to each edge of the scan's record."""
+    codes = lane_codes({**scan["codes"], "pi_data": scan["trained_pi"]})
+    trims, centres = scan["trims"], scan["centre_codes"]
+    options = {"noise_mv": NOISE_MV, "jitter_ps": JITTER_PS}
+    for edge in scan["edges"]:
+        words_at = words_at_codes([scan["points"][number] for number in edge["point_numbers"]])
+        half = edge["half"]
+        if edge["kind"] == "phase":
+            inside = int(round(edge["measured"] - edge["outward"] / 2))
+            predicted = contour.wandering_phase_edge(lane, codes, words_at, half, trims[half], ber,
+                                                     centres[half], edge["outward"], inside, span, **options)
+        else:
+            eye = contour.wandering_scan_eye(lane, codes, [edge["phase"]], words_at, **options)
+            upper, lower, _ = contour.threshold_edges(eye, lane, half, trims[half], ber)
+            predicted = (upper if edge["kind"] == "upper" else lower)[0]
+        edge["predicted"] = predicted.position
+        edge["predicted_found"] = predicted.found
+        phases = np.repeat([lane.sample_phase(code) for code in words_at], list(words_at.values()))
+        edge["data_phase_ps"] = float(np.mean(phases))
+        edge["data_phase_rms_ps"] = float(np.std(phases))
+
+
+def report_scan(scan, lane):
     codes = scan["codes"]
     print(f"model: scan: trained at 0 ppm, gain {codes['gain']}, taps {codes['taps']}, trims "
           f"{codes['offsets']}, data PI {scan['trained_pi']}, fault flags "
@@ -396,18 +379,22 @@ def report_scan(scan):
         print(f"model: scan: the statistical eye has no contour at the trained codes "
               f"({scan['no_contour']}), so no point was scanned and no scan figure is printed")
         return {}
+    predict_edges(lane, scan)
     print(f"model: scan: data phase {scan['trained_phase_ps']:+.1f} ps from the cursor over the "
           f"{scan['trained_words']} words before the scan, {scan['scan_phase_ps']:+.1f} ps "
           f"({scan['scan_phase_rms_ps']:.1f} ps rms) while counting; phase edges at threshold "
           f"codes {scan['centre_codes']} (even, odd)")
-    print("model: scan: edge, half, at, predicted, measured, difference, points (code: mismatches/base)")
+    print("model: scan: edge, half, at, search start (trained phase), predicted (data clock as counted), "
+          "measured, difference, data phase while counted, points (code: mismatches/base)")
     for edge in scan["edges"]:
         where = f"offset {edge['phase']:+d}" if edge["kind"] != "phase" else "centre"
         points = " ".join(f"{point['code']:+d}:{point['mismatches']}/{point['base']}"
                           for point in edge["points"])
-        print(f"model: scan: {edge['kind']:5s} {edge['half']} {where:11s} {edge['predicted']:+6.1f} "
+        print(f"model: scan: {edge['kind']:5s} {edge['half']} {where:11s} {edge['start']:+6.1f} "
+              f"{edge['predicted']:+6.1f}{'' if edge['predicted_found'] else ' (bound)'} "
               f"{edge['measured']:+6.1f}{'' if edge['found'] else ' (bound)'} "
-              f"{abs(edge['measured'] - edge['predicted']):4.1f}  {points}")
+              f"{abs(edge['measured'] - edge['predicted']):4.1f}  "
+              f"{edge['data_phase_ps']:+.1f}/{edge['data_phase_rms_ps']:.1f} ps  {points}")
     counted = [point["counted"] for point in scan["points"]]
     print(f"model: scan: {len(counted)} points, {scan['words']} words in the session; gain, taps "
           f"and trims {'held' if scan['codes_held'] else 'MOVED'} while scanning; "
@@ -420,7 +407,7 @@ def report_scan(scan):
         edges = [edge for edge in scan["edges"] if edge["kind"] in kinds]
         worst, _ = contour.worst_difference([edge["measured"] for edge in edges],
                                             [edge["predicted"] for edge in edges])
-        if all(edge["found"] for edge in edges):
+        if all(edge["found"] and edge["predicted_found"] for edge in edges):
             figures[figure] = worst
         else:
             # a bound is the least the difference can be, so it can prove no pass
@@ -448,13 +435,19 @@ def report_drift(drift):
 
 def main():
     from model import channel as channel_model
+    from model.drift import DriftModel
     from model.lane import Lane
 
     blocks_file = Path(sys.argv[1]) if len(sys.argv) > 1 else BLOCKS
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "modelbench"))
     blocks = json.loads(blocks_file.read_text())
     print(f"model: blocks of {blocks.get('corner', 'an unnamed corner')} from {blocks_file}")
-    run(Lane.from_blocks(blocks, channel_model.load()), folder)
+    started, children = time.process_time(), children_cpu()
+    try:
+        run(Lane.from_blocks(blocks, channel_model.load()), folder,
+            DriftModel(blocks, offsets_mv=OFFSETS_MV, mismatch_mv=SLICER_DRIFT_MV))
+    finally:
+        print(f"cpu_s = {time.process_time() - started + children_cpu() - children:.1f}")
 
 
 if __name__ == "__main__":

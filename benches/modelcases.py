@@ -1,5 +1,6 @@
 """Cases of the model bench, each a cocotb test that runner.run_case starts with its parameters."""
 import pickle
+import time
 from pathlib import Path
 
 import cocotb
@@ -8,9 +9,11 @@ import numpy as np
 from cases import parameters, save
 from logicbench import CONTROL_DEFAULT, FREEZE, PRBS_CLEAR, STEPS, LogicBench, ModelPlant, signed
 from model import contour, prbs
+from model.drift import AGGRESSOR_SEED
 from model.lane import PI_CODES, UI_PS
 from modelbench import (ADAPTED, GAIN_RAILS, LIMITS, MAX_SCAN_POINTS, SEARCH_POINTS, TAP_RAIL,
-                        TRIM_RAIL, WORD_BITS, StandInDrift, choose_phases, find_edge, lane_codes)
+                        TRIM_RAIL, WORD_BITS, choose_phases, counted_words, find_edge, lane_codes,
+                        words_at_codes)
 
 TRACKING = STEPS.index("tracking")
 TRAINED_WORDS = 256
@@ -20,7 +23,21 @@ PRBS31 = 2 << 8
 def load(params):
     lane = pickle.loads(Path(params["lane"]).read_bytes())
     drift = pickle.loads(Path(params["drift"]).read_bytes())
-    return lane, drift or StandInDrift(lane)
+    return lane, drift
+
+
+class Timed:
+    """A plant whose words are timed, so the session can say what the model cost."""
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.cpu_s = 0.0
+
+    def word(self, codes, error_codes):
+        started = time.process_time()
+        out = self.plant.word(codes, error_codes)
+        self.cpu_s += time.process_time() - started
+        return out
 
 
 def far_end(words):
@@ -35,23 +52,27 @@ def circular_mean(phases_ps):
     return float(mean), float(np.sqrt(np.mean(spread ** 2)))
 
 
-def pi_recorder(bench):
-    """Data PI code of every word, from the wires."""
-    codes = []
-    bench.watchers.append(lambda word, wires: codes.append(wires.pi_data))
-    return codes
+def clock_recorder(bench):
+    """Data PI code and scan offset on the wires of every word, in the order the words ran."""
+    words = []
+
+    def watcher(word, wires):
+        offset = (wires.pi_error - wires.pi_data + PI_CODES // 2) % PI_CODES - PI_CODES // 2
+        words.append((wires.pi_data, offset))
+
+    bench.watchers.append(watcher)
+    return words
 
 
 class Scanner:
     """Scan points through the registers with the loops frozen, and the record of each."""
 
-    def __init__(self, bench, bits, ber, pi_codes):
+    def __init__(self, bench, bits, ber, clock):
         self.bench = bench
         self.bits = bits
         self.ber = ber
-        self.pi_codes = pi_codes
+        self.clock = clock
         self.points = []
-        self.counting = []
 
     async def point(self, phase, threshold, half, kind):
         first = self.bench.words
@@ -60,14 +81,14 @@ class Scanner:
         counted, ones = result["counted"], result["ones"]
         base = {"upper": ones, "lower": counted - ones, "phase": counted}[kind]
         rate = result["mismatches"] / base if base else float("inf")
+        codes = counted_words(self.clock, first, phase, self.bits)
         record = {"kind": kind, "phase": phase, "threshold": threshold, "half": half,
                   "mismatches": result["mismatches"], "counted": counted, "ones": ones,
                   "base": base, "rate": rate, "inside": rate <= self.ber,
-                  "state": result["state"], "words": self.bench.words - first}
+                  "state": result["state"], "words": self.bench.words - first,
+                  "data_codes": {int(code): int(n) for code, n in
+                                 zip(*np.unique(codes, return_counts=True))}}
         self.points.append(record)
-        # the data PI codes of the counted words, which end a few register reads before now
-        count_words = -(-self.bits // 8)
-        self.counting.extend(self.pi_codes[-count_words - 10:-10])
         return record
 
 
@@ -79,11 +100,13 @@ async def scan(dut):
     bits, ber = params["bits"], params["ber"]
     low, high = params["range"]
     plan_words = (MAX_SCAN_POINTS + 8) * (bits // 8 + 120)
-    bench = LogicBench(dut, ModelPlant(lane, far_end(params["start_words"] + plan_words), ppm=params["ppm"],
-                                       noise_mv=params["noise_mv"], jitter_ps=params["jitter_ps"],
-                                       seed=params["seed"]))
+    bits_sent = far_end(params["start_words"] + plan_words)
+    plant = Timed(ModelPlant(lane, bits_sent, ppm=params["ppm"], noise_mv=params["noise_mv"],
+                             jitter_ps=params["jitter_ps"], seed=params["seed"],
+                             aggressor_bits=prbs.prbs31(bits_sent.size, AGGRESSOR_SEED)))
+    bench = LogicBench(dut, plant)
     bench.start()
-    pi_codes = pi_recorder(bench)
+    clock = clock_recorder(bench)
     record = {"faults": [], "edges": [], "points": []}
 
     reached = await bench.start_up(params["start_words"])
@@ -100,7 +123,7 @@ async def scan(dut):
     found = await bench.read_codes()
     record["codes"] = found
     record["faults"] = await bench.faults()
-    trained = pi_codes[-TRAINED_WORDS:]
+    trained = [code for code, _ in clock[-TRAINED_WORDS:]]
     record["trained_pi"] = int(np.bincount(trained, minlength=PI_CODES).argmax())
     record["trained_phase_ps"], _ = circular_mean([lane.sample_phase(code) for code in trained])
     record["trained_words"] = len(trained)
@@ -108,6 +131,7 @@ async def scan(dut):
     trims = found["offsets"][2:4]
     centres = [contour.centre_code(lane, half, trims[half]) for half in (0, 1)]
     record["centre_codes"] = centres
+    record["trims"] = list(trims)
     eye = contour.scan_eye(lane, codes, list(range(low, high + 1)), record["trained_phase_ps"],
                            noise_mv=params["noise_mv"], jitter_ps=params["jitter_ps"])
     try:
@@ -128,7 +152,7 @@ async def scan(dut):
                           "upper_mv": contour.level_at(eye, i, ber), "rate_at_centre": zero_rates[int(offset)]}
                          for i, offset in enumerate(eye.offsets)]
 
-    scanner = Scanner(bench, bits, ber, pi_codes)
+    scanner = Scanner(bench, bits, ber, clock)
     searches = [("phase", 0, None, predicted_left)]
     for number, phase in enumerate(phases):
         half = number // 2 % 2
@@ -158,8 +182,9 @@ async def scan(dut):
                 return (await scanner.point(phase, code, half, kind))["inside"]
         measured = await find_edge(probe, start.inside, start.outward, *span, points=allowed)
         record["edges"].append({
-            "kind": kind, "half": half, "phase": phase, "predicted": start.position,
-            "measured": measured.position, "found": measured.found,
+            "kind": kind, "half": half, "phase": phase, "start": start.position,
+            "outward": start.outward, "measured": measured.position, "found": measured.found,
+            "point_numbers": list(range(first, len(scanner.points))),
             "points": [{"code": point["phase"] if kind == "phase" else point["threshold"],
                         "mismatches": point["mismatches"], "base": point["base"]}
                        for point in scanner.points[first:]]})
@@ -171,9 +196,11 @@ async def scan(dut):
     record["faults"] = await bench.faults()
     record["points"] = scanner.points
     record["words"] = bench.words
+    counting = words_at_codes(scanner.points)
     record["scan_phase_ps"], record["scan_phase_rms_ps"] = circular_mean(
-        [lane.sample_phase(code) for code in scanner.counting])
+        np.repeat([lane.sample_phase(code) for code in counting], list(counting.values())))
     record["wire_break_count"] = len(bench.breaks)
+    record["model_cpu_s"] = plant.cpu_s
     save(record)
 
 
@@ -213,9 +240,11 @@ async def drift(dut):
              + schedule["hold_words"] + 64)
     plant = model.plant(schedule, far_end(words), params["ppm"], params["noise_mv"],
                         params["jitter_ps"], params["seed"])
-    bench = LogicBench(dut, plant)
+    timed = Timed(plant)
+    bench = LogicBench(dut, timed)
     record = {"faults": []}
     rails = RailWatch()
+    opening_cpu = [0.0]
     openings = {"count": 0, "least": None}
     marks = {}
     trace = []
@@ -232,7 +261,9 @@ async def drift(dut):
             plant.start_path()
         if (word - marks["tracking"]) % params["opening_words"] == 0:
             codes, _ = wires.codes()
+            started = time.process_time()
             value = plant.opening_mv(codes)
+            opening_cpu[0] += time.process_time() - started
             openings["count"] += 1
             if openings["least"] is None or value < openings["least"]["mv"]:
                 openings["least"] = {"mv": value, "word": word, "gain": wires.gain,
@@ -276,5 +307,6 @@ async def drift(dut):
                    "slips": plant.slips - marks["slips"], "least_opening": openings["least"],
                    "openings": openings["count"], "rails": rails.rails,
                    "ranges": {name: list(span) for name, span in rails.ranges.items()},
-                   "trace": trace, "wire_break_count": len(bench.breaks)})
+                   "trace": trace, "wire_break_count": len(bench.breaks), "model_cpu_s": timed.cpu_s,
+                   "opening_cpu_s": opening_cpu[0], "opening_eyes": plant.opening_eyes()})
     save(record)

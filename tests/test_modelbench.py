@@ -3,6 +3,7 @@ import asyncio
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -135,3 +136,58 @@ def test_one_lane_along_the_whole_path_is_not_adapted(monkeypatch):
     monkeypatch.setattr(modelbench, "code_targets", lambda lane: pytest.fail("adapted"))
     changes = modelbench.changes_along({"train": "corner", "ramped": "corner", "stepped": "corner"})
     assert set(changes["ramp"].values()) == set(changes["step"].values()) == {0.0}
+
+
+# the words each scan point counted, and the edges predicted from them
+
+def test_counted_words_after_the_blank_at_the_points_offset():
+    clock = [(10, 0)] * 5 + [(11, -1), (11, -2), (12, -3)] + [(9 + k % 3, -3) for k in range(60)] + [(30, 0)] * 4
+    counted = modelbench.counted_words(clock, 5, -3, 200)
+    assert len(counted) == 25
+    assert counted == [9 + k % 3 for k in range(15, 40)]
+    # nothing from before the point's first word, nor from another offset
+    assert modelbench.counted_words(clock, 60, -3, 200) == []
+    assert modelbench.counted_words(clock, 0, 5, 200) == []
+
+
+def test_words_at_codes_adds_the_points():
+    points = [{"data_codes": {"10": 3, "11": 1}}, {"data_codes": {"11": 4, "63": 2}}]
+    assert modelbench.words_at_codes(points) == {10: 3, 11: 5, 63: 2}
+    assert modelbench.words_at_codes([]) == {}
+
+
+def test_predicted_edges_use_the_codes_as_counted():
+    from model import contour
+    from tests.test_contour import NOISE_MV, TriangleLane, WanderingLane
+
+    # the triangle eye, its data clock one code late for every code past 10
+    scan = {"codes": {"gain": 8, "taps": [0, 0, 0], "dlev": 32, "offsets": [0, 0, -2, 2, 0, 0]},
+            "trained_pi": 10, "trims": [-2, 2], "centre_codes": [1, 0],
+            "points": [{"data_codes": {"10": 500}}, {"data_codes": {"12": 1}}, {"data_codes": {"9": 2999}}],
+            "edges": [{"kind": "phase", "half": 0, "phase": None, "outward": -1, "measured": -12.5,
+                       "point_numbers": [0]},
+                      {"kind": "upper", "half": 0, "phase": 4, "outward": 1, "measured": 20.5,
+                       "point_numbers": [1, 2]}]}
+    original = modelbench.NOISE_MV, modelbench.JITTER_PS
+    modelbench.NOISE_MV, modelbench.JITTER_PS = NOISE_MV, 0.0
+    try:
+        modelbench.predict_edges(WanderingLane(), scan)
+    finally:
+        modelbench.NOISE_MV, modelbench.JITTER_PS = original
+
+    plain = TriangleLane()
+    eye = contour.scan_eye(plain, modelbench.lane_codes({**scan["codes"], "pi_data": 10}), list(range(-32, 32)),
+                           noise_mv=NOISE_MV, jitter_ps=0.0)
+    left, _, _ = contour.phase_edges(eye, plain, 0, -2, code=1)
+    assert scan["edges"][0]["predicted"] == left.position and scan["edges"][0]["predicted_found"]
+    # at offset 4 one word in 3000 sat at code 12 (two codes late) and the rest at code 9
+    codes = modelbench.lane_codes({**scan["codes"], "pi_data": 10})
+    late, early = (contour.scan_eye(plain, codes, [offset], noise_mv=NOISE_MV, jitter_ps=0.0) for offset in (6, 3))
+    thresholds = np.arange(-61, 66)
+    levels = contour.error_threshold_mv(plain, 0, -2, thresholds)
+    ones = (late.ones_below(0, levels) + 2999 * early.ones_below(0, levels)) / 3000
+    expected = contour.lattice_edge(thresholds, ones <= 1e-3, +1)
+    assert scan["edges"][1]["predicted"] == expected.position
+    alone = contour.lattice_edge(thresholds, late.ones_below(0, levels) <= 1e-3, +1)
+    assert alone.position != expected.position
+    assert scan["edges"][1]["data_phase_ps"] == pytest.approx((1 * 2 - 2999) / 3000 * 2 * 625.0 / 64)

@@ -65,6 +65,12 @@ BLOCKS = ROOT / "tests" / "cases" / "blocks_tt.json"
 NOISE_MV = 1.0
 JITTER_PS = 10.0
 SEED = 1
+
+# The far end's PRBS31 starts from this state, the first 32 bits of the fractional part of the
+# square root of 2. From the all-ones state the first million bits hold two to four times as many
+# runs of 12 or more as independent bits, which the statistical eye assumes, and an error sample
+# 12 codes before the data sample then mismatched eight times as often as the eye predicts.
+FAR_END_SEED = 0x6A09E667
 DRIFT_PPM = 100.0
 SCAN_PPM = 0.0
 # the sequencer's time-outs add up to 5696 words, so tracking comes within this however it goes
@@ -74,6 +80,8 @@ MIN_PART_WORDS = 1024
 OPENING_WORDS = 8
 SEARCH_POINTS = 8
 MAX_SCAN_POINTS = 32
+# points the statistical side may take to find an edge again; it costs no scan words
+REPLAY_POINTS = 64
 SCAN_BITS = 20000
 SCAN_PHASES = 9
 SCAN_RANGE = (-24, 24)
@@ -346,28 +354,52 @@ def words_at_codes(points):
 
 
 def predict_edges(lane, scan, ber=contour.SCAN_BER, span=SCAN_RANGE):
-    """Each scanned edge where the statistical eye puts it with the data clock spread over the PI
-    codes as it was while that edge's points were counted. Adds "predicted" and "predicted_found"
-    to each edge of the scan's record."""
+    """Each scanned edge where the statistical eye puts it under the conditions of the scan.
+
+    The statistical side searches each edge again from the same start and in the same way, each
+    point at its own code taking the data clock spread over the PI codes that the scan's point
+    there counted with (a point that the scan did not measure takes the spread of all the edge's
+    points). Adds "predicted", "predicted_found" and the data clock's mean and spread to each edge.
+    """
+    import asyncio
+    from dataclasses import replace
+
     codes = lane_codes({**scan["codes"], "pi_data": scan["trained_pi"]})
     trims, centres = scan["trims"], scan["centre_codes"]
-    options = {"noise_mv": NOISE_MV, "jitter_ps": JITTER_PS}
+    eyes = {}
+
+    def rate(kind, half, offset, threshold, words_at):
+        for code in words_at:
+            if (code, offset) not in eyes:
+                eyes[code, offset] = contour.scan_eye(lane, replace(codes, pi_data=code), [offset],
+                                                      lane.sample_phase(code), noise_mv=NOISE_MV,
+                                                      jitter_ps=JITTER_PS)
+        mixed = contour.WanderingScanEye([eyes[code, offset] for code in words_at], list(words_at.values()))
+        ones, zeros, both = mixed.rates(0, contour.error_threshold_mv(lane, half, trims[half], threshold))
+        return float({"upper": ones, "lower": zeros, "phase": both}[kind])
+
     for edge in scan["edges"]:
-        words_at = words_at_codes([scan["points"][number] for number in edge["point_numbers"]])
-        half = edge["half"]
-        if edge["kind"] == "phase":
-            inside = int(round(edge["measured"] - edge["outward"] / 2))
-            predicted = contour.wandering_phase_edge(lane, codes, words_at, half, trims[half], ber,
-                                                     centres[half], edge["outward"], inside, span, **options)
-        else:
-            eye = contour.wandering_scan_eye(lane, codes, [edge["phase"]], words_at, **options)
-            upper, lower, _ = contour.threshold_edges(eye, lane, half, trims[half], ber)
-            predicted = (upper if edge["kind"] == "upper" else lower)[0]
+        points = [scan["points"][number] for number in edge["point_numbers"]]
+        kind, half = edge["kind"], edge["half"]
+        pooled = words_at_codes(points)
+        own = {(point["phase"] if kind == "phase" else point["threshold"]): words_at_codes([point])
+               for point in points}
+
+        async def probe(code, kind=kind, half=half, edge=edge, own=own, pooled=pooled):
+            words_at = own.get(code, pooled)
+            if kind == "phase":
+                return rate(kind, half, code, centres[half], words_at) <= ber
+            return rate(kind, half, edge["phase"], code, words_at) <= ber
+
+        bounds = span if kind == "phase" else (-TRIM_RAIL - trims[half], TRIM_RAIL - trims[half])
+        start = int(round(edge["start"] - edge["outward"] / 2))
+        predicted = asyncio.run(find_edge(probe, start, edge["outward"], *bounds, points=REPLAY_POINTS))
         edge["predicted"] = predicted.position
         edge["predicted_found"] = predicted.found
-        phases = np.repeat([lane.sample_phase(code) for code in words_at], list(words_at.values()))
+        phases = np.repeat([lane.sample_phase(code) for code in pooled], list(pooled.values()))
         edge["data_phase_ps"] = float(np.mean(phases))
         edge["data_phase_rms_ps"] = float(np.std(phases))
+    return len(eyes)
 
 
 def report_scan(scan, lane):
@@ -379,11 +411,12 @@ def report_scan(scan, lane):
         print(f"model: scan: the statistical eye has no contour at the trained codes "
               f"({scan['no_contour']}), so no point was scanned and no scan figure is printed")
         return {}
-    predict_edges(lane, scan)
+    eyes = predict_edges(lane, scan)
     print(f"model: scan: data phase {scan['trained_phase_ps']:+.1f} ps from the cursor over the "
           f"{scan['trained_words']} words before the scan, {scan['scan_phase_ps']:+.1f} ps "
           f"({scan['scan_phase_rms_ps']:.1f} ps rms) while counting; phase edges at threshold "
           f"codes {scan['centre_codes']} (even, odd)")
+    print(f"model: scan: statistical side searched again with each point's own data clock ({eyes} eyes)")
     print("model: scan: edge, half, at, search start (trained phase), predicted (data clock as counted), "
           "measured, difference, data phase while counted, points (code: mismatches/base)")
     for edge in scan["edges"]:

@@ -12,7 +12,7 @@ from model import contour, prbs
 from model.drift import AGGRESSOR_SEED
 from model.lane import PI_CODES, UI_PS
 from modelbench import (ADAPTED, GAIN_RAILS, LIMITS, MAX_SCAN_POINTS, SEARCH_POINTS, TAP_RAIL,
-                        TRIM_RAIL, WORD_BITS, choose_phases, counted_words, find_edge, lane_codes,
+                        FAR_END_SEED, TRIM_RAIL, WORD_BITS, choose_phases, counted_words, find_edge, lane_codes,
                         words_at_codes)
 
 TRACKING = STEPS.index("tracking")
@@ -41,7 +41,7 @@ class Timed:
 
 
 def far_end(words):
-    return prbs.prbs31(WORD_BITS * (words + 64))
+    return prbs.prbs31(WORD_BITS * (words + 64), FAR_END_SEED)
 
 
 def circular_mean(phases_ps):

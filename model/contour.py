@@ -130,26 +130,6 @@ def scan_eye(lane, codes, offsets, data_phase_ps=None, noise_mv=1.0, jitter_ps=1
     return ScanEye(offsets, phases, float(data_phase_ps), quantiles)
 
 
-def wandering_scan_eye(lane, codes, offsets, words_at, noise_mv=1.0, jitter_ps=10.0, step_ps=2.5):
-    """Scan eye at the given offsets with the data clock spread over PI codes as words_at says
-    ({data PI code: words}). Each code's eye has the data sample at that code's own phase, the
-    error sample its offset after it and the taps' timing tied to it."""
-    from dataclasses import replace
-
-    shares = {int(code): count for code, count in words_at.items() if count > 0}
-    if not shares:
-        raise ValueError("no counted words to weight the data clock's codes with")
-    eyes, weights = [], []
-    for code, count in sorted(shares.items()):
-        if not 0 <= code < PI_CODES:
-            raise ValueError(f"data PI code {code} outside 0..{PI_CODES - 1}")
-        at_code = replace(codes, pi_data=code)
-        eyes.append(scan_eye(lane, at_code, offsets, lane.sample_phase(code), noise_mv=noise_mv,
-                             jitter_ps=jitter_ps, step_ps=step_ps))
-        weights.append(count)
-    return WanderingScanEye(eyes, weights)
-
-
 @dataclass
 class Edge:
     """One edge of the contour on the scanner's code lattice.
@@ -216,32 +196,6 @@ def phase_edges(eye, lane, half, trim, ber=SCAN_BER, code=0):
         right += 1
     return (Edge(int(offsets[left]), -1, left > 0), Edge(int(offsets[right]), +1, right < offsets.size - 1),
             dict(zip(eye.offsets.tolist(), rates.tolist())))
-
-
-def wandering_phase_edge(lane, codes, words_at, half, trim, ber, code, outward, around, span, width=4,
-                         **options):
-    """Phase edge along outward (-1 left, +1 right) at one threshold code with the data clock
-    spread as words_at says. The offsets within width of around are taken first, and the window
-    widens until the edge lies inside it or reaches the end of span (low, high), where the edge
-    is a bound."""
-    low, high = span
-    first, last = max(low, around - width), min(high, around + width)
-    while True:
-        eye = wandering_scan_eye(lane, codes, list(range(first, last + 1)), words_at, **options)
-        try:
-            left, right, _ = phase_edges(eye, lane, half, trim, ber, code)
-        except ValueError:
-            if first == low and last == high:
-                raise
-            first, last = max(low, first - width), min(high, last + width)
-            continue
-        edge = left if outward < 0 else right
-        if edge.found or (first == low if outward < 0 else last == high):
-            return Edge(edge.inside, outward, edge.found)
-        if outward < 0:
-            first = max(low, first - width)
-        else:
-            last = min(high, last + width)
 
 
 def level_at(eye, index, ber):

@@ -221,7 +221,12 @@ class WanderingLane(TriangleLane):
 
 
 def wandering(lane, offsets, words_at):
-    return contour.wandering_scan_eye(lane, Codes(), list(offsets), words_at, noise_mv=NOISE_MV, jitter_ps=0.0)
+    """The scan eye with the data clock at each code for the given share of the words."""
+    from dataclasses import replace
+
+    eyes = [contour.scan_eye(lane, replace(Codes(), pi_data=code), list(offsets), lane.sample_phase(code),
+                             noise_mv=NOISE_MV, jitter_ps=0.0) for code in words_at]
+    return contour.WanderingScanEye(eyes, list(words_at.values()))
 
 
 def test_wandering_eye_of_one_code_is_the_plain_eye():
@@ -252,27 +257,10 @@ def test_wandering_eye_weights_each_code_by_its_words(weights):
 def test_wandering_eye_garbled_fails():
     lane = TriangleLane()
     with pytest.raises(ValueError):
-        wandering(lane, [0], {})
-    with pytest.raises(ValueError):
-        wandering(lane, [0], {64: 10})
+        contour.WanderingScanEye([], [])
     with pytest.raises(ValueError):
         contour.WanderingScanEye([eye_of(lane, [0]), eye_of(lane, [1])], [1, 1])
     with pytest.raises(ValueError):
         contour.WanderingScanEye([eye_of(lane, [0])], [-1])
-
-
-def test_wandering_phase_edge_matches_the_whole_eye():
-    lane = TriangleLane()
-    left, right, _ = contour.phase_edges(eye_of(lane), lane, 0, 1)
-    for outward, expected in ((-1, left), (+1, right)):
-        for around in (expected.inside, expected.inside - 7 * outward, expected.inside + 6 * outward):
-            edge = contour.wandering_phase_edge(lane, Codes(), {5: 100}, 0, 1, 1e-3, 0, outward, around,
-                                                (-32, 31), noise_mv=NOISE_MV, jitter_ps=0.0)
-            assert (edge.inside, edge.outward, edge.found) == (expected.inside, outward, True)
-
-
-def test_wandering_phase_edge_at_the_end_of_the_range_is_a_bound():
-    lane = TriangleLane()
-    edge = contour.wandering_phase_edge(lane, Codes(), {5: 100}, 0, 1, 1e-3, 0, -1, -2, (-4, 4),
-                                        noise_mv=NOISE_MV, jitter_ps=0.0)
-    assert (edge.inside, edge.found) == (-4, False)
+    with pytest.raises(ValueError):
+        contour.WanderingScanEye([eye_of(lane, [0])], [1, 2])

@@ -156,38 +156,51 @@ def test_words_at_codes_adds_the_points():
     assert modelbench.words_at_codes([]) == {}
 
 
-def test_predicted_edges_use_the_codes_as_counted():
+def predicted(lane, scan):
+    original = modelbench.NOISE_MV, modelbench.JITTER_PS
+    from tests.test_contour import NOISE_MV
+    modelbench.NOISE_MV, modelbench.JITTER_PS = NOISE_MV, 0.0
+    try:
+        modelbench.predict_edges(lane, scan)
+    finally:
+        modelbench.NOISE_MV, modelbench.JITTER_PS = original
+    return [(edge["predicted"], edge["predicted_found"]) for edge in scan["edges"]]
+
+
+def triangle_scan(upper_points):
+    """A scan record on the triangle eye: the left phase edge and one upper side at offset 4."""
+    return {"codes": {"gain": 8, "taps": [0, 0, 0], "dlev": 32, "offsets": [0, 0, -2, 2, 0, 0]},
+            "trained_pi": 10, "trims": [-2, 2], "centre_codes": [1, 0],
+            "points": [{"phase": -12, "threshold": 1, "data_codes": {"10": 500}},
+                       {"phase": -13, "threshold": 1, "data_codes": {"10": 500}}] + upper_points,
+            "edges": [{"kind": "phase", "half": 0, "phase": None, "start": -12.5, "outward": -1,
+                       "point_numbers": [0, 1]},
+                      {"kind": "upper", "half": 0, "phase": 4, "start": 20.5, "outward": 1,
+                       "point_numbers": list(range(2, 2 + len(upper_points)))}]}
+
+
+def test_predicted_edges_search_the_statistical_eye_again():
     from model import contour
     from tests.test_contour import NOISE_MV, TriangleLane, WanderingLane
 
-    # the triangle eye, its data clock one code late for every code past 10
-    scan = {"codes": {"gain": 8, "taps": [0, 0, 0], "dlev": 32, "offsets": [0, 0, -2, 2, 0, 0]},
-            "trained_pi": 10, "trims": [-2, 2], "centre_codes": [1, 0],
-            "points": [{"data_codes": {"10": 500}}, {"data_codes": {"12": 1}}, {"data_codes": {"9": 2999}}],
-            "edges": [{"kind": "phase", "half": 0, "phase": None, "outward": -1, "measured": -12.5,
-                       "point_numbers": [0]},
-                      {"kind": "upper", "half": 0, "phase": 4, "outward": 1, "measured": 20.5,
-                       "point_numbers": [1, 2]}]}
-    original = modelbench.NOISE_MV, modelbench.JITTER_PS
-    modelbench.NOISE_MV, modelbench.JITTER_PS = NOISE_MV, 0.0
-    try:
-        modelbench.predict_edges(WanderingLane(), scan)
-    finally:
-        modelbench.NOISE_MV, modelbench.JITTER_PS = original
-
     plain = TriangleLane()
-    eye = contour.scan_eye(plain, modelbench.lane_codes({**scan["codes"], "pi_data": 10}), list(range(-32, 32)),
-                           noise_mv=NOISE_MV, jitter_ps=0.0)
+    codes = modelbench.lane_codes({"gain": 8, "taps": [0, 0, 0], "dlev": 32, "offsets": [0, 0, -2, 2, 0, 0],
+                                   "pi_data": 10})
+    eye = contour.scan_eye(plain, codes, list(range(-32, 32)), noise_mv=NOISE_MV, jitter_ps=0.0)
     left, _, _ = contour.phase_edges(eye, plain, 0, -2, code=1)
-    assert scan["edges"][0]["predicted"] == left.position and scan["edges"][0]["predicted_found"]
-    # at offset 4 one word in 3000 sat at code 12 (two codes late) and the rest at code 9
-    codes = modelbench.lane_codes({**scan["codes"], "pi_data": 10})
-    late, early = (contour.scan_eye(plain, codes, [offset], noise_mv=NOISE_MV, jitter_ps=0.0) for offset in (6, 3))
-    thresholds = np.arange(-61, 66)
-    levels = contour.error_threshold_mv(plain, 0, -2, thresholds)
-    ones = (late.ones_below(0, levels) + 2999 * early.ones_below(0, levels)) / 3000
-    expected = contour.lattice_edge(thresholds, ones <= 1e-3, +1)
-    assert scan["edges"][1]["predicted"] == expected.position
-    alone = contour.lattice_edge(thresholds, late.ones_below(0, levels) <= 1e-3, +1)
-    assert alone.position != expected.position
-    assert scan["edges"][1]["data_phase_ps"] == pytest.approx((1 * 2 - 2999) / 3000 * 2 * 625.0 / 64)
+    index = list(eye.offsets).index(4)
+    upper = contour.threshold_edges(eye, plain, 0, -2)[0][index]
+
+    # every word at the trained code: the edges of the plain eye, whatever the start
+    points = [{"phase": 4, "threshold": upper.inside, "data_codes": {"10": 300}},
+              {"phase": 4, "threshold": upper.inside + 1, "data_codes": {"10": 300}}]
+    assert predicted(WanderingLane(), triangle_scan(points)) == [(left.position, True), (upper.position, True)]
+
+    # the point at the edge's inside code was counted with the data clock two codes late, where
+    # the triangle is lower, so the statistical side finds it outside as the scanner would have
+    late = [{"phase": 4, "threshold": upper.inside, "data_codes": {"12": 300}},
+            {"phase": 4, "threshold": upper.inside + 1, "data_codes": {"10": 300}}]
+    scan = triangle_scan(late)
+    (_, _), (position, found) = predicted(WanderingLane(), scan)
+    assert found and position < upper.position
+    assert scan["edges"][1]["data_phase_ps"] == pytest.approx(2 * 625.0 / 64)

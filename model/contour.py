@@ -64,6 +64,43 @@ class ScanEye:
         zeros = self.ones_below(index, -np.asarray(threshold_mv, dtype=float))
         return ones, zeros, 0.5 * (ones + zeros)
 
+    def level(self, index, rate):
+        """Level below which the given share of the ones falls, at offsets[index]."""
+        return float(np.interp(np.log10(rate), np.log10(RATES[::-1]), self.quantile_mv[index][::-1]))
+
+
+class WanderingScanEye:
+    """The scan eye of a data clock that moved between PI codes while the points were counted:
+    the eyes at each code, weighted by the share of counted words spent at it.
+
+    The error clock follows the data clock at its offset, so a point's mismatch rate is the
+    rate at each data code averaged over the words, which is what the scanner's count adds up.
+    """
+
+    def __init__(self, eyes, weights):
+        weights = np.asarray(weights, dtype=float)
+        if len(eyes) == 0 or len(eyes) != weights.size or np.any(weights <= 0) \
+                or not np.all(np.isfinite(weights)):
+            raise ValueError("a wandering scan eye needs one positive weight for each eye")
+        if any(not np.array_equal(eye.offsets, eyes[0].offsets) for eye in eyes):
+            raise ValueError("the eyes of a wandering scan eye must share their offsets")
+        self.eyes = list(eyes)
+        self.weights = weights / weights.sum()
+        self.offsets = eyes[0].offsets
+
+    def ones_below(self, index, level_mv):
+        return sum(weight * eye.ones_below(index, level_mv) for eye, weight in zip(self.eyes, self.weights))
+
+    rates = ScanEye.rates
+
+    def level(self, index, rate):
+        """Level below which the given share of the ones falls, at offsets[index], found on
+        the spread of the eyes' own levels."""
+        quantiles = np.concatenate([eye.quantile_mv[index] for eye in self.eyes])
+        levels = np.linspace(quantiles.min(), quantiles.max(), 2001)
+        shares = np.log10(np.maximum(self.ones_below(index, levels), 1e-300))
+        return float(np.interp(np.log10(rate), shares, levels))
+
 
 def scan_eye(lane, codes, offsets, data_phase_ps=None, noise_mv=1.0, jitter_ps=10.0, step_ps=2.5):
     """Statistical eye at the error samples of the given scan offsets (PI codes).
@@ -163,7 +200,7 @@ def phase_edges(eye, lane, half, trim, ber=SCAN_BER, code=0):
 
 def level_at(eye, index, ber):
     """Level below which ber of the ones fall, at offsets[index]."""
-    return float(np.interp(np.log10(ber), np.log10(RATES[::-1]), eye.quantile_mv[index][::-1]))
+    return eye.level(index, ber)
 
 
 def fractional_code(codes, levels, level):

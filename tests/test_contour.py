@@ -209,3 +209,58 @@ def test_closed_eye_fails():
     lane = TriangleLane(height_mv=4.0)
     with pytest.raises(ValueError):
         contour.phase_edges(eye_of(lane, range(-4, 4)), lane, 0, 0)
+
+
+# the data clock as it wandered while the points were counted
+
+class WanderingLane(TriangleLane):
+    """The triangle eye with the data clock moving one PI code of phase for each code from 10."""
+
+    def sample_phase(self, pi_code):
+        return (pi_code - 10) * CODE_PS
+
+
+def wandering(lane, offsets, words_at):
+    """The scan eye with the data clock at each code for the given share of the words."""
+    from dataclasses import replace
+
+    eyes = [contour.scan_eye(lane, replace(Codes(), pi_data=code), list(offsets), lane.sample_phase(code),
+                             noise_mv=NOISE_MV, jitter_ps=0.0) for code in words_at]
+    return contour.WanderingScanEye(eyes, list(words_at.values()))
+
+
+def test_wandering_eye_of_one_code_is_the_plain_eye():
+    lane = TriangleLane()
+    plain = eye_of(lane, [-6, 0, 5])
+    mixed = wandering(lane, [-6, 0, 5], {3: 250})
+    levels = np.linspace(-80.0, 80.0, 17)
+    for index in range(3):
+        for got, expected in zip(mixed.rates(index, levels), plain.rates(index, levels)):
+            assert got == pytest.approx(expected, rel=1e-9)
+        assert mixed.level(index, 1e-3) == pytest.approx(plain.level(index, 1e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("weights", [(1, 3), (3, 1)])
+def test_wandering_eye_weights_each_code_by_its_words(weights):
+    lane = WanderingLane()
+    mixed = wandering(lane, [4], {9: weights[0], 11: weights[1]})
+    # code 9 samples one code early and code 11 one code late, on the plain triangle
+    early, late = eye_of(TriangleLane(), [3]), eye_of(TriangleLane(), [5])
+    share = weights[0] / sum(weights)
+    for level in (20.0, 60.0, 90.0):
+        expected = share * early.ones_below(0, level) + (1 - share) * late.ones_below(0, level)
+        assert mixed.ones_below(0, level) == pytest.approx(expected, rel=1e-6)
+    rate = mixed.ones_below(0, mixed.level(0, 1e-3))
+    assert rate == pytest.approx(1e-3, rel=0.02)
+
+
+def test_wandering_eye_garbled_fails():
+    lane = TriangleLane()
+    with pytest.raises(ValueError):
+        contour.WanderingScanEye([], [])
+    with pytest.raises(ValueError):
+        contour.WanderingScanEye([eye_of(lane, [0]), eye_of(lane, [1])], [1, 1])
+    with pytest.raises(ValueError):
+        contour.WanderingScanEye([eye_of(lane, [0])], [-1])
+    with pytest.raises(ValueError):
+        contour.WanderingScanEye([eye_of(lane, [0])], [1, 2])

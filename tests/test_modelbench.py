@@ -3,6 +3,7 @@ import asyncio
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -135,3 +136,71 @@ def test_one_lane_along_the_whole_path_is_not_adapted(monkeypatch):
     monkeypatch.setattr(modelbench, "code_targets", lambda lane: pytest.fail("adapted"))
     changes = modelbench.changes_along({"train": "corner", "ramped": "corner", "stepped": "corner"})
     assert set(changes["ramp"].values()) == set(changes["step"].values()) == {0.0}
+
+
+# the words each scan point counted, and the edges predicted from them
+
+def test_counted_words_after_the_blank_at_the_points_offset():
+    clock = [(10, 0)] * 5 + [(11, -1), (11, -2), (12, -3)] + [(9 + k % 3, -3) for k in range(60)] + [(30, 0)] * 4
+    counted = modelbench.counted_words(clock, 5, -3, 200)
+    assert len(counted) == 25
+    assert counted == [9 + k % 3 for k in range(15, 40)]
+    # nothing from before the point's first word, nor from another offset
+    assert modelbench.counted_words(clock, 60, -3, 200) == []
+    assert modelbench.counted_words(clock, 0, 5, 200) == []
+
+
+def test_words_at_codes_adds_the_points():
+    points = [{"data_codes": {"10": 3, "11": 1}}, {"data_codes": {"11": 4, "63": 2}}]
+    assert modelbench.words_at_codes(points) == {10: 3, 11: 5, 63: 2}
+    assert modelbench.words_at_codes([]) == {}
+
+
+def predicted(lane, scan):
+    original = modelbench.NOISE_MV, modelbench.JITTER_PS
+    from tests.test_contour import NOISE_MV
+    modelbench.NOISE_MV, modelbench.JITTER_PS = NOISE_MV, 0.0
+    try:
+        modelbench.predict_edges(lane, scan)
+    finally:
+        modelbench.NOISE_MV, modelbench.JITTER_PS = original
+    return [(edge["predicted"], edge["predicted_found"]) for edge in scan["edges"]]
+
+
+def triangle_scan(upper_points):
+    """A scan record on the triangle eye: the left phase edge and one upper side at offset 4."""
+    return {"codes": {"gain": 8, "taps": [0, 0, 0], "dlev": 32, "offsets": [0, 0, -2, 2, 0, 0]},
+            "trained_pi": 10, "trims": [-2, 2], "centre_codes": [1, 0],
+            "points": [{"phase": -12, "threshold": 1, "data_codes": {"10": 500}},
+                       {"phase": -13, "threshold": 1, "data_codes": {"10": 500}}] + upper_points,
+            "edges": [{"kind": "phase", "half": 0, "phase": None, "start": -12.5, "outward": -1,
+                       "point_numbers": [0, 1]},
+                      {"kind": "upper", "half": 0, "phase": 4, "start": 20.5, "outward": 1,
+                       "point_numbers": list(range(2, 2 + len(upper_points)))}]}
+
+
+def test_predicted_edges_search_the_statistical_eye_again():
+    from model import contour
+    from tests.test_contour import NOISE_MV, TriangleLane, WanderingLane
+
+    plain = TriangleLane()
+    codes = modelbench.lane_codes({"gain": 8, "taps": [0, 0, 0], "dlev": 32, "offsets": [0, 0, -2, 2, 0, 0],
+                                   "pi_data": 10})
+    eye = contour.scan_eye(plain, codes, list(range(-32, 32)), noise_mv=NOISE_MV, jitter_ps=0.0)
+    left, _, _ = contour.phase_edges(eye, plain, 0, -2, code=1)
+    index = list(eye.offsets).index(4)
+    upper = contour.threshold_edges(eye, plain, 0, -2)[0][index]
+
+    # every word at the trained code: the edges of the plain eye, whatever the start
+    points = [{"phase": 4, "threshold": upper.inside, "data_codes": {"10": 300}},
+              {"phase": 4, "threshold": upper.inside + 1, "data_codes": {"10": 300}}]
+    assert predicted(WanderingLane(), triangle_scan(points)) == [(left.position, True), (upper.position, True)]
+
+    # the point at the edge's inside code was counted with the data clock two codes late, where
+    # the triangle is lower, so the statistical side finds it outside as the scanner would have
+    late = [{"phase": 4, "threshold": upper.inside, "data_codes": {"12": 300}},
+            {"phase": 4, "threshold": upper.inside + 1, "data_codes": {"10": 300}}]
+    scan = triangle_scan(late)
+    (_, _), (position, found) = predicted(WanderingLane(), scan)
+    assert found and position < upper.position
+    assert scan["edges"][1]["data_phase_ps"] == pytest.approx(2 * 625.0 / 64)

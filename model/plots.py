@@ -54,3 +54,50 @@ def training_plot(path, trace, title):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def eye_contour_plot(path, eye, title, ui_ps=UI_PS):
+    """Statistical eye's opening against phase, one curve a BER, drawn as the eye's upper and
+    lower contours."""
+    _check_title(title)
+    figure, axes = plt.subplots(figsize=(8, 4.5), dpi=100)
+    phases = np.asarray(eye.phases_ps) / ui_ps
+    for ber in sorted(eye.opening_mv, reverse=True):
+        half = np.maximum(np.asarray(eye.opening_mv[ber]), 0.0) / 2
+        line, = axes.plot(phases, half, lw=1, label=f"{ber:.0e}")
+        axes.plot(phases, -half, lw=1, color=line.get_color())
+    axes.set_xlabel("sampling phase from the trained data phase (UI)")
+    axes.set_ylabel("half opening (mV)")
+    axes.legend(title="BER", loc="upper right", fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def scan_plot(path, edges, title):
+    """Eye-scan edges in PI codes and trim steps: measured by the scanner (filled) against the
+    statistical eye's prediction (open)."""
+    _check_title(title)
+    figure, axes = plt.subplots(figsize=(8, 4.5), dpi=100)
+    for number, edge in enumerate(edges):
+        label = number == 0
+        if edge["kind"] == "phase":
+            points = [(edge["measured"], 0.0), (edge["predicted"], 0.0)]
+        else:
+            points = [(edge["phase"], edge["measured"]), (edge["phase"], edge["predicted"])]
+        (mx, my), (px, py) = points
+        axes.plot([mx, px], [my, py], color="grey", lw=0.8)
+        axes.plot(mx, my, "o", color="tab:blue", ms=6, label="measured, 2e4 bits a point" if label else None)
+        axes.plot(px, py, "o", mfc="none", color="tab:red", ms=9, label="statistical eye" if label else None)
+    axes.axhline(0.0, color="black", lw=0.6)
+    axes.axvline(0.0, color="black", lw=0.6)
+    axes.set_xlabel("error clock offset from the data clock (PI codes)")
+    axes.set_ylabel("error threshold from the centre (trim steps)")
+    axes.legend(loc="upper right", fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

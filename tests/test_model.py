@@ -12,7 +12,7 @@ from model.adapt import Settings, adapt
 from model.eye import pulse_cursors, quantised_taps, statistical_eye
 from model.lane import HISTORY, Codes, Lane, SamplePath, raised_cosine_step, transfer_on_grid
 from model.measure import eye_at_clock
-from model.plots import eye_plot, training_plot
+from model.plots import eye_contour_plot, eye_plot, scan_plot, training_plot
 
 UI = 625.0
 CHANNEL_DELAY_PS = 3000.0
@@ -419,6 +419,19 @@ def test_plots_written(tmp_path, lane, trained):
     training_plot(tmp_path / "training.png", trace, "training, model, synthetic channel test")
     assert png_size(tmp_path / "eye.png") == (800, 500)
     assert png_size(tmp_path / "training.png") == (800, 500)
+
+
+def test_eye_contour_and_scan_plots_written(tmp_path, lane, trained):
+    codes, _ = trained
+    phases = np.arange(-300.0, 300.0, 5.0)
+    eye = lane.statistical_eye(codes, phases, noise_mv=1.0, jitter_ps=10.0, bers=(1e-3, 1e-12), step_ps=5.0)
+    eye_contour_plot(tmp_path / "contour.png", eye, "statistical eye, model, synthetic channel test")
+    edges = [{"kind": "phase", "phase": None, "measured": -12.5, "predicted": -13.5},
+             {"kind": "upper", "phase": -4, "measured": 10.5, "predicted": 11.5},
+             {"kind": "lower", "phase": 3, "measured": -9.5, "predicted": -9.5}]
+    scan_plot(tmp_path / "scan.png", edges, "eye scan, model, synthetic channel test")
+    assert png_size(tmp_path / "contour.png") == (800, 450)
+    assert png_size(tmp_path / "scan.png") == (800, 450)
 
 
 def test_plot_title_must_name_source(tmp_path):

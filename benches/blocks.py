@@ -581,7 +581,11 @@ def measure_retime(run, summer_cm, clocks, clock_rise):
 
 def retime_limits(upper, lower):
     """Lower and upper window limits in ps from each search's (phi, measured offset, right) trials in
-    seconds: each lies halfway between the last passing and the last failing trial's offset."""
+    seconds: each lies halfway between the last passing and the last failing trial's offset.
+
+    Where every trial of a search passed, the window reaches past the search, and its outermost
+    passing trial is taken as the limit, a bound. Where every trial failed, the window ends short of
+    the search's inner end, which is an error."""
     limits = []
     for search, trials in (("upper", upper), ("lower", lower)):
         if not trials:
@@ -590,9 +594,12 @@ def retime_limits(upper, lower):
             raise SpiceError(f"retime: a {search} trial was judged neither right nor wrong")
         passed = [actual for _, actual, right in trials if right]
         failed = [actual for _, actual, right in trials if not right]
-        if not passed or not failed:
-            raise SpiceError(f"retime: the {search} limit lies outside the search "
-                             f"({len(passed)} trials passed, {len(failed)} failed)")
+        if not passed:
+            raise SpiceError(f"retime: the {search} limit lies inside the search "
+                             f"(all {len(failed)} trials failed)")
+        if not failed:
+            limits.append((max(passed) if search == "upper" else min(passed)) * 1e12)
+            continue
         limits.append(0.5 * (passed[-1] + failed[-1]) * 1e12)
     if limits[1] >= limits[0]:
         raise SpiceError(f"retime: the window from {limits[1]:.0f} to {limits[0]:.0f} ps is empty")

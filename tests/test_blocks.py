@@ -258,8 +258,14 @@ def test_retime_limits_between_last_pass_and_fail():
     assert blocks.retime_limits(upper, lower) == pytest.approx([(-905 - 831) / 2, (282 + 313) / 2])
 
 
+def test_retime_limit_past_the_search_is_its_outermost_pass():
+    upper = [(2e-10, 2.05e-10, 1.0), (3.5e-10, 3.52e-10, 1.0)]
+    lower = [(-9e-10, -9.05e-10, 0.0), (-7e-10, -7.06e-10, 1.0)]
+    assert blocks.retime_limits(upper, lower) == pytest.approx([(-905 - 706) / 2, 352.0])
+
+
 @pytest.mark.parametrize("upper,lower", [
-    ([(1e-10, 1e-10, 1.0)], [(-9e-10, -9e-10, 0.0), (-7e-10, -7e-10, 1.0)]),
+    ([(1e-10, 1e-10, 0.0)], [(-9e-10, -9e-10, 0.0), (-7e-10, -7e-10, 1.0)]),
     ([(1e-10, 1e-10, 1.0), (2e-10, 2e-10, 0.0)], []),
     ([(1e-10, 1e-10, 1.0), (2e-10, 2e-10, 0.5)], [(-9e-10, -9e-10, 0.0), (-7e-10, -7e-10, 1.0)]),
     ([(-1e-9, -1e-9, 1.0), (-9e-10, -9e-10, 0.0)], [(-9e-10, -9e-10, 0.0), (-7e-10, -7e-10, 1.0)]),

@@ -343,8 +343,9 @@ def trim_deck(points, input_cm, corner_cycles=11, grid_cycles=6, codes=TRIM_CODE
 
     One transient a point runs a successive approximation: the control section pauses it after every
     decision, halves each slicer's bracket by its decision and moves the input for the next clock
-    edge while the slicers precharge. The clock comes from a 50 ohm pulse through two inverters like
-    the clock buffer's last stages, so it starts low and every slicer starts precharged. Every slicer
+    edge while the slicers precharge. Each slicer has its own copy of the clock buffer's last two
+    stages, loaded as one side of the error clock in the lane, because the trim step follows the
+    clock's edge rate. The clock starts low, so every slicer starts precharged. Every slicer
     is driven from the summer's output resistance at the summer's common mode. At the first point
     each bracket spans TRIM_CORNER_SPAN_MV, and later points search TRIM_GRID_SPAN (mV, share) either
     side of the first point's thresholds. Prints "trim POINT SLICER LOW HIGH" in volts a point.
@@ -355,16 +356,16 @@ def trim_deck(points, input_cm, corner_cycles=11, grid_cycles=6, codes=TRIM_CODE
         levels.update(offset_levels(f"o{i}_", code))
     pins = Pins(levels)
     lines = [bias_instance({f"ib_dac{i}": f"ib{i}" for i in range(count)}),
-             "Vclk sclk 0 pulse(0 {vdd} 0.2n 100p 100p 525p 1.25n)", "Rclk sclk ck0 50",
-             "XMc1n ck1 ck0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "XMc1p ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-             "XMc2n ck ck1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2",
-             "XMc2p ck ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2",
-             "Cw_ck ck 0 20f"]
+             "Vclk sclk 0 pulse(0 {vdd} 0.2n 100p 100p 525p 1.25n)", "Rclk sclk ck0 50"]
     for i in range(count):
         wires = " ".join(f"o{i}_{bit}" for bit in range(6, -1, -1))
-        lines += [f"Xtrim{i} {wires} trp{i} trn{i} ib{i} vdd 0 rx_trimdac",
-                  f"Xsl{i} inp{i} inn{i} trp{i} trn{i} ck q_{i} qb_{i} b_{i} bb_{i} vdd 0 rx_slicer",
+        lines += [f"XMc1n{i} ckp_{i} ck0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"XMc1p{i} ckp_{i} ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                  f"XMc2n{i} ck_{i} ckp_{i} 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2",
+                  f"XMc2p{i} ck_{i} ckp_{i} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2",
+                  f"Cld_ck{i} ck_{i} 0 60f $ one side of rx_ckload", f"Cw_ck{i} ck_{i} 0 10f",
+                  f"Xtrim{i} {wires} trp{i} trn{i} ib{i} vdd 0 rx_trimdac",
+                  f"Xsl{i} inp{i} inn{i} trp{i} trn{i} ck_{i} q_{i} qb_{i} b_{i} bb_{i} vdd 0 rx_slicer",
                   slicer_loads(str(i)),
                   f"Vinp{i} sinp{i} 0 dc 1.4", f"Vinn{i} sinn{i} 0 dc 1.4",
                   f"Rinp{i} sinp{i} inp{i} {SUMMER_OHM}", f"Rinn{i} sinn{i} inn{i} {SUMMER_OHM}",

@@ -567,7 +567,8 @@ def measure_retime(run, summer_cm, clocks, clock_rise):
     """Ranges of error-sample offsets against the data sample that the error path retimes right, in
     ps, with rswap low ("plain") and high ("swapped").
 
-    Each limit lies between the last passing and the last failing trial's measured offset.
+    A bisected limit lies between the last passing and the last failing trial's measured offset. A
+    limit of decks.RETIME_CHECKED is a bound, the offset of its one trial, which must pass.
     """
     stop = clock_rise + (RETIME_BIT + 2) * PERIOD + 1000
     error_clock = clock_points(clock_rise, stop + 2 * PERIOD)
@@ -575,13 +576,17 @@ def measure_retime(run, summer_cm, clocks, clock_rise):
     log = run.spice("retime", decks.retime_deck(data_text, run.vdd, summer_cm, clock_rise, error_clock,
                                                 RETIME_BIT))
     return {setting: retime_limits(echoed(log, f"retime {setting} upper", 3),
-                                   echoed(log, f"retime {setting} lower", 3))
+                                   echoed(log, f"retime {setting} lower", 3),
+                                   [search for search in ("upper", "lower")
+                                    if f"{setting} {search}" in decks.RETIME_CHECKED])
             for setting in ("plain", "swapped")}
 
 
-def retime_limits(upper, lower):
+def retime_limits(upper, lower, checked=()):
     """Lower and upper window limits in ps from each search's (phi, measured offset, right) trials in
-    seconds: each lies halfway between the last passing and the last failing trial's offset."""
+    seconds: each lies halfway between the last passing and the last failing trial's offset. A
+    search named in checked ("upper", "lower") only shows that the window reaches its trials, so
+    every trial must pass, and its limit is the outermost one, a bound."""
     limits = []
     for search, trials in (("upper", upper), ("lower", lower)):
         if not trials:
@@ -590,6 +595,12 @@ def retime_limits(upper, lower):
             raise SpiceError(f"retime: a {search} trial was judged neither right nor wrong")
         passed = [actual for _, actual, right in trials if right]
         failed = [actual for _, actual, right in trials if not right]
+        if search in checked:
+            if failed:
+                raise SpiceError(f"retime: the {search} limit lies inside {failed[0] * 1e12:.0f} ps, "
+                                 "where the search only checks that the window reaches")
+            limits.append((max(passed) if search == "upper" else min(passed)) * 1e12)
+            continue
         if not passed or not failed:
             raise SpiceError(f"retime: the {search} limit lies outside the search "
                              f"({len(passed)} trials passed, {len(failed)} failed)")
@@ -597,6 +608,16 @@ def retime_limits(upper, lower):
     if limits[1] >= limits[0]:
         raise SpiceError(f"retime: the window from {limits[1]:.0f} to {limits[0]:.0f} ps is empty")
     return [limits[1], limits[0]]
+
+
+def window_text(limits, setting):
+    """A retiming window as text, each checked end marked as the bound it is."""
+    ends = []
+    for limit, search in zip(limits, ("lower", "upper")):
+        checked = f"{setting} {search}" in decks.RETIME_CHECKED
+        ends.append(f"{'at most ' if checked and search == 'lower' else 'at least ' if checked else ''}"
+                    f"{limit:+.1f}")
+    return f"{ends[0]} to {ends[1]} ps"
 
 
 def clock_points(clock_rise, stop_ps, low=1.0, high=1.5, edge=100.0):
@@ -667,10 +688,10 @@ def report(blocks, bench="lane"):
              f"trim DAC time constant (schematic): {slicer['trim_tau_ns']:.2f} ns",
              f"sampling instant after the clock edge (schematic): {slicer['aperture_ps']:.1f} ps",
              f"VGA mute isolation (schematic): {blocks['vga_mute_isolation_db']:.1f} dB",
-             "error retiming window, rswap low (schematic): {:.1f} to {:.1f} ps".format(
-                 *blocks["retime_window_ps"]["plain"]),
-             "error retiming window, rswap high (schematic): {:.1f} to {:.1f} ps".format(
-                 *blocks["retime_window_ps"]["swapped"]),
+             "error retiming window, rswap low (schematic): {}".format(
+                 window_text(blocks["retime_window_ps"]["plain"], "plain")),
+             "error retiming window, rswap high (schematic): {}".format(
+                 window_text(blocks["retime_window_ps"]["swapped"], "swapped")),
              "tap update delay and settling (schematic): " + ", ".join(
                  f"tap {k + 1} {d:.0f}/{r:.0f} ps" for k, (d, r) in
                  enumerate(zip(blocks["tap_update_ps"]["delay"], blocks["tap_update_ps"]["rise"])))]

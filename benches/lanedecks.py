@@ -315,7 +315,9 @@ def tap_dc_deck(points, input_cm, corner_states, grid_states, update_code=8):
             changes.update({net: 0 for net in stepped})
             control += pins.set(changes)
             control += ["tran 5p 4n", "wrdata tapupdate.txt v(sp) v(sn) " + " ".join(f"v({net})" for net in stepped)]
-    return "\n".join(body) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+    # A sixth of these operating points fail by plain iteration. Going to gmin stepping at once
+    # took a quarter fewer iterations over all of them at ss_cold.
+    return "\n".join(body) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
 def slicer_loads(name):
@@ -507,7 +509,9 @@ def aperture_deck(clock_text, vdd, input_cm, edge_window_ps, trials=7, span_ps=1
                # a one means the input had already risen at the sampling instant
                f"if decided > {vdd / 2:g}", "let lo = mid", "else", "let hi = mid", "end", "end"]
     control += echo("aperture", "edge", "lo", "hi")
-    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+    # every operating point here fails by plain iteration and is found by gmin stepping, so
+    # the plain iteration is skipped
+    return "\n".join(lines) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
 def tap_step_deck(clock_text, even_flip_ps, odd_flip_ps, stop_ps, out_file):
@@ -604,11 +608,16 @@ def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps):
 
 
 # Error retiming searches: name, rswap, (passing, failing) error-clock offset in ps, trials. The
-# scanner reaches about -470 to +470 ps and takes rswap low up to 0 and high from +20 ps. The
-# windows' ends lie 70 to 480 ps outside that (tt and ss_cold), so brackets of 150 to 250 ps
-# place them well enough for the model.
-RETIME_SEARCHES = (("plain upper", 0, (-100.0, 500.0), 2), ("plain lower", 0, (-400.0, -1250.0), 2),
-                   ("swapped upper", 1, (300.0, 1300.0), 2), ("swapped lower", 1, (100.0, -700.0), 2))
+# model only needs to know that each window holds every offset that the logic sets with that
+# rswap: up to offset 0 with rswap low, whose error samples reach -500 ps, and from one code on
+# with rswap high, up to +495 ps. So each end is checked by one trial (passing and failing offset
+# alike) just beyond that reach. Every trial passed at tt and ss_cold when the ends were bisected.
+# The nearest end is the upper one with rswap low at ss_cold, between +34 and +185 ps there.
+RETIME_SEARCHES = (("plain upper", 0, (50.0, 50.0), 1), ("plain lower", 0, (-650.0, -650.0), 1),
+                   ("swapped upper", 1, (550.0, 550.0), 1), ("swapped lower", 1, (-100.0, -100.0), 1))
+
+# searches that only check that the window reaches their one trial
+RETIME_CHECKED = ("plain upper", "plain lower", "swapped upper", "swapped lower")
 
 
 def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_points, bit, searches=RETIME_SEARCHES):
@@ -708,7 +717,9 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
         control += echo(f"retime {name}", "phi", "actual", "right")
         control += ['set right_s = "$&right"', "destroy", "setplot const", "let right = $right_s",
                     "if right > 0.5", "let pass = phi", "else", "let fail = phi", "end", "end"]
-    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+    # every operating point here fails by plain iteration and is found by gmin stepping, so
+    # the plain iteration is skipped
+    return "\n".join(lines) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
 LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap", "xlane.vgan",

@@ -161,6 +161,30 @@ def test_threshold_error_in_steps():
         blocks.threshold_error_steps(LineTrim(0.0), 2, 32, 0.0)
 
 
+def test_retime_checked_end_is_the_outermost_passing_trial():
+    upper = [[2e-10, 2.1e-10, 0], [5e-11, 6e-11, 1]]
+    lower = [[-6.5e-10, -6.4e-10, 1]]
+    assert blocks.retime_limits(upper, lower, ["lower"]) == pytest.approx([-640.0, (60.0 + 210.0) / 2])
+    swapped_upper = [[6.5e-10, 6.6e-10, 1]]
+    swapped_lower = [[-3e-10, -2.9e-10, 0], [-1e-10, -0.9e-10, 1]]
+    assert blocks.retime_limits(swapped_upper, swapped_lower, ["upper"]) == pytest.approx([-190.0, 660.0])
+    # a checked end that fails lies where the scanner works, which the check cannot place
+    with pytest.raises(SpiceError, match="inside"):
+        blocks.retime_limits(upper, [[-6.5e-10, -6.4e-10, 0]], ["lower"])
+
+
+def test_retime_every_end_checked():
+    upper = [[5e-11, 3.4e-11, 1]]
+    lower = [[-6.5e-10, -6.6e-10, 1]]
+    assert blocks.retime_limits(upper, lower, ["upper", "lower"]) == pytest.approx([-660.0, 34.0])
+    with pytest.raises(SpiceError, match="inside"):
+        blocks.retime_limits([[5e-11, 3.4e-11, 0]], lower, ["upper", "lower"])
+
+
+def test_retime_window_text_marks_checked_ends():
+    assert blocks.window_text([-660.0, 34.0], "plain") == "at most -660.0 to at least +34.0 ps"
+
+
 # ngspice logs
 
 RECOVERED_OP = """Note: Starting source stepping

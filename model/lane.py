@@ -332,7 +332,6 @@ class Lane:
         self._shares = {}
         self._stacks = {}
         self._spans = {}
-        self._layouts = {}
         self._levels = None
         self._kernels = {}
         self._parts = None
@@ -618,16 +617,19 @@ class Lane:
     def folded_rms(self, gain, node, small_mv, instants_ps):
         """rms in mV that the sample path leaves to the noise at a node at each sampling instant,
         for a blend the weighted sum of its lanes', since the lanes' tails move together."""
+        return np.interp(instants_ps, *self.folded_table(gain, node, small_mv))
+
+    def folded_table(self, gain, node, small_mv):
+        """Instants and the rms at each that folded_rms interpolates."""
         if self._parts:
             key = (int(gain), node, float(small_mv))
             if key not in self._spans:
                 taus = self._parts[0][0].sample_span(gain, small_mv)[1]
                 self._spans[key] = (taus, sum(weight * lane.folded_rms(gain, node, small_mv, taus)
                                               for lane, weight in self._parts))
-            taus, rms = self._spans[key]
-            return np.interp(instants_ps, taus, rms)
+            return self._spans[key]
         _, taus, rms = self.sample_span(gain, small_mv)
-        return np.interp(instants_ps, taus, rms[node])
+        return taus, rms[node]
 
     def linear_many(self, gain, requests, sources, small_mv=None):
         """linear() for several (node, source, index, tau_ps) requests at once, source indexing the
@@ -636,27 +638,28 @@ class Lane:
         is linear in the pulse response. With small_mv, only the cursors of sample_span are summed,
         and the caller adds what is left out to its noise (folded_rms). A blend gathers from its mixed
         pulse responses, which is the mix of its lanes' outputs."""
-        nodes = tuple(sorted({node for node, _, _, _ in requests}))
-        if small_mv is None:
-            span = (int(self.k[0]), int(self.k[-1]))
-        elif self._parts:
-            # a blend sums every cursor that any of its lanes sums
-            spans = [lane.sample_span(gain, small_mv)[0] for lane, _ in self._parts]
-            span = (min(first for first, _ in spans), max(last for _, last in spans))
-        else:
-            span = self.sample_span(gain, small_mv)[0]
-        windows = self._windows(gain, nodes, span)
-        width = self.k.size
-        counts = [np.size(tau) for _, _, _, tau in requests]
-
         # rows of each request in the gather, the same every word of a sample path
-        layout = (nodes, tuple(counts), tuple((node, source) for node, source, _, _ in requests))
-        if layout not in self._layouts:
-            self._layouts[layout] = (
+        counts = [np.size(tau) for _, _, _, tau in requests]
+        layout = ("layout", int(gain), small_mv, tuple(counts),
+                  tuple((node, source) for node, source, _, _ in requests))
+        plan = self._stacks.get(layout)
+        if plan is None:
+            nodes = tuple(sorted({node for node, _, _, _ in requests}))
+            if small_mv is None:
+                span = (int(self.k[0]), int(self.k[-1]))
+            elif self._parts:
+                # a blend sums every cursor that any of its lanes sums
+                spans = [lane.sample_span(gain, small_mv)[0] for lane, _ in self._parts]
+                span = (min(first for first, _ in spans), max(last for _, last in spans))
+            else:
+                span = self.sample_span(gain, small_mv)[0]
+            plan = self._stacks[layout] = (
+                span, self._windows(gain, nodes, span),
                 np.repeat([nodes.index(node) for node, _, _, _ in requests], counts),
                 np.repeat([source for _, source, _, _ in requests], counts),
                 np.cumsum(counts))
-        node_row, source_row, ends = self._layouts[layout]
+        span, windows, node_row, source_row, ends = plan
+        width = self.k.size
         tau = np.concatenate([np.atleast_1d(t) for _, _, _, t in requests]).astype(float, copy=False)
         shared = requests[0][2]
         if all(i is shared for _, _, i, _ in requests) and np.ndim(shared) == 1 and len(set(counts)) == 1:
@@ -838,6 +841,9 @@ class SamplePath:
         self.error_tail = np.zeros(2, dtype=bool)
         self.dac = None
         self.taps = None
+        self._settled_on = None
+        self._memo_lane = None
+        self._memo = {}
 
     def _dac_codes(self, targets):
         """Each trim DAC's code as the slicers see it at every sample, settling towards targets, and
@@ -862,20 +868,33 @@ class SamplePath:
         self.dac = codes[:, -1]
         return codes
 
+    def _held(self, lane):
+        """Kernels and noise tables looked up from the lane, kept until the lane is replaced."""
+        if lane is not self._memo_lane:
+            self._memo_lane, self._memo = lane, {}
+        return self._memo
+
     def noise_rms(self, lane, gain, node, instants_ps):
         """Noise at a node at each sampling instant, with what the folded cursors leave to it."""
         if self.small_mv is None:
             return np.full(np.shape(instants_ps), float(self.noise_mv))
-        folded = lane.folded_rms(gain, node, self.small_mv, instants_ps) ** 2
-        if self.aggressor is not None:
-            folded = folded + lane.folded_rms(gain, "fext_" + node, self.small_mv,
-                                              np.asarray(instants_ps) - lane.fext_offset_ps) ** 2
+        tables = self._held(lane).get((gain, node))
+        if tables is None:
+            tables = self._memo[gain, node] = (
+                lane.folded_table(gain, node, self.small_mv),
+                lane.folded_table(gain, "fext_" + node, self.small_mv) if self.aggressor is not None else None)
+        victim, aggressor = tables
+        folded = np.interp(instants_ps, *victim) ** 2
+        if aggressor is not None:
+            folded = folded + np.interp(np.asarray(instants_ps) - lane.fext_offset_ps, *aggressor) ** 2
         return np.sqrt(self.noise_mv ** 2 + folded)
 
     def _kernels(self, taps, delta_ps, count):
         """Feedback kernel, one row a sample while a tap code change is still arriving."""
         lane = self.lane
-        kernel = lane.feedback_kernel(taps, delta_ps)
+        kernel = self._held(lane).get((taps, delta_ps))
+        if kernel is None:
+            kernel = self._memo[taps, delta_ps] = lane.feedback_kernel(taps, delta_ps)
         if self.taps is None or self.taps == tuple(taps) or not np.any(lane.tap_update_rise_ps > 0):
             return kernel
         elapsed = (np.arange(count) + CODE_CHANGE_UI)[:, None] * UI_PS - lane.tap_update_delay_ps[None, :]
@@ -921,17 +940,38 @@ class SamplePath:
                 return 0.0
             return self.rng.standard_normal(count) * self.noise_rms(lane, codes.gain, node, instants)
 
+        def draw_all(nominal):
+            # Generator.normal is loc + scale times the next standard normal, so one draw split
+            # in the same order gives the same numbers with two calls instead of six.
+            if not (self.jitter_ps and self.noise_mv):
+                return [(jitter(), noise(node, instant)) for node, instant in nominal]
+            normals = self.rng.standard_normal(2 * len(nominal) * count).reshape(len(nominal), 2, count)
+            return [(0.0 + self.jitter_ps * normals[k, 0],
+                     normals[k, 1] * self.noise_rms(lane, codes.gain, node, instant))
+                    for k, (node, instant) in enumerate(nominal)]
+
         share = lane.mute_share if codes.mute else 1.0
 
         # trim DAC codes in force at each sample: data, error, edge slicers
-        offsets = np.asarray(codes.offsets, dtype=float)
-        targets = np.repeat(offsets[:, None], count, axis=1)
-        if error_codes is None:
-            signs = np.broadcast_to(np.asarray(error_sign, dtype=float), (count,))
-            targets[2:4] += signs[None, :] * codes.dlev
+        if error_codes is not None:
+            held = (tuple(codes.offsets), tuple(error_codes))
+        elif np.ndim(error_sign) == 0:
+            held = (tuple(codes.offsets), float(error_sign), codes.dlev)
         else:
-            targets[2:4] = np.asarray(error_codes, dtype=float)[:, None]
-        dac = self._dac_codes(targets)
+            held = None
+        if held is not None and held == self._settled_on:
+            # the DACs settled on these targets in the call before, so they stay there
+            dac = None
+        else:
+            offsets = np.asarray(codes.offsets, dtype=float)
+            targets = np.repeat(offsets[:, None], count, axis=1)
+            if error_codes is None:
+                signs = np.broadcast_to(np.asarray(error_sign, dtype=float), (count,))
+                targets[2:4] += signs[None, :] * codes.dlev
+            else:
+                targets[2:4] = np.asarray(error_codes, dtype=float)[:, None]
+            dac = self._dac_codes(targets)
+        self._settled_on = held if dac is None else None
         samples = np.arange(count)
         settled = lane.offset_mv + lane.trim_threshold_mv(self.dac) if dac is None else None
 
@@ -947,7 +987,7 @@ class SamplePath:
         epsilon = lane.error_offset_ps(codes.pi_data, codes.scan_offset)
         delta = lane.edge_offset_ps(codes.pi_data, codes.edge_offset)
         nominal = [("summer", tau), ("summer", tau + epsilon), ("vga", tau - UI_PS + delta)]
-        draws = [(jitter(), noise(node, instant)) for node, instant in nominal]
+        draws = draw_all(nominal)
         instants = [(node, instant + draw[0]) for (node, instant), draw in zip(nominal, draws)]
         requests = [(node, 0, index, instant) for node, instant in instants]
         if self.aggressor is not None:
@@ -958,7 +998,7 @@ class SamplePath:
         data_linear, error_linear, edge_linear = (share * part + draw[1] for part, draw in zip(parts, draws))
 
         # data slicers with the DFE
-        guess = 2.0 * self.bits[np.clip(bit, 0, self.bits.size - 1)] - 1.0
+        guess = 2.0 * self.bits[np.minimum(np.maximum(bit, 0), self.bits.size - 1)] - 1.0
         data, summer = decide(data_linear, threshold(0, half),
                               self._kernels(codes.taps, 0.0, count), self.history, guess)
         symbols = np.concatenate((self.history, 2.0 * data - 1.0))

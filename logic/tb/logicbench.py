@@ -109,9 +109,23 @@ class Wires:
     fault: int
     raw: dict = field(repr=False)
     breaks: list = field(default_factory=list)
+    _codes: tuple = field(default=None, repr=False, compare=False)
 
     @classmethod
     def decode(cls, value):
+        """The wires of an observed vector. The same vector gives the same object, which nobody
+        changes, because the codes hold still for many words and decoding them costs more than
+        the lookup."""
+        known = DECODED.get(value)
+        if known is not None:
+            return known
+        if len(DECODED) >= DECODED_LIMIT:
+            DECODED.clear()
+        wires = DECODED[value] = cls._decode(value)
+        return wires
+
+    @classmethod
+    def _decode(cls, value):
         raw = unpack(value)
         breaks = []
 
@@ -140,6 +154,11 @@ class Wires:
 
     def codes(self):
         """The model's codes and the error slicers' whole codes."""
+        if self._codes is None:
+            self._codes = self._make_codes()
+        return self._codes
+
+    def _make_codes(self):
         edge_offset = (self.pi_edge - self.pi_data) % PI_CODES
         scan_offset = (self.pi_error - self.pi_data + PI_CODES // 2) % PI_CODES - PI_CODES // 2
         codes = Codes(gain=self.gain, tap1=self.taps[0], tap2=self.taps[1], tap3=self.taps[2],
@@ -149,6 +168,8 @@ class Wires:
 
     def steps_from(self, before):
         """Rule breaks between the previous word's wires and these."""
+        if before is self:
+            return []
         breaks = []
         if abs(self.gain - before.gain) > 1:
             breaks.append(f"gain stepped {before.gain} to {self.gain}")
@@ -165,6 +186,10 @@ class Wires:
                 breaks.append(f"{name} stepped {then} to {now}")
         return breaks
 
+
+# decoded wires by observed vector, cleared when full
+DECODED = {}
+DECODED_LIMIT = 4096
 
 BIT_TEXT = bytes.maketrans(b"\x00\x01", b"01")
 WEAK_LEVELS = str.maketrans("LH", "01")

@@ -26,8 +26,8 @@ step (doc/logic.md):
 
 How fast they must move comes from the parameters' change along the path. The reference
 adaptation (model.adapt) is run on the lane at each of the path's three points (trained, end of
-the ramp, after the supply step), and each loop's code change between two points is the distance
-it has to travel. The ramp lasts long enough that each loop needs at most a tenth of its fastest
+the ramp, after the supply step, the last two with the slicers' whole drift), and each loop's code
+change between two points is the distance it has to travel. The ramp lasts long enough that each loop needs at most a tenth of its fastest
 rate, ramp words = max over the loops of 10 x change / rate. A step cannot be followed at any
 rate, so after it the run holds for ten times the words that each loop needs to travel the
 step's change. Neither part is shorter than 1024 words (two midpoint decisions). For example a

@@ -37,6 +37,9 @@ PI_SETTLED_PS = 3900.0
 # interpolator codes measured at the corner; the ones between are interpolated
 PI_TABLE_STEP = 2
 
+# supply ramp of the clock paths' transient operating point where switching on at once fails
+CALIBRATION_RAMP_NS = 10.0
+
 # Code changes aim half a UI after a data-clock edge guessed 550 ps after the bench clock's; a guess
 # 250 ps out either way still keeps them clear of both clock edges, which measure_pi checks.
 PI_DELAY_GUESS_PS = 550.0
@@ -497,7 +500,17 @@ def measure_calibration(run, clocks, clock_rise, summer_cm, vga_cm):
     gave the same delays within 0.6 ps."""
     codes = decks.Codes(pi_data=0, pi_edge=0, pi_error=0)
     stop = PI_SETTLED_PS + PERIOD + 100.0
-    run.spice("calibration", decks.clock_tree_deck(codes, clocks, summer_cm, vga_cm, "calibration.txt", stop))
+    try:
+        run.spice("calibration", decks.clock_tree_deck(codes, clocks, summer_cm, vga_cm, "calibration.txt", stop))
+    except SpiceError as failure:
+        if "Transient op failed" not in str(failure):
+            raise
+        # At ff_cold the transient operating point fails at its first step with the supplies
+        # switched on at once. It is only ramped where it fails, because the ramp leaves the
+        # latches in other states and moves the delays by up to 4 ps at ss_cold.
+        run.spice("calibration_ramped", decks.clock_tree_deck(codes, clocks, summer_cm, vga_cm,
+                                                              "calibration.txt", stop,
+                                                              supply_ramp_ns=CALIBRATION_RAMP_NS))
     names = ["ckd", "ckdb", "cke", "ckeb", "ckr", "ckrb"]
     t, v = measure.read_wrdata(run.path("calibration.txt"), names)
     t = t * 1e12

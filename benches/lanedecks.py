@@ -553,14 +553,15 @@ def tap_step_deck(clock_text, even_flip_ps, odd_flip_ps, stop_ps, out_file):
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps):
+def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps, supply_ramp_ns=0.0):
     """The lane's three clock paths with every block that they clock, wired and loaded as in rx_lane,
     and the data path left out: the slicers' inputs sit at the summer's and the VGA's common mode and
     share one trim DAC at code zero. Clock delays at the slicers.
 
     At ss_cold the operating point fails by gmin and by source stepping, which cost more than the
     rest of the run, before ngspice's transient operating point finds it, so the deck goes from the
-    first failed iteration straight to a 200 ns transient operating point.
+    first failed iteration straight to a 200 ns transient operating point. With supply_ramp_ns that
+    operating point ramps the sources up over that time instead of switching them on at once.
     """
     pins = {net: level for net, level in code_levels(codes).items() if net[:2] in ("pd", "pe", "pr")}
     lines = [
@@ -602,7 +603,8 @@ def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps):
         "Xdiv ckd vdd ck4 ck8 vdd 0 rx_clkdiv",
         supplies(), pin_sources(pins), clock_text,
     ]
-    control = ["optran 1 0 0 1n 200n 0", f"tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p",
+    ramp = f"{supply_ramp_ns:g}n" if supply_ramp_ns else "0"
+    control = [f"optran 1 0 0 1n 200n {ramp}", f"tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p",
                f"wrdata {out_file} v(ckd) v(ckdb) v(cke) v(ckeb) v(ckr) v(ckrb)"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 

@@ -226,6 +226,24 @@ def with_offsets(lane, offsets_mv):
     return lane
 
 
+def check_retime_windows(lane, span=SCAN_RANGE):
+    """Fails unless each retiming window holds every error sample that the logic can set with its
+    rswap setting: low from the scan range's start up to offset 0, high from offset 0 (where the
+    scanner switches it) to the range's end. The block decks only check the windows that far, and
+    the sample path would take a bit outside them for the slicer's previous decision."""
+    from model.lane import PI_CODES
+
+    for rswap, offsets in ((0, range(span[0], 1)), (1, range(0, span[1] + 1))):
+        window = lane.retime_window_ps[rswap]
+        if window is None:
+            continue
+        samples = [lane.error_offset_ps(code, offset) for code in range(PI_CODES) for offset in offsets]
+        if min(samples) < window[0] or max(samples) > window[1]:
+            raise ValueError(f"the retiming window with rswap {'high' if rswap else 'low'}, "
+                             f"{window[0]:.0f} to {window[1]:.0f} ps, does not hold the logic's error "
+                             f"samples from {min(samples):.0f} to {max(samples):.0f} ps")
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -245,6 +263,7 @@ def run(lane, folder, drift, offsets_mv=OFFSETS_MV):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     lane = with_offsets(lane, offsets_mv)
+    check_retime_windows(lane)
     cpu = {}
 
     # run length from the path

@@ -185,6 +185,42 @@ def test_retime_window_text_marks_checked_ends():
     assert blocks.window_text([-660.0, 34.0], "plain") == "at most -660.0 to at least +34.0 ps"
 
 
+class CalibrationRun:
+    """A run whose clock-path deck fails as given until it is ramped."""
+
+    def __init__(self, failure):
+        self.failure = failure
+        self.vdd = 1.8
+        self.decks = []
+
+    def spice(self, name, body):
+        self.decks.append((name, next(line for line in body.splitlines() if line.startswith("optran"))))
+        if self.failure and "200n 0" in self.decks[-1][1]:
+            raise SpiceError(f"{name}: ngspice failed (1): {self.failure}")
+        return ""
+
+    def path(self, name):
+        return name
+
+
+def clock_waveforms(name, names):
+    t = np.arange(0.0, 6000.0, 10.0) * 1e-12
+    return t, {node: np.where((t * 1e12 + 100 * k) % 1250 < 625, 1.8, 0.0) for k, node in enumerate(names)}
+
+
+def test_calibration_ramped_only_where_the_transient_operating_point_fails(monkeypatch):
+    monkeypatch.setattr(blocks.measure, "read_wrdata", clock_waveforms)
+    plain = CalibrationRun(None)
+    blocks.measure_calibration(plain, "", 0.0, 1.3, 1.3)
+    assert plain.decks == [("calibration", "optran 1 0 0 1n 200n 0")]
+    failing = CalibrationRun("Error: Transient op failed, timestep too small")
+    blocks.measure_calibration(failing, "", 0.0, 1.3, 1.3)
+    assert failing.decks == [("calibration", "optran 1 0 0 1n 200n 0"),
+                             ("calibration_ramped", "optran 1 0 0 1n 200n 10n")]
+    with pytest.raises(SpiceError, match="singular"):
+        blocks.measure_calibration(CalibrationRun("singular matrix"), "", 0.0, 1.3, 1.3)
+
+
 # ngspice logs
 
 RECOVERED_OP = """Note: Starting source stepping

@@ -204,3 +204,25 @@ def test_predicted_edges_search_the_statistical_eye_again():
     (_, _), (position, found) = predicted(WanderingLane(), scan)
     assert found and position < upper.position
     assert scan["edges"][1]["data_phase_ps"] == pytest.approx(2 * 625.0 / 64)
+
+
+class WindowLane:
+    """Error samples 20 ps a code apart and given retiming windows."""
+
+    def __init__(self, plain, swapped):
+        self.retime_window_ps = {0: plain, 1: swapped}
+
+    def error_offset_ps(self, code, offset):
+        return 20.0 * offset + (2.0 if code % 2 else -2.0)
+
+
+def test_retime_windows_hold_the_logics_samples():
+    modelbench.check_retime_windows(WindowLane((-660.0, 39.0), (-110.0, 538.0)), span=(-24, 24))
+    modelbench.check_retime_windows(WindowLane(None, None), span=(-24, 24))
+
+
+@pytest.mark.parametrize("plain, swapped", [((-470.0, 39.0), (-110.0, 538.0)), ((-660.0, 1.0), (-110.0, 538.0)),
+                                            ((-660.0, 39.0), (-110.0, 470.0)), ((-660.0, 39.0), (0.0, 538.0))])
+def test_retime_window_short_of_the_logic_fails(plain, swapped):
+    with pytest.raises(ValueError, match="does not hold"):
+        modelbench.check_retime_windows(WindowLane(plain, swapped), span=(-24, 24))

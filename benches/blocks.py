@@ -37,9 +37,6 @@ PI_SETTLED_PS = 3900.0
 # interpolator codes measured at the corner; the ones between are interpolated
 PI_TABLE_STEP = 2
 
-# supply ramp of the clock paths' transient operating point where switching on at once fails
-CALIBRATION_RAMP_NS = 10.0
-
 # Code changes aim half a UI after a data-clock edge guessed 550 ps after the bench clock's; a guess
 # 250 ps out either way still keeps them clear of both clock edges, which measure_pi checks.
 PI_DELAY_GUESS_PS = 550.0
@@ -500,17 +497,7 @@ def measure_calibration(run, clocks, clock_rise, summer_cm, vga_cm):
     gave the same delays within 0.6 ps."""
     codes = decks.Codes(pi_data=0, pi_edge=0, pi_error=0)
     stop = PI_SETTLED_PS + PERIOD + 100.0
-    try:
-        run.spice("calibration", decks.clock_tree_deck(codes, clocks, summer_cm, vga_cm, "calibration.txt", stop))
-    except SpiceError as failure:
-        if "Transient op failed" not in str(failure):
-            raise
-        # At ff_cold the transient operating point fails at its first step with the supplies
-        # switched on at once. It is only ramped where it fails, because the ramp leaves the
-        # latches in other states and moves the delays by up to 4 ps at ss_cold.
-        run.spice("calibration_ramped", decks.clock_tree_deck(codes, clocks, summer_cm, vga_cm,
-                                                              "calibration.txt", stop,
-                                                              supply_ramp_ns=CALIBRATION_RAMP_NS))
+    run.spice("calibration", decks.clock_tree_deck(codes, clocks, summer_cm, vga_cm, "calibration.txt", stop))
     names = ["ckd", "ckdb", "cke", "ckeb", "ckr", "ckrb"]
     t, v = measure.read_wrdata(run.path("calibration.txt"), names)
     t = t * 1e12
@@ -581,7 +568,8 @@ def measure_retime(run, summer_cm, clocks, clock_rise):
     ps, with rswap low ("plain") and high ("swapped").
 
     A bisected limit lies between the last passing and the last failing trial's measured offset. A
-    limit of decks.RETIME_CHECKED is a bound, the offset of its one trial, which must pass.
+    search of one trial (decks.RETIME_SEARCHES) checks that the window reaches it, so its limit is
+    a bound at that trial, which must pass.
     """
     stop = clock_rise + (RETIME_BIT + 2) * PERIOD + 1000
     error_clock = clock_points(clock_rise, stop + 2 * PERIOD)
@@ -589,17 +577,17 @@ def measure_retime(run, summer_cm, clocks, clock_rise):
     log = run.spice("retime", decks.retime_deck(data_text, run.vdd, summer_cm, clock_rise, error_clock,
                                                 RETIME_BIT))
     return {setting: retime_limits(echoed(log, f"retime {setting} upper", 3),
-                                   echoed(log, f"retime {setting} lower", 3),
-                                   [search for search in ("upper", "lower")
-                                    if f"{setting} {search}" in decks.RETIME_CHECKED])
+                                   echoed(log, f"retime {setting} lower", 3))
             for setting in ("plain", "swapped")}
 
 
-def retime_limits(upper, lower, checked=()):
+def retime_limits(upper, lower):
     """Lower and upper window limits in ps from each search's (phi, measured offset, right) trials in
-    seconds: each lies halfway between the last passing and the last failing trial's offset. A
-    search named in checked ("upper", "lower") only shows that the window reaches its trials, so
-    every trial must pass, and its limit is the outermost one, a bound."""
+    seconds: each lies halfway between the last passing and the last failing trial's offset.
+
+    Where every trial of a search passed, the window reaches past the search, and its outermost
+    passing trial is taken as the limit, a bound. Where every trial failed, the window ends short of
+    the search's inner end, which is an error."""
     limits = []
     for search, trials in (("upper", upper), ("lower", lower)):
         if not trials:
@@ -608,15 +596,12 @@ def retime_limits(upper, lower, checked=()):
             raise SpiceError(f"retime: a {search} trial was judged neither right nor wrong")
         passed = [actual for _, actual, right in trials if right]
         failed = [actual for _, actual, right in trials if not right]
-        if search in checked:
-            if failed:
-                raise SpiceError(f"retime: the {search} limit lies inside {failed[0] * 1e12:.0f} ps, "
-                                 "where the search only checks that the window reaches")
+        if not passed:
+            raise SpiceError(f"retime: the {search} limit lies inside the search "
+                             f"(all {len(failed)} trials failed)")
+        if not failed:
             limits.append((max(passed) if search == "upper" else min(passed)) * 1e12)
             continue
-        if not passed or not failed:
-            raise SpiceError(f"retime: the {search} limit lies outside the search "
-                             f"({len(passed)} trials passed, {len(failed)} failed)")
         limits.append(0.5 * (passed[-1] + failed[-1]) * 1e12)
     if limits[1] >= limits[0]:
         raise SpiceError(f"retime: the window from {limits[1]:.0f} to {limits[0]:.0f} ps is empty")
@@ -624,12 +609,12 @@ def retime_limits(upper, lower, checked=()):
 
 
 def window_text(limits, setting):
-    """A retiming window as text, each checked end marked as the bound it is."""
+    """A retiming window as text, the end of each one-trial search marked as the bound it is."""
+    trials = {name: count for name, _, _, count in decks.RETIME_SEARCHES}
     ends = []
     for limit, search in zip(limits, ("lower", "upper")):
-        checked = f"{setting} {search}" in decks.RETIME_CHECKED
-        ends.append(f"{'at most ' if checked and search == 'lower' else 'at least ' if checked else ''}"
-                    f"{limit:+.1f}")
+        bound = trials.get(f"{setting} {search}") == 1
+        ends.append(f"{('at most ' if search == 'lower' else 'at least ') if bound else ''}{limit:+.1f}")
     return f"{ends[0]} to {ends[1]} ps"
 
 
@@ -701,10 +686,10 @@ def report(blocks, bench="lane"):
              f"trim DAC time constant (schematic): {slicer['trim_tau_ns']:.2f} ns",
              f"sampling instant after the clock edge (schematic): {slicer['aperture_ps']:.1f} ps",
              f"VGA mute isolation (schematic): {blocks['vga_mute_isolation_db']:.1f} dB",
-             "error retiming window, rswap low (schematic): {}".format(
-                 window_text(blocks["retime_window_ps"]["plain"], "plain")),
-             "error retiming window, rswap high (schematic): {}".format(
-                 window_text(blocks["retime_window_ps"]["swapped"], "swapped")),
+             "error retiming window, rswap low (schematic): "
+             + window_text(blocks["retime_window_ps"]["plain"], "plain"),
+             "error retiming window, rswap high (schematic): "
+             + window_text(blocks["retime_window_ps"]["swapped"], "swapped"),
              "tap update delay and settling (schematic): " + ", ".join(
                  f"tap {k + 1} {d:.0f}/{r:.0f} ps" for k, (d, r) in
                  enumerate(zip(blocks["tap_update_ps"]["delay"], blocks["tap_update_ps"]["rise"])))]

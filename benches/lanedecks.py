@@ -553,15 +553,15 @@ def tap_step_deck(clock_text, even_flip_ps, odd_flip_ps, stop_ps, out_file):
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps, supply_ramp_ns=0.0):
+def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps):
     """The lane's three clock paths with every block that they clock, wired and loaded as in rx_lane,
     and the data path left out: the slicers' inputs sit at the summer's and the VGA's common mode and
     share one trim DAC at code zero. Clock delays at the slicers.
 
     At ss_cold the operating point fails by gmin and by source stepping, which cost more than the
-    rest of the run, before ngspice's transient operating point finds it, so the deck goes from the
-    first failed iteration straight to a 200 ns transient operating point. With supply_ramp_ns that
-    operating point ramps the sources up over that time instead of switching them on at once.
+    rest of the run, so the deck goes straight to a 200 ns transient operating point. The supplies
+    ramp up over its first 20 ns as at power-up: without the ramp it failed at ff_cold, and at
+    ss_hot its clock edges came 62 ps ahead of those after a plain operating point.
     """
     pins = {net: level for net, level in code_levels(codes).items() if net[:2] in ("pd", "pe", "pr")}
     lines = [
@@ -603,23 +603,20 @@ def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps, sup
         "Xdiv ckd vdd ck4 ck8 vdd 0 rx_clkdiv",
         supplies(), pin_sources(pins), clock_text,
     ]
-    ramp = f"{supply_ramp_ns:g}n" if supply_ramp_ns else "0"
-    control = [f"optran 1 0 0 1n 200n {ramp}", f"tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p",
+    control = ["optran 1 0 0 1n 200n 20n", f"tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p",
                f"wrdata {out_file} v(ckd) v(ckdb) v(cke) v(ckeb) v(ckr) v(ckrb)"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
 # Error retiming searches: name, rswap, (passing, failing) error-clock offset in ps, trials. The
-# model only needs to know that each window holds every offset that the logic sets with that
-# rswap: up to offset 0 with rswap low, whose error samples reach -500 ps, and from one code on
-# with rswap high, up to +495 ps. So each end is checked by one trial (passing and failing offset
-# alike) just beyond that reach. Every trial passed at tt and ss_cold when the ends were bisected.
-# The nearest end is the upper one with rswap low at ss_cold, between +34 and +185 ps there.
+# model only needs to know that each window holds every error sample that the logic sets with that
+# rswap: up to offset 0 with rswap low, down to about -520 ps, and from offset 0 with rswap high, up
+# to about +510 ps. So each end is checked by one trial (passing and failing offset alike) just
+# beyond that reach, and the model bench fails if a window still falls short of the logic's samples
+# (check_retime_windows). Every trial passed at tt and ss_cold when the ends were bisected. The
+# nearest end is the upper one with rswap low at ss_cold, between +34 and +185 ps there.
 RETIME_SEARCHES = (("plain upper", 0, (50.0, 50.0), 1), ("plain lower", 0, (-650.0, -650.0), 1),
                    ("swapped upper", 1, (550.0, 550.0), 1), ("swapped lower", 1, (-100.0, -100.0), 1))
-
-# searches that only check that the window reaches their one trial
-RETIME_CHECKED = ("plain upper", "plain lower", "swapped upper", "swapped lower")
 
 
 def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_points, bit, searches=RETIME_SEARCHES):

@@ -161,64 +161,16 @@ def test_threshold_error_in_steps():
         blocks.threshold_error_steps(LineTrim(0.0), 2, 32, 0.0)
 
 
-def test_retime_checked_end_is_the_outermost_passing_trial():
-    upper = [[2e-10, 2.1e-10, 0], [5e-11, 6e-11, 1]]
-    lower = [[-6.5e-10, -6.4e-10, 1]]
-    assert blocks.retime_limits(upper, lower, ["lower"]) == pytest.approx([-640.0, (60.0 + 210.0) / 2])
-    swapped_upper = [[6.5e-10, 6.6e-10, 1]]
-    swapped_lower = [[-3e-10, -2.9e-10, 0], [-1e-10, -0.9e-10, 1]]
-    assert blocks.retime_limits(swapped_upper, swapped_lower, ["upper"]) == pytest.approx([-190.0, 660.0])
-    # a checked end that fails lies where the scanner works, which the check cannot place
-    with pytest.raises(SpiceError, match="inside"):
-        blocks.retime_limits(upper, [[-6.5e-10, -6.4e-10, 0]], ["lower"])
-
-
-def test_retime_every_end_checked():
+def test_retime_one_trial_ends_are_bounds_and_must_pass():
     upper = [[5e-11, 3.4e-11, 1]]
     lower = [[-6.5e-10, -6.6e-10, 1]]
-    assert blocks.retime_limits(upper, lower, ["upper", "lower"]) == pytest.approx([-660.0, 34.0])
+    assert blocks.retime_limits(upper, lower) == pytest.approx([-660.0, 34.0])
     with pytest.raises(SpiceError, match="inside"):
-        blocks.retime_limits([[5e-11, 3.4e-11, 0]], lower, ["upper", "lower"])
+        blocks.retime_limits([[5e-11, 3.4e-11, 0]], lower)
 
 
 def test_retime_window_text_marks_checked_ends():
     assert blocks.window_text([-660.0, 34.0], "plain") == "at most -660.0 to at least +34.0 ps"
-
-
-class CalibrationRun:
-    """A run whose clock-path deck fails as given until it is ramped."""
-
-    def __init__(self, failure):
-        self.failure = failure
-        self.vdd = 1.8
-        self.decks = []
-
-    def spice(self, name, body):
-        self.decks.append((name, next(line for line in body.splitlines() if line.startswith("optran"))))
-        if self.failure and "200n 0" in self.decks[-1][1]:
-            raise SpiceError(f"{name}: ngspice failed (1): {self.failure}")
-        return ""
-
-    def path(self, name):
-        return name
-
-
-def clock_waveforms(name, names):
-    t = np.arange(0.0, 6000.0, 10.0) * 1e-12
-    return t, {node: np.where((t * 1e12 + 100 * k) % 1250 < 625, 1.8, 0.0) for k, node in enumerate(names)}
-
-
-def test_calibration_ramped_only_where_the_transient_operating_point_fails(monkeypatch):
-    monkeypatch.setattr(blocks.measure, "read_wrdata", clock_waveforms)
-    plain = CalibrationRun(None)
-    blocks.measure_calibration(plain, "", 0.0, 1.3, 1.3)
-    assert plain.decks == [("calibration", "optran 1 0 0 1n 200n 0")]
-    failing = CalibrationRun("Error: Transient op failed, timestep too small")
-    blocks.measure_calibration(failing, "", 0.0, 1.3, 1.3)
-    assert failing.decks == [("calibration", "optran 1 0 0 1n 200n 0"),
-                             ("calibration_ramped", "optran 1 0 0 1n 200n 10n")]
-    with pytest.raises(SpiceError, match="singular"):
-        blocks.measure_calibration(CalibrationRun("singular matrix"), "", 0.0, 1.3, 1.3)
 
 
 # ngspice logs
@@ -318,8 +270,14 @@ def test_retime_limits_between_last_pass_and_fail():
     assert blocks.retime_limits(upper, lower) == pytest.approx([(-905 - 831) / 2, (282 + 313) / 2])
 
 
+def test_retime_limit_past_the_search_is_its_outermost_pass():
+    upper = [(2e-10, 2.05e-10, 1.0), (3.5e-10, 3.52e-10, 1.0)]
+    lower = [(-9e-10, -9.05e-10, 0.0), (-7e-10, -7.06e-10, 1.0)]
+    assert blocks.retime_limits(upper, lower) == pytest.approx([(-905 - 706) / 2, 352.0])
+
+
 @pytest.mark.parametrize("upper,lower", [
-    ([(1e-10, 1e-10, 1.0)], [(-9e-10, -9e-10, 0.0), (-7e-10, -7e-10, 1.0)]),
+    ([(1e-10, 1e-10, 0.0)], [(-9e-10, -9e-10, 0.0), (-7e-10, -7e-10, 1.0)]),
     ([(1e-10, 1e-10, 1.0), (2e-10, 2e-10, 0.0)], []),
     ([(1e-10, 1e-10, 1.0), (2e-10, 2e-10, 0.5)], [(-9e-10, -9e-10, 0.0), (-7e-10, -7e-10, 1.0)]),
     ([(-1e-9, -1e-9, 1.0), (-9e-10, -9e-10, 0.0)], [(-9e-10, -9e-10, 0.0), (-7e-10, -7e-10, 1.0)]),

@@ -610,11 +610,12 @@ def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps):
 
 # Error retiming searches: name, rswap, (passing, failing) error-clock offset in ps, trials. The
 # model only needs to know that each window holds every error sample that the logic sets with that
-# rswap: up to offset 0 with rswap low, down to about -520 ps, and from offset 0 with rswap high, up
-# to about +510 ps. So each end is checked by one trial (passing and failing offset alike) just
-# beyond that reach, and the model bench fails if a window still falls short of the logic's samples
-# (check_retime_windows). Every trial passed at tt and ss_cold when the ends were bisected. The
-# nearest end is the upper one with rswap low at ss_cold, between +34 and +185 ps there.
+# rswap: up to offset 0 with rswap low, down to -528 ps, and from offset 0 with rswap high, up to
+# +513 ps (ff_cold, the widest of the five corners). So each end is checked by one trial (passing
+# and failing offset alike) just beyond that reach, and the model bench fails if a window still
+# falls short of the logic's samples (check_retime_windows). Every trial passed at tt and ss_cold
+# when the ends were bisected. The nearest end is the upper one with rswap low at ss_cold, between
+# +34 and +185 ps there.
 RETIME_SEARCHES = (("plain upper", 0, (50.0, 50.0), 1), ("plain lower", 0, (-650.0, -650.0), 1),
                    ("swapped upper", 1, (550.0, 550.0), 1), ("swapped lower", 1, (-100.0, -100.0), 1))
 

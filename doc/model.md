@@ -4,7 +4,7 @@ The model in `model/` stands in for the receive lane wherever a transistor run w
 
 ## How it is built
 
-`Lane.from_blocks` takes the blocks file and the channel. The driver's one-UI pulse goes through the channel's pad transfer (with the measured input impedance of `rx_frontend`), the VGA's measured transfer at each of the 16 gain codes and the summer's measured transfer, and an inverse FFT gives the pulse response at the VGA output (edge slicers) and at the summer output (data and error slicers). The DFE subtracts the measured tap weights, each arriving at the measured delay after the clock edge that decided it, with its measured rise. Sampling instants come from the measured interpolator table, shifted onto the whole lane's own clock delay, plus the slicer's aperture.
+`Lane.from_blocks` takes the blocks file and the channel. The driver's one-UI pulse goes through the channel's pad transfer (with the measured input impedance of `rx_frontend`), the VGA's measured transfer at each of the 16 gain codes and the summer's measured transfer, and an inverse FFT gives the pulse response at the VGA output (edge slicers) and at the summer output (data and error slicers). The DFE subtracts the measured tap weights, each arriving at the measured delay after the clock edge that decided it, with its measured rise. Sampling instants come from the measured interpolator table, shifted onto the delay of the lane's own clock path, plus the slicer's aperture.
 
 ## Far-end crosstalk
 
@@ -20,6 +20,8 @@ At tt (model, blocks from the lane bench's final run of this change, codes from 
 
 Cursors smaller than an eighth of the noise (the channel's long resistive tail and most of the aggressor's) join the noise as a Gaussian of their summed power. A sum of independent ±a terms has tails below that Gaussian (Hoeffding's bound), so this only lowers the opening.
 
+The sample path that the logic's benches close their loops through does the same (`SamplePath(..., fold=True)`, which `ModelPlant` and the drift plant use). For each gain it sums the unit-response cursors from three before the first symbol cursor of an eighth of the noise or more, anywhere within 2.5 UI of the cursor, to the last one, and adds what the others leave at each sampling instant to that sample's noise. At tt and gain 11 it sums cursors -6 to +62 of the 262, and the rest add 0.59 mV rms at the summer's data sample, so the noise there is 1.16 mV. With the feedback kernels and the settled slicer thresholds kept between words, a word of the path with the aggressor costs about 0.54 CPU ms, against 0.73 ms without the folding and 1.45 ms before either (local runs on the blocks of the run in the table under Supply and temperature, 2000 words each, the machine shared). The reference adaptation keeps every cursor.
+
 ## Block parameters
 
 | Parameter | Deck (`benches/lanedecks.py`) | Where | Blocks key |
@@ -32,18 +34,20 @@ Cursors smaller than an eighth of the noise (the channel's long resistive tail a
 | each tap's update time after one cell wire steps | `tap_dc_deck`, short transient | corner | `tap_update_ps` |
 | threshold shift at trim codes -32, -8, +8, +32 against code 0 | `trim_deck`, successive approximation in one transient | corner and every grid point | `slicer.trim_codes`, `slicer.trim_threshold_mv`, `grid.points[].trim` |
 | trim DAC time constant after a step from 0 to +32 | `trim_settling_deck` | corner | `slicer.trim_tau_ns` |
-| interpolator table at all 64 codes | `pi_deck`, the code stepped once a period after settling | corner | `pi.small_deck_ps` |
+| interpolator table at the 32 even codes, the odd ones interpolated | `pi_deck`, the code stepped by two once a period after settling | corner | `pi.small_deck_ps` |
 | data-clock delay at code 0 | `pi_deck` | every grid point | `grid.points[].pi.code0_ps` |
-| clock delays in the whole lane at code 0 | `calibration_deck` | corner | shift onto `pi.data_ck_ps`, `clock_skew_ps` |
+| clock delays at code 0 in the lane's clock paths with every block they clock | `clock_tree_deck` | corner | shift onto `pi.data_ck_ps`, `clock_skew_ps` |
 | sampling instant after the clock edge | `aperture_deck`, bisected | corner | `slicer.aperture_ps` |
 | each tap's delay and rise after its deciding edge | `tap_step_deck` | corner | `tap_delay_ps`, `tap_rise_ps` |
-| error retiming window, plain | `retime_deck`, bisected | corner | `retime_window_ps.plain` |
+| error retiming window through `rx_scanmux` with `rswap` low and high, checked beyond the offsets the logic sets | `retime_deck`, one trial an end | corner | `retime_window_ps.plain`, `.swapped` |
 
 The gain cells are unit-weighted, so the VGA's response is smooth in the code: interpolating the codes between every third one in log-magnitude and phase moves the pulse response by at most 0.26 mV of its 151 mV peak and the eye at 1e-12 by 0.15 mV at tt, against a run of every code.
 
 The decks load each block as the lane does. The data clock buffer carries both data slicers, `rx_ckload` (the lane's stand-in for the deserialisers' and the divider's clock pins) and 20 fF of wire, about 110 fF in all, and slicer inputs sit at the summer's common mode at that point (R24). Slicers are driven from the summer's 840 ohm output resistance, which adds the slicers' kickback to the trim step: at tt a code moves the threshold 4.66 mV through 840 ohm against 4.1 mV through 50 ohm.
 
-The interpolator table is read after the clock path has settled (R25). The clocks start at their midpoints, the code holds 0 for three periods, and then each code step toggles one wire half a UI after the edge it follows, so every code's edge comes a whole settled period later. At ss_cold the table lies 10.1 ps later on average than the `pi` bench's, whose load is lighter, and its code-dependent part within 3.8 ps of it (schematic, this deck and the `pi` bench run once each at ss_cold with their delays printed). The table only reaches the model shifted onto the whole lane's clock, so the constant part does not matter.
+The interpolator table is read after the clock path has settled (R25). The clocks start at their midpoints, the code holds 0 for three periods, and then each code step toggles one wire half a UI after the edge it follows, so every code's edge comes a whole settled period later. At ss_cold the table lies 10.1 ps later on average than the `pi` bench's, whose load is lighter, and its code-dependent part within 3.8 ps of it (schematic, this deck and the `pi` bench run once each at ss_cold with their delays printed). The table only reaches the model shifted onto the whole lane's clock, so the constant part does not matter. The deck steps the code by two, so it measures the 32 even codes in half the time, and each odd code is taken from a cubic through the measured codes of its own quadrant and both the quadrant's ends, where a sign wire changes. Against a table measured at every code this is within 1.6 ps at tt (the blocks of the run in the table under Supply and temperature).
+
+The clock delays that the table is shifted onto come from the lane's three clock paths, each with every block that it clocks and the wires of `rx_lane`, but without the data path, whose slicer inputs sit at the measured common modes. Against the whole lane this gave the same delays within 0.2 ps at tt and 0.6 ps at ss_cold, in 44 and 45 CPU s against 55 and 79 CPU s (schematic, local runs of both decks). At ss_cold the operating point of either deck fails by plain iteration and by gmin and source stepping, so the deck goes straight to a 200 ns transient operating point (`doc/failures/lane-calibration-op-ss-cold.md`), whose supplies ramp up over its first 20 ns (`doc/failures/lane-calibration-op-ff-cold.md`).
 
 The trim DAC is measured, not assumed (R20). The model interpolates the threshold shift through the four measured codes and zero and carries the outer segments on to ±63, so a DAC with its sign wired the wrong way reaches the model as a falling table. `Lane.trim_threshold_mv(code)` gives the table and `Lane.trim_code(mv)` its inverse, and `Lane.trim_mv` is the small-signal step around code 0.
 
@@ -73,9 +77,17 @@ At tt (schematic, the lane bench's final run of this change):
 
 - each of the six trim DACs settles towards a new code with the measured time constant (17.6 ns at tt), so a threshold change reaches its slicer over the following words;
 - a tap reaches its new weight after its update time, counted from half a UI before the word's first sample (at tt the change is half done 123 ps after the wire and settles within 10 % 154 ps after its 10 % point for tap 1, 85 and 130 ps for taps 2 and 3, whose cells kick the output past its new level first);
-- an error bit sampled outside the retiming window comes out as that slicer's previous decision. The window is taken against the data sample with a 1 mV slicer input: -863 to +284 ps at tt and -1026 to +93 ps at ss_cold for `rswap` = 0. At ss_cold the odd slicer's rising decision takes 561 ps, so plain retiming reaches only 0.15 UI past the data sample there.
+- an error bit sampled outside the retiming window comes out as that slicer's previous decision. The window is a range of error-sample offsets against the data sample, with a 1 mV slicer input, one for each setting of `rswap`.
 
-The window for `rswap` = 1 needs `rx_scanmux`, which is not built yet. Its key, `retime_window_ps.swapped`, stays empty until the mux's retiming deck measures it, and the path retimes every swapped error bit right meanwhile.
+The retiming deck holds the error slicers, `rx_scanmux` and the error deserialiser as the lane wires them. The model only has to know that each window holds every offset that the logic can set with that `rswap`, which is -24 codes up to 0 with `rswap` low and 0 to +24 codes with it high, because the scanner changes `rswap` at offset 0. So each end is checked by one trial just beyond that reach, with the error clock +50 or -650 ps from the data clock with `rswap` low and +550 or -100 ps with it high, and the window in the blocks file runs between the offsets that the trials measured. It is a bound, narrower than the circuit's own window, and the model takes an error bit outside it as late. A trial that fails stops the bench, because the window then no longer covers what the scanner uses. The windows themselves are measured by the `retime` bench (see the datasheet's error retiming window).
+
+| Corner | `rswap` = 0, ps | `rswap` = 1, ps |
+|---|---|---|
+| tt | at most -661 to at least +39 | at most -112 to at least +537 |
+| ss_cold | at most -665 to at least +34 | at most -116 to at least +534 |
+| ff_cold | at most -660 to at least +41 | at most -110 to at least +539 |
+
+These are schematic figures from run R of `doc/modelbench.md`. The model bench fails before the sessions if a window falls short of the logic's error samples, which reach -528 to +513 ps at ff_cold, the widest of the five corners, 26 ps inside the window's upper bound with `rswap` high (`check_retime_windows` in `benches/modelbench.py`). When the deck still bisected each end in two trials, the ends lay at -942 and +264 ps at tt and at -947 and +109 ps at ss_cold with `rswap` low, and at -212 and +914 ps and at -416 and +659 ps with it high (schematic, the model bench at both corners on commit 95a1b4f). The nearest end is the upper one with `rswap` low at ss_cold, which the bisection placed between +34 and +185 ps.
 
 The reference adaptation (`model/adapt.py`) holds the error slicers' threshold for frames of 64 words and leaves the first 16 words of each frame out of its votes, because the trim DAC takes that long to settle.
 
@@ -95,27 +107,29 @@ plant.opening_mv()                            # estimated opening at 1e-12, now
 plant.slips                                   # CDR slips so far
 ```
 
-The model bench (`benches/modelbench.py`) takes the same plant through `model.drift.DriftModel(blocks, offsets_mv=..., mismatch_mv=...)`, whose `points()` gives the lanes where the path starts, where the ramp ends and after the step, and whose `plant(schedule, bits, ppm, noise_mv, jitter_ps, seed)` holds the corner until the bench calls `start_path()`. It pickles as its blocks file and builds its lanes where it is used.
+The model bench (`benches/modelbench.py`) takes the same plant through `model.drift.DriftModel(blocks, offsets_mv=..., mismatch_mv=...)`, whose `points()` gives the lanes where the path starts, where the ramp ends and after the step, and whose `plant(schedule, bits, ppm, noise_mv, jitter_ps, seed)` holds the corner until the bench calls `start_path()`. The lanes at the ramp's end and after the step carry the whole slicer drift, so the run length that the bench works out from them covers the trims that the drift moves. It pickles as its blocks file and builds its lanes where it is used.
 
 `mismatch_mv` is the bound on a trimmed slicer's offset drift over the grid. It grows with the temperature ramp and moves each error slicer against the data slicer of its half, and the two halves apart (`DRIFT_SIGNS`), which is the worst case for the level and offset loops (R15). `opening_mv()` is the statistical eye at the data phase with the last word's parameters and codes, less twice the worse data slicer's residual threshold. `slips` counts the sampling instant crossing into another bit of the data path as it is at that word.
 
 For example, with the reference CDR of `model/adapt.py` and gain, taps and trims held at their trained codes, an 8001-word path at tt (1000 words at the corner, a 6000-word ramp to 125 °C, the step to 1.71 V and 1000 words held, with a 2 mV mismatch bound) slipped no bit, and its estimated opening, sampled every 500 words, was 124 and 138 mV at the corner (the CDR's dither moves the phase by up to 30 ps) and 109.5 to 113 mV at 1.71 V and 125 °C (model, a local run on the blocks of the lane bench's final run). The logic's own loops follow the drift in the model bench.
 
-On this machine, loaded with other simulations, a word costs about 1.4 ms on one grid point and 2.6 ms during the ramp, where two grid points' outputs are added, with the aggressor in both. The sample-level path without the aggressor costs 1.1 to 1.6 ms a word against 1.5 to 1.7 ms for the path before this change, timed side by side. `opening_mv()` costs about 75 ms.
+The plant's block parameters move in steps of 1/200 of a grid segment, about 0.3 °C of the ramp at tt, and the blend gathers from its mixed pulse responses in one pass. `opening_mv()` works the statistical eye out over 80 ps tiles of phase at the two ends and the middle of the grid segment for each gain and tap setting, keeps them, and takes the opening between them. Against an eye at every 1/16 of the segment the steps of a half are within 0.21 mV at tt (0.82 mV for steps of a whole segment). In the model bench at ss_cold (run R of `doc/modelbench.md`) the plant took 17.8 CPU s for 14,305 words, and its 1476 openings 22.4 CPU s for 169 eyes.
 
 ## Measurement cost
 
-| Deck | CPU s at tt, lane bench before this change | CPU s at tt, this change |
-|---|---|---|
-| AC | 49 | 25 (corner and two grid points) |
-| tap DC | 116 | 30 (corner and two grid points, with the tap update transient) |
-| interpolator | 144 | 56 (table and two grid points) |
-| whole-lane calibration | 78 | 60 |
-| aperture | 115 | 15 |
-| tap step timing | 123 | 34 |
-| trim thresholds | | 38 (corner and two grid points) |
-| trim DAC settling | | 2 |
-| retiming window | | 70 |
-| total | 626 | 332 |
+| Deck | tt, commit 95a1b4f | tt, run R | ss_cold, commit 95a1b4f | ss_cold, run R | ff_cold, run R |
+|---|---|---|---|---|---|
+| AC (corner and the grid points) | 30.8 | 27.9 | 38.5 | 33.0 | 55.5 |
+| tap DC, with the tap update transient | 26.3 | 27.8 | 37.5 | 34.0 | 41.2 |
+| trim thresholds | 41.4 | 37.6 | 43.0 | 43.2 | 41.7 |
+| trim DAC settling | 1.6 | 2.1 | 1.7 | 2.7 | 2.3 |
+| interpolator (table and grid points) | 27.2 | 35.2 | 26.9 | 30.4 | 31.0 |
+| clock paths | 40.2 | 44.4 | 52.8 | 47.8 | 55.3 |
+| aperture | 13.4 | 14.8 | 14.9 | 14.2 | 14.1 |
+| tap step timing | 35.1 | 32.5 | 32.3 | 30.8 | 43.5 |
+| retiming window | 73.1 | 26.6 | 69.9 | 30.3 | 63.2 |
+| total | 290 | 250 | 318 | 267 | 349 |
 
-Both columns are from `signoff sim signoff/nipe.toml lane --corner tt` on this machine, the second while other simulations ran beside it (load about 4 on 8 cores). The earlier figures are the wall-clock times between the writing of each deck and its log in a run with one ngspice at a time, which stand for its CPU seconds. At ss_cold the grid has three points besides the corner and the same decks took 374 CPU s (a local driver run of `benches/blocks.py`, load about 4), which is above the 4 CPU minutes aimed at; the retiming window, the whole-lane calibration and the interpolator table take half of it.
+The figures are CPU seconds of each deck in the model bench (`signoff sim signoff/nipe.toml model --corner CORNER`). The lane bench measures the blocks with the same decks. tt has two grid points besides the corner and the other corners three. Every run shared the machine with other simulations (load 4 to 6 on 8 cores), and the same deck can take a third longer from one run to the next, as the interpolator did at tt. Two changes account for the difference. The retiming deck checks each end with one trial instead of bisecting it in two, so it runs four transients instead of eight. The tap, aperture and retiming decks go to gmin stepping at once, because their operating points fail by plain iteration (all of them in the aperture and retiming decks, a sixth in the tap deck). By ngspice's own iteration counts that saves a quarter of the tap deck's operating-point iterations at ss_cold and a seventh at ff_cold, and a twentieth of all the retiming deck's at ss_cold.
+
+The fast corners cost more. At ff_cold every operating point of the retiming deck fails by dynamic gmin stepping too and is found by true gmin stepping after about 2700 iterations, 10 CPU s, against 180 iterations at ss_cold. The four operating points then take about half of the deck's time (a local run of the deck, 48 CPU s, 10,600 of its 20,200 iterations). Source stepping finds one in 1050 iterations, and the transient operating point in 1200 to 2100, but each leaves the latches of the clock buffer and the deserialiser in other states than gmin stepping does, so neither is used. Each deck also spends 1 to 10 CPU s reading the kit and expanding the cells before it solves anything (10 s for the clock paths, 2.5 s for the retiming deck).

@@ -63,7 +63,48 @@ An edge that was not bracketed within its points or the range of -24 to +24 offs
 
 ## Results
 
-Run M1 is `python3 benches/modelbench.py` on commit 3e31569, with `tests/cases/blocks_tt.json` and the stand-in (no drift). Model.
+Run R is `signoff sim signoff/nipe.toml model --corner CORNER --out build/r2_CORNER` on commit 69d5b80, once at each corner, at most three at a time while other simulations ran (load about 5.5 on 8 cores). Each run measures its own blocks on the schematic and runs both sessions on the model built from them, so every figure below is from the model.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| `drift_opening_mv` | 55.4 | 53.9 | **19.7** | 55.3 | **16.1** | at least 25 |
+| `drift_codes_at_rail` | 0 | 0 | 0 | **1** | **1** | 0 |
+| `drift_cdr_slips` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `scan_phase_error_codes` | 0 | 1 | 0 | 0 | 0 | at most 2 |
+| `scan_threshold_error_steps` | 0 | 1 | 1 | 1 | 1 | at most 2 |
+| `scan_bits_per_point` | 20,000 | 20,000 | 20,000 | 20,000 | 20,000 | at least 20,000 |
+| `eye_width_1e15_ui` | 0.496 | 0.474 | 0.473 | 0.499 | 0.494 | at least 0.3 (stretch) |
+| scan points, words in the session | 22, 58,524 | 24, 63,590 | 22, 58,440 | 25, 66,188 | 24, 63,588 | |
+| drift words, tracking from word | 14,497, 2694 | 14,305, 2502 | 18,337, 2438 | 14,305, 2502 | 14,377, 2438 | |
+| CPU s of the whole bench | 429 | 472 | 432 | 553 | 483 | |
+
+The figures in bold miss their rows. At ss_hot and ff_hot the least opening comes 8 words after the supply step, which moves the data clock by 8 and 29 interpolator codes there, and at ff_cold and ff_hot the gain reached 15; `doc/failures/modelbench-drift-fast-hot-corners.md` has what is known. The PRBS31 checker counted no error in any drift run (188,320 bits at tt, 253,856 at ss_hot, whose hold after the step lasts 5120 words).
+
+The runs are not repeatable to the bit: ngspice gives slightly different figures from one run to the next (AC responses in the eleventh digit, a trim threshold by one step of its search), and the logic's path through the drift run then differs. At tt and ss_cold the least opening was 50.9 and 62.6 mV on commit 95a1b4f, 47.7 and 50.4 mV on commit 1bd6f54 and 55.4 and 53.9 mV in run R, although the sessions of all three give the same numbers on the same blocks.
+
+At tt the scan trained to gain 10, taps 6/2/2 and data PI code 11, with the error slicers' trims at -7 and +2. The contour at 1e-3, with each edge as a position between whole codes (the search start from the statistical eye at the trained phase, the prediction with the data clock spread as the points counted it):
+
+| Side, half | Offset | Start | Predicted | Measured | Difference | Data clock while counted, ps |
+|---|---|---|---|---|---|---|
+| left edge, even | | -13.5 | -12.5 | -12.5 | 0 | -8.8, 12.4 rms |
+| upper, even | -12 | +2.5 | +1.5 | +1.5 | 0 | -8.7, 12.0 rms |
+| lower, even | -9 | -6.5 | -5.5 | -5.5 | 0 | -8.8, 12.3 rms |
+| upper, odd | -6 | +12.5 | +11.5 | +11.5 | 0 | -7.9, 12.0 rms |
+| lower, odd | -4 | -16.5 | -15.5 | -15.5 | 0 | -7.9, 12.3 rms |
+| upper, even | -1 | +19.5 | +19.5 | +19.5 | 0 | -8.6, 12.3 rms |
+| lower, even | +2 | -16.5 | -16.5 | -16.5 | 0 | -8.1, 12.4 rms |
+| upper, odd | +4 | +14.5 | +14.5 | +14.5 | 0 | -9.1, 12.3 rms |
+| lower, odd | +7 | -11.5 | -10.5 | -10.5 | 0 | -7.9, 12.2 rms |
+| upper, even | +10 | +4.5 | +3.5 | +3.5 | 0 | -8.4, 12.5 rms |
+| right edge, odd | | +11.5 | +11.5 | +11.5 | 0 | -8.7, 12.5 rms |
+
+### Trim DAC with its sign inverted
+
+Run F is the same command at tt on commit 69d5b80 with `tests/faults/trim_sign_inverted.patch` applied to a copy of the repository. The trim deck measured the falling table (+148.2 mV at code -32, -148.0 mV at +32), every trim ran to its rail by word 321, the gain to 0 and all three taps to their rails, and the logic raised all ten fault flags. The bench printed `drift_codes_at_rail = 10`, `drift_opening_mv = -1350.4`, `drift_cdr_slips = 388` and `eye_width_1e15_ui = 0`, said that the statistical eye had no contour at the trained codes, printed no scan figure and finished normally after 281 CPU s.
+
+### Run M1
+
+Run M1 was `python3 benches/modelbench.py` on commit 3e31569, with `tests/cases/blocks_tt.json` and the stand-in (no drift). Model.
 
 | Figure | Run M1 | Limit |
 |---|---|---|
@@ -98,5 +139,25 @@ Where the two differ, the measured contour lies inside the statistical one. The 
 With the trim DAC's sign inverted in the blocks file (`trim_mv_per_code` = -4, a local run on the same commit), every trim ran to its rail, the bench printed `drift_codes_at_rail = 10` and `drift_opening_mv = -1286.8` with all ten fault flags, said that the statistical eye had no contour at the trained codes, printed no scan figure, and exited 0 after 63 CPU s.
 
 ## Cost
+
+The bench runs on every model-row fault at all five corners, so it is budgeted at 8 CPU minutes a corner, aimed at 7 so that a loaded machine stays inside. Run R (CPU s, load about 5.5 on 8 cores):
+
+| Part | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| block decks | 249 | 266 | 234 | 348 | 277 |
+| run length (three reference adaptations) | 5.3 | 5.3 | 5.9 | 5.5 | 4.2 |
+| scan session | 112.8 | 127.1 | 110.5 | 121.6 | 131.2 |
+| of which the model's sample path | 50.4 | 55.8 | 49.4 | 54.1 | 61.1 |
+| scan prediction and eye width | 6.8 | 9.7 | 9.0 | 8.1 | 9.6 |
+| drift session | 51.2 | 59.8 | 69.7 | 67.2 | 57.6 |
+| of which the plant | 18.2 | 17.8 | 24.0 | 18.4 | 16.5 |
+| of which its openings (eyes) | 13.4 (101) | 22.4 (169) | 19.7 (135) | 28.5 (201) | 23.8 (212) |
+| whole bench | 429 | 472 | 432 | 553 | 483 |
+
+The bench stays under 8 minutes at tt, ss_cold and ss_hot and misses it at ff_cold (9.2 minutes) and, by 3 s, at ff_hot. At the fast corners the block decks cost most: their operating points need long gmin stepping, and the retiming deck's four at ff_cold alone take about 40 CPU s (`doc/model.md`, measurement cost). On commit 95a1b4f the same bench took 514 CPU s at tt and 553 at ss_cold, with 290 and 318 s of decks, 149 and 152 s of scan session and 58 and 63 s of drift session.
+
+A scan word costs 0.86 CPU ms in the model's sample path at tt, against 1.24 ms on commit 95a1b4f for the same 58,524 words, and the session 1.93 ms in all against 2.55 ms. The path now draws its noise and jitter for a word in one call, keeps the folded noise tables, feedback kernels and gather layout until the lane or the codes change, and skips the trim DAC's settling once every DAC has settled on unchanged targets. Its decisions are the same to the bit as before (3000 words at tt and 2000 at ss_cold of scripted, changing codes through the scan plant and the drift plant, with openings, on both versions). The word loop decodes each distinct vector of wires once. Icarus itself takes about 0.8 ms a word, most of the rest (the scan session of commit 95a1b4f at tt, run again under Python's profiler, spent 51 of its 175 CPU s outside Python).
+
+### Run M1
 
 Run M1 took 208 CPU s: 177 s for the scan session (23 points, 61,122 words, of which the statistical contour took about 5 s), 29 s for the drift session (5025 words, with the stand-in's statistical eyes for the opening), 2.6 s for the eye width and 0.1 s for the Icarus build. The word loop costs about 2.7 CPU ms a word. The model's sample path is 1.3 to 1.6 ms of it, and the logic with cocotb the rest; `doc/failures/modelbench-word-loop-cost.md` records how it got there. Verilator saved about 0.9 ms a word over 3000 words of tracking but took 38 to 51 CPU s to build, which a bench that keeps no build between corners pays every time. The machine was shared, and three runs of the same scan points on the day's commits took 208 to 239 CPU s.

@@ -130,6 +130,6 @@ The plant's block parameters move in steps of 1/200 of a grid segment, about 0.3
 | retiming window | 73.1 | 26.6 | 69.9 | 30.3 | 63.2 |
 | total | 290 | 250 | 318 | 267 | 349 |
 
-The figures are CPU seconds of each deck in the model bench (`signoff sim signoff/nipe.toml model --corner CORNER`). The lane bench measures the blocks with the same decks. tt has two grid points besides the corner and the other corners three. Every run shared the machine with other simulations (load 4 to 6 on 8 cores), and the same deck can take a third longer from one run to the next, as the interpolator did at tt. Two changes account for the difference. The retiming deck checks each end with one trial instead of bisecting it in two, so it runs four transients instead of eight. The tap, aperture and retiming decks go to gmin stepping at once, because their operating points fail by plain iteration (all of them in the aperture and retiming decks, a sixth in the tap deck). By ngspice's own iteration counts that saves a quarter of the tap deck's operating-point iterations at ss_cold and a seventh at ff_cold, and a twentieth of all the retiming deck's at ss_cold.
+The figures are CPU seconds of each deck in the model bench (`signoff sim signoff/nipe.toml model --corner CORNER`). The lane bench measures the blocks with the same decks. tt has two grid points besides the corner and the other corners three. Every run shared the machine with other simulations (load 4 to 6 on 8 cores), and the same deck can take a third longer from one run to the next, as the interpolator did at tt. Two changes account for the difference. The retiming deck checks each end with one trial instead of bisecting it in two, so it runs four transients instead of eight. The tap, aperture and retiming decks go to gmin stepping at once, because their operating points fail by plain iteration (all of them in the aperture and retiming decks, a sixth in the tap deck). By ngspice's own iteration counts that saves a quarter of the tap deck's operating-point iterations at ss_cold and a sixth at ff_cold, and a twentieth of all the retiming deck's at ss_cold.
 
 The fast corners cost more. At ff_cold every operating point of the retiming deck fails by dynamic gmin stepping too and is found by true gmin stepping after about 2700 iterations, 10 CPU s, against 180 iterations at ss_cold. The four operating points then take about half of the deck's time (a local run of the deck, 48 CPU s, 10,600 of its 20,200 iterations). Source stepping finds one in 1050 iterations, and the transient operating point in 1200 to 2100, but each leaves the latches of the clock buffer and the deserialiser in other states than gmin stepping does, so neither is used. Each deck also spends 1 to 10 CPU s reading the kit and expanding the cells before it solves anything (10 s for the clock paths, 2.5 s for the retiming deck).

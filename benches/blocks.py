@@ -567,7 +567,9 @@ def measure_retime(run, summer_cm, clocks, clock_rise):
     """Ranges of error-sample offsets against the data sample that the error path retimes right, in
     ps, with rswap low ("plain") and high ("swapped").
 
-    Each limit lies between the last passing and the last failing trial's measured offset.
+    A bisected limit lies between the last passing and the last failing trial's measured offset. A
+    search of one trial (decks.RETIME_SEARCHES) checks that the window reaches it, so its limit is
+    a bound at that trial, which must pass.
     """
     stop = clock_rise + (RETIME_BIT + 2) * PERIOD + 1000
     error_clock = clock_points(clock_rise, stop + 2 * PERIOD)
@@ -604,6 +606,16 @@ def retime_limits(upper, lower):
     if limits[1] >= limits[0]:
         raise SpiceError(f"retime: the window from {limits[1]:.0f} to {limits[0]:.0f} ps is empty")
     return [limits[1], limits[0]]
+
+
+def window_text(limits, setting):
+    """A retiming window as text, the end of each one-trial search marked as the bound it is."""
+    trials = {name: count for name, _, _, count in decks.RETIME_SEARCHES}
+    ends = []
+    for limit, search in zip(limits, ("lower", "upper")):
+        bound = trials.get(f"{setting} {search}") == 1
+        ends.append(f"{('at most ' if search == 'lower' else 'at least ') if bound else ''}{limit:+.1f}")
+    return f"{ends[0]} to {ends[1]} ps"
 
 
 def clock_points(clock_rise, stop_ps, low=1.0, high=1.5, edge=100.0):
@@ -674,10 +686,10 @@ def report(blocks, bench="lane"):
              f"trim DAC time constant (schematic): {slicer['trim_tau_ns']:.2f} ns",
              f"sampling instant after the clock edge (schematic): {slicer['aperture_ps']:.1f} ps",
              f"VGA mute isolation (schematic): {blocks['vga_mute_isolation_db']:.1f} dB",
-             "error retiming window, rswap low (schematic): {:.1f} to {:.1f} ps".format(
-                 *blocks["retime_window_ps"]["plain"]),
-             "error retiming window, rswap high (schematic): {:.1f} to {:.1f} ps".format(
-                 *blocks["retime_window_ps"]["swapped"]),
+             "error retiming window, rswap low (schematic): "
+             + window_text(blocks["retime_window_ps"]["plain"], "plain"),
+             "error retiming window, rswap high (schematic): "
+             + window_text(blocks["retime_window_ps"]["swapped"], "swapped"),
              "tap update delay and settling (schematic): " + ", ".join(
                  f"tap {k + 1} {d:.0f}/{r:.0f} ps" for k, (d, r) in
                  enumerate(zip(blocks["tap_update_ps"]["delay"], blocks["tap_update_ps"]["rise"])))]

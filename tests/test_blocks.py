@@ -161,6 +161,18 @@ def test_threshold_error_in_steps():
         blocks.threshold_error_steps(LineTrim(0.0), 2, 32, 0.0)
 
 
+def test_retime_one_trial_ends_are_bounds_and_must_pass():
+    upper = [[5e-11, 3.4e-11, 1]]
+    lower = [[-6.5e-10, -6.6e-10, 1]]
+    assert blocks.retime_limits(upper, lower) == pytest.approx([-660.0, 34.0])
+    with pytest.raises(SpiceError, match="inside"):
+        blocks.retime_limits([[5e-11, 3.4e-11, 0]], lower)
+
+
+def test_retime_window_text_marks_checked_ends():
+    assert blocks.window_text([-660.0, 34.0], "plain") == "at most -660.0 to at least +34.0 ps"
+
+
 # ngspice logs
 
 RECOVERED_OP = """Note: Starting source stepping

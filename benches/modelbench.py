@@ -57,7 +57,7 @@ for entry in (ROOT, ROOT / "logic" / "tb", ROOT / "benches"):
         sys.path.insert(0, str(entry))
 
 import runner  # noqa: E402
-from model import contour  # noqa: E402
+from model import contour, plots  # noqa: E402
 from model.lane import UI_PS  # noqa: E402
 
 BLOCKS = ROOT / "tests" / "cases" / "blocks_tt.json"
@@ -87,6 +87,8 @@ SCAN_PHASES = 9
 SCAN_RANGE = (-24, 24)
 OPENING_BER = 1e-12
 WIDTH_BER = 1e-15
+# the eye plot's contours besides WIDTH_BER
+PLOT_BERS = (1e-3, 1e-6, 1e-9, 1e-12)
 
 # The logic bench's slicer offsets (data, error, edge; even, odd), within the 33 mV that the
 # slicer bench measured before trim, so that every slicer has to be trimmed.
@@ -304,8 +306,10 @@ def run(lane, folder, drift, offsets_mv=OFFSETS_MV):
         figures.update(report_scan(scan, lane))
         cpu["scan prediction"] = time.process_time() - clock
         clock = time.process_time()
-        figures["eye_width_1e15_ui"] = eye_width(lane, scan["codes"])
+        eye = statistical_eye(lane, scan["codes"])
+        figures["eye_width_1e15_ui"] = eye.width_ui(WIDTH_BER)
         cpu["eye width"] = time.process_time() - clock
+        plot_scan(folder, scan, eye)
     except runner.CaseError as failure:
         failures.append(failure)
 
@@ -345,13 +349,22 @@ def lane_codes(found):
                  offsets=tuple(found["offsets"]), pi_data=found["pi_data"])
 
 
-def eye_width(lane, found):
-    """Width at 1e-15 of the statistical eye at the trained codes, in UI."""
+def statistical_eye(lane, found):
+    """Statistical eye at the trained codes with the data clock moving, at 1e-3 to WIDTH_BER."""
     codes = lane_codes(found)
     phases = np.arange(-0.75 * UI_PS, 0.75 * UI_PS, 2.5)
-    eye = lane.statistical_eye(codes, phases, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
-                               bers=(WIDTH_BER,), step_ps=2.5)
-    return eye.width_ui(WIDTH_BER)
+    return lane.statistical_eye(codes, phases, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
+                                bers=PLOT_BERS + (WIDTH_BER,), step_ps=2.5)
+
+
+def plot_scan(folder, scan, eye):
+    """The eye's contours by BER and the scan's edges against the statistical prediction."""
+    corner = folder.parent.name
+    plots.eye_contour_plot(folder / "eye_contours.png", eye,
+                           f"Statistical eye at the trained codes, {corner} (model, benches/modelbench.py)")
+    if "no_contour" not in scan:
+        plots.scan_plot(folder / "scan.png", scan["edges"],
+                        f"rx_logic eye scan at 1e-3 against the statistical eye, {corner} (model, benches/modelbench.py)")
 
 
 def counted_words(clock, first, phase, bits):

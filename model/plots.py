@@ -63,7 +63,8 @@ def eye_contour_plot(path, eye, title, ui_ps=UI_PS):
     figure, axes = plt.subplots(figsize=(8, 4.5), dpi=100)
     phases = np.asarray(eye.phases_ps) / ui_ps
     for ber in sorted(eye.opening_mv, reverse=True):
-        half = np.maximum(np.asarray(eye.opening_mv[ber]), 0.0) / 2
+        opening = np.asarray(eye.opening_mv[ber], dtype=float)
+        half = np.where(opening > 0, opening / 2, np.nan)
         line, = axes.plot(phases, half, lw=1, label=f"{ber:.0e}")
         axes.plot(phases, -half, lw=1, color=line.get_color())
     axes.set_xlabel("sampling phase from the trained data phase (UI)")

@@ -2,7 +2,8 @@ Design review
 =============
 
 The lane plan was reviewed before design work by reading and hand calculation, and a second
-reading of the plan and the specification added R11 to R15. Each finding below gives the failing
+reading of the plan and the specification added R11 to R15. A review of the plan's logic and model
+sections and of the first lane's runs added R16 to R25. Each finding below gives the failing
 case, its severity, the fix that the design carries and the test or run that covers it. A finding
 whose covering test belongs to a part that is not built yet says so and stands in
 ``signoff/pending``.
@@ -23,7 +24,9 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - ``rx_clkdiv`` is reset by the power-on pin only, asserted at once and released on the data
        clock. The logic leaves reset through a two-flop synchroniser on the word clock.
      - The lane bench starts from the power-on pin and counts word-clock edges
-       (``lane.word_clock_edges``). The logic bench part is pending with the logic.
+       (``lane.word_clock_edges``). The logic bench's word-clock case stops the word clock while
+       the divider is held in reset and checks that the logic leaves reset after it restarts
+       (``logic.failures``).
    * - R2
      - Edge bits retimed on the opposite data-clock edge miss setup at ss_cold, so the CDR pairs
        stale edge bits with data.
@@ -57,13 +60,20 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - medium
      - Taps 2 and 3 come from flip-flops clocked on the other half's sampling edge. The model
        carries each tap's measured update time.
-     - The lane's summer eye width at every corner. The scan rows are pending with the model bench.
+     - The lane's summer eye width at every corner, and the model bench's scan rows
+       (``scan_phase``, ``scan_threshold``), which compare the logic's scan with the statistical
+       eye of a model that carries each tap's measured update time.
    * - R7
      - The drift run moved only delays, so the gain and tap rows held by construction.
      - medium
      - Block parameters are measured on a supply and temperature grid and interpolated along the
        drift path.
-     - Pending with the model bench.
+     - The model bench measures the small decks at the corner and at each grid point that its
+       drift path visits, and its drift rows (``drift_opening``, ``drift_taps_at_rail``,
+       ``drift_cdr_slips``) are judged at every corner with the logic's own loops following the
+       drift. In run M of ``README.md`` they hold at tt and ss_cold. The opening misses at ss_hot
+       after the supply step, and the VGA gain reaches its top code at ff_cold and ff_hot, so both
+       rows are open in ``signoff/pending``.
    * - R8
      - Offset trim with live far-end data stopped up to the residual away from the true offset.
      - medium
@@ -71,7 +81,10 @@ whose covering test belongs to a part that is not built yet says so and stands i
        steps by the majority over a window of words and ends after a fixed count.
      - The ``vga`` bench prints ``vga.mute_isolation_db``: 84.8 dB from the pads to the VGA
        output at the highest gain, up to 3.2 GHz (schematic, ``signoff sim signoff/nipe.toml vga
-       --corner tt``). No row holds it yet. The start-up case is pending with the logic bench.
+       --corner tt``). The logic bench's start-up cases trim with the far end live through the
+       model's mute, whose isolation is measured with the blocks (97.3 dB at tt, lane bench), at 0
+       and ±100 ppm, and each must reach tracking with no fault flag and codes within 2 of the
+       reference adaptation's (``logic.failures``).
    * - R9
      - Run times were booked too low, so benches could time out.
      - medium
@@ -99,8 +112,12 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - The trim DAC settles to one step in 90 ns after a 65-code step at ss_cold (slicer
        designer's own deck, schematic). The logic must discard error samples for 16 words after
        each threshold change and hold each threshold for at least 256 words. The model's
-       sample-level path must carry the same blanking.
-     - Not built yet: the rule is in ``doc/interfaces.md`` for the logic, and the case is pending.
+       sample-level path carries the trim DAC's measured settling, so samples taken too early read
+       wrong there as they would in the circuit.
+     - ``rx_lms`` holds each threshold for 256 words and blanks 16 words after each change
+       (``doc/logic.md``). The trim DAC's time constant is measured with the blocks (17.6 ns at tt,
+       21.7 ns at ss_cold, schematic) and the logic bench and the model bench run the logic on a
+       path that settles with it.
    * - R13
      - The summer eye rows can be met on schematics, because nothing in the plan drew the DFE
        core. Extraction could use up the tap-1 loop's 75 ps of margin after the rows read met.
@@ -125,4 +142,100 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - medium
      - The slicer bench must hold each sample's trimmed code over the supply and temperature grid,
        and the model's drift run must apply those drifts to data and error slicers independently.
-     - Not built yet: pending with the model bench.
+     - The ``slicer`` bench holds each of 20 mismatch samples' trimmed code at the four corners of
+       the supply and temperature range and prints the worst drift (6.06 mV at tt, schematic, run
+       D of ``doc/datasheet.md``), and the project row ``slicer_drift`` bounds it at 8 mV. The
+       model bench's drift run moves each error slicer 8 mV against the data slicer of its half,
+       growing with the temperature ramp, and the drift rows are judged with it.
+   * - R16
+     - Error bits retimed 1 UI after the data sample miss setup past about +0.3 UI at ss_cold, so
+       the scanner could not reach the right edge of the eye.
+     - high
+     - ``rx_scanmux`` swaps the even and odd error decisions when ``rswap`` is set, so each is
+       retimed on the same-polarity edge 2 UI after its sample. The scanner sets ``rswap`` for
+       positive offsets and realigns the error word by one bit.
+     - ``retime`` at the slow and fast corners measures both windows (rows
+       ``retime_window_*``): together they reach from at least -0.62 to at least +0.61 UI at
+       every corner (schematic, run D of ``doc/datasheet.md``). The model retimes with the
+       windows measured with the blocks, and the scan rows compare both edges of the contour.
+   * - R17
+     - At 100 ppm a bang-bang CDR hunting about 2.25 codes never stayed within ±2 codes for 64
+       words, so lock was never declared.
+     - high
+     - ``rx_cdr`` judges lock on balanced votes and on the code's residual after the integral
+       path's prediction. The logic bench's plant applies the logic's wires every word and adds no
+       latency of its own.
+     - Logic bench start-up cases at 0, +100 and -100 ppm, each reaching tracking with no fault
+       flag (``logic.failures``), and the model bench's drift run at +100 ppm.
+   * - R18
+     - Nine grid points of the lane's measurement decks would have made the model bench 55 to 100
+       CPU minutes a corner.
+     - high
+     - Only the small decks run on the grid, at the points the drift path visits (the corner, the
+       far end of the temperature ramp and the supply step). The model bench is booked under 8 CPU
+       minutes a corner.
+     - The model bench prints its CPU time and its ``minutes`` comes from timed runs
+       (442 to 607 CPU s a corner in run M of ``README.md``, model bench on commit f3a64fe). It is
+       over its 8 minutes at ff_cold and ff_hot, which ``signoff/pending`` lists as
+       ``model_bench_cpu``.
+   * - R19
+     - Inside the drawn DFE core the other half's tap-1 decision has no port, so tap benches that
+       drive it with sources would collapse the tap-1 range or fall back on the schematic.
+     - medium
+     - The tap benches set each decision by clocking the other half's data slicer.
+     - Not built yet: the DFE core is not drawn (``dfe_core_layout`` in ``signoff/pending``).
+   * - R20
+     - The lane bench assumed 4.0 mV a trim code, so dLev, the gain loop and the scan's thresholds
+       were off by up to 2.5 codes and the trim-sign fault could move no model row.
+     - high
+     - The blocks' measurements take each trim DAC's threshold at codes -32, -8, +8 and +32 at
+       the corner and on the grid (4.66 mV a code at tt, 4.85 at ss_cold, schematic), and the
+       model interpolates through them. The model bench prints its figures even with a fault flag
+       set.
+     - The project row ``lane_dlev`` holds the error slicer's threshold at its loaded code within
+       one step of the model's at every corner (0.08 steps at ff_cold and 0.41 to 0.83 at the other corners, schematic against model,
+       lane bench, run G of ``README.md``). The fault
+       ``tests/faults/trim_sign_inverted.patch`` swaps the trim DAC's sign and must fail
+       ``drift_taps_at_rail`` (at tt it printed ``drift_codes_at_rail = 10`` and 388 CDR slips, run F of
+       ``doc/modelbench.md``). Because ``drift_taps_at_rail`` is itself open at ff_cold and
+       ff_hot, the fault's entry names ``drift_cdr_slips``, which it also fails and which holds
+       without it.
+   * - R21
+     - A PI fault planted in one of the upper cells moved the INL by only 2 to 3 degrees and
+       escaped.
+     - low
+     - The PI fault swaps cell c0, whose step runs back about 4 degrees.
+     - Not built yet: the second circuit fault is ``fault_circuit`` in ``signoff/pending``.
+   * - R22
+     - The slicer bench began every trial from an operating point with a light load and a 50 ohm
+       source, so it could not see a threshold that follows the last decision.
+     - high
+     - Each trial evaluates twice, the first with ±50 mV to set the previous decision, and the
+       larger threshold is reported. The latch drives the summer's steering devices and the input
+       comes from 840 ohm.
+     - ``slicer`` rows, and the project row ``slicer_hysteresis`` at tt and ss_cold (under 0.05
+       and 0.14 mV against 1 mV, schematic, run D).
+   * - R23
+     - The tap-1 step was held without mismatch, 0.49 mV inside its limit.
+     - medium
+     - Stacked unit sources of four times the area at the same ratio.
+     - The project row ``tap1_step_mismatch``: 20 samples at ff_hot, 6.91 to 7.37 mV against
+       8 mV (schematic, run C of ``doc/datasheet.md``).
+   * - R24
+     - The sampling instant was measured with a sixth of the data clock's load and a fixed input
+       common mode.
+     - medium
+     - The aperture deck loads the clock buffer as the lane does (about 110 fF) and holds the
+       slicer inputs at the summer's common mode at the corner (31.6 ps at tt, 48.0 ps at
+       ss_cold, schematic).
+     - ``model_agreement`` at every corner and the scan rows. The deck runs with every lane and
+       model bench.
+   * - R25
+     - The model's phase table was read inside the clock path's start-up transient, with a
+       code-dependent error of 10 to 20 ps.
+     - medium
+     - The clocks start at their midpoints, and each code's edge is read a settled period after
+       its step.
+     - At ss_cold the table's code-dependent part lay within 3.8 ps of the ``pi`` bench's delays
+       (schematic, both decks run once at ss_cold, ``doc/model.md``). No row repeats this
+       comparison in CI.

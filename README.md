@@ -1,50 +1,92 @@
 # Nipe
 
-Nipe is the receive half of a 1.6 Gb/s NRZ SerDes lane on SKY130, from the pads to 16-bit words at 100 MHz. It is built for a switch line card that talks across an FR4 backplane with two connectors, and it works from 1.71 to 1.89 V and from -40 to 125 °C. A 100 ohm termination and a CML VGA feed a half-rate, three-tap decision-feedback equaliser with StrongARM slicers. Tap 1 is fed back directly from the other half's slicer latch. Three CML phase interpolators make the data, edge and error clocks from bench quadrature 800 MHz clocks, and CMOS deserialisers bring the data, edge and error samples down to bytes at 200 MHz. Taps, gain and slicer offsets are adapted by sign-sign LMS, and a bang-bang CDR on the unequalised edge samples keeps the clocks on the data. Every block is a hand-written SPICE subcircuit on the kit's devices. The adaptation logic and the statistical model's bench follow later.
+Nipe is the receive half of a 1.6 Gb/s NRZ SerDes lane on SKY130, from the pads to 16-bit words at 100 MHz. It is built for a switch line card that talks across an FR4 backplane with two connectors, and it works from 1.71 to 1.89 V and from -40 to 125 °C. A 100 ohm termination and a CML VGA feed a half-rate, three-tap decision-feedback equaliser with StrongARM slicers. Tap 1 is fed back directly from the other half's slicer latch. Three CML phase interpolators make the data, edge and error clocks from bench quadrature 800 MHz clocks, and CMOS deserialisers bring the data, edge and error samples down to bytes at 200 MHz. Every analog block is a hand-written SPICE subcircuit on the kit's devices.
+
+The SystemVerilog logic `rx_logic` brings the lane up and keeps it adapted: it trims the six slicers with the VGA muted, locks a bang-bang CDR on the unequalised edge samples, adapts gain and taps by sign-sign LMS and then tracks offsets, and it holds a PRBS checker and an eye scanner behind a register port. A Python model of the lane, built from each corner's block measurements, stands in for the transistors wherever a transient run would be too slow: the logic's testbench, the model bench's drift run and eye scan, and the codes that the transistor lane runs on.
 
 ```
  pads+ESD   100R    CML VGA       even summer (tap1 tap2 tap3 DACs) --> data E, error E --+
- -- padp --[term]--[gain, mute]-+--> odd summer  (tap1 tap2 tap3 DACs) --> data O, error O --+--> 3 x deser 2:8
- -- padn --                     +--> edge E, edge O (unequalised) --------------------------+     (200 MHz)
-                                                                                                  |
- bench I/Q 800 MHz --> PI data / PI edge / PI error --> clock buffers --> slicers, deserialisers  v
-                                                    data clock /4, /8 (rx_clkdiv) --> word clock 100 MHz
+ -- padp --[term]--[gain, mute]-+--> odd summer  (tap1 tap2 tap3 DACs) --> data O, error O --+--> scan mux --> 3 x deser 2:8
+ -- padn --                     +--> edge E, edge O (unequalised) --------------------------+                 (200 MHz)
+                                                                                                                  |
+ bench I/Q 800 MHz --> PI data / PI edge / PI error --> clock buffers --> slicers, deserialisers                   v
+                                                    data clock /4, /8 (rx_clkdiv) --> word clock 100 MHz --> rx_logic
+                                                                                      codes as unit-weighted wires <--+
 ```
 
 ## Results
 
-From run S, `signoff run signoff/nipe.toml` through `.ci/run` on a clean clone of commit a21e1c9 (2026-12-20), schematic unless marked model:
+### Lane on the logic's codes
 
-| Lane bench at each corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+Run G is the lane bench, `signoff sim signoff/nipe.toml lane --corner C`, once at each corner: tt, ss_cold and ff_hot on commit 95a1b4f, ss_hot on commit bbcf285 and ff_cold on commit 75081ea (the two later commits mend the clock calibration and the trim deck, see `doc/failures/`). At each corner the bench measures the blocks, builds the model from them, runs `rx_logic` in Icarus from power-on on that model until it tracks, and loads the codes that it reads back from the logic's registers into the transistor lane. PRBS7 then runs through the bench driver, the backplane and the pads, 250 bits a corner. The transistor lane has no device noise, and a few hundred bits prove no low error rate.
+
+| Lane bench, run G | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | bit errors after alignment (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
 | bits compared (schematic) | 172 | 172 | 172 | 171 | 171 | at least 127 |
 | word bits checked against the slicers' decisions, mismatches (schematic) | 1200, 0 | 1200, 0 | 1200, 0 | 1200, 0 | 1200, 0 | 0 |
 | word-clock edges after the power-on pin (schematic) | 16 | 16 | 16 | 16 | 16 | at least 10 |
-| summer eye height, worse half, mVppd (schematic) | 176.4 | 169.4 | 192.3 | 179.0 | 181.0 | at least 70 at the slow corners, on the extracted core |
-| summer eye width, UI (schematic) | 0.876 | 0.861 | 0.875 | 0.886 | 0.890 | at least 0.35 at the slow corners, on the extracted core |
-| summer eye height of the model, same bits and codes, mVppd (model) | 188.4 | 179.3 | 202.8 | 192.9 | 192.5 | |
-| model against schematic, eye height, % | 6.8 | 5.9 | 5.5 | 7.8 | 6.4 | at most 20 |
-| energy of the whole IP, pJ/bit (schematic) | 11.82 | 10.12 | 9.91 | 14.43 | 14.24 | at most 32 at tt (stretch) |
-| CPU seconds a bit, lane transient | 5.89 | 5.71 | 5.73 | 6.45 | 5.75 | |
-| codes from the model's reference adaptation (model): gain, taps 1/2/3, dLev, PI data/edge/error | 9; 5/2/2; 32; 10/26/10 | 7; 5/2/1; 32; 63/15/63 | 10; 5/2/2; 32; 3/19/3 | 10; 5/2/2; 32; 50/2/50 | 12; 5/2/2; 32; 49/1/49 | |
+| summer eye height, worse half, mVppd (schematic) | 213.9 | 215.7 | 178.0 | 188.5 | 213.0 | at least 70 at the slow corners, on the extracted core |
+| summer eye width, UI (schematic) | 0.874 | 0.873 | 0.859 | 0.877 | 0.891 | at least 0.35 at the slow corners, on the extracted core |
+| summer eye height of the model, same bits and codes, mVppd (model) | 226.5 | 225.7 | 198.8 | 202.8 | 228.4 |  |
+| model against schematic, eye height, % | 5.9 | 4.6 | 11.7 | 7.6 | 7.2 | at most 20 |
+| error slicer at its loaded code, schematic against model, trim steps (R20) | 0.45 | 0.43 | 0.41 | 0.08 | 0.83 | at most 1 (project) |
+| energy of the whole IP, pJ/bit (schematic) | 12.10 | 10.29 | 10.06 | 14.72 | 14.62 | at most 32 at tt (stretch) |
+| codes from rx_logic on the model: gain; taps 1/2/3; dLev; PI data/edge/error | 11; 6/3/2; 32; 10/26/10 | 9; 6/2/2; 32; 0/16/0 | 10; 6/3/2; 32; 0/16/0 | 11; 6/3/1; 32; 49/1/49 | 14; 5/3/2; 32; 48/0/48 |  |
+| trims from rx_logic: data, error and edge slicers, even then odd | 0 0 1 0 0 0 | 0 0 1 0 0 0 | 0 1 1 0 0 0 | 1 0 0 0 0 0 | 1 0 0 0 0 0 |  |
+| words from reset to tracking (model) | 2389 | 2246 | 2246 | 2326 | 2326 |  |
+| fault flags after training (model) | none | none | none | none | none | none |
+| CPU seconds a bit, lane transient | 7.26 | 7.09 | 7.28 | 8.61 | 7.08 |  |
+| CPU seconds, whole lane bench | 2076 | 2059 | 2118 | 2586 | 2086 |  |
+
+Every row of the lane is met at every corner. The summer eyes are larger than in the first lane's runs (169 to 192 mVppd) because the logic settles one to two gain codes higher than the model's reference adaptation did. The dLev row at ff_cold is 0.08 steps after the trim deck gave each slicer its own clock driver (`doc/failures/lane-dlev-clock-load.md`); the other corners ran before that change, with the shared driver.
+
+### Model bench
+
+Run M is the model bench, `signoff sim signoff/nipe.toml model --corner C`, once at each corner on commit f3a64fe, five at once beside two other simulations on 8 cores. Each run measures its own blocks on the schematic and then runs `rx_logic` in Icarus twice on the model built from them: a drift run under PRBS31 at +100 ppm (training at the corner, 512 words of tracking, a temperature ramp to the far end of -40 to 125 °C, the supply stepped to the other end of its 5 % in one word, and a hold), and an eye scan at 0 ppm through the logic's registers. Every figure is from the model, at 1 mV rms of noise and 10 ps rms of jitter, with the FEXT aggressor.
+
+| Model bench, run M | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| least estimated opening at 1e-12 over the drift run, mV (`drift_opening_mv`) | 48.1 | 54.3 | **20.8** | 52.3 | 29.0 | at least 25 |
+| codes at a rail from power-on (`drift_codes_at_rail`) | 0 | 0 | 0 | **1** (gain) | **1** (gain) | 0 |
+| CDR slips (`drift_cdr_slips`) | 0 | 0 | 0 | 0 | 0 | 0 |
+| scan phase edges against the statistical eye, PI codes (`scan_phase_error_codes`) | 0 | 0 | 0 | 0 | 0 | at most 2 |
+| scan threshold edges against the statistical eye, trim steps (`scan_threshold_error_steps`) | 1 | 1 | 1 | 1 | 1 | at most 2 |
+| bits a scan point (`scan_bits_per_point`) | 20,000 | 20,000 | 20,000 | 20,000 | 20,000 | at least 20,000 |
+| eye width at 1e-15, UI (`eye_width_1e15_ui`) | 0.496 | 0.500 | 0.473 | 0.499 | 0.510 | at least 0.3 (stretch) |
+| CPU seconds, whole bench | 442 | 475 | 454 | 607 | 554 | under 480 (8 minutes) |
+
+The figures in bold miss their rows, which stay open in `signoff/pending`. At ss_hot the least opening comes 8 words after the supply step from 1.71 to 1.89 V at -40 °C, which moves the clocks by about 130 ps at once, faster than the CDR's quarter code a word can follow. At ff_cold and ff_hot the VGA reaches its top gain code, after the step to 1.71 V at 125 °C and during start-up, where the VGA's highest gain is lowest. The runs are not repeatable to the bit (`doc/modelbench.md`): an earlier run of the same bench at ff_hot (run R, commit 69d5b80) gave 16.1 mV there. The bench also took over its 8 CPU minutes at ff_cold and ff_hot. The scan and the drift run are described in `doc/modelbench.md` and the model in `doc/model.md`.
+
+### Logic bench
+
+`make logic` runs the logic's cocotb testbench on Icarus, with every loop closed through the model of the typical corner (`tests/cases/blocks_tt.json`), and a plain Icarus reset test. In run L2 (`signoff sim signoff/nipe.toml logic` on commit f3a64fe, model) the start-ups at 0, +100 and -100 ppm reached tracking with no fault flag and gain and taps within 2 codes of the reference adaptation, the calibration that cannot succeed raised its flag (`calibration_fault_flagged = 1`), the word clock held in reset stopped and restarted cleanly, the PRBS7, 15 and 31 checkers counted their planted errors exactly, the scan points gave their known answers, and the reset test found no unknown output bit. One check of 61 missed (`failures = 1`): after a +12 mV shift in tracking the even edge slicer's trim moved one code where the check asks for two, because start-up had left it one code past its centre (`doc/logic.md`). The row `logic_bench` stays open in `signoff/pending`. `make synth` takes the logic through Yosys for sky130hd with no latch, no inferred memory and no warning (`doc/logic.md`).
+
+### Block rows
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
-| tap-1 loop, clock edge to summer within 1 LSB | 370 ps ss_cold, 397 ps ss_hot | at most 545 ps | schematic, `tap1_loop` |
-| slicer offset after trim, worst of 20 samples at tt | 2.03 mV (32.9 mV before trim) | at most 12 mV | schematic, `slicer` |
-| tap-1 DAC range and largest step, five corners | 108.3 to 111.8 mV, 7.51 mV | at least 90 mV, at most 8 mV | schematic, `tap1` |
-| PI codes and INL, slow corners | 64 codes, monotonic, 4.77 degrees worst | 64 codes, at most 15 degrees | schematic, `pi` |
-| PI edge move while the code steps, slow and fast corners | 21.2 ps at ss_cold, 10.8 ps at ff_hot; 0 divider miscounts | at most 39 ps | schematic, `pi_step` |
-| retimed bits wrong at ss_cold and ss_hot | 0 of 180 | 0 | schematic, `retime` |
+| tap-1 loop, clock edge to summer within 1 LSB | 387 ps ss_cold, 427 ps ss_hot | at most 545 ps | schematic, `tap1_loop`, run D |
+| slicer offset after trim, worst of 20 samples at tt | 2.69 mV (29.2 mV before trim) | at most 12 mV | schematic, `slicer`, run D |
+| slicer threshold's change with the previous decision (R22) | under 0.05 mV at tt, 0.14 mV at ss_cold | at most 1 mV (project) | schematic, `slicer`, run D |
+| drift of the trimmed threshold over supply and temperature, worst of 20 samples at tt (R15) | 6.06 mV | at most 8 mV (project) | schematic, `slicer`, run D |
+| StrongARM output dip above its inverter's trip point, 1 mV input | 32.0 mV (worst of 20 samples at tt), 54.7 to 86.1 mV over the corners | at least 20 mV (project) | schematic, `slicer`, run D |
+| tap-1 DAC range and largest step, five corners | 97.8 to 103.7 mV, 6.94 mV | at least 90 mV, at most 8 mV | schematic, `tap1`, run C |
+| largest tap-1 step, 20 samples at ff_hot (R23) | 7.37 mV | at most 8 mV (project) | schematic, `tap1`, run C |
+| PI codes and INL, slow corners | 64 codes, monotonic, 4.77 degrees worst | 64 codes, at most 15 degrees | schematic, `pi`, run S |
+| PI edge move while the code steps, slow and fast corners | 21.2 ps at ss_cold; 0 divider miscounts | at most 39 ps | schematic, `pi_step`, run S |
+| retimed bits wrong, ss_cold and ss_hot | 0 of 180 | 0 | schematic, `retime`, run D |
+| error retiming window, `rswap` low and high together (R16) | at least -0.62 to at least +0.61 UI at every slow and fast corner | down to -0.5 and up to +0.5 UI | schematic, `retime`, run D |
 
-The summer eye rows are met on the schematic only. The specification holds them on the extracted DFE core put back into the lane, which is not drawn yet, so they stay open in `signoff/pending`. Each block's figures at every corner are in `doc/datasheet.md`. Plots: `doc/plots/channel_loss.png` (made by `channel/plot_loss.py`), and the even summer's eye and the reference adaptation at tt, `doc/plots/summer_eye_tt.png` and `doc/plots/training_tt.png` (made by `benches/lane.py` in run S, reduced to 64 colours).
+Runs C, D and S are described in `doc/datasheet.md`, which holds each block's figures at every corner and the crossed corners (slow devices at the high supply, fast at the low, passives against the devices), which are run outside CI by `make crossed`.
 
-Every figure names the bench that made it. "Schematic" means the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner; nothing here is from an extracted layout yet. The lane's codes (gain, taps, slicer thresholds and interpolator codes) come from the model's reference adaptation, a sign-sign LMS and bang-bang CDR run on the model built from that corner's block measurements. The logic takes this over later. A transient run of a few hundred bits proves no low error rate, and the transistor lane has no device noise. What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
+The summer eye rows are met on the schematic only. The specification holds them on the extracted DFE core put back into the lane, which is not drawn yet, so they stay open in `signoff/pending`. "Schematic" means the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner; nothing here is from an extracted layout yet. "Model" means the Python model built from that corner's block measurements, and a rate or an opening from it is an estimate at 1 mV rms of noise and 10 ps rms of jitter. What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
+
+Plots, each named with the run that made it: `doc/plots/channel_loss.png` (the backplane's loss, made by `channel/plot_loss.py`), `doc/plots/summer_eye_tt.png` and `doc/plots/training_tt.png` (the even summer's eye and the logic's training at tt, made by `benches/lane.py` in run G), and `doc/plots/scan_tt.png` and `doc/plots/eye_contours_tt.png` (the logic's eye scan against the statistical eye, and the statistical eye's contours from 1e-3 to 1e-15 at the scan's trained codes, at tt, made by `benches/modelbench.py` in run M; the contour plot was redrawn from that run's saved lane and codes after its zero-opening stretch was masked).
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine:
 
@@ -53,22 +95,33 @@ make setup     # Python packages from requirements.txt
 make test      # pytest, then signoff run signoff/nipe.toml over every bench and corner
 ```
 
-`make lane` runs the lane alone at the typical corner (`CORNER=ss_cold` and so on for the others), `make blocks` runs every block bench at one corner, and `make model` runs the model's tests. CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
+| Target | Runs |
+|---|---|
+| `make lane CORNER=tt` | the lane bench at one corner (`ss_cold` and so on for the others) |
+| `make model CORNER=tt` | the model bench at one corner |
+| `make logic` | the logic bench around the model of the typical corner, with the reset test |
+| `make synth` | the logic through Yosys for sky130hd, failing on a latch, an inferred memory or a warning |
+| `make blocks CORNER=tt` | every block bench at one corner |
+| `make crossed` | each block's shortest bench at the four crossed corners, outside CI |
+| `make modeltests` | the model's unit tests |
 
-## Lane run time
+CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
-A 20-bit lane run at tt (schematic, a local run of the lane deck), timed before the lane bench's `minutes` was set, took 214 CPU s of transient for 15.75 ns, plus 172 to 234 s to expand the kit's subcircuits for the lane's 3000-odd devices (one ngspice thread; that run had the first-cut deserialisers, before they were made smaller). The first 250-bit run at tt (a local run of `benches/lane.py` on the blocks of that time) then took 4508 CPU s of transient, 18 CPU s a bit. In run S the lane transient took 5.7 to 6.5 CPU s a bit over the five corners and each corner's whole lane bench 1900 to 2250 CPU s, after the deserialisers were made smaller and the decks moved to the KLU solver. The lane bench's time-out is 90 minutes a corner, about 2.4 times the slowest corner's 2250 CPU s; signoff runs as many benches at once as it has cores (8 ngspice runs side by side were seen on this machine). `signoff run` runs the five corners side by side, and run S took 38 minutes on 8 cores, with block benches running beside it. A second `.ci/run` on a clean clone of commit 0907fcd (the same circuits, nothing else on the machine) took 21 minutes, with 3.3 to 3.5 CPU s a bit of lane transient, and gave the same lane figures.
+## Run time
+
+CPU time is booked per bench, with one ngspice or simulator thread a run. Measured in the runs above: the lane bench 2059 to 2586 CPU s a corner (run G), of which 250 to 420 s measure the blocks and the rest is the 250-bit transient at 7.1 to 8.6 CPU s a bit; the model bench 442 to 607 CPU s a corner (run M); the logic bench 48 CPU s (run L2); the `retime` bench 6 to 7 minutes a corner and the `slicer` bench under a minute a run (runs D and X2, timed from their run folders). Each of the two planted faults in `signoff/nipe.toml` reruns the model bench at all five corners. `signoff run` runs as many benches at once as it has cores, so CI on 8 cores takes at least as long as the slowest lane corner, about 45 minutes, and from the figures above we estimate about 400 CPU minutes in all. The last full CI run on record, on commit c436f7e before the model bench and its faults were added, took 63 minutes. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `blocks/` | one subcircuit a file; `rx_lane.spice` is the wiring only |
+| `logic/` | the SystemVerilog logic, one module a file, its synthesis script and its testbench (`tb/`) |
 | `channel/` | the backplane's parameters, its generated RLGC ladder and the loss plot's generator |
-| `benches/` | ngspice decks for the blocks and the review findings, and the lane bench (`lane.py`) |
-| `model/` | the Python model: channel, pulse responses, statistical eye, reference adaptation, measurements |
+| `benches/` | ngspice decks for the blocks and the review findings, the lane and model benches (`lane.py`), the block measurements and the logic bench |
+| `model/` | the Python model: channel, pulse responses, statistical eye, sample-level path, drift, reference adaptation, plots |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | interfaces, the design review, design failures and plots |
-| `tests/` | pytest tests, `cases/` for inputs written here, `fixtures/` for inputs taken from elsewhere |
+| `doc/` | datasheet, interfaces, logic, model and model bench, the design review, design failures and plots |
+| `tests/` | pytest tests, `cases/` for inputs written here, `fixtures/` for inputs taken from elsewhere, `faults/` for planted faults |
 
 The channel and the driver are the project's own models, and no compliance with a standard is claimed.

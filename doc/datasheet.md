@@ -1,6 +1,6 @@
-# Nipe datasheet (first cut)
+# Nipe datasheet
 
-Nipe is the receive half of a 1.6 Gb/s NRZ SerDes lane on SKY130, 1.71 to 1.89 V, -40 to 125 °C. This sheet gives what has been simulated so far. Every figure below comes from the schematic: the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner. Nothing here is from an extracted layout, and nothing here comes from the adaptation logic, which is not built yet. Figures from the model are marked as such. What is not met or not built is listed in `signoff/pending`.
+Nipe is the receive half of a 1.6 Gb/s NRZ SerDes lane on SKY130, 1.71 to 1.89 V, -40 to 125 °C. This sheet gives what has been simulated so far. Figures marked schematic come from the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner. Figures marked model come from the Python model built from the same corner's block measurements, and its openings and rates are estimates at 1 mV rms of noise and 10 ps rms of jitter. Nothing here is from an extracted layout. The lane runs on the codes that `rx_logic` finds on the model. What is not met or not built is listed in `signoff/pending`.
 
 Corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, -40 °C, resistors and capacitors high), ss_hot (ss, 1.71 V, 125 °C, high), ff_cold (ff, 1.89 V, -40 °C, low), ff_hot (ff, 1.89 V, 125 °C, low).
 
@@ -11,29 +11,59 @@ The runs named below:
 - **Run C**: `signoff sim signoff/nipe.toml BENCH --corner CORNER`, one bench and corner at a time, on the netlists of commit adb82a4, 2026-12-20: `tap1` at the five corners and with 20 samples at ff_hot, `tap1_loop` at ss_cold and ss_hot, `retime` at ss_cold, ss_hot, ff_cold and ff_hot, and `slicer` at tt (no mismatch and 20 samples), ss_cold, ff_cold and ff_hot. The `retime` and `slicer` runs at ss_cold, ff_cold and tt were made just before that commit, on block netlists equal to its own (they use no summer).
 - **Run X**: the crossed corners below, `signoff sim benches/crossed/crossed.toml` on the netlists of commit adb82a4, 2026-12-20. The light benches (frontend, VGA, bias, interpolator, clock buffer, deserialiser and divider) ran just before that commit, on a summer without the tap-1 replica bias, which they use only as the VGA's load.
 - **Run D**: `signoff sim signoff/nipe.toml BENCH --corner CORNER` on the netlists of commit c7e7cc5, 2026-12-20, with the resized set and reset inverters of the slicer: `slicer` at tt (no mismatch and 20 samples), ss_cold, ss_hot, ff_cold and ff_hot, `tap1_loop` at ss_cold and ss_hot, and `retime` at ss_cold, ss_hot, ff_cold and ff_hot, then `signoff sim benches/crossed/crossed.toml slicer` at the four crossed corners.
+- **Run X2**: the slicer and `retime` at the crossed corners on commit 75081ea, below.
 - **Run L**: `signoff sim signoff/nipe.toml lane --corner tt` on commit adb82a4, 2026-12-20.
+- **Run G**: `signoff sim signoff/nipe.toml lane --corner C`, once a corner: tt, ss_cold and ff_hot on commit 95a1b4f, ss_hot on commit bbcf285 (clock calibration with a supply ramp) and ff_cold on commit 75081ea (also the retiming bound and the trim deck's own clock drivers), 2026-12-20.
+- **Run M**: `signoff sim signoff/nipe.toml model --corner C`, once at each corner on commit f3a64fe, 2026-12-20.
+- **Run L2**: `signoff sim signoff/nipe.toml logic` on commit f3a64fe, 2026-12-20.
 
 ## Lane
 
-PRBS7 through the bench driver, the backplane and the pads, 250 bits a corner, started from the power-on pin (run S, `benches/lane.py`). The codes are bench levels at the IP's digital pins, found by the model's reference adaptation on the model built from that corner's block measurements; the logic takes this over later. The transistor lane has no device noise, and a few hundred bits prove no low error rate.
+PRBS7 through the bench driver, the backplane and the pads, 250 bits a corner, started from the power-on pin (run G, `benches/lane.py`). At each corner the bench measures the blocks, builds the model from them, runs `rx_logic` in Icarus from power-on on that model until it tracks, and loads the codes that it reads back from the logic's registers into the transistor lane as bench levels at the IP's digital pins. The transistor lane has no device noise, and a few hundred bits prove no low error rate.
 
-| Lane bench at each corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+| Lane bench, run G | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | bit errors after alignment (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
 | bits compared (schematic) | 172 | 172 | 172 | 171 | 171 | at least 127 |
 | word bits checked against the slicers' decisions, mismatches (schematic) | 1200, 0 | 1200, 0 | 1200, 0 | 1200, 0 | 1200, 0 | 0 |
 | word-clock edges after the power-on pin (schematic) | 16 | 16 | 16 | 16 | 16 | at least 10 |
-| summer eye height, worse half, mVppd (schematic) | 176.4 | 169.4 | 192.3 | 179.0 | 181.0 | at least 70 at the slow corners, on the extracted core |
-| summer eye width, UI (schematic) | 0.876 | 0.861 | 0.875 | 0.886 | 0.890 | at least 0.35 at the slow corners, on the extracted core |
-| summer eye height of the model, same bits and codes, mVppd (model) | 188.4 | 179.3 | 202.8 | 192.9 | 192.5 | |
-| model against schematic, eye height, % | 6.8 | 5.9 | 5.5 | 7.8 | 6.4 | at most 20 |
-| energy of the whole IP, pJ/bit (schematic) | 11.82 | 10.12 | 9.91 | 14.43 | 14.24 | at most 32 at tt (stretch) |
-| CPU seconds a bit, lane transient | 5.89 | 5.71 | 5.73 | 6.45 | 5.75 | |
-| codes from the model's reference adaptation (model): gain, taps 1/2/3, dLev, PI data/edge/error | 9; 5/2/2; 32; 10/26/10 | 7; 5/2/1; 32; 63/15/63 | 10; 5/2/2; 32; 3/19/3 | 10; 5/2/2; 32; 50/2/50 | 12; 5/2/2; 32; 49/1/49 | |
+| summer eye height, worse half, mVppd (schematic) | 213.9 | 215.7 | 178.0 | 188.5 | 213.0 | at least 70 at the slow corners, on the extracted core |
+| summer eye width, UI (schematic) | 0.874 | 0.873 | 0.859 | 0.877 | 0.891 | at least 0.35 at the slow corners, on the extracted core |
+| summer eye height of the model, same bits and codes, mVppd (model) | 226.5 | 225.7 | 198.8 | 202.8 | 228.4 |  |
+| model against schematic, eye height, % | 5.9 | 4.6 | 11.7 | 7.6 | 7.2 | at most 20 |
+| error slicer at its loaded code, schematic against model, trim steps (R20) | 0.45 | 0.43 | 0.41 | 0.08 | 0.83 | at most 1 (project) |
+| energy of the whole IP, pJ/bit (schematic) | 12.10 | 10.29 | 10.06 | 14.72 | 14.62 | at most 32 at tt (stretch) |
+| codes from rx_logic on the model: gain; taps 1/2/3; dLev; PI data/edge/error | 11; 6/3/2; 32; 10/26/10 | 9; 6/2/2; 32; 0/16/0 | 10; 6/3/2; 32; 0/16/0 | 11; 6/3/1; 32; 49/1/49 | 14; 5/3/2; 32; 48/0/48 |  |
+| trims from rx_logic: data, error and edge slicers, even then odd | 0 0 1 0 0 0 | 0 0 1 0 0 0 | 0 1 1 0 0 0 | 1 0 0 0 0 0 | 1 0 0 0 0 0 |  |
+| words from reset to tracking (model) | 2389 | 2246 | 2246 | 2326 | 2326 |  |
+| fault flags after training (model) | none | none | none | none | none | none |
+| CPU seconds a bit, lane transient | 7.26 | 7.09 | 7.28 | 8.61 | 7.08 |  |
+| CPU seconds, whole lane bench | 2076 | 2059 | 2118 | 2586 | 2086 |  |
 
-The eye at tt is `doc/plots/summer_eye_tt.png` and the reference adaptation at tt is `doc/plots/training_tt.png`, both from run S.
+The dLev row compares the error slicers' thresholds at the codes that the lane loads (their trims plus dLev), measured behind their trim DACs, with the model's thresholds at the same codes. At ff_cold it is 0.08 steps with the trim deck's own clock driver for each slicer; the other corners ran before that change, with one driver for all the deck's slicers (`doc/failures/lane-dlev-clock-load.md`). The eye at tt is `doc/plots/summer_eye_tt.png` and the logic's training at tt is `doc/plots/training_tt.png`, both from run G.
 
-Run L repeats the lane at tt with the scan mux in the error path (`rswap` = 0), the tap-1 DAC with stacked unit sources and the logic's clock roots on `ck8` and `ck4`. It sent PRBS7 with no error in 172 bits compared, and the 1200 word bits checked all matched the slicers' decisions. The word clock gave 16 edges after the power-on pin. The summer eye (worse half) was 167 mVppd and 0.88 UI, against 178.6 mVppd and 0.882 UI in the model on the same bits and codes, a difference of 7%. The energy was 11.99 pJ/bit. The model's reference adaptation chose gain 9, taps 6/2/2, dLev 32 and PI codes 11/27/11. The lane transient took 8.18 CPU s a bit, and the whole bench 2818 CPU s, on a machine shared with other simulations.
+Run S (first lane, codes from the model's reference adaptation) sent PRBS7 with no error at every corner, with summer eyes of 169.4 to 192.3 mVppd (schematic) and the model within 5.5 to 7.8 % of them. Run L repeated it at tt with the scan mux, the stacked tap-1 sources and the logic's clock roots: no error, a 167 mVppd eye, 11.99 pJ/bit. The logic settles one to two gain codes higher than the reference adaptation did, so the eyes of run G are larger.
+
+## Model bench
+
+Run M, `signoff sim signoff/nipe.toml model --corner C` once at each corner on commit f3a64fe (model, on each run's own schematic block measurements, 1 mV rms of noise, 10 ps rms of jitter, the FEXT aggressor). The drift run and the scan are described in `doc/modelbench.md`.
+
+| Model bench, run M | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| least estimated opening at 1e-12 over the drift run, mV (`drift_opening_mv`) | 48.1 | 54.3 | **20.8** | 52.3 | 29.0 | at least 25 |
+| codes at a rail from power-on (`drift_codes_at_rail`) | 0 | 0 | 0 | **1** (gain) | **1** (gain) | 0 |
+| CDR slips (`drift_cdr_slips`) | 0 | 0 | 0 | 0 | 0 | 0 |
+| scan phase edges against the statistical eye, PI codes (`scan_phase_error_codes`) | 0 | 0 | 0 | 0 | 0 | at most 2 |
+| scan threshold edges against the statistical eye, trim steps (`scan_threshold_error_steps`) | 1 | 1 | 1 | 1 | 1 | at most 2 |
+| bits a scan point (`scan_bits_per_point`) | 20,000 | 20,000 | 20,000 | 20,000 | 20,000 | at least 20,000 |
+| eye width at 1e-15, UI (`eye_width_1e15_ui`) | 0.496 | 0.500 | 0.473 | 0.499 | 0.510 | at least 0.3 (stretch) |
+| CPU seconds, whole bench | 442 | 475 | 454 | 607 | 554 | under 480 (8 minutes) |
+
+The figures in bold miss their rows and are open in `signoff/pending`. At ss_hot the opening falls 8 words after the supply step from 1.71 to 1.89 V at -40 °C, which moves the clocks by about 130 ps at once. At ff_cold and ff_hot the VGA reaches its top gain code. The bench's figures move from one run to the next (`doc/modelbench.md`): run R of the same bench on commit 69d5b80 gave 16.1 mV at ff_hot. `doc/plots/scan_tt.png` shows the scan at tt against the statistical eye and `doc/plots/eye_contours_tt.png` the statistical eye's contours at the scan's trained codes, both from run M.
+
+## Logic
+
+Run L2, `signoff sim signoff/nipe.toml logic` on commit f3a64fe (model of the typical corner from `tests/cases/blocks_tt.json`): 61 checks, `failures = 1`, `calibration_fault_flagged = 1` (limit at least 1), `unknown_output_bits = 0` (limit 0), 48 CPU s. The missed check and the cases are in `doc/logic.md`. The logic synthesises in Yosys for sky130hd with no latch, no inferred memory and no warning, 79,521 µm² of cells before placement (`make synth` on commit 9207fe7).
 
 ## Blocks
 
@@ -132,7 +162,7 @@ The specification's ranges also allow slow devices at the high supply, fast devi
 | rx_summer | non-monotonic tap-1 steps | 0 | 0 | 0 | 0 | 0 | met |
 | rx_slicer + rx_trimdac | offset after trim, no mismatch, mV | 0.03 | 0.03 | 0.13 | 0.03 | at most 12 | met |
 | rx_slicer | threshold change with the previous decision, mV | under 0.05 | under 0.05 | 0.17 | under 0.05 | at most 1 | met |
-| rx_slicer | lowest point of the StrongARM output that ends high, above its inverter's trip point, 1 mV input, mV | +64.6 | +66.1 | +87.0 | +83.1 | at least 20 | met, by reading (see below) |
+| rx_slicer | lowest point of the StrongARM output that ends high, above its inverter's trip point, 1 mV input, mV | +64.6 | +66.1 | +87.0 | +83.1 | at least 20 | met |
 | rx_slicer | highest point of the other inverter's output during the dip, V | 0.05 | 0.18 | 0.02 | 0.21 | | |
 | rx_pi | codes, non-monotonic steps | 64, 0 | 64, 0 | 64, 0 | 64, 0 | 64, 0 | met |
 | rx_pi | INL, degrees | 4.08 | 6.71 | 7.79 | 3.44 | at most 15 | met |
@@ -145,13 +175,11 @@ The specification's ranges also allow slow devices at the high supply, fast devi
 | rx_clkdiv | word-clock edges after reset release, of 4 | 4 | 4 | 4 | 4 | 4 | met |
 | rx_clkdiv | ck4 delay after the data clock, ps | 264 | 240 | 328 | 209 | | |
 | rx_deser + rx_scanmux | retimed bits wrong, of 180 | 0 | 0 | 0 | 0 | 0 | met |
-| rx_deser + rx_scanmux | error decision ahead of its capture edge, worst, ps | 200.8 | 270.9 | 49.8 | 313.8 | | |
-| rx_deser + rx_scanmux | window with `rswap` = 0, UI | at most -0.624 to +0.372 | at most -0.638 to +0.424 | at most -0.638 to +0.143 | at most -0.628 to +0.530 | down to -0.5 and up to +0.0625 | met, by reading (see below) |
-| rx_deser + rx_scanmux | window with `rswap` = 1, UI | -0.504 to at least +0.620 | -0.392 to at least +0.608 | -0.649 to at least +0.599 | -0.380 to at least +0.619 | down to -0.031 and up to +0.5 | met, by reading (see below) |
+| rx_deser + rx_scanmux | error decision ahead of its capture edge, worst, ps | 189.2 | 253.6 | 36.7 | 298.3 | | |
+| rx_deser + rx_scanmux | window with `rswap` = 0, UI | at most -0.625 to +0.372 | at most -0.638 to +0.424 | at most -0.638 to +0.101 | at most -0.627 to +0.497 | down to -0.5 and up to +0.0625 | met |
+| rx_deser + rx_scanmux | window with `rswap` = 1, UI | -0.504 to at least +0.619 | -0.517 to at least +0.608 | -0.766 to at least +0.599 | -0.379 to at least +0.621 | down to -0.031 and up to +0.5 | met |
 
-The `retime` window rows were added to the crossed configuration after run X, so run X printed those figures without judging them, and the table compares them with the rows' limits.
-
-The slicer's four rows come from run D, on the resized set and reset inverters, and the others from run X. The crossed configuration has no row for the dip, so its figure is compared here with the limit of the project rows `slicer_dip_margin` and `slicer_dip_margin_corners`. With the earlier inverters (run X) the output that ends high dipped 4 and 3 mV below their trip point at the two fast, hot crossings, and the other inverter's output rose to 0.42 and 0.49 V. The `retime` rows were not run again on the resized inverters, which take 16 ps more at ss_cold with a 1 mV input (see the slicer above).
+The slicer's and the `retime` rows come from run X2, `signoff sim benches/crossed/crossed.toml slicer retime --corner ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high -j 2` on commit 75081ea, 2026-12-20, on the resized set and reset inverters, with the dip row that the crossed configuration now holds. It took about 28 minutes of ngspice time (the `retime` runs 6 to 7 minutes each, the `slicer` runs under a minute), timed from the run folders. The other rows come from run X. With the earlier inverters (run X) the output that ends high dipped 4 and 3 mV below their trip point at the two fast, hot crossings, and the other inverter's output rose to 0.42 and 0.49 V. The resized inverters cost the error path 13 ps of setup at ss_cold_rc_low (49.8 ps in run X, 36.7 ps in run X2), where the window with `rswap` = 0 is narrowest, and every row still holds there.
 
 ## Channel and bench
 

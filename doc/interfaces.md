@@ -56,7 +56,7 @@ The VGA output drives both summers and both edge slicers. Each summer output dri
 so `tks` = 0 cancels a positive post-cursor. The step is 6 to 8 mV differential at the summer output (±90 to ±120 mV over 15 cells) for tap 1, and the same DAC serves taps 2 and 3. `dkp` carries the decision and `dkn` its complement, CMOS.
 A sign changes only while c is zero.
 
-**Trim DAC and slicer threshold.** The offset code is sign (`code6`, 1 = negative) and magnitude (`code5` to `code0`, binary). A code of value v moves the slicer's threshold to `inp - inn = +4 mV * v` (±252 mV), so the error slicer's level dLev is a code too. The DAC's output is filtered well below the word rate.
+**Trim DAC and slicer threshold.** The offset code is sign (`code6`, 1 = negative) and magnitude (`code5` to `code0`, binary). A code of value v moves the slicer's threshold up by about 4.3 to 4.8 mV a code, depending on the corner (4.64 mV at tt, schematic, the trim deck of the lane bench through the summer's 840 ohm, run G in README.md), and the step is not exactly constant over the codes, so the model takes the threshold from a table measured at codes -32, -8, +8 and +32 with every lane and model run. The error slicer's level dLev is a code too. The DAC's output is filtered well below the word rate.
 
 **Slicer.** A StrongARM evaluates on the rising edge of `clk` and precharges while `clk` is low. `q` = 1 when `inp - inn` was above the threshold. `q`/`qb` come from an SR latch whose outputs switch together and drive only the other half's tap-1 switches (on the error slicers, which feed no tap, `qb` drives the scan mux). `qbuf`/`qbufb` carry every other load.
 

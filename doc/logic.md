@@ -187,6 +187,8 @@ The bench closes every loop through the model's sample-level path. `logic/tb/tb_
 
 Results of run L1 (`make logic` on commit 9207fe7, model): 61 checks, `failures = 0`, `calibration_fault_flagged = 1`, `unknown_output_bits = 0`, 94.6 CPU s for the whole bench. The machine was shared, and the same bench took 73 to 101 CPU s in other runs of the same day.
 
+Run L2 is the same bench through `signoff sim signoff/nipe.toml logic` on commit f3a64fe, whose `tests/cases/blocks_tt.json` was measured by the model bench at tt on commit 69d5b80 with the measured trim table (4.6 mV a code), the retiming windows through `rx_scanmux` and the resized slicer (model): `failures = 1`, `calibration_fault_flagged = 1`, `unknown_output_bits = 0`, 48 CPU s. The failed check is in the -100 ppm start-up, "edge_even follows +12 mV in tracking": the even edge slicer's trim went from -4 to -5, where the check asks for at least 2 codes of the 2.6 that 12 mV is worth. The start-up had left that trim one code past the slicer's centre (5.7 mV of offset left, within the trim check's 12 mV), so after the shift the code that centres the slicer, -5, was only one code away, and the loop stopped there. The check counts the change from where the trim started, not the distance to that centre. The case stays as it is and the row `logic_bench` is open in `signoff/pending`. The same bench on the previous blocks file gave `failures = 0` in 36.6 CPU s (commit 69d5b80, the earlier file, a local run).
+
 | Start-up (model, run L1) | 0 ppm | +100 ppm | -100 ppm |
 |---|---|---|---|
 | gain; taps 1/2/3, logic | 9; 5/3/2 | 9; 5/2/2 | 10; 4/3/1 |
@@ -199,7 +201,7 @@ The offset left after trim, the model's slicer offset plus the trim code times 4
 
 The reset test holds `por_n` low for four words with the clocks running and the bytes changing, then counts unknown or floating output bits in reset, four words after release, on every one of the 256 register addresses and 64 words later. It found none (run L1).
 
-A planted fault, `tests/faults/cdr_votes_swapped.patch`, swaps the phase detector's early and late counts. On a scratch copy of commit 9207fe7 with the patch applied, the bench reported `failures = 12` (model): the CDR still declares lock, but at the crossings, so gain and taps end 4 to 11 codes from the reference, the scan points at the eye centre count 17 to 27 mismatches, and the offset loops follow the shift in tracking by at most one code.
+A planted fault, `tests/faults/cdr_votes_swapped.patch`, swaps the phase detector's early and late counts. On a scratch copy of commit 9207fe7 with the patch applied, the bench reported `failures = 12` (model): the CDR still declares lock, but at the crossings, so gain and taps end 4 to 11 codes from the reference, the scan points at the eye centre count 17 to 27 mismatches, and the offset loops follow the shift in tracking by at most one code. Because `logic_bench` is open without the fault (run L2), its entry in `signoff/nipe.toml` names the model bench's `drift_cdr_slips` instead: with the patch on a copy of commit f3a64fe, the model bench at tt (`signoff sim signoff/nipe.toml model --corner tt`) found no contour to scan at the trained codes, the gain reached its rail, and the drift run counted 6 slips against 0 without the fault (model).
 
 ## Synthesis
 

@@ -80,6 +80,8 @@ Run R is `signoff sim signoff/nipe.toml model --corner CORNER --out build/r2_COR
 
 The figures in bold miss their rows. At ss_hot and ff_hot the least opening comes 8 words after the supply step, which moves the data clock by 8 and 29 interpolator codes there, and at ff_cold and ff_hot the gain reached 15; `doc/failures/modelbench-drift-fast-hot-corners.md` has what is known. The PRBS31 checker counted no error in any drift run (188,320 bits at tt, 253,856 at ss_hot, whose hold after the step lasts 5120 words).
 
+Run M is the same command on commit f3a64fe (the trim deck with a clock driver for each slicer, and the plots), five corners at once beside two other simulations on 8 cores. It gave drift openings of 48.1, 54.3, **20.8**, 52.3 and 29.0 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), the gain at its top code at ff_cold (word 13,847) and ff_hot (word 961, during start-up), no slip, scan phase differences of 0 and threshold differences of 1 step at every corner with 20,000 bits a point, eye widths at 1e-15 of 0.473 to 0.510 UI, and 442, 475, 454, 607 and 554 CPU s. Its plots at tt are `doc/plots/scan_tt.png`, with every scanned edge against its prediction, and `doc/plots/eye_contours_tt.png` (model).
+
 The runs are not repeatable to the bit: ngspice gives slightly different figures from one run to the next (AC responses in the eleventh digit, a trim threshold by one step of its search), and the logic's path through the drift run then differs. At tt and ss_cold the least opening was 50.9 and 62.6 mV on commit 95a1b4f, 47.7 and 50.4 mV on commit 1bd6f54 and 55.4 and 53.9 mV in run R, although the sessions of all three give the same numbers on the same blocks.
 
 At tt the scan trained to gain 10, taps 6/2/2 and data PI code 11, with the error slicers' trims at -7 and +2. The contour at 1e-3, with each edge as a position between whole codes (the search start from the statistical eye at the trained phase, the prediction with the data clock spread as the points counted it):

@@ -14,4 +14,6 @@ Cause, as far as it was traced: the supply step is a single word in the model, a
 
 Fix: none yet. The rows stay unmet at these corners, and the earlier runs at tt and ss_cold alone did not show it. The same three corners also missed in the first run of the bench at all five corners (commit 1bd6f54, whose clock-path deck still started from an unramped transient operating point): 9.7 mV at ss_hot, 16.8 mV and a gain rail at ff_hot, and ff_cold did not finish there.
 
+Run M (commit f3a64fe, the same bench after the trim deck gave each slicer its own clock driver) repeated the misses at ss_hot (20.8 mV, 8 words after the step) and the gain at 15 at ff_cold and ff_hot, while ff_hot's least opening came out at 29.0 mV. Both rows stay open in `signoff/pending`. This note is the first recorded attempt: the cause is located, and the candidate fixes (a clock path whose delay follows the supply less, a faster CDR path for large phase errors, a lower dLev or more VGA gain at the fast corners) are not tried yet.
+
 Figures in this note: model, `signoff sim signoff/nipe.toml model --corner CORNER` on commit 69d5b80 (run R) and on commit 1bd6f54, the words and codes read from each run's drift record (`model/sim/drift/results.json` in its folder).

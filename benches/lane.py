@@ -37,9 +37,6 @@ T0_PS = 2000.0
 POR_RELEASE_PS = 5000.0
 SETTLING_BITS = 60
 
-# bound on a trimmed slicer's drift over the supply and temperature grid, the slicer_drift row
-SLICER_DRIFT_MV = 8.0
-
 
 def clock_text():
     """The bench's quadrature clocks and the time of the I clock's first rising crossing."""
@@ -81,7 +78,7 @@ def bench_cpu():
 
 def model_bench(run, blocks):
     lane = Lane.from_blocks(blocks, channel_model.load())
-    drift = DriftModel(blocks, offsets_mv=modelbench.OFFSETS_MV, mismatch_mv=SLICER_DRIFT_MV)
+    drift = DriftModel(blocks, offsets_mv=modelbench.OFFSETS_MV, mismatch_mv=modelbench.SLICER_DRIFT_MV)
     decks_cpu = sum(run.cpu.values())
     try:
         modelbench.run(lane, run.dir / "model", drift=drift)

@@ -1,5 +1,6 @@
 # Nipe: lane, blocks, model and tests
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/nipe.toml
 CORNER ?= tt
 PYTHON ?= python3
@@ -9,7 +10,7 @@ CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 CROSSED_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv retime
 JOBS ?= 3
 
-.PHONY: setup lane blocks model modeltests logic synth plots test crossed
+.PHONY: setup lane blocks model modeltests logic synth plots test crossed layout layout-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -54,6 +55,22 @@ plots:
 	$(PYTHON) channel/plot_loss.py
 
 # what CI runs
-test:
+test: layout
 	$(PYTHON) -m pytest -q
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run signoff/rx_dfe.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
+
+# the drawn DFE core: GDS from the Magic script into build/gds (never committed)
+layout: build/gds/rx_dfe.gds
+
+build/gds/rx_dfe.gds: layout/rx_dfe.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/rx_dfe.tcl rx_dfe.gds > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s build/gds/rx_dfe.gds
+
+# the layout's picture for the datasheet, from the GDS
+layout-plot: build/gds/rx_dfe.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/rx_dfe.gds doc/plots/rx_dfe_layout.png

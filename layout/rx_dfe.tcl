@@ -1,0 +1,602 @@
+# Nipe DFE core rx_dfe, drawn from the kit's device generators
+# Run by make layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/rx_dfe.tcl <gds out>
+
+# Every device sits in its own guard ring with the ring kept on li, so that
+# met1 tracks may cross it. A cell is one row of devices: sources and drains
+# go up on met2 to met1 tracks above the row, gates go down to tracks below it,
+# a net found in both channels is joined by a met2 jumper at the row's left, and
+# nets shared by stacked rows run on met3 spines at fixed x down the column.
+
+set dfe_out [lindex $argv end]
+
+# grid and paint
+proc snapped {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc um {v} { return "[format %.3f [snapped $v]]um" }
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+proc centred {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# contacts; dir says which way the lower metal runs (v or h)
+proc mcon_at {x y} {
+    centred mcon $x $y 0.17 0.17
+    centred li $x $y 0.17 0.17
+    centred m1 $x $y 0.23 0.29
+}
+proc via1_at {x y {m1dir v} {m2dir v}} {
+    centred via1 $x $y 0.26 0.26
+    if {$m1dir eq "v"} { centred m1 $x $y 0.26 0.36 } else { centred m1 $x $y 0.36 0.26 }
+    if {$m2dir eq "v"} { centred m2 $x $y 0.26 0.36 } else { centred m2 $x $y 0.36 0.26 }
+}
+proc via2_at {x y} {
+    centred via2 $x $y 0.28 0.28
+    centred m2 $x $y 0.28 0.38
+    centred m3 $x $y 0.38 0.33
+}
+proc via3_at {x y} {
+    centred via3 $x $y 0.32 0.32
+    centred m3 $x $y 0.42 0.32
+    centred m4 $x $y 0.33 0.33
+}
+proc stack13 {x y} {
+    via1_at $x $y h v
+    via2_at $x $y
+}
+
+# one generator device with its ring's lower-left centreline corner at x y;
+# returns the ring's centreline box
+proc place_device {name type params x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$type $name {*}$params
+    select cell $name
+    lassign [box values] llx lly urx ury
+    select clear
+    set ox [expr {$x - $llx * 0.005}]
+    set oy [expr {$y - $lly * 0.005}]
+    set gx [expr {($urx - $llx) * 0.005 - 2 * $ox}]
+    set gy [expr {($ury - $lly) * 0.005 - 2 * $oy}]
+    return [list $x $y [expr {$x + $gx}] [expr {$y + $gy}]]
+}
+proc move_device {name dy} {
+    select cell $name
+    if {$dy >= 0} { move n [um $dy] } else { move s [um [expr {-$dy}]] }
+    select clear
+}
+
+# Row cell. Each device is {name kind w l nf d g s} with w the total width
+# (kind nfet, lvt or pfet), or {name res w l a b} for a high-resistance poly
+# resistor with terminal a up and b down. Returns a dict with the cell's
+# bounds and the right-hand pins.
+proc draw_row {cell devices spines pins} {
+    cellname create $cell
+    load $cell
+    select top cell
+
+    # expand short multi-finger devices into single fingers
+    set list {}
+    foreach dev $devices {
+        lassign $dev name kind w l nf
+        if {$kind ne "res" && $nf > 1 && $l < 0.26} {
+            for {set k 0} {$k < $nf} {incr k} {
+                lset dev 0 ${name}_$k
+                lset dev 2 [expr {$w / double($nf)}]
+                lset dev 4 1
+                lappend list $dev
+            }
+        } else {
+            lappend list $dev
+        }
+    }
+
+    # nets on each side
+    set upper {}
+    set lower {}
+    foreach dev $list {
+        set kind [lindex $dev 1]
+        if {$kind eq "res"} {
+            lappend upper [lindex $dev 4] vss
+            lappend lower [lindex $dev 5]
+        } else {
+            lassign $dev name kind w l nf d g s
+            lappend upper $d $s [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+            lappend lower $g
+        }
+    }
+    set upper [lsort -unique $upper]
+    set lower [lsort -unique $lower]
+    set jumpers {}
+    foreach net $upper {
+        if {$net in $lower && ![dict exists $spines $net]} { lappend jumpers $net }
+    }
+    set spine_end 0.0
+    dict for {net sx} $spines { if {$sx > $spine_end} { set spine_end $sx } }
+    set jx0 [expr {$spine_end + 0.7}]
+    set jumper_x {}
+    set k 0
+    foreach net $jumpers {
+        dict set jumper_x $net [expr {$jx0 + 0.5 * $k}]
+        incr k
+    }
+    set x [expr {$jx0 + 0.5 * [llength $jumpers] + 0.6}]
+
+    # place the devices centred on y = 0
+    set terms {}
+    set previous ""
+    set ring_top -1e9
+    set ring_bottom 1e9
+    set index 0
+    foreach dev $list {
+        set name d$index
+        incr index
+        set kind [lindex $dev 1]
+        set well [expr {$kind eq "pfet" ? "p" : "n"}]
+        if {$previous ne ""} {
+            set x [expr {$x + ($previous eq $well ? 0.6 : 1.0)}]
+        }
+        if {$kind eq "res"} {
+            lassign $dev label kind w l a b
+            set type [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $w]]]
+            set params [list l $l full_metal 0]
+        } else {
+            lassign $dev label kind w l nf d g s
+            set type [dict get {nfet sky130_fd_pr__nfet_01v8 lvt sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8} $kind]
+            set wf [expr {$w / double($nf)}]
+            set params [list w [snapped $wf] l $l nf $nf guard 1 full_metal 0]
+        }
+        lassign [place_device $name $type $params $x 0] rx1 ry1 rx2 ry2
+        set dy [expr {-($ry1 + $ry2) / 2.0}]
+        move_device $name $dy
+        set ry1 [expr {$ry1 + $dy}]
+        set ry2 [expr {$ry2 + $dy}]
+        set cx [expr {($rx1 + $rx2) / 2.0}]
+        if {$ry2 > $ring_top} { set ring_top $ry2 }
+        if {$ry1 < $ring_bottom} { set ring_bottom $ry1 }
+
+        # nwell between neighbouring pfets
+        if {$previous eq "p" && $well eq "p"} {
+            set top [expr {min($ry2, $last_top) + 0.265}]
+            set bottom [expr {max($ry1, $last_bottom) - 0.265}]
+            rect nwell [expr {$last_x2 - 0.1}] $bottom [expr {$rx1 + 0.1}] $top
+        }
+
+        # ring tie on the ring's left side
+        set tie [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+        lappend terms [list $tie up $rx1 [expr {$ry2 - 0.5}] ring]
+
+        if {$kind eq "res"} {
+            set head [expr {$l / 2.0 + 0.9975}]
+            lappend terms [list $a up $cx $head pad]
+            lappend terms [list $b down $cx [expr {-$head}] pad]
+        } else {
+            set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
+            set lift [expr {$kind eq "pfet" ? 0.32 : 0.275}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+                lappend terms [list [expr {$k % 2 == 0 ? $d : $s}] up $sx 0.04 strip]
+            }
+            for {set k 0} {$k < $nf} {incr k} {
+                set gx [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}]
+                lappend terms [list $g down $gx [expr {-$wf / 2.0 - $lift}] gate]
+
+                # the unused top contact of a short gate is under met1's minimum area
+                if {$l < 0.26} { centred m1 $gx [expr {$wf / 2.0 + $lift}] 0.40 0.23 }
+            }
+        }
+        set previous $well
+        set last_x2 $rx2
+        set last_top $ry2
+        set last_bottom $ry1
+        set x $rx2
+    }
+    set right [expr {$x + 1.0}]
+
+    # track intervals on each side
+    set spans [dict create]
+    foreach term $terms {
+        lassign $term net side tx
+        set key "$side $net"
+        if {[dict exists $spans $key]} {
+            lassign [dict get $spans $key] lo hi
+            dict set spans $key [list [expr {min($lo, $tx)}] [expr {max($hi, $tx)}]]
+        } else {
+            dict set spans $key [list $tx $tx]
+        }
+    }
+    foreach key [dict keys $spans] {
+        lassign $key side net
+        lassign [dict get $spans $key] lo hi
+        if {[dict exists $spines $net]} { set lo [dict get $spines $net] }
+        if {[dict exists $jumper_x $net]} { set lo [dict get $jumper_x $net] }
+        if {$net in $pins} { set hi $right }
+        dict set spans $key [list $lo $hi]
+    }
+
+    # greedy track assignment, left edge first
+    set track [dict create]
+    foreach side {up down} {
+        set ends {}
+        set keys {}
+        dict for {key span} $spans {
+            if {[lindex $key 0] eq $side} { lappend keys [list $key [lindex $span 0]] }
+        }
+        foreach item [lsort -real -index 1 $keys] {
+            set key [lindex $item 0]
+            lassign [dict get $spans $key] lo hi
+            set chosen -1
+            for {set t 0} {$t < [llength $ends]} {incr t} {
+                if {[lindex $ends $t] + 0.7 < $lo} { set chosen $t ; break }
+            }
+            if {$chosen < 0} {
+                set chosen [llength $ends]
+                lappend ends $hi
+            } else {
+                lset ends $chosen $hi
+            }
+            dict set track $key $chosen
+        }
+        set count($side) [llength $ends]
+    }
+    set y_up0 [expr {$ring_top + 0.35}]
+    set y_down0 [expr {$ring_bottom - 0.35}]
+    proc track_y {side t} {
+        upvar y_up0 y_up0 y_down0 y_down0
+        if {$side eq "up"} { return [expr {$y_up0 + 0.42 * $t}] }
+        return [expr {$y_down0 - 0.42 * $t}]
+    }
+
+    # tracks
+    set pin_at [dict create]
+    set spine_at [dict create]
+    dict for {key t} $track {
+        lassign $key side net
+        lassign [dict get $spans $key] lo hi
+        set ty [track_y $side $t]
+        rect m1 [expr {$lo - 0.18}] [expr {$ty - 0.13}] [expr {$hi + 0.18}] [expr {$ty + 0.13}]
+        if {[dict exists $spines $net]} {
+            stack13 [dict get $spines $net] $ty
+            dict lappend spine_at $net $ty
+        }
+        if {$net in $pins} { dict set pin_at $net [list $hi $ty] }
+    }
+
+    # jumpers
+    dict for {net jx} $jumper_x {
+        set yu [track_y up [dict get $track "up $net"]]
+        set yd [track_y down [dict get $track "down $net"]]
+        via1_at $jx $yu h v
+        via1_at $jx $yd h v
+        rect m2 [expr {$jx - 0.13}] [expr {$yd - 0.18}] [expr {$jx + 0.13}] [expr {$yu + 0.18}]
+    }
+
+    # stubs from terminals to tracks
+    foreach term $terms {
+        lassign $term net side tx ty what
+        set yt [track_y $side [dict get $track "$side $net"]]
+        switch $what {
+            ring { mcon_at $tx $ty ; via1_at $tx $ty v v }
+            strip { via1_at $tx $ty v v }
+            pad { via1_at $tx $ty h v }
+            gate { via1_at $tx $ty h v }
+        }
+        via1_at $tx $yt h v
+        if {$side eq "up"} {
+            rect m2 [expr {$tx - 0.13}] [expr {$ty - 0.18}] [expr {$tx + 0.13}] [expr {$yt + 0.18}]
+        } else {
+            rect m2 [expr {$tx - 0.13}] [expr {$yt - 0.18}] [expr {$tx + 0.13}] [expr {$ty + 0.18}]
+        }
+    }
+
+    # at least a micron from ring to edge, so that n-wells of stacked rows stay apart
+    set top [expr {max([track_y up [expr {$count(up) - 1}]] + 0.35, $ring_top + 1.0)}]
+    set bottom [expr {min([track_y down [expr {$count(down) - 1}]] - 0.35, $ring_bottom - 1.0)}]
+    save $cell
+    return [dict create bottom $bottom top $top right $right pins $pin_at spines $spine_at]
+}
+
+# summer rows of one half, from the axis outwards; the tap-1 wires reach the
+# steering row first, and the DAC rows are stacked last
+set spine_nets {vss vdd t1s ibias outp outn sp sn sa1 sb1 m1 vbs sgnb1 s2 m2 s3 m3}
+set spines [dict create]
+set k 0
+foreach net $spine_nets {
+    dict set spines $net [expr {0.6 + 0.7 * $k}]
+    incr k
+}
+
+proc summer_rows {spines} {
+    set rows {}
+
+    # tap 1: steering quad, split pair and sign inverter
+    lappend rows [list rx_dfe_tap1 [draw_row rx_dfe_tap1 {
+        {ap lvt 4 0.15 2 outp dp sa1}
+        {an lvt 4 0.15 2 outn dn sa1}
+        {bp lvt 4 0.15 2 outn dp sb1}
+        {bn lvt 4 0.15 2 outp dn sb1}
+        {mp nfet 4 2 1 outp vdd m1}
+        {mn nfet 4 2 1 outn vdd m1}
+        {inn nfet 0.42 0.15 1 sgnb1 t1s vss}
+        {inp pfet 0.84 0.15 1 sgnb1 t1s vdd}
+    } $spines {dp dn}]]
+
+    # main pair and degeneration
+    lappend rows [list rx_dfe_pair [draw_row rx_dfe_pair {
+        {m1 lvt 8 0.15 2 outn inp sp}
+        {rs res 1.41 2.2 sp sn}
+        {m2 lvt 8 0.15 2 outp inn sn}
+    } $spines {inp inn}] {inp vgap inn vgan}]
+
+    # loads
+    lappend rows [list rx_dfe_load [draw_row rx_dfe_load {
+        {rlp res 2.85 6.1 vdd outp}
+        {rln res 2.85 6.1 vdd outn}
+    } $spines {}]]
+
+    # taps 2 and 3: sign select, steering quads and split pairs
+    lappend rows [list rx_dfe_tap23 [draw_row rx_dfe_tap23 {
+        {in2n nfet 0.42 0.15 1 sgnb2 t2s vss}
+        {in2p pfet 0.84 0.15 1 sgnb2 t2s vdd}
+        {sa2 nfet 4 0.15 1 sa2 sgnb2 s2}
+        {sb2 nfet 4 0.15 1 sb2 t2s s2}
+        {ap2 lvt 1.5 0.15 2 outp dp2 sa2}
+        {an2 lvt 1.5 0.15 2 outn dn2 sa2}
+        {bp2 lvt 1.5 0.15 2 outn dp2 sb2}
+        {bn2 lvt 1.5 0.15 2 outp dn2 sb2}
+        {mp2 nfet 1 0.5 1 outp vdd m2}
+        {mn2 nfet 1 0.5 1 outn vdd m2}
+        {mp3 nfet 1 0.5 1 outp vdd m3}
+        {mn3 nfet 1 0.5 1 outn vdd m3}
+        {ap3 lvt 1.5 0.15 2 outp dp3 sa3}
+        {an3 lvt 1.5 0.15 2 outn dn3 sa3}
+        {bp3 lvt 1.5 0.15 2 outn dp3 sb3}
+        {bn3 lvt 1.5 0.15 2 outp dn3 sb3}
+        {sa3 nfet 4 0.15 1 sa3 sgnb3 s3}
+        {sb3 nfet 4 0.15 1 sb3 t3s s3}
+        {in3n nfet 0.42 0.15 1 sgnb3 t3s vss}
+        {in3p pfet 0.84 0.15 1 sgnb3 t3s vdd}
+    } $spines {t2s dp2 dn2 t3s dp3 dn3}]]
+
+    # tails and bias diode, each tail in two pieces to keep the rows short
+    lappend rows [list rx_dfe_tailp [draw_row rx_dfe_tailp {
+        {tpa nfet 17 1 17 sp ibias vss}
+        {tpb nfet 16 1 16 sp ibias vss}
+    } $spines {}]]
+    lappend rows [list rx_dfe_tailn [draw_row rx_dfe_tailn {
+        {tna nfet 17 1 17 sn ibias vss}
+        {tnb nfet 16 1 16 sn ibias vss}
+        {bias nfet 3 1 3 ibias ibias vss}
+    } $spines {}]]
+
+    # tap-1 source bias: a stacked diode of the unit sources' shape
+    lappend rows [list rx_dfe_tap1bias [draw_row rx_dfe_tap1bias {
+        {rn nfet 4.36 1 4 rg ibias vss}
+        {rd1 nfet 8.64 1 4 vbs vbs rds}
+        {rd2 nfet 8.64 1 4 rds vbs vss}
+        {rp1 pfet 8 1 2 rg rg vdd}
+        {rp2 pfet 8 1 2 vbs rg vdd}
+    } $spines {}]]
+
+    # tap-1 unit cell, which decodes the sign itself
+    set dac1 [draw_row rx_dfe_dac1 {
+        {src nfet 2.16 1 1 x vbs xs}
+        {src2 nfet 2.16 1 1 xs vbs vss}
+        {a nfet 0.42 0.15 1 sa1 ea x}
+        {b nfet 0.42 0.15 1 sb1 eb x}
+        {off nfet 0.42 0.15 1 m1 cb x}
+        {inn nfet 0.42 0.15 1 cb c vss}
+        {an1 nfet 0.42 0.15 1 ea cb vss}
+        {an2 nfet 0.42 0.15 1 ea t1s vss}
+        {bn1 nfet 0.42 0.15 1 eb cb vss}
+        {bn2 nfet 0.42 0.15 1 eb sgnb1 vss}
+        {inp pfet 0.84 0.15 1 cb c vdd}
+        {ap1 pfet 0.84 0.15 1 pa cb vdd}
+        {ap2 pfet 0.84 0.15 1 ea t1s pa}
+        {bp1 pfet 0.84 0.15 1 pb cb vdd}
+        {bp2 pfet 0.84 0.15 1 eb sgnb1 pb}
+    } $spines {c}]
+    for {set k 0} {$k < 15} {incr k} { lappend rows [list rx_dfe_dac1 $dac1 [list c t1c$k]] }
+
+    # tap-2 and tap-3 unit cells side by side
+    set dac23 [draw_row rx_dfe_dac23 {
+        {src2 nfet 1.12 1 1 x2 ibias vss}
+        {on2 nfet 0.42 0.15 1 s2 c2 x2}
+        {off2 nfet 0.42 0.15 1 m2 cb2 x2}
+        {inn2 nfet 0.42 0.15 1 cb2 c2 vss}
+        {inp2 pfet 0.84 0.15 1 cb2 c2 vdd}
+        {inp3 pfet 0.84 0.15 1 cb3 c3 vdd}
+        {inn3 nfet 0.42 0.15 1 cb3 c3 vss}
+        {off3 nfet 0.42 0.15 1 m3 cb3 x3}
+        {on3 nfet 0.42 0.15 1 s3 c3 x3}
+        {src3 nfet 1.12 1 1 x3 ibias vss}
+    } $spines {c2 c3}]
+    for {set k 0} {$k < 15} {incr k} { lappend rows [list rx_dfe_dac23 $dac23 [list c2 t2c$k c3 t3c$k]] }
+    return $rows
+}
+
+# One half: the data slicer on the axis side, then the summer rows stacked
+# above it. Returns the pins in the half's coordinates.
+proc draw_half {rows spines} {
+    set slicer ""
+    if {[info procs draw_slicer] ne ""} { set slicer [draw_slicer] }
+    cellname create rx_dfe_half
+    load rx_dfe_half
+    set pins [dict create]
+    set reach [dict create]
+    set right 0.0
+
+    # data slicer
+    set y 1.0
+    set x0 [expr {[lindex [lsort -real [dict values $spines]] end] + 1.0}]
+    if {$slicer ne ""} {
+        box values 0 0 0 0
+        getcell rx_dfe_slicer child 0 0 parent [um $x0] [um $y]
+        dict for {net shape} $slicer {
+            lassign $shape layer x1 y1 x2 y2
+            dict set pins slicer_$net [list $layer [expr {$x1 + $x0}] [expr {$y1 + $y}] [expr {$x2 + $x0}] [expr {$y2 + $y}]]
+        }
+        set y [expr {$y + [dict get $slicer height] + 1.0}]
+    }
+
+    # rows
+    foreach row $rows {
+        lassign $row cell info names
+        set bottom [dict get $info bottom]
+        set top [dict get $info top]
+        box values 0 0 0 0
+        getcell $cell child 0 [um $bottom] parent 0 [um $y]
+        set shift [expr {$y - $bottom}]
+        dict for {net at} [dict get $info pins] {
+            lassign $at px py
+            set name $net
+            if {[dict exists $names $net]} { set name [dict get $names $net] }
+            dict set pins $name [list $px [expr {$py + $shift}]]
+        }
+        dict for {net ys} [dict get $info spines] {
+            foreach ty $ys { dict lappend reach $net [expr {$ty + $shift}] }
+        }
+        set right [expr {max($right, [dict get $info right])}]
+        set y [expr {$y + $top - $bottom}]
+    }
+
+    # slicer to spines: inputs on the summer outputs, rails on the supplies
+    if {$slicer ne ""} {
+        foreach {pin net} {inp outp inn outn} {
+            lassign [dict get $pins slicer_$pin] layer x1 y1 x2 y2
+            set py [expr {($y1 + $y2) / 2.0}]
+            set sx [dict get $spines $net]
+            if {$layer eq "m1"} { via1_at [expr {$x1 + 0.2}] $py h h }
+            rect m2 $sx [expr {$py - 0.13}] [expr {$x1 + 0.33}] [expr {$py + 0.13}]
+            via2_at $sx $py
+            dict lappend reach $net $py
+        }
+        foreach {pin net} {vdd vdd vss vss} {
+            lassign [dict get $pins slicer_$pin] layer x1 y1 x2 y2
+            set py [expr {($y1 + $y2) / 2.0}]
+            set sx [dict get $spines $net]
+            rect $layer [expr {$sx - 0.2}] [expr {$py - 0.13}] [expr {$x1 + 0.5}] [expr {$py + 0.13}]
+            if {$layer eq "m1"} { stack13 $sx $py } else { via2_at $sx $py }
+            dict lappend reach $net $py
+        }
+    }
+
+    # spines over the rows that use them; the shared ones run down to the axis
+    set ends [dict create]
+    dict for {net ys} $reach {
+        set sorted [lsort -real $ys]
+        set lo [lindex $sorted 0]
+        set hi [lindex $sorted end]
+        if {$net in {vdd vss t1s}} { set lo 0.0 }
+        set sx [dict get $spines $net]
+        rect m3 [expr {$sx - 0.15}] [expr {$lo - 0.2}] [expr {$sx + 0.15}] [expr {$hi + 0.2}]
+        dict set ends $net [list $lo $hi]
+    }
+    save rx_dfe_half
+    return [dict create pins $pins spines $ends right $right height $y]
+}
+
+# label a port on a small piece of metal drawn in the top cell
+proc port_label {name layer x y} {
+    if {$layer in {m3 m4}} { centred $layer $x $y 0.3 0.4 } else { centred $layer $x $y 0.26 0.26 }
+    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name c $layer
+}
+
+# a right-hand row pin to a met4 line at x
+proc pin_to_m4 {px py x} {
+    via1_at $px $py h h
+    rect m2 [expr {$px - 0.18}] [expr {$py - 0.13}] [expr {$x + 0.18}] [expr {$py + 0.13}]
+    via2_at $x $py
+    via3_at $x $py
+}
+
+# The top cell: the even half above the axis, the odd half mirrored below it.
+proc draw_top {half spines gap} {
+    cellname create rx_dfe
+    load rx_dfe
+    box values 0 0 0 0
+    getcell rx_dfe_half child 0 0 parent 0 [um $gap]
+    getcell rx_dfe_half v child 0 0 parent 0 [um [expr {-$gap}]]
+    set pins [dict get $half pins]
+    set ends [dict get $half spines]
+
+    # supplies and the tap-1 sign cross the axis on their spines
+    foreach net {vdd vss t1s} {
+        set sx [dict get $spines $net]
+        lassign [dict get $ends $net] lo hi
+        rect m3 [expr {$sx - 0.15}] [expr {-$gap - 0.2}] [expr {$sx + 0.15}] [expr {$gap + 0.2}]
+        port_label $net m3 $sx 0.0
+    }
+
+    # per-half outputs and bias on their spines
+    foreach {net even odd} {outp sep sop outn sen son ibias ib_sum0 ib_sum1} {
+        set sx [dict get $spines $net]
+        lassign [dict get $ends $net] lo hi
+        set y [expr {($lo + $hi) / 2.0 + $gap}]
+        port_label $even m3 $sx $y
+        port_label $odd m3 $sx [expr {-$y}]
+    }
+
+    # shared inputs and codes on met4 lines from one half to the other
+    set shared {vgap vgan t2s t3s}
+    for {set k 0} {$k < 15} {incr k} { lappend shared t1c$k t2c$k t3c$k }
+    set x [expr {[dict get $half right] + 2.0}]
+    foreach net $shared {
+        lassign [dict get $pins $net] px py
+        set ye [expr {$py + $gap}]
+        pin_to_m4 $px $ye $x
+        pin_to_m4 $px [expr {-$ye}] $x
+        rect m4 [expr {$x - 0.15}] [expr {-$ye - 0.2}] [expr {$x + 0.15}] [expr {$ye + 0.2}]
+        port_label $net m4 $x 0.0
+        set x [expr {$x + 0.7}]
+    }
+
+    # tap-2 and tap-3 decisions of each half
+    foreach {pin even odd} {dp2 t2e t2o dn2 t2eb t2ob dp3 t3e t3o dn3 t3eb t3ob} {
+        lassign [dict get $pins $pin] px py
+        port_label $even m1 $px [expr {$py + $gap}]
+        port_label $odd m1 $px [expr {-$py - $gap}]
+    }
+
+    # data slicers: clocks, trims and buffered outputs
+    if {[dict exists $pins slicer_clk]} {
+        foreach {pin even odd} {clk ckd ckdb trimp tr_de_p tr_do_p trimn tr_de_n tr_do_n qbuf db_e db_o qbufb dbb_e dbb_o} {
+            lassign [dict get $pins slicer_$pin] layer x1 y1 x2 y2
+            set px [expr {($x1 + $x2) / 2.0}]
+            set py [expr {($y1 + $y2) / 2.0}]
+            port_label $even $layer $px [expr {$py + $gap}]
+            port_label $odd $layer $px [expr {-$py - $gap}]
+        }
+
+        # tap-1 wires: each slicer's latch outputs to the other half's steering quad
+        set x [expr {[dict get $pins slicer_right] + 1.5}]
+        foreach {from to sign} {q dp 1 qb dn 1 q dp -1 qb dn -1} {
+            lassign [dict get $pins slicer_$from] layer x1 y1 x2 y2
+            set qy [expr {-$sign * (($y1 + $y2) / 2.0 + $gap)}]
+            lassign [dict get $pins $to] px py
+            set dy [expr {$sign * ($py + $gap)}]
+            if {$layer eq "m1"} { via1_at [expr {$x2 - 0.2}] $qy h h }
+            rect m2 [expr {$x2 - 0.33}] [expr {$qy - 0.13}] [expr {$x + 0.2}] [expr {$qy + 0.13}]
+            via2_at $x $qy
+            rect m3 [expr {$x - 0.15}] [expr {min($qy, $dy) - 0.2}] [expr {$x + 0.15}] [expr {max($qy, $dy) + 0.2}]
+            via2_at $x $dy
+            rect m2 [expr {$px - 0.18}] [expr {$dy - 0.13}] [expr {$x + 0.2}] [expr {$dy + 0.13}]
+            via1_at $px $dy h h
+            set x [expr {$x + 0.8}]
+        }
+    }
+    save rx_dfe
+}
+
+# build
+set rows [summer_rows $spines]
+set half [draw_half $rows $spines]
+draw_top $half $spines 2.0
+load rx_dfe
+select top cell
+port makeall
+save rx_dfe
+if {[string match *.gds $dfe_out]} {
+    gds write $dfe_out
+}

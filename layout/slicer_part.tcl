@@ -1,12 +1,4 @@
-# StrongARM data slicer rx_slicer, drawn as the Magic cell rx_dfe_slicer
-
-# The x1 half (x1, on1, s, sb, sd, q) is drawn above a horizontal axis and the
-# x2 half is its mirror image below, so inp/inn and q/qb see the same wiring.
-# Each half has a row of nfets next to the axis and a row of pfets under its
-# vdd rail. Wiring runs on met2 tracks in three channels per half (A between
-# the axis and the nfets, B between the rows, C between the pfets and the
-# rail), reached by met1 stubs from the devices, and met3 spines join the
-# channels and the halves.
+# StrongARM data slicer rx_slicer as the Magic cell rx_dfe_slicer
 
 # cursor box in um, snapped to the 5 nm grid
 proc slicer_box {x0 y0 x1 y1} {
@@ -62,6 +54,12 @@ proc slicer_device_cell {type w nf topc botc} {
     return [list $def $dy]
 }
 
+# The x1 half is drawn above a horizontal axis and the x2 half is its mirror
+# image below, so that inp/inn and q/qb are wired alike. Each half has its
+# nfets next to the axis and its pfets under a vdd rail. Met1 stubs take the
+# terminals to met2 tracks in three channels per half (A at the axis, B
+# between the rows, C under the rail), and met3 spines join the channels.
+# The cell is left loaded as the edit cell, and the port dict is returned.
 proc draw_slicer {} {
     cellname create rx_dfe_slicer
     load rx_dfe_slicer
@@ -120,7 +118,7 @@ proc draw_slicer {} {
         q [expr {$X(9) - 0.325}] qb [expr {$X(10) + 0.325}] \
         qbufb [expr {$X(11) + 0.325}] qbuf [expr {$X(11) + 0.325}]]
     set power [list vss [expr {$X(7) - 0.325}] vdd [expr {$X(8) + 0.325}] \
-                   vss [expr {$X(10) - 0.325}] vdd [expr {$X(11) - 0.325}]]
+                   vss [expr {$X(1) + 0.325}] vdd [expr {$X(11) - 0.325}]]
 
     # devices of the x1 half: column, name, gate, left strip, right strip
     set nrow {
@@ -195,11 +193,13 @@ proc draw_slicer {} {
         }
     }
 
-    # pull-up drivers, two fingers of 4 um with their gate contacts at
-    # alternate ends
-    set def [lindex [slicer_device_cell pfet 4 2 1 1] 0]
-    foreach side {1 -1} inst {XMqu XMbu} gate {sb rb} out {q qb} keeper {q qb} {
-        set yorigin [expr {$yzero + $side * ($yP - 2.0)}]
+    # pull-up drivers, two fingers of 4 um
+    # The generator puts the two gate contacts at opposite ends, which boxes
+    # in the middle strip. q leaves it on met2 to the keeper's strip, and the
+    # outer vdd strips are joined on met2 as well.
+    lassign [slicer_device_cell pfet 4 2 1 1] def dy
+    foreach side {1 -1} inst {XMqu XMbu} gate {sb rb} {
+        set yorigin [expr {$yzero + $side * ($yP - 2.0 - $dy)}]
         getcell $def [expr {$side == 1 ? 0 : "v"}] child 0 0 parent $X(8)um ${yorigin}um
         identify $inst
         select clear
@@ -218,8 +218,8 @@ proc draw_slicer {} {
     }
 
     # clocked tail on the axis, gate contacts at both ends
-    set def [lindex [slicer_device_cell nfet 4 1 1 1] 0]
-    getcell $def child 0 0 parent $X(0)um ${yzero}um
+    lassign [slicer_device_cell nfet 4 1 1 1] def dy
+    getcell $def child 0 0 parent $X(0)um [expr {$yzero - $dy}]um
     identify XMt
     select clear
 
@@ -364,6 +364,16 @@ proc draw_slicer {} {
             slicer_via2 $x $y
         }
         slicer_paint metal3 [expr {$x - 0.17}] [lindex $ys 0] [expr {$x + 0.17}] [lindex $ys 1]
+    }
+
+    # vss shields on both sides of each input spine, so that inp and inn see
+    # the same neighbours and on1 does not couple into inn alone
+    set yshield [expr {$track(B1) + 0.17}]
+    foreach x [list [expr {$X(2) - 0.325}] [expr {$X(3) - 0.325}] [expr {$X(4) - 0.325}]] {
+        slicer_via1 $x $yzero
+        slicer_via2 $x $yzero
+        slicer_paint metal3 [expr {$x - 0.17}] [expr {$yzero - $yshield}] \
+            [expr {$x + 0.17}] [expr {$yzero + $yshield}]
     }
 
     # labels

@@ -1,5 +1,7 @@
 """PNG of the drawn DFE core from its GDS, for doc/plots (run by make layout-plot)."""
+import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -16,11 +18,23 @@ LAYERS = {  # layer/datatype: colour
 }
 
 
-def main(gds, png, width=1400):
+def turned(gds):
+    """The core is a tall column, so it is drawn turned a quarter left, the even half on the left."""
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    frame = layout.create_cell("frame")
+    frame.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    path = os.path.join(tempfile.mkdtemp(), "turned.gds")
+    layout.write(path)
+    return path
+
+
+def main(gds, png, width=1600):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(gds, True)
+    view.load_layout(turned(gds), True)
     view.clear_layers()
     for (layer, datatype), colour in LAYERS.items():
         props = lay.LayerPropertiesNode()
@@ -29,6 +43,7 @@ def main(gds, png, width=1400):
         props.frame_color = colour
         props.dither_pattern = 1 if layer >= 68 else 0
         view.insert_layer(view.end_layers(), props)
+    view.select_cell(view.active_cellview().layout().cell("frame").cell_index(), 0)
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()

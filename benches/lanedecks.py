@@ -732,7 +732,7 @@ LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap",
                "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "xlane.ckr", "xlane.ckrb"]
 LANE_DIGITAL = (["ck4", "ck8"] + [f"qd{k}" for k in range(8)] + [f"qe{k}" for k in range(8)]
                 + [f"qr{k}" for k in range(8)]
-                + [f"xlane.{q}" for q in ("dq_e", "dq_o", "rq_e", "rq_o", "eq_e", "eq_o")])
+                + [f"xlane.{q}" for q in ("xdfe.dq_e", "xdfe.dq_o", "rq_e", "rq_o", "eq_e", "eq_o")])
 
 
 def lane_deck(codes, driver_text, clock_text, root, por_release_ps, stop_ps, out_file):

@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/nipe.toml
 CORNER ?= tt
 PYTHON ?= python3
-BLOCK_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv retime pi_step
+BLOCK_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv tap1_loop retime pi_step
 CROSSED := benches/crossed/crossed.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 CROSSED_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv retime
@@ -25,7 +25,7 @@ blocks:
 	  echo "== $$bench $(CORNER)"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
-	@echo "== tap1_loop $(CORNER) (drawn core)"
+	@echo "== tap1_loop on the drawn core, $(CORNER)"
 	$(SIGNOFF) sim signoff/rx_dfe.toml tap1_loop --corner $(CORNER)
 
 # each block's shortest bench at the crossed corners, outside CI; the summary is build/crossed/summary.txt

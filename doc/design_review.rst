@@ -47,7 +47,9 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - high
      - The slicer's SR latch switches both outputs together and drives only the other half's
        tap-1 switches. A buffer carries every other load.
-     - ``tap1_loop`` at ss_cold and ss_hot (``tap1_loop.loop_ps``, at most 545 ps).
+     - ``tap1_loop`` at ss_cold and ss_hot (``tap1_loop.loop_ps``, at most 545 ps) on the
+       schematic. The same row on the extracted DFE core (``tap1_loop`` of ``signoff/rx_dfe.toml``)
+       is open: the drawn slicer did not resolve the bench's 10 mV input at ss_cold.
    * - R5
      - Sharp bench clock edges into a fast PI summing node gave 19 to 30 degrees of INL.
      - medium
@@ -124,9 +126,12 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - high
      - Both summers, their tap-1 DACs and the data slicers become one drawn cell, extracted and
        put back into the lane and into ``tap1_loop``.
-     - Not built yet. ``summer_eye`` and ``summer_eye_width`` are met on the schematic, so
-       signoff takes them off its own list, and they stay open in ``signoff/pending`` as
-       ``summer_eye_extracted``, with the schematic figures, until the extracted core runs.
+     - The core is drawn, DRC clean and LVS matched (``signoff/rx_dfe.toml``, run P in
+       ``doc/datasheet.md``). On the extracted core the lane had no error at tt, ff_cold and
+       ff_hot and lost its data at the slow corners, because the drawn slicer is slow (run E,
+       ``doc/failures/layout-dfe-extracted-lane.md``). ``summer_eye`` and ``summer_eye_width``
+       are met on the schematic and stay open in ``signoff/pending`` as
+       ``summer_eye_extracted``.
    * - R14
      - Bytes launched on the rising ``ck4`` edge into logic that captures on the same edge can
        change under the logic's clock-tree delay at the fast corner.
@@ -183,7 +188,9 @@ whose covering test belongs to a part that is not built yet says so and stands i
        drive it with sources would collapse the tap-1 range or fall back on the schematic.
      - medium
      - The tap benches set each decision by clocking the other half's data slicer.
-     - Not built yet: the DFE core is not drawn (``dfe_core_layout`` in ``signoff/pending``).
+     - Partly built: the core's tap-1 loop bench (``benches/tap1_loop_core.sp``) writes the
+       other half's decision by clocking its slicer once and holding its clock low. The
+       ``tap1`` bench on the core is not in CI yet (``dfe_core_lane`` in ``signoff/pending``).
    * - R20
      - The lane bench assumed 4.0 mV a trim code, so dLev, the gain loop and the scan's thresholds
        were off by up to 2.5 codes and the trim-sign fault could move no model row.

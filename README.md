@@ -67,6 +67,7 @@ The figures in bold miss their rows, which stay open in `signoff/pending`. At ss
 | Row | Figure | Limit | Source |
 |---|---|---|---|
 | tap-1 loop, clock edge to summer within 1 LSB | 387 ps ss_cold, 427 ps ss_hot | at most 545 ps | schematic, `tap1_loop`, run D |
+| tap-1 loop on the extracted core | not measured: the drawn slicer does not resolve 10 mV at ss_cold | at most 545 ps | extracted, `tap1_loop` of `signoff/rx_dfe.toml` (pending) |
 | slicer offset after trim, worst of 20 samples at tt | 2.69 mV (29.2 mV before trim) | at most 12 mV | schematic, `slicer`, run D |
 | slicer threshold's change with the previous decision (R22) | under 0.05 mV at tt, 0.14 mV at ss_cold | at most 1 mV (project) | schematic, `slicer`, run D |
 | drift of the trimmed threshold over supply and temperature, worst of 20 samples at tt (R15) | 6.06 mV | at most 8 mV (project) | schematic, `slicer`, run D |
@@ -80,19 +81,25 @@ The figures in bold miss their rows, which stay open in `signoff/pending`. At ss
 
 Runs C, D and S are described in `doc/datasheet.md`, which holds each block's figures at every corner and the crossed corners (slow devices at the high supply, fast at the low, passives against the devices), which are run outside CI by `make crossed`.
 
-The summer eye rows are met on the schematic only. The specification holds them on the extracted DFE core put back into the lane, which is not drawn yet, so they stay open in `signoff/pending`. "Schematic" means the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner; nothing here is from an extracted layout yet. "Model" means the Python model built from that corner's block measurements, and a rate or an opening from it is an estimate at 1 mV rms of noise and 10 ps rms of jitter. What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
+### Drawn DFE core
+
+The DFE core `rx_dfe` (both summers, their tap DACs, both data slicers and the tap-1 wires) is drawn by `layout/rx_dfe.tcl` in Magic from the kit's device generators (`doc/layout.md`, `doc/plots/rx_dfe_layout.png`). In run P (`signoff run signoff/rx_dfe.toml --only drc,lvs,pex` on the layout of commit 3a27b24, extracted) it has no DRC violation in Magic's full rules or the kit's KLayout deck, LVS matches 920 devices and 76 ports, and extraction gives 8,366 fF of wiring on 89,729 µm². The planted layout fault, a missing via on one tap-1 steering gate, fails that LVS.
+
+The lane does not run the drawn core yet. In run E, the lane bench once at each corner on the extracted core (commit 1295bb4), the lane had no error at tt, ff_cold and ff_hot, with summer eyes of 197.0, 183.1 and 199.5 mVppd (0.699, 0.754 and 0.794 UI) and the model within 6.9, 8.2 and 10.4 %. At ss_cold and ss_hot the data were lost between the slicers and the deserialiser, because the drawn slicer is slow and biased: about 420 ps from clock to latch output with 9 mV at ss_cold, and biased towards one by more than 16 mV (`doc/failures/layout-dfe-extracted-lane.md`). That is the first recorded attempt at the summer eye rows on the extracted core, and the core's own tap-1 loop row stays open too. The outputs of the summers carry 52 to 62 fF of extracted wiring against the 15 fF that the schematic estimates.
+
+The summer eye rows are met on the schematic. The specification holds them on the extracted DFE core put back into the lane, so they stay open in `signoff/pending`. "Schematic" means the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner; "extracted" means the drawn core's netlist from Magic with its wiring capacitance. "Model" means the Python model built from that corner's block measurements, and a rate or an opening from it is an estimate at 1 mV rms of noise and 10 ps rms of jitter. What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
 
 Plots, each named with the run that made it: `doc/plots/channel_loss.png` (the backplane's loss, made by `channel/plot_loss.py`), `doc/plots/summer_eye_tt.png` and `doc/plots/training_tt.png` (the even summer's eye and the logic's training at tt, made by `benches/lane.py` in run G), and `doc/plots/scan_tt.png` and `doc/plots/eye_contours_tt.png` (the logic's eye scan against the statistical eye, and the statistical eye's contours from 1e-3 to 1e-15 at the scan's trained codes, at tt, made by `benches/modelbench.py` in run M; the contour plot was redrawn from that run's saved lane and codes after its zero-opening stretch was masked).
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine:
 
 ```
 make setup     # Python packages from requirements.txt
-make test      # pytest, then signoff run signoff/nipe.toml over every bench and corner
+make test      # the drawn core's GDS, pytest, then signoff run on signoff/rx_dfe.toml and signoff/nipe.toml
 ```
 
 | Target | Runs |
@@ -104,23 +111,26 @@ make test      # pytest, then signoff run signoff/nipe.toml over every bench and
 | `make blocks CORNER=tt` | every block bench at one corner |
 | `make crossed` | each block's shortest bench at the four crossed corners, outside CI |
 | `make modeltests` | the model's unit tests |
+| `make layout` | the drawn DFE core's GDS from `layout/rx_dfe.tcl`, into `build/gds/` |
+| `make layout-plot` | the layout's picture, `doc/plots/rx_dfe_layout.png`, from that GDS |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
 ## Run time
 
-CPU time is booked per bench, with one ngspice or simulator thread a run. Measured in the runs above: the lane bench 2059 to 2586 CPU s a corner (run G), of which 250 to 420 s measure the blocks and the rest is the 250-bit transient at 7.1 to 8.6 CPU s a bit; the model bench 442 to 607 CPU s a corner (run M); the logic bench 48 CPU s (run L2); the `retime` bench 6 to 7 minutes a corner and the `slicer` bench under a minute a run (runs D and X2, timed from their run folders). Each of the two planted faults in `signoff/nipe.toml` reruns the model bench at all five corners. `signoff run` runs as many benches at once as it has cores, so CI on 8 cores takes at least as long as the slowest lane corner, about 45 minutes, and from the figures above we estimate about 400 CPU minutes in all. The last full CI run on record, on commit c436f7e before the model bench and its faults were added, took 63 minutes. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
+CPU time is booked per bench, with one ngspice or simulator thread a run. Measured in the runs above: the lane bench 2059 to 2586 CPU s a corner (run G), of which 250 to 420 s measure the blocks and the rest is the 250-bit transient at 7.1 to 8.6 CPU s a bit; the model bench 442 to 607 CPU s a corner (run M); the logic bench 48 CPU s (run L2); the `retime` bench 6 to 7 minutes a corner and the `slicer` bench under a minute a run (runs D and X2, timed from their run folders). Each of the two planted faults in `signoff/nipe.toml` reruns the model bench at all five corners. The drawn core's configuration adds little: `make layout` draws the GDS in about 6 s, DRC, LVS and extraction take about 45 s, its planted fault reruns LVS, and its tap-1 loop bench took 287 CPU s at ss_cold on the extracted core (a run that measured no loop time, `doc/failures/layout-dfe-extracted-lane.md`). `signoff run` runs as many benches at once as it has cores, so CI on 8 cores takes at least as long as the slowest lane corner, about 45 minutes, and from the figures above we estimate about 400 CPU minutes in all. The last full CI run on record, on commit c436f7e before the model bench and its faults were added, took 63 minutes. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `blocks/` | one subcircuit a file; `rx_lane.spice` is the wiring only |
+| `layout/` | the Magic script that draws the DFE core and the generator of its picture |
 | `logic/` | the SystemVerilog logic, one module a file, its synthesis script and its testbench (`tb/`) |
 | `channel/` | the backplane's parameters, its generated RLGC ladder and the loss plot's generator |
 | `benches/` | ngspice decks for the blocks and the review findings, the lane and model benches (`lane.py`), the block measurements and the logic bench |
 | `model/` | the Python model: channel, pulse responses, statistical eye, sample-level path, drift, reference adaptation, plots |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the two configurations (the lane and the drawn core) and the pending list |
 | `doc/` | datasheet, interfaces, logic, model and model bench, the design review, design failures and plots |
 | `tests/` | pytest tests, `cases/` for inputs written here, `fixtures/` for inputs taken from elsewhere, `faults/` for planted faults |
 

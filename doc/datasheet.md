@@ -1,6 +1,6 @@
 # Nipe datasheet
 
-Nipe is the receive half of a 1.6 Gb/s NRZ SerDes lane on SKY130, 1.71 to 1.89 V, -40 to 125 °C. This sheet gives what has been simulated so far. Figures marked schematic come from the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner. Figures marked model come from the Python model built from the same corner's block measurements, and its openings and rates are estimates at 1 mV rms of noise and 10 ps rms of jitter. Nothing here is from an extracted layout. The lane runs on the codes that `rx_logic` finds on the model. What is not met or not built is listed in `signoff/pending`.
+Nipe is the receive half of a 1.6 Gb/s NRZ SerDes lane on SKY130, 1.71 to 1.89 V, -40 to 125 °C. This sheet gives what has been simulated so far. Figures marked schematic come from the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner. Figures marked model come from the Python model built from the same corner's block measurements, and its openings and rates are estimates at 1 mV rms of noise and 10 ps rms of jitter. Figures marked extracted come from the drawn DFE core's netlist extracted by Magic (capacitance only), with the other blocks on their schematics; they are in the section Drawn DFE core. The lane runs on the codes that `rx_logic` finds on the model. What is not met or not built is listed in `signoff/pending`.
 
 Corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, -40 °C, resistors and capacitors high), ss_hot (ss, 1.71 V, 125 °C, high), ff_cold (ff, 1.89 V, -40 °C, low), ff_hot (ff, 1.89 V, 125 °C, low).
 
@@ -16,6 +16,8 @@ The runs named below:
 - **Run G**: `signoff sim signoff/nipe.toml lane --corner C`, once a corner: tt, ss_cold and ff_hot on commit 95a1b4f, ss_hot on commit bbcf285 (clock calibration with a supply ramp) and ff_cold on commit 75081ea (also the retiming bound and the trim deck's own clock drivers), 2026-12-20.
 - **Run M**: `signoff sim signoff/nipe.toml model --corner C`, once at each corner on commit f3a64fe, 2026-12-20.
 - **Run L2**: `signoff sim signoff/nipe.toml logic` on commit f3a64fe, 2026-12-20.
+- **Run P**: `signoff run signoff/rx_dfe.toml --only drc,lvs,pex` and `signoff extract signoff/rx_dfe.toml rx_dfe` on the layout of commit 3a27b24, 2026-12-20.
+- **Run E**: `signoff sim signoff/nipe.toml lane --corner C` once at each corner with the lane on the extracted DFE core (`rx_lane` instantiating `rx_dfe`, its layout key set), commit 1295bb4, five at once on 8 cores, 2026-12-20.
 
 ## Lane
 
@@ -64,6 +66,27 @@ The figures in bold miss their rows and are open in `signoff/pending`. At ss_hot
 ## Logic
 
 Run L2, `signoff sim signoff/nipe.toml logic` on commit f3a64fe (model of the typical corner from `tests/cases/blocks_tt.json`): 61 checks, `failures = 1`, `calibration_fault_flagged = 1` (limit at least 1), `unknown_output_bits = 0` (limit 0), 48 CPU s. The missed check and the cases are in `doc/logic.md`. The logic synthesises in Yosys for sky130hd with no latch, no inferred memory and no warning, 79,521 µm² of cells before placement (`make synth` on commit 9207fe7).
+
+## Drawn DFE core
+
+`rx_dfe` is drawn by `layout/rx_dfe.tcl` (`doc/layout.md`). Run P, extracted: no DRC violation (Magic's full rules and the kit's KLayout deck), LVS matched (920 devices, 76 ports), 8,366 fF of wiring, 89,729 µm² (110.2 by 814.2 µm).
+
+| Net, run P (extracted) | Schematic estimate, fF | Extracted, fF |
+|---|---|---|
+| tap-1 wires `dq_e`, `dqb_e`, `dq_o`, `dqb_o` | 15 each | 28.8, 26.4, 26.9, 27.7 |
+| summer outputs `sep`/`sop`, `sen`/`son` | 15 each | 51.9, 62.0 |
+| tap-1 steering sources `sa`, `sb` of each half | 4 each | 126, 143 |
+
+| Lane on the extracted core, run E | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| bit errors, of bits compared (extracted core) | 0 of 172 | no alignment, 43 errors in 172 | no alignment, 43 errors in 172 | 0 of 171 | 0 of 171 | 0 |
+| summer eye height, worse half, mVppd (extracted core) | 197.0 | | | 183.1 | 199.5 | at least 70 at the slow corners |
+| summer eye width, UI (extracted core) | 0.699 | | | 0.754 | 0.794 | at least 0.35 at the slow corners |
+| model against transistors, eye height, % | 6.9 | | | 8.2 | 10.4 | at most 20 |
+| energy of the whole IP, pJ/bit | 12.38 | | | 15.06 | 14.98 | |
+| CPU seconds a bit, lane transient | 8.40 | | | 8.90 | 8.53 | |
+
+At the slow corners the slicers' decisions agree with their summer outputs, and the deserialised bytes do not: the drawn slicer is too slow for the deserialiser's capture edge there, and biased towards one by more than 16 mV at ss_cold (`doc/failures/layout-dfe-extracted-lane.md`). The lane and the tap rows in the tables below are therefore on the schematic core, and the summer eye rows and the core's tap-1 loop stay open in `signoff/pending`.
 
 ## Blocks
 

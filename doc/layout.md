@@ -1,6 +1,6 @@
 # Drawn DFE core
 
-`rx_dfe` is the one drawn block of Nipe: both summers with their three tap DACs, both data slicers and the tap-1 wires between the halves (`blocks/rx_dfe.spice`). `layout/rx_dfe.tcl` draws it in Magic from the kit's device generators, and `make layout` writes `build/gds/rx_dfe.gds`, which is never committed. `signoff/rx_dfe.toml` holds its DRC, LVS and extraction and the tap-1 loop on the extracted netlist; `signoff/nipe.toml` takes the same extracted netlist into the lane and the tap benches.
+`rx_dfe` is the one drawn block of Nipe: both summers with their three tap DACs, both data slicers and the tap-1 wires between the halves (`blocks/rx_dfe.spice`). `layout/rx_dfe.tcl` draws it in Magic from the kit's device generators, and `make layout` writes `build/gds/rx_dfe.gds`, which is never committed. `signoff/rx_dfe.toml` holds its DRC, LVS and extraction, the planted layout fault and the tap-1 loop on the extracted netlist (`benches/tap1_loop_core.sp`). The lane does not run the drawn core yet: on the extracted core it failed at the slow corners (below), so `signoff/nipe.toml` still simulates the schematic summers and slicers.
 
 ![layout](plots/rx_dfe_layout.png)
 
@@ -30,19 +30,21 @@ The slicer (`rx_dfe_slicer`) is drawn as two mirrored halves about a `vss` strap
 
 ## Checks
 
-| Check | Result | Run |
-|---|---|---|
-| DRC, Magic's full rules and the kit's KLayout deck | no violation | `signoff run signoff/rx_dfe.toml --only drc,lvs,pex` |
-| LVS, Magic extraction and netgen against `rx_dfe` | 920 devices and 76 ports match | same |
-| extraction (capacitance only) | 8,366 fF of wiring, 1,106 devices, 5,772 capacitors | same |
-| area | 89,729 µm² (110.2 by 814.2 µm) | same |
-| DRC, LVS and extraction together | about 45 s of wall time | same |
+Run P is `signoff run signoff/rx_dfe.toml --only drc,lvs,pex` on the layout of commit 3a27b24 (the last change to `layout/rx_dfe.tcl`), with the capacitances below summed over the netlist that `signoff extract signoff/rx_dfe.toml rx_dfe` wrote from the same GDS. All its figures are from the extracted layout.
+
+| Check | Result (run P) |
+|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | no violation |
+| LVS, Magic extraction and netgen against `rx_dfe` | 920 devices and 76 ports match |
+| extraction (capacitance only) | 8,366 fF of wiring, 1,106 devices, 5,772 capacitors |
+| area | 89,729 µm² (110.2 by 814.2 µm) |
+| DRC, LVS and extraction together | about 45 s of wall time |
 
 The layout fault `tests/faults/tap1_gate_via_missing.patch` leaves out the via from one tap-1 steering gate to its stub, and LVS of `rx_dfe` then fails (30 low-threshold nfets in the layout against 28 in the schematic, and the outputs `sep` and `sop` with one drain too many).
 
 ## Wiring against the schematic's estimates
 
-The schematic carried estimated wire loads on the nets that the core now draws. Extraction gives the following, each net's capacitance to ground and to every other net summed over the extracted netlist (`signoff extract signoff/rx_dfe.toml rx_dfe`).
+The schematic carried estimated wire loads on the nets that the core now draws. Extraction gives the following, each net's capacitance to ground and to every other net (run P, extracted).
 
 | Net | Estimate in the schematic, fF | Extracted, fF | Of which to the complementary net, fF |
 |---|---|---|---|
@@ -53,3 +55,9 @@ The schematic carried estimated wire loads on the nets that the core now draws. 
 | tap-1 steering sources, each half (`sa`, `sb`) | 4 | 126, 143 | 51 |
 
 The outputs carry three to four times the estimate. Most of it is the length of the rows that they reach (five rows and the slicer) and the spine that joins them, so a more compact steering layout is where a second pass would start.
+
+## The extracted core in the lane
+
+The lane bench ran once at each corner on the extracted core, with `rx_lane` instantiating `rx_dfe` (run E, commit 1295bb4, extracted core and schematic elsewhere, 250 bits a corner). It had no error at tt, ff_cold and ff_hot, with summer eyes of 197.0, 183.1 and 199.5 mVppd and 0.699 to 0.794 UI, and the model within 6.9 to 10.4 % of them. At ss_cold and ss_hot the bits were lost between the data slicers and the deserialiser, because the drawn slicer takes about 420 ps from clock to latch output at ss_cold with 9 mV at its input, and it is biased towards one by more than 16 mV. Its regenerative nodes carry 10 to 12 fF of wiring, about as much as their devices. The figures and the analysis are in `doc/failures/layout-dfe-extracted-lane.md`. A compact slicer with short regenerative nodes and mirrored neighbours is the next step, and until it is drawn the summer eye rows stay open on the extracted core.
+
+The lane transient took 8.40 to 8.90 CPU s a bit on the extracted core (7.1 to 8.6 on the schematic), and the whole bench 2364 to 2635 CPU s a corner.

@@ -58,6 +58,6 @@ The outputs carry three to four times the estimate. Most of it is the length of 
 
 ## The extracted core in the lane
 
-The lane bench ran once at each corner on the extracted core, with `rx_lane` instantiating `rx_dfe` (run E, commit 1295bb4, extracted core and schematic elsewhere, 250 bits a corner). It had no error at tt, ff_cold and ff_hot, with summer eyes of 197.0, 183.1 and 199.5 mVppd and 0.699 to 0.794 UI, and the model within 6.9 to 10.4 % of them. At ss_cold and ss_hot the bits were lost between the data slicers and the deserialiser, because the drawn slicer takes about 420 ps from clock to latch output at ss_cold with 9 mV at its input, and it is biased towards one by more than 16 mV. Its regenerative nodes carry 10 to 12 fF of wiring, about as much as their devices. The figures and the analysis are in `doc/failures/layout-dfe-extracted-lane.md`. A compact slicer with short regenerative nodes and mirrored neighbours is the next step, and until it is drawn the summer eye rows stay open on the extracted core.
+The lane bench ran once at each corner on the extracted core, with `rx_lane` instantiating `rx_dfe` (run E, commit 1295bb4, extracted core and schematic elsewhere, 250 bits a corner). It had no error at tt, ff_cold and ff_hot, with summer eyes of 197.0, 183.1 and 199.5 mVppd and 0.699 to 0.794 UI, and the model within 6.9 to 10.4 % of them. At ss_cold and ss_hot the bits were lost between the data slicers and the deserialiser, because the drawn slicer takes about 420 ps from clock to latch output at ss_cold with 9 mV at its input, and it is biased towards one by more than 16 mV. Its regenerative nodes carry 10 to 12 fF of wiring, about as much as their devices. The figures and the analysis are in `doc/failures/layout-dfe-extracted-lane.md`. A second attempt redrew the slicer as two halves mirrored about a vertical axis (commit 3a8d11a, then reverted): its mirror pairs became equal and the bias went away, and the core's tap-1 loop then measured 1048.5 ps at ss_cold (limit 545), with 788 ps in the slicer, because one shared gate channel still left 9.9 fF of wiring on `on1` and `on2` and doubled it on `q` and `qb` (`doc/failures/layout-slicer-vertical-axis-first-cut.md`). The next attempt gives the StrongARM a band of its own with only its own crossings and puts the latch in a second band, and until a slicer of that kind is drawn the summer eye rows stay open on the extracted core.
 
 The lane transient took 8.40 to 8.90 CPU s a bit on the extracted core (7.1 to 8.6 on the schematic), and the whole bench 2364 to 2635 CPU s a corner.

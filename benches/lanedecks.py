@@ -245,7 +245,7 @@ def ac_deck(points, out_prefix):
         lines.append(f"Xsl_{name} {p} {n} trp trn 0 q_{name} qb_{name} b_{name} bb_{name} vdd 0 rx_slicer")
     lines += [
         "Cw_vgap vgap 0 25f", "Cw_vgan vgan 0 25f",
-        "Cw_sep sep 0 15f", "Cw_sen sen 0 15f", "Cw_sop sop 0 15f", "Cw_son son 0 15f",
+        "Cw_sep sep 0 10f", "Cw_sen sen 0 10f", "Cw_sop sop 0 10f", "Cw_son son 0 10f",
         supplies(), pins.sources(),
         "Vsp srcp_dc 0 dc 1.2 ac 0.5", "Vsn srcn_dc 0 dc 1.2 ac -0.5",
         "Rsp srcp_dc srcp 0.001", "Rsn srcn_dc srcn 0.001",
@@ -291,7 +291,7 @@ def tap_dc_deck(points, input_cm, corner_states, grid_states, update_code=8):
         summer_instance("sum", ["vinp", "vinn"], ["sp", "sn"], decisions, "ib"),
         "Xload1 sp sn 0 0 0 q1 qb1 b1 bb1 vdd 0 rx_slicer",
         "Xload2 sp sn 0 0 0 q2 qb2 b2 bb2 vdd 0 rx_slicer",
-        "Cw_sp sp 0 15f", "Cw_sn sn 0 15f",
+        "Cw_sp sp 0 10f", "Cw_sn sn 0 10f",
         supplies(), "\n".join(sources),
         "Vinp vinp 0 dc 1.4", "Vinn vinn 0 dc 1.4",
     ]
@@ -539,7 +539,7 @@ def tap_step_deck(clock_text, even_flip_ps, odd_flip_ps, stop_ps, out_file):
                         "ib_sum"),
         "Xload1 sp sn 0 0 0 l1 lb1 lbb1 lbbb1 vdd 0 rx_slicer",
         "Xload2 sp sn 0 0 0 l2 lb2 lbb2 lbbb2 vdd 0 rx_slicer",
-        "Cw_sp sp 0 15f", "Cw_sn sn 0 15f",
+        "Cw_sp sp 0 10f", "Cw_sn sn 0 10f",
         "Cw_dqe dq_e 0 15f", "Cw_dqbe dqb_e 0 15f", "Cw_t2o t2o 0 15f", "Cw_t2ob t2ob 0 15f",
         "Cw_t3o t3o 0 15f", "Cw_t3ob t3ob 0 15f",
         "Vinp vinp 0 dc 1.4", "Vinn vinn 0 dc 1.4",

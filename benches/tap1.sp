@@ -90,8 +90,8 @@ Xsum inp inn outp outn
 + d1p d1n d2p d2n d3p d3n ib vdd vss rx_summer
 
 * next stage: data and error slicers of this half in precharge, with their trim DACs at code 0
-Cw_outp outp vss 15f $ wire across the three DACs and to two slicers
-Cw_outn outn vss 15f $ wire
+Cw_outp outp vss 10f $ wire to two slicers
+Cw_outn outn vss 10f $ wire
 Vclk clk 0 0
 Vcode code 0 0
 Xtrim_d code code code code code code code trdp trdn ibt0 vdda vss rx_trimdac

@@ -68,8 +68,8 @@ Xsum_o vgap vgan sop son
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + dq_e dqb_e t2o t2ob t3o t3ob ib_sum1 vdd vss rx_summer
-Cw_sop sop vss 15f $ wire across the three DACs and to the data and error slicers
-Cw_son son vss 15f $ wire
+Cw_sop sop vss 10f $ wire to data and error slicer
+Cw_son son vss 10f $ wire
 Cw_t2o t2o vss 15f $ wire from the deserialiser to the odd summer
 Cw_t2ob t2ob vss 15f $ wire
 Cw_t3o t3o vss 15f $ wire

@@ -41,10 +41,10 @@ Xsum_o vgap vgan sop son
 + t2s t2c0 t2c1 t2c2 t2c3 t2c4 t2c5 t2c6 t2c7 t2c8 t2c9 t2c10 t2c11 t2c12 t2c13 t2c14
 + t3s t3c0 t3c1 t3c2 t3c3 t3c4 t3c5 t3c6 t3c7 t3c8 t3c9 t3c10 t3c11 t3c12 t3c13 t3c14
 + dq_e dqb_e t2o t2ob t3o t3ob ib_sum1 vdd vss rx_summer
-Cw_sep sep vss 15f $ wire across the three DACs and to the data and error slicers
-Cw_sen sen vss 15f $ wire
-Cw_sop sop vss 15f $ wire
-Cw_son son vss 15f $ wire
+Cw_sep sep vss 10f $ wire to data and error slicer
+Cw_sen sen vss 10f $ wire
+Cw_sop sop vss 10f $ wire
+Cw_son son vss 10f $ wire
 Cw_dqe dq_e vss 15f $ wire across to the odd summer's tap-1 cells
 Cw_dqbe dqb_e vss 15f $ wire
 Cw_dqo dq_o vss 15f $ wire across to the even summer's tap-1 cells

@@ -1,5 +1,4 @@
 * DFE summer: degenerated CML pair and three sign-and-magnitude tap DACs
-* The summer is drawn inside rx_dfe, so it carries no estimated wire load: decks that use it alone load its outputs.
 
 * DAC unit cell
 * The cell current goes to the tap's steering pair when enabled and to the
@@ -32,6 +31,8 @@ Xc11 c11 s m vb vdd vss rx_summer_cell
 Xc12 c12 s m vb vdd vss rx_summer_cell
 Xc13 c13 s m vb vdd vss rx_summer_cell
 Xc14 c14 s m vb vdd vss rx_summer_cell
+Cw_s s vss 4f $ wire along 15 cells
+Cw_m m vss 4f $ wire along 15 cells
 
 * sign select
 XMinn sgnb sgn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
@@ -104,6 +105,9 @@ Xc11 c11 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
 Xc12 c12 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
 Xc13 c13 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
 Xc14 c14 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
+Cw_sa sa vss 4f $ wire along 15 cells
+Cw_sb sb vss 4f $ wire along 15 cells
+Cw_m m vss 4f $ wire along 15 cells
 XMinn sgnb sgn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 XMinp sgnb sgn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 
@@ -149,4 +153,6 @@ Xtap1 outp outn t1s t1c0 t1c1 t1c2 t1c3 t1c4 t1c5 t1c6 t1c7 t1c8 t1c9 t1c10 t1c1
 Xtap2 outp outn t2s t2c0 t2c1 t2c2 t2c3 t2c4 t2c5 t2c6 t2c7 t2c8 t2c9 t2c10 t2c11 t2c12 t2c13 t2c14 d2p d2n ibias vdd vss rx_summer_tap
 Xtap3 outp outn t3s t3c0 t3c1 t3c2 t3c3 t3c4 t3c5 t3c6 t3c7 t3c8 t3c9 t3c10 t3c11 t3c12 t3c13 t3c14 d3p d3n ibias vdd vss rx_summer_tap
 
+Cw_outp outp vss 5f $ wire across the three DACs
+Cw_outn outn vss 5f $ wire
 .ends rx_summer

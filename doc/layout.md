@@ -1,6 +1,6 @@
 # Drawn DFE core
 
-`rx_dfe` is the one drawn block of Nipe: both summers with their three tap DACs, both data slicers and the tap-1 wires between the halves (`blocks/rx_dfe.spice`). `layout/rx_dfe.tcl` draws it in Magic from the kit's device generators, and `make layout` writes `build/gds/rx_dfe.gds`, which is never committed. `signoff/rx_dfe.toml` holds its DRC, LVS and extraction, the planted layout fault and the tap-1 loop on the extracted netlist (`benches/tap1_loop_core.sp`). The lane does not run the drawn core yet: on the extracted core it failed at the slow corners (below), so `signoff/nipe.toml` still simulates the schematic summers and slicers.
+`rx_dfe` is the one drawn block of Nipe: both summers with their three tap DACs, both data slicers and the tap-1 wires between the halves (`blocks/rx_dfe.spice`). Its schematic holds its own copy of the summer without the estimated wire loads that the lane's schematic summer carries, because LVS refuses a plain capacitor (`doc/failures/lane-word-format-summer-estimates.md`). `layout/rx_dfe.tcl` draws it in Magic from the kit's device generators, and `make layout` writes `build/gds/rx_dfe.gds`, which is never committed. `signoff/rx_dfe.toml` holds its DRC, LVS and extraction, the planted layout fault and the tap-1 loop on the extracted netlist (`benches/tap1_loop_core.sp`). The lane does not run the drawn core yet: on the extracted core it failed at the slow corners (below), so `signoff/nipe.toml` still simulates the schematic summers and slicers.
 
 ![layout](plots/rx_dfe_layout.png)
 

@@ -118,7 +118,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `sig
 
 ## Run time
 
-CPU time is booked per bench, with one ngspice or simulator thread a run. Measured in the runs above: the lane bench 2059 to 2586 CPU s a corner (run G), of which 250 to 420 s measure the blocks and the rest is the 250-bit transient at 7.1 to 8.6 CPU s a bit; the model bench 442 to 607 CPU s a corner (run M); the logic bench 48 CPU s (run L2); the `retime` bench 6 to 7 minutes a corner and the `slicer` bench under a minute a run (runs D and X2, timed from their run folders). Each of the two planted faults in `signoff/nipe.toml` reruns the model bench at all five corners. The drawn core's configuration adds little: `make layout` draws the GDS in about 6 s, DRC, LVS and extraction take about 45 s, its planted fault reruns LVS, and its tap-1 loop bench took 287 CPU s at ss_cold on the extracted core (a run that measured no loop time, `doc/failures/layout-dfe-extracted-lane.md`). `signoff run` runs as many benches at once as it has cores, so CI on 8 cores takes at least as long as the slowest lane corner, about 45 minutes, and from the figures above we estimate about 400 CPU minutes in all. The last full CI run on record, on commit c436f7e before the model bench and its faults were added, took 63 minutes. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
+CPU time is booked per bench, with one ngspice or simulator thread a run. Measured in the runs above: the lane bench 2059 to 2586 CPU s a corner (run G), of which 250 to 420 s measure the blocks and the rest is the 250-bit transient at 7.1 to 8.6 CPU s a bit; the model bench 442 to 607 CPU s a corner (run M); the logic bench 48 CPU s (run L2); the `retime` bench 6 to 7 minutes a corner and the `slicer` bench under a minute a run (runs D and X2, timed from their run folders). Each of the two planted faults in `signoff/nipe.toml` reruns the model bench at all five corners. The drawn core's configuration adds little: `make layout` draws the GDS in about 6 s, DRC, LVS and extraction take about 45 s, its planted fault reruns LVS, and its tap-1 loop bench took 287 CPU s at ss_cold on the extracted core (a run that measured no loop time, `doc/failures/layout-dfe-extracted-lane.md`). `signoff run` runs as many benches at once as it has cores, so CI on 8 cores takes at least as long as the slowest lane corner, about 45 minutes, and from the figures above we estimate about 400 CPU minutes in all. The last full CI run on record, `.ci/run` on a clean clone of commit 372f827 with both configurations, took 68 minutes on 8 cores. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
 
 ## Layout of the repository
 

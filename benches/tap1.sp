@@ -1,319 +1,579 @@
-* tap1: summer tap-1 range, steps and settling, with main-path gain and bandwidth
+* tap1: tap-1 range, steps and settling of the DFE core's summers, with main-path gain and bandwidth
 
 .param vcm = {vdd - 0.4}
+.csparam vddv = {vdd}
+.csparam vcmv = {vcm}
 
-* supplies; the summer has its own so that its current reads alone
+* supplies; the core has its own so that its current reads alone
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
+Vss vss 0 0
 
 * bias from rx_bias; VREF from the bandgap's 1 kohm, unused outputs sit at vdd
 Vref vref_s 0 0.6
 Rref vref_s vref 1k
-Xbias vref vdda ib vdda vdda vdda vdda vdda vdda vdda ibt0 ibt1 vdda vdda vdda vdda vdda vss rx_bias
-Vss vss 0 0
+Xbias vref vdda ib0 ib1 vdda vdda vdda vdda vdda vdda ibt0 ibt1 ibt2 ibt3 vdda vdda vdda vss rx_bias
 
-* VGA output from 50 ohm
-Vinp sinp 0 dc {vcm} ac 0.5
-Vinn sinn 0 dc {vcm} ac -0.5
-Rinp sinp inp 50
-Rinn sinn inn 50
+* The DC values are those of the AC run. The control section writes every
+* waveform below over its placeholder.
 
-* tap-1 decision: static level plus a 40 ps (10-90) edge for the settling run
-Vd1p d1p_s d1p_e dc {vdd}
-Vd1p_e d1p_e 0 pulse(0 {-vdd} 1n 50p 50p 2.45n 10n)
-Vd1n d1n_s d1n_e dc 0
-Vd1n_e d1n_e 0 pulse(0 {vdd} 1n 50p 50p 2.45n 10n)
-Rd1p d1p_s d1p 100
-Rd1n d1n_s d1n 100
+* VGA output from 50 ohm, shared by both summers
+Vinp sinp 0 dc {vcm} ac 0.5 pwl(0 0 1 0)
+Vinn sinn 0 dc {vcm} ac -0.5 pwl(0 0 1 0)
+Rinp sinp vgap 50
+Rinn sinn vgan 50
 
-* taps 2 and 3 decisions
-Vd2p d2p 0 {vdd}
-Vd2n d2n 0 0
-Vd3p d3p 0 {vdd}
-Vd3n d3n 0 0
+* data clocks
+Vckd ckd 0 dc 0 pwl(0 0 1 0)
+Vckdb ckdb 0 dc 0 pwl(0 0 1 0)
 
-* code wires
-Vt1s t1s 0 0
-Vt1c0 t1c0 0 0
-Vt1c1 t1c1 0 0
-Vt1c2 t1c2 0 0
-Vt1c3 t1c3 0 0
-Vt1c4 t1c4 0 0
-Vt1c5 t1c5 0 0
-Vt1c6 t1c6 0 0
-Vt1c7 t1c7 0 0
-Vt1c8 t1c8 0 0
-Vt1c9 t1c9 0 0
-Vt1c10 t1c10 0 0
-Vt1c11 t1c11 0 0
-Vt1c12 t1c12 0 0
-Vt1c13 t1c13 0 0
-Vt1c14 t1c14 0 0
-Vt2s t2s 0 0
-Vt2c0 t2c0 0 0
-Vt2c1 t2c1 0 0
-Vt2c2 t2c2 0 0
-Vt2c3 t2c3 0 0
-Vt2c4 t2c4 0 0
-Vt2c5 t2c5 0 0
-Vt2c6 t2c6 0 0
-Vt2c7 t2c7 0 0
-Vt2c8 t2c8 0 0
-Vt2c9 t2c9 0 0
-Vt2c10 t2c10 0 0
-Vt2c11 t2c11 0 0
-Vt2c12 t2c12 0 0
-Vt2c13 t2c13 0 0
-Vt2c14 t2c14 0 0
-Vt3s t3s 0 0
-Vt3c0 t3c0 0 0
-Vt3c1 t3c1 0 0
-Vt3c2 t3c2 0 0
-Vt3c3 t3c3 0 0
-Vt3c4 t3c4 0 0
-Vt3c5 t3c5 0 0
-Vt3c6 t3c6 0 0
-Vt3c7 t3c7 0 0
-Vt3c8 t3c8 0 0
-Vt3c9 t3c9 0 0
-Vt3c10 t3c10 0 0
-Vt3c11 t3c11 0 0
-Vt3c12 t3c12 0 0
-Vt3c13 t3c13 0 0
-Vt3c14 t3c14 0 0
+* taps 2 and 3 decisions of each half, decided one in the AC run
+Vt2e t2e 0 dc {vdd} pwl(0 0 1 0)
+Vt2eb t2eb 0 dc 0 pwl(0 0 1 0)
+Vt3e t3e 0 dc {vdd} pwl(0 0 1 0)
+Vt3eb t3eb 0 dc 0 pwl(0 0 1 0)
+Vt2o t2o 0 dc {vdd} pwl(0 0 1 0)
+Vt2ob t2ob 0 dc 0 pwl(0 0 1 0)
+Vt3o t3o 0 dc {vdd} pwl(0 0 1 0)
+Vt3ob t3ob 0 dc 0 pwl(0 0 1 0)
+
+* code wires, shared by both summers; tap 1 at +10, tap 2 at +5 and tap 3 at +3 in the AC run
+Vt1s t1s 0 dc 0 pwl(0 0 1 0)
+Vt1c0 t1c0 0 dc {vdd} pwl(0 0 1 0)
+Vt1c1 t1c1 0 dc {vdd} pwl(0 0 1 0)
+Vt1c2 t1c2 0 dc {vdd} pwl(0 0 1 0)
+Vt1c3 t1c3 0 dc {vdd} pwl(0 0 1 0)
+Vt1c4 t1c4 0 dc {vdd} pwl(0 0 1 0)
+Vt1c5 t1c5 0 dc {vdd} pwl(0 0 1 0)
+Vt1c6 t1c6 0 dc {vdd} pwl(0 0 1 0)
+Vt1c7 t1c7 0 dc {vdd} pwl(0 0 1 0)
+Vt1c8 t1c8 0 dc {vdd} pwl(0 0 1 0)
+Vt1c9 t1c9 0 dc {vdd} pwl(0 0 1 0)
+Vt1c10 t1c10 0 dc 0 pwl(0 0 1 0)
+Vt1c11 t1c11 0 dc 0 pwl(0 0 1 0)
+Vt1c12 t1c12 0 dc 0 pwl(0 0 1 0)
+Vt1c13 t1c13 0 dc 0 pwl(0 0 1 0)
+Vt1c14 t1c14 0 dc 0 pwl(0 0 1 0)
+Vt2s t2s 0 dc 0 pwl(0 0 1 0)
+Vt2c0 t2c0 0 dc {vdd} pwl(0 0 1 0)
+Vt2c1 t2c1 0 dc {vdd} pwl(0 0 1 0)
+Vt2c2 t2c2 0 dc {vdd} pwl(0 0 1 0)
+Vt2c3 t2c3 0 dc {vdd} pwl(0 0 1 0)
+Vt2c4 t2c4 0 dc {vdd} pwl(0 0 1 0)
+Vt2c5 t2c5 0 dc 0 pwl(0 0 1 0)
+Vt2c6 t2c6 0 dc 0 pwl(0 0 1 0)
+Vt2c7 t2c7 0 dc 0 pwl(0 0 1 0)
+Vt2c8 t2c8 0 dc 0 pwl(0 0 1 0)
+Vt2c9 t2c9 0 dc 0 pwl(0 0 1 0)
+Vt2c10 t2c10 0 dc 0 pwl(0 0 1 0)
+Vt2c11 t2c11 0 dc 0 pwl(0 0 1 0)
+Vt2c12 t2c12 0 dc 0 pwl(0 0 1 0)
+Vt2c13 t2c13 0 dc 0 pwl(0 0 1 0)
+Vt2c14 t2c14 0 dc 0 pwl(0 0 1 0)
+Vt3s t3s 0 dc 0 pwl(0 0 1 0)
+Vt3c0 t3c0 0 dc {vdd} pwl(0 0 1 0)
+Vt3c1 t3c1 0 dc {vdd} pwl(0 0 1 0)
+Vt3c2 t3c2 0 dc {vdd} pwl(0 0 1 0)
+Vt3c3 t3c3 0 dc 0 pwl(0 0 1 0)
+Vt3c4 t3c4 0 dc 0 pwl(0 0 1 0)
+Vt3c5 t3c5 0 dc 0 pwl(0 0 1 0)
+Vt3c6 t3c6 0 dc 0 pwl(0 0 1 0)
+Vt3c7 t3c7 0 dc 0 pwl(0 0 1 0)
+Vt3c8 t3c8 0 dc 0 pwl(0 0 1 0)
+Vt3c9 t3c9 0 dc 0 pwl(0 0 1 0)
+Vt3c10 t3c10 0 dc 0 pwl(0 0 1 0)
+Vt3c11 t3c11 0 dc 0 pwl(0 0 1 0)
+Vt3c12 t3c12 0 dc 0 pwl(0 0 1 0)
+Vt3c13 t3c13 0 dc 0 pwl(0 0 1 0)
+Vt3c14 t3c14 0 dc 0 pwl(0 0 1 0)
+* time grid: its corners hold the time step near 5 ps where the settling is timed
+Vgrid grid 0 dc 0 pwl(0 0 1 0)
+Rgrid grid 0 1k
 
 * device under test
-Xsum inp inn outp outn
+Xdfe vgap vgan sep sen sop son db_e dbb_e db_o dbb_o
++ t2e t2eb t3e t3eb t2o t2ob t3o t3ob
 + t1s t1c0 t1c1 t1c2 t1c3 t1c4 t1c5 t1c6 t1c7 t1c8 t1c9 t1c10 t1c11 t1c12 t1c13 t1c14
 + t2s t2c0 t2c1 t2c2 t2c3 t2c4 t2c5 t2c6 t2c7 t2c8 t2c9 t2c10 t2c11 t2c12 t2c13 t2c14
 + t3s t3c0 t3c1 t3c2 t3c3 t3c4 t3c5 t3c6 t3c7 t3c8 t3c9 t3c10 t3c11 t3c12 t3c13 t3c14
-+ d1p d1n d2p d2n d3p d3n ib vdd vss rx_summer
++ tr_de_p tr_de_n tr_do_p tr_do_n ckd ckdb ib0 ib1 vdd vss rx_dfe
 
-* next stage: data and error slicers of this half in precharge, with their trim DACs at code 0
-Cw_outp outp vss 10f $ wire to two slicers
-Cw_outn outn vss 10f $ wire
-Vclk clk 0 0
-Vcode code 0 0
-Xtrim_d code code code code code code code trdp trdn ibt0 vdda vss rx_trimdac
-Xtrim_e code code code code code code code trep tren ibt1 vdda vss rx_trimdac
-Xsl_d outp outn trdp trdn clk dq dqb dbuf dbufb vdda vss rx_slicer
-Xsl_e outp outn trep tren clk eq eqb ebuf ebufb vdda vss rx_slicer
-Cw_dq dq vss 15f $ wire across to the other summer
-Cw_dqb dqb vss 15f $ wire
-Cw_eq eq vss 15f $ wire
-Cw_eqb eqb vss 15f $ wire
-Cw_dbuf dbuf vss 10f $ wire
-Cw_dbufb dbufb vss 10f $ wire
-Cw_ebuf ebuf vss 10f $ wire
-Cw_ebufb ebufb vss 10f $ wire
+* For the AC run alone, the tap-1 decision wires inside the core are held
+* through 100 ohm: in an operating point a latch has no decision of its own
+* and lands at mid-rail (R19), where the steering devices feed the output back
+* into it and the gain reads 3 % low. The transient opens the holds.
+Vhold_one hold_one 0 {vdd}
+Vhold_zero hold_zero 0 0
+Rhold_qe xdfe.dq_e hold_one 100
+Rhold_qbe xdfe.dqb_e hold_zero 100
+Rhold_qo xdfe.dq_o hold_one 100
+Rhold_qbo xdfe.dqb_o hold_zero 100
 
-* Each op starts from scratch and the slicers' floating tails defeat the first
-* Newton attempt, so go straight to gmin stepping.
+* trim DACs at code 0
+Vtrim trim 0 0
+Xtrim_de trim trim trim trim trim trim trim tr_de_p tr_de_n ibt0 vdda vss rx_trimdac
+Xtrim_do trim trim trim trim trim trim trim tr_do_p tr_do_n ibt1 vdda vss rx_trimdac
+Xtrim_re trim trim trim trim trim trim trim tr_re_p tr_re_n ibt2 vdda vss rx_trimdac
+Xtrim_ro trim trim trim trim trim trim trim tr_ro_p tr_ro_n ibt3 vdda vss rx_trimdac
+
+* the lane outside the core: error slicers in precharge and the wires
+Vckr ckr 0 0
+Xsl_re sep sen tr_re_p tr_re_n ckr rq_e rqb_e rb_e rbb_e vdda vss rx_slicer
+Xsl_ro sop son tr_ro_p tr_ro_n ckr rq_o rqb_o rb_o rbb_o vdda vss rx_slicer
+Cw_sep sep vss 5f $ wire from the core's edge to the error slicer
+Cw_sen sen vss 5f $ wire
+Cw_sop sop vss 5f $ wire
+Cw_son son vss 5f $ wire
+Cw_rbe rqb_e vss 10f $ wire to the scan mux
+Cw_rbo rqb_o vss 10f $ wire
+Cw_dbe db_e vss 10f $ wire to the deserialiser
+Cw_dbo db_o vss 10f $ wire
+
+* The slicers' floating tails defeat the first Newton attempt, so go straight
+* to gmin stepping.
 .option klu noopiter
 
 .control
 * results live in the const plot, which outlasts each analysis
 setplot const
-let vddv = 0
-let vcmv = 0
-let cm_mv = 0
-let supply_ua = 0
-let out = 0
-let cm = 0
-let gain = 0
-let bandwidth_ghz = 0
-let out_hi = 0
-let out_lo = 0
-let gain_large = 0
-op
-let vddv = v(vdd)
-let vcmv = v(sinp)
-
-* operating point at zero codes
-let cm_mv = 1000 * (v(outp) + v(outn)) / 2
-let supply_ua = -1e6 * i(vdd)
-destroy
-
-* tap sweep, both decisions: every code from -15 to 15 for tap 1, and the
-* ends and zero for taps 2 and 3. The output is negated for a decided one,
-* so that the shift from code 0 rises with the code for either decision.
-let shift1 = vector(62)
-let shift2 = vector(62)
-let shift3 = vector(62)
-let cm_lo = 1e9
-let cm_hi = -1e9
-let tap = 1
-while tap <= 3
-  let kstep = 15
-  if tap = 1
-    let kstep = 1
-  end
-  let dec = 0
-  while dec < 2
-    if dec = 0
-      alter vd{$&tap}p dc = vddv
-      alter vd{$&tap}n dc = 0
-    else
-      alter vd{$&tap}p dc = 0
-      alter vd{$&tap}n dc = vddv
-    end
-    let k = 0
-    while k < 31
-      let code = k - 15
-      let mag = abs(code)
-      if code < 0
-        alter vt{$&tap}s dc = vddv
-      else
-        alter vt{$&tap}s dc = 0
-      end
-      let j = 0
-      while j < 15
-        if j < mag
-          alter vt{$&tap}c$&j dc = vddv
-        else
-          alter vt{$&tap}c$&j dc = 0
-        end
-        let j = j + 1
-      end
-      op
-      let out = 1000 * (v(outp) - v(outn))
-      let cm = 1000 * (v(outp) + v(outn)) / 2
-      destroy
-      if cm < cm_lo
-        let cm_lo = cm
-      end
-      if cm > cm_hi
-        let cm_hi = cm
-      end
-      let idx = 31 * dec + k
-      if dec = 0
-        let out = -out
-      end
-      if tap = 1
-        let shift1[idx] = out
-      end
-      if tap = 2
-        let shift2[idx] = out
-      end
-      if tap = 3
-        let shift3[idx] = out
-      end
-      let k = k + kstep
-    end
-    let dec = dec + 1
-  end
-  alter vd{$&tap}p dc = vddv
-  alter vd{$&tap}n dc = 0
-  alter vt{$&tap}s dc = 0
-  let j = 0
-  while j < 15
-    alter vt{$&tap}c$&j dc = 0
-    let j = j + 1
-  end
-  let tap = tap + 1
-end
-
-* range, steps and monotonicity, worst over both decisions
+let half = vddv / 2
+let decision_errors = 0
 let range_mv = 1e9
 let step_max_mv = 0
 let step_min_mv = 1e9
 let nonmonotonic_steps = 0
+let lsb_mv = 0
 let tap2_step_mv = 0
 let tap3_step_mv = 0
-let dec = 0
-while dec < 2
-  let base = 31 * dec
-  let zero = shift1[base + 15]
-  let pos = shift1[base + 30] - zero
-  let neg = zero - shift1[base]
-  if pos < range_mv
-    let range_mv = pos
+let gain = 1e9
+let gain_large = 1e9
+let bandwidth_ghz = 1e9
+let cm_mv = 1e9
+let cm_lo = 1e9
+let cm_hi = -1e9
+let supply_ua = 0
+let settle_up_ps = 0
+let settle_down_ps = 0
+let settle_ps = 0
+
+* small-signal gain and bandwidth at the typical codes, both halves decided one
+ac dec 40 1e6 3e10
+let side = 0
+while side < 2
+  if side = 0
+    let gdiff = vdb(sep, sen)
+  else
+    let gdiff = vdb(sop, son)
   end
-  if neg < range_mv
-    let range_mv = neg
+  meas ac gain_db find gdiff at=1e7
+  let g3 = gain_db - 3
+  meas ac bandwidth_hz when gdiff = g3 fall = 1
+  if 10^(gain_db / 20) < gain
+    let gain = 10^(gain_db / 20)
   end
-  let k = 1
-  while k < 31
-    let step = shift1[base + k] - shift1[base + k - 1]
-    if step > step_max_mv
-      let step_max_mv = step
-    end
-    if step < step_min_mv
-      let step_min_mv = step
-    end
-    if step <= 0
-      let nonmonotonic_steps = nonmonotonic_steps + 1
-    end
-    let k = k + 1
+  if bandwidth_hz / 1e9 < bandwidth_ghz
+    let bandwidth_ghz = bandwidth_hz / 1e9
   end
-  let tap2_step_mv = tap2_step_mv + (shift2[base + 30] - shift2[base]) / 60
-  let tap3_step_mv = tap3_step_mv + (shift3[base + 30] - shift3[base]) / 60
-  let dec = dec + 1
+  let side = side + 1
+end
+destroy
+alter rhold_qe = 1e15
+alter rhold_qbe = 1e15
+alter rhold_qo = 1e15
+alter rhold_qbo = 1e15
+
+* One transient holds each state for 1 us and reads the summers at its end,
+* where gear integration has taken them to their DC value. Operating points
+* cannot serve: a latch has no decision of its own in one and lands at
+* mid-rail (R19), and after a code step the output keeps moving for tens of
+* nanoseconds, so a few nanoseconds a code read the steps up to 0.1 mV off.
+* The tap-1 decisions are set by clocking the data slicers once with the codes
+* at zero and held with the clocks low (R19).
+*   window 0       codes 0, -30 mV a side, both clocks pulse: both decisions zero
+*   windows 1-31   tap 1 from -15 to +15
+*   window 32      codes 0, +30 mV a side, both clocks pulse: both decisions one
+*   windows 33-63  tap 1 from -15 to +15
+*   windows 64-75  tap 2, then tap 3, at -15, 0 and +15, decided one and then zero
+*   windows 76-77  tap 1 at +10, tap 2 at +5, tap 3 at +3, +125 and -125 mV a side
+*   window 78      tap 1 at +15, +60 mV a side, taps 2 and 3 decided zero while
+*                  both clocks pulse, then one: both tap-1 decisions one
+*   window 79      the odd clock rises: its decision falls, the even summer rises
+*   window 80      -60 mV a side while the even clock pulses: its decision zero;
+*                  then the odd half's taps 2 and 3 decided zero
+*   window 81      the odd clock rises: its decision rises, the even summer falls
+* The untrimmed slicer offset reaches 29 mV in 20 samples, hence 30 mV a side
+* and not 10. At full code, 60 mV a side outweighs taps 2 and 3 (about 58 mV).
+let tw = 1e-6
+let tedge = 1e-9
+let nseg = 81
+let code1 = vector(nseg) * 0
+let code2 = vector(nseg) * 0
+let code3 = vector(nseg) * 0
+let dece = vector(nseg) * 0 + 1
+let k = 0
+while k < 31
+  let idx = k + 1
+  let code1[idx] = k - 15
+  let idx = k + 33
+  let code1[idx] = k - 15
+  let k = k + 1
+end
+let k = 0
+while k < 6
+  let code = 15 * (k - 3 * floor(k / 3)) - 15
+  let idx = 64 + k
+  let code2[idx] = code
+  let dece[idx] = k lt 3
+  let idx = 70 + k
+  let code3[idx] = code
+  let dece[idx] = k lt 3
+  let k = k + 1
+end
+let k = 76
+while k < nseg
+  let code1[k] = 10
+  let code2[k] = 5
+  let code3[k] = 3
+  let k = k + 1
+end
+let code1[78] = 15
+let code1[79] = 15
+let code1[80] = 15
+let dece[78] = 0
+let deco = dece
+let deco[80] = 0
+
+* The code and decision wires change at the start of windows 0 to 78, 3 ns
+* into window 78 and 1.5 ns into window 80.
+let tstart = vector(nseg) * tw
+let tstart[79] = 78e-6 + 3e-9
+let tstart[80] = 80e-6 + 1.5e-9
+
+* code and decision wires, from their level in each window
+let npt = 4 * nseg
+let pts = vector(npt) * 0
+let i = 0
+while i < nseg
+  let idx = 4 * i
+  let pts[idx] = tstart[i]
+  let idx = 4 * i + 2
+  let pts[idx] = tstart[i] + tedge
+  let i = i + 1
+end
+let wire = 0
+while wire < 52
+  let tap = 1 + floor(wire / 16)
+  let j = wire - 16 * (tap - 1) - 1
+  if tap = 1
+    let wirecode = code1
+  end
+  if tap = 2
+    let wirecode = code2
+  end
+  if tap = 3
+    let wirecode = code3
+  end
+  if j < 0
+    let level = vddv * (wirecode lt 0)
+  else
+    let level = vddv * (abs(wirecode) gt j)
+  end
+  if wire = 48
+    let level = vddv * dece
+  end
+  if wire = 49
+    let level = vddv * (1 - dece)
+  end
+  if wire = 50
+    let level = vddv * deco
+  end
+  if wire = 51
+    let level = vddv * (1 - deco)
+  end
+  let i = 0
+  while i < nseg
+    let idx = 4 * i + 1
+    let before = i - 1
+    if i = 0
+      let before = 0
+    end
+    let pts[idx] = level[before]
+    let idx = 4 * i + 3
+    let pts[idx] = level[i]
+    let i = i + 1
+  end
+  let start = level[0]
+  if wire < 48
+    if j < 0
+      alter @vt{$&tap}s[pwl] = pts
+      alter vt{$&tap}s dc = start
+    else
+      alter @vt{$&tap}c{$&j}[pwl] = pts
+      alter vt{$&tap}c{$&j} dc = start
+    end
+  end
+  if wire = 48
+    alter @vt2e[pwl] = pts
+    alter @vt3e[pwl] = pts
+    alter vt2e dc = start
+    alter vt3e dc = start
+  end
+  if wire = 49
+    alter @vt2eb[pwl] = pts
+    alter @vt3eb[pwl] = pts
+    alter vt2eb dc = start
+    alter vt3eb dc = start
+  end
+  if wire = 50
+    alter @vt2o[pwl] = pts
+    alter @vt3o[pwl] = pts
+    alter vt2o dc = start
+    alter vt3o dc = start
+  end
+  if wire = 51
+    alter @vt2ob[pwl] = pts
+    alter @vt3ob[pwl] = pts
+    alter vt2ob dc = start
+    alter vt3ob dc = start
+  end
+  let wire = wire + 1
+end
+
+* input: the changes of each side from the common mode, 50 ps edges
+compose tchange values 0 1.5e-9 32e-6 1.5e-9 76e-6 77e-6 78e-6 3e-9 80e-6 1.5e-9
+let tchange[3] = tchange[3] + 32e-6
+let tchange[7] = tchange[7] + 78e-6
+let tchange[9] = tchange[9] + 80e-6
+let side = vector(10) * 0
+let side[0] = -0.03
+let side[2] = 0.03
+let side[4] = 0.125
+let side[5] = -0.125
+let side[6] = 0.06
+let side[8] = -0.06
+let nchange = 10
+let wave = vector(4 * nchange)
+let i = 0
+while i < nchange
+  let before = i - 1
+  if i = 0
+    let before = 0
+  end
+  let idx = 4 * i
+  let wave[idx] = tchange[i]
+  let idx = idx + 1
+  let wave[idx] = side[before]
+  let idx = idx + 1
+  let wave[idx] = tchange[i] + 50e-12
+  let idx = idx + 1
+  let wave[idx] = side[i]
+  let i = i + 1
+end
+let wave = wave + vcmv * (vector(4 * nchange) - 2 * floor(vector(4 * nchange) / 2))
+alter @vinp[pwl] = wave
+let start = wave[1]
+alter vinp dc = start
+let wave = wave - 2 * (wave - vcmv) * (vector(4 * nchange) - 2 * floor(vector(4 * nchange) / 2))
+alter @vinn[pwl] = wave
+let start = wave[1]
+alter vinn dc = start
+
+* clocks: each pulse's rise and fall, 50 ps edges
+let run = 0
+while run < 2
+  if run = 0
+    compose rise values 0.5e-9 0.5e-9 2e-9 0.5e-9
+    compose fall values 0.9e-9 0.9e-9 2.4e-9 0.9e-9
+    compose offset values 0 32e-6 78e-6 80e-6
+  else
+    compose rise values 0.5e-9 0.5e-9 2e-9 0 0
+    compose fall values 0.9e-9 0.9e-9 2.4e-9 1e-6 1e-6
+    compose offset values 0 32e-6 78e-6 79e-6 81e-6
+  end
+  let rise = rise + offset
+  let fall = fall + offset
+  let npulse = length(rise)
+  let wave = vector(8 * npulse) * 0
+  let i = 0
+  while i < npulse
+    let idx = 8 * i
+    let wave[idx] = rise[i]
+    let idx = idx + 2
+    let wave[idx] = rise[i] + 50e-12
+    let idx = idx + 1
+    let wave[idx] = vddv
+    let idx = idx + 1
+    let wave[idx] = fall[i]
+    let idx = idx + 1
+    let wave[idx] = vddv
+    let idx = idx + 1
+    let wave[idx] = fall[i] + 50e-12
+    let i = i + 1
+  end
+  if run = 0
+    alter @vckd[pwl] = wave
+  else
+    alter @vckdb[pwl] = wave
+  end
+  let run = run + 1
+end
+
+* 20 ps corners for 800 ps after each odd clock edge that is timed
+let wave = vector(160) * 0
+let i = 0
+while i < 80
+  let idx = 2 * i
+  let wave[idx] = 79e-6 + 2e-6 * (i ge 40) + 20e-12 * (i - 40 * (i ge 40))
+  let idx = idx + 1
+  let wave[idx] = 1e-3 * (i - 2 * floor(i / 2))
+  let i = i + 1
+end
+alter @vgrid[pwl] = wave
+
+option method=gear
+tran 1u 82u 0 1u
+set transient = $curplot
+linearize v(sep) v(sen) v(sop) v(son) v(db_e) v(db_o) i(vdd)
+
+* the decisions after each set and each edge
+compose checked values 1 32 33 64 78 79 80 81 82
+compose want_e values 0 0 1 1 1 1 1 0 0
+compose want_o values 0 0 1 1 1 1 0 0 1
+let i = 0
+while i < 9
+  let idx = checked[i]
+  if (v(db_e)[idx] gt half) ne want_e[i]
+    let decision_errors = decision_errors + 1
+  end
+  if (v(db_o)[idx] gt half) ne want_o[i]
+    let decision_errors = decision_errors + 1
+  end
+  let i = i + 1
+end
+
+* zero codes; the current is one summer's, the slicers being static
+let supply_ua = -0.5e6 * i(vdd)[1]
+
+* Window i ends at grid point i + 1. The output is negated for a decided one,
+* so that the shift from code 0 rises with the code for either decision. Each
+* figure is the worse of the two halves.
+let side = 0
+while side < 2
+  if side = 0
+    let out = 1000 * (v(sep) - v(sen))
+    let cm = 500 * (v(sep) + v(sen))
+  else
+    let out = 1000 * (v(sop) - v(son))
+    let cm = 500 * (v(sop) + v(son))
+  end
+
+  * tap-1 range, steps and monotonicity over both decisions
+  let count = 0
+  let dec = 0
+  while dec < 2
+    let base = 34 - 32 * dec
+    let sign = 2 * dec - 1
+    let zero = sign * out[base + 15]
+    let pos = sign * out[base + 30] - zero
+    let neg = zero - sign * out[base]
+    if pos < range_mv
+      let range_mv = pos
+    end
+    if neg < range_mv
+      let range_mv = neg
+    end
+    let k = 1
+    while k < 31
+      let step = sign * (out[base + k] - out[base + k - 1])
+      if step > step_max_mv
+        let step_max_mv = step
+      end
+      if step < step_min_mv
+        let step_min_mv = step
+      end
+      if step <= 0
+        let count = count + 1
+      end
+      let k = k + 1
+    end
+    let dec = dec + 1
+  end
+  if count > nonmonotonic_steps
+    let nonmonotonic_steps = count
+  end
+
+  * taps 2 and 3: the ends, 30 codes apart, with either decision
+  let step2 = (out[65] - out[67] + out[70] - out[68]) / 60
+  let step3 = (out[71] - out[73] + out[76] - out[74]) / 60
+  if step2 > tap2_step_mv
+    let tap2_step_mv = step2
+  end
+  if step3 > tap3_step_mv
+    let tap3_step_mv = step3
+  end
+
+  * common mode at zero codes and over the tap sweeps
+  if cm[1] < cm_mv
+    let cm_mv = cm[1]
+  end
+  let swept = cm[2,32]
+  if vecmin(swept) < cm_lo
+    let cm_lo = vecmin(swept)
+  end
+  if vecmax(swept) > cm_hi
+    let cm_hi = vecmax(swept)
+  end
+  let swept = cm[34,76]
+  if vecmin(swept) < cm_lo
+    let cm_lo = vecmin(swept)
+  end
+  if vecmax(swept) > cm_hi
+    let cm_hi = vecmax(swept)
+  end
+
+  * large-signal gain at 500 mVppd
+  if (out[77] - out[78]) / 500 < gain_large
+    let gain_large = (out[77] - out[78]) / 500
+  end
+  let side = side + 1
 end
 let lsb_mv = range_mv / 15
 
-* small-signal gain and bandwidth with typical codes: tap 1 at +10, tap 2 at +5, tap 3 at +3
-let j = 0
-while j < 10
-  alter vt1c$&j dc = vddv
-  let j = j + 1
-end
-let j = 0
-while j < 5
-  alter vt2c$&j dc = vddv
-  let j = j + 1
-end
-let j = 0
-while j < 3
-  alter vt3c$&j dc = vddv
-  let j = j + 1
-end
-ac dec 40 1e6 3e10
-let gdiff = vdb(outp, outn)
-meas ac gain_db find gdiff at=1e7
-let gain = 10^(gain_db / 20)
-let g3 = gain_db - 3
-meas ac bandwidth_hz when gdiff = g3 fall = 1
-let bandwidth_ghz = bandwidth_hz / 1e9
-destroy
+setplot $transient
 
-* large-signal gain at 500 mVppd input
-alter vinp dc = vcmv + 0.125
-alter vinn dc = vcmv - 0.125
-op
-let out_hi = v(outp) - v(outn)
-destroy
-alter vinp dc = vcmv - 0.125
-alter vinn dc = vcmv + 0.125
-op
-let out_lo = v(outp) - v(outn)
-destroy
-let gain_large = (out_hi - out_lo) / 0.5
-alter vinp dc = vcmv
-alter vinn dc = vcmv
-
-* tap-1 settling at full code after a decision edge
-let j = 10
-while j < 15
-  alter vt1c$&j dc = vddv
-  let j = j + 1
+* tap-1 settling of the even summer at full code, from the first of the odd
+* latch's outputs to cross mid-rail to the last time the output is a LSB from
+* its final value; the odd clock stays high meanwhile, so that its precharge
+* does not kick the latch
+let vout = 1000 * (v(sep) - v(sen))
+meas tran final_up find vout at=79.999e-6
+meas tran final_down find vout at=81.999e-6
+let err_up = abs(vout - final_up) * (time gt 79e-6) * (time lt 79.999e-6)
+let err_down = abs(vout - final_down) * (time gt 81e-6) * (time lt 81.999e-6)
+meas tran up_q trig v(xdfe.dq_o) val=$&half td=79e-6 cross=1 targ err_up val=$&lsb_mv cross=last
+meas tran up_qb trig v(xdfe.dqb_o) val=$&half td=79e-6 cross=1 targ err_up val=$&lsb_mv cross=last
+meas tran down_q trig v(xdfe.dq_o) val=$&half td=81e-6 cross=1 targ err_down val=$&lsb_mv cross=last
+meas tran down_qb trig v(xdfe.dqb_o) val=$&half td=81e-6 cross=1 targ err_down val=$&lsb_mv cross=last
+let settle_up_ps = 1e12 * up_q
+if up_qb > up_q
+  let settle_up_ps = 1e12 * up_qb
 end
-tran 5p 6n
-let vout = 1000 * (v(outp) - v(outn))
-meas tran final_up find vout at=3.4n
-meas tran final_down find vout at=5.9n
-let err_up = abs(vout - final_up)
-let err_down = abs(vout - final_down)
-meas tran t_up when err_up = lsb_mv cross = last from = 1.025n to = 3.45n
-meas tran t_down when err_down = lsb_mv cross = last from = 3.525n to = 5.95n
-let settle_up_ps = (t_up - 1.025n) * 1e12
-let settle_down_ps = (t_down - 3.525n) * 1e12
+let settle_down_ps = 1e12 * down_q
+if down_qb > down_q
+  let settle_down_ps = 1e12 * down_qb
+end
 let settle_ps = settle_up_ps
 if settle_down_ps > settle_ps
   let settle_ps = settle_down_ps
 end
 
-print range_mv step_max_mv nonmonotonic_steps
+setplot const
+
+* A wrong decision leaves the tap rows without a figure rather than with a wrong one.
+print decision_errors
+if decision_errors = 0
+  print range_mv step_max_mv nonmonotonic_steps
+end
 print step_min_mv lsb_mv tap2_step_mv tap3_step_mv
 print gain gain_large bandwidth_ghz
 print cm_mv cm_lo cm_hi supply_ua

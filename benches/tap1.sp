@@ -189,20 +189,21 @@ alter rhold_qbo = 1e15
 * nanoseconds, so a few nanoseconds a code read the steps up to 0.1 mV off.
 * The tap-1 decisions are set by clocking the data slicers once with the codes
 * at zero and held with the clocks low (R19).
-*   window 0       codes 0, -30 mV a side, both clocks pulse: both decisions zero
+*   window 0       codes 0, -100 mV a side, both clocks pulse: both decisions zero
 *   windows 1-31   tap 1 from -15 to +15
-*   window 32      codes 0, +30 mV a side, both clocks pulse: both decisions one
+*   window 32      codes 0, +100 mV a side, both clocks pulse: both decisions one
 *   windows 33-63  tap 1 from -15 to +15
 *   windows 64-75  tap 2, then tap 3, at -15, 0 and +15, decided one and then zero
 *   windows 76-77  tap 1 at +10, tap 2 at +5, tap 3 at +3, +125 and -125 mV a side
-*   window 78      tap 1 at +15, +60 mV a side, taps 2 and 3 decided zero while
+*   window 78      tap 1 at +15, +100 mV a side, taps 2 and 3 decided zero while
 *                  both clocks pulse, then one: both tap-1 decisions one
 *   window 79      the odd clock rises: its decision falls, the even summer rises
-*   window 80      -60 mV a side while the even clock pulses: its decision zero;
+*   window 80      -100 mV a side while the even clock pulses: its decision zero;
 *                  then the odd half's taps 2 and 3 decided zero
 *   window 81      the odd clock rises: its decision rises, the even summer falls
-* The untrimmed slicer offset reaches 29 mV in 20 samples, hence 30 mV a side
-* and not 10. At full code, 60 mV a side outweighs taps 2 and 3 (about 58 mV).
+* The sets use 100 mV a side, not 10: the untrimmed slicer offset reaches
+* 29 mV in 20 samples, the drawn slicer adds about 16 mV of its own, and at
+* full code the input must also outweigh taps 2 and 3 (about 58 mV).
 let tw = 1e-6
 let tedge = 1e-9
 let nseg = 81
@@ -345,12 +346,12 @@ let tchange[3] = tchange[3] + 32e-6
 let tchange[7] = tchange[7] + 78e-6
 let tchange[9] = tchange[9] + 80e-6
 let side = vector(10) * 0
-let side[0] = -0.03
-let side[2] = 0.03
+let side[0] = -0.1
+let side[2] = 0.1
 let side[4] = 0.125
 let side[5] = -0.125
-let side[6] = 0.06
-let side[8] = -0.06
+let side[6] = 0.1
+let side[8] = -0.1
 let nchange = 10
 let wave = vector(4 * nchange)
 let i = 0

@@ -155,7 +155,7 @@ def report(run, lane, codes, bits, t, v, lane_cpu):
         edges = edges[(edges > begin - 4 * UI) & (edges < t[-1] - 2 * UI)]
         return edges, measure.logic_at(t, v[f"xlane.{node}"], edges + UI, threshold)
 
-    data_times, data, half = measure.merge_halves(*decided("ckd", "dq_e"), *decided("ckdb", "dq_o"))
+    data_times, data, half = measure.merge_halves(*decided("ckd", "xdfe.dq_e"), *decided("ckdb", "xdfe.dq_o"))
     error_times, error, _ = measure.merge_halves(*decided("ckr", "rq_e"), *decided("ckrb", "rq_o"))
     edge_times, edge_bits, _ = measure.merge_halves(*decided("cke", "eq_e"), *decided("ckeb", "eq_o"))
     error = error[np.clip(np.searchsorted(error_times, data_times - UI / 2), 0, error.size - 1)]

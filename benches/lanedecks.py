@@ -200,6 +200,14 @@ def summer_instance(name, inputs, outputs, decisions, ibias):
     return f"X{name} " + " ".join(pins) + " rx_summer"
 
 
+def dfe_instance(decisions, trims, clocks=("0", "0"), outputs=("db_e", "dbb_e", "db_o", "dbb_o")):
+    """rx_dfe on the VGA outputs and the bench's code pins; decisions are the even and odd halves'
+    tap-2 and tap-3 pairs, trims the even and odd data slicers' trim pairs."""
+    pins = ["vgap", "vgan", "sep", "sen", "sop", "son", *outputs, *decisions, *SUMMER_CODE_PINS,
+            *trims, *clocks, "ib_sum0", "ib_sum1", "vdd", "0"]
+    return "Xdfe " + " ".join(pins) + " rx_dfe"
+
+
 def bias_instance(taps, name="Xbias"):
     """rx_bias with the named outputs wired and the rest left to their own diode loads.
 
@@ -218,38 +226,38 @@ def echo(tag, *values):
 
 
 def ac_deck(points, out_prefix):
-    """The analog path (termination, VGA, both summers, six slicers as load) with the clocks low and the
-    tap decisions held; pads driven differentially through 50 ohm a side; one AC run a gain code.
+    """The analog path (termination, VGA, the DFE core, four more slicers as load) with the clocks low
+    and the tap decisions held; pads driven differentially through 50 ohm a side; one AC run a gain code.
 
     The first point gets CORNER_GAINS and the muted VGA at MUTE_GAIN, the others GRID_GAINS. Each
     point prints the common modes at the VGA and summer outputs from its operating point. The clocked
     blocks stay out of this deck: their latches and flip-flops give the whole lane no unique operating
     point to linearise about. The load slicers share one trim DAC at code zero, which holds their trim
-    gates at the level the lane's DACs give them.
+    gates at the level the lane's DACs give them. The tap-1 decisions are the data slicers' latches
+    inside the core, which an operating point leaves balanced at mid-rail with gain, so they are held
+    through 100 ohm by their inner names.
     """
     pins = Pins({**gain_levels(MUTE_GAIN), "mute": 0,
                  **{pin: 0 for pin in SUMMER_CODE_PINS},
-                 **decision_levels(1, 1), **decision_levels(2, 1), **decision_levels(3, 1)})
+                 **decision_levels(2, 1), **decision_levels(3, 1)})
     lines = [
         bias_instance({"ib_vga": "ib_vga", "ib_sum0": "ib_sum0", "ib_sum1": "ib_sum1", "ib_dac0": "ib_dac0"}),
         "Xfront padp padn inp inn cm vdd 0 rx_frontend",
         "Xvga inp inn cm vgap vgan " + " ".join(f"g{i}" for i in range(15)) + " mute ib_vga vdd 0 rx_vga",
-        summer_instance("sum_e", ["vgap", "vgan"], ["sep", "sen"], ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"],
-                        "ib_sum0"),
-        summer_instance("sum_o", ["vgap", "vgan"], ["sop", "son"], ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"],
-                        "ib_sum1"),
+        dfe_instance(["d2p", "d2n", "d3p", "d3n"] * 2, ["trp", "trn"] * 2),
         "Xtrim 0 0 0 0 0 0 0 trp trn ib_dac0 vdd 0 rx_trimdac",
     ]
-    for name, p, n in (("de", "sep", "sen"), ("re", "sep", "sen"), ("do", "sop", "son"),
-                       ("ro", "sop", "son"), ("ee", "vgap", "vgan"), ("eo", "vgap", "vgan")):
+    for name, p, n in (("re", "sep", "sen"), ("ro", "sop", "son"), ("ee", "vgap", "vgan"), ("eo", "vgap", "vgan")):
         lines.append(f"Xsl_{name} {p} {n} trp trn 0 q_{name} qb_{name} b_{name} bb_{name} vdd 0 rx_slicer")
     lines += [
-        "Cw_vgap vgap 0 25f", "Cw_vgan vgan 0 25f",
-        "Cw_sep sep 0 10f", "Cw_sen sen 0 10f", "Cw_sop sop 0 10f", "Cw_son son 0 10f",
+        "Cw_vgap vgap 0 15f", "Cw_vgan vgan 0 15f",
+        "Cw_sep sep 0 5f", "Cw_sen sen 0 5f", "Cw_sop sop 0 5f", "Cw_son son 0 5f",
         supplies(), pins.sources(),
         "Vsp srcp_dc 0 dc 1.2 ac 0.5", "Vsn srcn_dc 0 dc 1.2 ac -0.5",
         "Rsp srcp_dc srcp 0.001", "Rsn srcn_dc srcn 0.001",
         "Rdp srcp padp 50", "Rdn srcn padn 50",
+        "Rhold_qe xdfe.dq_e vdd 100", "Rhold_qbe xdfe.dqb_e 0 100",
+        "Rhold_qo xdfe.dq_o vdd 100", "Rhold_qbo xdfe.dqb_o 0 100",
     ]
     control = []
     saves = " ".join(f"v({node})" for node in AC_NODES)
@@ -727,7 +735,7 @@ LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap",
                "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "xlane.ckr", "xlane.ckrb"]
 LANE_DIGITAL = (["ck4", "ck8"] + [f"qd{k}" for k in range(8)] + [f"qe{k}" for k in range(8)]
                 + [f"qr{k}" for k in range(8)]
-                + [f"xlane.{q}" for q in ("dq_e", "dq_o", "rq_e", "rq_o", "eq_e", "eq_o")])
+                + [f"xlane.{q}" for q in ("xdfe.dq_e", "xdfe.dq_o", "rq_e", "rq_o", "eq_e", "eq_o")])
 
 
 def lane_deck(codes, driver_text, clock_text, root, por_release_ps, stop_ps, out_file):

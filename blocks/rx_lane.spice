@@ -27,33 +27,25 @@ Xbias vref ib_vga ib_sum0 ib_sum1 ib_pi0 ib_pi1 ib_pi2 ib_cb0 ib_cb1 ib_cb2
 * termination and VGA
 Xfront padp padn inp inn cm vdd vss rx_frontend
 Xvga inp inn cm vgap vgan g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 mute ib_vga vdd vss rx_vga
-Cw_vgap vgap vss 25f $ wire to two summers and two edge slicers
-Cw_vgan vgan vss 25f $ wire
+Cw_vgap vgap vss 15f $ wire to the core's edge and to two edge slicers
+Cw_vgan vgan vss 15f $ wire
 
-* summers, tap 1 crossed between halves
-Xsum_e vgap vgan sep sen
+* DFE core: both summers and both data slicers, with the tap-1 wires inside
+Xdfe vgap vgan sep sen sop son db_e dbb_e db_o dbb_o
++ t2e t2eb t3e t3eb t2o t2ob t3o t3ob
 + t1s t1c0 t1c1 t1c2 t1c3 t1c4 t1c5 t1c6 t1c7 t1c8 t1c9 t1c10 t1c11 t1c12 t1c13 t1c14
 + t2s t2c0 t2c1 t2c2 t2c3 t2c4 t2c5 t2c6 t2c7 t2c8 t2c9 t2c10 t2c11 t2c12 t2c13 t2c14
 + t3s t3c0 t3c1 t3c2 t3c3 t3c4 t3c5 t3c6 t3c7 t3c8 t3c9 t3c10 t3c11 t3c12 t3c13 t3c14
-+ dq_o dqb_o t2e t2eb t3e t3eb ib_sum0 vdd vss rx_summer
-Xsum_o vgap vgan sop son
-+ t1s t1c0 t1c1 t1c2 t1c3 t1c4 t1c5 t1c6 t1c7 t1c8 t1c9 t1c10 t1c11 t1c12 t1c13 t1c14
-+ t2s t2c0 t2c1 t2c2 t2c3 t2c4 t2c5 t2c6 t2c7 t2c8 t2c9 t2c10 t2c11 t2c12 t2c13 t2c14
-+ t3s t3c0 t3c1 t3c2 t3c3 t3c4 t3c5 t3c6 t3c7 t3c8 t3c9 t3c10 t3c11 t3c12 t3c13 t3c14
-+ dq_e dqb_e t2o t2ob t3o t3ob ib_sum1 vdd vss rx_summer
-Cw_sep sep vss 10f $ wire to data and error slicer
-Cw_sen sen vss 10f $ wire
-Cw_sop sop vss 10f $ wire
-Cw_son son vss 10f $ wire
-Cw_dqe dq_e vss 15f $ wire across to the odd summer's tap-1 cells
-Cw_dqbe dqb_e vss 15f $ wire
-Cw_dqo dq_o vss 15f $ wire across to the even summer's tap-1 cells
-Cw_dqbo dqb_o vss 15f $ wire
-Cw_t2e t2e vss 15f $ wire from the deserialiser to the even summer
++ tr_de_p tr_de_n tr_do_p tr_do_n ckd ckdb ib_sum0 ib_sum1 vdd vss rx_dfe
+Cw_sep sep vss 5f $ wire from the core's edge to the even error slicer
+Cw_sen sen vss 5f $ wire
+Cw_sop sop vss 5f $ wire from the core's edge to the odd error slicer
+Cw_son son vss 5f $ wire
+Cw_t2e t2e vss 15f $ wire from the deserialiser to the core
 Cw_t2eb t2eb vss 15f $ wire
 Cw_t3e t3e vss 15f $ wire
 Cw_t3eb t3eb vss 15f $ wire
-Cw_t2o t2o vss 15f $ wire from the deserialiser to the odd summer
+Cw_t2o t2o vss 15f $ wire
 Cw_t2ob t2ob vss 15f $ wire
 Cw_t3o t3o vss 15f $ wire
 Cw_t3ob t3ob vss 15f $ wire
@@ -66,14 +58,12 @@ Xtrim_ro oro6 oro5 oro4 oro3 oro2 oro1 oro0 tr_ro_p tr_ro_n ib_dac3 vdd vss rx_t
 Xtrim_ee oee6 oee5 oee4 oee3 oee2 oee1 oee0 tr_ee_p tr_ee_n ib_dac4 vdd vss rx_trimdac
 Xtrim_eo oeo6 oeo5 oeo4 oeo3 oeo2 oeo1 oeo0 tr_eo_p tr_eo_n ib_dac5 vdd vss rx_trimdac
 
-* slicers: data and error on the summers, edge on the VGA
-Xsl_de sep sen tr_de_p tr_de_n ckd dq_e dqb_e db_e dbb_e vdd vss rx_slicer
-Xsl_do sop son tr_do_p tr_do_n ckdb dq_o dqb_o db_o dbb_o vdd vss rx_slicer
+* slicers: error on the summers, edge on the VGA
 Xsl_re sep sen tr_re_p tr_re_n ckr rq_e rqb_e rb_e rbb_e vdd vss rx_slicer
 Xsl_ro sop son tr_ro_p tr_ro_n ckrb rq_o rqb_o rb_o rbb_o vdd vss rx_slicer
 Xsl_ee vgap vgan tr_ee_p tr_ee_n cke eq_e eqb_e eb_e ebb_e vdd vss rx_slicer
 Xsl_eo vgap vgan tr_eo_p tr_eo_n ckeb eq_o eqb_o eb_o ebb_o vdd vss rx_slicer
-Cw_dbe db_e vss 10f $ wire to the deserialiser
+Cw_dbe db_e vss 10f $ wire from the core to the deserialiser
 Cw_dbo db_o vss 10f $ wire
 Cw_rbe rqb_e vss 10f $ wire to the scan mux
 Cw_rbo rqb_o vss 10f $ wire

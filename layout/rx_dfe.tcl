@@ -360,343 +360,393 @@ proc slicer_device_cell {type w nf topc botc} {
     return [list $def $dy]
 }
 
-# The x1 half is drawn above a horizontal axis and the x2 half is its mirror
-# image below, so that inp/inn and q/qb are wired alike. Each half has its
-# nfets next to the axis and its pfets under a vdd rail. Met1 stubs take the
-# terminals to met2 tracks in three channels per half (A at the axis, B
-# between the rows, C under the rail), and met3 spines join the channels.
+# drawing frame: x mirrored about ax and y about ay where asked
+proc slicer_frame {mx ax my ay} { set ::slicer_fr [list $mx $ax $my $ay] }
+proc slicer_fx {x} {
+    lassign $::slicer_fr mx ax
+    if {$mx} { return [expr {2.0 * $ax - $x}] }
+    return $x
+}
+proc slicer_fy {y} {
+    lassign $::slicer_fr mx ax my ay
+    if {$my} { return [expr {2.0 * $ay - $y}] }
+    return $y
+}
+proc slicer_rect {layer x0 y0 x1 y1} {
+    slicer_paint $layer [slicer_fx $x0] [slicer_fy $y0] [slicer_fx $x1] [slicer_fy $y1]
+}
+
+# wire of width w through the points x y x y ..., one axis at a time
+proc slicer_path {layer w points} {
+    set h [expr {$w / 2.0}]
+    foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
+        if {$x1 eq ""} break
+        slicer_rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+            [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+    }
+}
+
+# via1 with its met1 and met2 pads long along x (h) or y (v)
+proc slicer_v1 {x y {m1 h} {m2 h}} {
+    slicer_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach layer {metal1 metal2} dir [list $m1 $m2] {
+        if {$dir eq "h"} {
+            slicer_rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        } else {
+            slicer_rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+# via2 with a met3 pad large enough to stand alone
+proc slicer_v2 {x y {m3 h}} {
+    slicer_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    slicer_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    if {$m3 eq "h"} {
+        slicer_rect metal3 [expr {$x - 0.36}] [expr {$y - 0.17}] [expr {$x + 0.36}] [expr {$y + 0.17}]
+    } else {
+        slicer_rect metal3 [expr {$x - 0.17}] [expr {$y - 0.36}] [expr {$x + 0.17}] [expr {$y + 0.36}]
+    }
+}
+proc slicer_v3 {x y} {
+    slicer_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    slicer_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    slicer_rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# One generated device in the frame. A device with its gate contact at the
+# left or right end (pad L or R, LR for both) lies on its side, with its
+# source and drain as strips along x at cy -/+ 0.22; pad T or B stands upright
+# with strips along y at cx -/+ 0.22. cx cy is the centre of the diffusion.
+proc slicer_dev {inst type w cx cy pad} {
+    lassign $::slicer_fr mx ax my ay
+    set cx [slicer_fx $cx]
+    set cy [slicer_fy $cy]
+    if {$mx} { set pad [string map {L R R L} $pad] }
+    if {$my} { set pad [string map {T B B T} $pad] }
+    if {$pad eq "RL"} { set pad LR }
+    set topc [expr {$pad ne "B"}]
+    set botc [expr {$pad in {B LR}}]
+    set key $type/$w/$topc/$botc
+    if {![dict exists $::slicer_defs $key]} {
+        dict set ::slicer_defs $key [slicer_device_cell $type $w 1 $topc $botc]
+    }
+    lassign [dict get $::slicer_defs $key] def dy
+    switch $pad {
+        R - LR { set orient 90 ; set px [expr {$cx - $dy}] ; set py $cy }
+        L { set orient 270 ; set px [expr {$cx + $dy}] ; set py $cy }
+        default { set orient 0 ; set px $cx ; set py [expr {$cy - $dy}] }
+    }
+    box values 0 0 0 0
+    getcell $def $orient child 0 0 parent [format %.3fum [snapped $px]] [format %.3fum [snapped $py]]
+    identify $inst
+    select clear
+}
+
+# The StrongARM is drawn as two halves mirrored about a vertical axis at
+# x = A, the x1 half on the left, with the clocked tail and the equaliser on
+# the axis. Its devices lie on their sides in rows, so that the strip of one
+# device meets the strip of the next on the same node: tail and input pair,
+# x1 between the inputs and the cross-coupled nfet, on1 between the nfet and
+# pfet of the cross-coupled pair, with the set inverter's gate contacts at
+# the end of that strip. The latch sits above it, mirrored about a horizontal
+# axis at y = Ya, the q half on top, so q and qb both leave on the right.
 # The cell is left loaded as the edit cell, and the port dict is returned.
 proc draw_slicer {} {
     cellname create rx_dfe_slicer
     load rx_dfe_slicer
-    set cell rx_dfe_slicer
+    set ::slicer_defs [dict create]
 
-    # mirror names for the x2 half
-    set mirror {x1 x2 on1 on2 s r sb rb sd rd q qb kqd kbd kqu kbu qbufb qbuf
-                inp inn trimp trimn}
-    foreach {a b} $mirror { dict set swap $a $b ; dict set swap $b $a }
+    set A 9.7
+    set Ya 12.2
+    set P1 [expr {$A + 0.3}]
+    set P2 [expr {$P1 + 3.8}]
+    set P3 [expr {$P2 + 1.8}]
+    set P4 [expr {$P3 + 5.2}]
+    set K1 [expr {$P1 + 0.325}]
+    set xr [expr {$P4 + 3.5}]
 
-    # columns, 1.3 um apart so that two met3 spines fit over each one
-    set pitch 1.3
-    for {set c 0} {$c <= 11} {incr c} { set X($c) [expr {0.75 + $pitch * $c}] }
-    set xright [expr {$X(11) + 0.6}]
+    # StrongARM, by the x1 half's names
+    set partner {XM1 XM2 XMa1 XMa2 XM3 XM4 XMsn XMrn XMk2 XMk1 XM5 XM6
+                 XMsp XMrp XMp3 XMp4 XMp2 XMp1}
+    foreach mx {0 1} {
+        slicer_frame $mx $A 0 0
+        set name [dict create]
+        foreach {a b} $partner { dict set name $a [expr {$mx ? $b : $a}] }
 
-    # heights above the axis
-    set yN 1.6
-    set yP 11.6
-    set track(A0) 0.65
-    set track(A1) 1.13
-    set track(B0) 6.5
-    set track(B1) 6.98
-    set track(B2) 7.46
-    set track(B3) 7.94
-    set track(C0) [expr {$yP + 0.55}]
-    set track(C1) [expr {$yP + 1.03}]
-    set railIn 12.95
-    set railOut 13.7
-    set vssIn -13.9
-    set vssOut -14.6
-    set yzero [expr {-$vssOut}]
+        slicer_dev [dict get $name XM1] nfet 4 [expr {$A - 2.75}] 2.1 R
+        slicer_dev [dict get $name XMa1] nfet 2 [expr {$A - 6.25}] 2.1 L
+        slicer_dev [dict get $name XM3] nfet 3 [expr {$A - 2.6}] 3.1 R
+        slicer_dev [dict get $name XMsn] nfet 1.5 [expr {$A - 5.65}] 3.1 R
+        slicer_dev [dict get $name XMk2] nfet 2 [expr {$A - 7.87}] 3.1 L
+        slicer_dev [dict get $name XM5] pfet 3 [expr {$A - 2.6}] 4.4 R
+        slicer_dev [dict get $name XMsp] pfet 2 [expr {$A - 5.95}] 4.4 R
+        slicer_dev [dict get $name XMp3] pfet 1 [expr {$A - 7.92}] 4.4 L
+        slicer_dev [dict get $name XMp2] pfet 2 [expr {$A - 1.0}] 6.1 T
 
-    # track rows, by the x1 half's net names
-    set rows {
-        A0 {tail on1 s sb sd q qbufb}
-        A1 {x1 kqd}
-        B0 {trimp inn on2 s rd qb}
-        B1 {inp on1 sb}
-        B2 {clk r}
-        B3 {q}
-        C0 {x1 on1 s sd q qbufb}
-        C1 {on2 sb kqu}
-    }
-    foreach {row nets} $rows {
-        foreach net $nets { dict set rowof [string index $row 0] $net $row }
-    }
+        # tail between the clocked switch and the input pair, and the strips
+        # of the trim device joined to those of the input device
+        slicer_rect metal1 [expr {$A - 2.0}] 1.205 [expr {$A - 0.9}] 1.995
+        slicer_rect metal1 [expr {$A - 5.35}] 1.765 [expr {$A - 4.65}] 1.995
+        slicer_rect metal1 [expr {$A - 5.35}] 2.205 [expr {$A - 4.65}] 2.435
 
-    # met3 spines
-    set spine [dict create \
-        clk $X(0) x1 [expr {$X(1) - 0.325}] x2 [expr {$X(1) - 0.325}] \
-        inp [expr {$X(2) + 0.325}] inn [expr {$X(3) + 0.325}] \
-        on1 [expr {$X(4) + 0.325}] on2 [expr {$X(5) - 0.325}] \
-        s [expr {$X(5) + 0.325}] r [expr {$X(6) - 0.325}] \
-        sb [expr {$X(6) + 0.325}] rb [expr {$X(6) + 0.325}] \
-        rd [expr {$X(7) + 0.325}] sd [expr {$X(8) - 0.325}] \
-        q [expr {$X(9) - 0.325}] qb [expr {$X(10) + 0.325}] \
-        qbufb [expr {$X(11) + 0.325}] qbuf [expr {$X(11) + 0.325}]]
-    set power [list vss [expr {$X(7) - 0.325}] vdd [expr {$X(8) + 0.325}] \
-                   vss [expr {$X(1) + 0.325}] vdd [expr {$X(11) - 0.325}]]
+        # x1: input strips to the cross-coupled nfet, the dummy and the precharge
+        slicer_rect metal1 [expr {$A - 4.1}] 2.205 [expr {$A - 1.1}] 2.995
+        slicer_rect metal1 [expr {$A - 7.25}] 2.205 [expr {$A - 6.87}] 2.995
+        slicer_rect metal1 [expr {$A - 8.42}] 3.205 [expr {$A - 7.42}] 4.295
+        slicer_v1 [expr {$A - 8.0}] 2.88
+        slicer_v1 [expr {$A - 8.0}] 3.32
+        slicer_rect metal2 [expr {$A - 8.16}] 2.75 [expr {$A - 7.84}] 3.45
 
-    # devices of the x1 half: column, name, gate, left strip, right strip
-    set nrow {
-        1 XMa1 trimp x1 tail   2 XM1 inp tail x1    3 XMk2 inn x1 x1
-        4 XM3 on2 x1 on1       5 XMsn on1 vss s     6 XMsbn s vss sb
-        7 XMsdn sb vss sd      8 XMqd rd vss q      9 XMkqd2 sb q kqd
-        10 XMkqd1 qb kqd vss   11 XMgn q vss qbufb
-    }
-    set prow {
-        1 XMp3 clk x1 vdd      2 XMp1 clk on1 vdd   3 XMeq clk on1 on2
-        4 XM5 on2 vdd on1      5 XMsp on1 vdd s     6 XMsbp s vdd sb
-        7 XMsdp sb vdd sd      9 XMkqu2 r q kqu     10 XMkqu1 qb kqu vdd
-        11 XMgp q vdd qbufb
-    }
-    set lower {XMa1 XMa2 XM1 XM2 XMk2 XMk1 XM3 XM4 XMsn XMrn XMsbn XMrbn
-               XMsdn XMrdn XMqd XMbd XMkqd2 XMkbd2 XMkqd1 XMkbd1 XMgn XMfn
-               XMp3 XMp4 XMp1 XMp2 XM5 XM6 XMsp XMrp XMsbp XMrbp XMsdp XMrdp
-               XMkqu2 XMkbu2 XMkqu1 XMkbu1 XMgp XMfp XMqu XMbu}
-    set width {XMa1 2 XM1 4 XMk2 2 XM3 3 XMsn 1.5 XMsbn 3 XMsdn 1 XMqd 2
-               XMkqd2 0.42 XMkqd1 0.42 XMgn 1 XMp3 1 XMp1 2 XMeq 1 XM5 3
-               XMsp 2 XMsbp 1 XMsdp 0.8 XMkqu2 0.42 XMkqu1 0.42 XMgp 2}
+        # on1 between the cross-coupled devices, with the set inverter's gates
+        slicer_rect metal1 [expr {$A - 4.74}] 3.205 [expr {$A - 1.1}] 4.295
 
-    # one generated cell per size, placed upright above the axis and
-    # flipped below it
-    set defs [dict create]
-    set points {}
-    set stubs {}
-    set bridges {}
-    foreach {type rowlist} [list nfet $nrow pfet $prow] {
-        foreach {c name gate left right} $rowlist {
-            set w [dict get $width $name]
-            set key $type/$w
-            if {![dict exists $defs $key]} {
-                if {$type eq "nfet"} {
-                    dict set defs $key [slicer_device_cell nfet $w 1 1 0]
-                } else {
-                    dict set defs $key [slicer_device_cell pfet $w 1 0 1]
-                }
-            }
-            lassign [dict get $defs $key] def dy
-            if {$type eq "nfet"} {
-                set yc [expr {$yN + $w / 2.0}]
-                set ypad [expr {$yN + $w + 0.275}]
-                set yend $yN
-            } else {
-                set yc [expr {$yP - $w / 2.0}]
-                set ypad [expr {$yP - $w - 0.32}]
-                set yend $yP
-            }
-            foreach side {1 -1} {
-                if {$side == 1} {
-                    set inst $name
-                    set g $gate ; set l $left ; set r $right
-                    set orient 0
-                } else {
-                    if {$name eq "XMeq"} continue
-                    set inst [lindex $lower [expr {[lsearch $lower $name] + 1}]]
-                    set g [expr {[dict exists $swap $gate] ? [dict get $swap $gate] : $gate}]
-                    set l [expr {[dict exists $swap $left] ? [dict get $swap $left] : $left}]
-                    set r [expr {[dict exists $swap $right] ? [dict get $swap $right] : $right}]
-                    set orient v
-                }
-                set yorigin [expr {$yzero + $side * ($yc - $dy)}]
-                getcell $def $orient child 0 0 parent [expr {$X($c)}]um ${yorigin}um
-                identify $inst
-                select clear
-                lappend stubs [list $side $type gate $g $X($c) $ypad 0.145]
-                lappend stubs [list $side $type sd $l [expr {$X($c) - 0.22}] $yend 0.115]
-                lappend stubs [list $side $type sd $r [expr {$X($c) + 0.22}] $yend 0.115]
-                if {$l eq $r} { lappend bridges [list $side $type $l $X($c)] }
-            }
+        # s between the set inverter's devices, its vss strip down to the rail
+        slicer_rect metal1 [expr {$A - 6.4}] 3.205 [expr {$A - 4.95}] 4.295
+        slicer_v1 [expr {$A - 5.9}] 2.88
+        slicer_path metal2 0.14 [list [expr {$A - 5.9}] 2.88 [expr {$A - 5.9}] 0.25]
+        slicer_v1 [expr {$A - 5.9}] 0.25
+        slicer_v1 [expr {$A - 6.2}] 3.75
+
+        # on2's gates at the axis: cross-coupled pair, precharge and equaliser
+        slicer_rect metal1 [expr {$A - 0.955}] 2.955 [expr {$A - 0.665}] 5.3
+        slicer_rect metal1 [expr {$A - 0.955}] 4.95 [expr {$A - 0.105}] 5.2
+
+        # vdd: precharge strip to the pfet strip, straps to the rail
+        slicer_rect metal1 [expr {$A - 1.335}] 4.6 [expr {$A - 1.105}] 5.2
+        foreach x {3.6 6.5 8.05} {
+            slicer_rect metal1 [expr {$A - $x}] 4.6 [expr {$A - $x + 0.3}] 7.8
         }
+
+        # vss strip of the clocked switch
+        slicer_rect metal1 [expr {$A - 2.0}] 0.4 [expr {$A - 0.9}] 0.995
+
+        # clock: the switch's gate to the inner precharge devices up the side
+        # of the pair, and to the outer ones along the foot of the input rows
+        slicer_path metal1 0.14 [list [expr {$A - 2.275}] 1.1 [expr {$A - 8.74}] 1.1]
+        slicer_v1 [expr {$A - 2.275}] 1.1 v v
+        slicer_v1 [expr {$A - 8.74}] 1.1 v v
+        slicer_path metal2 0.14 [list [expr {$A - 8.74}] 1.1 [expr {$A - 8.74}] 4.4]
+        slicer_v1 [expr {$A - 8.74}] 4.4 v v
+        slicer_path metal2 0.14 [list [expr {$A - 2.275}] 1.1 [expr {$A - 2.275}] 7.42 [expr {$A - 1.0}] 7.42]
+        slicer_v1 [expr {$A - 1.0}] 7.42 h h
+    }
+    slicer_frame 0 0 0 0
+
+    # axis devices
+    slicer_dev XMt nfet 4 $A 1.1 LR
+    slicer_dev XMeq pfet 1 $A 5.6 T
+    slicer_rect metal1 [expr {$A - 0.9}] 0.4 [expr {$A + 0.9}] 0.995
+    slicer_rect metal1 [expr {$A - 1.115}] 7.305 [expr {$A + 1.115}] 7.535
+    slicer_rect metal1 [expr {$A - 0.115}] 6.42 [expr {$A + 0.115}] 7.42
+
+    # cross-couplings over the axis, on1 low and on2 high
+    slicer_v1 [expr {$A - 1.4}] 3.55
+    slicer_path metal2 0.14 [list [expr {$A - 1.4}] 3.55 [expr {$A + 0.825}] 3.55]
+    slicer_v1 [expr {$A + 0.825}] 3.55 v h
+    slicer_v1 [expr {$A + 1.4}] 4.05
+    slicer_path metal2 0.14 [list [expr {$A + 1.4}] 4.05 [expr {$A - 0.825}] 4.05]
+    slicer_v1 [expr {$A - 0.825}] 4.05 v h
+
+    # inputs and trims on met3 tracks from the left edge
+    set yin {inp 2.1 inn 3.1 trimp 1.35 trimn 0.7}
+    slicer_v1 [expr {$A - 0.475}] 2.1 v h
+    slicer_v2 [expr {$A - 0.475}] 2.1
+    slicer_v1 [expr {$A + 9.145}] 3.1 v v
+    slicer_path metal2 0.14 [list [expr {$A + 9.145}] 3.1 [expr {$A + 9.145}] 2.1]
+    slicer_v2 [expr {$A + 9.145}] 2.1
+    slicer_v1 [expr {$A - 9.145}] 3.1 v v
+    slicer_rect metal2 0.015 2.94 [expr {$A - 9.015}] 3.26
+    slicer_v1 [expr {$A + 0.475}] 2.1 v h
+    slicer_path metal2 0.14 [list [expr {$A + 0.475}] 2.1 [expr {$A + 0.475}] 3.1]
+    slicer_v2 [expr {$A + 0.475}] 3.1
+    slicer_v1 [expr {$A - 7.525}] 2.1 v h
+    slicer_path metal2 0.14 [list [expr {$A - 7.525}] 2.1 [expr {$A - 7.525}] 1.35]
+    slicer_v2 [expr {$A - 7.525}] 1.35
+    slicer_v1 [expr {$A + 7.525}] 2.1 v h
+    slicer_path metal2 0.14 [list [expr {$A + 7.525}] 2.1 [expr {$A + 7.525}] 0.7]
+    slicer_v2 [expr {$A + 7.525}] 0.7
+    foreach {net y} $yin x [list [expr {$A + 9.145}] [expr {$A + 0.475}] [expr {$A - 7.525}] [expr {$A + 7.525}]] {
+        slicer_rect metal3 0 [expr {$y - 0.15}] [expr {$x + 0.36}] [expr {$y + 0.15}]
+        slicer_v2 0.2 $y
     }
 
-    # pull-up drivers, two fingers of 4 um
-    # The generator puts the two gate contacts at opposite ends, which boxes
-    # in the middle strip. q leaves it on met2 to the keeper's strip, and the
-    # outer vdd strips are joined on met2 as well.
-    lassign [slicer_device_cell pfet 4 2 1 1] def dy
-    foreach side {1 -1} inst {XMqu XMbu} gate {sb rb} {
-        set yorigin [expr {$yzero + $side * ($yP - 2.0 - $dy)}]
-        getcell $def [expr {$side == 1 ? 0 : "v"}] child 0 0 parent $X(8)um ${yorigin}um
-        identify $inst
-        select clear
-        set ypad [expr {$yP - 4.32}]
-        lappend stubs [list $side pfet gate $gate [expr {$X(8) - 0.24}] $ypad 0.145]
-        lappend stubs [list $side pfet gate $gate [expr {$X(8) + 0.24}] [expr {$yP + 0.32}] 0.145 up]
-        lappend stubs [list $side pfet sd vdd [expr {$X(8) - 0.48}] $yP 0.115]
-        set yj [expr {$yzero + $side * ($yP - 1.5)}]
-        slicer_via1 [expr {$X(8) - 0.48}] $yj
-        slicer_via1 [expr {$X(8) + 0.48}] $yj
-        slicer_paint metal2 [expr {$X(8) - 0.48}] [expr {$yj - 0.07}] [expr {$X(8) + 0.48}] [expr {$yj + 0.07}]
-        set yj [expr {$yzero + $side * ($yP - 0.21)}]
-        slicer_via1 $X(8) $yj
-        slicer_via1 [expr {$X(9) - 0.22}] $yj
-        slicer_paint metal2 $X(8) [expr {$yj - 0.07}] [expr {$X(9) - 0.22}] [expr {$yj + 0.07}]
-    }
+    # latch, by the q half's names
+    set partner {XMsbn XMrbn XMsbp XMrbp XMsdn XMrdn XMsdp XMrdp XMqd XMbd
+                 XMqu_0 XMbu_0 XMqu_1 XMbu_1 XMkqd2 XMkbd2 XMkbd1 XMkqd1
+                 XMgn XMfn XMgp XMfp XMkqu2 XMkbu2 XMkbu1 XMkqu1}
+    foreach my {0 1} {
+        slicer_frame 0 0 $my $Ya
+        set name [dict create]
+        foreach {a b} $partner { dict set name $a [expr {$my ? $b : $a}] }
+        set yn [expr {$Ya + 1.0}]
+        set y1 [expr {$Ya + 2.3}]
+        set y2 [expr {$Ya + 3.3}]
 
-    # clocked tail on the axis, gate contacts at both ends
-    lassign [slicer_device_cell nfet 4 1 1 1] def dy
-    getcell $def child 0 0 parent $X(0)um [expr {$yzero - $dy}]um
-    identify XMt
-    select clear
+        slicer_dev [dict get $name XMsbn] nfet 3 [expr {$P1 + 1.775}] $yn L
+        slicer_dev [dict get $name XMsbp] pfet 1 [expr {$P1 + 0.82}] $y1 L
+        slicer_dev [dict get $name XMsdn] nfet 1 [expr {$P2 + 0.775}] $yn L
+        slicer_dev [dict get $name XMsdp] pfet 0.8 [expr {$P2 + 0.72}] $y1 L
+        slicer_dev [dict get $name XMqd] nfet 2 [expr {$P3 + 1.275}] $yn L
+        slicer_dev [dict get $name XMqu_0] pfet 4 [expr {$P3 + 2.32}] $y1 L
+        slicer_dev [dict get $name XMqu_1] pfet 4 [expr {$P3 + 2.32}] $y2 L
+        slicer_dev [dict get $name XMkqd2] nfet 0.42 [expr {$P3 + 2.955}] $yn R
+        slicer_dev [dict get $name XMkbd1] nfet 0.42 [expr {$P3 + 4.16}] $yn R
+        slicer_dev [dict get $name XMgn] nfet 1 [expr {$P4 + 0.775}] $yn L
+        slicer_dev [dict get $name XMgp] pfet 2 [expr {$P4 + 1.32}] $y1 L
+        slicer_dev [dict get $name XMkqu2] pfet 0.42 [expr {$K1 + 0.53}] $y2 L
+        slicer_dev [dict get $name XMkbu1] pfet 0.42 [expr {$K1 + 1.46}] $y2 R
 
-    # stubs: each terminal to its track, a rail or the other row's gate
-    set joined {}
-    foreach stub $stubs {
-        lassign $stub side type kind net x yend half up
-        if {$kind eq "gate"} {
-            set other [expr {$type eq "nfet" ? "pfet" : "nfet"}]
-            foreach s2 $stubs {
-                lassign $s2 side2 type2 kind2 net2 x2 yend2
-                if {$side2 == $side && $type2 eq $other && $kind2 eq "gate" \
-                        && $net2 eq $net && abs($x2 - $x) < 0.01} {
-                    slicer_paint metal1 [expr {$x - $half}] [expr {$yzero + $side * $yend}] \
-                        [expr {$x + $half}] [expr {$yzero + $side * $yend2}]
-                    dict set joined $side/$net/$x 1
-                }
-            }
+        # set inverter: gate bar, output sb, rails
+        slicer_rect metal1 [expr {$P1 - 0.115}] [expr {$Ya + 0.855}] [expr {$P1 + 0.115}] [expr {$Ya + 2.81}]
+        slicer_rect metal1 [expr {$P1 + 0.32}] [expr {$Ya + 1.105}] [expr {$P1 + 1.275}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$P1 + 0.275}] [expr {$Ya + 0}] [expr {$P1 + 3.275}] [expr {$Ya + 0.895}]
+        slicer_rect metal1 [expr {$K1 + 0.9}] [expr {$Ya + 2.405}] [expr {$K1 + 1.05}] [expr {$Ya + 3.95}]
+
+        # delayed copy: sb to its gates, output sd, rails
+        slicer_rect metal1 [expr {$P1 + 3.2}] [expr {$Ya + 1.105}] $P2 [expr {$Ya + 1.335}]
+        slicer_rect metal1 [expr {$P2 - 0.115}] [expr {$Ya + 0.855}] [expr {$P2 + 0.115}] [expr {$Ya + 2.445}]
+        slicer_rect metal1 [expr {$P2 + 0.32}] [expr {$Ya + 1.105}] [expr {$P2 + 1.075}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$P2 + 0.275}] [expr {$Ya + 0}] [expr {$P2 + 1.275}] [expr {$Ya + 0.895}]
+        slicer_rect metal1 [expr {$P2 + 0.32}] [expr {$Ya + 2.405}] [expr {$P2 + 1.12}] [expr {$Ya + 3.95}]
+
+        # sb to the pull-up's gates and to the keeper's nfet
+        slicer_v1 $P2 [expr {$Ya + 2.3}] v h
+        slicer_path metal2 0.14 [list $P2 [expr {$Ya + 2.3}] $P3 [expr {$Ya + 2.3}]]
+        slicer_v1 $P3 [expr {$Ya + 2.3}] v h
+        slicer_rect metal1 [expr {$P3 - 0.115}] [expr {$Ya + 2.155}] [expr {$P3 + 0.115}] [expr {$Ya + 3.445}]
+        slicer_path metal2 0.14 [list $P3 [expr {$Ya + 2.3}] $P3 [expr {$Ya + 1.65}] [expr {$P3 + 3.44}] [expr {$Ya + 1.65}] [expr {$P3 + 3.44}] [expr {$Ya + 1.0}]]
+        slicer_v1 [expr {$P3 + 3.44}] [expr {$Ya + 1.0}] v v
+
+        # q: pull-down, pull-up and keeper strips, the bar at the right end
+        # that also gates the buffer and the other half's keeper
+        slicer_rect metal1 [expr {$P3 + 0.275}] [expr {$Ya + 1.105}] [expr {$P3 + 3.165}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$P3 + 0.275}] [expr {$Ya + 0}] [expr {$P3 + 2.275}] [expr {$Ya + 0.895}]
+        slicer_rect metal1 [expr {$P3 + 4.25}] [expr {$Ya + 1.965}] [expr {$P4 + 0.115}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$P3 + 4.25}] [expr {$Ya + 3.405}] [expr {$P4 + 0.115}] [expr {$Ya + 3.635}]
+        slicer_rect metal1 [expr {$P4 - 0.115}] [expr {$Ya + 0.855}] [expr {$P4 + 0.115}] [expr {$Ya + 3.635}]
+        slicer_rect metal1 [expr {$P3 + 4.645}] [expr {$Ya + 0.9}] $P4 [expr {$Ya + 1.1}]
+        slicer_rect metal1 [expr {$P3 + 3.95}] [expr {$Ya + 0}] [expr {$P3 + 4.37}] [expr {$Ya + 0.895}]
+
+        # vdd between the two pull-up devices, up over q to the rail
+        slicer_rect metal1 [expr {$P3 + 0.32}] [expr {$Ya + 2.405}] [expr {$P3 + 4.32}] [expr {$Ya + 3.195}]
+        foreach dx {1.6 3.4} {
+            slicer_v1 [expr {$P3 + $dx}] [expr {$Ya + 2.8}]
+            slicer_path metal2 0.14 [list [expr {$P3 + $dx}] [expr {$Ya + 2.8}] [expr {$P3 + $dx}] [expr {$Ya + 4.2}]]
+            slicer_v1 [expr {$P3 + $dx}] [expr {$Ya + 4.2}]
         }
+
+        # buffer
+        slicer_rect metal1 [expr {$P4 + 0.275}] [expr {$Ya + 0}] [expr {$P4 + 1.275}] [expr {$Ya + 0.895}]
+        slicer_rect metal1 [expr {$P4 + 0.32}] [expr {$Ya + 1.105}] [expr {$P4 + 1.275}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$P4 + 0.32}] [expr {$Ya + 2.405}] [expr {$P4 + 2.32}] [expr {$Ya + 3.95}]
+
+        # keepers' pfets by the set inverter: q, vdd, and q on the gate
+        slicer_rect metal1 [expr {$K1 + 1.25}] [expr {$Ya + 3.405}] [expr {$K1 + 1.67}] [expr {$Ya + 3.95}]
+        slicer_v1 [expr {$P3 + 0.5}] [expr {$Ya + 3.52}]
+        slicer_path metal2 0.14 [list [expr {$P3 + 0.5}] [expr {$Ya + 3.52}] [expr {$K1 + 0.53}] [expr {$Ya + 3.52}]]
+        slicer_v1 [expr {$K1 + 0.53}] [expr {$Ya + 3.52}]
+        slicer_v1 [expr {$K1 + 1.99}] [expr {$Ya + 3.3}] v v
+        slicer_path metal2 0.14 [list [expr {$K1 + 1.99}] [expr {$Ya + 3.3}] [expr {$K1 + 1.99}] [expr {$Ya + 3.52}]]
+
+        # outputs
+        slicer_v1 $P4 [expr {$Ya + 3.0}] v h
+        slicer_path metal2 0.14 [list $P4 [expr {$Ya + 3.0}] $xr [expr {$Ya + 3.0}]]
+        slicer_v1 [expr {$P4 + 0.775}] [expr {$Ya + 1.65}]
+        slicer_path metal2 0.14 [list [expr {$P4 + 0.775}] [expr {$Ya + 1.65}] $xr [expr {$Ya + 1.65}]]
     }
-    foreach stub $stubs {
-        lassign $stub side type kind net x yend half up
-        set upper [expr {$side == 1 ? $net : ([dict exists $swap $net] ? [dict get $swap $net] : $net)}]
-        if {$net eq "vss"} {
-            set ytarget 0.25
-        } elseif {$net eq "vdd"} {
-            set ytarget $railIn
-        } else {
-            if {$kind eq "gate" && $up ne "up"} {
-                set channel B
-            } elseif {$type eq "nfet"} {
-                set channel A
-            } else {
-                set channel C
-            }
-            set ytarget $track([dict get $rowof $channel $upper])
-            lappend points [list $side $channel $net $x]
-            if {$kind eq "gate" && [dict exists $joined $side/$net/$x] && $type eq "pfet"} continue
-            slicer_via1 $x [expr {$yzero + $side * $ytarget}]
+    slicer_frame 0 0 0 0
+
+    # sd down to the other half's pull-down on met2, rd up on met3
+    slicer_v1 [expr {$P2 + 0.5}] [expr {$Ya + 1.4}]
+    slicer_path metal2 0.14 [list [expr {$P2 + 0.5}] [expr {$Ya + 1.4}] [expr {$P2 + 0.5}] [expr {$Ya - 0.5}] \
+        $P3 [expr {$Ya - 0.5}] $P3 [expr {$Ya - 1.0}]]
+    slicer_v1 $P3 [expr {$Ya - 1.0}] v v
+    slicer_v1 [expr {$P2 + 0.85}] [expr {$Ya - 1.4}]
+    slicer_v2 [expr {$P2 + 0.85}] [expr {$Ya - 1.4}] v
+    slicer_path metal3 0.3 [list [expr {$P2 + 0.85}] [expr {$Ya - 1.4}] [expr {$P2 + 0.85}] [expr {$Ya + 1.0}] \
+        $P3 [expr {$Ya + 1.0}]]
+    slicer_v1 $P3 [expr {$Ya + 1.0}] v v
+    slicer_v2 $P3 [expr {$Ya + 1.0}]
+
+    # keeper nodes between the halves: kqd on met2, kbd on met3
+    set xa [expr {$P3 + 2.955}]
+    set xb [expr {$P3 + 4.16}]
+    slicer_v1 $xa [expr {$Ya + 0.78}]
+    slicer_path metal2 0.14 [list $xa [expr {$Ya + 0.78}] $xa [expr {$Ya - 0.3}] $xb [expr {$Ya - 0.3}] $xb [expr {$Ya - 1.22}]]
+    slicer_v1 $xb [expr {$Ya - 1.22}]
+    slicer_v1 $xb [expr {$Ya + 1.22}]
+    slicer_v2 $xb [expr {$Ya + 1.22}] v
+    slicer_path metal3 0.3 [list $xb [expr {$Ya + 1.22}] $xb [expr {$Ya + 0.3}] $xa [expr {$Ya + 0.3}] $xa [expr {$Ya - 0.78}]]
+    slicer_v2 $xa [expr {$Ya - 0.78}] v
+    slicer_v1 $xa [expr {$Ya - 0.78}]
+
+    # kqu on met3, kbu on met4
+    set xa [expr {$K1 + 0.53}]
+    set xb [expr {$K1 + 1.46}]
+    slicer_v1 $xa [expr {$Ya + 3.08}]
+    slicer_v2 $xa [expr {$Ya + 3.08}] v
+    slicer_path metal3 0.3 [list $xa [expr {$Ya + 3.08}] $xa $Ya $xb $Ya $xb [expr {$Ya - 3.08}]]
+    slicer_v2 $xb [expr {$Ya - 3.08}] v
+    slicer_v1 $xb [expr {$Ya - 3.08}]
+    slicer_v1 $xb [expr {$Ya + 3.08}]
+    slicer_v2 $xb [expr {$Ya + 3.08}] v
+    slicer_v3 $xb [expr {$Ya + 3.08}]
+    slicer_path metal4 0.3 [list $xb [expr {$Ya + 3.08}] $xb [expr {$Ya - 0.5}] $xa [expr {$Ya - 0.5}] $xa [expr {$Ya - 3.08}]]
+    slicer_v3 $xa [expr {$Ya - 3.08}]
+    slicer_v2 $xa [expr {$Ya - 3.08}] v
+    slicer_v1 $xa [expr {$Ya - 3.08}]
+
+    # s from the StrongARM to the q half's inverter and the qb half's keeper,
+    # r to the qb half's inverter and the q half's keeper; the two are routed
+    # alike so that their wiring matches
+    set xs [expr {$A - 6.9}]
+    slicer_path metal2 0.14 [list [expr {$A - 6.2}] 3.75 $xs 3.75 $xs [expr {$Ya - 3.3}] $K1 [expr {$Ya - 3.3}]]
+    slicer_v1 $K1 [expr {$Ya - 3.3}] v v
+    slicer_path metal2 0.14 [list [expr {$P1 - 0.5}] [expr {$Ya - 3.3}] [expr {$P1 - 0.5}] [expr {$Ya + 1.65}] $P1 [expr {$Ya + 1.65}]]
+    slicer_v1 $P1 [expr {$Ya + 1.65}] v v
+    set xs [expr {$A + 6.9}]
+    slicer_path metal2 0.14 [list [expr {$A + 6.2}] 3.75 $xs 3.75 $xs [expr {$Ya - 2.65}] $P1 [expr {$Ya - 2.65}]]
+    slicer_v1 $P1 [expr {$Ya - 2.65}] v v
+    slicer_path metal2 0.14 [list [expr {$K1 + 0.075}] [expr {$Ya - 2.65}] [expr {$K1 + 0.075}] [expr {$Ya + 3.3}] $K1 [expr {$Ya + 3.3}]]
+    slicer_v1 $K1 [expr {$Ya + 3.3}] v v
+
+    # rails, taps, wells and the risers that join the inner rails to the ports
+    set ytop [expr {$Ya + 4.45}]
+    slicer_rect metal1 0 0 $xr 0.5
+    slicer_tap psub 0.3 [expr {$xr - 0.3}] 0.25
+    slicer_rect metal1 0 7.75 $xr 8.25
+    slicer_tap nsub 0.3 [expr {$xr - 0.3}] 8.0
+    slicer_rect metal1 [expr {$P1 - 0.9}] [expr {$Ya - 0.3}] $xr [expr {$Ya + 0.3}]
+    slicer_tap psub [expr {$P1 - 0.6}] [expr {$xr - 0.3}] $Ya
+    slicer_rect metal1 0 [expr {$Ya + 3.95}] $xr $ytop
+    slicer_tap nsub 0.3 [expr {$xr - 0.3}] [expr {$Ya + 4.2}]
+    slicer_rect nwell 0 3.82 $xr [expr {$Ya - 1.705}]
+    slicer_rect nwell 0 [expr {$Ya + 1.705}] $xr [expr {$ytop + 0.15}]
+    foreach {x y0 y1} [list [expr {$xr - 1.2}] 8.0 [expr {$Ya + 4.2}] [expr {$xr - 0.35}] 0.25 $Ya] {
+        foreach y [list $y0 $y1] {
+            slicer_v1 $x $y
+            slicer_v2 $x $y v
         }
-        if {$kind eq "gate" && [dict exists $joined $side/$net/$x]} continue
-        slicer_paint metal1 [expr {$x - $half}] [expr {$yzero + $side * $yend}] \
-            [expr {$x + $half}] [expr {$yzero + $side * $ytarget}]
+        slicer_path metal3 0.3 [list $x $y0 $x $y1]
     }
 
-    # a dummy's two strips meet at their track
-    foreach bridge $bridges {
-        lassign $bridge side type net x
-        set upper [expr {$side == 1 ? $net : [dict get $swap $net]}]
-        set channel [expr {$type eq "nfet" ? "A" : "C"}]
-        set y [expr {$yzero + $side * $track([dict get $rowof $channel $upper])}]
-        foreach layer {metal1 metal2} {
-            slicer_paint $layer [expr {$x - 0.22}] [expr {$y - 0.13}] [expr {$x + 0.22}] [expr {$y + 0.13}]
-        }
-    }
+    # clock down to the bottom edge
+    slicer_path metal2 0.14 [list [expr {$A - 2.275}] 1.1 [expr {$A - 2.275}] 0]
 
-    # tail strip and vss strip of XMt
-    foreach side {1 -1} {
-        slicer_via1 [expr {$X(0) - 0.22}] [expr {$yzero + $side * $track(A0)}]
-        lappend points [list $side A tail [expr {$X(0) - 0.22}]]
-    }
-    slicer_paint metal1 [expr {$X(0) + 0.105}] [expr {$yzero - 0.25}] $xright [expr {$yzero + 0.25}]
-    slicer_tap psub [expr {$X(0) + 0.65}] [expr {$xright - 0.25}] $yzero
-
-    # clock: both gate contacts of XMt, and the bottom edge
-    foreach side {1 -1} {
-        set y [expr {$yzero + $side * 2.275}]
-        slicer_via1 $X(0) $y
-        slicer_via2 $X(0) $y
-    }
-    slicer_via2 $X(0) 0.17
-    slicer_paint metal2 [expr {$X(0) - 0.185}] 0 [expr {$X(0) + 0.185}] 0.31
-
-    # ports on the edges
-    foreach {net channel side} {inp B 1 inn B -1 trimp B 1 trimn B -1} {
-        lappend points [list $side $channel $net 0]
-    }
-    foreach {net channel side} {q B 1 qb B -1 qbufb A 1 qbuf A -1} {
-        lappend points [list $side $channel $net $xright]
-    }
-
-    # spines land on every track of their net
-    foreach point $points {
-        lassign $point side channel net x
-        if {[dict exists $spine $net]} {
-            lappend points [list $side $channel $net [dict get $spine $net]]
-        }
-    }
-
-    # tracks
-    set spans [dict create]
-    foreach point $points {
-        lassign $point side channel net x
-        set key [list $side $channel $net]
-        if {[dict exists $spans $key]} {
-            lassign [dict get $spans $key] lo hi
-            dict set spans $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-        } else {
-            dict set spans $key [list $x $x]
-        }
-    }
-    set spineys [dict create]
-    dict for {key span} $spans {
-        lassign $key side channel net
-        lassign $span lo hi
-        set upper [expr {$side == 1 ? $net : ([dict exists $swap $net] ? [dict get $swap $net] : $net)}]
-        set y [expr {$yzero + $side * $track([dict get $rowof $channel $upper])}]
-        slicer_paint metal2 $lo [expr {$y - 0.07}] $hi [expr {$y + 0.07}]
-        if {[dict exists $spine $net]} {
-            slicer_via2 [dict get $spine $net] $y
-            dict lappend spineys $net $y
-        }
-    }
-    dict lappend spineys clk 0.17
-    dict for {net ys} $spineys {
-        set x [dict get $spine $net]
-        slicer_paint metal3 [expr {$x - 0.17}] [tcl::mathfunc::min {*}$ys] \
-            [expr {$x + 0.17}] [tcl::mathfunc::max {*}$ys]
-    }
-
-    # rails, taps and wells
-    set ytop [expr {$yzero + $railOut}]
-    slicer_paint metal1 0 [expr {$yzero + $railIn}] $xright $ytop
-    slicer_paint metal1 0 [expr {$yzero - $railIn}] $xright [expr {$yzero - $railOut}]
-    slicer_paint metal1 0 0 $xright [expr {$yzero + $vssIn}]
-    set yvdd [expr {($railIn + $railOut) / 2.0}]
-    set yvss [expr {($vssIn + $vssOut) / 2.0}]
-    slicer_tap nsub 0.3 [expr {$xright - 0.3}] [expr {$yzero + $yvdd}]
-    slicer_tap nsub 0.3 [expr {$xright - 0.3}] [expr {$yzero - $yvdd}]
-    slicer_tap psub 0.3 [expr {$xright - 0.3}] [expr {$yzero + $yvss}]
-    set ywell [expr {$yP - 4.4}]
-    slicer_paint nwell 0 [expr {$yzero + $ywell}] $xright $ytop
-    slicer_paint nwell 0 [expr {$yzero - $ywell}] $xright [expr {$yzero - $railOut}]
-    foreach {net x} $power {
-        if {$net eq "vdd"} {
-            set ys [list [expr {$yzero + $yvdd}] [expr {$yzero - $yvdd}]]
-        } else {
-            set ys [list $yzero [expr {$yzero + $yvss}]]
-        }
-        foreach y $ys {
-            slicer_via1 $x $y
-            slicer_via2 $x $y
-        }
-        slicer_paint metal3 [expr {$x - 0.17}] [lindex $ys 0] [expr {$x + 0.17}] [lindex $ys 1]
-    }
-
-    # vss shields on both sides of each input spine, so that inp and inn see
-    # the same neighbours and on1 does not couple into inn alone
-    set yshield [expr {$track(B1) + 0.17}]
-    foreach x [list [expr {$X(2) - 0.325}] [expr {$X(3) - 0.325}] [expr {$X(4) - 0.325}]] {
-        slicer_via1 $x $yzero
-        slicer_via2 $x $yzero
-        slicer_paint metal3 [expr {$x - 0.17}] [expr {$yzero - $yshield}] \
-            [expr {$x + 0.17}] [expr {$yzero + $yshield}]
-    }
-
-    # labels
+    # ports
     set ports [dict create]
-    foreach {net side} {inp 1 inn -1 trimp 1 trimn -1} {
-        set upper [expr {$side == 1 ? $net : [dict get $swap $net]}]
-        set y [expr {$yzero + $side * $track([dict get $rowof B $upper])}]
+    foreach {net y} $yin {
         dict set ports $net [list metal2 0 [expr {$y - 0.07}] 0.3 [expr {$y + 0.07}]]
     }
-    foreach {net channel side} {q B 1 qb B -1 qbufb A 1 qbuf A -1} {
-        set upper [expr {$side == 1 ? $net : [dict get $swap $net]}]
-        set y [expr {$yzero + $side * $track([dict get $rowof $channel $upper])}]
-        dict set ports $net [list metal2 [expr {$xright - 0.3}] [expr {$y - 0.07}] $xright [expr {$y + 0.07}]]
+    foreach {net y} [list q [expr {$Ya + 3.0}] qb [expr {$Ya - 3.0}] qbufb [expr {$Ya + 1.65}] qbuf [expr {$Ya - 1.65}]] {
+        dict set ports $net [list metal2 [expr {$xr - 0.3}] [expr {$y - 0.07}] $xr [expr {$y + 0.07}]]
     }
-    dict set ports clk [list metal2 [expr {$X(0) - 0.185}] 0 [expr {$X(0) + 0.185}] 0.31]
-    dict set ports vdd [list metal1 0 [expr {$yzero + $railIn}] $xright $ytop]
-    dict set ports vss [list metal1 0 0 $xright [expr {$yzero + $vssIn}]]
+    dict set ports clk [list metal2 [expr {$A - 2.275 - 0.185}] 0 [expr {$A - 2.275 + 0.185}] 0.31]
+    slicer_rect metal2 [expr {$A - 2.275 - 0.185}] 0 [expr {$A - 2.275 + 0.185}] 0.31
+    foreach {net y} $yin { slicer_rect metal2 0 [expr {$y - 0.07}] 0.3 [expr {$y + 0.07}] }
+    dict set ports vdd [list metal1 0 [expr {$Ya + 3.95}] $xr $ytop]
+    dict set ports vss [list metal1 0 0 $xr 0.5]
     set index 0
     foreach net {inp inn trimp trimn clk q qb qbuf qbufb vdd vss} {
         lassign [dict get $ports $net] layer x0 y0 x1 y1
@@ -711,7 +761,6 @@ proc draw_slicer {} {
     box values 0 0 0 0
     return $result
 }
-
 # summer rows of one half, from the axis outwards; the tap-1 wires reach the
 # steering row first, and the DAC rows are stacked last
 set spine_nets {t1s vdd ibias sp sn sa1 sb1 m1 vbs sgnb1 s2 m2 s3 m3 outp vss outn}

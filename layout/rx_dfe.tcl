@@ -506,7 +506,7 @@ proc draw_slicer {} {
         slicer_v1 [expr {$A - 5.9}] 2.88
         slicer_path metal2 0.14 [list [expr {$A - 5.9}] 2.88 [expr {$A - 5.9}] 0.25]
         slicer_v1 [expr {$A - 5.9}] 0.25
-        slicer_v1 [expr {$A - 6.2}] 3.75
+        slicer_v1 [expr {$A - 6.3}] 3.75
 
         # on2's gates at the axis: cross-coupled pair, precharge and equaliser
         slicer_rect metal1 [expr {$A - 0.955}] 2.955 [expr {$A - 0.665}] 5.3
@@ -549,27 +549,35 @@ proc draw_slicer {} {
     slicer_v1 [expr {$A - 0.825}] 4.05 v h
 
     # inputs and trims on met3 tracks from the left edge
+    # The input tracks swap heights at the axis (inn over to met4), so that
+    # inp sees the x1 half as inn sees the x2 half.
     set yin {inp 2.1 inn 3.1 trimp 1.35 trimn 0.7}
+    set xend [expr {$A + 9.505}]
     slicer_v1 [expr {$A - 0.475}] 2.1 v h
     slicer_v2 [expr {$A - 0.475}] 2.1
+    slicer_v1 [expr {$A + 0.475}] 2.1 v h
+    slicer_v2 [expr {$A + 0.475}] 2.1 v
     slicer_v1 [expr {$A + 9.145}] 3.1 v v
-    slicer_path metal2 0.14 [list [expr {$A + 9.145}] 3.1 [expr {$A + 9.145}] 2.1]
-    slicer_v2 [expr {$A + 9.145}] 2.1
+    slicer_v2 [expr {$A + 9.145}] 3.1
     slicer_v1 [expr {$A - 9.145}] 3.1 v v
     slicer_rect metal2 0.015 2.94 [expr {$A - 9.015}] 3.26
-    slicer_v1 [expr {$A + 0.475}] 2.1 v h
-    slicer_path metal2 0.14 [list [expr {$A + 0.475}] 2.1 [expr {$A + 0.475}] 3.1]
-    slicer_v2 [expr {$A + 0.475}] 3.1
+    slicer_rect metal3 0 1.95 [expr {$A - 0.05}] 2.25
+    slicer_path metal3 0.3 [list [expr {$A - 0.2}] 2.1 [expr {$A - 0.2}] 3.1 $xend 3.1]
+    slicer_rect metal3 0 2.95 [expr {$A - 1.0}] 3.25
+    slicer_v3 [expr {$A - 1.0}] 3.1
+    slicer_path metal4 0.3 [list [expr {$A - 1.0}] 3.1 [expr {$A + 0.5}] 3.1 [expr {$A + 0.5}] 2.1]
+    slicer_v3 [expr {$A + 0.5}] 2.1
+    slicer_rect metal3 [expr {$A + 0.25}] 1.95 $xend 2.25
     slicer_v1 [expr {$A - 7.525}] 2.1 v h
     slicer_path metal2 0.14 [list [expr {$A - 7.525}] 2.1 [expr {$A - 7.525}] 1.35]
     slicer_v2 [expr {$A - 7.525}] 1.35
     slicer_v1 [expr {$A + 7.525}] 2.1 v h
     slicer_path metal2 0.14 [list [expr {$A + 7.525}] 2.1 [expr {$A + 7.525}] 0.7]
     slicer_v2 [expr {$A + 7.525}] 0.7
-    foreach {net y} $yin x [list [expr {$A + 9.145}] [expr {$A + 0.475}] [expr {$A - 7.525}] [expr {$A + 7.525}]] {
+    foreach {net y} [lrange $yin 4 end] x [list [expr {$A - 7.525}] [expr {$A + 7.525}]] {
         slicer_rect metal3 0 [expr {$y - 0.15}] [expr {$x + 0.36}] [expr {$y + 0.15}]
-        slicer_v2 0.2 $y
     }
+    foreach {net y} $yin { slicer_v2 0.2 $y }
 
     # latch, by the q half's names
     set partner {XMsbn XMrbn XMsbp XMrbp XMsdn XMrdn XMsdp XMrdp XMqd XMbd
@@ -598,7 +606,7 @@ proc draw_slicer {} {
         slicer_dev [dict get $name XMkbu1] pfet 0.42 [expr {$K1 + 1.46}] $y2 R
 
         # set inverter: gate bar, output sb, rails
-        slicer_rect metal1 [expr {$P1 - 0.115}] [expr {$Ya + 0.855}] [expr {$P1 + 0.115}] [expr {$Ya + 2.81}]
+        slicer_rect metal1 [expr {$P1 - 0.115}] [expr {$Ya + 0.855}] [expr {$P1 + 0.115}] [expr {$Ya + 2.445}]
         slicer_rect metal1 [expr {$P1 + 0.32}] [expr {$Ya + 1.105}] [expr {$P1 + 1.275}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P1 + 0.275}] [expr {$Ya + 0}] [expr {$P1 + 3.275}] [expr {$Ya + 0.895}]
         slicer_rect metal1 [expr {$K1 + 0.9}] [expr {$Ya + 2.405}] [expr {$K1 + 1.05}] [expr {$Ya + 3.95}]
@@ -700,16 +708,27 @@ proc draw_slicer {} {
     # s from the StrongARM to the q half's inverter and the qb half's keeper,
     # r to the qb half's inverter and the q half's keeper; the two are routed
     # alike so that their wiring matches
-    set xs [expr {$A - 6.9}]
-    slicer_path metal2 0.14 [list [expr {$A - 6.2}] 3.75 $xs 3.75 $xs [expr {$Ya - 3.3}] $K1 [expr {$Ya - 3.3}]]
-    slicer_v1 $K1 [expr {$Ya - 3.3}] v v
-    slicer_path metal2 0.14 [list [expr {$P1 - 0.5}] [expr {$Ya - 3.3}] [expr {$P1 - 0.5}] [expr {$Ya + 1.65}] $P1 [expr {$Ya + 1.65}]]
+    set xsv [expr {$P1 - 0.55}]
+    set xrv [expr {$P1 - 1.75}]
+    slicer_path metal2 0.14 [list [expr {$A - 6.3}] 3.75 [expr {$A - 6.3}] 7.4]
+    slicer_v2 [expr {$A - 6.3}] 7.4
+    slicer_path metal3 0.34 [list [expr {$A - 6.3}] 7.4 $xsv 7.4]
+    slicer_v2 $xsv 7.4
+    slicer_path metal2 0.14 [list $xsv 7.4 $xsv [expr {$Ya + 1.65}] $P1 [expr {$Ya + 1.65}]]
     slicer_v1 $P1 [expr {$Ya + 1.65}] v v
-    set xs [expr {$A + 6.9}]
-    slicer_path metal2 0.14 [list [expr {$A + 6.2}] 3.75 $xs 3.75 $xs [expr {$Ya - 2.65}] $P1 [expr {$Ya - 2.65}]]
-    slicer_v1 $P1 [expr {$Ya - 2.65}] v v
-    slicer_path metal2 0.14 [list [expr {$K1 + 0.075}] [expr {$Ya - 2.65}] [expr {$K1 + 0.075}] [expr {$Ya + 3.3}] $K1 [expr {$Ya + 3.3}]]
+    slicer_path metal2 0.14 [list $xsv [expr {$Ya - 3.3}] $K1 [expr {$Ya - 3.3}]]
+    slicer_v1 $K1 [expr {$Ya - 3.3}] v v
+    slicer_v1 [expr {$A + 5.1}] 3.75
+    slicer_path metal2 0.14 [list [expr {$A + 5.1}] 3.75 [expr {$A + 5.1}] 8.1]
+    slicer_v2 [expr {$A + 5.1}] 8.1
+    slicer_path metal3 0.34 [list [expr {$A + 5.1}] 8.1 $xrv 8.1]
+    slicer_v2 $xrv 8.1
+    slicer_path metal2 0.14 [list $xrv 8.1 $xrv [expr {$Ya + 3.3}] $K1 [expr {$Ya + 3.3}]]
     slicer_v1 $K1 [expr {$Ya + 3.3}] v v
+    slicer_v2 $xrv [expr {$Ya - 1.65}]
+    slicer_path metal3 0.34 [list $xrv [expr {$Ya - 1.65}] [expr {$P1 - 0.1}] [expr {$Ya - 1.65}]]
+    slicer_v2 [expr {$P1 - 0.1}] [expr {$Ya - 1.65}]
+    slicer_v1 $P1 [expr {$Ya - 1.65}] v v
 
     # rails, taps, wells and the risers that join the inner rails to the ports
     set ytop [expr {$Ya + 4.45}]

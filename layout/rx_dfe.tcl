@@ -457,6 +457,10 @@ proc draw_slicer {} {
     load rx_dfe_slicer
     set ::slicer_defs [dict create]
 
+    # StrongARM axis, latch axis, and the latch's gate columns (P1 to P4 and
+    # K1). A pfet's gate contact sits 0.32 um beyond its diffusion and an
+    # nfet's 0.275 um, so the latch's pfets start 0.045 um further right to
+    # share a gate bar with the nfet below.
     set A 9.7
     set Ya 12.2
     set P1 [expr {$A + 0.3}]
@@ -550,34 +554,38 @@ proc draw_slicer {} {
 
     # inputs and trims on met3 tracks from the left edge
     # The input tracks swap heights at the axis (inn over to met4), so that
-    # inp sees the x1 half as inn sees the x2 half.
-    set yin {inp 2.1 inn 3.1 trimp 1.35 trimn 0.7}
+    # inp sees the x1 half as inn sees the x2 half, and a vss track between
+    # them keeps their coupling, which counts twice in the summer's load, low.
+    set yin {inp 1.95 inn 3.25 trimp 1.25 trimn 0.6}
     set xend [expr {$A + 9.505}]
-    slicer_v1 [expr {$A - 0.475}] 2.1 v h
-    slicer_v2 [expr {$A - 0.475}] 2.1
-    slicer_v1 [expr {$A + 0.475}] 2.1 v h
-    slicer_v2 [expr {$A + 0.475}] 2.1 v
-    slicer_v1 [expr {$A + 9.145}] 3.1 v v
-    slicer_v2 [expr {$A + 9.145}] 3.1
+    foreach {x y0 y1 dir} [list [expr {$A - 0.475}] 2.1 1.95 h [expr {$A + 0.475}] 2.1 1.95 v \
+                               [expr {$A + 9.145}] 3.1 3.25 h [expr {$A - 7.525}] 2.1 1.25 h \
+                               [expr {$A + 7.525}] 2.1 0.6 h] {
+        slicer_v1 $x $y0 v h
+        slicer_path metal2 0.14 [list $x $y0 $x $y1]
+        slicer_v2 $x $y1 $dir
+    }
     slicer_v1 [expr {$A - 9.145}] 3.1 v v
     slicer_rect metal2 0.015 2.94 [expr {$A - 9.015}] 3.26
-    slicer_rect metal3 0 1.95 [expr {$A - 0.05}] 2.25
-    slicer_path metal3 0.3 [list [expr {$A - 0.2}] 2.1 [expr {$A - 0.2}] 3.1 $xend 3.1]
-    slicer_rect metal3 0 2.95 [expr {$A - 1.0}] 3.25
-    slicer_v3 [expr {$A - 1.0}] 3.1
-    slicer_path metal4 0.3 [list [expr {$A - 1.0}] 3.1 [expr {$A + 0.5}] 3.1 [expr {$A + 0.5}] 2.1]
-    slicer_v3 [expr {$A + 0.5}] 2.1
-    slicer_rect metal3 [expr {$A + 0.25}] 1.95 $xend 2.25
-    slicer_v1 [expr {$A - 7.525}] 2.1 v h
-    slicer_path metal2 0.14 [list [expr {$A - 7.525}] 2.1 [expr {$A - 7.525}] 1.35]
-    slicer_v2 [expr {$A - 7.525}] 1.35
-    slicer_v1 [expr {$A + 7.525}] 2.1 v h
-    slicer_path metal2 0.14 [list [expr {$A + 7.525}] 2.1 [expr {$A + 7.525}] 0.7]
-    slicer_v2 [expr {$A + 7.525}] 0.7
+    slicer_rect metal3 0 1.8 [expr {$A - 0.05}] 2.1
+    slicer_path metal3 0.3 [list [expr {$A - 0.2}] 1.95 [expr {$A - 0.2}] 3.25 $xend 3.25]
+    slicer_rect metal3 0 3.1 [expr {$A - 1.0}] 3.4
+    slicer_v3 [expr {$A - 1.0}] 3.25
+    slicer_path metal4 0.3 [list [expr {$A - 1.0}] 3.25 [expr {$A + 0.5}] 3.25 [expr {$A + 0.5}] 1.95]
+    slicer_v3 [expr {$A + 0.5}] 1.95
+    slicer_rect metal3 [expr {$A + 0.25}] 1.8 $xend 2.1
     foreach {net y} [lrange $yin 4 end] x [list [expr {$A - 7.525}] [expr {$A + 7.525}]] {
         slicer_rect metal3 0 [expr {$y - 0.15}] [expr {$x + 0.36}] [expr {$y + 0.15}]
     }
     foreach {net y} $yin { slicer_v2 0.2 $y }
+
+    # vss track between the inputs, tied to the set and reset inverters' vss
+    slicer_rect metal3 0 2.45 [expr {$A - 1.55}] 2.75
+    slicer_rect metal3 [expr {$A + 1.55}] 2.45 $xend 2.75
+    foreach x [list [expr {$A - 5.9}] [expr {$A + 5.9}]] {
+        slicer_v2 $x 2.6
+        slicer_rect metal2 [expr {$x - 0.185}] 2.46 [expr {$x + 0.185}] 3.01
+    }
 
     # latch, by the q half's names
     set partner {XMsbn XMrbn XMsbp XMrbp XMsdn XMrdn XMsdp XMrdp XMqd XMbd
@@ -706,8 +714,8 @@ proc draw_slicer {} {
     slicer_v1 $xa [expr {$Ya - 3.08}]
 
     # s from the StrongARM to the q half's inverter and the qb half's keeper,
-    # r to the qb half's inverter and the q half's keeper; the two are routed
-    # alike so that their wiring matches
+    # r to the qb half's inverter and the q half's keeper. Both rise left of
+    # the gate bars, away from sb and rb, and r crosses s on met3.
     set xsv [expr {$P1 - 0.55}]
     set xrv [expr {$P1 - 1.75}]
     slicer_path metal2 0.14 [list [expr {$A - 6.3}] 3.75 [expr {$A - 6.3}] 7.4]

@@ -28,7 +28,7 @@ In the core's tap-1 loop the slicer decides both ways at 10 mV with no decision 
 | ss_cold, 8923148 | 483.9 | 451.7 | 941.2 | 8, 8, 0 | 352 |
 | ss_hot, 8923148 | 496.7 | 473.4 | 930.7 | 8, 8, 0 | 339 |
 
-Cause. Two things keep the loop long. The slicer still takes about 490 ps at the slow corners, which leaves about 55 ps of the 545 ps for the summer. And the extracted summer does not settle before the odd half samples it: at that edge, 622 ps after the clock, the odd summer's output is still 38 to 61 mV (5 to 8 LSB) from its final value, so the bench's search for the last LSB crossing runs on to the end of the cycle. The summer's outputs carry 52 to 62 fF and its tap-1 steering sources 126 to 143 fF of wiring (`doc/layout.md`), which this attempt did not touch.
+Cause. Two things keep the loop long. The slicer still takes about 490 ps at the slow corners, which leaves about 55 ps of the 545 ps for the summer. And the extracted summer does not settle before the odd half samples it: at that edge, 623 ps after the clock, the odd summer's output is still 38 to 61 mV (5 to 8 LSB) from its final value, so the bench's search for the last LSB crossing runs on to the end of the cycle. The summer's outputs carry 52 to 62 fF and its tap-1 steering sources 126 to 143 fF of wiring (`doc/layout.md`), which this attempt did not touch.
 
 Most of the slicer's remaining wiring is now the kit generator's own contact strips. Each device's source and drain are strips of li under met1 along its whole width, 0.44 µm apart, so the two terminals of a device couple to each other over its width. The largest terms are of that kind: `tail` to `x1` 1.04 fF (input and trim devices), `on1` to `vdd` 1.45 fF (cross-coupled pfet and precharge), `s` to `vdd` 1.65 fF, and `q` to `vdd` 3.69 fF inside the cell (the two 4 µm pull-up devices with the vdd strip between them). `on1` to `on2` is 1.08 fF, mostly the equaliser's strips and the cross-coupled gate bars at the axis. The next step is devices whose strips keep only li, with met1 only where a via lands, and shared diffusion where the schematic's `nf` allows it.
 

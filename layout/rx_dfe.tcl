@@ -69,7 +69,8 @@ proc move_device {name dy} {
 # Row cell. Each device is {name kind w l nf d g s} with w the total width
 # (kind nfet, lvt or pfet), or {name res w l a b} for a high-resistance poly
 # resistor with terminal a up and b down. Returns a dict with the cell's
-# bounds and the right-hand pins.
+# bounds, the right-hand pins and every track. A track in fixed keeps the
+# tracks either side of it empty along its span.
 proc draw_row {cell devices spines pins {fixed {}}} {
     cellname create $cell
     load $cell
@@ -223,8 +224,10 @@ proc draw_row {cell devices spines pins {fixed {}}} {
             if {[lindex $key 0] ne $side} continue
             if {[dict exists $fixed $key]} {
                 set t [dict get $fixed $key]
-                while {[llength $ends] <= $t} { lappend ends -1e9 }
-                lset ends $t [lindex $span 1]
+                while {[llength $ends] <= $t + 1} { lappend ends -1e9 }
+                foreach n [list [expr {$t - 1}] $t [expr {$t + 1}]] {
+                    if {$n >= 0} { lset ends $n [expr {max([lindex $ends $n], [lindex $span 1])}] }
+                }
                 dict set track $key $t
             } else {
                 lappend keys [list $key [lindex $span 0]]
@@ -258,10 +261,12 @@ proc draw_row {cell devices spines pins {fixed {}}} {
     # tracks
     set pin_at [dict create]
     set spine_at [dict create]
+    set track_at [dict create]
     dict for {key t} $track {
         lassign $key side net
         lassign [dict get $spans $key] lo hi
         set ty [track_y $side $t]
+        dict set track_at $key [list $lo $hi $ty]
         rect m1 [expr {$lo - 0.18}] [expr {$ty - 0.13}] [expr {$hi + 0.18}] [expr {$ty + 0.13}]
         if {[dict exists $spines $net]} {
             stack13 [dict get $spines $net] $ty
@@ -301,7 +306,7 @@ proc draw_row {cell devices spines pins {fixed {}}} {
     set top [expr {max([track_y up [expr {$count(up) - 1}]] + 0.35, $ring_top + 1.0)}]
     set bottom [expr {min([track_y down [expr {$count(down) - 1}]] - 0.35, $ring_bottom - 1.0)}]
     save $cell
-    return [dict create bottom $bottom top $top right $right pins $pin_at spines $spine_at]
+    return [dict create bottom $bottom top $top right $right pins $pin_at spines $spine_at tracks $track_at]
 }
 
 # Data slicer: rx_slicer as the cell rx_dfe_slicer, placed once in each half
@@ -714,11 +719,13 @@ proc draw_slicer {} {
 
 # summer rows of one half, from the axis outwards; the tap-1 wires reach the
 # steering row first, and the DAC rows are stacked last
-set spine_nets {t1s vdd ibias sp sn sa1 sb1 m1 vbs sgnb1 s2 m2 s3 m3 outp vss outn}
+# The spines of the outputs and of the tap-1 steering sources stand next to the
+# devices, each with empty slots (-) beside it to keep the met3 coupling low.
+set spine_nets {t1s vdd ibias sp sn vbs sgnb1 s2 m2 s3 m3 - - sa1 - - sb1 - - m1 - outp - vss - outn}
 set spines [dict create]
 set k 0
 foreach net $spine_nets {
-    dict set spines $net [expr {0.6 + 0.7 * $k}]
+    if {$net ne "-"} { dict set spines $net [expr {0.6 + 0.7 * $k}] }
     incr k
 }
 
@@ -726,20 +733,20 @@ proc summer_rows {spines} {
     set rows {}
 
     # Complementary nets keep a track between them, because their coupling
-    # counts twice in the differential load.
-    set apart {{up outp} 0 {up outn} 2 {down dp} 0 {down dn} 2}
+    # counts twice in the differential load. The outputs have vss between
+    # them where the row has it on that side, and empty tracks outside.
+    set apart {{up outp} 0 {up vss} 1 {up outn} 2 {down dp} 0 {down dn} 2}
 
-    # tap 1: steering quad, split pair and sign inverter
+    # tap 1: split pair, then the steering quad at the right end, where the
+    # tap-1 wires come in
     lappend rows [list rx_dfe_tap1 [draw_row rx_dfe_tap1 {
+        {mp nfet 4 2 1 outp vdd m1}
+        {mn nfet 4 2 1 outn vdd m1}
         {ap lvt 4 0.15 2 outp dp sa1}
         {an lvt 4 0.15 2 outn dn sa1}
         {bp lvt 4 0.15 2 outn dp sb1}
         {bn lvt 4 0.15 2 outp dn sb1}
-        {mp nfet 4 2 1 outp vdd m1}
-        {mn nfet 4 2 1 outn vdd m1}
-        {inn nfet 0.42 0.15 1 sgnb1 t1s vss}
-        {inp pfet 0.84 0.15 1 sgnb1 t1s vdd}
-    } $spines {dp dn} $apart]]
+    } $spines {dp dn} [concat $apart {{up sa1} 4 {up sb1} 6}]]]
 
     # main pair and degeneration
     lappend rows [list rx_dfe_pair [draw_row rx_dfe_pair {
@@ -781,22 +788,25 @@ proc summer_rows {spines} {
         {bias nfet 3 1 3 ibias ibias vss}
     } $spines {}]]
 
-    # tap-1 source bias: a stacked diode of the unit sources' shape
+    # tap-1 source bias, a stacked diode of the unit sources' shape, and the sign inverter
     lappend rows [list rx_dfe_tap1bias [draw_row rx_dfe_tap1bias {
         {rn nfet 4.36 1 4 rg ibias vss}
         {rd1 nfet 8.64 1 4 vbs vbs rds}
         {rd2 nfet 8.64 1 4 rds vbs vss}
         {rp1 pfet 8 1 2 rg rg vdd}
         {rp2 pfet 8 1 2 vbs rg vdd}
+        {inn nfet 0.42 0.15 1 sgnb1 t1s vss}
+        {inp pfet 0.84 0.15 1 sgnb1 t1s vdd}
     } $spines {}]]
 
-    # tap-1 unit cell, which decodes the sign itself
+    # tap-1 unit cell, which decodes the sign itself; its switches sit next
+    # to the spines, so that sa1, sb1 and m1 stay short
     set dac1 [draw_row rx_dfe_dac1 {
-        {src nfet 2.16 1 1 x vbs xs}
-        {src2 nfet 2.16 1 1 xs vbs vss}
         {a nfet 0.42 0.15 1 sa1 ea x}
         {b nfet 0.42 0.15 1 sb1 eb x}
         {off nfet 0.42 0.15 1 m1 cb x}
+        {src nfet 2.16 1 1 x vbs xs}
+        {src2 nfet 2.16 1 1 xs vbs vss}
         {inn nfet 0.42 0.15 1 cb c vss}
         {an1 nfet 0.42 0.15 1 ea cb vss}
         {an2 nfet 0.42 0.15 1 ea t1s vss}
@@ -807,7 +817,7 @@ proc summer_rows {spines} {
         {ap2 pfet 0.84 0.15 1 ea t1s pa}
         {bp1 pfet 0.84 0.15 1 pb cb vdd}
         {bp2 pfet 0.84 0.15 1 eb sgnb1 pb}
-    } $spines {c}]
+    } $spines {c} {{up sa1} 0 {up sb1} 2 {up m1} 4}]
     for {set k 0} {$k < 15} {incr k} { lappend rows [list rx_dfe_dac1 $dac1 [list c t1c$k]] }
 
     # tap-2 and tap-3 unit cells side by side
@@ -990,8 +1000,9 @@ proc draw_top {half spines gap} {
         }
 
         # tap-1 wires: each slicer's latch outputs to the other half's steering quad
-        set x [expr {max([dict get $pins slicer_right], [dict get $pins right_rx_dfe_tap1]) + 1.5}]
-        foreach {from to sign} {q dp 1 qb dn 1 q dp -1 qb dn -1} {
+        # complementary wires are a wire apart
+        set x [expr {max([dict get $pins slicer_right] + 0.9, [dict get $pins right_rx_dfe_tap1] + 0.5)}]
+        foreach {from to sign} {q dp 1 q dp -1 qb dn 1 qb dn -1} {
             lassign [dict get $pins slicer_$from] layer x1 y1 x2 y2
             set qy [expr {-$sign * (($y1 + $y2) / 2.0 + $gap)}]
             lassign [dict get $pins $to] px py

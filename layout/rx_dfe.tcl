@@ -1000,9 +1000,13 @@ proc draw_top {half spines gap} {
         }
 
         # tap-1 wires: each slicer's latch outputs to the other half's steering quad
-        # complementary wires are a wire apart
+        # Two pairs with a wide gap between them, each pairing a wire of one
+        # half with a wire of the other half that runs beside it for the same
+        # length, so that no wire runs beside its complement and the
+        # complements see alike neighbours.
         set x [expr {max([dict get $pins slicer_right] + 0.9, [dict get $pins right_rx_dfe_tap1] + 0.5)}]
-        foreach {from to sign} {q dp 1 q dp -1 qb dn 1 qb dn -1} {
+        foreach {from to sign} {q dp -1 qb dn 1 q dp 1 qb dn -1} {
+            if {$from eq "q" && $sign == 1} { set x [expr {$x + 1.6}] }
             lassign [dict get $pins slicer_$from] layer x1 y1 x2 y2
             set qy [expr {-$sign * (($y1 + $y2) / 2.0 + $gap)}]
             lassign [dict get $pins $to] px py

@@ -76,11 +76,11 @@ proc draw_row {cell devices spines pins {fixed {}}} {
     load $cell
     select top cell
 
-    # expand short multi-finger devices into single fingers
+    # expand short devices of more than two fingers into single fingers
     set list {}
     foreach dev $devices {
         lassign $dev name kind w l nf
-        if {$kind ne "res" && $nf > 1 && $l < 0.26} {
+        if {$kind ne "res" && $nf > 2 && $l < 0.26} {
             for {set k 0} {$k < $nf} {incr k} {
                 lset dev 0 ${name}_$k
                 lset dev 2 [expr {$w / double($nf)}]
@@ -178,12 +178,27 @@ proc draw_row {cell devices spines pins {fixed {}}} {
                 set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
                 lappend terms [list [expr {$k % 2 == 0 ? $d : $s}] up $sx 0.04 strip]
             }
+            # The generator gives a short two-finger device its first gate
+            # contact below and its second above. The upper one is brought on
+            # met1 over the ring's right side to a gate stub below the ring.
+            # Gate stubs sit on the 10 nm grid: a via centred on a 5 nm
+            # point is cut 5 nm narrow and the GDS gets no via in it.
+            set split [expr {$nf == 2 && $l < 0.26}]
+            set gate_edge [expr {round($rx2 * 100.0) / 100.0}]
             for {set k 0} {$k < $nf} {incr k} {
-                set gx [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}]
-                lappend terms [list $g down $gx [expr {-$wf / 2.0 - $lift}] gate]
+                set gx [expr {round(($cx + ($k + 0.5 - $nf / 2.0) * $pitch) * 100.0) / 100.0}]
+                set gy_up [expr {$wf / 2.0 + $lift}]
+                set gy_down [expr {-$wf / 2.0 - $lift}]
+                if {$split && $k == 1} {
+                    rect m1 [expr {$gx - 0.2}] [expr {$gy_up - 0.115}] [expr {$gate_edge + 0.1}] [expr {$gy_up + 0.115}]
+                    rect m1 [expr {$gate_edge - 0.1}] [expr {$gy_down - 0.13}] [expr {$gate_edge + 0.1}] [expr {$gy_up + 0.115}]
+                    lappend terms [list $g down $gate_edge $gy_down gate]
+                    continue
+                }
+                lappend terms [list $g down $gx $gy_down gate]
 
                 # the unused top contact of a short gate is under met1's minimum area
-                if {$l < 0.26} { centred m1 $gx [expr {$wf / 2.0 + $lift}] 0.40 0.23 }
+                if {$l < 0.26 && !$split} { centred m1 $gx $gy_up 0.40 0.23 }
             }
         }
         set previous $well
@@ -818,16 +833,16 @@ proc summer_rows {spines} {
     lappend rows [list rx_dfe_tap1 [draw_row rx_dfe_tap1 {
         {mp nfet 4 2 1 outp vdd m1}
         {mn nfet 4 2 1 outn vdd m1}
-        {ap lvt 4 0.15 2 outp dp sa1}
-        {an lvt 4 0.15 2 outn dn sa1}
-        {bp lvt 4 0.15 2 outn dp sb1}
-        {bn lvt 4 0.15 2 outp dn sb1}
+        {ap lvt 4 0.15 2 sa1 dp outp}
+        {an lvt 4 0.15 2 sa1 dn outn}
+        {bp lvt 4 0.15 2 sb1 dp outn}
+        {bn lvt 4 0.15 2 sb1 dn outp}
     } $spines {dp dn} [concat $apart {{up sa1} 4 {up sb1} 6}]]]
 
     # main pair and degeneration
     lappend rows [list rx_dfe_pair [draw_row rx_dfe_pair {
-        {m1 lvt 8 0.15 2 outn inp sp}
-        {m2 lvt 8 0.15 2 outp inn sn}
+        {m1 lvt 8 0.15 2 sp inp outn}
+        {m2 lvt 8 0.15 2 sn inn outp}
         {rs res 1.41 2.2 sp sn}
     } $spines {inp inn} $apart] {inp vgap inn vgan}]
 
@@ -840,10 +855,10 @@ proc summer_rows {spines} {
     # taps 2 and 3: steering quads and split pairs next to the spines, then sign select
     foreach tap {2 3} {
         lappend rows [list rx_dfe_tap$tap [draw_row rx_dfe_tap$tap [string map [list @ $tap] {
-            {ap lvt 1.5 0.15 2 outp dp@ sa@}
-            {an lvt 1.5 0.15 2 outn dn@ sa@}
-            {bp lvt 1.5 0.15 2 outn dp@ sb@}
-            {bn lvt 1.5 0.15 2 outp dn@ sb@}
+            {ap lvt 1.5 0.15 2 sa@ dp@ outp}
+            {an lvt 1.5 0.15 2 sa@ dn@ outn}
+            {bp lvt 1.5 0.15 2 sb@ dp@ outn}
+            {bn lvt 1.5 0.15 2 sb@ dn@ outp}
             {mp nfet 1 0.5 1 outp vdd m@}
             {mn nfet 1 0.5 1 outn vdd m@}
             {sa nfet 4 0.15 1 sa@ sgnb@ s@}

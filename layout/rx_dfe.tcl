@@ -66,6 +66,38 @@ proc move_device {name dy} {
     select clear
 }
 
+# one generator device without a ring, its left edge at x and centred on
+# y = 0; returns its left edge, half height and right edge
+proc place_bare {name type params x} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$params
+    select cell $name
+    lassign [box values] llx lly urx ury
+    set dx [expr {[snapped $x] - $llx * 0.005}]
+    set dy [expr {-($lly + $ury) * 0.0025}]
+    if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] }
+    if {$dy >= 0} { move n [um $dy] } else { move s [um [expr {-$dy}]] }
+    select clear
+    set x [snapped $x]
+    return [list $x [expr {($ury - $lly) * 0.0025}] [expr {$x + ($urx - $llx) * 0.005}]]
+}
+
+# substrate ring of the kit's generator round several devices, on its centreline box
+proc shared_ring {x1 y1 x2 y2} {
+    set params [dict merge $sky130::ruleset {
+        plus_diff_type psd plus_contact_type psc sub_type psub
+        full_metal 0 diff_tap_space 0.13
+    }]
+    box values [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]] \
+        [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]
+    tech unlock *
+    sky130::guard_ring [snapped [expr {$x2 - $x1}]] [snapped [expr {$y2 - $y1}]] $params
+    tech revert
+
+    # the ring procedure marks the row cell with a fixed bounding box of its own
+    property FIXED_BBOX ""
+}
+
 # Row cell. Each device is {name kind w l nf d g s} with w the total width
 # (kind nfet, lvt or pfet), or {name res w l a b} for a high-resistance poly
 # resistor with terminal a up and b down. Returns a dict with the cell's
@@ -76,19 +108,34 @@ proc draw_row {cell devices spines pins {fixed {}}} {
     load $cell
     select top cell
 
-    # expand short devices of more than two fingers into single fingers
+    # expand short devices of more than two fingers into single fingers;
+    # a group {ring dev dev ...} shares one guard ring
     set list {}
-    foreach dev $devices {
-        lassign $dev name kind w l nf
-        if {$kind ne "res" && $nf > 2 && $l < 0.26} {
-            for {set k 0} {$k < $nf} {incr k} {
-                lset dev 0 ${name}_$k
-                lset dev 2 [expr {$w / double($nf)}]
-                lset dev 4 1
-                lappend list $dev
-            }
+    set members {}
+    foreach entry $devices {
+        if {[lindex $entry 0] eq "ring"} {
+            set group [lrange $entry 1 end]
+            set roles [lrepeat [llength $group] inner]
+            lset roles 0 first
+            lset roles end [expr {[llength $group] == 1 ? "solo" : "last"}]
         } else {
-            lappend list $dev
+            set group [list $entry]
+            set roles {solo}
+        }
+        foreach dev $group role $roles {
+            lassign $dev name kind w l nf
+            if {$kind ne "res" && $nf > 2 && $l < 0.26} {
+                for {set k 0} {$k < $nf} {incr k} {
+                    lset dev 0 ${name}_$k
+                    lset dev 2 [expr {$w / double($nf)}]
+                    lset dev 4 1
+                    lappend list $dev
+                    lappend members solo
+                }
+            } else {
+                lappend list $dev
+                lappend members $role
+            }
         }
     }
 
@@ -129,12 +176,12 @@ proc draw_row {cell devices spines pins {fixed {}}} {
     set ring_top -1e9
     set ring_bottom 1e9
     set index 0
-    foreach dev $list {
+    foreach dev $list member $members {
         set name d$index
         incr index
         set kind [lindex $dev 1]
         set well [expr {$kind eq "pfet" ? "p" : "n"}]
-        if {$previous ne ""} {
+        if {$previous ne "" && $member in {solo first}} {
             set x [expr {$x + ($previous eq $well ? 0.6 : 1.0)}]
         }
         if {$kind eq "res"} {
@@ -147,25 +194,53 @@ proc draw_row {cell devices spines pins {fixed {}}} {
             set wf [expr {$w / double($nf)}]
             set params [list w [snapped $wf] l $l nf $nf guard 1 full_metal 0]
         }
-        lassign [place_device $name $type $params $x 0] rx1 ry1 rx2 ry2
-        set dy [expr {-($ry1 + $ry2) / 2.0}]
-        move_device $name $dy
-        set ry1 [expr {$ry1 + $dy}]
-        set ry2 [expr {$ry2 + $dy}]
-        set cx [expr {($rx1 + $rx2) / 2.0}]
-        if {$ry2 > $ring_top} { set ring_top $ry2 }
-        if {$ry1 < $ring_bottom} { set ring_bottom $ry1 }
+        set split [expr {$kind ne "res" && $nf == 2 && $l < 0.26}]
 
-        # nwell between neighbouring pfets
-        if {$previous eq "p" && $well eq "p"} {
-            set top [expr {min($ry2, $last_top) + 0.265}]
-            set bottom [expr {max($ry1, $last_bottom) - 0.265}]
-            rect nwell [expr {$last_x2 - 0.1}] $bottom [expr {$rx1 + 0.1}] $top
+        if {$member eq "solo"} {
+            lassign [place_device $name $type $params $x 0] rx1 ry1 rx2 ry2
+            set dy [expr {-($ry1 + $ry2) / 2.0}]
+            move_device $name $dy
+            set ry1 [expr {$ry1 + $dy}]
+            set ry2 [expr {$ry2 + $dy}]
+            set cx [expr {($rx1 + $rx2) / 2.0}]
+            set gate_edge [expr {round($rx2 * 100.0) / 100.0}]
+        } else {
+            # A device of a shared ring is drawn bare and the ring is drawn
+            # round the group after its last device.
+            if {$member eq "first"} {
+                set group_left $x
+                set group_half 0.0
+                set x [expr {$x + 0.45}]
+            }
+            lassign [place_bare $name $type [lreplace $params 7 7 0] $x] bx1 half bx2
+            set cx [expr {($bx1 + $bx2) / 2.0}]
+            set group_half [expr {max($group_half, $half)}]
+            set gate_edge [expr {round(($bx2 + 0.3) * 100.0) / 100.0}]
+            set x [expr {$bx2 + ($split ? 0.6 : 0.35)}]
+            if {$member ne "last"} { set rx2 $x }
         }
+        if {$member eq "last"} {
+            set rx1 $group_left
+            set rx2 [expr {$bx2 + 0.45}]
+            set ry2 [expr {$group_half + 0.45}]
+            set ry1 [expr {-$ry2}]
+            shared_ring $rx1 $ry1 $rx2 $ry2
+        }
+        if {$member in {solo last}} {
+            if {$ry2 > $ring_top} { set ring_top $ry2 }
+            if {$ry1 < $ring_bottom} { set ring_bottom $ry1 }
 
-        # ring tie on the ring's left side
-        set tie [expr {$kind eq "pfet" ? "vdd" : "vss"}]
-        lappend terms [list $tie up $rx1 [expr {$ry2 - 0.5}] ring]
+            # nwell between neighbouring pfets
+            if {$previous eq "p" && $well eq "p"} {
+                set top [expr {min($ry2, $last_top) + 0.265}]
+                set bottom [expr {max($ry1, $last_bottom) - 0.265}]
+                rect nwell [expr {$last_x2 - 0.1}] $bottom [expr {$rx1 + 0.1}] $top
+            }
+
+            # ring tie on the ring's left side
+            set tie [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+            lappend terms [list $tie up $rx1 [expr {$ry2 - 0.5}] ring]
+        }
 
         if {$kind eq "res"} {
             set head [expr {$l / 2.0 + 0.9975}]
@@ -178,13 +253,12 @@ proc draw_row {cell devices spines pins {fixed {}}} {
                 set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
                 lappend terms [list [expr {$k % 2 == 0 ? $d : $s}] up $sx 0.04 strip]
             }
+
             # The generator gives a short two-finger device its first gate
             # contact below and its second above. The upper one is brought on
-            # met1 over the ring's right side to a gate stub below the ring.
+            # met1 past the device's right side to a gate stub below it.
             # Gate stubs sit on the 10 nm grid: a via centred on a 5 nm
             # point is cut 5 nm narrow and the GDS gets no via in it.
-            set split [expr {$nf == 2 && $l < 0.26}]
-            set gate_edge [expr {round($rx2 * 100.0) / 100.0}]
             for {set k 0} {$k < $nf} {incr k} {
                 set gx [expr {round(($cx + ($k + 0.5 - $nf / 2.0) * $pitch) * 100.0) / 100.0}]
                 set gy_up [expr {$wf / 2.0 + $lift}]
@@ -201,11 +275,13 @@ proc draw_row {cell devices spines pins {fixed {}}} {
                 if {$l < 0.26 && !$split} { centred m1 $gx $gy_up 0.40 0.23 }
             }
         }
-        set previous $well
-        set last_x2 $rx2
-        set last_top $ry2
-        set last_bottom $ry1
-        set x $rx2
+        if {$member in {solo last}} {
+            set previous $well
+            set last_x2 $rx2
+            set last_top $ry2
+            set last_bottom $ry1
+            set x $rx2
+        }
     }
     set right [expr {$x + 1.0}]
 
@@ -833,16 +909,18 @@ proc summer_rows {spines} {
     lappend rows [list rx_dfe_tap1 [draw_row rx_dfe_tap1 {
         {mp nfet 4 2 1 outp vdd m1}
         {mn nfet 4 2 1 outn vdd m1}
-        {ap lvt 4 0.15 2 sa1 dp outp}
-        {an lvt 4 0.15 2 sa1 dn outn}
-        {bp lvt 4 0.15 2 sb1 dp outn}
-        {bn lvt 4 0.15 2 sb1 dn outp}
+        {ring
+            {ap lvt 4 0.15 2 sa1 dp outp}
+            {an lvt 4 0.15 2 sa1 dn outn}
+            {bp lvt 4 0.15 2 sb1 dp outn}
+            {bn lvt 4 0.15 2 sb1 dn outp}}
     } $spines {dp dn} [concat $apart {{up sa1} 4 {up sb1} 6}]]]
 
     # main pair and degeneration
     lappend rows [list rx_dfe_pair [draw_row rx_dfe_pair {
-        {m1 lvt 8 0.15 2 sp inp outn}
-        {m2 lvt 8 0.15 2 sn inn outp}
+        {ring
+            {m1 lvt 8 0.15 2 sp inp outn}
+            {m2 lvt 8 0.15 2 sn inn outp}}
         {rs res 1.41 2.2 sp sn}
     } $spines {inp inn} $apart] {inp vgap inn vgan}]
 
@@ -855,12 +933,13 @@ proc summer_rows {spines} {
     # taps 2 and 3: steering quads and split pairs next to the spines, then sign select
     foreach tap {2 3} {
         lappend rows [list rx_dfe_tap$tap [draw_row rx_dfe_tap$tap [string map [list @ $tap] {
-            {ap lvt 1.5 0.15 2 sa@ dp@ outp}
-            {an lvt 1.5 0.15 2 sa@ dn@ outn}
-            {bp lvt 1.5 0.15 2 sb@ dp@ outn}
-            {bn lvt 1.5 0.15 2 sb@ dn@ outp}
-            {mp nfet 1 0.5 1 outp vdd m@}
-            {mn nfet 1 0.5 1 outn vdd m@}
+            {ring
+                {ap lvt 1.5 0.15 2 sa@ dp@ outp}
+                {an lvt 1.5 0.15 2 sa@ dn@ outn}
+                {bp lvt 1.5 0.15 2 sb@ dp@ outn}
+                {bn lvt 1.5 0.15 2 sb@ dn@ outp}
+                {mp nfet 1 0.5 1 outp vdd m@}
+                {mn nfet 1 0.5 1 outn vdd m@}}
             {sa nfet 4 0.15 1 sa@ sgnb@ s@}
             {sb nfet 4 0.15 1 sb@ t@s s@}
             {inn nfet 0.42 0.15 1 sgnb@ t@s vss}

@@ -249,9 +249,12 @@ proc draw_row {cell devices spines pins {fixed {}}} {
         } else {
             set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
             set lift [expr {$kind eq "pfet" ? 0.32 : 0.275}]
+            # strip vias at the top of the strips, so that the stubs of
+            # neighbouring strips run side by side only above the device
+            set sy [expr {max(0.04, $wf / 2.0 - 0.18)}]
             for {set k 0} {$k <= $nf} {incr k} {
                 set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-                lappend terms [list [expr {$k % 2 == 0 ? $d : $s}] up $sx 0.04 strip]
+                lappend terms [list [expr {$k % 2 == 0 ? $d : $s}] up $sx $sy strip]
             }
 
             # The generator gives a short two-finger device its first gate

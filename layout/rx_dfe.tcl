@@ -389,10 +389,12 @@ proc draw_row {cell devices spines pins {fixed {}}} {
             gate { via1_at $tx $ty h v }
         }
         via1_at $tx $yt h v
+
+        # minimum-width stubs between the via pads keep neighbouring stubs apart
         if {$side eq "up"} {
-            rect m2 [expr {$tx - 0.13}] [expr {$ty - 0.18}] [expr {$tx + 0.13}] [expr {$yt + 0.18}]
+            rect m2 [expr {$tx - 0.07}] [expr {$ty - 0.18}] [expr {$tx + 0.07}] [expr {$yt + 0.18}]
         } else {
-            rect m2 [expr {$tx - 0.13}] [expr {$yt - 0.18}] [expr {$tx + 0.13}] [expr {$ty + 0.18}]
+            rect m2 [expr {$tx - 0.07}] [expr {$yt - 0.18}] [expr {$tx + 0.07}] [expr {$ty + 0.18}]
         }
     }
 

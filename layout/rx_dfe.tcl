@@ -1,11 +1,13 @@
 # Nipe DFE core rx_dfe, drawn from the kit's device generators
 # Run by make layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/rx_dfe.tcl <gds out>
 
-# Every device sits in its own guard ring with the ring kept on li, so that
-# met1 tracks may cross it. A cell is one row of devices: sources and drains
-# go up on met2 to met1 tracks above the row, gates go down to tracks below it,
-# a net found in both channels is joined by a met2 jumper at the row's left, and
-# nets shared by stacked rows run on met3 spines at fixed x down the column.
+# Every device sits in a guard ring kept on li, so that met1 tracks may cross
+# it. The steering quads, the tap-2 and tap-3 split pairs and the main pair
+# share a ring in each row, and every other device has its own. A cell is one
+# row of devices: sources and drains go up on met2 to met1 tracks above the
+# row, gates go down to tracks below it, a net found in both channels is joined
+# by a met2 jumper at the row's left, and nets shared by stacked rows run on
+# met3 spines at fixed x down the column.
 
 set dfe_out [lindex $argv end]
 

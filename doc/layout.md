@@ -22,7 +22,7 @@ Each half is one column, drawn once as the cell `rx_dfe_half` and placed twice, 
 | tap-1 DAC | 15 rows of the tap-1 unit cell, which decodes the sign itself |
 | tap-2 and tap-3 DACs | 15 rows, each with one tap-2 and one tap-3 unit cell |
 
-Every device is a generator cell in its own guard ring, with the ring kept on li so that met1 may cross it. In a row, sources and drains go up on met2 stubs to met1 tracks above the devices, and gates go down to tracks below them. A net found on both sides is joined by a met2 jumper at the row's left. Nets that several rows share (supplies, bias, summer outputs, the DAC nodes) run on met3 spines down the column at fixed positions, so a row drawn once (a unit cell) is placed 15 times with no wiring of its own. The code wires of both halves meet on met4 lines beside the columns, where they are labelled as the core's ports.
+Every device is a generator cell in a guard ring kept on li, so that met1 may cross it. The devices on the summer outputs (the steering quads, the split pairs of taps 2 and 3 and the main pair) share one ring in each row and are drawn with their two fingers whole, the output on the shared middle strip. Every other device has a ring of its own. In a row, sources and drains go up on met2 stubs to met1 tracks above the devices, and gates go down to tracks below them. A net found on both sides is joined by a met2 jumper at the row's left. Nets that several rows share (supplies, bias, summer outputs, the DAC nodes) run on met3 spines down the column at fixed positions, so a row drawn once (a unit cell) is placed 15 times with no wiring of its own. The code wires of both halves meet on met4 lines beside the columns, where they are labelled as the core's ports.
 
 The two summer outputs keep a track between them in every row and their spines stand either side of the `vss` spine, because the capacitance between them counts twice in the differential load (`doc/failures/layout-dfe-summer-output-coupling.md`). The tap-1 decision wires of the steering row are kept a track apart for the same reason. Each slicer's `q` and `qb` leave its right edge on met2, cross the axis on met3 and enter the other half's steering row from its right end. The two crossings are alike but not mirror images, since their met3 verticals must stand side by side.
 

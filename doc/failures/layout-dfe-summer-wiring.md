@@ -87,7 +87,7 @@ The tap-1 bench ran on the extracted core at ss_cold (`signoff sim signoff/nipe.
 
 The bench took 216 CPU s on commit ef57879 and 197 CPU s on commit 33430e3.
 
-The core's tap-1 loop (`signoff sim signoff/rx_dfe.toml tap1_loop --corner ss_cold`) on commit ef57879 measured 891.06 ps (limit 545 ps), of which 470.0 ps in the data slicer and 451.1 ps in the summer, with the summer output 14.3 to 19.3 mV from its final value at the next sampling edge. It took 362 CPU s. On commit 33430e3 it gave no figure: both transient runs stopped at their first time point ("Timestep too small", at a source node of the odd slicer's trim DAC `xtrim_ro`, which is schematic), after 104 CPU s. The operating point converged by gmin stepping in both runs, as it did on commit ef57879, where the transient then started.
+The core's tap-1 loop (`signoff sim signoff/rx_dfe.toml tap1_loop --corner ss_cold`) on commit ef57879 measured 891.06 ps (limit 545 ps), of which 470.0 ps in the data slicer and 451.1 ps in the summer, with the summer output 14.3 to 19.3 mV from its final value at the next sampling edge. It took 362 CPU s. On commit 33430e3 it gave no figure: both transient runs stopped at their first time point ("Timestep too small", at a source node of the odd slicer's trim DAC `xtrim_ro`, which is schematic), after 104 CPU s. The operating point converged by gmin stepping in both runs, as it did on commit ef57879, where the transient then started. The layout of commit a75cc30 failed in the same way.
 
 ## What still misses after the second pass
 

@@ -321,9 +321,12 @@ proc slicer_box {x0 y0 x1 y1} {
 }
 
 proc slicer_paint {layer x0 y0 x1 y1} {
-    slicer_box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    set box [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
+    slicer_box {*}$box
     paint $layer
+    if {$layer eq "metal1"} { lappend ::slicer_m1 $box }
+    if {$layer eq "locali"} { lappend ::slicer_li $box }
 }
 
 proc slicer_via1 {x y} {
@@ -340,10 +343,12 @@ proc slicer_via2 {x y} {
 
 # tap strip with its contacts under a met1 rail, centred on y
 proc slicer_tap {kind x0 x1 y} {
+    set strips $::slicer_li
     slicer_paint ${kind}diff $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
     slicer_paint ${kind}diffcont [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
     slicer_paint locali [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
     slicer_paint viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    set ::slicer_li $strips
 }
 
 # device cell from the kit's generator, and the centre of its diffusion
@@ -351,7 +356,7 @@ proc slicer_device_cell {type w nf topc botc} {
     set top [cellname list self]
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 slicer_probe \
-        w $w l 0.15 nf $nf guard 0 topc $topc botc $botc
+        w $w l 0.15 nf $nf guard 0 topc $topc botc $botc viasrc 0 viadrn 0
     set def [instance list celldef slicer_probe]
     select cell slicer_probe
     delete
@@ -362,7 +367,51 @@ proc slicer_device_cell {type w nf topc botc} {
     select clear
     load $top
     set dy [expr {0.0025 * ([lindex $contacts 1] + [lindex $contacts 3])}]
-    return [list $def $dy]
+    set half [expr {0.0025 * ([lindex $contacts 3] - [lindex $contacts 1])}]
+    return [list $def $dy $half]
+}
+
+# mcon wherever a met1 shape lands on a source or drain strip or on an li
+# join. The generator draws the strips in li alone, so that the two strips of
+# a device do not also couple through met1 over their whole length.
+proc slicer_mcons {} {
+    foreach li $::slicer_li {
+        lassign $li lx0 ly0 lx1 ly1
+        foreach m1 $::slicer_m1 {
+            lassign $m1 mx0 my0 mx1 my1
+            if {$mx0 >= $lx1 || $mx1 <= $lx0 || $my0 >= $ly1 || $my1 <= $ly0} continue
+            set done 0
+            foreach {ex ey} {0.06 0.03 0.03 0.06} {
+                set cx0 [expr {max($lx0, $mx0 + $ex)}]
+                set cx1 [expr {min($lx1, $mx1 - $ex)}]
+                set cy0 [expr {max($ly0, $my0 + $ey)}]
+                set cy1 [expr {min($ly1, $my1 - $ey)}]
+                if {$cx1 - $cx0 >= 0.17 && $cy1 - $cy0 >= 0.17} {
+                    slicer_box $cx0 $cy0 $cx1 $cy1
+                    paint mcon
+                    set done 1
+                    break
+                }
+            }
+            if {$done} continue
+
+            # met1 that only partly covers the strip: one cut at the middle of
+            # the overlap and a pad of its own around it
+            set cx [expr {0.5 * (max($lx0, $mx0) + min($lx1, $mx1))}]
+            set cy [expr {0.5 * (max($ly0, $my0) + min($ly1, $my1))}]
+            set cx [expr {min(max($cx, $lx0 + 0.085), $lx1 - 0.085)}]
+            set cy [expr {min(max($cy, $ly0 + 0.085), $ly1 - 0.085)}]
+            if {$lx1 - $lx0 > $ly1 - $ly0} {
+                set ex 0.145 ; set ey 0.115
+            } else {
+                set ex 0.115 ; set ey 0.145
+            }
+            slicer_box [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+            paint mcon
+            slicer_box [expr {$cx - $ex}] [expr {$cy - $ey}] [expr {$cx + $ex}] [expr {$cy + $ey}]
+            paint metal1
+        }
+    }
 }
 
 # drawing frame: x mirrored about ax and y about ay where asked
@@ -436,7 +485,18 @@ proc slicer_dev {inst type w cx cy pad} {
     if {![dict exists $::slicer_defs $key]} {
         dict set ::slicer_defs $key [slicer_device_cell $type $w 1 $topc $botc]
     }
-    lassign [dict get $::slicer_defs $key] def dy
+    lassign [dict get $::slicer_defs $key] def dy half
+
+    # the li strips, 0.17 um wide and as long as the contacts
+    foreach side {-0.22 0.22} {
+        if {$pad in {R L LR}} {
+            lappend ::slicer_li [list [expr {$cx - $half}] [expr {$cy + $side - 0.085}] \
+                [expr {$cx + $half}] [expr {$cy + $side + 0.085}]]
+        } else {
+            lappend ::slicer_li [list [expr {$cx + $side - 0.085}] [expr {$cy - $half}] \
+                [expr {$cx + $side + 0.085}] [expr {$cy + $half}]]
+        }
+    }
     switch $pad {
         R - LR { set orient 90 ; set px [expr {$cx - $dy}] ; set py $cy }
         L { set orient 270 ; set px [expr {$cx + $dy}] ; set py $cy }
@@ -461,6 +521,8 @@ proc draw_slicer {} {
     cellname create rx_dfe_slicer
     load rx_dfe_slicer
     set ::slicer_defs [dict create]
+    set ::slicer_m1 {}
+    set ::slicer_li {}
 
     # StrongARM axis, latch axis, and the latch's gate columns (P1 to P4 and
     # K1). A pfet's gate contact sits 0.32 um beyond its diffusion and an
@@ -765,6 +827,8 @@ proc draw_slicer {} {
 
     # clock down to the bottom edge
     slicer_path metal2 0.14 [list [expr {$A - 2.275}] 1.1 [expr {$A - 2.275}] 0]
+
+    slicer_mcons
 
     # ports
     set ports [dict create]

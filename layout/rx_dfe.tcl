@@ -430,6 +430,11 @@ proc slicer_rect {layer x0 y0 x1 y1} {
     slicer_paint $layer [slicer_fx $x0] [slicer_fy $y0] [slicer_fx $x1] [slicer_fy $y1]
 }
 
+# li joining strips on one node, 0.03 um inside the met1 that used to join them
+proc slicer_join {x0 y0 x1 y1} {
+    slicer_rect locali [expr {$x0 + 0.03}] [expr {$y0 + 0.03}] [expr {$x1 - 0.03}] [expr {$y1 - 0.03}]
+}
+
 # wire of width w through the points x y x y ..., one axis at a time
 proc slicer_path {layer w points} {
     set h [expr {$w / 2.0}]
@@ -557,23 +562,30 @@ proc draw_slicer {} {
 
         # tail between the clocked switch and the input pair, and the strips
         # of the trim device joined to those of the input device
-        slicer_rect metal1 [expr {$A - 2.0}] 1.205 [expr {$A - 0.9}] 1.995
-        slicer_rect metal1 [expr {$A - 5.35}] 1.765 [expr {$A - 4.65}] 1.995
-        slicer_rect metal1 [expr {$A - 5.35}] 2.205 [expr {$A - 4.65}] 2.435
+        slicer_join [expr {$A - 2.0}] 1.205 [expr {$A - 0.9}] 1.995
+        slicer_join [expr {$A - 5.35}] 1.765 [expr {$A - 4.65}] 1.995
+        slicer_join [expr {$A - 5.35}] 2.205 [expr {$A - 4.65}] 2.435
 
         # x1: input strips to the cross-coupled nfet, the dummy and the precharge
-        slicer_rect metal1 [expr {$A - 4.1}] 2.205 [expr {$A - 1.1}] 2.995
-        slicer_rect metal1 [expr {$A - 7.25}] 2.205 [expr {$A - 6.87}] 2.995
-        slicer_rect metal1 [expr {$A - 8.42}] 3.205 [expr {$A - 7.42}] 4.295
+        slicer_join [expr {$A - 4.1}] 2.205 [expr {$A - 1.1}] 2.995
+        slicer_join [expr {$A - 7.25}] 2.205 [expr {$A - 6.87}] 2.995
+        slicer_join [expr {$A - 8.42}] 3.205 [expr {$A - 7.42}] 4.295
         slicer_v1 [expr {$A - 8.0}] 2.88
         slicer_v1 [expr {$A - 8.0}] 3.32
         slicer_rect metal2 [expr {$A - 8.16}] 2.75 [expr {$A - 7.84}] 3.45
 
         # on1 between the cross-coupled devices, with the set inverter's gates
-        slicer_rect metal1 [expr {$A - 4.74}] 3.205 [expr {$A - 1.1}] 4.295
+        # The join covers the set inverter's gate contacts in y, to avoid li
+        # notches, and their met1 pads, no longer part of a wire, are grown
+        # inwards to the minimum area.
+        slicer_rect locali [expr {$A - 4.71}] 3.205 [expr {$A - 1.13}] 4.295
+        foreach y {2.955 4.255} {
+            slicer_box [slicer_fx [expr {$A - 4.745}]] $y [slicer_fx [expr {$A - 4.435}]] [expr {$y + 0.29}]
+            paint metal1
+        }
 
         # s between the set inverter's devices, its vss strip down to the rail
-        slicer_rect metal1 [expr {$A - 6.4}] 3.205 [expr {$A - 4.95}] 4.295
+        slicer_join [expr {$A - 6.4}] 3.205 [expr {$A - 4.95}] 4.295
         slicer_v1 [expr {$A - 5.9}] 2.88
         slicer_path metal2 0.14 [list [expr {$A - 5.9}] 2.88 [expr {$A - 5.9}] 0.25]
         slicer_v1 [expr {$A - 5.9}] 0.25
@@ -682,14 +694,14 @@ proc draw_slicer {} {
 
         # set inverter: gate bar, output sb, rails
         slicer_rect metal1 [expr {$P1 - 0.115}] [expr {$Ya + 0.855}] [expr {$P1 + 0.115}] [expr {$Ya + 2.445}]
-        slicer_rect metal1 [expr {$P1 + 0.32}] [expr {$Ya + 1.105}] [expr {$P1 + 1.275}] [expr {$Ya + 2.195}]
+        slicer_join [expr {$P1 + 0.32}] [expr {$Ya + 1.105}] [expr {$P1 + 1.275}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P1 + 0.275}] [expr {$Ya + 0}] [expr {$P1 + 3.275}] [expr {$Ya + 0.895}]
         slicer_rect metal1 [expr {$K1 + 0.9}] [expr {$Ya + 2.405}] [expr {$K1 + 1.05}] [expr {$Ya + 3.95}]
 
         # delayed copy: sb to its gates, output sd, rails
         slicer_rect metal1 [expr {$P1 + 3.2}] [expr {$Ya + 1.105}] $P2 [expr {$Ya + 1.335}]
         slicer_rect metal1 [expr {$P2 - 0.115}] [expr {$Ya + 0.855}] [expr {$P2 + 0.115}] [expr {$Ya + 2.445}]
-        slicer_rect metal1 [expr {$P2 + 0.32}] [expr {$Ya + 1.105}] [expr {$P2 + 1.075}] [expr {$Ya + 2.195}]
+        slicer_join [expr {$P2 + 0.32}] [expr {$Ya + 1.105}] [expr {$P2 + 1.075}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P2 + 0.275}] [expr {$Ya + 0}] [expr {$P2 + 1.275}] [expr {$Ya + 0.895}]
         slicer_rect metal1 [expr {$P2 + 0.32}] [expr {$Ya + 2.405}] [expr {$P2 + 1.12}] [expr {$Ya + 3.95}]
 
@@ -703,7 +715,7 @@ proc draw_slicer {} {
 
         # q: pull-down, pull-up and keeper strips, the bar at the right end
         # that also gates the buffer and the other half's keeper
-        slicer_rect metal1 [expr {$P3 + 0.275}] [expr {$Ya + 1.105}] [expr {$P3 + 3.165}] [expr {$Ya + 2.195}]
+        slicer_join [expr {$P3 + 0.275}] [expr {$Ya + 1.105}] [expr {$P3 + 3.165}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P3 + 0.275}] [expr {$Ya + 0}] [expr {$P3 + 2.275}] [expr {$Ya + 0.895}]
         slicer_rect metal1 [expr {$P3 + 4.25}] [expr {$Ya + 1.965}] [expr {$P4 + 0.115}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P3 + 4.25}] [expr {$Ya + 3.405}] [expr {$P4 + 0.115}] [expr {$Ya + 3.635}]
@@ -712,7 +724,7 @@ proc draw_slicer {} {
         slicer_rect metal1 [expr {$P3 + 3.95}] [expr {$Ya + 0}] [expr {$P3 + 4.37}] [expr {$Ya + 0.895}]
 
         # vdd between the two pull-up devices, up over q to the rail
-        slicer_rect metal1 [expr {$P3 + 0.32}] [expr {$Ya + 2.405}] [expr {$P3 + 4.32}] [expr {$Ya + 3.195}]
+        slicer_join [expr {$P3 + 0.32}] [expr {$Ya + 2.405}] [expr {$P3 + 4.32}] [expr {$Ya + 3.195}]
         foreach dx {1.6 3.4} {
             slicer_v1 [expr {$P3 + $dx}] [expr {$Ya + 2.8}]
             slicer_path metal2 0.14 [list [expr {$P3 + $dx}] [expr {$Ya + 2.8}] [expr {$P3 + $dx}] [expr {$Ya + 4.2}]]
@@ -721,7 +733,7 @@ proc draw_slicer {} {
 
         # buffer
         slicer_rect metal1 [expr {$P4 + 0.275}] [expr {$Ya + 0}] [expr {$P4 + 1.275}] [expr {$Ya + 0.895}]
-        slicer_rect metal1 [expr {$P4 + 0.32}] [expr {$Ya + 1.105}] [expr {$P4 + 1.275}] [expr {$Ya + 2.195}]
+        slicer_join [expr {$P4 + 0.32}] [expr {$Ya + 1.105}] [expr {$P4 + 1.275}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P4 + 0.32}] [expr {$Ya + 2.405}] [expr {$P4 + 2.32}] [expr {$Ya + 3.95}]
 
         # keepers' pfets by the set inverter: q, vdd, and q on the gate

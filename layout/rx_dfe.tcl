@@ -430,7 +430,8 @@ proc slicer_rect {layer x0 y0 x1 y1} {
     slicer_paint $layer [slicer_fx $x0] [slicer_fy $y0] [slicer_fx $x1] [slicer_fy $y1]
 }
 
-# li joining strips on one node, 0.03 um inside the met1 that used to join them
+# li plate joining strips on one node, drawn 0.03 um inside the box given so
+# that its edges fall on the strips' edges
 proc slicer_join {x0 y0 x1 y1} {
     slicer_rect locali [expr {$x0 + 0.03}] [expr {$y0 + 0.03}] [expr {$x1 - 0.03}] [expr {$y1 - 0.03}]
 }

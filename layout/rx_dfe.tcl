@@ -419,9 +419,12 @@ proc slicer_box {x0 y0 x1 y1} {
 }
 
 proc slicer_paint {layer x0 y0 x1 y1} {
-    slicer_box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    set box [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
+    slicer_box {*}$box
     paint $layer
+    if {$layer eq "metal1"} { lappend ::slicer_m1 $box }
+    if {$layer eq "locali"} { lappend ::slicer_li $box }
 }
 
 proc slicer_via1 {x y} {
@@ -438,10 +441,12 @@ proc slicer_via2 {x y} {
 
 # tap strip with its contacts under a met1 rail, centred on y
 proc slicer_tap {kind x0 x1 y} {
+    set strips $::slicer_li
     slicer_paint ${kind}diff $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
     slicer_paint ${kind}diffcont [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
     slicer_paint locali [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
     slicer_paint viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    set ::slicer_li $strips
 }
 
 # device cell from the kit's generator, and the centre of its diffusion
@@ -449,7 +454,7 @@ proc slicer_device_cell {type w nf topc botc} {
     set top [cellname list self]
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 slicer_probe \
-        w $w l 0.15 nf $nf guard 0 topc $topc botc $botc
+        w $w l 0.15 nf $nf guard 0 topc $topc botc $botc viasrc 0 viadrn 0
     set def [instance list celldef slicer_probe]
     select cell slicer_probe
     delete
@@ -460,7 +465,51 @@ proc slicer_device_cell {type w nf topc botc} {
     select clear
     load $top
     set dy [expr {0.0025 * ([lindex $contacts 1] + [lindex $contacts 3])}]
-    return [list $def $dy]
+    set half [expr {0.0025 * ([lindex $contacts 3] - [lindex $contacts 1])}]
+    return [list $def $dy $half]
+}
+
+# mcon wherever a met1 shape lands on a source or drain strip or on an li
+# join. The generator draws the strips in li alone, so that the two strips of
+# a device do not also couple through met1 over their whole length.
+proc slicer_mcons {} {
+    foreach li $::slicer_li {
+        lassign $li lx0 ly0 lx1 ly1
+        foreach m1 $::slicer_m1 {
+            lassign $m1 mx0 my0 mx1 my1
+            if {$mx0 >= $lx1 || $mx1 <= $lx0 || $my0 >= $ly1 || $my1 <= $ly0} continue
+            set done 0
+            foreach {ex ey} {0.06 0.03 0.03 0.06} {
+                set cx0 [expr {max($lx0, $mx0 + $ex)}]
+                set cx1 [expr {min($lx1, $mx1 - $ex)}]
+                set cy0 [expr {max($ly0, $my0 + $ey)}]
+                set cy1 [expr {min($ly1, $my1 - $ey)}]
+                if {$cx1 - $cx0 >= 0.17 && $cy1 - $cy0 >= 0.17} {
+                    slicer_box $cx0 $cy0 $cx1 $cy1
+                    paint mcon
+                    set done 1
+                    break
+                }
+            }
+            if {$done} continue
+
+            # met1 that only partly covers the strip: one cut at the middle of
+            # the overlap and a pad of its own around it
+            set cx [expr {0.5 * (max($lx0, $mx0) + min($lx1, $mx1))}]
+            set cy [expr {0.5 * (max($ly0, $my0) + min($ly1, $my1))}]
+            set cx [expr {min(max($cx, $lx0 + 0.085), $lx1 - 0.085)}]
+            set cy [expr {min(max($cy, $ly0 + 0.085), $ly1 - 0.085)}]
+            if {$lx1 - $lx0 > $ly1 - $ly0} {
+                set ex 0.145 ; set ey 0.115
+            } else {
+                set ex 0.115 ; set ey 0.145
+            }
+            slicer_box [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+            paint mcon
+            slicer_box [expr {$cx - $ex}] [expr {$cy - $ey}] [expr {$cx + $ex}] [expr {$cy + $ey}]
+            paint metal1
+        }
+    }
 }
 
 # drawing frame: x mirrored about ax and y about ay where asked
@@ -477,6 +526,12 @@ proc slicer_fy {y} {
 }
 proc slicer_rect {layer x0 y0 x1 y1} {
     slicer_paint $layer [slicer_fx $x0] [slicer_fy $y0] [slicer_fx $x1] [slicer_fy $y1]
+}
+
+# li plate joining strips on one node, drawn 0.03 um inside the box given so
+# that its edges fall on the strips' edges
+proc slicer_join {x0 y0 x1 y1} {
+    slicer_rect locali [expr {$x0 + 0.03}] [expr {$y0 + 0.03}] [expr {$x1 - 0.03}] [expr {$y1 - 0.03}]
 }
 
 # wire of width w through the points x y x y ..., one axis at a time
@@ -534,7 +589,18 @@ proc slicer_dev {inst type w cx cy pad} {
     if {![dict exists $::slicer_defs $key]} {
         dict set ::slicer_defs $key [slicer_device_cell $type $w 1 $topc $botc]
     }
-    lassign [dict get $::slicer_defs $key] def dy
+    lassign [dict get $::slicer_defs $key] def dy half
+
+    # the li strips, 0.17 um wide and as long as the contacts
+    foreach side {-0.22 0.22} {
+        if {$pad in {R L LR}} {
+            lappend ::slicer_li [list [expr {$cx - $half}] [expr {$cy + $side - 0.085}] \
+                [expr {$cx + $half}] [expr {$cy + $side + 0.085}]]
+        } else {
+            lappend ::slicer_li [list [expr {$cx + $side - 0.085}] [expr {$cy - $half}] \
+                [expr {$cx + $side + 0.085}] [expr {$cy + $half}]]
+        }
+    }
     switch $pad {
         R - LR { set orient 90 ; set px [expr {$cx - $dy}] ; set py $cy }
         L { set orient 270 ; set px [expr {$cx + $dy}] ; set py $cy }
@@ -559,6 +625,8 @@ proc draw_slicer {} {
     cellname create rx_dfe_slicer
     load rx_dfe_slicer
     set ::slicer_defs [dict create]
+    set ::slicer_m1 {}
+    set ::slicer_li {}
 
     # StrongARM axis, latch axis, and the latch's gate columns (P1 to P4 and
     # K1). A pfet's gate contact sits 0.32 um beyond its diffusion and an
@@ -593,23 +661,30 @@ proc draw_slicer {} {
 
         # tail between the clocked switch and the input pair, and the strips
         # of the trim device joined to those of the input device
-        slicer_rect metal1 [expr {$A - 2.0}] 1.205 [expr {$A - 0.9}] 1.995
-        slicer_rect metal1 [expr {$A - 5.35}] 1.765 [expr {$A - 4.65}] 1.995
-        slicer_rect metal1 [expr {$A - 5.35}] 2.205 [expr {$A - 4.65}] 2.435
+        slicer_join [expr {$A - 2.0}] 1.205 [expr {$A - 0.9}] 1.995
+        slicer_join [expr {$A - 5.35}] 1.765 [expr {$A - 4.65}] 1.995
+        slicer_join [expr {$A - 5.35}] 2.205 [expr {$A - 4.65}] 2.435
 
         # x1: input strips to the cross-coupled nfet, the dummy and the precharge
-        slicer_rect metal1 [expr {$A - 4.1}] 2.205 [expr {$A - 1.1}] 2.995
-        slicer_rect metal1 [expr {$A - 7.25}] 2.205 [expr {$A - 6.87}] 2.995
-        slicer_rect metal1 [expr {$A - 8.42}] 3.205 [expr {$A - 7.42}] 4.295
+        slicer_join [expr {$A - 4.1}] 2.205 [expr {$A - 1.1}] 2.995
+        slicer_join [expr {$A - 7.25}] 2.205 [expr {$A - 6.87}] 2.995
+        slicer_join [expr {$A - 8.42}] 3.205 [expr {$A - 7.42}] 4.295
         slicer_v1 [expr {$A - 8.0}] 2.88
         slicer_v1 [expr {$A - 8.0}] 3.32
         slicer_rect metal2 [expr {$A - 8.16}] 2.75 [expr {$A - 7.84}] 3.45
 
         # on1 between the cross-coupled devices, with the set inverter's gates
-        slicer_rect metal1 [expr {$A - 4.74}] 3.205 [expr {$A - 1.1}] 4.295
+        # The join covers the set inverter's gate contacts in y, to avoid li
+        # notches, and their met1 pads, no longer part of a wire, are grown
+        # inwards to the minimum area.
+        slicer_rect locali [expr {$A - 4.71}] 3.205 [expr {$A - 1.13}] 4.295
+        foreach y {2.955 4.255} {
+            slicer_box [slicer_fx [expr {$A - 4.745}]] $y [slicer_fx [expr {$A - 4.435}]] [expr {$y + 0.29}]
+            paint metal1
+        }
 
         # s between the set inverter's devices, its vss strip down to the rail
-        slicer_rect metal1 [expr {$A - 6.4}] 3.205 [expr {$A - 4.95}] 4.295
+        slicer_join [expr {$A - 6.4}] 3.205 [expr {$A - 4.95}] 4.295
         slicer_v1 [expr {$A - 5.9}] 2.88
         slicer_path metal2 0.14 [list [expr {$A - 5.9}] 2.88 [expr {$A - 5.9}] 0.25]
         slicer_v1 [expr {$A - 5.9}] 0.25
@@ -718,14 +793,14 @@ proc draw_slicer {} {
 
         # set inverter: gate bar, output sb, rails
         slicer_rect metal1 [expr {$P1 - 0.115}] [expr {$Ya + 0.855}] [expr {$P1 + 0.115}] [expr {$Ya + 2.445}]
-        slicer_rect metal1 [expr {$P1 + 0.32}] [expr {$Ya + 1.105}] [expr {$P1 + 1.275}] [expr {$Ya + 2.195}]
+        slicer_join [expr {$P1 + 0.32}] [expr {$Ya + 1.105}] [expr {$P1 + 1.275}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P1 + 0.275}] [expr {$Ya + 0}] [expr {$P1 + 3.275}] [expr {$Ya + 0.895}]
         slicer_rect metal1 [expr {$K1 + 0.9}] [expr {$Ya + 2.405}] [expr {$K1 + 1.05}] [expr {$Ya + 3.95}]
 
         # delayed copy: sb to its gates, output sd, rails
         slicer_rect metal1 [expr {$P1 + 3.2}] [expr {$Ya + 1.105}] $P2 [expr {$Ya + 1.335}]
         slicer_rect metal1 [expr {$P2 - 0.115}] [expr {$Ya + 0.855}] [expr {$P2 + 0.115}] [expr {$Ya + 2.445}]
-        slicer_rect metal1 [expr {$P2 + 0.32}] [expr {$Ya + 1.105}] [expr {$P2 + 1.075}] [expr {$Ya + 2.195}]
+        slicer_join [expr {$P2 + 0.32}] [expr {$Ya + 1.105}] [expr {$P2 + 1.075}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P2 + 0.275}] [expr {$Ya + 0}] [expr {$P2 + 1.275}] [expr {$Ya + 0.895}]
         slicer_rect metal1 [expr {$P2 + 0.32}] [expr {$Ya + 2.405}] [expr {$P2 + 1.12}] [expr {$Ya + 3.95}]
 
@@ -739,7 +814,7 @@ proc draw_slicer {} {
 
         # q: pull-down, pull-up and keeper strips, the bar at the right end
         # that also gates the buffer and the other half's keeper
-        slicer_rect metal1 [expr {$P3 + 0.275}] [expr {$Ya + 1.105}] [expr {$P3 + 3.165}] [expr {$Ya + 2.195}]
+        slicer_join [expr {$P3 + 0.275}] [expr {$Ya + 1.105}] [expr {$P3 + 3.165}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P3 + 0.275}] [expr {$Ya + 0}] [expr {$P3 + 2.275}] [expr {$Ya + 0.895}]
         slicer_rect metal1 [expr {$P3 + 4.25}] [expr {$Ya + 1.965}] [expr {$P4 + 0.115}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P3 + 4.25}] [expr {$Ya + 3.405}] [expr {$P4 + 0.115}] [expr {$Ya + 3.635}]
@@ -748,7 +823,7 @@ proc draw_slicer {} {
         slicer_rect metal1 [expr {$P3 + 3.95}] [expr {$Ya + 0}] [expr {$P3 + 4.37}] [expr {$Ya + 0.895}]
 
         # vdd between the two pull-up devices, up over q to the rail
-        slicer_rect metal1 [expr {$P3 + 0.32}] [expr {$Ya + 2.405}] [expr {$P3 + 4.32}] [expr {$Ya + 3.195}]
+        slicer_join [expr {$P3 + 0.32}] [expr {$Ya + 2.405}] [expr {$P3 + 4.32}] [expr {$Ya + 3.195}]
         foreach dx {1.6 3.4} {
             slicer_v1 [expr {$P3 + $dx}] [expr {$Ya + 2.8}]
             slicer_path metal2 0.14 [list [expr {$P3 + $dx}] [expr {$Ya + 2.8}] [expr {$P3 + $dx}] [expr {$Ya + 4.2}]]
@@ -757,7 +832,7 @@ proc draw_slicer {} {
 
         # buffer
         slicer_rect metal1 [expr {$P4 + 0.275}] [expr {$Ya + 0}] [expr {$P4 + 1.275}] [expr {$Ya + 0.895}]
-        slicer_rect metal1 [expr {$P4 + 0.32}] [expr {$Ya + 1.105}] [expr {$P4 + 1.275}] [expr {$Ya + 2.195}]
+        slicer_join [expr {$P4 + 0.32}] [expr {$Ya + 1.105}] [expr {$P4 + 1.275}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P4 + 0.32}] [expr {$Ya + 2.405}] [expr {$P4 + 2.32}] [expr {$Ya + 3.95}]
 
         # keepers' pfets by the set inverter: q, vdd, and q on the gate
@@ -863,6 +938,8 @@ proc draw_slicer {} {
 
     # clock down to the bottom edge
     slicer_path metal2 0.14 [list [expr {$A - 2.275}] 1.1 [expr {$A - 2.275}] 0]
+
+    slicer_mcons
 
     # ports
     set ports [dict create]

@@ -47,9 +47,11 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - high
      - The slicer's SR latch switches both outputs together and drives only the other half's
        tap-1 switches. A buffer carries every other load.
-     - ``tap1_loop`` at ss_cold and ss_hot (``tap1_loop.loop_ps``, at most 545 ps) on the
-       schematic. The same row on the extracted DFE core (``tap1_loop`` of ``signoff/rx_dfe.toml``)
-       is open: the drawn slicer did not resolve the bench's 10 mV input at ss_cold.
+     - ``tap1_loop`` at ss_cold and ss_hot (``tap1_loop.loop_ps``, at most 545 ps) held on the
+       schematic (387 and 427 ps, run D). On the extracted DFE core (``tap1_loop`` of
+       ``signoff/rx_dfe.toml``) it is open after four attempts at the slicer's layout and two at
+       the summer's wiring: the drawn slicer takes 446 to 459 ps and the summer is still 8 to
+       19 mV from its final value when the other half samples (``doc/layout.md``).
    * - R5
      - Sharp bench clock edges into a fast PI summing node gave 19 to 30 degrees of INL.
      - medium
@@ -126,12 +128,12 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - high
      - Both summers, their tap-1 DACs and the data slicers become one drawn cell, extracted and
        put back into the lane and into ``tap1_loop``.
-     - The core is drawn, DRC clean and LVS matched (``signoff/rx_dfe.toml``, run P in
-       ``doc/datasheet.md``). On the extracted core the lane had no error at tt, ff_cold and
-       ff_hot and lost its data at the slow corners, because the drawn slicer is slow (run E,
-       ``doc/failures/layout-dfe-extracted-lane.md``). ``summer_eye`` and ``summer_eye_width``
-       are met on the schematic and stay open in ``signoff/pending`` as
-       ``summer_eye_extracted``.
+     - The core is drawn, DRC clean and LVS matched (``signoff/rx_dfe.toml``, run P2 in
+       ``doc/datasheet.md``), and the lane and ``tap1`` run its extracted netlist. In run E3
+       ``summer_eye`` and ``summer_eye_width`` hold on it at the slow corners (223.5 and
+       155.6 mVppd, 0.789 and 0.792 UI) with no bit error at any corner. The margin was used up
+       as feared: the core's tap-1 loop misses its 545 ps, and the model's eye at ss_hot is
+       26.4 % above the lane's (``signoff/pending``).
    * - R14
      - Bytes launched on the rising ``ck4`` edge into logic that captures on the same edge can
        change under the logic's clock-tree delay at the fast corner.
@@ -188,9 +190,13 @@ whose covering test belongs to a part that is not built yet says so and stands i
        drive it with sources would collapse the tap-1 range or fall back on the schematic.
      - medium
      - The tap benches set each decision by clocking the other half's data slicer.
-     - Partly built: the core's tap-1 loop bench (``benches/tap1_loop_core.sp``) writes the
-       other half's decision by clocking its slicer once and holding its clock low. The
-       ``tap1`` bench on the core is not in CI yet (``dfe_core_lane`` in ``signoff/pending``).
+     - Built: ``tap1`` (``benches/tap1.sp``) and the core's tap-1 loop bench
+       (``benches/tap1_loop_core.sp``) run ``rx_dfe`` and write the other half's decision by
+       clocking its slicer once with the input well past its offset and holding its clock low.
+       ``tap1`` holds each code for 1 us and reads the summers at their DC values, and its AC
+       run holds the tap-1 wires through 100 ohm, because an operating point leaves the latches
+       balanced at mid-rail (``doc/failures/tap1-core-operating-point.md``). Both run the
+       extracted core in CI.
    * - R20
      - The lane bench assumed 4.0 mV a trim code, so dLev, the gain loop and the scan's thresholds
        were off by up to 2.5 codes and the trim-sign fault could move no model row.

@@ -67,27 +67,42 @@ The figures in bold miss their rows, which stay open in `signoff/pending`. At ss
 | Row | Figure | Limit | Source |
 |---|---|---|---|
 | tap-1 loop, clock edge to summer within 1 LSB | 387 ps ss_cold, 427 ps ss_hot | at most 545 ps | schematic, `tap1_loop`, run D |
-| tap-1 loop on the extracted core | not measured: the drawn slicer does not resolve 10 mV at ss_cold | at most 545 ps | extracted, `tap1_loop` of `signoff/rx_dfe.toml` (pending) |
+| tap-1 loop on the extracted core | **not settled by the other half's sampling edge**: 8.3 to 18.7 mV left, slicer 446 to 459 ps | at most 545 ps | extracted, `tap1_loop` of `signoff/rx_dfe.toml` on commit 4f9c853 (pending) |
 | slicer offset after trim, worst of 20 samples at tt | 2.69 mV (29.2 mV before trim) | at most 12 mV | schematic, `slicer`, run D |
 | slicer threshold's change with the previous decision (R22) | under 0.05 mV at tt, 0.14 mV at ss_cold | at most 1 mV (project) | schematic, `slicer`, run D |
 | drift of the trimmed threshold over supply and temperature, worst of 20 samples at tt (R15) | 6.06 mV | at most 8 mV (project) | schematic, `slicer`, run D |
 | StrongARM output dip above its inverter's trip point, 1 mV input | 32.0 mV (worst of 20 samples at tt), 54.7 to 86.1 mV over the corners | at least 20 mV (project) | schematic, `slicer`, run D |
-| tap-1 DAC range and largest step, five corners | 97.8 to 103.7 mV, 6.94 mV | at least 90 mV, at most 8 mV | schematic, `tap1`, run C |
+| tap-1 DAC range and largest step, five corners | 99.2 to 103.0 mV, 6.89 mV | at least 90 mV, at most 8 mV | extracted core, `tap1`, run T |
 | largest tap-1 step, 20 samples at ff_hot (R23) | 7.37 mV | at most 8 mV (project) | schematic, `tap1`, run C |
 | PI codes and INL, slow corners | 64 codes, monotonic, 4.77 degrees worst | 64 codes, at most 15 degrees | schematic, `pi`, run S |
 | PI edge move while the code steps, slow and fast corners | 21.2 ps at ss_cold; 0 divider miscounts | at most 39 ps | schematic, `pi_step`, run S |
 | retimed bits wrong, ss_cold and ss_hot | 0 of 180 | 0 | schematic, `retime`, run D |
 | error retiming window, `rswap` low and high together (R16) | at least -0.62 to at least +0.61 UI at every slow and fast corner | down to -0.5 and up to +0.5 UI | schematic, `retime`, run D |
 
-Runs C, D and S are described in `doc/datasheet.md`, which holds each block's figures at every corner and the crossed corners (slow devices at the high supply, fast at the low, passives against the devices), which are run outside CI by `make crossed`.
+Runs C, D, S and T are described in `doc/datasheet.md`, which holds each block's figures at every corner and the crossed corners (slow devices at the high supply, fast at the low, passives against the devices), which are run outside CI by `make crossed`.
 
 ### Drawn DFE core
 
-The DFE core `rx_dfe` (both summers, their tap DACs, both data slicers and the tap-1 wires) is drawn by `layout/rx_dfe.tcl` in Magic from the kit's device generators (`doc/layout.md`, `doc/plots/rx_dfe_layout.png`). In run P (`signoff run signoff/rx_dfe.toml --only drc,lvs,pex` on the layout of commit 3a27b24, extracted) it has no DRC violation in Magic's full rules or the kit's KLayout deck, LVS matches 920 devices and 76 ports, and extraction gives 8,366 fF of wiring on 89,729 µm². The planted layout fault, a missing via on one tap-1 steering gate, fails that LVS.
+The DFE core `rx_dfe` (both summers, their tap DACs, both data slicers and the tap-1 wires) is drawn by `layout/rx_dfe.tcl` in Magic from the kit's device generators (`doc/layout.md`, `doc/plots/rx_dfe_layout.png`). In run P2 (`signoff run signoff/rx_dfe.toml --only drc,lvs,pex` on the layout of commit 4f9c853, extracted) it has no DRC violation in Magic's full rules or the kit's KLayout deck, LVS matches 920 devices and 76 ports, and extraction gives 8,084 fF of wiring on 95,863 µm². The planted layout fault, a missing via on one tap-1 steering gate, fails that LVS. The tap-1 wires carry 14.4 to 15.3 fF of extracted wiring (15 fF estimated), and the summer outputs 36 fF (15 fF estimated). `tap1` runs the extracted core and writes each tap-1 decision by clocking the other half's data slicer (R19); in run T it held its rows at every corner (range 99.2 to 103.0 mV, largest step 6.89 mV, no non-monotonic step). The core's tap-1 loop is not met: the drawn slicer is about 100 ps slower than the schematic one and the summer's bandwidth is 3.1 GHz against 4.7 GHz at ss_cold, so the summer is still 8 to 19 mV (one LSB is about 7 mV) from its final value at the slow corners when the other half samples (`doc/layout.md`, four recorded attempts at the slicer and two at the summer's wiring).
 
-The lane does not run the drawn core yet. In run E, the lane bench once at each corner on the extracted core (commit 1295bb4), the lane had no error at tt, ff_cold and ff_hot, with summer eyes of 197.0, 183.1 and 199.5 mVppd (0.699, 0.754 and 0.794 UI) and the model within 6.9, 8.2 and 10.4 %. At ss_cold and ss_hot the data were lost between the slicers and the deserialiser, because the drawn slicer is slow and biased: about 420 ps from clock to latch output with 9 mV at ss_cold, and biased towards one by more than 16 mV (`doc/failures/layout-dfe-extracted-lane.md`). That is the first recorded attempt at the summer eye rows on the extracted core, and the core's own tap-1 loop row stays open too. The outputs of the summers carry 52 to 62 fF of extracted wiring against the 15 fF that the schematic estimates.
+The lane runs the drawn core: `rx_lane` instantiates `rx_dfe`, and signoff supplies its extracted netlist, with the other blocks on their schematics. Run E3 is the lane bench once at each corner on the layout of run P2 (`signoff sim signoff/nipe.toml lane --corner C` on commit 4f9c853, extracted core).
 
-The summer eye rows are met on the schematic. The specification holds them on the extracted DFE core put back into the lane, so they stay open in `signoff/pending`. "Schematic" means the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner; "extracted" means the drawn core's netlist from Magic with its wiring capacitance. "Model" means the Python model built from that corner's block measurements, and a rate or an opening from it is an estimate at 1 mV rms of noise and 10 ps rms of jitter. What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
+| Lane bench on the extracted core, run E3 | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| bit errors after alignment, of bits compared | 0 of 172 | 0 of 172 | 0 of 172 | 0 of 171 | 0 of 171 | 0 |
+| word bits checked against the slicers' decisions, mismatches | 1200, 0 | 1200, 0 | 1200, 0 | 1200, 0 | 1200, 0 | 0 |
+| summer eye height, worse half, mVppd | 204.1 | 223.5 | 155.6 | 185.5 | 209.5 | at least 70 at the slow corners |
+| summer eye width, UI | 0.823 | 0.789 | 0.792 | 0.831 | 0.847 | at least 0.35 at the slow corners |
+| summer eye height of the model, same bits and codes, mVppd (model) | 220.1 | 240.3 | 196.7 | 198.5 | 226.4 |  |
+| model against the lane, eye height, % | 7.9 | 7.5 | **26.4** | 7.0 | 8.1 | at most 20 |
+| error slicer at its loaded code, lane against model, trim steps (R20) | 0.14 | 0.06 | 0.04 | 0.08 | 0.08 | at most 1 (project) |
+| energy of the whole IP, pJ/bit | 12.29 | 10.53 | 10.22 | 14.89 | 14.82 | at most 32 at tt (stretch) |
+| CPU seconds a bit, lane transient | 9.13 | 9.24 | 9.13 | 9.68 | 9.30 |  |
+| CPU seconds, whole lane bench | 2572 | 2624 | 2597 | 2885 | 2711 |  |
+
+The summer eye rows are met on the extracted core at the slow corners. The model's eye at ss_hot is 26.4 % above the lane's, over the 20 % of `model_agreement`: the model takes tap 1's timing from decks on the schematic summer, and on the extracted core tap 1 arrives late at the slow corners (`doc/failures/lane-extracted-model-agreement.md`). An earlier layout (run E2, commit 962ce98, slicer in two bands with the summer's first wiring pass) also had no bit error at any corner, but one deserialised word bit of 1200 differed from its slicer's decision at ss_cold and the model missed by 20.9 % at ss_hot. The first run on the extracted core (run E, commit 1295bb4) lost its data at the slow corners because the first drawn slicer was slow (`doc/failures/layout-dfe-extracted-lane.md`). The schematic lane of run G above is kept as the reference that the extracted runs are compared with.
+
+"Schematic" means the hand-written block netlists with estimated wire loads, simulated in ngspice at the corner; "extracted" means the drawn core's netlist from Magic with its wiring capacitance. "Model" means the Python model built from that corner's block measurements, and a rate or an opening from it is an estimate at 1 mV rms of noise and 10 ps rms of jitter. What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`.
 
 Plots, each named with the run that made it: `doc/plots/channel_loss.png` (the backplane's loss, made by `channel/plot_loss.py`), `doc/plots/summer_eye_tt.png` and `doc/plots/training_tt.png` (the even summer's eye and the logic's training at tt, made by `benches/lane.py` in run G), and `doc/plots/scan_tt.png` and `doc/plots/eye_contours_tt.png` (the logic's eye scan against the statistical eye, and the statistical eye's contours from 1e-3 to 1e-15 at the scan's trained codes, at tt, made by `benches/modelbench.py` in run M; the contour plot was redrawn from that run's saved lane and codes after its zero-opening stretch was masked).
 
@@ -118,7 +133,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `sig
 
 ## Run time
 
-CPU time is booked per bench, with one ngspice or simulator thread a run. Measured in the runs above: the lane bench 2059 to 2586 CPU s a corner (run G), of which 250 to 420 s measure the blocks and the rest is the 250-bit transient at 7.1 to 8.6 CPU s a bit; the model bench 442 to 607 CPU s a corner (run M); the logic bench 48 CPU s (run L2); the `retime` bench 6 to 7 minutes a corner and the `slicer` bench under a minute a run (runs D and X2, timed from their run folders). Each of the two planted faults in `signoff/nipe.toml` reruns the model bench at all five corners. The drawn core's configuration adds little: `make layout` draws the GDS in about 6 s, DRC, LVS and extraction take about 45 s, its planted fault reruns LVS, and its tap-1 loop bench took 287 CPU s at ss_cold on the extracted core (a run that measured no loop time, `doc/failures/layout-dfe-extracted-lane.md`). `signoff run` runs as many benches at once as it has cores, so CI on 8 cores takes at least as long as the slowest lane corner, about 45 minutes, and from the figures above we estimate about 400 CPU minutes in all. The last full CI run on record, `.ci/run` on a clean clone of commit 372f827 with both configurations, took 68 minutes on 8 cores. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
+CPU time is booked per bench, with one ngspice or simulator thread a run. Measured in the runs above: the lane bench 2059 to 2586 CPU s a corner (run G), of which 250 to 420 s measure the blocks and the rest is the 250-bit transient at 7.1 to 8.6 CPU s a bit; the model bench 442 to 607 CPU s a corner (run M); the logic bench 48 CPU s (run L2); the `retime` bench 6 to 7 minutes a corner and the `slicer` bench under a minute a run (runs D and X2, timed from their run folders). Each of the two planted faults in `signoff/nipe.toml` reruns the model bench at all five corners. On the extracted core the lane bench took 2572 to 2885 CPU s a corner (run E3, 9.1 to 9.7 CPU s a bit), and `tap1` 195 to 215 CPU s a run (run T), so its 20 mismatch samples at ff_hot come to about 70 CPU minutes. The drawn core's configuration adds little: `make layout` draws the GDS in about 7 s, DRC, LVS and extraction take about 31 s, its planted fault reruns LVS, and its tap-1 loop bench took 319 to 346 CPU s a corner on the extracted core (commit 4f9c853). `signoff run` runs as many benches at once as it has cores, so CI on 8 cores takes at least as long as the slowest lane corner, about 48 minutes, and from the figures above we estimate about 500 CPU minutes in all. The last full CI run on record, `.ci/run` on a clean clone of commit 372f827 with both configurations, took 68 minutes on 8 cores. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
 
 ## Layout of the repository
 

@@ -18,10 +18,14 @@ The runs named below:
 - **Run L2**: `signoff sim signoff/nipe.toml logic` on commit f3a64fe, 2026-12-20.
 - **Run P**: `signoff run signoff/rx_dfe.toml --only drc,lvs,pex` and `signoff extract signoff/rx_dfe.toml rx_dfe` on the layout of commit 3a27b24, 2026-12-20.
 - **Run E**: `signoff sim signoff/nipe.toml lane --corner C` once at each corner with the lane on the extracted DFE core (`rx_lane` instantiating `rx_dfe`, its layout key set), commit 1295bb4, five at once on 8 cores, 2026-12-20.
+- **Run P2**: `signoff run signoff/rx_dfe.toml --only drc,lvs,pex` on the layout of commit 4f9c853, 2026-12-21, with each net's capacitance summed over the netlist that it extracted.
+- **Run T**: `signoff sim signoff/nipe.toml tap1 --corner C --samples 0` once at each corner on commit b185700 (the layout of run P2), with `tap1` on the extracted core (R19), 2026-12-21.
+- **Run E2**: `signoff sim signoff/nipe.toml lane --corner C` once at each corner on commit 962ce98 (slicer in two bands, the summer's first wiring pass), lane on the extracted core, five at once on 8 cores, 2026-12-21.
+- **Run E3**: the same on commit 4f9c853 (the layout of run P2), five at once on 8 cores, 2026-12-21.
 
 ## Lane
 
-PRBS7 through the bench driver, the backplane and the pads, 250 bits a corner, started from the power-on pin (run G, `benches/lane.py`). At each corner the bench measures the blocks, builds the model from them, runs `rx_logic` in Icarus from power-on on that model until it tracks, and loads the codes that it reads back from the logic's registers into the transistor lane as bench levels at the IP's digital pins. The transistor lane has no device noise, and a few hundred bits prove no low error rate.
+PRBS7 through the bench driver, the backplane and the pads, 250 bits a corner, started from the power-on pin (run G, `benches/lane.py`). At each corner the bench measures the blocks, builds the model from them, runs `rx_logic` in Icarus from power-on on that model until it tracks, and loads the codes that it reads back from the logic's registers into the transistor lane as bench levels at the IP's digital pins. The transistor lane has no device noise, and a few hundred bits prove no low error rate. Run G ran the schematic core. The lane now runs the extracted DFE core, and its figures there are in the section Drawn DFE core (run E3).
 
 | Lane bench, run G | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -69,24 +73,42 @@ Run L2, `signoff sim signoff/nipe.toml logic` on commit f3a64fe (model of the ty
 
 ## Drawn DFE core
 
-`rx_dfe` is drawn by `layout/rx_dfe.tcl` (`doc/layout.md`). Run P, extracted: no DRC violation (Magic's full rules and the kit's KLayout deck), LVS matched (920 devices, 76 ports), 8,366 fF of wiring, 89,729 µm² (110.2 by 814.2 µm).
+`rx_dfe` is drawn by `layout/rx_dfe.tcl` (`doc/layout.md`). Run P2, extracted: no DRC violation (Magic's full rules and the kit's KLayout deck), LVS matched (920 devices, 76 ports), 8,084 fF of wiring, 95,863 µm² (116.5 by 822.9 µm). Wire resistance is not extracted.
 
-| Net, run P (extracted) | Schematic estimate, fF | Extracted, fF |
-|---|---|---|
-| tap-1 wires `dq_e`, `dqb_e`, `dq_o`, `dqb_o` | 15 each | 28.8, 26.4, 26.9, 27.7 |
-| summer outputs `sep`/`sop`, `sen`/`son` | 15 each | 51.9, 62.0 |
-| tap-1 steering sources `sa`, `sb` of each half | 4 each | 126, 143 |
+| Net (extracted) | Schematic estimate, fF | Run P (3a27b24), fF | Run P2 (4f9c853), fF |
+|---|---|---|---|
+| tap-1 wires `dq_e`, `dqb_e`, `dq_o`, `dqb_o` | 15 each | 28.8, 26.4, 26.9, 27.7 | 15.3, 14.9, 15.3, 14.4 |
+| summer outputs, each half | 15 each | 51.9, 62.0 | 35.9, 35.8 |
+| tap-1 steering sources `sa`, `sb` of each half | 4 each | 126, 143 | 64.8, 71.7 |
 
-| Lane on the extracted core, run E | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+| `tap1` on the extracted core, run T | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| bit errors, of bits compared (extracted core) | 0 of 172 | no alignment, 43 errors in 172 | no alignment, 43 errors in 172 | 0 of 171 | 0 of 171 | 0 |
-| summer eye height, worse half, mVppd (extracted core) | 197.0 | | | 183.1 | 199.5 | at least 70 at the slow corners |
-| summer eye width, UI (extracted core) | 0.699 | | | 0.754 | 0.794 | at least 0.35 at the slow corners |
-| model against transistors, eye height, % | 6.9 | | | 8.2 | 10.4 | at most 20 |
-| energy of the whole IP, pJ/bit | 12.38 | | | 15.06 | 14.98 | |
-| CPU seconds a bit, lane transient | 8.40 | | | 8.90 | 8.53 | |
+| tap-1 range, mV | 101.5 | 99.2 | 103.0 | 100.2 | 102.8 | at least 90 |
+| largest tap-1 step, mV | 6.79 | 6.64 | 6.89 | 6.71 | 6.88 | at most 8 |
+| non-monotonic steps | 0 | 0 | 0 | 0 | 0 | 0 |
+| summer bandwidth, GHz | 3.37 | 3.13 | 2.74 | 4.11 | 3.55 | |
+| tap-1 settling after a code step, ps | 207.6 | 248.5 | 281.9 | 160.0 | 195.2 | |
+| CPU seconds | 210 | 195 | 215 | 208 | 212 | |
 
-At the slow corners the slicers' decisions agree with their summer outputs, and the deserialised bytes do not: the drawn slicer is too slow for the deserialiser's capture edge there, and biased towards one by more than 16 mV at ss_cold (`doc/failures/layout-dfe-extracted-lane.md`). The lane and the tap rows in the tables below are therefore on the schematic core, and the summer eye rows and the core's tap-1 loop stay open in `signoff/pending`.
+On the schematic the same bench gave the same range and steps to within 1.5 mV and 0.1 mV (run C), and a summer bandwidth of 4.1 to 6.4 GHz. The 20-sample row at ff_hot (R23) runs in CI and is not in run T.
+
+The core's own tap-1 loop (`tap1_loop` of `signoff/rx_dfe.toml`) is not met on the extracted core: at 10 mV the drawn slicer takes 445.8 ps from clock to latch output at ss_cold and 458.5 ps at ss_hot, and the odd summer is still 8.3 to 11.5 mV and 14.2 to 18.7 mV from its final value (one LSB is 7.18 mV at ss_cold) when the odd half samples it, 623 ps after the clock, so no time within 545 ps is found. Every attempt is in the section Tap-1 loop on the extracted core of `doc/layout.md`.
+
+| Lane on the extracted core | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| run E3 (4f9c853): bit errors, of bits compared | 0 of 172 | 0 of 172 | 0 of 172 | 0 of 171 | 0 of 171 | 0 |
+| run E3: word bits that differ from the slicers' decisions, of 1200 | 0 | 0 | 0 | 0 | 0 | 0 |
+| run E3: summer eye height, worse half, mVppd | 204.1 | 223.5 | 155.6 | 185.5 | 209.5 | at least 70 at the slow corners |
+| run E3: summer eye width, UI | 0.823 | 0.789 | 0.792 | 0.831 | 0.847 | at least 0.35 at the slow corners |
+| run E3: model against the lane, eye height, % | 7.9 | 7.5 | **26.4** | 7.0 | 8.1 | at most 20 |
+| run E3: energy of the whole IP, pJ/bit | 12.29 | 10.53 | 10.22 | 14.89 | 14.82 | |
+| run E3: CPU seconds a bit, lane transient | 9.13 | 9.24 | 9.13 | 9.68 | 9.30 | |
+| run E2 (962ce98): bit errors; word bits that differ | 0; 0 | 0; **1** | 0; 0 | 0; 0 | 0; 0 | 0 |
+| run E2: summer eye height, mVppd; width, UI | 226.8; 0.824 | 214.3; 0.763 | 169.5; 0.776 | 212.7; 0.844 | 180.9; 0.831 | |
+| run E2: model against the lane, eye height, % | 2.4 | 8.4 | **20.9** | 6.8 | 10.3 | at most 20 |
+| run E (1295bb4): bit errors, of bits compared | 0 of 172 | no alignment | no alignment | 0 of 171 | 0 of 171 | 0 |
+
+Figures in bold miss their rows. The lane in `signoff/nipe.toml` runs the layout of run E3. The model's miss at ss_hot is traced in `doc/failures/lane-extracted-model-agreement.md`, and run E's loss of data at the slow corners, with the first drawn slicer, in `doc/failures/layout-dfe-extracted-lane.md`. The lane and tap rows in the tables below that are marked schematic come from the runs on the schematic core, before the lane ran the drawn one.
 
 ## Blocks
 

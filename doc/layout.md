@@ -1,6 +1,6 @@
 # Drawn DFE core
 
-`rx_dfe` is the one drawn block of Nipe: both summers with their three tap DACs, both data slicers and the tap-1 wires between the halves (`blocks/rx_dfe.spice`). Its schematic holds its own copy of the summer without the estimated wire loads that the lane's schematic summer carries, because LVS refuses a plain capacitor (`doc/failures/lane-word-format-summer-estimates.md`). `layout/rx_dfe.tcl` draws it in Magic from the kit's device generators, and `make layout` writes `build/gds/rx_dfe.gds`, which is never committed. `signoff/rx_dfe.toml` holds its DRC, LVS and extraction, the planted layout fault and the tap-1 loop on the extracted netlist (`benches/tap1_loop_core.sp`). The lane does not run the drawn core yet: on the extracted core it failed at the slow corners (below), so `signoff/nipe.toml` still simulates the schematic summers and slicers.
+`rx_dfe` is the one drawn block of Nipe: both summers with their three tap DACs, both data slicers and the tap-1 wires between the halves (`blocks/rx_dfe.spice`). Its schematic holds its own copy of the summer without the estimated wire loads that the lane's schematic summer carries, because LVS refuses a plain capacitor (`doc/failures/lane-word-format-summer-estimates.md`). `layout/rx_dfe.tcl` draws it in Magic from the kit's device generators, and `make layout` writes `build/gds/rx_dfe.gds`, which is never committed. `signoff/rx_dfe.toml` holds its DRC, LVS and extraction, the planted layout fault and the tap-1 loop on the extracted netlist (`benches/tap1_loop_core.sp`, which runs the schematic core with `signoff sim signoff/rx_dfe.toml tap1_loop --schematic`). The lane and `tap1` in `signoff/nipe.toml` run the extracted core (below).
 
 ![layout](plots/rx_dfe_layout.png)
 
@@ -12,52 +12,74 @@ Each half is one column, drawn once as the cell `rx_dfe_half` and placed twice, 
 
 | Rows | Devices |
 |---|---|
-| data slicer | `rx_dfe_slicer`, 15.7 by 28.3 µm |
-| tap-1 steering | the straight and crossed steering pairs, the split pair and the sign inverter |
+| data slicer | `rx_dfe_slicer`, 24.3 by 16.65 µm |
+| tap-1 steering | the split pair at the left, the straight and crossed steering pairs at the right end, where the tap-1 wires come in |
 | main pair | the degenerated input pair and its poly resistor |
 | loads | the two 840 ohm poly loads |
 | tap-2 and tap-3 steering | one row each: steering quad, split pair, sign select |
 | tails | the two 33-finger tail sources and the bias diode |
-| tap-1 bias | the stacked replica diode of the tap-1 unit sources |
+| tap-1 bias | the stacked replica diode of the tap-1 unit sources and the tap-1 sign inverter |
 | tap-1 DAC | 15 rows of the tap-1 unit cell, which decodes the sign itself |
 | tap-2 and tap-3 DACs | 15 rows, each with one tap-2 and one tap-3 unit cell |
 
 Every device is a generator cell in a guard ring kept on li, so that met1 may cross it. The devices on the summer outputs (the steering quads, the split pairs of taps 2 and 3 and the main pair) share one ring in each row and are drawn with their two fingers whole, the output on the shared middle strip. Every other device has a ring of its own. In a row, sources and drains go up on met2 stubs to met1 tracks above the devices, and gates go down to tracks below them. A net found on both sides is joined by a met2 jumper at the row's left. Nets that several rows share (supplies, bias, summer outputs, the DAC nodes) run on met3 spines down the column at fixed positions, so a row drawn once (a unit cell) is placed 15 times with no wiring of its own. The code wires of both halves meet on met4 lines beside the columns, where they are labelled as the core's ports.
 
-The two summer outputs keep a track between them in every row and their spines stand either side of the `vss` spine, because the capacitance between them counts twice in the differential load (`doc/failures/layout-dfe-summer-output-coupling.md`). The tap-1 decision wires of the steering row are kept a track apart for the same reason. Each slicer's `q` and `qb` leave its right edge on met2, cross the axis on met3 and enter the other half's steering row from its right end. The two crossings are alike but not mirror images, since their met3 verticals must stand side by side.
+The summer outputs and the tap-1 steering sources have empty spine slots beside them, and a fixed track keeps the tracks on either side of it empty along its span. In the rows that have `vss` on that side, `vss` runs between the two output tracks, because the capacitance between the outputs counts twice in the differential load (`doc/failures/layout-dfe-summer-output-coupling.md`). In the tap-1 unit cell the three switches sit next to the spines, with `sa`, `sb` and `m` on fixed tracks two apart. Each slicer's `q` and `qb` leave its right edge on met2, cross the axis on met3 and enter the other half's steering row at its right end. The four tap-1 wires cross in two pairs with a 2.4 µm gap between them (`dq_e` beside `dqb_o`, then `dq_o` beside `dqb_e`), so that no wire runs beside its complement (`doc/failures/layout-dfe-summer-wiring.md`).
 
-The slicer (`rx_dfe_slicer`) is drawn as two mirrored halves about a `vss` strap, each with its nfets next to the strap and its pfets under a `vdd` rail. Its input spines sit between `vss` shields, so that each input sees the same neighbours (`doc/failures/layout-slicer-*.md`).
+The slicer is drawn in two bands. The StrongARM is one band, mirrored about a vertical axis through the clocked tail and the equaliser, with its devices on their sides so that each strip meets the next device's strip on the same node, and the set and reset inverters at the ends of the `on1` and `on2` strips. Only the cross-coupled gates, the clock, the trims and the inputs cross its axis, and the inputs swap heights there with a `vss` track between them. The latch is the second band, mirrored about a horizontal `vss` strap, so that `q` and `qb` both leave on the right. The devices' source and drain strips are li alone, with an mcon only where met1 lands, and strips on one node are joined by li plates (`doc/failures/layout-slicer-two-bands.md`, `doc/failures/layout-slicer-li-strips.md`).
 
 ## Checks
 
-Run P is `signoff run signoff/rx_dfe.toml --only drc,lvs,pex` on the layout of commit 3a27b24 (the last change to `layout/rx_dfe.tcl`), with the capacitances below summed over the netlist that `signoff extract signoff/rx_dfe.toml rx_dfe` wrote from the same GDS. All its figures are from the extracted layout.
+Run P2 is `signoff run signoff/rx_dfe.toml --only drc,lvs,pex` on the layout of commit 4f9c853 (the last change to `layout/rx_dfe.tcl`), with the capacitances below summed over the netlist that the same run extracted. Run P was the same command on the first full layout (commit 3a27b24). All their figures are from the extracted layout.
 
-| Check | Result (run P) |
-|---|---|
-| DRC, Magic's full rules and the kit's KLayout deck | no violation |
-| LVS, Magic extraction and netgen against `rx_dfe` | 920 devices and 76 ports match |
-| extraction (capacitance only) | 8,366 fF of wiring, 1,106 devices, 5,772 capacitors |
-| area | 89,729 µm² (110.2 by 814.2 µm) |
-| DRC, LVS and extraction together | about 45 s of wall time |
+| Check | Run P (3a27b24) | Run P2 (4f9c853) |
+|---|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | no violation | no violation |
+| LVS, Magic extraction and netgen against `rx_dfe` | 920 devices and 76 ports match | 920 devices and 76 ports match |
+| extraction (capacitance only) | 8,366 fF of wiring, 5,772 capacitors | 8,084 fF of wiring, 5,196 capacitors |
+| area | 89,729 µm² (110.2 by 814.2 µm) | 95,863 µm² (116.5 by 822.9 µm) |
+| DRC, LVS and extraction together | about 45 s of wall time | about 31 s of wall time |
 
-The layout fault `tests/faults/tap1_gate_via_missing.patch` leaves out the via from one tap-1 steering gate to its stub, and LVS of `rx_dfe` then fails (30 low-threshold nfets in the layout against 28 in the schematic, and the outputs `sep` and `sop` with one drain too many).
+The layout fault `tests/faults/tap1_gate_via_missing.patch` leaves out the via from one tap-1 steering gate to its stub, and LVS of `rx_dfe` then fails (on the layout of run P2: 30 low-threshold nfets in the layout against 28 in the schematic, the outputs `sep` and `sop` with one source or drain too many, and one gate on a net of its own).
+
+Wire resistance is not extracted (`parasitics` is left at "c"). The slicer's source and drain strips are li alone, and at 12.8 ohm a square a hand estimate puts about 47 ohm under each input device and 40 to 50 ohm in series with each pull-up of the latch. A run of the core's tap-1 loop with resistance extracted (41,075 resistors) did not finish within its 12-minute time-out, so these resistances have not been simulated.
 
 ## Wiring against the schematic's estimates
 
-The schematic carried estimated wire loads on the nets that the core now draws. Extraction gives the following, each net's capacitance to ground and to every other net (run P, extracted).
+The schematic carried estimated wire loads on the nets that the core now draws. Extraction gives the following, each net's capacitance to ground and to every other net (extracted).
 
-| Net | Estimate in the schematic, fF | Extracted, fF | Of which to the complementary net, fF |
+| Net | Estimate in the schematic, fF | Run P, fF | Run P2, fF |
 |---|---|---|---|
-| tap-1 wire, even slicer to odd summer (`dq_e`, `dqb_e`) | 15 | 28.8, 26.4 | 5.7 |
-| tap-1 wire, odd slicer to even summer (`dq_o`, `dqb_o`) | 15 | 26.9, 27.7 | 5.7 |
-| even summer output (`sep`, `sen`) | 15 (5 in the summer, 10 in the lane) | 51.9, 62.0 | 1.4 |
-| odd summer output (`sop`, `son`) | 15 | 51.9, 62.0 | 1.4 |
-| tap-1 steering sources, each half (`sa`, `sb`) | 4 | 126, 143 | 51 |
+| tap-1 wire, even slicer to odd summer (`dq_e`, `dqb_e`) | 15 | 28.8, 26.4 | 15.3, 14.9 |
+| tap-1 wire, odd slicer to even summer (`dq_o`, `dqb_o`) | 15 | 26.9, 27.7 | 15.3, 14.4 |
+| summer output, each half (`sep`, `sen`; `sop`, `son` alike) | 15 (5 in the summer, 10 in the lane) | 51.9, 62.0 | 35.9, 35.8 |
+| of which between the two outputs | | 1.4 | 1.6 |
+| tap-1 steering sources, each half (`sa`, `sb`) | 4 | 126, 143 | 64.8, 71.7 |
+| tap-1 split node, each half (`m`) | 4 | 142 | 72.2 |
+| slicer's regenerative nodes (`on1`, `on2`) | none | 10.2, 12.0 | 3.3, 3.3 |
 
-The outputs carry three to four times the estimate. Most of it is the length of the rows that they reach (five rows and the slicer) and the spine that joins them, so a more compact steering layout is where a second pass would start.
+The outputs still carry more than twice the estimate. About 7.5 fF of each is in the tap-1 row, 5.5 to 6 fF in each of the tap-2 and tap-3 rows, 5.5 fF in the pair and load rows, and the rest in the spines and the slicer's inputs (`doc/failures/layout-dfe-summer-wiring.md`). On the extracted core the summer's bandwidth at ss_cold is 3.1 GHz against 4.7 GHz on the schematic (run T below).
+
+## Tap-1 loop on the extracted core
+
+`tap1_loop` of `signoff/rx_dfe.toml` (`benches/tap1_loop_core.sp`) clocks the odd data slicer once to write its decision, then clocks the even slicer with 10 and then 20 mV alternating at its input and times each edge to the odd summer's output settled within 1 LSB, through the even slicer, its latch and the odd summer's tap-1 DAC (R4, limit 545 ps at ss_cold and ss_hot). Where the output is still more than 1 LSB from its final value when the odd half samples it (623 ps after the clock), the search runs on to the end of the cycle, so `loop_ps` then reads 870 ps or more and the figure that shows the progress is the error left at the sampling edge (`err_at_sample`). On the schematic the loop is 387 ps at ss_cold and 427 ps at ss_hot, with the slicer taking 346 and 360 ps (run D of `doc/datasheet.md`).
+
+| Layout (commit) | Corner | Slicer, 10 mV, ps | Error left at the sampling edge, mV | `loop_ps` | Note |
+|---|---|---|---|---|---|
+| slicer in one row of each half (1d48d2b) | ss_cold | no decision | | | `layout-dfe-extracted-lane.md` |
+| slicer mirrored about a vertical axis (3a8d11a) | ss_cold | 787.9 | | 1048.5 | `layout-slicer-vertical-axis-first-cut.md` |
+| slicer in two bands (8923148) | ss_cold, ss_hot | 483.9, 496.7 | 38.0 to 61.3 | 941.2, 930.7 | `layout-slicer-two-bands.md` |
+| and the summer's first wiring pass (962ce98) | ss_cold, ss_hot | 469.7, 481.5 | 20.9 to 36.3 | 902.4, 902.2 | `layout-dfe-summer-wiring.md` |
+| and the summer's compact output rows (ef57879) | ss_cold | 470.0 | 14.3 to 19.3 | 891.1 | `layout-dfe-summer-wiring.md` |
+| slicer strips in li, first wiring pass (8df2082) | ss_cold, ss_hot | 444.5, 456.6 | 15.8 to 28.8 | 870.4, 885.8 | `layout-slicer-li-strips.md` |
+| both, as drawn now (4f9c853) | ss_cold, ss_hot | 445.8, 458.5 | 8.3 to 11.5, 14.2 to 18.7 | 1046.0, 871.8 | LSB 7.18 mV at ss_cold |
+
+Every run decided both ways with no decision error, except the first, and each took 300 to 360 CPU s. The drawn slicer is about 100 ps slower than the schematic one at 10 mV even with its own wiring down to 2 to 4 fF a node, because the generator's devices bring their contact strips and the schematic carries none. The summer's outputs still carry 36 fF against 15 fF estimated, so its bandwidth is 3.1 GHz at ss_cold against 4.7 GHz. Together they leave the loop short of settling by the sampling edge. The schematic loop had 158 ps of margin at ss_cold, and extraction took more than that, which is the risk R13 named. Meeting 545 ps on the extracted core needs a faster slicer circuit or a lighter summer load, which is a change to the schematic and the lane's other benches, and the row stays open with these records.
 
 ## The extracted core in the lane
 
-The lane bench ran once at each corner on the extracted core, with `rx_lane` instantiating `rx_dfe` (run E, commit 1295bb4, extracted core and schematic elsewhere, 250 bits a corner). It had no error at tt, ff_cold and ff_hot, with summer eyes of 197.0, 183.1 and 199.5 mVppd and 0.699 to 0.794 UI, and the model within 6.9 to 10.4 % of them. At ss_cold and ss_hot the bits were lost between the data slicers and the deserialiser, because the drawn slicer takes about 420 ps from clock to latch output at ss_cold with 9 mV at its input, and it is biased towards one by more than 16 mV. Its regenerative nodes carry 10 to 12 fF of wiring, about as much as their devices. The figures and the analysis are in `doc/failures/layout-dfe-extracted-lane.md`. A second attempt redrew the slicer as two halves mirrored about a vertical axis (commit 3a8d11a, then reverted): its mirror pairs became equal and the bias went away, and the core's tap-1 loop then measured 1048.5 ps at ss_cold (limit 545), with 788 ps in the slicer, because one shared gate channel still left 9.9 fF of wiring on `on1` and `on2` and doubled it on `q` and `qb` (`doc/failures/layout-slicer-vertical-axis-first-cut.md`). The next attempt gives the StrongARM a band of its own with only its own crossings and puts the latch in a second band, and until a slicer of that kind is drawn the summer eye rows stay open on the extracted core.
+`rx_lane` instantiates `rx_dfe`, and signoff supplies its extracted netlist to the lane, the lane's AC deck and `tap1` (`signoff/nipe.toml`), with the other blocks on their schematics. The lane's remaining wire estimates are those outside the core (the VGA outputs to the core's edge and the edge slicers, the summer outputs to the error slicers, the decisions to the deserialisers). The lane's AC deck holds the tap-1 decisions through 100 ohm by their names inside the core, because an operating point leaves the latches balanced.
 
-The lane transient took 8.40 to 8.90 CPU s a bit on the extracted core (7.1 to 8.6 on the schematic), and the whole bench 2364 to 2635 CPU s a corner.
+Run E3 is the lane bench once at each corner on the layout of run P2 (commit 4f9c853). It had no bit error and no word bit that differed from its slicer's decision at any corner, with summer eyes of 204.1, 223.5, 155.6, 185.5 and 209.5 mVppd (tt, ss_cold, ss_hot, ff_cold, ff_hot) and widths of 0.789 to 0.847 UI, so `summer_eye` and `summer_eye_width` hold on the extracted core. The model's eye was within 7.0 to 8.1 % of the lane's except at ss_hot, where it was 26.4 % above it (`doc/failures/lane-extracted-model-agreement.md`). Run E2, on the layout before the summer's second wiring pass and the slicer's li strips (commit 962ce98), also had no bit error, but one word bit of 1200 differed at ss_cold and the model missed by 20.9 % at ss_hot. Run E, with the first drawn slicer, lost its data at the slow corners (`doc/failures/layout-dfe-extracted-lane.md`). The figures are in `doc/datasheet.md`.
+
+The lane transient took 9.13 to 9.68 CPU s a bit on the extracted core in run E3 (7.1 to 8.6 on the schematic, run G), and the whole bench 2572 to 2885 CPU s a corner, five runs at once on 8 cores.

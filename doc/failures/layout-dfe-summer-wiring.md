@@ -1,6 +1,6 @@
 # Summer wiring of the drawn DFE core too heavy for the tap-1 loop
 
-The extracted summer rows of `rx_dfe` loaded the summer outputs with three to four times the wiring that the schematic summer carried. At ss_cold the summer's bandwidth on the extracted core was 2.03 GHz against 4.71 GHz on the schematic, and the core's tap-1 loop took 942 ps (limit 545 ps at ss_cold and ss_hot), of which 496 ps was the data slicer.
+The extracted summer rows of `rx_dfe` loaded the summer outputs with three to four times the wiring that the schematic summer carried. At ss_cold the summer's bandwidth on the extracted core was 2.03 GHz against 4.71 GHz on the schematic, and with the slicer's third drawing (commit 73899cc) the core's tap-1 loop took 942 ps (limit 545 ps at ss_cold and ss_hot), of which 496 ps was the data slicer.
 
 ## Cause
 
@@ -40,7 +40,7 @@ The tap-1 bench ran on the extracted core of commit 6af8d90 at ss_cold (`signoff
 | largest tap-1 step, mV | 6.64 | 6.64 |
 | tap-1 settling, ps | 444.7 | 345.9 |
 
-The core's tap-1 loop (`signoff sim signoff/rx_dfe.toml tap1_loop --corner ss_cold`) gave no figure on commits 6af8d90 and d9cad4c. The even data slicer never changed its decision, although its input alternated between about +8.3 and -10.5 mV, so `tq` and `tqb` found no crossing and the odd summer output stayed near -114 mV. The same bench on the layout of commit 6fcbf5a, before this change, failed in the same way (+8.1 and -10.7 mV at the input, -118 mV at the odd output), so the missing figure does not come from the summer wiring. It agrees with the data slicer's bias of more than 16 mV found on the extracted core (`layout-dfe-extracted-lane.md`). The 942 ps recorded for the layout of commit e13b00b was not reproduced here, and which change since then stops the slicer was not looked into. `tap1_loop_time` stays unmeasured until the slicer decides in this bench.
+The core's tap-1 loop (`signoff sim signoff/rx_dfe.toml tap1_loop --corner ss_cold`) gave no figure on commits 6af8d90 and d9cad4c. The even data slicer never changed its decision, although its input alternated between about +8.3 and -10.5 mV, so `tq` and `tqb` found no crossing and the odd summer output stayed near -114 mV. The same bench on the layout of commit 6fcbf5a, before this change, failed in the same way (+8.1 and -10.7 mV at the input, -118 mV at the odd output), so the missing figure does not come from the summer wiring. It agrees with the data slicer's bias of more than 16 mV found on the extracted core (`layout-dfe-extracted-lane.md`). The 942 ps that had been quoted for comparison was measured with the slicer's third drawing (commit 73899cc, `layout-slicer-two-bands.md`), not on the layout of commit e13b00b, so it was not expected here. `tap1_loop_time` stays unmeasured until the slicer decides in this bench.
 
 ## What still misses
 

@@ -62,7 +62,7 @@ The outputs still carry more than twice the estimate. About 7.5 fF of each is in
 
 ## Tap-1 loop on the extracted core
 
-`tap1_loop` of `signoff/rx_dfe.toml` (`benches/tap1_loop_core.sp`) clocks the odd data slicer once to write its decision, then clocks the even slicer with 10 and then 20 mV alternating at its input and times each edge to the odd summer's output settled within 1 LSB, through the even slicer, its latch and the odd summer's tap-1 DAC (R4, limit 545 ps at ss_cold and ss_hot). Where the output is still more than 1 LSB from its final value when the odd half samples it (623 ps after the clock), the search runs on to the end of the cycle, so `loop_ps` then reads 870 ps or more and the figure that shows the progress is the error left at the sampling edge (`err_at_sample`). On the schematic the loop is 387 ps at ss_cold and 427 ps at ss_hot, with the slicer taking 346 and 360 ps (run D of `doc/datasheet.md`).
+`tap1_loop` of `signoff/rx_dfe.toml` (`benches/tap1_loop_core.sp`) clocks the odd data slicer once to write its decision, then clocks the even slicer with 10 and then 20 mV alternating at its input and times each edge to the odd summer's output settled within 1 LSB, through the even slicer, its latch and the odd summer's tap-1 DAC (R4, limit 545 ps at ss_cold and ss_hot). Where the output is still more than 1 LSB from its final value when the odd half samples it (623 ps after the clock), the search runs on to the end of the cycle, so `loop_ps` then reads 870 ps or more and the figure that shows the progress is the error left at the sampling edge (`err_at_sample`). On the schematic the loop is 387 ps at ss_cold and 427 ps at ss_hot, with the slicer taking 346 and 360 ps (run D of `doc/datasheet.md`), and the same bench on the schematic core (`--schematic`, commit 2e40c63) gives 356.7 ps at ss_cold with the slicer taking 327.9 ps and 0.5 to 0.6 mV left at the sampling edge (254 CPU s).
 
 | Layout (commit) | Corner | Slicer, 10 mV, ps | Error left at the sampling edge, mV | `loop_ps` | Note |
 |---|---|---|---|---|---|

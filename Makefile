@@ -16,11 +16,11 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the whole transistor lane at one corner, through signoff
-lane:
+lane: layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 
 # every block bench at one corner
-blocks:
+blocks: layout
 	@for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench $(CORNER)"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -29,7 +29,7 @@ blocks:
 	$(SIGNOFF) sim signoff/rx_dfe.toml tap1_loop --corner $(CORNER)
 
 # each block's shortest bench at the crossed corners, outside CI; the summary is build/crossed/summary.txt
-crossed:
+crossed: layout
 	mkdir -p build
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/crossed \
 	  > build/crossed.log 2>&1; status=$$?; \
@@ -37,7 +37,7 @@ crossed:
 	  cat build/crossed/summary.txt; exit $$status
 
 # the model bench at one corner: block measurements, drift run and eye scan, through signoff
-model:
+model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # the model's unit tests

@@ -5,11 +5,87 @@
 # it. The steering quads, the tap-2 and tap-3 split pairs and the main pair
 # share a ring in each row, and every other device has its own. A cell is one
 # row of devices: sources and drains go up on met2 to met1 tracks above the
-# row, gates go down to tracks below it, a net found in both channels is joined
-# by a met2 jumper at the row's left, and nets shared by stacked rows run on
-# met3 spines at fixed x down the column.
+# row, gates go down to tracks below it, and a net found in both channels is
+# joined by a met2 jumper at the row's far end. Rows stand on both sides of a
+# band of met3 spines in the middle of each half, and every device size comes
+# from the schematics, so that a resize is a change there alone.
 
 set dfe_out [lindex $argv end]
+file delete -force $dfe_out
+set blocks [file join [file dirname [file dirname [file normalize [info script]]]] blocks]
+
+# device sizes of every subcircuit: subckt -> device -> {model w l nf}
+proc read_sizes {paths} {
+    set sizes [dict create]
+    foreach path $paths {
+        set file [open $path]
+        set lines {}
+        foreach line [split [read $file] \n] {
+            set line [string trim [lindex [split $line "\$"] 0]]
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            if {[string index $line 0] eq "+" && [llength $lines]} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        close $file
+
+        set subckt ""
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".subckt"} { set subckt [lindex $words 1] ; continue }
+            if {$first eq ".ends"} { set subckt "" ; continue }
+            if {$subckt eq "" || [string index $first 0] ne "x"} continue
+            set model ""
+            set params [dict create nf 1]
+            foreach word [lrange $words 1 end] {
+                if {[string match sky130_fd_pr__* $word]} {
+                    set model $word
+                } elseif {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                    dict set params [string tolower $key] $value
+                }
+            }
+            if {$model eq ""} continue
+            dict set sizes $subckt [lindex $words 0] \
+                [list $model [dict get $params w] [dict get $params l] [dict get $params nf]]
+        }
+    }
+    return $sizes
+}
+set sizes [read_sizes [list [file join $blocks rx_dfe.spice] [file join $blocks rx_slicer.spice]]]
+
+# row entry for the schematic device subckt/device: {label kind w l nf d g s},
+# or {label res w l a b} for a resistor
+proc dev {label ref args} {
+    lassign [split $ref /] subckt name
+    lassign [dict get $::sizes $subckt $name] model w l nf
+    set kind [dict get {
+        sky130_fd_pr__nfet_01v8 nfet sky130_fd_pr__nfet_01v8_lvt lvt
+        sky130_fd_pr__pfet_01v8 pfet sky130_fd_pr__pfet_01v8_lvt plvt
+        sky130_fd_pr__res_high_po res
+    } $model]
+    if {$kind eq "res"} { return [list $label res $w $l {*}$args] }
+    return [list $label $kind $w $l $nf {*}$args]
+}
+
+# the same, split into pieces of at most most fingers with a ring each
+proc pieces {label ref most args} {
+    lassign [dev $label $ref {*}$args] label kind w l nf
+    set count [expr {($nf + $most - 1) / $most}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set n [expr {($nf - $k + $count - 1) / $count}]
+        lappend result [list $label$k $kind [expr {$w * $n / double($nf)}] $l $n {*}$args]
+    }
+    return $result
+}
+proc is_pmos {kind} { return [expr {$kind in {pfet plvt}}] }
+proc model_of {kind} {
+    return [dict get {nfet sky130_fd_pr__nfet_01v8 lvt sky130_fd_pr__nfet_01v8_lvt
+        pfet sky130_fd_pr__pfet_01v8 plvt sky130_fd_pr__pfet_01v8_lvt} $kind]
+}
 
 # grid and paint
 proc snapped {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -101,11 +177,13 @@ proc shared_ring {x1 y1 x2 y2} {
 }
 
 # Row cell. Each device is {name kind w l nf d g s} with w the total width
-# (kind nfet, lvt or pfet), or {name res w l a b} for a high-resistance poly
-# resistor with terminal a up and b down. Returns a dict with the cell's
-# bounds, the right-hand pins and every track. A track in fixed keeps the
-# tracks either side of it empty along its span.
-proc draw_row {cell devices spines pins {fixed {}}} {
+# (kind nfet, lvt, pfet or plvt), or {name res w l a b} for a high-resistance
+# poly resistor with terminal a up and b down. Spines gives the x of every
+# spine of the row's side, and the devices begin at start. Returns a dict with
+# the cell's bounds, the right-hand pins and every track. A track in fixed
+# keeps the tracks either side of it empty along its span, unless its number
+# is written =n, which only pins the net to track n.
+proc draw_row {cell devices spines start pins {fixed {}}} {
     cellname create $cell
     load $cell
     select top cell
@@ -151,26 +229,18 @@ proc draw_row {cell devices spines pins {fixed {}}} {
             lappend lower [lindex $dev 5]
         } else {
             lassign $dev name kind w l nf d g s
-            lappend upper $d $s [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+            lappend upper $d $s [expr {[is_pmos $kind] ? "vdd" : "vss"}]
             lappend lower $g
         }
     }
     set upper [lsort -unique $upper]
     set lower [lsort -unique $lower]
+    set spines [dict filter $spines script {net sx} {expr {$net in $upper || $net in $lower}}]
     set jumpers {}
     foreach net $upper {
         if {$net in $lower && ![dict exists $spines $net]} { lappend jumpers $net }
     }
-    set spine_end 0.0
-    dict for {net sx} $spines { if {$sx > $spine_end} { set spine_end $sx } }
-    set jx0 [expr {$spine_end + 0.7}]
-    set jumper_x {}
-    set k 0
-    foreach net $jumpers {
-        dict set jumper_x $net [expr {$jx0 + 0.5 * $k}]
-        incr k
-    }
-    set x [expr {$jx0 + 0.5 * [llength $jumpers] + 0.6}]
+    set x $start
 
     # place the devices centred on y = 0
     set terms {}
@@ -182,7 +252,7 @@ proc draw_row {cell devices spines pins {fixed {}}} {
         set name d$index
         incr index
         set kind [lindex $dev 1]
-        set well [expr {$kind eq "pfet" ? "p" : "n"}]
+        set well [expr {[is_pmos $kind] ? "p" : "n"}]
         if {$previous ne "" && $member in {solo first}} {
             set x [expr {$x + ($previous eq $well ? 0.6 : 1.0)}]
         }
@@ -192,7 +262,7 @@ proc draw_row {cell devices spines pins {fixed {}}} {
             set params [list l $l full_metal 0]
         } else {
             lassign $dev label kind w l nf d g s
-            set type [dict get {nfet sky130_fd_pr__nfet_01v8 lvt sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8} $kind]
+            set type [model_of $kind]
             set wf [expr {$w / double($nf)}]
             set params [list w [snapped $wf] l $l nf $nf guard 1 full_metal 0]
         }
@@ -240,7 +310,7 @@ proc draw_row {cell devices spines pins {fixed {}}} {
             }
 
             # ring tie on the ring's left side
-            set tie [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+            set tie [expr {[is_pmos $kind] ? "vdd" : "vss"}]
             lappend terms [list $tie up $rx1 [expr {$ry2 - 0.5}] ring]
         }
 
@@ -250,7 +320,7 @@ proc draw_row {cell devices spines pins {fixed {}}} {
             lappend terms [list $b down $cx [expr {-$head}] pad]
         } else {
             set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
-            set lift [expr {$kind eq "pfet" ? 0.32 : 0.275}]
+            set lift [expr {[is_pmos $kind] ? 0.32 : 0.275}]
             # strip vias at the top of the strips, so that the stubs of
             # neighbouring strips run side by side only above the device
             set sy [expr {max(0.04, $wf / 2.0 - 0.18)}]
@@ -288,7 +358,13 @@ proc draw_row {cell devices spines pins {fixed {}}} {
             set x $rx2
         }
     }
-    set right [expr {$x + 1.0}]
+
+    # jumpers beyond the last device
+    set jumper_x {}
+    foreach net $jumpers {
+        dict set jumper_x $net [expr {$x + 0.6 + 0.5 * [dict size $jumper_x]}]
+    }
+    set right [expr {$x + 1.0 + 0.5 * [llength $jumpers]}]
 
     # track intervals on each side
     set spans [dict create]
@@ -306,7 +382,7 @@ proc draw_row {cell devices spines pins {fixed {}}} {
         lassign $key side net
         lassign [dict get $spans $key] lo hi
         if {[dict exists $spines $net]} { set lo [dict get $spines $net] }
-        if {[dict exists $jumper_x $net]} { set lo [dict get $jumper_x $net] }
+        if {[dict exists $jumper_x $net]} { set hi [expr {max($hi, [dict get $jumper_x $net])}] }
         if {$net in $pins} { set hi $right }
         dict set spans $key [list $lo $hi]
     }
@@ -320,8 +396,14 @@ proc draw_row {cell devices spines pins {fixed {}}} {
             if {[lindex $key 0] ne $side} continue
             if {[dict exists $fixed $key]} {
                 set t [dict get $fixed $key]
+                if {[string index $t 0] eq "="} {
+                    set t [string range $t 1 end]
+                    set near [list $t]
+                } else {
+                    set near [list [expr {$t - 1}] $t [expr {$t + 1}]]
+                }
                 while {[llength $ends] <= $t + 1} { lappend ends -1e9 }
-                foreach n [list [expr {$t - 1}] $t [expr {$t + 1}]] {
+                foreach n $near {
                     if {$n >= 0} { lset ends $n [expr {max([lindex $ends $n], [lindex $span 1])}] }
                 }
                 dict set track $key $t
@@ -404,7 +486,8 @@ proc draw_row {cell devices spines pins {fixed {}}} {
     set top [expr {max([track_y up [expr {$count(up) - 1}]] + 0.35, $ring_top + 1.0)}]
     set bottom [expr {min([track_y down [expr {$count(down) - 1}]] - 0.35, $ring_bottom - 1.0)}]
     save $cell
-    return [dict create bottom $bottom top $top right $right pins $pin_at spines $spine_at tracks $track_at]
+    return [dict create bottom $bottom top $top start $start right $right pins $pin_at \
+        spines $spine_at spine_x $spines tracks $track_at]
 }
 
 # Data slicer: rx_slicer as the cell rx_dfe_slicer, placed once in each half
@@ -450,17 +533,17 @@ proc slicer_tap {kind x0 x1 y} {
 }
 
 # device cell from the kit's generator, and the centre of its diffusion
-proc slicer_device_cell {type w nf topc botc} {
+proc slicer_device_cell {model w l topc botc} {
     set top [cellname list self]
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 slicer_probe \
-        w $w l 0.15 nf $nf guard 0 topc $topc botc $botc viasrc 0 viadrn 0
+    magic::gencell sky130::$model slicer_probe \
+        w $w l $l nf 1 guard 0 topc $topc botc $botc viasrc 0 viadrn 0
     set def [instance list celldef slicer_probe]
     select cell slicer_probe
     delete
     load $def
     box values -100000 -100000 100000 100000
-    select area [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]
+    select area [expr {[string match *nfet* $model] ? "ndiffc" : "pdiffc"}]
     set contacts [select bbox]
     select clear
     load $top
@@ -572,11 +655,16 @@ proc slicer_v3 {x y} {
     slicer_rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-# One generated device in the frame. A device with its gate contact at the
-# left or right end (pad L or R, LR for both) lies on its side, with its
-# source and drain as strips along x at cy -/+ 0.22; pad T or B stands upright
-# with strips along y at cx -/+ 0.22. cx cy is the centre of the diffusion.
-proc slicer_dev {inst type w cx cy pad} {
+# One generated device in the frame, sized as the schematic's device of the
+# same name (a finger of it for a name ending in _0 or _1). A device with its
+# gate contact at the left or right end (pad L or R, LR for both) lies on its
+# side, with its source and drain as strips along x at cy -/+ 0.22; pad T or B
+# stands upright with strips along y at cx -/+ 0.22. cx cy is the centre of
+# the diffusion.
+proc slicer_dev {inst cx cy pad} {
+    regsub {_[01]$} $inst {} name
+    lassign [dict get $::sizes rx_slicer $name] model w l nf
+    set w [expr {$w / double($nf)}]
     lassign $::slicer_fr mx ax my ay
     set cx [slicer_fx $cx]
     set cy [slicer_fy $cy]
@@ -585,9 +673,9 @@ proc slicer_dev {inst type w cx cy pad} {
     if {$pad eq "RL"} { set pad LR }
     set topc [expr {$pad ne "B"}]
     set botc [expr {$pad in {B LR}}]
-    set key $type/$w/$topc/$botc
+    set key $model/$w/$l/$topc/$botc
     if {![dict exists $::slicer_defs $key]} {
-        dict set ::slicer_defs $key [slicer_device_cell $type $w 1 $topc $botc]
+        dict set ::slicer_defs $key [slicer_device_cell $model $w $l $topc $botc]
     }
     lassign [dict get $::slicer_defs $key] def dy half
 
@@ -649,15 +737,15 @@ proc draw_slicer {} {
         set name [dict create]
         foreach {a b} $partner { dict set name $a [expr {$mx ? $b : $a}] }
 
-        slicer_dev [dict get $name XM1] nfet 4 [expr {$A - 2.75}] 2.1 R
-        slicer_dev [dict get $name XMa1] nfet 2 [expr {$A - 6.25}] 2.1 L
-        slicer_dev [dict get $name XM3] nfet 3 [expr {$A - 2.6}] 3.1 R
-        slicer_dev [dict get $name XMsn] nfet 1.5 [expr {$A - 5.65}] 3.1 R
-        slicer_dev [dict get $name XMk2] nfet 2 [expr {$A - 7.87}] 3.1 L
-        slicer_dev [dict get $name XM5] pfet 3 [expr {$A - 2.6}] 4.4 R
-        slicer_dev [dict get $name XMsp] pfet 2 [expr {$A - 5.95}] 4.4 R
-        slicer_dev [dict get $name XMp3] pfet 1 [expr {$A - 7.92}] 4.4 L
-        slicer_dev [dict get $name XMp2] pfet 2 [expr {$A - 1.0}] 6.1 T
+        slicer_dev [dict get $name XM1] [expr {$A - 2.75}] 2.1 R
+        slicer_dev [dict get $name XMa1] [expr {$A - 6.25}] 2.1 L
+        slicer_dev [dict get $name XM3] [expr {$A - 2.6}] 3.1 R
+        slicer_dev [dict get $name XMsn] [expr {$A - 5.65}] 3.1 R
+        slicer_dev [dict get $name XMk2] [expr {$A - 7.87}] 3.1 L
+        slicer_dev [dict get $name XM5] [expr {$A - 2.6}] 4.4 R
+        slicer_dev [dict get $name XMsp] [expr {$A - 5.95}] 4.4 R
+        slicer_dev [dict get $name XMp3] [expr {$A - 7.92}] 4.4 L
+        slicer_dev [dict get $name XMp2] [expr {$A - 1.0}] 6.1 T
 
         # tail between the clocked switch and the input pair, and the strips
         # of the trim device joined to those of the input device
@@ -716,8 +804,8 @@ proc draw_slicer {} {
     slicer_frame 0 0 0 0
 
     # axis devices
-    slicer_dev XMt nfet 4 $A 1.1 LR
-    slicer_dev XMeq pfet 1 $A 5.6 T
+    slicer_dev XMt $A 1.1 LR
+    slicer_dev XMeq $A 5.6 T
     slicer_rect metal1 [expr {$A - 0.9}] 0.4 [expr {$A + 0.9}] 0.995
     slicer_rect metal1 [expr {$A - 1.115}] 7.305 [expr {$A + 1.115}] 7.535
     slicer_rect metal1 [expr {$A - 0.115}] 6.42 [expr {$A + 0.115}] 7.42
@@ -777,19 +865,19 @@ proc draw_slicer {} {
         set y1 [expr {$Ya + 2.3}]
         set y2 [expr {$Ya + 3.3}]
 
-        slicer_dev [dict get $name XMsbn] nfet 3 [expr {$P1 + 1.775}] $yn L
-        slicer_dev [dict get $name XMsbp] pfet 1 [expr {$P1 + 0.82}] $y1 L
-        slicer_dev [dict get $name XMsdn] nfet 1 [expr {$P2 + 0.775}] $yn L
-        slicer_dev [dict get $name XMsdp] pfet 0.8 [expr {$P2 + 0.72}] $y1 L
-        slicer_dev [dict get $name XMqd] nfet 2 [expr {$P3 + 1.275}] $yn L
-        slicer_dev [dict get $name XMqu_0] pfet 4 [expr {$P3 + 2.32}] $y1 L
-        slicer_dev [dict get $name XMqu_1] pfet 4 [expr {$P3 + 2.32}] $y2 L
-        slicer_dev [dict get $name XMkqd2] nfet 0.42 [expr {$P3 + 2.955}] $yn R
-        slicer_dev [dict get $name XMkbd1] nfet 0.42 [expr {$P3 + 4.16}] $yn R
-        slicer_dev [dict get $name XMgn] nfet 1 [expr {$P4 + 0.775}] $yn L
-        slicer_dev [dict get $name XMgp] pfet 2 [expr {$P4 + 1.32}] $y1 L
-        slicer_dev [dict get $name XMkqu2] pfet 0.42 [expr {$K1 + 0.53}] $y2 L
-        slicer_dev [dict get $name XMkbu1] pfet 0.42 [expr {$K1 + 1.46}] $y2 R
+        slicer_dev [dict get $name XMsbn] [expr {$P1 + 1.775}] $yn L
+        slicer_dev [dict get $name XMsbp] [expr {$P1 + 0.82}] $y1 L
+        slicer_dev [dict get $name XMsdn] [expr {$P2 + 0.775}] $yn L
+        slicer_dev [dict get $name XMsdp] [expr {$P2 + 0.72}] $y1 L
+        slicer_dev [dict get $name XMqd] [expr {$P3 + 1.275}] $yn L
+        slicer_dev [dict get $name XMqu_0] [expr {$P3 + 2.32}] $y1 L
+        slicer_dev [dict get $name XMqu_1] [expr {$P3 + 2.32}] $y2 L
+        slicer_dev [dict get $name XMkqd2] [expr {$P3 + 2.955}] $yn R
+        slicer_dev [dict get $name XMkbd1] [expr {$P3 + 4.16}] $yn R
+        slicer_dev [dict get $name XMgn] [expr {$P4 + 0.775}] $yn L
+        slicer_dev [dict get $name XMgp] [expr {$P4 + 1.32}] $y1 L
+        slicer_dev [dict get $name XMkqu2] [expr {$K1 + 0.53}] $y2 L
+        slicer_dev [dict get $name XMkbu1] [expr {$K1 + 1.46}] $y2 R
 
         # set inverter: gate bar, output sb, rails
         slicer_rect metal1 [expr {$P1 - 0.115}] [expr {$Ya + 0.855}] [expr {$P1 + 0.115}] [expr {$Ya + 2.445}]
@@ -968,215 +1056,439 @@ proc draw_slicer {} {
     box values 0 0 0 0
     return $result
 }
-# summer rows of one half, from the axis outwards; the tap-1 wires reach the
-# steering row first, and the DAC rows are stacked last
-# The spines of the outputs and of the tap-1 steering sources stand next to the
-# devices, each with empty slots (-) beside it to keep the met3 coupling low.
-set spine_nets {t1s vdd ibias sp sn vbs sgnb1 s2 m2 s3 m3 - - sa1 - - sb1 - - m1 - outp - vss - outn}
-set spines [dict create]
-set k 0
-foreach net $spine_nets {
-    if {$net ne "-"} { dict set spines $net [expr {0.6 + 0.7 * $k}] }
-    incr k
+# Spine slots of a half, as the index of the first slot and the nets from
+# left to right, a dash for an empty slot; slot i stands at x = 0.7 i. Section
+# 1 holds the summer's output rows and the slicer, with separate slots for
+# each side, the left ones all left of the right ones, and a net that both
+# sides use is joined by met4 straps. The unit cells of sections 2 and 3 stand
+# in pairs at the same heights, both reaching the same spines, and pin those
+# nets to the same tracks, so that the left and the right cell meet only on
+# one net in a track. Rows on the left are drawn as on the right and placed
+# mirrored. The critical nets take the slots nearest to their devices.
+set slot_lists {
+    {1 L} {-9 {outn - vss - outp - - sn sp ibias s2 m2 s3 m3 vdd}}
+    {1 R} {7 {t1s - vdd - m1 - - sb1 - - sa1 - outp - vss - outn}}
+    {2 B} {0 {ibias s2 m2 s3 m3 vdd vss t1s vbs sgnb1 - m1 - - sb1 - - sa1}}
+    {3 B} {0 {ibias s2 m2 s3 m3 vdd vss}}
+}
+proc slot_x {k} { return [expr {0.7 * $k}] }
+
+# spine positions and first device of a row on one side, in the row's own
+# frame, which is mirrored for the left
+proc group_spines {section side} {
+    set key [list $section [expr {$section == 1 ? $side : "B"}]]
+    lassign [dict get $::slot_lists $key] first list
+    set sign [expr {$side eq "R" ? 1 : -1}]
+    set spines [dict create]
+    set k $first
+    foreach net $list {
+        if {$net ne "-"} { dict set spines $net [expr {$sign * [slot_x $k]}] }
+        incr k
+    }
+    set edge [expr {$sign * [slot_x [expr {$side eq "R" ? $k - 1 : $first}]]}]
+    return [list $spines [expr {$edge + 1.3}]]
 }
 
-proc summer_rows {spines} {
-    set rows {}
-
-    # Complementary nets keep a track between them, because their coupling
-    # counts twice in the differential load. The outputs have vss between
-    # them where the row has it on that side, and empty tracks outside.
+# Summer rows as {cell devices pins fixed names}. Complementary nets keep a
+# track between them, because their coupling counts twice in the differential
+# load. The outputs have vss between them where the row has it on that side,
+# and empty tracks outside.
+proc summer_rows {} {
     set apart {{up outp} 0 {up vss} 1 {up outn} 2 {down dp} 0 {down dn} 2}
+    set rows [dict create]
 
     # tap 1: split pair, then the steering quad at the right end, where the
     # tap-1 wires come in
-    lappend rows [list rx_dfe_tap1 [draw_row rx_dfe_tap1 {
-        {mp nfet 4 2 1 outp vdd m1}
-        {mn nfet 4 2 1 outn vdd m1}
-        {ring
-            {ap lvt 4 0.15 2 sa1 dp outp}
-            {an lvt 4 0.15 2 sa1 dn outn}
-            {bp lvt 4 0.15 2 sb1 dp outn}
-            {bn lvt 4 0.15 2 sb1 dn outp}}
-    } $spines {dp dn} [concat $apart {{up sa1} 4 {up sb1} 6}]]]
+    dict set rows tap1 [list rx_dfe_tap1 [list \
+        [dev mp rx_dfe_tap1/XMmp outp vdd m1] \
+        [dev mn rx_dfe_tap1/XMmn outn vdd m1] \
+        [list ring \
+            [dev ap rx_dfe_tap1/XMap sa1 dp outp] \
+            [dev an rx_dfe_tap1/XMan sa1 dn outn] \
+            [dev bp rx_dfe_tap1/XMbp sb1 dp outn] \
+            [dev bn rx_dfe_tap1/XMbn sb1 dn outp]] \
+    ] {dp dn} [concat $apart {{up sa1} 4 {up sb1} 6}] {}]
 
     # main pair and degeneration
-    lappend rows [list rx_dfe_pair [draw_row rx_dfe_pair {
-        {ring
-            {m1 lvt 8 0.15 2 sp inp outn}
-            {m2 lvt 8 0.15 2 sn inn outp}}
-        {rs res 1.41 2.2 sp sn}
-    } $spines {inp inn} $apart] {inp vgap inn vgan}]
+    dict set rows pair [list rx_dfe_pair [list \
+        [list ring \
+            [dev m1 rx_dfe_summer/XM1 sp inp outn] \
+            [dev m2 rx_dfe_summer/XM2 sn inn outp]] \
+        [dev rs rx_dfe_summer/XRs sp sn] \
+    ] {inp inn} $apart {inp vgap inn vgan}]
 
     # loads
-    lappend rows [list rx_dfe_load [draw_row rx_dfe_load {
-        {rlp res 2.85 6.1 vdd outp}
-        {rln res 2.85 6.1 vdd outn}
-    } $spines {} {{down outp} 0 {down outn} 2}]]
+    dict set rows load [list rx_dfe_load [list \
+        [dev rlp rx_dfe_summer/XRlp vdd outp] \
+        [dev rln rx_dfe_summer/XRln vdd outn] \
+    ] {} {{down outp} 0 {down outn} 2} {}]
 
     # taps 2 and 3: steering quads and split pairs next to the spines, then sign select
     foreach tap {2 3} {
-        lappend rows [list rx_dfe_tap$tap [draw_row rx_dfe_tap$tap [string map [list @ $tap] {
-            {ring
-                {ap lvt 1.5 0.15 2 sa@ dp@ outp}
-                {an lvt 1.5 0.15 2 sa@ dn@ outn}
-                {bp lvt 1.5 0.15 2 sb@ dp@ outn}
-                {bn lvt 1.5 0.15 2 sb@ dn@ outp}
-                {mp nfet 1 0.5 1 outp vdd m@}
-                {mn nfet 1 0.5 1 outn vdd m@}}
-            {sa nfet 4 0.15 1 sa@ sgnb@ s@}
-            {sb nfet 4 0.15 1 sb@ t@s s@}
-            {inn nfet 0.42 0.15 1 sgnb@ t@s vss}
-            {inp pfet 0.84 0.15 1 sgnb@ t@s vdd}
-        }] $spines [list t${tap}s dp$tap dn$tap] $apart]]
+        dict set rows tap$tap [list rx_dfe_tap$tap [list \
+            [list ring \
+                [dev ap rx_dfe_tap/XMap sa$tap dp$tap outp] \
+                [dev an rx_dfe_tap/XMan sa$tap dn$tap outn] \
+                [dev bp rx_dfe_tap/XMbp sb$tap dp$tap outn] \
+                [dev bn rx_dfe_tap/XMbn sb$tap dn$tap outp] \
+                [dev mp rx_dfe_tap/XMmp outp vdd m$tap] \
+                [dev mn rx_dfe_tap/XMmn outn vdd m$tap]] \
+            [dev sa rx_dfe_tap/XMsa sa$tap sgnb$tap s$tap] \
+            [dev sb rx_dfe_tap/XMsb sb$tap t${tap}s s$tap] \
+            [dev inn rx_dfe_tap/XMinn sgnb$tap t${tap}s vss] \
+            [dev inp rx_dfe_tap/XMinp sgnb$tap t${tap}s vdd] \
+        ] [list t${tap}s dp$tap dn$tap] $apart {}]
     }
 
-    # tails and bias diode, each tail in two pieces to keep the rows short
-    lappend rows [list rx_dfe_tailp [draw_row rx_dfe_tailp {
-        {tpa nfet 17 1 17 sp ibias vss}
-        {tpb nfet 16 1 16 sp ibias vss}
-    } $spines {}]]
-    lappend rows [list rx_dfe_tailn [draw_row rx_dfe_tailn {
-        {tna nfet 17 1 17 sn ibias vss}
-        {tnb nfet 16 1 16 sn ibias vss}
-        {bias nfet 3 1 3 ibias ibias vss}
-    } $spines {}]]
+    # tails and bias diode in pieces, two or three to a row
+    set devices [concat [pieces tp rx_dfe_summer/XMtp 17 sp ibias vss] \
+        [pieces tn rx_dfe_summer/XMtn 17 sn ibias vss] [list [dev bias rx_dfe_summer/XMbias ibias ibias vss]]]
+    set row {}
+    set width 0.0
+    set index 0
+    foreach device $devices {
+        set extent [expr {[lindex $device 4] * ([lindex $device 3] + 0.29) + 1.6}]
+        if {[llength $row] && $width + $extent > 55.0} {
+            dict set rows tail$index [list rx_dfe_tail$index $row {} {} {}]
+            incr index
+            set row {}
+            set width 0.0
+        }
+        lappend row $device
+        set width [expr {$width + $extent}]
+    }
+    dict set rows tail$index [list rx_dfe_tail$index $row {} {} {}]
 
     # tap-1 source bias, a stacked diode of the unit sources' shape, and the sign inverter
-    lappend rows [list rx_dfe_tap1bias [draw_row rx_dfe_tap1bias {
-        {rn nfet 4.36 1 4 rg ibias vss}
-        {rd1 nfet 8.64 1 4 vbs vbs rds}
-        {rd2 nfet 8.64 1 4 rds vbs vss}
-        {rp1 pfet 8 1 2 rg rg vdd}
-        {rp2 pfet 8 1 2 vbs rg vdd}
-        {inn nfet 0.42 0.15 1 sgnb1 t1s vss}
-        {inp pfet 0.84 0.15 1 sgnb1 t1s vdd}
-    } $spines {}]]
+    dict set rows tap1bias [list rx_dfe_tap1bias [list \
+        [dev rn rx_dfe_tap1/XMrn rg ibias vss] \
+        [dev rd1 rx_dfe_tap1/XMrd1 vbs vbs rds] \
+        [dev rd2 rx_dfe_tap1/XMrd2 rds vbs vss] \
+        [dev rp1 rx_dfe_tap1/XMrp1 rg rg vdd] \
+        [dev rp2 rx_dfe_tap1/XMrp2 vbs rg vdd] \
+        [dev inn rx_dfe_tap1/XMinn sgnb1 t1s vss] \
+        [dev inp rx_dfe_tap1/XMinp sgnb1 t1s vdd] \
+    ] {} {} {}]
 
     # tap-1 unit cell, which decodes the sign itself; its switches sit next
     # to the spines, so that sa1, sb1 and m1 stay short
-    set dac1 [draw_row rx_dfe_dac1 {
-        {a nfet 0.42 0.15 1 sa1 ea x}
-        {b nfet 0.42 0.15 1 sb1 eb x}
-        {off nfet 0.42 0.15 1 m1 cb x}
-        {src nfet 2.16 1 1 x vbs xs}
-        {src2 nfet 2.16 1 1 xs vbs vss}
-        {inn nfet 0.42 0.15 1 cb c vss}
-        {an1 nfet 0.42 0.15 1 ea cb vss}
-        {an2 nfet 0.42 0.15 1 ea t1s vss}
-        {bn1 nfet 0.42 0.15 1 eb cb vss}
-        {bn2 nfet 0.42 0.15 1 eb sgnb1 vss}
-        {inp pfet 0.84 0.15 1 cb c vdd}
-        {ap1 pfet 0.84 0.15 1 pa cb vdd}
-        {ap2 pfet 0.84 0.15 1 ea t1s pa}
-        {bp1 pfet 0.84 0.15 1 pb cb vdd}
-        {bp2 pfet 0.84 0.15 1 eb sgnb1 pb}
-    } $spines {c} {{up sa1} 0 {up sb1} 2 {up m1} 4}]
-    for {set k 0} {$k < 15} {incr k} { lappend rows [list rx_dfe_dac1 $dac1 [list c t1c$k]] }
+    set cell rx_dfe_cell1
+    dict set rows dac1 [list rx_dfe_dac1 [list \
+        [dev a $cell/XMa sa1 ea x] \
+        [dev b $cell/XMb sb1 eb x] \
+        [dev off $cell/XMoff m1 cb x] \
+        [dev src $cell/XMsrc x vbs xs] \
+        [dev src2 $cell/XMsrc2 xs vbs vss] \
+        [dev inn $cell/XMinn cb c vss] \
+        [dev an1 $cell/XMan1 ea cb vss] \
+        [dev an2 $cell/XMan2 ea t1s vss] \
+        [dev bn1 $cell/XMbn1 eb cb vss] \
+        [dev bn2 $cell/XMbn2 eb sgnb1 vss] \
+        [dev inp $cell/XMinp cb c vdd] \
+        [dev ap1 $cell/XMap1 pa cb vdd] \
+        [dev ap2 $cell/XMap2 ea t1s pa] \
+        [dev bp1 $cell/XMbp1 pb cb vdd] \
+        [dev bp2 $cell/XMbp2 eb sgnb1 pb] \
+    ] {c} {{up sa1} 0 {up sb1} 2 {up m1} 4 {up vss} =6 {up vdd} =7 {down vbs} =0 {down t1s} =1 {down sgnb1} =2} {}]
 
     # tap-2 and tap-3 unit cells side by side
-    set dac23 [draw_row rx_dfe_dac23 {
-        {src2 nfet 1.12 1 1 x2 ibias vss}
-        {on2 nfet 0.42 0.15 1 s2 c2 x2}
-        {off2 nfet 0.42 0.15 1 m2 cb2 x2}
-        {inn2 nfet 0.42 0.15 1 cb2 c2 vss}
-        {inp2 pfet 0.84 0.15 1 cb2 c2 vdd}
-        {inp3 pfet 0.84 0.15 1 cb3 c3 vdd}
-        {inn3 nfet 0.42 0.15 1 cb3 c3 vss}
-        {off3 nfet 0.42 0.15 1 m3 cb3 x3}
-        {on3 nfet 0.42 0.15 1 s3 c3 x3}
-        {src3 nfet 1.12 1 1 x3 ibias vss}
-    } $spines {c2 c3}]
-    for {set k 0} {$k < 15} {incr k} { lappend rows [list rx_dfe_dac23 $dac23 [list c2 t2c$k c3 t3c$k]] }
+    set cell rx_dfe_cell
+    dict set rows dac23 [list rx_dfe_dac23 [list \
+        [dev src2 $cell/XMsrc x2 ibias vss] \
+        [dev on2 $cell/XMon s2 c2 x2] \
+        [dev off2 $cell/XMoff m2 cb2 x2] \
+        [dev inn2 $cell/XMinn cb2 c2 vss] \
+        [dev inp2 $cell/XMinp cb2 c2 vdd] \
+        [dev inp3 $cell/XMinp cb3 c3 vdd] \
+        [dev inn3 $cell/XMinn cb3 c3 vss] \
+        [dev off3 $cell/XMoff m3 cb3 x3] \
+        [dev on3 $cell/XMon s3 c3 x3] \
+        [dev src3 $cell/XMsrc x3 ibias vss] \
+    ] {c2 c3} {{up s2} =0 {up m2} =1 {up s3} =2 {up m3} =3 {up vss} =4 {up vdd} =5 {down ibias} =0} {}]
     return $rows
 }
 
-# One half: the data slicer on the axis side, then the summer rows stacked
-# above it. Returns the pins in the half's coordinates.
-proc draw_half {rows spines} {
-    set slicer ""
+# row cell for one section and side, drawn once; the unit cells, which stand
+# on both sides, get a cell of their own for the left
+proc row_cell {rows key section side} {
+    lassign [dict get $rows $key] cell devices pins fixed
+    if {$side eq "L" && $key in {dac1 dac23}} { append cell _l }
+    if {![dict exists $::row_cells $cell]} {
+        lassign [group_spines $section $side] spines start
+        dict set ::row_cells $cell [draw_row $cell $devices $spines $start $pins $fixed]
+    }
+    return [list $cell [dict get $::row_cells $cell]]
+}
+
+# place a row cell with its bottom at y on one side of the half, and note its
+# spine points, pins and extent; returns its height
+proc place_row {cell info side y names} {
+    set bottom [dict get $info bottom]
+    set height [expr {[dict get $info top] - $bottom}]
+    set sign [expr {$side eq "R" ? 1 : -1}]
+    load rx_dfe_half
+    box values 0 0 0 0
+    if {$side eq "R"} {
+        getcell $cell child 0 [um $bottom] parent 0 [um $y]
+    } else {
+        getcell $cell h child 0 [um $bottom] parent 0 [um $y]
+    }
+    set shift [expr {$y - $bottom}]
+    dict for {net ys} [dict get $info spines] {
+        set sx [expr {$sign * [dict get $info spine_x $net]}]
+        foreach ty $ys { lappend ::band_points [list $net $sx [expr {$ty + $shift}]] }
+    }
+    dict for {net at} [dict get $info pins] {
+        lassign $at px py
+        if {[dict exists $names $net]} { set net [dict get $names $net] }
+        dict set ::half_pins $net [list $side [expr {$sign * $px}] [expr {$py + $shift}]]
+    }
+    lappend ::half_items [list $cell $side [expr {$sign * [dict get $info right]}] $y [expr {$y + $height}]]
+    return $height
+}
+
+# Band of one half: the spine points grouped into met3 runs, one for each net
+# and slot, the runs of a net joined by met4 straps, and the nets in cross
+# extended down to the axis. Fails on two runs that would touch, or on a run
+# over the box keep (the slicer). Returns the crossing x of each net in cross
+# and a point on the longest run of every net.
+proc draw_band {cross keep} {
+    set runs [dict create]
+    foreach point $::band_points {
+        lassign $point net x y
+        set key [list $net [format %.3f $x]]
+        if {[dict exists $runs $key]} {
+            lassign [dict get $runs $key] lo hi
+            dict set runs $key [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
+        } else {
+            dict set runs $key [list $y $y]
+        }
+    }
+
+    # nets that cross the axis: the run that comes lowest goes down to it
+    set crossings [dict create]
+    foreach net $cross {
+        set best ""
+        dict for {key span} $runs {
+            if {[lindex $key 0] ne $net} continue
+            if {$best eq "" || [lindex $span 0] < [lindex [dict get $runs $best] 0]} { set best $key }
+        }
+        dict set runs $best [list 0.0 [lindex [dict get $runs $best] 1]]
+        dict set crossings $net [lindex $best 1]
+    }
+
+    # straps, nearest run first
+    set straps {}
+    set nets [lsort -unique [lmap key [dict keys $runs] {lindex $key 0}]]
+    foreach net $nets {
+        set keys [lsort -index 1 -real [lmap key [dict keys $runs] {if {[lindex $key 0] ne $net} continue ; set key}]]
+        set joined [lrange $keys 0 0]
+        set left [lrange $keys 1 end]
+        while {[llength $left]} {
+            set best {}
+            foreach a $joined {
+                foreach b $left {
+                    lassign [dict get $runs $a] alo ahi
+                    lassign [dict get $runs $b] blo bhi
+                    set cost [expr {abs([lindex $a 1] - [lindex $b 1]) + 10.0 * max(0.0, max($alo, $blo) - min($ahi, $bhi))}]
+                    if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $a $b] }
+                }
+            }
+            lassign $best cost a b
+            set y [strap_height $runs $straps $a $b]
+            foreach key [list $a $b] {
+                lassign [dict get $runs $key] lo hi
+                dict set runs $key [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
+            }
+            lappend straps [list $y [lindex $a 1] [lindex $b 1]]
+            lappend joined $b
+            set left [lsearch -all -inline -not -exact $left $b]
+        }
+    }
+
+    # check and draw
+    set keys [dict keys $runs]
+    foreach a $keys {
+        lassign $a anet ax
+        lassign [dict get $runs $a] alo ahi
+        lassign $keep kx1 ky1 kx2 ky2
+        if {$ax + 0.15 > $kx1 && $ax - 0.15 < $kx2 && $ahi + 0.2 > $ky1 && $alo - 0.2 < $ky2} {
+            error "spine of $anet at $ax runs over the slicer"
+        }
+        foreach b $keys {
+            lassign $b bnet bx
+            if {$bnet eq $anet || abs($ax - $bx) > 0.01} continue
+            lassign [dict get $runs $b] blo bhi
+            if {$blo - 0.2 < $ahi + 0.2 + 0.3 && $alo - 0.2 < $bhi + 0.2 + 0.3} {
+                error "spines of $anet and $bnet meet at $ax"
+            }
+        }
+    }
+    load rx_dfe_half
+    dict for {key span} $runs {
+        lassign $key net x
+        lassign $span lo hi
+        rect m3 [expr {$x - 0.15}] [expr {$lo - 0.2}] [expr {$x + 0.15}] [expr {$hi + 0.2}]
+    }
+    foreach strap $straps {
+        lassign $strap y xa xb
+        via3_at $xa $y
+        via3_at $xb $y
+        rect m4 [expr {min($xa, $xb) - 0.15}] [expr {$y - 0.15}] [expr {max($xa, $xb) + 0.15}] [expr {$y + 0.15}]
+    }
+
+    # a point on each net's longest run, for its label
+    set labels [dict create]
+    dict for {key span} $runs {
+        lassign $key net x
+        lassign $span lo hi
+        if {![dict exists $labels $net] || $hi - $lo > [lindex [dict get $labels $net] 2]} {
+            dict set labels $net [list $x [expr {($lo + $hi) / 2.0}] [expr {$hi - $lo}]]
+        }
+    }
+    return [dict create crossings $crossings labels $labels]
+}
+
+# Height of a strap between runs a and b: within both runs where they overlap,
+# or in the gap between them, clear of the other straps across the same slots
+# and of other nets' runs in the slots that a run must grow into.
+proc strap_height {runs straps a b} {
+    lassign [dict get $runs $a] alo ahi
+    lassign [dict get $runs $b] blo bhi
+    set xa [lindex $a 1]
+    set xb [lindex $b 1]
+    set lo [expr {min(max($alo, $blo), min($ahi, $bhi))}]
+    set hi [expr {max(max($alo, $blo), min($ahi, $bhi))}]
+    set middle [expr {($lo + $hi) / 2.0}]
+    set steps [expr {int(($hi - $lo) / 0.05)}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set y [snapped [expr {$middle + (($k % 2) ? 1 : -1) * 0.05 * (($k + 1) / 2)}]]
+        if {$y < $lo || $y > $hi} continue
+        set clear 1
+        foreach strap $straps {
+            lassign $strap sy sa sb
+            if {abs($sy - $y) < 0.65 && min($xa, $xb) - 0.8 < max($sa, $sb) && max($xa, $xb) + 0.8 > min($sa, $sb)} { set clear 0 ; break }
+        }
+        if {!$clear} continue
+        dict for {key span} $runs {
+            lassign $key net x
+            if {$net eq [lindex $a 0]} continue
+            lassign $span slo shi
+            foreach {rx rlo rhi} [list $xa $alo $ahi $xb $blo $bhi] {
+                if {abs($x - $rx) > 0.01} continue
+                set glo [expr {min($rlo, $y)}]
+                set ghi [expr {max($rhi, $y)}]
+                if {$slo - 0.2 < $ghi + 0.2 + 0.3 && $glo - 0.2 < $shi + 0.2 + 0.3} { set clear 0 }
+            }
+        }
+        if {$clear} { return $y }
+    }
+    error "no room for a strap of [lindex $a 0] between $xa and $xb"
+}
+
+# One half: the band of spines in the middle, rows on both sides. In section
+# 1 the left holds the main pair, loads, taps 2 and 3 and the tails, and the
+# right the data slicer at the axis with the tap-1 steering row above it. The
+# unit cells of sections 2 and 3 each go to the side that is lower, the tap-1
+# bias to the left. Returns the pins and extents in the half's coordinates.
+proc draw_half {rows} {
+    set ::row_cells [dict create]
+    set ::band_points {}
+    set ::half_pins [dict create]
+    set ::half_items {}
     set slicer [draw_slicer]
     cellname create rx_dfe_half
     load rx_dfe_half
-    set pins [dict create]
-    set reach [dict create]
-    set right 0.0
 
-    # data slicer
-    set y 1.0
-    set x0 [expr {[lindex [lsort -real [dict values $spines]] end] + 1.0}]
-    if {$slicer ne ""} {
-        box values 0 0 0 0
-        getcell rx_dfe_slicer child 0 0 parent [um $x0] [um $y]
-        set height 0.0
-        set width 0.0
-        dict for {net shape} $slicer {
-            lassign $shape layer x1 y1 x2 y2
-            set layer [string map {met m} $layer]
-            dict set pins slicer_$net [list $layer [expr {$x1 + $x0}] [expr {$y1 + $y}] [expr {$x2 + $x0}] [expr {$y2 + $y}]]
-            set height [expr {max($height, $y2)}]
-            set width [expr {max($width, $x2)}]
-        }
-        dict set pins slicer_right [expr {$x0 + $width}]
-        set y [expr {$y + $height + 1.0}]
+    # data slicer, right of the outputs' slots
+    lassign [group_spines 1 R] spines
+    set x0 [expr {max([dict get $spines outp], [dict get $spines outn], [dict get $spines vss], [dict get $spines vdd]) + 1.0}]
+    set y0 1.0
+    box values 0 0 0 0
+    getcell rx_dfe_slicer child 0 0 parent [um $x0] [um $y0]
+    set width 0.0
+    set height 0.0
+    dict for {net shape} $slicer {
+        lassign $shape layer x1 y1 x2 y2
+        set layer [string map {met m} $layer]
+        dict set ::half_pins slicer_$net [list $layer [expr {$x1 + $x0}] [expr {$y1 + $y0}] [expr {$x2 + $x0}] [expr {$y2 + $y0}]]
+        set width [expr {max($width, $x2)}]
+        set height [expr {max($height, $y2)}]
     }
-
-    # rows
-    foreach row $rows {
-        lassign $row cell info names
-        set bottom [dict get $info bottom]
-        set top [dict get $info top]
-        box values 0 0 0 0
-        getcell $cell child 0 [um $bottom] parent 0 [um $y]
-        set shift [expr {$y - $bottom}]
-        dict for {net at} [dict get $info pins] {
-            lassign $at px py
-            set name $net
-            if {[dict exists $names $net]} { set name [dict get $names $net] }
-            dict set pins $name [list $px [expr {$py + $shift}]]
-        }
-        dict for {net ys} [dict get $info spines] {
-            foreach ty $ys { dict lappend reach $net [expr {$ty + $shift}] }
-        }
-        set right [expr {max($right, [dict get $info right])}]
-        dict set pins right_$cell [dict get $info right]
-        set y [expr {$y + $top - $bottom}]
-    }
+    set keep [list $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]]
+    lappend ::half_items [list rx_dfe_slicer R [expr {$x0 + $width}] $y0 [expr {$y0 + $height}]]
 
     # slicer to spines: inputs on the summer outputs, rails on the supplies
-    if {$slicer ne ""} {
-        foreach {pin net} {inp outp inn outn} {
-            lassign [dict get $pins slicer_$pin] layer x1 y1 x2 y2
-            set py [expr {($y1 + $y2) / 2.0}]
-            set sx [dict get $spines $net]
-            if {$layer eq "m1"} { via1_at [expr {$x1 + 0.2}] $py h h }
-            rect m2 $sx [expr {$py - 0.13}] [expr {$x1 + 0.33}] [expr {$py + 0.13}]
-            via2_at $sx $py
-            dict lappend reach $net $py
+    foreach {pin net} {inp outp inn outn} {
+        lassign [dict get $::half_pins slicer_$pin] layer x1 y1 x2 y2
+        set py [expr {($y1 + $y2) / 2.0}]
+        set sx [dict get $spines $net]
+        if {$layer eq "m1"} { via1_at [expr {$x1 + 0.2}] $py h h }
+        rect m2 $sx [expr {$py - 0.13}] [expr {$x1 + 0.33}] [expr {$py + 0.13}]
+        via2_at $sx $py
+        lappend ::band_points [list $net $sx $py]
+    }
+    foreach net {vdd vss} {
+        lassign [dict get $::half_pins slicer_$net] layer x1 y1 x2 y2
+        set py [expr {($y1 + $y2) / 2.0}]
+        set sx [dict get $spines $net]
+        rect $layer [expr {$sx - 0.2}] [expr {$py - 0.13}] [expr {$x1 + 0.5}] [expr {$py + 0.13}]
+        if {$layer eq "m1"} { stack13 $sx $py } else { via2_at $sx $py }
+        lappend ::band_points [list $net $sx $py]
+    }
+
+    # section 1
+    set top [dict create L 0.0 R [expr {$y0 + $height + 1.0}]]
+    foreach {side key} {R tap1 L pair L load L tap2 L tap3} {
+        lassign [row_cell $rows $key 1 $side] cell info
+        set names [lindex [dict get $rows $key] 4]
+        dict set top $side [expr {[dict get $top $side] + [place_row $cell $info $side [dict get $top $side] $names]}]
+    }
+    foreach key [lsort -dictionary [dict keys $rows tail*]] {
+        lassign [row_cell $rows $key 1 L] cell info
+        dict set top L [expr {[dict get $top L] + [place_row $cell $info L [dict get $top L] {}]}]
+    }
+
+    # Sections 2 and 3: unit cells in pairs at the same heights, on both
+    # sides where the side is free. The tap-1 bias goes on the left above the
+    # tap-1 cells, with nothing beside it.
+    foreach {section key pins} {2 dac1 {c t1c} 3 dac23 {c2 t2c c3 t3c}} {
+        set below 0.0
+        set pitch 0.0
+        foreach side {L R} {
+            set info [lindex [row_cell $rows $key $section $side] 1]
+            set below [expr {max($below, -[dict get $info bottom])}]
+            set pitch [expr {max($pitch, [dict get $info top] - [dict get $info bottom])}]
+            dict set floor $side [expr {[dict get $top $side] + 1.0}]
         }
-        foreach {pin net} {vdd vdd vss vss} {
-            lassign [dict get $pins slicer_$pin] layer x1 y1 x2 y2
-            set py [expr {($y1 + $y2) / 2.0}]
-            set sx [dict get $spines $net]
-            rect $layer [expr {$sx - 0.2}] [expr {$py - 0.13}] [expr {$x1 + 0.5}] [expr {$py + 0.13}]
-            if {$layer eq "m1"} { stack13 $sx $py } else { via2_at $sx $py }
-            dict lappend reach $net $py
+        set y [expr {min([dict get $floor L], [dict get $floor R]) + $below}]
+        set placed 0
+        while {$placed < 15} {
+            foreach side {R L} {
+                lassign [row_cell $rows $key $section $side] cell info
+                if {$placed == 15 || $y + [dict get $info bottom] < [dict get $floor $side] - 1e-6} continue
+                set names {}
+                foreach {pin prefix} $pins { lappend names $pin $prefix$placed }
+                place_row $cell $info $side [expr {$y + [dict get $info bottom]}] $names
+                dict set floor $side [expr {$y + [dict get $info top]}]
+                dict set top $side [dict get $floor $side]
+                incr placed
+            }
+            set y [expr {$y + $pitch}]
+        }
+        if {$section == 2} {
+            lassign [row_cell $rows tap1bias 2 L] cell info
+            set y [expr {max([dict get $top L], [dict get $top R]) + 1.0}]
+            set y [expr {$y + [place_row $cell $info L $y {}]}]
+            dict set top L $y
+            dict set top R $y
         }
     }
 
-    # spines over the rows that use them; the shared ones run down to the axis
-    set ends [dict create]
-    dict for {net ys} $reach {
-        set sorted [lsort -real $ys]
-        set lo [lindex $sorted 0]
-        set hi [lindex $sorted end]
-        if {$net in {vdd vss t1s}} { set lo 0.0 }
-        set sx [dict get $spines $net]
-        rect m3 [expr {$sx - 0.15}] [expr {$lo - 0.2}] [expr {$sx + 0.15}] [expr {$hi + 0.2}]
-        dict set ends $net [list $lo $hi]
-    }
+    set band [draw_band {vdd vss t1s} $keep]
     save rx_dfe_half
-    return [dict create pins $pins spines $ends right $right height $y]
+    return [dict merge $band [dict create pins $::half_pins items $::half_items \
+        height [expr {max([dict get $top L], [dict get $top R])}]]]
 }
 
 # label a port on a small piece of metal drawn in the top cell
@@ -1186,101 +1498,111 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 
-# a right-hand row pin to a met4 line at x
+# a row pin at the row's far end to a met4 line at x
 proc pin_to_m4 {px py x} {
     via1_at $px $py h h
-    rect m2 [expr {$px - 0.18}] [expr {$py - 0.13}] [expr {$x + 0.19}] [expr {$py + 0.13}]
+    rect m2 [expr {min($px, $x) - 0.19}] [expr {$py - 0.13}] [expr {max($px, $x) + 0.19}] [expr {$py + 0.13}]
     via2_at $x $py h
     centred m3 $x $py 0.5 0.5
     via3_at $x $py
 }
 
 # The top cell: the even half above the axis, the odd half mirrored below it.
-proc draw_top {half spines gap} {
+proc draw_top {half gap} {
     cellname create rx_dfe
     load rx_dfe
     box values 0 0 0 0
     getcell rx_dfe_half child 0 0 parent 0 [um $gap]
     getcell rx_dfe_half v child 0 0 parent 0 [um [expr {-$gap}]]
     set pins [dict get $half pins]
-    set ends [dict get $half spines]
+    set items [dict get $half items]
 
     # supplies and the tap-1 sign cross the axis on their spines
-    foreach net {vdd vss t1s} {
-        set sx [dict get $spines $net]
-        lassign [dict get $ends $net] lo hi
+    dict for {net sx} [dict get $half crossings] {
         rect m3 [expr {$sx - 0.15}] [expr {-$gap - 0.2}] [expr {$sx + 0.15}] [expr {$gap + 0.2}]
         port_label $net m3 $sx 0.0
     }
 
     # per-half outputs and bias on their spines
     foreach {net even odd} {outp sep sop outn sen son ibias ib_sum0 ib_sum1} {
-        set sx [dict get $spines $net]
-        lassign [dict get $ends $net] lo hi
-        set y [expr {($lo + $hi) / 2.0 + $gap}]
-        port_label $even m3 $sx $y
-        port_label $odd m3 $sx [expr {-$y}]
-    }
-
-    # shared inputs and codes on met4 lines from one half to the other
-    set shared {vgap vgan t2s t3s}
-    for {set k 0} {$k < 15} {incr k} { lappend shared t1c$k t2c$k t3c$k }
-    set x [expr {[dict get $half right] + 2.0}]
-    foreach net $shared {
-        lassign [dict get $pins $net] px py
-        set ye [expr {$py + $gap}]
-        pin_to_m4 $px $ye $x
-        pin_to_m4 $px [expr {-$ye}] $x
-        rect m4 [expr {$x - 0.15}] [expr {-$ye - 0.2}] [expr {$x + 0.15}] [expr {$ye + 0.2}]
-        port_label $net m4 $x 0.0
-        set x [expr {$x + 0.9}]
+        lassign [dict get $half labels $net] sx y
+        port_label $even m3 $sx [expr {$y + $gap}]
+        port_label $odd m3 $sx [expr {-$y - $gap}]
     }
 
     # tap-2 and tap-3 decisions of each half
     foreach {pin even odd} {dp2 t2e t2o dn2 t2eb t2ob dp3 t3e t3o dn3 t3eb t3ob} {
-        lassign [dict get $pins $pin] px py
+        lassign [dict get $pins $pin] side px py
         port_label $even m1 $px [expr {$py + $gap}]
         port_label $odd m1 $px [expr {-$py - $gap}]
     }
 
     # data slicers: clocks, trims and buffered outputs
-    if {[dict exists $pins slicer_clk]} {
-        foreach {pin even odd} {clk ckd ckdb trimp tr_de_p tr_do_p trimn tr_de_n tr_do_n qbuf db_e db_o qbufb dbb_e dbb_o} {
-            lassign [dict get $pins slicer_$pin] layer x1 y1 x2 y2
-            set px [expr {($x1 + $x2) / 2.0}]
-            set py [expr {($y1 + $y2) / 2.0}]
-            port_label $even $layer $px [expr {$py + $gap}]
-            port_label $odd $layer $px [expr {-$py - $gap}]
-        }
+    foreach {pin even odd} {clk ckd ckdb trimp tr_de_p tr_do_p trimn tr_de_n tr_do_n qbuf db_e db_o qbufb dbb_e dbb_o} {
+        lassign [dict get $pins slicer_$pin] layer x1 y1 x2 y2
+        set px [expr {($x1 + $x2) / 2.0}]
+        set py [expr {($y1 + $y2) / 2.0}]
+        port_label $even $layer $px [expr {$py + $gap}]
+        port_label $odd $layer $px [expr {-$py - $gap}]
+    }
 
-        # tap-1 wires: each slicer's latch outputs to the other half's steering quad
-        # Two pairs with a wide gap between them, each pairing a wire of one
-        # half with a wire of the other half that runs beside it for the same
-        # length, so that no wire runs beside its complement and the
-        # complements see alike neighbours.
-        set x [expr {max([dict get $pins slicer_right] + 0.9, [dict get $pins right_rx_dfe_tap1] + 0.5)}]
-        foreach {from to sign} {q dp -1 qb dn 1 q dp 1 qb dn -1} {
-            if {$from eq "q" && $sign == 1} { set x [expr {$x + 1.6}] }
-            lassign [dict get $pins slicer_$from] layer x1 y1 x2 y2
-            set qy [expr {-$sign * (($y1 + $y2) / 2.0 + $gap)}]
-            lassign [dict get $pins $to] px py
-            set dy [expr {$sign * ($py + $gap)}]
-            rect m2 [expr {$x2 - 0.3}] [expr {$qy - 0.07}] [expr {$x + 0.2}] [expr {$qy + 0.07}]
-            via2_at $x $qy h
-            rect m3 [expr {$x - 0.15}] [expr {min($qy, $dy) - 0.2}] [expr {$x + 0.15}] [expr {max($qy, $dy) + 0.2}]
-            via2_at $x $dy h
-            rect m2 [expr {$px - 0.18}] [expr {$dy - 0.13}] [expr {$x + 0.2}] [expr {$dy + 0.13}]
-            via1_at $px $dy h h
-            set x [expr {$x + 0.8}]
+    # tap-1 wires: each slicer's latch outputs to the other half's steering quad
+    # Two pairs with a wide gap between them, each pairing a wire of one
+    # half with a wire of the other half that runs beside it for the same
+    # length, so that no wire runs beside its complement and the
+    # complements see alike neighbours.
+    set slicer_right [lindex [lsearch -inline -index 0 $items rx_dfe_slicer] 2]
+    set tap1_right [lindex [lsearch -inline -index 0 $items rx_dfe_tap1] 2]
+    set x [expr {max($slicer_right + 0.9, $tap1_right + 0.5)}]
+    foreach {from to sign} {q dp -1 qb dn 1 q dp 1 qb dn -1} {
+        if {$from eq "q" && $sign == 1} { set x [expr {$x + 1.6}] }
+        lassign [dict get $pins slicer_$from] layer x1 y1 x2 y2
+        set qy [expr {-$sign * (($y1 + $y2) / 2.0 + $gap)}]
+        lassign [dict get $pins $to] side px py
+        set dy [expr {$sign * ($py + $gap)}]
+        rect m2 [expr {$x2 - 0.3}] [expr {$qy - 0.07}] [expr {$x + 0.2}] [expr {$qy + 0.07}]
+        via2_at $x $qy h
+        rect m3 [expr {$x - 0.15}] [expr {min($qy, $dy) - 0.2}] [expr {$x + 0.15}] [expr {max($qy, $dy) + 0.2}]
+        via2_at $x $dy h
+        rect m2 [expr {$px - 0.18}] [expr {$dy - 0.13}] [expr {$x + 0.2}] [expr {$dy + 0.13}]
+        via1_at $px $dy h h
+        set x [expr {$x + 0.8}]
+    }
+    set tap1_top [lindex [lsearch -inline -index 0 $items rx_dfe_tap1] 4]
+    lappend items [list tap1_wires R [expr {$x - 0.8}] 0.0 $tap1_top]
+
+    # shared inputs and codes on met4 lines from one half to the other, on
+    # the side of their rows and no further out than the rows below them
+    set shared {vgap vgan t2s t3s}
+    for {set k 0} {$k < 15} {incr k} { lappend shared t1c$k t2c$k t3c$k }
+    foreach side {L R} sign {-1 1} {
+        set lines {}
+        foreach net $shared {
+            lassign [dict get $pins $net] pin_side px py
+            if {$pin_side eq $side} { lappend lines [list $net $px $py] }
+        }
+        set x [expr {-$sign * 1e9}]
+        foreach line [lsort -real -index 2 $lines] {
+            lassign $line net px py
+            set edge 0.0
+            foreach item $items {
+                lassign $item name item_side reach y1 y2
+                if {$item_side eq $side && $y1 < $py + 1.0} { set edge [expr {$sign * max($sign * $edge, $sign * $reach)}] }
+            }
+            set x [expr {$sign * max($sign * $x + 0.9, $sign * $edge + 2.0)}]
+            pin_to_m4 $px [expr {$py + $gap}] $x
+            pin_to_m4 $px [expr {-$py - $gap}] $x
+            rect m4 [expr {$x - 0.15}] [expr {-$py - $gap - 0.2}] [expr {$x + 0.15}] [expr {$py + $gap + 0.2}]
+            port_label $net m4 $x 0.0
         }
     }
     save rx_dfe
 }
 
 # build
-set rows [summer_rows $spines]
-set half [draw_half $rows $spines]
-draw_top $half $spines 2.0
+set rows [summer_rows]
+set half [draw_half $rows]
+draw_top $half 2.0
 load rx_dfe
 select top cell
 port makeall

@@ -1057,18 +1057,18 @@ proc draw_slicer {} {
     return $result
 }
 # Spine slots of a half, as the index of the first slot and the nets from
-# left to right, a dash for an empty slot; slot i stands at x = 0.7 i. Section
-# 1 holds the summer's output rows and the slicer, with separate slots for
-# each side, the left ones all left of the right ones, and a net that both
-# sides use is joined by met4 straps. The unit cells of sections 2 and 3 stand
-# in pairs at the same heights, both reaching the same spines, and pin those
-# nets to the same tracks, so that the left and the right cell meet only on
-# one net in a track. Rows on the left are drawn as on the right and placed
-# mirrored. The critical nets take the slots nearest to their devices.
+# left to right, a dash for an empty slot; slot i stands at x = 0.7 i. In
+# section 1, which holds the summer's output rows and the slicer, each side
+# has slots of its own, and the outputs' slots between them serve both. The
+# unit cells of sections 2 and 3 stand in pairs at the same heights, reach
+# the same spines and pin those nets to the same tracks. A net that two
+# groups place apart is joined by a met4 strap. Rows on the left are drawn as
+# on the right and placed mirrored. The critical nets take the slots nearest
+# to their devices.
 set slot_lists {
-    {1 L} {-9 {outn - vss - outp - - sn sp ibias s2 m2 s3 m3 vdd}}
-    {1 R} {7 {t1s - vdd - m1 - - sb1 - - sa1 - outp - vss - outn}}
-    {2 B} {0 {ibias s2 m2 s3 m3 vdd vss t1s vbs sgnb1 - m1 - - sb1 - - sa1}}
+    {1 L} {-3 {sp sn t1s ibias s2 m2 s3 m3 vdd - outn - vss - outp}}
+    {1 R} {7 {outn - vss - outp - vdd - m1 - - sb1 - - sa1}}
+    {2 B} {-1 {t1s ibias s2 m2 s3 m3 vdd vss vbs sgnb1 - m1 - - sb1 - - sa1}}
     {3 B} {0 {ibias s2 m2 s3 m3 vdd vss}}
 }
 proc slot_x {k} { return [expr {0.7 * $k}] }
@@ -1220,8 +1220,50 @@ proc row_cell {rows key section side} {
     return [list $cell [dict get $::row_cells $cell]]
 }
 
+# met1 tracks and met2 via pads that a row placed with its bottom at y on one
+# side would put in the band, as {layer net x1 x2 y half-height}
+proc row_segments {info side y} {
+    set sign [expr {$side eq "R" ? 1 : -1}]
+    set shift [expr {$y - [dict get $info bottom]}]
+    set segments {}
+    dict for {net ys} [dict get $info spines] {
+        set sx [expr {$sign * [dict get $info spine_x $net]}]
+        foreach ty $ys {
+            lappend segments [list m2 $net [expr {$sx - 0.19}] [expr {$sx + 0.19}] [expr {$ty + $shift}] 0.18]
+        }
+    }
+    dict for {key at} [dict get $info tracks] {
+        set net [lindex $key 1]
+        if {![dict exists $info spine_x $net]} continue
+        lassign $at lo hi ty
+        set x1 [expr {$sign * ($lo - 0.18)}]
+        set x2 [expr {$sign * ($hi + 0.18)}]
+        lappend segments [list m1 $net [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] [expr {$ty + $shift}] 0.13]
+    }
+    return $segments
+}
+
+# true when no segment meets one of another net already in the band
+proc clear_of {segments} {
+    foreach a $segments {
+        lassign $a layer net x1 x2 y half
+        foreach b $::band_segments {
+            lassign $b layer2 net2 u1 u2 v half2
+            if {$layer ne $layer2} continue
+
+            # via stacks of one net on one spine must coincide or stand apart
+            if {$net eq $net2} {
+                if {$layer eq "m2" && abs($x1 - $u1) < 0.01 && abs($y - $v) > 0.001 && abs($y - $v) < 0.65} { return 0 }
+                continue
+            }
+            if {$x1 < $u2 + 0.14 && $u1 < $x2 + 0.14 && abs($y - $v) < $half + $half2 + 0.14} { return 0 }
+        }
+    }
+    return 1
+}
+
 # place a row cell with its bottom at y on one side of the half, and note its
-# spine points, pins and extent; returns its height
+# spine points, band shapes, pins and extent; returns its height
 proc place_row {cell info side y names} {
     set bottom [dict get $info bottom]
     set height [expr {[dict get $info top] - $bottom}]
@@ -1238,6 +1280,7 @@ proc place_row {cell info side y names} {
         set sx [expr {$sign * [dict get $info spine_x $net]}]
         foreach ty $ys { lappend ::band_points [list $net $sx [expr {$ty + $shift}]] }
     }
+    lappend ::band_segments {*}[row_segments $info $side $y]
     dict for {net at} [dict get $info pins] {
         lassign $at px py
         if {[dict exists $names $net]} { set net [dict get $names $net] }
@@ -1245,6 +1288,21 @@ proc place_row {cell info side y names} {
     }
     lappend ::half_items [list $cell $side [expr {$sign * [dict get $info right]}] $y [expr {$y + $height}]]
     return $height
+}
+
+# place a row at the first height from y up where its tracks in the band meet
+# none of the other side's; returns its top
+proc place_clear {rows key section side y {names {}}} {
+    lassign [row_cell $rows $key $section $side] cell info
+    set y [snapped $y]
+    while {![clear_of [row_segments $info $side $y]]} { set y [snapped [expr {$y + 0.05}]] }
+    return [expr {$y + [place_row $cell $info $side $y $names]}]
+}
+
+# a met1 or met2 shape in the band, for the check that rows of the two sides
+# do not meet there
+proc band_segment {layer net x1 x2 y half} {
+    lappend ::band_segments [list $layer $net $x1 $x2 $y $half]
 }
 
 # Band of one half: the spine points grouped into met3 runs, one for each net
@@ -1396,6 +1454,7 @@ proc draw_half {rows} {
     set ::band_points {}
     set ::half_pins [dict create]
     set ::half_items {}
+    set ::band_segments {}
     set slicer [draw_slicer]
     cellname create rx_dfe_half
     load rx_dfe_half
@@ -1427,6 +1486,7 @@ proc draw_half {rows} {
         rect m2 $sx [expr {$py - 0.13}] [expr {$x1 + 0.33}] [expr {$py + 0.13}]
         via2_at $sx $py
         lappend ::band_points [list $net $sx $py]
+        band_segment m2 $net [expr {$sx - 0.19}] [expr {$x1 + 0.33}] $py 0.14
     }
     foreach net {vdd vss} {
         lassign [dict get $::half_pins slicer_$net] layer x1 y1 x2 y2
@@ -1435,18 +1495,18 @@ proc draw_half {rows} {
         rect $layer [expr {$sx - 0.2}] [expr {$py - 0.13}] [expr {$x1 + 0.5}] [expr {$py + 0.13}]
         if {$layer eq "m1"} { stack13 $sx $py } else { via2_at $sx $py }
         lappend ::band_points [list $net $sx $py]
+        band_segment m1 $net [expr {$sx - 0.2}] [expr {$x1 + 0.5}] $py 0.13
+        band_segment m2 $net [expr {$sx - 0.19}] [expr {$sx + 0.19}] $py 0.18
     }
 
     # section 1
     set top [dict create L 0.0 R [expr {$y0 + $height + 1.0}]]
-    foreach {side key} {R tap1 L pair L load L tap2 L tap3} {
-        lassign [row_cell $rows $key 1 $side] cell info
+    foreach {side key} {R tap1 R load L pair L tap2 L tap3} {
         set names [lindex [dict get $rows $key] 4]
-        dict set top $side [expr {[dict get $top $side] + [place_row $cell $info $side [dict get $top $side] $names]}]
+        dict set top $side [place_clear $rows $key 1 $side [dict get $top $side] $names]
     }
     foreach key [lsort -dictionary [dict keys $rows tail*]] {
-        lassign [row_cell $rows $key 1 L] cell info
-        dict set top L [expr {[dict get $top L] + [place_row $cell $info L [dict get $top L] {}]}]
+        dict set top L [place_clear $rows $key 1 L [dict get $top L]]
     }
 
     # Sections 2 and 3: unit cells in pairs at the same heights, on both
@@ -1459,17 +1519,19 @@ proc draw_half {rows} {
             set info [lindex [row_cell $rows $key $section $side] 1]
             set below [expr {max($below, -[dict get $info bottom])}]
             set pitch [expr {max($pitch, [dict get $info top] - [dict get $info bottom])}]
-            dict set floor $side [expr {[dict get $top $side] + 1.0}]
+            dict set floor $side [expr {[dict get $top $side] + ($section == 2 ? 2.6 : 1.0)}]
         }
         set y [expr {min([dict get $floor L], [dict get $floor R]) + $below}]
         set placed 0
         while {$placed < 15} {
             foreach side {R L} {
                 lassign [row_cell $rows $key $section $side] cell info
-                if {$placed == 15 || $y + [dict get $info bottom] < [dict get $floor $side] - 1e-6} continue
+                set bottom [snapped [expr {$y + [dict get $info bottom]}]]
+                if {$placed == 15 || $bottom < [dict get $floor $side] - 1e-6} continue
+                if {![clear_of [row_segments $info $side $bottom]]} continue
                 set names {}
                 foreach {pin prefix} $pins { lappend names $pin $prefix$placed }
-                place_row $cell $info $side [expr {$y + [dict get $info bottom]}] $names
+                place_row $cell $info $side $bottom $names
                 dict set floor $side [expr {$y + [dict get $info top]}]
                 dict set top $side [dict get $floor $side]
                 incr placed
@@ -1477,9 +1539,7 @@ proc draw_half {rows} {
             set y [expr {$y + $pitch}]
         }
         if {$section == 2} {
-            lassign [row_cell $rows tap1bias 2 L] cell info
-            set y [expr {max([dict get $top L], [dict get $top R]) + 1.0}]
-            set y [expr {$y + [place_row $cell $info L $y {}]}]
+            set y [place_clear $rows tap1bias 2 L [expr {max([dict get $top L], [dict get $top R]) + 1.0}]]
             dict set top L $y
             dict set top R $y
         }

@@ -1068,7 +1068,7 @@ proc draw_slicer {} {
 set slot_lists {
     {1 L} {-3 {sp sn t1s ibias s2 m2 s3 m3 vdd - outn - vss - outp}}
     {1 R} {7 {outn - vss - outp - vdd - m1 - - sb1 - - sa1}}
-    {2 B} {-1 {t1s ibias s2 m2 s3 m3 vdd vss vbs sgnb1 - m1 - - sb1 - - sa1}}
+    {2 B} {-1 {t1s ibias s2 m2 s3 m3 vdd vss vbs sgnb1 - - m1 - - sb1 - - sa1}}
     {3 B} {0 {ibias s2 m2 s3 m3 vdd vss}}
 }
 proc slot_x {k} { return [expr {0.7 * $k}] }
@@ -1189,7 +1189,7 @@ proc summer_rows {} {
         [dev ap2 $cell/XMap2 ea t1s pa] \
         [dev bp1 $cell/XMbp1 pb cb vdd] \
         [dev bp2 $cell/XMbp2 eb sgnb1 pb] \
-    ] {c} {{up sa1} 0 {up sb1} 2 {up m1} 4 {up vss} =6 {up vdd} =7 {down vbs} =0 {down t1s} =1 {down sgnb1} =2} {}]
+    ] {c} {{up sa1} 0 {up sb1} 3 {up m1} 6 {up vss} =8 {up vdd} =9 {down vbs} =0 {down t1s} =1 {down sgnb1} =2} {}]
 
     # tap-2 and tap-3 unit cells side by side
     set cell rx_dfe_cell

@@ -1,20 +1,14 @@
 # Nipe DFE core rx_dfe, drawn from the kit's device generators
 # Run by make layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/rx_dfe.tcl <gds out>
 
-# Every device sits in a guard ring kept on li, so that met1 tracks may cross
-# it. The steering quads, the tap-2 and tap-3 split pairs and the main pair
-# share a ring in each row, and every other device has its own. A cell is one
-# row of devices: sources and drains go up on met2 to met1 tracks above the
-# row, gates go down to tracks below it, and a net found in both channels is
-# joined by a met2 jumper at the row's far end. Rows stand on both sides of a
-# band of met3 spines in the middle of each half, and every device size comes
-# from the schematics, so that a resize is a change there alone.
-
+# Magic ends with status 0 after a script error, so the old GDS is removed
+# first and make finds none.
 set dfe_out [lindex $argv end]
 file delete -force $dfe_out
 set blocks [file join [file dirname [file dirname [file normalize [info script]]]] blocks]
 
-# device sizes of every subcircuit: subckt -> device -> {model w l nf}
+# Device sizes come from the schematics, so that a resize is a change there
+# alone: subckt -> device -> {model w l nf}
 proc read_sizes {paths} {
     set sizes [dict create]
     foreach path $paths {
@@ -176,7 +170,11 @@ proc shared_ring {x1 y1 x2 y2} {
     property FIXED_BBOX ""
 }
 
-# Row cell. Each device is {name kind w l nf d g s} with w the total width
+# Row cell. Every device sits in a guard ring kept on li, so that met1 tracks
+# may cross it; a group {ring dev dev ...} shares one. Sources and drains go
+# up on met2 to met1 tracks above the row, gates down to tracks below it, and
+# a net found on both sides is joined by a met2 jumper at the row's far end.
+# Each device is {name kind w l nf d g s} with w the total width
 # (kind nfet, lvt, pfet or plvt), or {name res w l a b} for a high-resistance
 # poly resistor with terminal a up and b down. Spines gives the x of every
 # spine of the row's side, and the devices begin at start. Returns a dict with
@@ -1140,7 +1138,7 @@ proc summer_rows {} {
         ] [list t${tap}s dp$tap dn$tap] $apart {}]
     }
 
-    # tails and bias diode in pieces, two or three to a row
+    # tails and bias diode in pieces of at most 17 fingers, about 55 um to a row
     set devices [concat [pieces tp rx_dfe_summer/XMtp 17 sp ibias vss] \
         [pieces tn rx_dfe_summer/XMtn 17 sn ibias vss] [list [dev bias rx_dfe_summer/XMbias ibias ibias vss]]]
     set row {}
@@ -1445,10 +1443,9 @@ proc strap_height {runs straps a b} {
 }
 
 # One half: the band of spines in the middle, rows on both sides. In section
-# 1 the left holds the main pair, loads, taps 2 and 3 and the tails, and the
-# right the data slicer at the axis with the tap-1 steering row above it. The
-# unit cells of sections 2 and 3 each go to the side that is lower, the tap-1
-# bias to the left. Returns the pins and extents in the half's coordinates.
+# 1 the right holds the data slicer at the axis, the tap-1 steering row and
+# the loads, and the left the main pair, taps 2 and 3 and the tails. Returns
+# the pins, extents and band figures in the half's coordinates.
 proc draw_half {rows} {
     set ::row_cells [dict create]
     set ::band_points {}
@@ -1509,9 +1506,10 @@ proc draw_half {rows} {
         dict set top L [place_clear $rows $key 1 L [dict get $top L]]
     }
 
-    # Sections 2 and 3: unit cells in pairs at the same heights, on both
-    # sides where the side is free. The tap-1 bias goes on the left above the
-    # tap-1 cells, with nothing beside it.
+    # Sections 2 and 3: unit cells in pairs at the same heights, each side
+    # where it is free. The gap above section 1 takes the straps of sa1, sb1,
+    # m1 and vss. The tap-1 bias goes on the left above the tap-1 cells, with
+    # nothing beside it.
     foreach {section key pins} {2 dac1 {c t1c} 3 dac23 {c2 t2c c3 t3c}} {
         set below 0.0
         set pitch 0.0
@@ -1547,8 +1545,7 @@ proc draw_half {rows} {
 
     set band [draw_band {vdd vss t1s} $keep]
     save rx_dfe_half
-    return [dict merge $band [dict create pins $::half_pins items $::half_items \
-        height [expr {max([dict get $top L], [dict get $top R])}]]]
+    return [dict merge $band [dict create pins $::half_pins items $::half_items]]
 }
 
 # label a port on a small piece of metal drawn in the top cell

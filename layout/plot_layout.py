@@ -19,7 +19,7 @@ LAYERS = {  # layer/datatype: colour
 
 
 def turned(gds):
-    """The core is a tall column, so it is drawn turned a quarter left, the even half on the left."""
+    """The core is taller than it is wide, so it is drawn turned a quarter left, the even half on the left."""
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()

@@ -64,10 +64,10 @@ proc dev {label ref args} {
     return [list $label $kind $w $l $nf {*}$args]
 }
 
-# the same, split into pieces of at most most fingers with a ring each
-proc pieces {label ref most args} {
+# the same, split into pieces of at most limit fingers with a ring each
+proc pieces {label ref limit args} {
     lassign [dev $label $ref {*}$args] label kind w l nf
-    set count [expr {($nf + $most - 1) / $most}]
+    set count [expr {($nf + $limit - 1) / $limit}]
     set result {}
     for {set k 0} {$k < $count} {incr k} {
         set n [expr {($nf - $k + $count - 1) / $count}]

@@ -8,57 +8,60 @@ The picture (`make layout-plot`, from the GDS of the commit that last changed `l
 
 ## Floorplan
 
-Each half is one column, drawn once as the cell `rx_dfe_half` and placed twice, the odd half mirrored about the axis between them. From the axis outwards a half holds:
+Each half is drawn once as the cell `rx_dfe_half` and placed twice, the odd half mirrored about the axis between them. A half is a band of met3 spines that runs away from the axis in its middle, with rows of devices on both sides of it. A row on the left is drawn like one on the right and placed mirrored. From the axis outwards the half holds three sections:
 
-| Rows | Devices |
-|---|---|
-| data slicer | `rx_dfe_slicer`, 24.3 by 16.65 µm |
-| tap-1 steering | the split pair at the left, the straight and crossed steering pairs at the right end, where the tap-1 wires come in |
-| main pair | the degenerated input pair and its poly resistor |
-| loads | the two 840 ohm poly loads |
-| tap-2 and tap-3 steering | one row each: steering quad, split pair, sign select |
-| tails | the two 33-finger tail sources and the bias diode |
-| tap-1 bias | the stacked replica diode of the tap-1 unit sources and the tap-1 sign inverter |
-| tap-1 DAC | 15 rows of the tap-1 unit cell, which decodes the sign itself |
-| tap-2 and tap-3 DACs | 15 rows, each with one tap-2 and one tap-3 unit cell |
+| Section | Right of the band | Left of the band |
+|---|---|---|
+| 1, summer | data slicer at the axis, tap-1 steering row, loads | main pair, tap-2 and tap-3 steering rows, tails and bias diode |
+| 2, tap-1 DAC | tap-1 unit cells | tap-1 unit cells, then the tap-1 bias and sign inverter |
+| 3, tap-2 and tap-3 DACs | unit cells, one tap-2 and one tap-3 cell a row | the same |
 
-Every device is a generator cell in a guard ring kept on li, so that met1 may cross it. The devices on the summer outputs (the steering quads, the split pairs of taps 2 and 3 and the main pair) share one ring in each row and are drawn with their two fingers whole, the output on the shared middle strip. Every other device has a ring of its own. In a row, sources and drains go up on met2 stubs to met1 tracks above the devices, and gates go down to tracks below them. A net found on both sides is joined by a met2 jumper at the row's left. Nets that several rows share (supplies, bias, summer outputs, the DAC nodes) run on met3 spines down the column at fixed positions, so a row drawn once (a unit cell) is placed 15 times with no wiring of its own. The code wires of both halves meet on met4 lines beside the columns, where they are labelled as the core's ports.
+The rows themselves are as before. Every device is a generator cell in a guard ring kept on li, so that met1 may cross it, and the devices on the summer outputs share one ring in each row with their two fingers drawn whole. Sources and drains go up on met2 stubs to met1 tracks above the devices, gates go down to tracks below them, and a net found on both sides of a row is joined by a met2 jumper at the row's far end. Each track of a band net runs from its spine to the devices, so the order of the spines decides how long the tracks are. The critical nets take the slots nearest to their devices.
 
-The summer outputs and the tap-1 steering sources have empty spine slots beside them, and a fixed track keeps the tracks on either side of it empty along its span. In the rows that have `vss` on that side, `vss` runs between the two output tracks, because the capacitance between the outputs counts twice in the differential load (`doc/failures/layout-dfe-summer-output-coupling.md`). In the tap-1 unit cell the three switches sit next to the spines, with `sa`, `sb` and `m` on fixed tracks two apart. Each slicer's `q` and `qb` leave its right edge on met2, cross the axis on met3 and enter the other half's steering row at its right end. The four tap-1 wires cross in two pairs with a 2.4 µm gap between them (`dq_e` beside `dqb_o`, then `dq_o` beside `dqb_e`), so that no wire runs beside its complement (`doc/failures/layout-dfe-summer-wiring.md`).
+Section 1 keeps the summer outputs short. The slots of the left rows lie left of those of the right rows, and the outputs' three slots (`outn`, `vss`, `outp`) stand between them, so that the two columns reach the same output spines from both sides. Where a track of one side would meet a track of another net from the other side, the later row is moved up in 50 nm steps until it clears. The loads sit beside the tap-1 row rather than with the left rows, so that both columns end at about the same height and the tap-1 cells can start right above the steering row. The tap-1 steering row keeps its split pair at the left and its quad at the right end, where the tap-1 wires come in, and `sa1`, `sb1` and `m1` leave it on the right's outermost slots.
+
+In sections 2 and 3 the unit cells stand in pairs, one on each side at the same height, and both cells of a pair reach the same spines. Each cell pins its band nets to fixed tracks, so that the left and the right cell of a pair only ever meet on one net in a track. The 15 tap-1 cells take eight levels instead of fifteen rows, and `sa1`, `sb1` and `m1` run on one spine each, with two empty slots between them and two empty tracks between their tracks in the cells. A cell goes on a side only where that side is free, so a section starts on the lower column first. The spines of taps 2 and 3 and the bias pass through section 2 on the left of the band. Where two groups place a net at different slots (`vss`, `vdd` and, between sections 1 and 2, the tap-1 sources) a met4 strap joins the spines, and the 2.6 µm gap above section 1 holds those straps.
+
+The code wires of both halves meet on met4 lines beside the rows that use them, the left rows' on the left and the right rows' on the right. A line stands no further out than the rows between it and the axis, so the VGA inputs, for example, run next to the main pair rather than at the edge of the core. The supplies and `t1s` cross the axis on their spines.
+
+Every device size is read from `blocks/rx_dfe.spice` and `blocks/rx_slicer.spice` when the script runs, so a resize is a change to the schematic alone. Note that the Makefile's rule for the GDS lists only the script, so after a change to either schematic the GDS must be redrawn with `make -B layout`. The slicer takes its device widths from `rx_slicer` as well, but its positions are set by hand for those widths, and a larger slicer needs its coordinates reworked. Its place in the floorplan has room for that, because every row above it is placed from the slicer's height. To check the room for the next sizes, a scratch copy of the schematic with the tails at 50 fingers and every DAC unit source and the tap-1 bias replica 1.5 times as wide was drawn and checked with `signoff run signoff/rx_dfe.toml --only drc,lvs` (commit 0bc1c50 with the scratch schematic, not committed). It had no DRC violation, LVS matched, and the core grew to 72,780 µm².
+
+Each slicer's `q` and `qb` leave its right edge on met2, cross the axis on met3 and enter the other half's steering row at its right end. The four tap-1 wires cross in two pairs with a 2.4 µm gap between them (`dq_e` beside `dqb_o`, then `dq_o` beside `dqb_e`), so that no wire runs beside its complement (`doc/failures/layout-dfe-summer-wiring.md`).
 
 The slicer is drawn in two bands. The StrongARM is one band, mirrored about a vertical axis through the clocked tail and the equaliser, with its devices on their sides so that each strip meets the next device's strip on the same node, and the set and reset inverters at the ends of the `on1` and `on2` strips. Only the cross-coupled gates, the clock, the trims and the inputs cross its axis, and the inputs swap heights there with a `vss` track between them. The latch is the second band, mirrored about a horizontal `vss` strap, so that `q` and `qb` both leave on the right. The devices' source and drain strips are li alone, with an mcon only where met1 lands, and strips on one node are joined by li plates (`doc/failures/layout-slicer-two-bands.md`, `doc/failures/layout-slicer-li-strips.md`).
 
 ## Checks
 
-Run P2 is `signoff run signoff/rx_dfe.toml --only drc,lvs,pex` on the layout of commit 4f9c853 (the last change to `layout/rx_dfe.tcl`), with the capacitances below summed over the netlist that the same run extracted. Run P was the same command on the first full layout (commit 3a27b24). All their figures are from the extracted layout.
+Run P3 is `signoff run signoff/rx_dfe.toml --only drc,lvs,pex -j 1` on the layout of commit 3d98194 (the last change to `layout/rx_dfe.tcl`), with the capacitances below summed over the netlist that the same run extracted. Run P2 was the same command on the column layout of commit 4f9c853, and run P on the first full layout (commit 3a27b24). All their figures are from the extracted layout.
 
-| Check | Run P (3a27b24) | Run P2 (4f9c853) |
-|---|---|---|
-| DRC, Magic's full rules and the kit's KLayout deck | no violation | no violation |
-| LVS, Magic extraction and netgen against `rx_dfe` | 920 devices and 76 ports match | 920 devices and 76 ports match |
-| extraction (capacitance only) | 8,366 fF of wiring, 5,772 capacitors | 8,084 fF of wiring, 5,196 capacitors |
-| area | 89,729 µm² (110.2 by 814.2 µm) | 95,863 µm² (116.5 by 822.9 µm) |
-| DRC, LVS and extraction together | about 45 s of wall time | about 31 s of wall time |
+| Check | Run P (3a27b24) | Run P2 (4f9c853) | Run P3 (3d98194) |
+|---|---|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | no violation | no violation | no violation |
+| LVS, Magic extraction and netgen against `rx_dfe` | 920 devices and 76 ports match | 920 devices and 76 ports match | 920 devices and 76 ports match |
+| extraction (capacitance only) | 8,366 fF of wiring, 5,772 capacitors | 8,084 fF of wiring, 5,196 capacitors | 6,233 fF of wiring, 4,977 capacitors |
+| area | 89,729 µm² (110.2 by 814.2 µm) | 95,863 µm² (116.5 by 822.9 µm) | 65,164 µm² (148.6 by 438.6 µm) |
+| DRC, LVS and extraction together | about 45 s of wall time | about 31 s of wall time | about 45 s of wall time on one core |
 
-The layout fault `tests/faults/tap1_gate_via_missing.patch` leaves out the via from one tap-1 steering gate to its stub, and LVS of `rx_dfe` then fails (on the layout of run P2: 30 low-threshold nfets in the layout against 28 in the schematic, the outputs `sep` and `sop` with one source or drain too many, and one gate on a net of its own).
+The layout fault `tests/faults/tap1_gate_via_missing.patch` leaves out the via from one tap-1 steering gate to its stub, and LVS of `rx_dfe` then fails. On the layout of run P3 (`signoff run signoff/rx_dfe.toml --only faults -j 1`, commit 3d98194) it was caught with 30 low-threshold nfets in the layout against 28 in the schematic, the outputs `sep` and `sop` with one source or drain too many, and one gate on a net of its own.
 
 Wire resistance is not extracted (`parasitics` is left at "c"). The slicer's source and drain strips are li alone, and at 12.8 ohm a square a hand estimate puts about 47 ohm under each input device and 40 to 50 ohm in series with each pull-up of the latch. A run of the core's tap-1 loop with resistance extracted (41,075 resistors) did not finish within its 12-minute time-out, so these resistances have not been simulated.
 
 ## Wiring against the schematic's estimates
 
-The schematic carried estimated wire loads on the nets that the core now draws. Extraction gives the following, each net's capacitance to ground and to every other net (extracted).
+The schematic carried estimated wire loads on the nets that the core now draws. Extraction gives the following, each net's capacitance to ground and to every other net (extracted). The odd half's nets equal the even half's.
 
-| Net | Estimate in the schematic, fF | Run P, fF | Run P2, fF |
-|---|---|---|---|
-| tap-1 wire, even slicer to odd summer (`dq_e`, `dqb_e`) | 15 | 28.8, 26.4 | 15.3, 14.9 |
-| tap-1 wire, odd slicer to even summer (`dq_o`, `dqb_o`) | 15 | 26.9, 27.7 | 15.3, 14.4 |
-| summer output, each half (`sep`, `sen`; `sop`, `son` alike) | 15 (5 in the summer, 10 in the lane) | 51.9, 62.0 | 35.9, 35.8 |
-| of which between the two outputs | | 1.4 | 1.6 |
-| tap-1 steering sources, each half (`sa`, `sb`) | 4 | 126, 143 | 64.8, 71.7 |
-| tap-1 split node, each half (`m`) | 4 | 142 | 72.2 |
-| slicer's regenerative nodes (`on1`, `on2`) | none | 10.2, 12.0 | 3.3, 3.3 |
+| Net | Estimate in the schematic, fF | Run P, fF | Run P2, fF | Run P3, fF |
+|---|---|---|---|---|
+| tap-1 wire, even slicer to odd summer (`dq_e`, `dqb_e`) | 15 | 28.8, 26.4 | 15.3, 14.9 | 14.8, 14.3 |
+| tap-1 wire, odd slicer to even summer (`dq_o`, `dqb_o`) | 15 | 26.9, 27.7 | 15.3, 14.4 | 14.7, 13.8 |
+| summer output, each half (`sep`, `sen`; `sop`, `son` alike) | 15 (5 in the summer, 10 in the lane) | 51.9, 62.0 | 35.9, 35.8 | 35.2, 37.7 |
+| of which between the two outputs | | 1.4 | 1.6 | 2.0 |
+| tap-1 steering sources, each half (`sa`, `sb`) | 4 | 126, 143 | 64.8, 71.7 | 41.2, 50.6 |
+| tap-1 split node, each half (`m`) | 4 | 142 | 72.2 | 58.4 |
+| slicer's regenerative nodes (`on1`, `on2`) | none | 10.2, 12.0 | 3.3, 3.3 | 3.3, 3.3 |
+| VGA inputs (`vgap`, `vgan`) | none in the core (the lane adds 15 outside it) | | 30.0, 32.1 | 9.1, 7.4 |
 
-The outputs still carry more than twice the estimate. About 7.5 fF of each is in the tap-1 row, 5.5 to 6 fF in each of the tap-2 and tap-3 rows, 5.5 fF in the pair and load rows, and the rest in the spines and the slicer's inputs (`doc/failures/layout-dfe-summer-wiring.md`). On the extracted core the summer's bandwidth at ss_cold is 3.1 GHz against 4.7 GHz on the schematic (run T below).
+The fold took the tap-1 sources down by about a third and the VGA inputs by three quarters, but the summer outputs still carry more than twice the estimate, and `sen` is 2.5 fF heavier than `sep`. Measured by leaving one row out of a scratch copy of the half, about 7 fF of each output lies in each of the tap-2 and tap-3 rows, 5 fF in the main pair's row, 4 fF in the loads and 5.6 fF in the slicer's inputs (4.7 fF of it inside the slicer), and the rest in the tap-1 row and the spines (`doc/failures/layout-dfe-fold.md`). On the extracted core (layout of commit 78cace9, which has the same geometry as run P3) the tap-1 loop at ss_cold settles within 1 LSB before the odd half samples, in about 618 ps against 545 ps (see that note).
 
 ## Tap-1 loop on the extracted core
 

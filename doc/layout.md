@@ -61,7 +61,7 @@ The schematic carried estimated wire loads on the nets that the core now draws. 
 | slicer's regenerative nodes (`on1`, `on2`) | none | 10.2, 12.0 | 3.3, 3.3 | 3.3, 3.3 |
 | VGA inputs (`vgap`, `vgan`) | none in the core (the lane adds 15 outside it) | | 30.0, 32.1 | 9.1, 7.4 |
 
-The fold took the tap-1 sources down by about a third and the VGA inputs by three quarters, but the summer outputs still carry more than twice the estimate, and `sen` is 2.5 fF heavier than `sep`. Measured by leaving one row out of a scratch copy of the half, about 7 fF of each output lies in each of the tap-2 and tap-3 rows, 5 fF in the main pair's row, 4 fF in the loads and 5.6 fF in the slicer's inputs (4.7 fF of it inside the slicer), and the rest in the tap-1 row and the spines (`doc/failures/layout-dfe-fold.md`). On the extracted core (layout of commit 78cace9, which has the same geometry as run P3) the tap-1 loop at ss_cold settles within 1 LSB before the odd half samples, in about 618 ps against 545 ps (see that note).
+Run P2 had no figure for the VGA inputs, so that column's are from the same command rerun on its layout (commit bbc8039), which gave P2's other figures exactly. The fold took `sa` and `sb` down by about a third, `m` by a fifth and the VGA inputs by three quarters, but the summer outputs still carry more than twice the estimate, and `sen` is 2.5 fF heavier than `sep`. Measured by leaving one row out of a scratch copy of the half, about 7 fF of each output lies in each of the tap-2 and tap-3 rows, 5 fF in the main pair's row, 4 fF in the loads and 5.6 fF in the slicer's inputs (4.7 fF of it inside the slicer), and the rest in the tap-1 row and the spines (`doc/failures/layout-dfe-fold.md`). On the extracted core (layout of commit 78cace9, which has the same geometry as run P3) the tap-1 loop at ss_cold settles within 1 LSB before the odd half samples, in about 618 ps against 545 ps (see that note).
 
 ## Tap-1 loop on the extracted core
 

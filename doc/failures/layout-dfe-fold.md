@@ -27,7 +27,7 @@ All figures are from the extracted layout, even half (the odd half is equal).
 | wiring of the whole core | 8,084 | 6,212 | 6,111 | 6,147 | 6,233 |
 | area, µm² | 95,863 | 60,468 | 63,279 | 62,870 | 65,164 |
 
-The tap-2 and tap-3 sources and split nodes came down as well (`s2` 147 to 76 fF, `s3` 198 to 140 fF), and so did the tap-1 bias nets (`vbs` 188 to 120 fF).
+The P2 column's VGA and degeneration figures come from the same command rerun on that layout (commit bbc8039, whose script is that of 4f9c853), which gave P2's other figures exactly. The tap-2 and tap-3 sources and split nodes came down as well (`s2` 147 to 76 fF, `s3` 198 to 140 fF), and so did the tap-1 bias nets (`vbs` 188 to 120 fF).
 
 ## Bench figures
 

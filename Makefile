@@ -67,7 +67,8 @@ test: layout
 # the drawn DFE core: GDS from the Magic script into build/gds (never committed)
 layout: build/gds/rx_dfe.gds
 
-build/gds/rx_dfe.gds: layout/rx_dfe.tcl
+# the script reads its device sizes from the core's schematics
+build/gds/rx_dfe.gds: layout/rx_dfe.tcl blocks/rx_dfe.spice blocks/rx_slicer.spice
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/rx_dfe.tcl rx_dfe.gds > magic.log 2>&1 || { tail -20 magic.log; exit 1; }

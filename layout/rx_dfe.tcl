@@ -443,7 +443,8 @@ proc draw_row {cell devices spines start pins {fixed {}}} {
         lassign [dict get $spans $key] lo hi
         set ty [track_y $side $t]
         dict set track_at $key [list $lo $hi $ty]
-        rect m1 [expr {$lo - 0.18}] [expr {$ty - 0.13}] [expr {$hi + 0.18}] [expr {$ty + 0.13}]
+        set half [expr {$net in {outp outn} ? 0.07 : 0.13}]
+        rect m1 [expr {$lo - 0.18}] [expr {$ty - $half}] [expr {$hi + 0.18}] [expr {$ty + $half}]
         if {[dict exists $spines $net]} {
             stack13 [dict get $spines $net] $ty
             dict lappend spine_at $net $ty
@@ -1055,27 +1056,24 @@ proc draw_slicer {} {
     return $result
 }
 # Spine slots of a half, as the index of the first slot and the nets from
-# left to right, a dash for an empty slot; slot i stands at x = 0.7 i. In
-# section 1, which holds the summer's output rows and the slicer, each side
-# has slots of its own, and the outputs' slots between them serve both. The
-# unit cells of sections 2 and 3 stand in pairs at the same heights, reach
-# the same spines and pin those nets to the same tracks. A net that two
-# groups place apart is joined by a met4 strap. Rows on the left are drawn as
-# on the right and placed mirrored. The critical nets take the slots nearest
-# to their devices.
+# left to right, a dash for an empty slot; slot i stands at x = 0.7 i. Rows
+# on the right start past the last slot of their section and rows on the
+# left before the first, drawn as on the right and placed mirrored. The unit
+# cells of sections 2 and 3 stand in pairs at the same heights, reach the
+# same spines and pin those nets to the same tracks. A net that two sections
+# place apart is joined by a met4 strap. The nets of the left rows take the
+# slots nearest to them, those of the output row the slots nearest to it.
 set slot_lists {
-    {1 L} {-3 {sp sn t1s ibias s2 m2 s3 m3 vdd - outn - vss - outp}}
-    {1 R} {7 {outn - vss - outp - vdd - m1 - - sb1 - - sa1}}
-    {2 B} {-1 {t1s ibias s2 m2 s3 m3 vdd vss vbs sgnb1 - - m1 - - sb1 - - sa1}}
-    {3 B} {0 {ibias s2 m2 s3 m3 vdd vss}}
+    1 {-1 {t1s ibias s2 sa2 s3 sb2 vdd vss sp sn sa3 sb3 m1 m2 m3 sb1 - - sa1 - outp - outn}}
+    2 {-1 {t1s ibias s2 m2 s3 m3 vdd vss vbs sgnb1 - - m1 - - sb1 - - sa1}}
+    3 {0 {ibias s2 m2 s3 m3 vdd vss}}
 }
 proc slot_x {k} { return [expr {0.7 * $k}] }
 
 # spine positions and first device of a row on one side, in the row's own
 # frame, which is mirrored for the left
 proc group_spines {section side} {
-    set key [list $section [expr {$section == 1 ? $side : "B"}]]
-    lassign [dict get $::slot_lists $key] first list
+    lassign [dict get $::slot_lists $section] first list
     set sign [expr {$side eq "R" ? 1 : -1}]
     set spines [dict create]
     set k $first
@@ -1089,63 +1087,67 @@ proc group_spines {section side} {
 
 # Summer rows as {cell devices pins fixed names}. Complementary nets keep a
 # track between them, because their coupling counts twice in the differential
-# load. The outputs have vss between them where the row has it on that side,
-# and empty tracks outside.
+# load, and the outputs have vss between them.
 proc summer_rows {} {
     set apart {{up outp} 0 {up vss} 1 {up outn} 2 {down dp} 0 {down dn} 2}
     set rows [dict create]
 
-    # tap 1: split pair, then the steering quad at the right end, where the
-    # tap-1 wires come in
-    dict set rows tap1 [list rx_dfe_tap1 [list \
+    # Output row: every device on the summer outputs except the loads, so
+    # that each output is one short track. Taps 2 and 3 stand at the band
+    # end, and the main pair and the tap-1 quad at the right end, where the
+    # VGA inputs leave and the tap-1 wires come in.
+    set devices {}
+    foreach tap {2 3} {
+        lappend devices [list ring \
+            [dev ap$tap rx_dfe_tap/XMap sa$tap dp$tap outp] \
+            [dev an$tap rx_dfe_tap/XMan sa$tap dn$tap outn] \
+            [dev bp$tap rx_dfe_tap/XMbp sb$tap dp$tap outn] \
+            [dev bn$tap rx_dfe_tap/XMbn sb$tap dn$tap outp] \
+            [dev mp$tap rx_dfe_tap/XMmp outp vdd m$tap] \
+            [dev mn$tap rx_dfe_tap/XMmn outn vdd m$tap]]
+    }
+    lappend devices \
         [dev mp rx_dfe_tap1/XMmp outp vdd m1] \
         [dev mn rx_dfe_tap1/XMmn outn vdd m1] \
+        [list ring \
+            [dev m1 rx_dfe_summer/XM1 sp inp outn] \
+            [dev m2 rx_dfe_summer/XM2 sn inn outp]] \
         [list ring \
             [dev ap rx_dfe_tap1/XMap sa1 dp outp] \
             [dev an rx_dfe_tap1/XMan sa1 dn outn] \
             [dev bp rx_dfe_tap1/XMbp sb1 dp outn] \
-            [dev bn rx_dfe_tap1/XMbn sb1 dn outp]] \
-    ] {dp dn} [concat $apart {{up sa1} 4 {up sb1} 6}] {}]
+            [dev bn rx_dfe_tap1/XMbn sb1 dn outp]]
+    dict set rows out [list rx_dfe_out $devices {inp inn dp2 dn2 dp3 dn3 dp dn} $apart {inp vgap inn vgan}]
 
-    # main pair and degeneration
-    dict set rows pair [list rx_dfe_pair [list \
-        [list ring \
-            [dev m1 rx_dfe_summer/XM1 sp inp outn] \
-            [dev m2 rx_dfe_summer/XM2 sn inn outp]] \
-        [dev rs rx_dfe_summer/XRs sp sn] \
-    ] {inp inn} $apart {inp vgap inn vgan}]
-
-    # loads
+    # loads, their outputs on to the slicer's inputs at the right end
     dict set rows load [list rx_dfe_load [list \
         [dev rlp rx_dfe_summer/XRlp vdd outp] \
         [dev rln rx_dfe_summer/XRln vdd outn] \
-    ] {} {{down outp} 0 {down outn} 2} {}]
+    ] {outp outn} {{down outn} 0 {down outp} 2} {}]
 
-    # taps 2 and 3: steering quads and split pairs next to the spines, then sign select
+    # sign select and tap switches of taps 2 and 3
     foreach tap {2 3} {
-        dict set rows tap$tap [list rx_dfe_tap$tap [list \
-            [list ring \
-                [dev ap rx_dfe_tap/XMap sa$tap dp$tap outp] \
-                [dev an rx_dfe_tap/XMan sa$tap dn$tap outn] \
-                [dev bp rx_dfe_tap/XMbp sb$tap dp$tap outn] \
-                [dev bn rx_dfe_tap/XMbn sb$tap dn$tap outp] \
-                [dev mp rx_dfe_tap/XMmp outp vdd m$tap] \
-                [dev mn rx_dfe_tap/XMmn outn vdd m$tap]] \
+        dict set rows sign$tap [list rx_dfe_sign$tap [list \
             [dev sa rx_dfe_tap/XMsa sa$tap sgnb$tap s$tap] \
             [dev sb rx_dfe_tap/XMsb sb$tap t${tap}s s$tap] \
             [dev inn rx_dfe_tap/XMinn sgnb$tap t${tap}s vss] \
             [dev inp rx_dfe_tap/XMinp sgnb$tap t${tap}s vdd] \
-        ] [list t${tap}s dp$tap dn$tap] $apart {}]
+        ] [list t${tap}s] {} {}]
     }
 
-    # tails and bias diode in pieces of at most 17 fingers, about 55 um to a row
-    set devices [concat [pieces tp rx_dfe_summer/XMtp 17 sp ibias vss] \
+    # degeneration, tails and bias diode, the tails in pieces of at most 17
+    # fingers, about 55 um to a row
+    set devices [concat [list [dev rs rx_dfe_summer/XRs sp sn]] [pieces tp rx_dfe_summer/XMtp 17 sp ibias vss] \
         [pieces tn rx_dfe_summer/XMtn 17 sn ibias vss] [list [dev bias rx_dfe_summer/XMbias ibias ibias vss]]]
     set row {}
     set width 0.0
     set index 0
     foreach device $devices {
-        set extent [expr {[lindex $device 4] * ([lindex $device 3] + 0.29) + 1.6}]
+        if {[lindex $device 1] eq "res"} {
+            set extent [expr {[lindex $device 2] + 1.6}]
+        } else {
+            set extent [expr {[lindex $device 4] * ([lindex $device 3] + 0.29) + 1.6}]
+        }
         if {[llength $row] && $width + $extent > 55.0} {
             dict set rows tail$index [list rx_dfe_tail$index $row {} {} {}]
             incr index
@@ -1456,53 +1458,72 @@ proc draw_half {rows} {
     cellname create rx_dfe_half
     load rx_dfe_half
 
-    # data slicer, right of the outputs' slots
-    lassign [group_spines 1 R] spines
-    set x0 [expr {max([dict get $spines outp], [dict get $spines outn], [dict get $spines vss], [dict get $spines vdd]) + 1.0}]
-    set y0 1.0
-    box values 0 0 0 0
-    getcell rx_dfe_slicer child 0 0 parent [um $x0] [um $y0]
+    # output row at the axis
+    set out_top [place_clear $rows out 1 R 1.0 [lindex [dict get $rows out] 4]]
+    set out_right [lindex [lsearch -inline -index 0 $::half_items rx_dfe_out] 2]
+
+    # Data slicer above the output row and right of the loads, reaching at
+    # least as far out as the output row, so that the tap-1 wires come down
+    # beside both.
     set width 0.0
     set height 0.0
     dict for {net shape} $slicer {
         lassign $shape layer x1 y1 x2 y2
-        set layer [string map {met m} $layer]
-        dict set ::half_pins slicer_$net [list $layer [expr {$x1 + $x0}] [expr {$y1 + $y0}] [expr {$x2 + $x0}] [expr {$y2 + $y0}]]
         set width [expr {max($width, $x2)}]
         set height [expr {max($height, $y2)}]
+    }
+    set load_right [dict get [lindex [row_cell $rows load 1 R] 1] right]
+    load rx_dfe_half
+    set x0 [snapped [expr {$load_right + 2.5}]]
+    set y0 [snapped [expr {$out_top + 1.0}]]
+    box values 0 0 0 0
+    getcell rx_dfe_slicer child 0 0 parent [um $x0] [um $y0]
+    dict for {net shape} $slicer {
+        lassign $shape layer x1 y1 x2 y2
+        set layer [string map {met m} $layer]
+        dict set ::half_pins slicer_$net [list $layer [expr {$x1 + $x0}] [expr {$y1 + $y0}] [expr {$x2 + $x0}] [expr {$y2 + $y0}]]
     }
     set keep [list $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]]
     lappend ::half_items [list rx_dfe_slicer R [expr {$x0 + $width}] $y0 [expr {$y0 + $height}]]
 
-    # slicer to spines: inputs on the summer outputs, rails on the supplies
-    foreach {pin net} {inp outp inn outn} {
+    # Slicer rails to the supply spines. The lower rail is reached from the
+    # slicer's own vss riser on met4 over the loads, so that the loads can
+    # sit on the output row.
+    lassign [group_spines 1 R] spines
+    lassign [dict get $::half_pins slicer_vdd] layer x1 y1 x2 y2
+    set py [expr {($y1 + $y2) / 2.0}]
+    set sx [dict get $spines vdd]
+    rect m1 [expr {$sx - 0.2}] [expr {$py - 0.13}] [expr {$x1 + 0.5}] [expr {$py + 0.13}]
+    stack13 $sx $py
+    lappend ::band_points [list vdd $sx $py]
+    band_segment m1 vdd [expr {$sx - 0.2}] [expr {$x1 + 0.5}] $py 0.13
+    band_segment m2 vdd [expr {$sx - 0.19}] [expr {$sx + 0.19}] $py 0.18
+    set riser [expr {$x0 + [lindex [dict get $slicer vss] 3] - 0.35}]
+    set py [expr {$y0 + 1.1}]
+    set sx [dict get $spines vss]
+    via3_at $riser $py
+    rect m4 [expr {$sx - 0.165}] [expr {$py - 0.15}] [expr {$riser + 0.165}] [expr {$py + 0.15}]
+    via3_at $sx $py
+    lappend ::band_points [list vss $sx $py]
+
+    # loads on the output row, their outputs on to the slicer's inputs
+    set load_top [place_clear $rows load 1 R $out_top]
+    foreach {pin net dx} {inp outp 0.8 inn outn 1.5} {
+        lassign [dict get $::half_pins $net] side px py
         lassign [dict get $::half_pins slicer_$pin] layer x1 y1 x2 y2
-        set py [expr {($y1 + $y2) / 2.0}]
-        set sx [dict get $spines $net]
-        if {$layer eq "m1"} { via1_at [expr {$x1 + 0.2}] $py h h }
-        rect m2 $sx [expr {$py - 0.13}] [expr {$x1 + 0.33}] [expr {$py + 0.13}]
-        via2_at $sx $py
-        lappend ::band_points [list $net $sx $py]
-        band_segment m2 $net [expr {$sx - 0.19}] [expr {$x1 + 0.33}] $py 0.14
-    }
-    foreach net {vdd vss} {
-        lassign [dict get $::half_pins slicer_$net] layer x1 y1 x2 y2
-        set py [expr {($y1 + $y2) / 2.0}]
-        set sx [dict get $spines $net]
-        rect $layer [expr {$sx - 0.2}] [expr {$py - 0.13}] [expr {$x1 + 0.5}] [expr {$py + 0.13}]
-        if {$layer eq "m1"} { stack13 $sx $py } else { via2_at $sx $py }
-        lappend ::band_points [list $net $sx $py]
-        band_segment m1 $net [expr {$sx - 0.2}] [expr {$x1 + 0.5}] $py 0.13
-        band_segment m2 $net [expr {$sx - 0.19}] [expr {$sx + 0.19}] $py 0.18
+        set sy [expr {($y1 + $y2) / 2.0}]
+        set xl [expr {$x0 - $dx}]
+        via1_at $px $py h h
+        rect m2 [expr {$px - 0.18}] [expr {$py - 0.13}] [expr {$xl + 0.19}] [expr {$py + 0.13}]
+        via2_at $xl $py h
+        rect m3 [expr {$xl - 0.15}] [expr {min($py, $sy) - 0.2}] [expr {$xl + 0.15}] [expr {max($py, $sy) + 0.2}]
+        via2_at $xl $sy h
+        rect m2 [expr {$xl - 0.19}] [expr {$sy - 0.13}] [expr {$x1 + 0.33}] [expr {$sy + 0.13}]
     }
 
-    # section 1
-    set top [dict create L 0.0 R [expr {$y0 + $height + 1.0}]]
-    foreach {side key} {R tap1 R load L pair L tap2 L tap3} {
-        set names [lindex [dict get $rows $key] 4]
-        dict set top $side [place_clear $rows $key 1 $side [dict get $top $side] $names]
-    }
-    foreach key [lsort -dictionary [dict keys $rows tail*]] {
+    # sign rows and tails on the left
+    set top [dict create L 0.0 R [expr {max($out_top, $load_top, $y0 + $height)}]]
+    foreach key [concat {sign2 sign3} [lsort -dictionary [dict keys $rows tail*]]] {
         dict set top L [place_clear $rows $key 1 L [dict get $top L]]
     }
 
@@ -1609,8 +1630,8 @@ proc draw_top {half gap} {
     # length, so that no wire runs beside its complement and the
     # complements see alike neighbours.
     set slicer_right [lindex [lsearch -inline -index 0 $items rx_dfe_slicer] 2]
-    set tap1_right [lindex [lsearch -inline -index 0 $items rx_dfe_tap1] 2]
-    set x [expr {max($slicer_right + 0.9, $tap1_right + 0.5)}]
+    set out_right [lindex [lsearch -inline -index 0 $items rx_dfe_out] 2]
+    set x [expr {max($slicer_right + 0.9, $out_right + 0.5)}]
     foreach {from to sign} {q dp -1 qb dn 1 q dp 1 qb dn -1} {
         if {$from eq "q" && $sign == 1} { set x [expr {$x + 1.6}] }
         lassign [dict get $pins slicer_$from] layer x1 y1 x2 y2
@@ -1625,8 +1646,8 @@ proc draw_top {half gap} {
         via1_at $px $dy h h
         set x [expr {$x + 0.8}]
     }
-    set tap1_top [lindex [lsearch -inline -index 0 $items rx_dfe_tap1] 4]
-    lappend items [list tap1_wires R [expr {$x - 0.8}] 0.0 $tap1_top]
+    set out_top [lindex [lsearch -inline -index 0 $items rx_dfe_out] 4]
+    lappend items [list tap1_wires R [expr {$x - 0.8}] 0.0 $out_top]
 
     # shared inputs and codes on met4 lines from one half to the other, on
     # the side of their rows and no further out than the rows below them

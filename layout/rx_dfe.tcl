@@ -180,8 +180,9 @@ proc shared_ring {x1 y1 x2 y2} {
 # spine of the row's side, and the devices begin at start. Returns a dict with
 # the cell's bounds, the right-hand pins and every track. A track in fixed
 # keeps the tracks either side of it empty along its span, unless its number
-# is written =n, which only pins the net to track n.
-proc draw_row {cell devices spines start pins {fixed {}}} {
+# is written =n, which only pins the net to track n. Align top puts every
+# ring's top at the tallest one's.
+proc draw_row {cell devices spines start pins {fixed {}} {align centre}} {
     cellname create $cell
     load $cell
     select top cell
@@ -240,11 +241,12 @@ proc draw_row {cell devices spines start pins {fixed {}}} {
     }
     set x $start
 
-    # place the devices centred on y = 0
-    set terms {}
+    # place the devices centred on y = 0; a unit is a device with its own
+    # ring or a group that shares one
+    set placed {}
+    set units {}
+    set cells {}
     set previous ""
-    set ring_top -1e9
-    set ring_bottom 1e9
     set index 0
     foreach dev $list member $members {
         set name d$index
@@ -264,7 +266,7 @@ proc draw_row {cell devices spines start pins {fixed {}}} {
             set wf [expr {$w / double($nf)}]
             set params [list w [snapped $wf] l $l nf $nf guard 1 full_metal 0]
         }
-        set split [expr {$kind ne "res" && $nf == 2 && $l < 0.26}]
+        lappend cells $name
 
         if {$member eq "solo"} {
             lassign [place_device $name $type $params $x 0] rx1 ry1 rx2 ry2
@@ -276,7 +278,7 @@ proc draw_row {cell devices spines start pins {fixed {}}} {
             set gate_edge [expr {round($rx2 * 100.0) / 100.0}]
         } else {
             # A device of a shared ring is drawn bare and the ring is drawn
-            # round the group after its last device.
+            # round the group once the row is placed.
             if {$member eq "first"} {
                 set group_left $x
                 set group_half 0.0
@@ -286,74 +288,107 @@ proc draw_row {cell devices spines start pins {fixed {}}} {
             set cx [expr {($bx1 + $bx2) / 2.0}]
             set group_half [expr {max($group_half, $half)}]
             set gate_edge [expr {round(($bx2 + 0.3) * 100.0) / 100.0}]
+            set split [expr {$kind ne "res" && [lindex $dev 4] == 2 && [lindex $dev 3] < 0.26}]
             set x [expr {$bx2 + ($split ? 0.6 : 0.35)}]
-            if {$member ne "last"} { set rx2 $x }
         }
+        lappend placed [list $dev $cx $gate_edge [llength $units]]
         if {$member eq "last"} {
             set rx1 $group_left
             set rx2 [expr {$bx2 + 0.45}]
             set ry2 [expr {$group_half + 0.45}]
             set ry1 [expr {-$ry2}]
-            shared_ring $rx1 $ry1 $rx2 $ry2
         }
         if {$member in {solo last}} {
-            if {$ry2 > $ring_top} { set ring_top $ry2 }
-            if {$ry1 < $ring_bottom} { set ring_bottom $ry1 }
-
-            # nwell between neighbouring pfets
-            if {$previous eq "p" && $well eq "p"} {
-                set top [expr {min($ry2, $last_top) + 0.265}]
-                set bottom [expr {max($ry1, $last_bottom) - 0.265}]
-                rect nwell [expr {$last_x2 - 0.1}] $bottom [expr {$rx1 + 0.1}] $top
-            }
-
-            # ring tie on the ring's left side
-            set tie [expr {[is_pmos $kind] ? "vdd" : "vss"}]
-            lappend terms [list $tie up $rx1 [expr {$ry2 - 0.5}] ring]
-        }
-
-        if {$kind eq "res"} {
-            set head [expr {$l / 2.0 + 0.9975}]
-            lappend terms [list $a up $cx $head pad]
-            lappend terms [list $b down $cx [expr {-$head}] pad]
-        } else {
-            set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
-            set lift [expr {[is_pmos $kind] ? 0.32 : 0.275}]
-            # strip vias at the top of the strips, so that the stubs of
-            # neighbouring strips run side by side only above the device
-            set sy [expr {max(0.04, $wf / 2.0 - 0.18)}]
-            for {set k 0} {$k <= $nf} {incr k} {
-                set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-                lappend terms [list [expr {$k % 2 == 0 ? $d : $s}] up $sx $sy strip]
-            }
-
-            # The generator gives a short two-finger device its first gate
-            # contact below and its second above. The upper one is brought on
-            # met1 past the device's right side to a gate stub below it.
-            # Gate stubs sit on the 10 nm grid: a via centred on a 5 nm
-            # point is cut 5 nm narrow and the GDS gets no via in it.
-            for {set k 0} {$k < $nf} {incr k} {
-                set gx [expr {round(($cx + ($k + 0.5 - $nf / 2.0) * $pitch) * 100.0) / 100.0}]
-                set gy_up [expr {$wf / 2.0 + $lift}]
-                set gy_down [expr {-$wf / 2.0 - $lift}]
-                if {$split && $k == 1} {
-                    rect m1 [expr {$gx - 0.2}] [expr {$gy_up - 0.115}] [expr {$gate_edge + 0.1}] [expr {$gy_up + 0.115}]
-                    rect m1 [expr {$gate_edge - 0.1}] [expr {$gy_down - 0.13}] [expr {$gate_edge + 0.1}] [expr {$gy_up + 0.115}]
-                    lappend terms [list $g down $gate_edge $gy_down gate]
-                    continue
-                }
-                lappend terms [list $g down $gx $gy_down gate]
-
-                # the unused top contact of a short gate is under met1's minimum area
-                if {$l < 0.26 && !$split} { centred m1 $gx $gy_up 0.40 0.23 }
-            }
-        }
-        if {$member in {solo last}} {
+            lappend units [list $cells $rx1 $ry1 $rx2 $ry2 [expr {$member eq "last"}] $kind]
+            set cells {}
             set previous $well
-            set last_x2 $rx2
-            set last_top $ry2
-            set last_bottom $ry1
             set x $rx2
+        }
+    }
+
+    # Rings at their heights: centred, or in a row aligned at the top, with
+    # every ring's top at the tallest one's, so that the strips of the short
+    # devices reach the tracks above on short stubs.
+    set ring_top -1e9
+    foreach unit $units { set ring_top [expr {max($ring_top, [lindex $unit 4])}] }
+    set ring_bottom 1e9
+    set shifts {}
+    set previous ""
+    set terms {}
+    foreach unit $units {
+        lassign $unit names rx1 ry1 rx2 ry2 shared kind
+        set dy [expr {$align eq "top" ? [snapped [expr {$ring_top - $ry2}]] : 0.0}]
+        lappend shifts $dy
+        if {$dy != 0.0} {
+            foreach name $names { move_device $name $dy }
+        }
+        set ry1 [expr {$ry1 + $dy}]
+        set ry2 [expr {$ry2 + $dy}]
+        if {$shared} { shared_ring $rx1 $ry1 $rx2 $ry2 }
+        set ring_bottom [expr {min($ring_bottom, $ry1)}]
+
+        # nwell between neighbouring pfets
+        set well [expr {[is_pmos $kind] ? "p" : "n"}]
+        if {$previous eq "p" && $well eq "p"} {
+            set top [expr {min($ry2, $last_top) + 0.265}]
+            set bottom [expr {max($ry1, $last_bottom) - 0.265}]
+            rect nwell [expr {$last_x2 - 0.1}] $bottom [expr {$rx1 + 0.1}] $top
+        }
+        set previous $well
+        set last_x2 $rx2
+        set last_top $ry2
+        set last_bottom $ry1
+
+        # ring tie on the ring's left side
+        set tie [expr {[is_pmos $kind] ? "vdd" : "vss"}]
+        lappend terms [list $tie up $rx1 [expr {$ry2 - 0.5}] ring]
+    }
+
+    # terminals of the devices
+    foreach item $placed {
+        lassign $item dev cx gate_edge unit
+        set dy [lindex $shifts $unit]
+        set kind [lindex $dev 1]
+        if {$kind eq "res"} {
+            lassign $dev label kind w l a b
+            set head [expr {$l / 2.0 + 0.9975}]
+            lappend terms [list $a up $cx [expr {$head + $dy}] pad]
+            lappend terms [list $b down $cx [expr {$dy - $head}] pad]
+            continue
+        }
+        lassign $dev label kind w l nf d g s
+        set wf [expr {$w / double($nf)}]
+        set split [expr {$nf == 2 && $l < 0.26}]
+        set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
+        set lift [expr {[is_pmos $kind] ? 0.32 : 0.275}]
+
+        # strip vias at the top of the strips, so that the stubs of
+        # neighbouring strips run side by side only above the device
+        set sy [expr {max(0.04, $wf / 2.0 - 0.18) + $dy}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+            lappend terms [list [expr {$k % 2 == 0 ? $d : $s}] up $sx $sy strip]
+        }
+
+        # The generator gives a short two-finger device its first gate
+        # contact below and its second above. The upper one is brought on
+        # met1 past the device's right side to a gate stub below it.
+        # Gate stubs sit on the 10 nm grid: a via centred on a 5 nm
+        # point is cut 5 nm narrow and the GDS gets no via in it.
+        for {set k 0} {$k < $nf} {incr k} {
+            set gx [expr {round(($cx + ($k + 0.5 - $nf / 2.0) * $pitch) * 100.0) / 100.0}]
+            set gy_up [expr {$wf / 2.0 + $lift + $dy}]
+            set gy_down [expr {$dy - $wf / 2.0 - $lift}]
+            if {$split && $k == 1} {
+                rect m1 [expr {$gx - 0.2}] [expr {$gy_up - 0.115}] [expr {$gate_edge + 0.1}] [expr {$gy_up + 0.115}]
+                rect m1 [expr {$gate_edge - 0.1}] [expr {$gy_down - 0.13}] [expr {$gate_edge + 0.1}] [expr {$gy_up + 0.115}]
+                lappend terms [list $g down $gate_edge $gy_down gate]
+                continue
+            }
+            lappend terms [list $g down $gx $gy_down gate]
+
+            # the unused top contact of a short gate is under met1's minimum area
+            if {$l < 0.26 && !$split} { centred m1 $gx $gy_up 0.40 0.23 }
         }
     }
 
@@ -1085,7 +1120,7 @@ proc group_spines {section side} {
     return [list $spines [expr {$edge + 1.3}]]
 }
 
-# Summer rows as {cell devices pins fixed names}. Complementary nets keep a
+# Summer rows as {cell devices pins fixed names align}. Complementary nets keep a
 # track between them, because their coupling counts twice in the differential
 # load, and the outputs have vss between them.
 proc summer_rows {} {
@@ -1117,7 +1152,7 @@ proc summer_rows {} {
             [dev an rx_dfe_tap1/XMan sa1 dn outn] \
             [dev bp rx_dfe_tap1/XMbp sb1 dp outn] \
             [dev bn rx_dfe_tap1/XMbn sb1 dn outp]]
-    dict set rows out [list rx_dfe_out $devices {inp inn dp2 dn2 dp3 dn3 dp dn} $apart {inp vgap inn vgan}]
+    dict set rows out [list rx_dfe_out $devices {inp inn dp2 dn2 dp3 dn3 dp dn} $apart {inp vgap inn vgan} top]
 
     # loads, their outputs on to the slicer's inputs at the right end
     dict set rows load [list rx_dfe_load [list \
@@ -1211,11 +1246,12 @@ proc summer_rows {} {
 # row cell for one section and side, drawn once; the unit cells, which stand
 # on both sides, get a cell of their own for the left
 proc row_cell {rows key section side} {
-    lassign [dict get $rows $key] cell devices pins fixed
+    lassign [dict get $rows $key] cell devices pins fixed names align
     if {$side eq "L" && $key in {dac1 dac23}} { append cell _l }
     if {![dict exists $::row_cells $cell]} {
         lassign [group_spines $section $side] spines start
-        dict set ::row_cells $cell [draw_row $cell $devices $spines $start $pins $fixed]
+        if {$align eq ""} { set align centre }
+        dict set ::row_cells $cell [draw_row $cell $devices $spines $start $pins $fixed $align]
     }
     return [list $cell [dict get $::row_cells $cell]]
 }

@@ -478,7 +478,7 @@ proc draw_row {cell devices spines start pins {fixed {}} {align centre}} {
         lassign [dict get $spans $key] lo hi
         set ty [track_y $side $t]
         dict set track_at $key [list $lo $hi $ty]
-        set half [expr {$net in {outp outn} ? 0.07 : 0.13}]
+        set half [expr {$net in {outp outn} || ($net eq "vss" && $align eq "top") ? 0.07 : 0.13}]
         rect m1 [expr {$lo - 0.18}] [expr {$ty - $half}] [expr {$hi + 0.18}] [expr {$ty + $half}]
         if {[dict exists $spines $net]} {
             stack13 [dict get $spines $net] $ty
@@ -1131,19 +1131,20 @@ proc summer_rows {} {
     # that each output is one short track. Taps 2 and 3 stand at the band
     # end, and the main pair and the tap-1 quad at the right end, where the
     # VGA inputs leave and the tap-1 wires come in.
-    set devices {}
+    set taps23 ring
     foreach tap {2 3} {
-        lappend devices [list ring \
+        lappend taps23 \
             [dev ap$tap rx_dfe_tap/XMap sa$tap dp$tap outp] \
             [dev an$tap rx_dfe_tap/XMan sa$tap dn$tap outn] \
             [dev bp$tap rx_dfe_tap/XMbp sb$tap dp$tap outn] \
             [dev bn$tap rx_dfe_tap/XMbn sb$tap dn$tap outp] \
             [dev mp$tap rx_dfe_tap/XMmp outp vdd m$tap] \
-            [dev mn$tap rx_dfe_tap/XMmn outn vdd m$tap]]
+            [dev mn$tap rx_dfe_tap/XMmn outn vdd m$tap]
     }
-    lappend devices \
-        [dev mp rx_dfe_tap1/XMmp outp vdd m1] \
-        [dev mn rx_dfe_tap1/XMmn outn vdd m1] \
+    set devices [list $taps23 \
+        [list ring \
+            [dev mp rx_dfe_tap1/XMmp outp vdd m1] \
+            [dev mn rx_dfe_tap1/XMmn outn vdd m1]] \
         [list ring \
             [dev m1 rx_dfe_summer/XM1 sp inp outn] \
             [dev m2 rx_dfe_summer/XM2 sn inn outp]] \
@@ -1151,7 +1152,7 @@ proc summer_rows {} {
             [dev ap rx_dfe_tap1/XMap sa1 dp outp] \
             [dev an rx_dfe_tap1/XMan sa1 dn outn] \
             [dev bp rx_dfe_tap1/XMbp sb1 dp outn] \
-            [dev bn rx_dfe_tap1/XMbn sb1 dn outp]]
+            [dev bn rx_dfe_tap1/XMbn sb1 dn outp]]]
     dict set rows out [list rx_dfe_out $devices {inp inn dp2 dn2 dp3 dn3 dp dn} $apart {inp vgap inn vgan} top]
 
     # loads, their outputs on to the slicer's inputs at the right end
@@ -1669,7 +1670,7 @@ proc draw_top {half gap} {
     set out_right [lindex [lsearch -inline -index 0 $items rx_dfe_out] 2]
     set x [expr {max($slicer_right + 0.9, $out_right + 0.5)}]
     foreach {from to sign} {q dp -1 qb dn 1 q dp 1 qb dn -1} {
-        if {$from eq "q" && $sign == 1} { set x [expr {$x + 1.6}] }
+        if {$from eq "q" && $sign == 1} { set x [expr {$x + 1.0}] }
         lassign [dict get $pins slicer_$from] layer x1 y1 x2 y2
         set qy [expr {-$sign * (($y1 + $y2) / 2.0 + $gap)}]
         lassign [dict get $pins $to] side px py
@@ -1680,10 +1681,10 @@ proc draw_top {half gap} {
         via2_at $x $dy h
         rect m2 [expr {$px - 0.18}] [expr {$dy - 0.13}] [expr {$x + 0.2}] [expr {$dy + 0.13}]
         via1_at $px $dy h h
-        set x [expr {$x + 0.8}]
+        set x [expr {$x + 1.4}]
     }
     set out_top [lindex [lsearch -inline -index 0 $items rx_dfe_out] 4]
-    lappend items [list tap1_wires R [expr {$x - 0.8}] 0.0 $out_top]
+    lappend items [list tap1_wires R [expr {$x - 1.4}] 0.0 $out_top]
 
     # shared inputs and codes on met4 lines from one half to the other, on
     # the side of their rows and no further out than the rows below them

@@ -478,6 +478,8 @@ proc draw_row {cell devices spines start pins {fixed {}} {align centre}} {
         lassign [dict get $spans $key] lo hi
         set ty [track_y $side $t]
         dict set track_at $key [list $lo $hi $ty]
+        # In the output row vss carries only the ring ties, so the shield
+        # between the outputs is as narrow as they are.
         set half [expr {$net in {outp outn} || ($net eq "vss" && $align eq "top") ? 0.07 : 0.13}]
         rect m1 [expr {$lo - 0.18}] [expr {$ty - $half}] [expr {$hi + 0.18}] [expr {$ty + $half}]
         if {[dict exists $spines $net]} {
@@ -1499,9 +1501,7 @@ proc draw_half {rows} {
     set out_top [place_clear $rows out 1 R 1.0 [lindex [dict get $rows out] 4]]
     set out_right [lindex [lsearch -inline -index 0 $::half_items rx_dfe_out] 2]
 
-    # Data slicer above the output row and right of the loads, reaching at
-    # least as far out as the output row, so that the tap-1 wires come down
-    # beside both.
+    # data slicer above the output row, just right of the loads
     set width 0.0
     set height 0.0
     dict for {net shape} $slicer {

@@ -12,56 +12,56 @@ Each half is drawn once as the cell `rx_dfe_half` and placed twice, the odd half
 
 | Section | Right of the band | Left of the band |
 |---|---|---|
-| 1, summer | data slicer at the axis, tap-1 steering row, loads | main pair, tap-2 and tap-3 steering rows, tails and bias diode |
+| 1, summer | output row at the axis, loads on it at the band end, data slicer beside the loads | sign rows of taps 2 and 3, then the degeneration, tails and bias diode |
 | 2, tap-1 DAC | tap-1 unit cells | tap-1 unit cells, then the tap-1 bias and sign inverter |
 | 3, tap-2 and tap-3 DACs | unit cells, one tap-2 and one tap-3 cell a row | the same |
 
-The rows themselves are as before. Every device is a generator cell in a guard ring kept on li, so that met1 may cross it, and the devices on the summer outputs share one ring in each row with their two fingers drawn whole. Sources and drains go up on met2 stubs to met1 tracks above the devices, gates go down to tracks below them, and a net found on both sides of a row is joined by a met2 jumper at the row's far end. Each track of a band net runs from its spine to the devices, so the order of the spines decides how long the tracks are. The critical nets take the slots nearest to their devices.
+Every device is a generator cell in a guard ring kept on li, so that met1 may cross it, and the devices of a group share one ring with their two fingers drawn whole. Sources and drains go up on met2 stubs to met1 tracks above the devices, gates go down to tracks below them, and a net found on both sides of a row is joined by a met2 jumper at the row's far end. Each track of a band net runs from its spine to the devices, so the order of the spines decides how long the tracks are. The critical nets take the slots nearest to their devices.
 
-Section 1 keeps the summer outputs short. The slots of the left rows lie left of those of the right rows, and the outputs' three slots (`outn`, `vss`, `outp`) stand between them, so that the two columns reach the same output spines from both sides. Where a track of one side would meet a track of another net from the other side, the later row is moved up in 50 nm steps until it clears. The loads sit beside the tap-1 row rather than with the left rows, so that both columns end at about the same height and the tap-1 cells can start right above the steering row. The tap-1 steering row keeps its split pair at the left and its quad at the right end, where the tap-1 wires come in, and `sa1`, `sb1` and `m1` leave it on the right's outermost slots.
+Section 1 is built around the summer outputs. Every device on them except the loads stands in one output row, so that each output is a single met1 track along that row rather than a track in every row and a spine between them. From the band outwards the row holds taps 2 and 3 in one ring, the tap-1 split pair in another, the main pair, and the tap-1 quad at the right end, where the VGA inputs leave and the tap-1 wires come in. Its rings are aligned at the top, so that the short devices of taps 2 and 3 reach the output tracks on short stubs. The outputs take the lowest tracks, 0.14 µm wide, with a vss track of the same width between them. The loads sit on the output row at the band end, and their output tracks go on past the loads to the slicer's inputs. Both rows reach the outputs' two slots, which stand at the band's edge nearest the output row. The sign rows and the tails on the left hold the devices of section 1 that are not on the outputs. Their nets (`sa2`, `sb2`, `sa3`, `sb3`, `sp`, `sn`) cross the band to the output row. Where a track of one side would meet a track of another net from the other side, the later row is moved up in 50 nm steps until it clears.
 
-In sections 2 and 3 the unit cells stand in pairs, one on each side at the same height, and both cells of a pair reach the same spines. Each cell pins its band nets to fixed tracks, so that the left and the right cell of a pair only ever meet on one net in a track. The 15 tap-1 cells take eight levels instead of fifteen rows, and `sa1`, `sb1` and `m1` run on one spine each, with two empty slots between them and two empty tracks between their tracks in the cells. A cell goes on a side only where that side is free, so a section starts on the lower column first. The spines of taps 2 and 3 and the bias pass through section 2 on the left of the band. Where two groups place a net at different slots (`vss`, `vdd` and, between sections 1 and 2, the tap-1 sources) a met4 strap joins the spines, and the 2.6 µm gap above section 1 holds those straps.
+In sections 2 and 3 the unit cells stand in pairs, one on each side at the same height, and both cells of a pair reach the same spines. Each cell pins its band nets to fixed tracks, so that the left and the right cell of a pair only ever meet on one net in a track. The 15 tap-1 cells take eight levels instead of fifteen rows, and `sa1`, `sb1` and `m1` run on one spine each, with two empty slots between them and two empty tracks between their tracks in the cells. A cell goes on a side only where that side is free, so a section starts on the lower column first. The spines of taps 2 and 3 and the bias pass through section 2 on the left of the band. Where two sections place a net at different slots (`m2`, `m3`) a met4 strap joins the spines, and the 2.6 µm gap above section 1 holds those straps. The slot lists keep straps off neighbouring slots, whose via pads would stand 0.28 µm apart on met3.
 
-The code wires of both halves meet on met4 lines beside the rows that use them, the left rows' on the left and the right rows' on the right. A line stands no further out than the rows between it and the axis, so the VGA inputs, for example, run next to the main pair rather than at the edge of the core. The supplies and `t1s` cross the axis on their spines.
+The code wires of both halves meet on met4 lines beside the rows that use them, the left rows' on the left and the right rows' on the right. A line stands no further out than the rows between it and the axis, so the VGA inputs, for example, run from the output row's right end just past the tap-1 wires rather than at the edge of the core. The supplies and `t1s` cross the axis on their spines.
 
-Every device size is read from `blocks/rx_dfe.spice` and `blocks/rx_slicer.spice` when the script runs, so a resize is a change to the schematic alone. Note that the Makefile's rule for the GDS lists only the script, so after a change to either schematic the GDS must be redrawn with `make -B layout`. The slicer takes its device widths from `rx_slicer` as well, but its positions are set by hand for those widths, and a larger slicer needs its coordinates reworked. Its place in the floorplan has room for that, because every row above it is placed from the slicer's height. To check the room for the next sizes, a scratch copy of the schematic with the tails at 50 fingers and every DAC unit source and the tap-1 bias replica 1.5 times as wide was drawn and checked with `signoff run signoff/rx_dfe.toml --only drc,lvs` (commit 0bc1c50 with the scratch schematic, not committed). It had no DRC violation, LVS matched, and the core grew to 72,780 µm².
+Every device size is read from `blocks/rx_dfe.spice` and `blocks/rx_slicer.spice` when the script runs, so a resize is a change to the schematic alone. Note that the Makefile's rule for the GDS lists only the script, so after a change to either schematic the GDS must be redrawn with `make -B layout`. The slicer takes its device widths from `rx_slicer` as well, but its positions are set by hand for those widths, and a larger slicer needs its coordinates reworked. Nothing on the right stands above it in section 1, so it has room to grow upwards and to the right. To check the room for the next sizes, a scratch copy of the schematic with the tails at 50 fingers and every DAC unit source and the tap-1 bias replica 1.5 times as wide was drawn and checked with `signoff run signoff/rx_dfe.toml --only drc,lvs` (commit 06d258b with the scratch schematic, not committed). It had no DRC violation, LVS matched, and the core grew to 72,517 µm².
 
-Each slicer's `q` and `qb` leave its right edge on met2, cross the axis on met3 and enter the other half's steering row at its right end. The four tap-1 wires cross in two pairs with a 2.4 µm gap between them (`dq_e` beside `dqb_o`, then `dq_o` beside `dqb_e`), so that no wire runs beside its complement (`doc/failures/layout-dfe-summer-wiring.md`).
+Each slicer's `q` and `qb` leave its right edge on met2, come down on met3 beside the output row, cross the axis and enter the other half's output row at its right end. The four tap-1 wires come down 1.4 µm apart in two pairs with a 2.4 µm gap between them (`dq_e` beside `dqb_o`, then `dq_o` beside `dqb_e`), so that no wire runs beside its complement (`doc/failures/layout-dfe-summer-wiring.md`). The slicer's lower rail reaches the vss spine on met4 from the slicer's own vss riser, over the loads.
 
 The slicer is drawn in two bands. The StrongARM is one band, mirrored about a vertical axis through the clocked tail and the equaliser, with its devices on their sides so that each strip meets the next device's strip on the same node, and the set and reset inverters at the ends of the `on1` and `on2` strips. Only the cross-coupled gates, the clock, the trims and the inputs cross its axis, and the inputs swap heights there with a `vss` track between them. The latch is the second band, mirrored about a horizontal `vss` strap, so that `q` and `qb` both leave on the right. The devices' source and drain strips are li alone, with an mcon only where met1 lands, and strips on one node are joined by li plates (`doc/failures/layout-slicer-two-bands.md`, `doc/failures/layout-slicer-li-strips.md`).
 
 ## Checks
 
-Run P3 is `signoff run signoff/rx_dfe.toml --only drc,lvs,pex -j 1` on the layout of commit 3d98194 (the last change to `layout/rx_dfe.tcl`), with the capacitances below summed over the netlist that the same run extracted. Run P2 was the same command on the column layout of commit 4f9c853, and run P on the first full layout (commit 3a27b24). All their figures are from the extracted layout.
+Run P4 is `signoff run signoff/rx_dfe.toml --only drc,lvs,pex -j 1` on the layout of commit 60afd53 (the last change to `layout/rx_dfe.tcl`, which changed only comments after commit 06d258b and extracts the same), with the capacitances below summed over the netlist that the same run extracted. Run P3 was the same command on the folded layout of commit 3d98194, and run P2 on the column layout of commit 4f9c853. All their figures are from the extracted layout.
 
-| Check | Run P (3a27b24) | Run P2 (4f9c853) | Run P3 (3d98194) |
+| Check | Run P2 (4f9c853) | Run P3 (3d98194) | Run P4 (60afd53) |
 |---|---|---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no violation | no violation | no violation |
 | LVS, Magic extraction and netgen against `rx_dfe` | 920 devices and 76 ports match | 920 devices and 76 ports match | 920 devices and 76 ports match |
-| extraction (capacitance only) | 8,366 fF of wiring, 5,772 capacitors | 8,084 fF of wiring, 5,196 capacitors | 6,233 fF of wiring, 4,977 capacitors |
-| area | 89,729 µm² (110.2 by 814.2 µm) | 95,863 µm² (116.5 by 822.9 µm) | 65,164 µm² (148.6 by 438.6 µm) |
-| DRC, LVS and extraction together | about 45 s of wall time | about 31 s of wall time | about 45 s of wall time on one core |
+| extraction (capacitance only) | 8,084 fF of wiring, 5,196 capacitors | 6,233 fF of wiring, 4,977 capacitors | 6,239 fF of wiring, 5,018 capacitors |
+| area | 95,863 µm² (116.5 by 822.9 µm) | 65,164 µm² (148.6 by 438.6 µm) | 67,625 µm² (162.7 by 415.5 µm) |
+| DRC, LVS and extraction together | about 31 s of wall time | about 45 s of wall time on one core | 63 s of wall time and 54 CPU s on one core |
 
-The layout fault `tests/faults/tap1_gate_via_missing.patch` leaves out the via from one tap-1 steering gate to its stub, and LVS of `rx_dfe` then fails. On the layout of run P3 (`signoff run signoff/rx_dfe.toml --only faults -j 1`, commit 3d98194) it was caught with 30 low-threshold nfets in the layout against 28 in the schematic, the outputs `sep` and `sop` with one source or drain too many, and one gate on a net of its own.
+The layout fault `tests/faults/tap1_gate_via_missing.patch` leaves out the via from one tap-1 steering gate to its stub, and LVS of `rx_dfe` then fails. On the layout of run P4 (`signoff run signoff/rx_dfe.toml --only faults -j 1`, commit e6b00c7 with the patch rebuilt for the output row) it was caught with 30 low-threshold nfets in the layout against 28 in the schematic, the outputs `sep` and `sop` with one source or drain too many, and one gate on a net of its own.
 
 Wire resistance is not extracted (`parasitics` is left at "c"). The slicer's source and drain strips are li alone, and at 12.8 ohm a square a hand estimate puts about 47 ohm under each input device and 40 to 50 ohm in series with each pull-up of the latch. A run of the core's tap-1 loop with resistance extracted (41,075 resistors) did not finish within its 12-minute time-out, so these resistances have not been simulated.
 
 ## Wiring against the schematic's estimates
 
-The schematic carried estimated wire loads on the nets that the core now draws. Extraction gives the following, each net's capacitance to ground and to every other net (extracted). The odd half's nets equal the even half's.
+The schematic carried estimated wire loads on the nets that the core now draws. Extraction gives the following, each net's capacitance to ground and to every other net (extracted). The odd half's nets equal the even half's within 0.1 fF.
 
-| Net | Estimate in the schematic, fF | Run P, fF | Run P2, fF | Run P3, fF |
+| Net | Estimate in the schematic, fF | Run P2, fF | Run P3, fF | Run P4, fF |
 |---|---|---|---|---|
-| tap-1 wire, even slicer to odd summer (`dq_e`, `dqb_e`) | 15 | 28.8, 26.4 | 15.3, 14.9 | 14.8, 14.3 |
-| tap-1 wire, odd slicer to even summer (`dq_o`, `dqb_o`) | 15 | 26.9, 27.7 | 15.3, 14.4 | 14.7, 13.8 |
-| summer output, each half (`sep`, `sen`; `sop`, `son` alike) | 15 (5 in the summer, 10 in the lane) | 51.9, 62.0 | 35.9, 35.8 | 35.2, 37.7 |
-| of which between the two outputs | | 1.4 | 1.6 | 2.0 |
-| tap-1 steering sources, each half (`sa`, `sb`) | 4 | 126, 143 | 64.8, 71.7 | 41.2, 50.6 |
-| tap-1 split node, each half (`m`) | 4 | 142 | 72.2 | 58.4 |
-| slicer's regenerative nodes (`on1`, `on2`) | none | 10.2, 12.0 | 3.3, 3.3 | 3.3, 3.3 |
-| VGA inputs (`vgap`, `vgan`) | none in the core (the lane adds 15 outside it) | | 30.0, 32.1 | 9.1, 7.4 |
+| tap-1 wire, even slicer to odd summer (`dq_e`, `dqb_e`) | 15 | 15.3, 14.9 | 14.8, 14.3 | 13.9, 14.6 |
+| tap-1 wire, odd slicer to even summer (`dq_o`, `dqb_o`) | 15 | 15.3, 14.4 | 14.7, 13.8 | 14.7, 13.9 |
+| summer output, each half (`sep`, `sen`; `sop`, `son` alike) | 15 (5 in the summer, 10 in the lane) | 35.9, 35.8 | 35.2, 37.7 | 25.6, 25.7 |
+| of which between the two outputs | | 1.6 | 2.0 | 2.4 |
+| tap-1 steering sources, each half (`sa`, `sb`) | 4 | 64.8, 71.7 | 41.2, 50.6 | 47.2, 61.0 |
+| tap-1 split node, each half (`m`) | 4 | 72.2 | 58.4 | 67.2 |
+| slicer's regenerative nodes (`on1`, `on2`) | none | 3.3, 3.3 | 3.3, 3.3 | 3.3, 3.3 |
+| VGA inputs (`vgap`, `vgan`) | none in the core (the lane adds 15 outside it) | 30.0, 32.1 | 9.1, 7.4 | 12.7, 10.9 |
 
-Run P2 had no figure for the VGA inputs, so that column's are from the same command rerun on its layout (commit bbc8039), which gave P2's other figures exactly. The fold took `sa` and `sb` down by about a third, `m` by a fifth and the VGA inputs by three quarters, but the summer outputs still carry more than twice the estimate, and `sen` is 2.5 fF heavier than `sep`. Measured by leaving one row out of a scratch copy of the half, about 7 fF of each output lies in each of the tap-2 and tap-3 rows, 5 fF in the main pair's row, 4 fF in the loads and 5.6 fF in the slicer's inputs (4.7 fF of it inside the slicer), and the rest in the tap-1 row and the spines (`doc/failures/layout-dfe-fold.md`). On the extracted core (layout of commit 78cace9, which has the same geometry as run P3) the tap-1 loop at ss_cold settles within 1 LSB before the odd half samples, in about 618 ps against 545 ps (see that note).
+Run P2 had no figure for the VGA inputs, so that column's are from the same command rerun on its layout (commit bbc8039), which gave P2's other figures exactly. The output row took the summer outputs down by 10 to 12 fF and made them equal. They still carry 25.6 fF against 20 fF aimed at. Cut into pieces at every via and extracted piece by piece, 5.6 fF of it lies in the output devices' contact strips, 3.3 fF in the stubs, 7.3 fF in the output track along the row, 3.2 fF in the loads row, 1.6 fF in the spines and the link to the slicer, and 4.7 fF in the slicer's own input wiring, which runs about 20 µm to the kickback dummies at both ends of the StrongARM. The tap-1 sources, the split node and the VGA inputs got heavier, because the tap-1 quad and the main pair sit at the far end of the output row. On the extracted core of commit 06d258b, which has the layout of run P4, the tap-1 loop settles in 541.7 ps at ss_cold and 588.4 ps at ss_hot against 545 ps (`doc/failures/layout-dfe-output-row.md`, which holds the three attempts and the trials not kept).
 
 ## Tap-1 loop on the extracted core
 

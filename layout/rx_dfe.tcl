@@ -1484,9 +1484,9 @@ proc strap_height {runs straps a b} {
 }
 
 # One half: the band of spines in the middle, rows on both sides. In section
-# 1 the right holds the data slicer at the axis, the tap-1 steering row and
-# the loads, and the left the main pair, taps 2 and 3 and the tails. Returns
-# the pins, extents and band figures in the half's coordinates.
+# 1 the right holds the output row at the axis, the loads on it and the data
+# slicer beside them, and the left the sign rows of taps 2 and 3 and the
+# tails. Returns the pins, extents and band figures in the half's coordinates.
 proc draw_half {rows} {
     set ::row_cells [dict create]
     set ::band_points {}
@@ -1565,9 +1565,9 @@ proc draw_half {rows} {
     }
 
     # Sections 2 and 3: unit cells in pairs at the same heights, each side
-    # where it is free. The gap above section 1 takes the straps of sa1, sb1,
-    # m1 and vss. The tap-1 bias goes on the left above the tap-1 cells, with
-    # nothing beside it.
+    # where it is free. The gap above section 1 takes the straps of m2 and
+    # m3. The tap-1 bias goes on the left above the tap-1 cells, with nothing
+    # beside it.
     foreach {section key pins} {2 dac1 {c t1c} 3 dac23 {c2 t2c c3 t3c}} {
         set below 0.0
         set pitch 0.0

@@ -32,15 +32,15 @@ The slicer is drawn in two bands. The StrongARM is one band, mirrored about a ve
 
 ## Checks
 
-Run P4 is `signoff run signoff/rx_dfe.toml --only drc,lvs,pex -j 1` on the layout of commit 60afd53 (the last change to `layout/rx_dfe.tcl`, which changed only comments after commit 06d258b and extracts the same), with the capacitances below summed over the netlist that the same run extracted. Run P3 was the same command on the folded layout of commit 3d98194, and run P2 on the column layout of commit 4f9c853. All their figures are from the extracted layout.
+Run P4 is `signoff run signoff/rx_dfe.toml --only drc,lvs,pex -j 1` on the layout of commit 769c6cd (the last change to `layout/rx_dfe.tcl`; the commits after 06d258b changed only comments and extract the same), with the capacitances below summed over the netlist that the same run extracted. Run P3 was the same command on the folded layout of commit 3d98194, and run P2 on the column layout of commit 4f9c853. All their figures are from the extracted layout.
 
-| Check | Run P2 (4f9c853) | Run P3 (3d98194) | Run P4 (60afd53) |
+| Check | Run P2 (4f9c853) | Run P3 (3d98194) | Run P4 (769c6cd) |
 |---|---|---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no violation | no violation | no violation |
 | LVS, Magic extraction and netgen against `rx_dfe` | 920 devices and 76 ports match | 920 devices and 76 ports match | 920 devices and 76 ports match |
 | extraction (capacitance only) | 8,084 fF of wiring, 5,196 capacitors | 6,233 fF of wiring, 4,977 capacitors | 6,239 fF of wiring, 5,018 capacitors |
 | area | 95,863 µm² (116.5 by 822.9 µm) | 65,164 µm² (148.6 by 438.6 µm) | 67,625 µm² (162.7 by 415.5 µm) |
-| DRC, LVS and extraction together | about 31 s of wall time | about 45 s of wall time on one core | 63 s of wall time and 54 CPU s on one core |
+| DRC, LVS and extraction together | about 31 s of wall time | about 45 s of wall time on one core | 52 s of wall time and 51 CPU s on one core |
 
 The layout fault `tests/faults/tap1_gate_via_missing.patch` leaves out the via from one tap-1 steering gate to its stub, and LVS of `rx_dfe` then fails. On the layout of run P4 (`signoff run signoff/rx_dfe.toml --only faults -j 1`, commit e6b00c7 with the patch rebuilt for the output row) it was caught with 30 low-threshold nfets in the layout against 28 in the schematic, the outputs `sep` and `sop` with one source or drain too many, and one gate on a net of its own.
 

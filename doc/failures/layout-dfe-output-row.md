@@ -56,7 +56,7 @@ Four other changes were tried and not kept (extracted, each against the layout b
 
 ## Bench figures
 
-`signoff sim signoff/rx_dfe.toml tap1_loop --corner C -j 1 --out build/layout2-loop` ran once at each slow corner on the layout of commit 06d258b (extracted core, the blocks around it schematic). Commit 60afd53 after it changed only comments, and run P4 of `doc/layout.md` on it extracted the same figures.
+`signoff sim signoff/rx_dfe.toml tap1_loop --corner C -j 1 --out build/layout2-loop` ran once at each slow corner on the layout of commit 06d258b (extracted core, the blocks around it schematic). The commits after it changed only comments, and run P4 of `doc/layout.md` on commit 769c6cd extracted the same figures.
 
 | Figure | P3, ss_cold | 06d258b, ss_cold | P3, ss_hot | 06d258b, ss_hot |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ On the folded layout of run P3 (commit 3d98194) each summer output carried 35.2 
 
 ## Where the capacitance sat
 
-We cut the output net of a flat copy of the core's GDS at every via2 and via3 (for a finer split also at every via1), labelled each piece, extracted the copy in Magic with the kit's rules and summed each piece's capacitors, less those to the net's other pieces. The pieces add up to the net's figure in `signoff extract` within 0.1 fF. The cutting was done with KLayout's netlist extraction on a scratch copy, and that script is not part of the repository. On the layout of run P3, even half:
+We cut the output net of a flat copy of the core's GDS at every via2 and via3 (for a finer split also at every via1), labelled each piece, extracted the copy in Magic with the kit's rules and summed each piece's capacitors, less those to the net's other pieces. The pieces add up to the net's figure in `signoff extract` within 0.3 fF. The cutting was done with KLayout's netlist extraction on a scratch copy, and that script is not part of the repository. On the layout of run P3, even half:
 
 | Part | `sep`, fF | `sen`, fF |
 |---|---|---|
@@ -17,7 +17,7 @@ We cut the output net of a flat copy of the core's GDS at every via2 and via3 (f
 | slicer's inputs and their link | 4.9 | 4.8 |
 | total | 35.2 | 37.4 |
 
-This also finds the cause of `sen`'s extra 2.5 fF. In every row the `outn` track lay above the `outp` track, and in the tap-2 and tap-3 rows it ran two tracks below the vdd track, which gave `sen` about 1.0 fF to vdd in each of those rows where `sep` had almost none. Its spine stood one slot from the left vdd spine (1.55 fF to vdd against 0.99 fF), and the tap-1 row and the loads row gave it another 1.4 fF.
+This also finds the cause of `sen`'s extra 2.5 fF. In every row the `outn` track lay above the `outp` track, nearer the row's other tracks, and in each of the tap-2 and tap-3 rows that gave `sen` about 1.0 fF to vdd where `sep` had almost none. Its spine stood one slot from the left vdd spine (1.55 fF to vdd against 0.99 fF), and the tap-1 row and the loads row gave it another 1.4 fF.
 
 Each row's output tracks crossed the band to shared spines before reaching the devices, so half of the output's met1 (about 50 of 89 µm) lay in the band. Moving slots about could not help, because the band lies between the rows of both sides and every side's rows have to cross it.
 
@@ -49,9 +49,9 @@ The other nets paid for it. The tap-1 quad now sits at the far end of the output
 
 Four other changes were tried and not kept (extracted, each against the layout before it):
 
-- The output row's output tracks on met3 over empty met1 tracks gave 27.1 and 27.3 fF two tracks apart and 26.2 and 27.1 fF three tracks apart, but 5.4 and 4.4 fF between the outputs, which counts twice. Met3 is lighter to vss, but there is no shield between the two tracks.
+- The output row's output tracks on met3 over empty met1 tracks gave 27.1 and 27.3 fF two tracks apart and 26.2 and 27.1 fF three tracks apart, but 5.4 and 4.4 fF between the outputs, which counts twice. Met3 keeps the tracks off the rings and the vss track, but leaves no shield between them.
 - Leaving the tap-1 quad centred in the top-aligned row gave 26.6 and 26.7 fF, with the tap-1 wires 0.3 fF lighter.
-- The first track 0.6 µm instead of 0.35 µm above the rings gave 26.4 and 26.7 fF, because the stubs grew more than the rings' share fell.
+- The first track 0.6 µm instead of 0.35 µm above the rings gave 26.4 and 26.7 fF.
 - No vss between the outputs gave 24.8 and 24.8 fF, but 4.1 fF between them.
 
 ## Bench figures
@@ -74,7 +74,7 @@ Every edge settled within 1 LSB before the odd half sampled (`unsettled_edges` =
 
 ## What still misses
 
-The outputs carry 25.6 and 25.7 fF, not 20 fF. On the layout of commit 06d258b the output's capacitance sits as follows (`sep`, split at every via):
+The outputs carry 25.6 and 25.7 fF, not 20 fF. On the layout of commit 06d258b the output's capacitance sits as follows (`sep`, split at every via1, via2 and via3):
 
 | Part | fF |
 |---|---|

@@ -24,7 +24,7 @@ In sections 2 and 3 the unit cells stand in pairs, one on each side at the same 
 
 The code wires of both halves meet on met4 lines beside the rows that use them, the left rows' on the left and the right rows' on the right. A line stands no further out than the rows between it and the axis, so the VGA inputs, for example, run from the output row's right end just past the tap-1 wires rather than at the edge of the core. The supplies and `t1s` cross the axis on their spines.
 
-Every device size is read from `blocks/rx_dfe.spice` and `blocks/rx_slicer.spice` when the script runs, so a resize is a change to the schematic alone. Note that the Makefile's rule for the GDS lists only the script, so after a change to either schematic the GDS must be redrawn with `make -B layout`. The slicer takes its device widths from `rx_slicer` as well, but its positions are set by hand for those widths, and a larger slicer needs its coordinates reworked. Nothing on the right stands above it in section 1, so it has room to grow upwards and to the right. To check the room for the next sizes, a scratch copy of the schematic with the tails at 50 fingers and every DAC unit source and the tap-1 bias replica 1.5 times as wide was drawn and checked with `signoff run signoff/rx_dfe.toml --only drc,lvs` (commit 06d258b with the scratch schematic, not committed). It had no DRC violation, LVS matched, and the core grew to 72,517 µm².
+Every device size is read from `blocks/rx_dfe.spice` and `blocks/rx_slicer.spice` when the script runs, so a resize is a change to the schematic alone. The Makefile's rule for the GDS lists both schematics beside the script, so `make layout` redraws the core after a resize. The slicer takes its device widths from `rx_slicer` as well, but its positions are set by hand for those widths, and a larger slicer needs its coordinates reworked. Nothing on the right stands above it in section 1, so it has room to grow upwards and to the right. To check the room for the next sizes, a scratch copy of the schematic with the tails at 50 fingers and every DAC unit source and the tap-1 bias replica 1.5 times as wide was drawn and checked with `signoff run signoff/rx_dfe.toml --only drc,lvs` (commit 06d258b with the scratch schematic, not committed). It had no DRC violation, LVS matched, and the core grew to 72,517 µm².
 
 Each slicer's `q` and `qb` leave its right edge on met2, come down on met3 beside the output row, cross the axis and enter the other half's output row at its right end. The four tap-1 wires come down 1.4 µm apart in two pairs with a 2.4 µm gap between them (`dq_e` beside `dqb_o`, then `dq_o` beside `dqb_e`), so that no wire runs beside its complement (`doc/failures/layout-dfe-summer-wiring.md`). The slicer's lower rail reaches the vss spine on met4 from the slicer's own vss riser, over the loads.
 

@@ -11,11 +11,11 @@ Vref vref_s 0 0.6
 Rref vref_s vref 1k
 Xbias vref vdd ibs vdd vdd vdd vdd vdd vdd vdd ib vdd vdd vdd vdd vdd vdd vss rx_bias
 
-* summer output: the bench level behind the summer's own 840 ohm load resistor; the control section sets it
+* summer output: the bench level behind the summer's own 560 ohm load resistor; the control section sets it
 Vinp sinp 0 pwl(0 {vcm} 1n {vcm})
 Vinn sinn 0 pwl(0 {vcm} 1n {vcm})
-XRinp sinp inp vss sky130_fd_pr__res_high_po w=2.85 l=6.1
-XRinn sinn inn vss sky130_fd_pr__res_high_po w=2.85 l=6.1
+XRinp sinp inp vss sky130_fd_pr__res_high_po w=2.85 l=3.65
+XRinn sinn inn vss sky130_fd_pr__res_high_po w=2.85 l=3.65
 Cw_inp inp vss 10f $ wire from the summer
 Cw_inn inn vss 10f $ wire
 
@@ -44,24 +44,24 @@ Xdut inp inn trimp trimn clk q qb qbuf qbufb vdd vss rx_slicer
 * q and qb: the other half's tap-1 steering quad as drawn in rx_summer, at tap-1 code +5
 Cw_q q vss 15f $ wire across to the other summer
 Cw_qb qb vss 15f $ wire
-XRlp vdd sump vss sky130_fd_pr__res_high_po w=2.85 l=6.1
-XRln vdd sumn vss sky130_fd_pr__res_high_po w=2.85 l=6.1
+XRlp vdd sump vss sky130_fd_pr__res_high_po w=2.85 l=3.65
+XRln vdd sumn vss sky130_fd_pr__res_high_po w=2.85 l=3.65
 XMap sump q sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMan sumn qb sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMbp sumn q sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMbn sump qb sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMbias ibs ibs vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XMsrc x ibs vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=5 ad=0.81 as=0.81 pd=7.42 ps=7.42
+XMsrc x ibs vss vss sky130_fd_pr__nfet_01v8 L=1 W=8.4 nf=5 ad=1.22 as=1.22 pd=10.78 ps=10.78
 XMsa sa vdd x vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.1 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
 XMsb sb vss x vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.1 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
 
 * copies of rx_slicer's set and reset inverters, for their DC trip points
 Vtrip tin 0 0.9
-XMtn tout tin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMtp tout tin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtn tout tin vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtp tout tin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.67 nf=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
 Vtrip2 tin2 0 0.9
-XMun tout2 tin2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMup tout2 tin2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMun tout2 tin2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMup tout2 tin2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.67 nf=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
 
 * qbuf and qbufb: wire and about 10 fF of gate, more than the deserialiser input it drives
 Cw_qbuf qbuf vss 10f $ wire to the deserialiser

@@ -35,7 +35,7 @@ Xsl_do sop son tr_do_p tr_do_n ckdb dq_o dqb_o db_o dbb_o vdd vss rx_slicer
 * split pair when not, so the load current and the output common mode do not
 * depend on the code.
 .subckt rx_dfe_cell c s m vb vdd vss
-XMsrc x vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.12 nf=1 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ 9.3 uA, 0.37 of the bias diode
+XMsrc x vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 14 uA, 0.56 of the bias diode, for the 560 ohm loads
 XMon s c x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep s light
 XMoff m cb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 XMinn cb c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
@@ -65,8 +65,8 @@ Xc14 c14 s m vb vdd vss rx_dfe_cell
 * sign select
 XMinn sgnb sgn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 XMinp sgnb sgn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
-XMsa sa sgnb s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 mV at 140 uA
-XMsb sb sgn s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 mV at 140 uA
+XMsa sa sgnb s vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 mV at 210 uA
+XMsb sb sgn s vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 mV at 210 uA
 
 * steering pairs, decision on the gates
 XMap outp dp sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=2 ad=0.22 as=0.44 pd=2.08 ps=4.16 $ small drain on the output
@@ -75,8 +75,8 @@ XMbp outn dp sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=2 ad=0.22 as=0.4
 XMbn outp dn sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=2 ad=0.22 as=0.44 pd=2.08 ps=4.16 $ crossed for a negative sign
 
 * split pair for disabled cells
-XMmp outp vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 70 uA, long for output resistance
-XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 70 uA, long for output resistance
+XMmp outp vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 105 uA, long for output resistance
+XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 105 uA, long for output resistance
 .ends rx_dfe_tap
 
 * tap-1 unit cell, which picks the straight or crossed pair itself
@@ -85,8 +85,8 @@ XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 .subckt rx_dfe_cell1 c sgn sgnb sa sb m vb vdd vss
 * The source is two L = 1 devices in series with four times the area of a
 * tap-2 cell, so the step's spread from mismatch halves.
-XMsrc x vb xs vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ a quarter of the replica diode
-XMsrc2 xs vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ a quarter of the replica diode
+XMsrc x vb xs vss sky130_fd_pr__nfet_01v8 L=1 W=3.24 nf=1 ad=0.94 as=0.94 pd=7.06 ps=7.06 $ a quarter of the replica diode
+XMsrc2 xs vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.24 nf=1 ad=0.94 as=0.94 pd=7.06 ps=7.06 $ a quarter of the replica diode
 XMa sa ea x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sa light
 XMb sb eb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sb light
 XMoff m cb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
@@ -113,11 +113,11 @@ XMbp2 eb sgnb pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 
 * therefore take their gate from a stacked diode of their own shape, fed with
 * four cells' current through one L = 1 device on the bias diode, as every
 * other current in the summer is.
-XMrn rg vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4.36 nf=4 ad=0.63 as=0.63 pd=5.54 ps=5.54 $ 36 uA, four cells of about 9 uA, a 6.4 to 7 mV step over the corners
-XMrp1 rg rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 % sigma on the four cells' current
-XMrp2 vbs rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 % sigma on the four cells' current
-XMrd1 vbs vbs rds vss sky130_fd_pr__nfet_01v8 L=1 W=8.64 nf=4 ad=1.25 as=1.25 pd=10.48 ps=10.48 $ four unit sources in parallel
-XMrd2 rds vbs vss vss sky130_fd_pr__nfet_01v8 L=1 W=8.64 nf=4 ad=1.25 as=1.25 pd=10.48 ps=10.48 $ four unit sources in parallel
+XMrn rg vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=6.54 nf=6 ad=0.95 as=0.95 pd=8.3 ps=8.3 $ 54 uA, four cells of about 13.5 uA into 560 ohm
+XMrp1 rg rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=3 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ 1.3 % sigma on the four cells' current
+XMrp2 vbs rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=3 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ 1.3 % sigma on the four cells' current
+XMrd1 vbs vbs rds vss sky130_fd_pr__nfet_01v8 L=1 W=12.96 nf=4 ad=1.88 as=1.88 pd=15.7 ps=15.7 $ four unit sources in parallel
+XMrd2 rds vbs vss vss sky130_fd_pr__nfet_01v8 L=1 W=12.96 nf=4 ad=1.88 as=1.88 pd=15.7 ps=15.7 $ four unit sources in parallel
 Xc0 c0 sgn sgnb sa sb m vbs vdd vss rx_dfe_cell1
 Xc1 c1 sgn sgnb sa sb m vbs vdd vss rx_dfe_cell1
 Xc2 c2 sgn sgnb sa sb m vbs vdd vss rx_dfe_cell1
@@ -163,15 +163,17 @@ XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
 XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ three 1 um fingers, as the cells and tails
 
 * loads
-XRlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.1 $ 840 ohm, 7.3 mV a cell and 0.4 V drop
-XRln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.1 $ 840 ohm
+* 560 ohm with one and a half times the currents keeps the swing, the step and
+* the drop of the earlier 840 ohm, and settles tap 1 a third faster.
+XRlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=3.65 $ 560 ohm, 7.3 mV a cell and 0.4 V drop
+XRln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=3.65 $ 560 ohm
 
 * main pair, resistively degenerated
 XM1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low Vth for tail headroom at 1.3 V input
 XM2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low Vth for tail headroom at 1.3 V input
-XRs sp sn vss sky130_fd_pr__res_high_po w=1.41 l=2.2 $ 790 ohm, gain 0.92
-XMtp sp ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=33 nf=33 ad=4.93 as=4.93 pd=43.86 ps=43.86 $ 33 fingers, 270 uA
-XMtn sn ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=33 nf=33 ad=4.93 as=4.93 pd=43.86 ps=43.86 $ 33 fingers, 270 uA
+XRs sp sn vss sky130_fd_pr__res_high_po w=2.85 l=2.1 $ 380 ohm, gain 0.94 as with the 840 ohm loads
+XMtp sp ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=50 nf=50 ad=7.25 as=7.54 pd=64.5 ps=67.08 $ 50 fingers, 410 uA
+XMtn sn ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=50 nf=50 ad=7.25 as=7.54 pd=64.5 ps=67.08 $ 50 fingers, 410 uA
 
 * taps
 Xtap1 outp outn t1s t1c0 t1c1 t1c2 t1c3 t1c4 t1c5 t1c6 t1c7 t1c8 t1c9 t1c10 t1c11 t1c12 t1c13 t1c14 d1p d1n ibias vdd vss rx_dfe_tap1

@@ -114,8 +114,8 @@ XMbp2 eb sgnb pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 
 * four cells' current through one L = 1 device on the bias diode, as every
 * other current in the summer is.
 XMrn rg vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=6.54 nf=6 ad=0.95 as=0.95 pd=8.3 ps=8.3 $ 54 uA, four cells of about 13.5 uA into 560 ohm
-XMrp1 rg rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=3 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ 1.3 % sigma on the four cells' current
-XMrp2 vbs rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=3 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ 1.3 % sigma on the four cells' current
+XMrp1 rg rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=3 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ about 1.3 % sigma on the four cells' current, by area from the 1.6 % of 8 um
+XMrp2 vbs rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=3 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ about 1.3 % sigma on the four cells' current, by area from the 1.6 % of 8 um
 XMrd1 vbs vbs rds vss sky130_fd_pr__nfet_01v8 L=1 W=12.96 nf=4 ad=1.88 as=1.88 pd=15.7 ps=15.7 $ four unit sources in parallel
 XMrd2 rds vbs vss vss sky130_fd_pr__nfet_01v8 L=1 W=12.96 nf=4 ad=1.88 as=1.88 pd=15.7 ps=15.7 $ four unit sources in parallel
 Xc0 c0 sgn sgnb sa sb m vbs vdd vss rx_dfe_cell1

@@ -35,10 +35,10 @@ In attempt 3 the inverters' nfets are low-Vth, which lowers the trip point from 
 
 ## Other rows and costs
 
-With attempt 3 on the schematic, `tap1` gave a range of 98.4 to 102.9 mV, a largest step of 6.58 to 6.88 mV and no step that does not rise at the five corners, and a largest step of 6.90 to 7.23 mV over 20 samples at ff_hot (7.37 mV before), and the core's own loop bench (50 ohm drive, no wiring) gave 363.0 ps at ss_cold and 304.4 ps at ss_hot. `retime` at ss_cold retimed all 180 bits right, with windows of -0.62 to +0.37 UI (`rswap` low) and -0.63 to +0.62 UI (`rswap` high). With less degeneration the summer's input pair bootstraps less of its gate capacitance, so each summer input is 0.9 fF heavier at tt (9.1 against 8.2 fF, from the AC deck).
+With attempt 3 on the schematic, `tap1` gave a range of 98.4 to 102.9 mV, a largest step of 6.58 to 6.88 mV and no step that does not rise at the five corners. Over 20 samples at ff_hot the largest step was 6.90 to 7.23 mV (7.37 mV before). The core's own loop bench (50 ohm drive, no wiring) gave 363.0 ps at ss_cold and 304.4 ps at ss_hot. `retime` at ss_cold retimed all 180 bits right, with windows of -0.62 to +0.37 UI (`rswap` low) and -0.63 to +0.62 UI (`rswap` high). With less degeneration the summer's input pair bootstraps less of its gate capacitance, so each summer input is 0.9 fF heavier at tt (9.1 against 8.2 fF, from the AC deck).
 
 Each summer draws 0.52 mA more at tt (1.60 against 1.08 mA with its bias, from the AC deck's operating point), and each slicer 29 µA more at 800 MHz with its decision alternating (263 against 234 µA). The tail adds 4.3 fF to the clock pin (17.9 against 13.6 fF at tt, devices only), which each clock buffer sees twice. For the two summers and six slicers that is about 1.4 pJ/bit at tt, clock drive included.
 
 ## Figures
 
-Scratch figures: schematic with the extracted wiring of run P2, ngspice at the corner, one thread. The extracted rows are the extracted netlist of run P2 in the same decks. The scratch decks are not kept in the repository. Each scratch loop run took 350 to 620 CPU s. The slicer rows are `signoff sim signoff/nipe.toml slicer --schematic` at the corners named (20 samples at tt), and `tap1`, `tap1_loop` and `retime` are the same command on their configurations (`tap1` with 20 samples at ff_hot as well), all on the schematic of this change.
+Scratch figures: schematic with the extracted wiring of run P2, ngspice at the corner, one thread. The extracted rows are the extracted netlist of run P2 in the same decks. The scratch decks are not kept in the repository. Each scratch loop run took 350 to 620 CPU s. The slicer rows are `signoff sim signoff/nipe.toml slicer --schematic` at the corners named (20 samples at tt), and `tap1`, `tap1_loop` and `retime` are the same command on their configurations (`tap1` with 20 samples at ff_hot as well), all on the schematic of attempt 3 (commit 79cf1cc). The slicer figures of attempt 1 are from the same bench on its uncommitted netlist.

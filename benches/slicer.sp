@@ -215,7 +215,7 @@ while job < nj
       let pn[6] = 3n
       alter @vinp[pwl] = pp
       alter @vinn[pwl] = pn
-      tran 5p 2.1n 0 20p
+      tran 5p 2.1n 0 10p
       let nq = length(time)
       let qv = v(q)[nq - 1]
       set q_s = "$&qv"
@@ -338,7 +338,7 @@ while job < nj
     let pn[6] = 3n
     alter @vinp[pwl] = pp
     alter @vinn[pwl] = pn
-    tran 5p 2.1n 0 20p
+    tran 5p 2.1n 0 10p
     let nq = length(time)
     let qv = v(q)[nq - 1]
     set q_s = "$&qv"
@@ -421,7 +421,7 @@ while job < nj
       let pn[6] = 3n
       alter @vinp[pwl] = pp
       alter @vinn[pwl] = pn
-      tran 2p 2.1n
+      tran 5p 2.1n 0 10p
       let high_side = (1 - side) * v(xdut.on2) + side * v(xdut.on1)
       let other_inv = (1 - side) * v(xdut.r) + side * v(xdut.s)
       meas tran dmin min high_side from=1.3n to=2.0n

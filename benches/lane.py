@@ -31,11 +31,33 @@ from model.lane import Lane  # noqa: E402
 from model.measure import crossings  # noqa: E402
 
 UI = decks.UI_PS
-LANE_BITS = 250
+WORD_PS = 16 * UI
 PRBS_SEED = 0x5A
 T0_PS = 2000.0
-POR_RELEASE_PS = 5000.0
-SETTLING_BITS = 60
+
+# lane run length
+# The deck's operating point already holds every code on its wires, so the trim DACs start at their
+# loaded thresholds and the run needs no wait for them. The power-on pin is released once the data
+# clock runs, so the divider still leaves reset on a live clock (R1).
+POR_RELEASE_PS = 2000.0
+
+# The bench driver holds the first bit's level before T0_PS, and the channel's long tail remembers
+# it for tens of bits. From bit 16 on the summer eye is within 3 % of the settled one at tt (198.8
+# against 204.1 mVppd from bit 60), and the model, which pads with the same level, sees the same.
+SETTLING_BITS = 16
+
+# bits compared by the prbs_bits row, up to a byte lost to the deserialiser's boundary, and the
+# bits still in flight when the run stops: about 7.3 ns of channel and 3.5 ns from the pads to
+# the byte load at tt, with a bit to spare for the slow corners
+COMPARED_BITS = 127
+BYTE_BITS = 8
+LATENCY_BITS = 18
+LANE_BITS = SETTLING_BITS + COMPARED_BITS + BYTE_BITS + LATENCY_BITS
+
+# The word-clock row counts 10 rising edges after the power-on pin, and the divider's first one
+# comes about 2.3 ns after the release, so ten whole words after it are enough. The bits above
+# already last that long.
+WORD_CLOCK_EDGES = 10
 
 
 def clock_text():
@@ -47,9 +69,16 @@ def clock_text():
 
 # lane run
 
+def lane_stop_ps(bits):
+    stop = T0_PS + (bits + 2) * UI
+    if stop < POR_RELEASE_PS + WORD_PS * WORD_CLOCK_EDGES:
+        raise ValueError(f"a lane run of {bits} bits ends before the word clock can show {WORD_CLOCK_EDGES} edges")
+    return stop
+
+
 def lane_run(run, codes, clocks, bits):
     driver = stimulus.driver_lines(bits, T0_PS, "txp", "txn")
-    stop = T0_PS + (len(bits) + 2) * UI
+    stop = lane_stop_ps(len(bits))
     run.spice("lane", decks.lane_deck(codes, driver, clocks, ROOT, POR_RELEASE_PS, stop, "lane.txt"))
     names = decks.LANE_ANALOG + decks.LANE_DIGITAL + ["i(vdd)"]
     t, v = measure.read_wrdata(run.path("lane.txt"), names)

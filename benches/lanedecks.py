@@ -7,7 +7,7 @@ UI_PS = 625.0
 CLOCK_PERIOD_PS = 2 * UI_PS
 SLICERS = ("de", "do", "re", "ro", "ee", "eo")
 
-# largest internal step of the lane transient; the truncation-error control takes smaller ones at edges
+# largest internal step of the measurement decks; the truncation-error control takes smaller ones at edges
 TRAN_STEP_PS = 10
 
 # The lane's supply net must not be called vdd: on an instance line of more than about a hundred
@@ -731,6 +731,14 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
     return "\n".join(lines) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
+# Lane transient settings. Against a 10 ps step and the default tolerances they take about a
+# third less CPU a bit at tt, with every data and edge decision the same and the summer eye 0.9 %
+# lower. A few error-slicer decisions change, each where the summer sits within a few millivolts
+# of the error threshold (doc/lane-cpu.md). Beyond 20 ps the truncation-error control sets the
+# step and saves little more.
+LANE_STEP_PS = 20
+LANE_OPTIONS = "reltol=2e-3 trtol=14"
+
 LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap", "xlane.vgan",
                "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "xlane.ckr", "xlane.ckrb"]
 LANE_DIGITAL = (["ck4", "ck8"] + [f"qd{k}" for k in range(8)] + [f"qe{k}" for k in range(8)]
@@ -765,9 +773,10 @@ Xchn txn padn backplane
 {supplies(por_release_ps, node=LANE_SUPPLY)}
 {pin_sources(code_levels(codes))}
 {clock_text}
+.options {LANE_OPTIONS}
 .control
 save {saves} i(Vdd)
-tran {TRAN_STEP_PS}p {stop_ps * 1e-3:.3f}n
+tran {LANE_STEP_PS}p {stop_ps * 1e-3:.3f}n
 wrdata {out_file} {saves} i(Vdd)
 .endc
 """

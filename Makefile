@@ -9,6 +9,8 @@ CROSSED := benches/crossed/crossed.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 CROSSED_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv retime
 JOBS ?= 3
+CORE_JOBS ?= 2
+LANE_JOBS ?= 6
 
 .PHONY: setup lane blocks model modeltests logic synth plots test crossed layout layout-plot
 
@@ -57,12 +59,16 @@ plots:
 	$(PYTHON) channel/plot_loss.py
 
 # what CI runs
+# Both configurations run at once, each into its own log, which is printed when both have ended.
 test: layout
 	$(PYTHON) -m pytest -q
-	status=0; \
-	$(SIGNOFF) run signoff/rx_dfe.toml || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	exit $$status
+	mkdir -p build
+	$(SIGNOFF) run signoff/rx_dfe.toml -j $(CORE_JOBS) > build/signoff-rx_dfe.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j $(LANE_JOBS) > build/signoff-nipe.log 2>&1; lane=$$?; \
+	wait $$core; core=$$?; \
+	echo "== signoff/rx_dfe.toml"; cat build/signoff-rx_dfe.log; \
+	echo "== $(CONFIG)"; cat build/signoff-nipe.log; \
+	test $$core -eq 0 && test $$lane -eq 0
 
 # the drawn DFE core: GDS from the Magic script into build/gds (never committed)
 layout: build/gds/rx_dfe.gds

@@ -9,8 +9,8 @@ CROSSED := benches/crossed/crossed.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 CROSSED_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv retime
 JOBS ?= 3
-CORE_JOBS ?= 2
-LANE_JOBS ?= 6
+CORE_JOBS ?= 1
+LANE_JOBS ?= 8
 
 .PHONY: setup lane blocks model modeltests logic synth plots test crossed layout layout-plot
 
@@ -60,6 +60,8 @@ plots:
 
 # what CI runs
 # Both configurations run at once, each into its own log, which is printed when both have ended.
+# The core's configuration needs about 12 CPU minutes, so it takes one core beside the lane's eight and the
+# machine runs nine jobs for its first quarter of an hour (doc/lane-cpu.md).
 test: layout
 	$(PYTHON) -m pytest -q
 	mkdir -p build

@@ -55,7 +55,7 @@ LATENCY_BITS = 18
 LANE_BITS = SETTLING_BITS + COMPARED_BITS + BYTE_BITS + LATENCY_BITS
 
 # The word-clock row counts 10 rising edges after the power-on pin, and the divider's first one
-# comes about 2.3 ns after the release, so ten whole words after it are enough. The bits above
+# comes about 3 ns after the release, so ten whole words after it are enough. The bits above
 # already last that long.
 WORD_CLOCK_EDGES = 10
 

@@ -1,0 +1,116 @@
+# Lane run time and the CI booking
+
+## The lane run
+
+The lane bench (`benches/lane.py`) spends most of its time in one transient of the whole transistor lane, so the run is only as long as its rows need. The deck's operating point is taken with every code already on its wires, so the trim DACs, the tap DACs and the bias start at their loaded values. In a rerun of the tt deck with the trim DAC outputs saved, every DAC's differential output moved by less than 0.1 mV over the first 30 ns, and the VGA and summer common modes settled within 2.5 ns. The trim DAC's 90 ns settling at ss_cold belongs to a code change, which the lane run never makes.
+
+What does need a wait is the channel. Before the first bit, the bench driver holds that bit's level as if the same bit had been sent forever, and the backplane's long tail remembers that level for tens of bits. In run R at tt, a bit's margin at the summer and the margin of the same PRBS7 bit one period (127 bits) later differ by up to 69 mV over the first ten bits, 31 mV up to bit 40, 9 mV up to bit 60, 5.5 mV up to bit 90 and 2.1 mV after that. The summer eye over 140 bits from bit 16 is 198.8 mVppd, 2.6 % under the 204.1 mVppd from bit 60, and from bit 8 it is 184.5 mVppd, so 16 bits is where the wait stops paying. The model pads its bit stream with the same level, so it sees the same effect (216.0 against 220.1 mVppd).
+
+| Part of the run | Length | Reason |
+|---|---|---|
+| power-on pin held low | 2 ns | the divider leaves reset on a running data clock (R1) |
+| settling | 16 bits | the channel's memory of the level held before the first bit |
+| compared bits | 127 bits | `prbs_bits` |
+| byte boundary | 8 bits | the deserialiser's boundary can fall anywhere in a byte (R10) |
+| bits in flight at the end | 18 bits | about 7.3 ns through the channel and 3.5 ns from the pads to the byte load, with one bit to spare |
+| whole run | 169 bits, 108.9 ns | was 250 bits, 159.5 ns |
+
+The driver still starts at 2 ns, because the block measurements and the model take their time origin from it. The word clock's first rising edge comes about 3 ns after the power-on pin is released (4.83 ns at tt and 4.91 ns at ss_cold in runs N), so a run that lasts ten words after the release shows at least the 10 edges that `lane_word_clock` asks for, and `lane_stop_ps` refuses a shorter one. The runs show 11. The word-format check now covers 15 loads (720 bits) where it covered 25.
+
+## Solver settings
+
+Every lane figure on this page is from the lane with the extracted DFE core and the other blocks on their schematics, and the model's eyes are from the model. The settings were compared on the lane deck that run R wrote, rerun by hand in ngspice from the run's own kit header and netlists with only its `.options` and `tran` lines changed. Each short run stops at 30 ns and prints ngspice's transient time and Newton iteration count at 8 ns and at the end, so the table gives the cost from 8 to 30 ns (35.2 bits), after the operating point. Two settings then ran the whole 250 bits side by side, and their waveforms went through the bench's own report code with run R's codes and block measurements.
+
+CPU time on this machine moves with the load that other simulations put on it. The same deck took 76.5 s to reach 8 ns in run B and 61.7 s in another run. The iteration count does not move with the load, so it is the fairer measure of the work. Runs A, B and C ran while run R was still going, at a load of about 6 on the 8 cores, and E and F ran together later at about 4.5, which is most of why their CPU figures look so much lower. Each short run made 44 data, 45 edge and 44 error decisions.
+
+| Setting | Run | Iterations a bit | CPU s a bit | Decisions differing, data / edge / error | Summer eye, mVppd | Width, UI |
+|---|---|---|---|---|---|---|
+| 10 ps step, default tolerances (before) | A, short | 316.8 | 10.43 | reference | | |
+| same | R, whole run | | 9.35 | reference | 204.1 | 0.823 |
+| 20 ps step | B, short | 235.7 | 7.22 | 0 / 0 / 0 | | |
+| 40 ps step | C, short | 240.2 | 6.85 | 0 / 0 / 0 | | |
+| 20 ps step, gear integration | D, short | 316.0 | 8.19 | 0 / 0 / 0 | | |
+| 20 ps step, `reltol=2e-3` | E, short | 222.1 | 4.64 | 0 / 0 / 0 | | |
+| 20 ps step, `trtol=14` | F, short | 226.1 | 4.89 | 0 / 0 / 0 | | |
+| 20 ps step | B, whole run | 233.2 | 6.40 | 0 / 0 / 5 of 251 | 202.6 | 0.823 |
+| 20 ps step, `reltol=2e-3 trtol=14` (chosen) | H, whole run | 219.5 | 6.01 | 0 / 0 / 4 of 251 | 202.3 | 0.823 |
+
+Past 20 ps the step is set by the truncation-error control and not by the limit, so 40 ps saves nothing. A larger `reltol` or `trtol` loosens the same truncation-error bound, and both gave the same 2434 time points with about 5 % fewer iterations. Together they saved another 6 % of CPU over the whole run (H against B, side by side). Every data and edge decision stayed the same in both whole runs, and the eye moved by 0.7 and 0.9 %.
+
+The error slicers' decisions are the exception. Four (H) or five (B) of 251 changed. In run R the even error slicer's decision turns over between 140.1 and 142.0 mV at the summer (read at the slicer's sampling instant) and the odd one's between 136.7 and 139.6 mV, and every sample that changed sat within 4 mV of that point (136.7 to 144.3 mV) and moved by 0.3 to 0.8 mV between the settings. An error sample that close to dLev decides on the last fraction of a millivolt, so we expect any change of setting to move a few of them, and none of the lane's rows reads them. Strictly, no setting we tried keeps every decision. We kept H, the fastest of the settings whose data and edge decisions and eye held, and `LANE_STEP_PS` and `LANE_OPTIONS` in `benches/lanedecks.py` carry it.
+
+The slow corner has the least margin, so run K reran the ss_cold deck of run N with today's setting before this change (10 ps step, default tolerances) over the same 169 bits. The chosen setting's eye is 1.2 % lower (215.5 against 218.2 mVppd, 0.779 against 0.780 UI), every data decision is the same, and 1 edge and 3 error decisions of 170 differ. The edge sample that changed falls on a crossing, where the VGA output passes through zero at about the slicer's sampling instant, falling by half a millivolt a picosecond. The three error samples sat at 150.7 to 153.5 mV, within 2 mV of where the even error slicer's decision turns over in run K (about 151.5 mV). The rows gave the same figures in both runs, apart from the eye and the model agreement (8.3 % with the old setting).
+
+## Lane on the new run
+
+Runs N are `signoff sim signoff/nipe.toml lane --corner C -j 1` on commit 5420683, at tt and ss_cold at once on two cores, with the extracted DFE core and the other blocks on their schematics. The earlier figures are run R (tt, commit bbc8039, the same design) and run E3 of `doc/datasheet.md` (ss_cold).
+
+| Lane bench | tt, run N | tt, run R | ss_cold, run N | ss_cold, run E3 | Limit |
+|---|---|---|---|---|---|
+| bit errors after alignment, of bits compared | 0 of 132 | 0 of 172 | 0 of 132 | 0 of 172 | 0, at least 127 bits |
+| word bits checked, mismatches | 720, 0 | 1200, 0 | 720, 0 | 1200, 0 | 0 |
+| word-clock edges after the power-on pin | 11 | 16 | 11 | 16 | at least 10 |
+| summer eye height, worse half, mVppd | 196.1 | 204.1 | 215.5 | 223.5 | at least 70 at the slow corners |
+| summer eye width, UI | 0.827 | 0.823 | 0.779 | 0.789 | at least 0.35 at the slow corners |
+| summer eye of the model, same bits and codes, mVppd (model) | 216.0 | 220.1 | 236.2 | 240.3 | |
+| model against the lane, eye height, % | 10.1 | 7.9 | 9.6 | 7.5 | at most 20 |
+| error slicer at its loaded code, trim steps | 0.14 | 0.14 | 0.06 | 0.06 | at most 1 |
+| energy of the whole IP, pJ/bit | 12.32 | 12.29 | 10.55 | 10.53 | |
+| CPU s a bit, lane transient | 6.66 | 9.35 | 6.46 | 9.24 | |
+| CPU s, whole lane bench | 1432 | 2652 | 1420 | 2624 | under 1500 |
+| of which block decks and training | 293 | 298 | 317 | | |
+
+Every row holds at both corners, within the 1500 CPU s. The eye is 3.9 % lower at tt and 3.6 % lower at ss_cold, of which about 2.6 % is the shorter settling and 1 % the solver setting. The model's eye falls less than the lane's, so the model agreement rises by about 2 points, of which the settling alone gives 0.8 at tt (8.7 % on run R's own waveforms from bit 16). We did not run ss_hot, ff_cold or ff_hot. Scaled from run E3 (the block decks as they were, the transient at the 0.71 of run E3's CPU a bit that runs N gave), the bench should take about 1420 CPU s at ss_hot, 1640 at ff_cold and 1510 at ff_hot. The fast corners would miss the 1500 because their block decks cost 386 and 465 CPU s there against about 300 at the others, most of it in the retiming deck's gmin-stepped operating points (`model_bench_cpu` in `signoff/pending`). The lane's `minutes` is now 60, twice the estimated ff_cold run with a little to spare.
+
+## CI booking
+
+`make test` builds the GDS, runs pytest and then both configurations at once. signoff starts a configuration's runs in the order of its rows, as many at once as `-j`, and plants its faults only after every row has run. The table books every run in CPU seconds.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Runs | CPU min | Source |
+|---|---|---|---|---|---|---|---|---|
+| `lane` | 1432 | 1420 | 1420 | 1640 | 1510 | 5 | 124 | runs N at tt and ss_cold; the others scaled from run E3 |
+| `model` | 460 | 494 | 472 | 631 | 576 | 5 | 44 | run M of `doc/datasheet.md` and 4 % more, as the extracted core's blocks cost (464 to 630 s on commit 2e40c63) |
+| `model` under the trim-sign fault | 281 | 302 | 289 | 385 | 352 | 5 | 27 | 281 s at tt (run F of `doc/modelbench.md`), the other corners scaled as run M |
+| `model` under the CDR fault | 449 | 482 | 461 | 616 | 562 | 5 | 43 | 449 s at tt (run B2, below), the other corners scaled as run M |
+| `tap1` | 210 | 195 | 215 | 208 | 212 | 5 | 17 | run T |
+| `tap1`, 20 mismatch samples | | | | | 212 each | 20 | 71 | run T's ff_hot figure a sample |
+| `slicer`, nominal and 20 samples at tt | 47 each | 47 | 47 | 47 | 47 | 25 | 20 | run B3, 984 s for the 21 runs at tt |
+| `pi` | | 287 | 287 | | | 2 | 10 | run B4 at ss_cold |
+| `pi_step` | | 924 | 924 | 924 | 924 | 4 | 62 | run B1 at ss_cold |
+| `retime` | | 390 | 390 | 390 | 390 | 4 | 26 | 6 to 7 minutes a corner (runs D and X2 of `doc/datasheet.md`) |
+| `logic` | 48 | | | | | 1 | 1 | run L2 |
+| `rx_dfe`: DRC, LVS and extraction | 31 | | | | | 1 | 0.5 | about 31 s (`doc/layout.md`) |
+| `rx_dfe`: `tap1_loop` | | 346 | 319 | | | 2 | 11 | 319 to 346 s on commit 4f9c853 |
+| `rx_dfe`: layout fault (LVS) | 15 | | | | | 1 | 0.3 | estimated from the LVS above |
+| pytest, `make layout` | 90 | | | | | | 1.5 | run B5, 83 s of wall time, and about 7 s |
+
+Runs B1 to B5 are booking runs on commit 1f14fd4: `signoff sim signoff/nipe.toml pi_step --corner ss_cold -j 1` (924 CPU s), `model --corner tt` in a copy of the project with `tests/faults/cdr_votes_swapped.patch` applied (449 CPU s as the bench printed it, 466 s in all), `slicer --corner tt` (its nominal run and 20 samples, 984 CPU s), `pi --corner ss_cold` (287 CPU s) and `python3 -m pytest -q` (316 tests, 83 s of wall time). `pi_step` and `pi` at their other corners are booked at their ss_cold figures.
+
+In all the two configurations come to about 455 CPU minutes, against about 555 with the 250-bit lane. To turn that into a wall time we played the booked runs through signoff's order (the lane's five corners first, the 20 `tap1` samples near the end, the ten faulted model runs last) on 8 cores shared evenly when more jobs than cores run. The same count gives 85 minutes for the configurations one after the other with the old lane, where the last full CI run took 90, so it reads about 5 % short.
+
+| `make test` on 8 cores | Expected minutes |
+|---|---|
+| before: 250-bit lane, configurations one after the other | 85 (90 measured on commit d92cdaa) |
+| 169-bit lane, one after the other, `-j 8` each | 73 |
+| 169-bit lane, at once, `rx_dfe.toml -j 2` beside `nipe.toml -j 6` | 82 |
+| 169-bit lane, at once, `-j 1` beside `-j 7` | 73 |
+| 169-bit lane, at once, `-j 1` beside `-j 8` (chosen) | 68 |
+
+A split of 2 and 6 leaves two cores idle once the core's configuration has finished, after about 7 minutes, so it is the slowest. With 1 beside 8 the machine runs nine jobs for the first quarter of an hour and none stands idle. Each lane run holds 2.2 to 2.5 GB, so the nine jobs fit in the machine's 23 GB.
+
+## What still holds CI above 45 minutes
+
+The lane alone cannot bring CI to 45 minutes. Even if every core were busy all the time, 455 CPU minutes take 57 minutes on 8 cores, and the faults add a tail because they start only after the last row. The benches that hold it up, and what each would need, are these:
+
+| Bench | CPU min now | What it would need | Expected `make test` alone |
+|---|---|---|---|
+| the CDR fault, five model runs | 43 | aimed at `logic_bench` (48 s) once that row passes (R31) | 59 min |
+| `tap1`, 25 runs | 88 | the bench at half its 210 s a run | 63 min |
+| `pi_step`, four corners | 62 | the bench at half its 924 s a corner | 64 min |
+| the trim-sign fault, five model runs | 27 | aimed at a row of a bench of about a minute | 64 min |
+| all four together | | | 46 min |
+| all four, and the model bench under its 8 minutes at every corner | | | 45 min |
+
+Since the count read about 5 % short against the last CI run, even all of these would land near 47 minutes, so a little more is needed besides, for example from the block decks that the lane and model benches repeat at the fast corners.
+
+The 20 `tap1` mismatch samples are the largest single item, and `tap1_step_mismatch` asks for all 20, so the bench itself has to get faster. The lane's own block decks (about 300 CPU s a corner, 465 at ff_cold) repeat the model bench's decks at the same corners, because benches share no results. The lane transient itself is now about 1100 CPU s a corner, and the settings table above shows that the solver offers little more.

@@ -731,13 +731,14 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
     return "\n".join(lines) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-# Lane transient settings. Against a 10 ps step and the default tolerances they take about a
-# third less CPU a bit at tt, with every data and edge decision the same and the summer eye 0.9 %
-# lower. A few error-slicer decisions change, each where the summer sits within a few millivolts
-# of the error threshold (doc/lane-cpu.md). Beyond 20 ps the truncation-error control sets the
-# step and saves little more.
+# Lane transient settings. Against a 10 ps step they take about a quarter less CPU a bit at tt,
+# with every data and edge decision the same and the summer eye under 1 % lower. A few error-slicer
+# decisions change, each where the summer sits within a few millivolts of the error threshold
+# (doc/lane-cpu.md). Beyond 20 ps the truncation-error control sets the step and saves little more.
+# Only the truncation-error bound is loosened: with reltol=2e-3 as well the operating point at
+# ff_cold failed gmin stepping and met a singular matrix in source stepping.
 LANE_STEP_PS = 20
-LANE_OPTIONS = "reltol=2e-3 trtol=14"
+LANE_OPTIONS = "trtol=14"
 
 LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap", "xlane.vgan",
                "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "xlane.ckr", "xlane.ckrb"]

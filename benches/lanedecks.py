@@ -731,7 +731,7 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
     return "\n".join(lines) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-# Lane transient settings. Against a 10 ps step they take about a quarter less CPU a bit at tt,
+# Lane transient settings. Against a 10 ps step they take about a third less CPU a bit at tt,
 # with every data and edge decision the same and the summer eye under 1 % lower. A few error-slicer
 # decisions change, each where the summer sits within a few millivolts of the error threshold
 # (doc/lane-cpu.md). Beyond 20 ps the truncation-error control sets the step and saves little more.

@@ -33,17 +33,18 @@ CPU time on this machine moves with the load that other simulations put on it. T
 | 20 ps step, `reltol=2e-3` | E, short | 222.1 | 4.64 | 0 / 0 / 0 | | |
 | 20 ps step, `trtol=14` | F, short | 226.1 | 4.89 | 0 / 0 / 0 | | |
 | 20 ps step | B, whole run | 233.2 | 6.40 | 0 / 0 / 5 of 251 | 202.6 | 0.823 |
-| 20 ps step, `reltol=2e-3 trtol=14` (chosen) | H, whole run | 219.5 | 6.01 | 0 / 0 / 4 of 251 | 202.3 | 0.823 |
+| 20 ps step, `reltol=2e-3 trtol=14` | H, whole run | 219.5 | 6.01 | 0 / 0 / 4 of 251 | 202.3 | 0.823 |
+| 20 ps step, `trtol=14` (chosen) | F, whole run | 223.3 | 6.18 | 0 / 0 / 4 of 251 | 202.4 | 0.823 |
 
-Past 20 ps the step is set by the truncation-error control and not by the limit, so 40 ps saves nothing. A larger `reltol` or `trtol` loosens the same truncation-error bound, and both gave the same 2434 time points with about 5 % fewer iterations. Together they saved another 6 % of CPU over the whole run (H against B, side by side). Every data and edge decision stayed the same in both whole runs, and the eye moved by 0.7 and 0.9 %.
+Past 20 ps the step is set by the truncation-error control and not by the limit, so 40 ps saves nothing. A larger `reltol` or `trtol` loosens the same truncation-error bound, and both gave the same 2434 time points with about 5 % fewer iterations. Together they saved another 6 % of CPU over the whole run (H against B, side by side), and `trtol` alone gave the same time points as both with 2 % more iterations than H. Every data and edge decision stayed the same in the three whole runs, and the eye moved by 0.7 to 0.9 %.
 
-The error slicers' decisions are the exception. Four (H) or five (B) of 251 changed. In run R the even error slicer's decision turns over between 140.1 and 142.0 mV at the summer (read at the slicer's sampling instant) and the odd one's between 136.7 and 139.6 mV, and every sample that changed sat within 4 mV of that point (136.7 to 144.3 mV) and moved by 0.3 to 0.8 mV between the settings. An error sample that close to dLev decides on the last fraction of a millivolt, so we expect any change of setting to move a few of them, and none of the lane's rows reads them. Strictly, no setting we tried keeps every decision. We kept H, the fastest of the settings whose data and edge decisions and eye held, and `LANE_STEP_PS` and `LANE_OPTIONS` in `benches/lanedecks.py` carry it.
+The error slicers' decisions are the exception. Four (F and H) or five (B) of 251 changed. In run R the even error slicer's decision turns over between 140.1 and 142.0 mV at the summer (read at the slicer's sampling instant) and the odd one's between 136.7 and 139.6 mV, and every sample that changed sat within 4 mV of that point (136.7 to 144.3 mV) and moved by 0.3 to 0.8 mV between the settings. An error sample that close to dLev decides on the last fraction of a millivolt, so we expect any change of setting to move a few of them, and none of the lane's rows reads them. Strictly, no setting we tried keeps every decision. We first kept H, the fastest of the settings whose data and edge decisions and eye held, but with its `reltol` the lane's operating point at ff_cold failed gmin stepping and met a singular matrix, which fails the bench (`doc/failures/lane-op-ff-cold-reltol.md`). So the lane keeps the default `reltol` and only `trtol=14` (run F, whole), which costs about 2 % more than H, and `LANE_STEP_PS` and `LANE_OPTIONS` in `benches/lanedecks.py` carry it.
 
-The slow corner has the least margin, so run K reran the ss_cold deck of run N with today's setting before this change (10 ps step, default tolerances) over the same 169 bits. The chosen setting's eye is 1.2 % lower (215.5 against 218.2 mVppd, 0.779 against 0.780 UI), every data decision is the same, and 1 edge and 3 error decisions of 170 differ. The edge sample that changed falls on a crossing, where the VGA output passes through zero at about the slicer's sampling instant, falling by half a millivolt a picosecond. The three error samples sat at 150.7 to 153.5 mV, within 2 mV of where the even error slicer's decision turns over in run K (about 151.5 mV). The rows gave the same figures in both runs, apart from the eye and the model agreement (8.3 % with the old setting).
+The slow corner has the least margin, so run K reran the ss_cold deck of run N (setting H) with the setting from before this change (10 ps step, default tolerances) over the same 169 bits. The chosen setting's eye is 1.2 % lower (215.5 against 218.2 mVppd, 0.779 against 0.780 UI), every data decision is the same, and 1 edge and 3 error decisions of 170 differ. The edge sample that changed falls on a crossing, where the VGA output passes through zero at about the slicer's sampling instant, falling by half a millivolt a picosecond. The three error samples sat at 150.7 to 153.5 mV, within 2 mV of where the even error slicer's decision turns over in run K (about 151.5 mV). The rows gave the same figures in both runs, apart from the eye and the model agreement (8.3 % with the old setting).
 
 ## Lane on the new run
 
-Runs N are `signoff sim signoff/nipe.toml lane --corner C -j 1` on commit 5420683, at tt and ss_cold at once on two cores, with the extracted DFE core and the other blocks on their schematics. The earlier figures are run R (tt, commit bbc8039, the same design) and run E3 of `doc/datasheet.md` (ss_cold).
+Runs N are `signoff sim signoff/nipe.toml lane --corner C -j 1` on commit 5420683, at tt and ss_cold at once on two cores, with the extracted DFE core and the other blocks on their schematics. They ran with setting H, before the lane went back to the default `reltol`, so with F their transient should cost about 2 % more. The earlier figures are run R (tt, commit bbc8039, the same design) and run E3 of `doc/datasheet.md` (ss_cold).
 
 | Lane bench | tt, run N | tt, run R | ss_cold, run N | ss_cold, run E3 | Limit |
 |---|---|---|---|---|---|
@@ -60,7 +61,7 @@ Runs N are `signoff sim signoff/nipe.toml lane --corner C -j 1` on commit 542068
 | CPU s, whole lane bench | 1432 | 2652 | 1420 | 2624 | under 1500 |
 | of which block decks and training | 293 | 298 | 317 | | |
 
-Every row holds at both corners, within the 1500 CPU s. The eye is 3.9 % lower at tt and 3.6 % lower at ss_cold, of which about 2.6 % is the shorter settling and 1 % the solver setting. The model's eye falls less than the lane's, so the model agreement rises by about 2 points, of which the settling alone gives 0.8 at tt (8.7 % on run R's own waveforms from bit 16). We did not run ss_hot, ff_cold or ff_hot. Scaled from run E3 (the block decks as they were, the transient at the 0.71 of run E3's CPU a bit that runs N gave), the bench should take about 1420 CPU s at ss_hot, 1640 at ff_cold and 1510 at ff_hot. The fast corners would miss the 1500 because their block decks cost 386 and 465 CPU s there against about 300 at the others, most of it in the retiming deck's gmin-stepped operating points (`model_bench_cpu` in `signoff/pending`). The lane's `minutes` is now 60, twice the estimated ff_cold run with a little to spare.
+Every row holds at both corners, within the 1500 CPU s (about 1450 with F). The eye is 3.9 % lower at tt and 3.6 % lower at ss_cold, of which about 2.6 % is the shorter settling and 1 % the solver setting. The model's eye falls less than the lane's, so the model agreement rises by about 2 points, of which the settling alone gives 0.8 at tt (8.7 % on run R's own waveforms from bit 16). The fast corners ran too. At ff_hot (commit c26c736, setting H) every row held, with 0 errors in 131 bits, 11 word-clock edges, no word bit of 720 wrong, a 203.3 mVppd eye of 0.869 UI (209.5 mVppd in run E3), the model 10.7 % above it, and 1432.9 CPU s. At ff_cold setting H failed as above after 1748 CPU s. With F (commit 8d467f4) every row held at ff_cold, with 0 errors in 131 bits, 11 edges, no word bit of 720 wrong, a 180.8 mVppd eye of 0.825 UI (185.5 mVppd in run E3) and the model 8.0 % above it, but the bench took 1688.5 CPU s, over the 1500. Its block decks cost 429 CPU s there against about 300 at the other corners, most of it in the retiming and AC decks' gmin-stepped operating points (`model_bench_cpu` in `signoff/pending`), and its transient 7.61 CPU s a bit. ss_hot was not run. The lane's `minutes` is now 60, a little over twice the ff_cold run (28 minutes of wall time).
 
 ## CI booking
 
@@ -68,7 +69,7 @@ Every row holds at both corners, within the 1500 CPU s. The eye is 3.9 % lower a
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Runs | CPU min | Source |
 |---|---|---|---|---|---|---|---|---|
-| `lane` | 1432 | 1420 | 1420 | 1640 | 1510 | 5 | 124 | runs N at tt and ss_cold; the others scaled from run E3 |
+| `lane` | 1450 | 1440 | 1440 | 1689 | 1455 | 5 | 125 | ff_cold measured with F; tt, ss_cold and ff_hot measured with H and 2 % added for F; ss_hot as ss_cold |
 | `model` | 460 | 494 | 472 | 631 | 576 | 5 | 44 | run M of `doc/datasheet.md` and 4 % more, as the extracted core's blocks cost (464 to 630 s on commit 2e40c63) |
 | `model` under the trim-sign fault | 281 | 302 | 289 | 385 | 352 | 5 | 27 | 281 s at tt (run F of `doc/modelbench.md`), the other corners scaled as run M |
 | `model` under the CDR fault | 449 | 482 | 461 | 616 | 562 | 5 | 43 | 449 s at tt (run B2, below), the other corners scaled as run M |
@@ -86,25 +87,25 @@ Every row holds at both corners, within the 1500 CPU s. The eye is 3.9 % lower a
 
 Runs B1 to B5 are booking runs on commit 1f14fd4: `signoff sim signoff/nipe.toml pi_step --corner ss_cold -j 1` (924 CPU s), `model --corner tt` in a copy of the project with `tests/faults/cdr_votes_swapped.patch` applied (449 CPU s as the bench printed it, 466 s in all), `slicer --corner tt` (its nominal run and 20 samples, 984 CPU s), `pi --corner ss_cold` (287 CPU s) and `python3 -m pytest -q` (316 tests, 83 s of wall time). `pi_step` and `pi` at their other corners are booked at their ss_cold figures.
 
-In all the two configurations come to about 455 CPU minutes, against about 555 with the 250-bit lane. To turn that into a wall time we played the booked runs through signoff's order (the lane's five corners first, the 20 `tap1` samples near the end, the ten faulted model runs last) on 8 cores shared evenly when more jobs than cores run. The same count gives 85 minutes for the configurations one after the other with the old lane, where the last full CI run took 90, so it reads about 5 % short.
+In all the two configurations come to about 456 CPU minutes, against about 555 with the 250-bit lane. To turn that into a wall time we played the booked runs through signoff's order (the lane's five corners first, the 20 `tap1` samples near the end, the ten faulted model runs last) on 8 cores shared evenly when more jobs than cores run. The same count gives 85 minutes for the configurations one after the other with the old lane, where the last full CI run took 90, so it reads about 5 % short.
 
 | `make test` on 8 cores | Expected minutes |
 |---|---|
 | before: 250-bit lane, configurations one after the other | 85 (90 measured on commit d92cdaa) |
 | 169-bit lane, one after the other, `-j 8` each | 73 |
 | 169-bit lane, at once, `rx_dfe.toml -j 2` beside `nipe.toml -j 6` | 82 |
-| 169-bit lane, at once, `-j 1` beside `-j 7` | 73 |
+| 169-bit lane, at once, `-j 1` beside `-j 7` | 74 |
 | 169-bit lane, at once, `-j 1` beside `-j 8` (chosen) | 68 |
 
 A split of 2 and 6 leaves two cores idle once the core's configuration has finished, after about 7 minutes, so it is the slowest. With 1 beside 8 the machine runs nine jobs for the first quarter of an hour and none stands idle. Each lane run holds 2.2 to 2.5 GB, so the nine jobs fit in the machine's 23 GB.
 
 ## What still holds CI above 45 minutes
 
-The lane alone cannot bring CI to 45 minutes. Even if every core were busy all the time, 455 CPU minutes take 57 minutes on 8 cores, and the faults add a tail because they start only after the last row. The benches that hold it up, and what each would need, are these:
+The lane alone cannot bring CI to 45 minutes. Even if every core were busy all the time, 456 CPU minutes take 57 minutes on 8 cores, and the faults add a tail because they start only after the last row. The benches that hold it up, and what each would need, are these:
 
 | Bench | CPU min now | What it would need | Expected `make test` alone |
 |---|---|---|---|
-| the CDR fault, five model runs | 43 | aimed at `logic_bench` (48 s) once that row passes (R31) | 59 min |
+| the CDR fault, five model runs | 43 | aimed at `logic_bench` (48 s) once that row passes (R31) | 60 min |
 | `tap1`, 25 runs | 88 | the bench at half its 210 s a run | 63 min |
 | `pi_step`, four corners | 62 | the bench at half its 924 s a corner | 64 min |
 | the trim-sign fault, five model runs | 27 | aimed at a row of a bench of about a minute | 64 min |
@@ -113,4 +114,4 @@ The lane alone cannot bring CI to 45 minutes. Even if every core were busy all t
 
 Since the count read about 5 % short against the last CI run, even all of these would land near 47 minutes, so a little more is needed besides, for example from the block decks that the lane and model benches repeat at the fast corners.
 
-The 20 `tap1` mismatch samples are the largest single item, and `tap1_step_mismatch` asks for all 20, so the bench itself has to get faster. The lane's own block decks (about 300 CPU s a corner, 465 at ff_cold) repeat the model bench's decks at the same corners, because benches share no results. The lane transient itself is now about 1100 CPU s a corner, and the settings table above shows that the solver offers little more.
+The 20 `tap1` mismatch samples are the largest single item, and `tap1_step_mismatch` asks for all 20, so the bench itself has to get faster. The lane's own block decks (about 300 CPU s a corner, 429 at ff_cold) repeat the model bench's decks at the same corners, because benches share no results. The lane transient itself is now about 1100 CPU s a corner, and the settings table above shows that the solver offers little more.

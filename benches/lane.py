@@ -80,7 +80,7 @@ def lane_run(run, codes, clocks, bits):
     driver = stimulus.driver_lines(bits, T0_PS, "txp", "txn")
     stop = lane_stop_ps(len(bits))
     run.spice("lane", decks.lane_deck(codes, driver, clocks, ROOT, POR_RELEASE_PS, stop, "lane.txt"))
-    names = decks.LANE_ANALOG + decks.LANE_DIGITAL + ["i(vdd)"]
+    names = decks.LANE_ANALOG + decks.LANE_DIGITAL + ["i(vdd)"] + decks.DOMAIN_CURRENTS
     t, v = measure.read_wrdata(run.path("lane.txt"), names)
     return t * 1e12, v
 
@@ -248,6 +248,23 @@ def report(run, lane, codes, bits, t, v, lane_cpu):
     window = (T0_PS + SETTLING_BITS * UI, T0_PS + (SETTLING_BITS + window_bits) * UI)
     energy = measure.energy_pj_per_bit(t * 1e-12, v["i(vdd)"], vdd, 1.6e9, (window[0] * 1e-12, window[1] * 1e-12))
     print(f"energy_pj_per_bit = {energy:.2f}")
+    by_group = {domain: measure.energy_pj_per_bit(t * 1e-12, v[current], vdd, 1.6e9,
+                                                  (window[0] * 1e-12, window[1] * 1e-12))
+                for domain, current in zip(decks.LANE_DOMAINS, decks.DOMAIN_CURRENTS)}
+    print("lane: " + energy_text(by_group))
+
+
+def energy_text(by_group):
+    """The energy a bit by block, from each supply group's own current. The core's summers and data
+    slicers share one pin, so its two data slicers are taken as half the other four slicers' energy."""
+    data_slicers = by_group["slicer"] / 2
+    parts = [("bias", by_group["bias"]), ("pads and termination", by_group["front"]), ("VGA", by_group["vga"]),
+             ("summers", by_group["dfe"] - data_slicers), ("data slicers (estimated)", data_slicers),
+             ("error and edge slicers", by_group["slicer"]), ("trim DACs", by_group["trim"]),
+             ("interpolators", by_group["pi"]), ("clock buffers", by_group["clock"]),
+             ("deserialisers and scan mux", by_group["deser"]), ("divider", by_group["div"])]
+    listed = ", ".join(f"{name} {value:.2f}" for name, value in parts)
+    return f"energy by block, pJ/bit: {listed}; sum of the groups {sum(by_group.values()):.2f}"
     print(f"cpu_s_per_bit = {lane_cpu / LANE_BITS:.2f}")
 
 

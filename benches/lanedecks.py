@@ -13,6 +13,9 @@ TRAN_STEP_PS = 10
 # The lane's supply net must not be called vdd: on an instance line of more than about a hundred
 # nodes, ngspice takes a node named like a parameter (vdd is one) for that parameter.
 LANE_SUPPLY = "avdd"
+# rx_lane's supply pins in order, one for each group of blocks
+LANE_DOMAINS = ("bias", "front", "vga", "dfe", "slicer", "trim", "pi", "clock", "deser", "div")
+DOMAIN_CURRENTS = [f"i(vi_{domain})" for domain in LANE_DOMAINS]
 
 
 @dataclass
@@ -78,7 +81,7 @@ def lane_pins():
     pins += ["ck4", "ck8"]
     for byte in ("qd", "qe", "qr"):
         pins += [f"{byte}{k}" for k in range(8)]
-    return pins + [LANE_SUPPLY, "0"]
+    return pins + [f"{LANE_SUPPLY}_{domain}" for domain in LANE_DOMAINS] + ["0"]
 
 
 def code_levels(codes):
@@ -762,6 +765,11 @@ def lane_deck(codes, driver_text, clock_text, root, por_release_ps, stop_ps, out
                         f"X{pin}_root {pin} 0 0 vlogic vlogic {pin}_tree sky130_fd_sc_hd__{buffer}",
                         f"C{pin}_tree {pin}_tree 0 {tree_ff}f"]
     clock_roots = "\n".join(clock_roots)
+
+    # one zero-volt source a supply group, whose current books that group's energy; each faces the
+    # way the supply does, so a group that draws power shows a negative current as Vdd does
+    meters = "\n".join(f"Vi_{domain} {LANE_SUPPLY}_{domain} {LANE_SUPPLY} dc 0" for domain in LANE_DOMAINS)
+    currents = " ".join(DOMAIN_CURRENTS)
     return f"""
 .include {root}/channel/backplane.param
 .include {root}/channel/backplane.spice
@@ -772,12 +780,13 @@ Xchn txn padn backplane
 {lane_instance()}
 {clock_roots}
 {supplies(por_release_ps, node=LANE_SUPPLY)}
+{meters}
 {pin_sources(code_levels(codes))}
 {clock_text}
 .options {LANE_OPTIONS}
 .control
-save {saves} i(Vdd)
+save {saves} i(Vdd) {currents}
 tran {LANE_STEP_PS}p {stop_ps * 1e-3:.3f}n
-wrdata {out_file} {saves} i(Vdd)
+wrdata {out_file} {saves} i(Vdd) {currents}
 .endc
 """

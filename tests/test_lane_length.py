@@ -29,3 +29,28 @@ def test_lane_deck_takes_the_lane_settings(monkeypatch):
                                "lane.txt").splitlines()
     assert [line for line in deck if line.startswith("tran ")] == [f"tran {lanedecks.LANE_STEP_PS}p {stop * 1e-3:.3f}n"]
     assert f".options {lanedecks.LANE_OPTIONS}" in deck
+
+
+def test_energy_by_block_splits_the_core():
+    groups = {"bias": 0.3, "front": 0.0, "vga": 1.9, "dfe": 4.5, "slicer": 1.2, "trim": 0.2, "pi": 2.1,
+              "clock": 1.5, "deser": 0.8, "div": 0.4}
+    text = lane.energy_text(groups)
+    assert "summers 3.90" in text
+    assert "data slicers (estimated) 0.60" in text
+    assert "VGA 1.90" in text and "divider 0.40" in text
+    assert text.endswith("sum of the groups 12.90")
+
+
+def test_energy_by_block_needs_every_group():
+    with pytest.raises(KeyError):
+        lane.energy_text({"bias": 0.3, "vga": 1.9})
+
+
+def test_lane_deck_meters_every_supply_group(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nowhere")
+    deck = lanedecks.lane_deck(lanedecks.Codes(), "* driver", "* clocks", ROOT, lane.POR_RELEASE_PS,
+                               lane.lane_stop_ps(lane.LANE_BITS), "lane.txt")
+    meters = [line.split() for line in deck.splitlines() if line.startswith("Vi_")]
+    assert len(meters) == len(lanedecks.LANE_DOMAINS)
+    assert all(meter[1].startswith("avdd_") and meter[2] == "avdd" for meter in meters)
+    assert lanedecks.lane_pins()[-len(lanedecks.LANE_DOMAINS) - 1:-1] == [meter[1] for meter in meters]

@@ -88,7 +88,11 @@ proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
+# The centre is snapped first: a contact centred on a 2.5 nm point could
+# otherwise round to 5 nm under its size and get no cut in the GDS.
 proc centred {layer x y w h} {
+    set x [snapped $x]
+    set y [snapped $y]
     rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
@@ -616,8 +620,9 @@ proc slicer_mcons {} {
             # the overlap and a pad of its own around it
             set cx [expr {0.5 * (max($lx0, $mx0) + min($lx1, $mx1))}]
             set cy [expr {0.5 * (max($ly0, $my0) + min($ly1, $my1))}]
-            set cx [expr {min(max($cx, $lx0 + 0.085), $lx1 - 0.085)}]
-            set cy [expr {min(max($cy, $ly0 + 0.085), $ly1 - 0.085)}]
+            # on the 5 nm grid, so that the cut and its pad are rounded alike
+            set cx [expr {min(max(round($cx * 200.0), ceil(($lx0 + 0.085) * 200.0 - 1e-6)), floor(($lx1 - 0.085) * 200.0 + 1e-6)) / 200.0}]
+            set cy [expr {min(max(round($cy * 200.0), ceil(($ly0 + 0.085) * 200.0 - 1e-6)), floor(($ly1 - 0.085) * 200.0 + 1e-6)) / 200.0}]
             if {$lx1 - $lx0 > $ly1 - $ly0} {
                 set ex 0.145 ; set ey 0.115
             } else {
@@ -691,6 +696,12 @@ proc slicer_v3 {x y} {
     slicer_rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
+# width of one finger of the slicer's device
+proc slicer_width {name} {
+    lassign [dict get $::sizes rx_slicer $name] model w l nf
+    return [expr {$w / double($nf)}]
+}
+
 # One generated device in the frame, sized as the schematic's device of the
 # same name (a finger of it for a name ending in _0 or _1). A device with its
 # gate contact at the left or right end (pad L or R, LR for both) lies on its
@@ -752,18 +763,50 @@ proc draw_slicer {} {
     set ::slicer_m1 {}
     set ::slicer_li {}
 
+    # StrongARM columns, as distances to the left of the axis in the x1 half.
+    # Devices on their sides in one row stand 0.47 um apart, 0.78 um with a
+    # gate contact between them, and a gate contact lies 0.275 um beyond an
+    # nfet's diffusion and 0.32 um beyond a pfet's.
+    foreach {var name} {wt XMt w1 XM1 wa XMa1 w3 XM3 wsn XMsn wk XMk2 w5 XM5 wsp XMsp wp3 XMp3} {
+        set $var [slicer_width $name]
+    }
+    set clock_gate [expr {$wt / 2.0 + 0.275}]
+    set pair_end [expr {0.75 + $w1}]
+    set sn_start [expr {1.1 + $w3 + 0.8}]
+    set sn_end [expr {$sn_start + $wsn}]
+    set sp_start [expr {1.1 + $w5 + 0.85}]
+    set sp_end [expr {$sp_start + $wsp}]
+    set p3_start [expr {$sp_end + 0.47}]
+    set p3_end [expr {$p3_start + $wp3}]
+    set p3_gate [expr {$p3_end + 0.32}]
+    set s_riser [expr {min($sn_end, $sp_end) - 0.6}]
+    set r_riser [expr {$sp_start + 0.15}]
+
+    # The dummy's gate via must clear the precharge's clock riser, and the
+    # trim device ends past the dummy's start so that one li plate joins them.
+    set k_end [expr {max($sn_end + 0.47 + $wk, $p3_gate + 0.2)}]
+    set k_start [expr {$k_end - $wk}]
+    set k_gate [expr {$k_end + 0.275}]
+    set a_start [expr {max($pair_end + 0.5, $k_start + 0.4 - $wa)}]
+    set a_end [expr {$a_start + $wa}]
+    set a_gate [expr {$a_end + 0.275}]
+
     # StrongARM axis, latch axis, and the latch's gate columns (P1 to P4 and
-    # K1). A pfet's gate contact sits 0.32 um beyond its diffusion and an
-    # nfet's 0.275 um, so the latch's pfets start 0.045 um further right to
+    # K1). The latch's pfets start 0.045 um further right than its nfets to
     # share a gate bar with the nfet below.
-    set A 9.7
+    set A [expr {ceil(($k_gate + 0.55) * 10.0) / 10.0}]
     set Ya 12.2
     set P1 [expr {$A + 0.3}]
-    set P2 [expr {$P1 + 3.8}]
-    set P3 [expr {$P2 + 1.8}]
-    set P4 [expr {$P3 + 5.2}]
+    set P2 [expr {$P1 + max(0.275 + [slicer_width XMsbn], 0.32 + [slicer_width XMsbp]) + 0.525}]
+    set P3 [expr {$P2 + max(0.275 + [slicer_width XMsdn] + 0.525, 0.32 + [slicer_width XMsdp] + 0.55)}]
+    set wqd [slicer_width XMqd]
+    set wqu [slicer_width XMqu]
+    set wkeep [slicer_width XMkqd2]
+    set kqd_start [expr {$P3 + 0.275 + $wqd + 0.47}]
+    set kbd_start [expr {$kqd_start + $wkeep + 0.785}]
+    set P4 [expr {$kbd_start + $wkeep + 0.83}]
     set K1 [expr {$P1 + 0.325}]
-    set xr [expr {$P4 + 3.5}]
+    set xr [expr {$P4 + 0.32 + [slicer_width XMgp] + 1.18}]
 
     # StrongARM, by the x1 half's names
     set partner {XM1 XM2 XMa1 XMa2 XM3 XM4 XMsn XMrn XMk2 XMk1 XM5 XM6
@@ -773,46 +816,48 @@ proc draw_slicer {} {
         set name [dict create]
         foreach {a b} $partner { dict set name $a [expr {$mx ? $b : $a}] }
 
-        slicer_dev [dict get $name XM1] [expr {$A - 2.75}] 2.1 R
-        slicer_dev [dict get $name XMa1] [expr {$A - 6.25}] 2.1 L
-        slicer_dev [dict get $name XM3] [expr {$A - 2.6}] 3.1 R
-        slicer_dev [dict get $name XMsn] [expr {$A - 5.65}] 3.1 R
-        slicer_dev [dict get $name XMk2] [expr {$A - 7.87}] 3.1 L
-        slicer_dev [dict get $name XM5] [expr {$A - 2.6}] 4.4 R
-        slicer_dev [dict get $name XMsp] [expr {$A - 5.95}] 4.4 R
-        slicer_dev [dict get $name XMp3] [expr {$A - 7.92}] 4.4 L
+        slicer_dev [dict get $name XM1] [expr {$A - 0.75 - $w1 / 2.0}] 2.1 R
+        slicer_dev [dict get $name XMa1] [expr {$A - $a_start - $wa / 2.0}] 2.1 L
+        slicer_dev [dict get $name XM3] [expr {$A - 1.1 - $w3 / 2.0}] 3.1 R
+        slicer_dev [dict get $name XMsn] [expr {$A - $sn_start - $wsn / 2.0}] 3.1 R
+        slicer_dev [dict get $name XMk2] [expr {$A - $k_start - $wk / 2.0}] 3.1 L
+        slicer_dev [dict get $name XM5] [expr {$A - 1.1 - $w5 / 2.0}] 4.4 R
+        slicer_dev [dict get $name XMsp] [expr {$A - $sp_start - $wsp / 2.0}] 4.4 R
+        slicer_dev [dict get $name XMp3] [expr {$A - $p3_start - $wp3 / 2.0}] 4.4 L
         slicer_dev [dict get $name XMp2] [expr {$A - 1.0}] 6.1 T
 
         # tail between the clocked switch and the input pair, and the strips
         # of the trim device joined to those of the input device
-        slicer_join [expr {$A - 2.0}] 1.205 [expr {$A - 0.9}] 1.995
-        slicer_join [expr {$A - 5.35}] 1.765 [expr {$A - 4.65}] 1.995
-        slicer_join [expr {$A - 5.35}] 2.205 [expr {$A - 4.65}] 2.435
+        slicer_join [expr {$A - $wt / 2.0 + 0.3}] 1.205 [expr {$A - 0.9}] 1.995
+        slicer_join [expr {$A - $a_start - 0.1}] 1.765 [expr {$A - $pair_end + 0.1}] 1.995
+        slicer_join [expr {$A - $a_start - 0.1}] 2.205 [expr {$A - $pair_end + 0.1}] 2.435
 
         # x1: input strips to the cross-coupled nfet, the dummy and the precharge
-        slicer_join [expr {$A - 4.1}] 2.205 [expr {$A - 1.1}] 2.995
-        slicer_join [expr {$A - 7.25}] 2.205 [expr {$A - 6.87}] 2.995
-        slicer_join [expr {$A - 8.42}] 3.205 [expr {$A - 7.42}] 4.295
-        slicer_v1 [expr {$A - 8.0}] 2.88
-        slicer_v1 [expr {$A - 8.0}] 3.32
-        slicer_rect metal2 [expr {$A - 8.16}] 2.75 [expr {$A - 7.84}] 3.45
+        slicer_join [expr {$A - 1.1 - $w3}] 2.205 [expr {$A - 1.1}] 2.995
+        slicer_join [expr {$A - $a_end}] 2.205 [expr {$A - $k_start}] 2.995
+        slicer_join [expr {$A - min($k_end, $p3_end)}] 3.205 [expr {$A - max($k_start, $p3_start)}] 4.295
+        set xv [expr {$A - $k_start - $wk / 2.0 - 0.13}]
+        slicer_v1 $xv 2.88
+        slicer_v1 $xv 3.32
+        slicer_rect metal2 [expr {$xv - 0.16}] 2.75 [expr {$xv + 0.16}] 3.45
 
         # on1 between the cross-coupled devices, with the set inverter's gates
         # The join covers the set inverter's gate contacts in y, to avoid li
         # notches, and their met1 pads, no longer part of a wire, are grown
         # inwards to the minimum area.
-        slicer_rect locali [expr {$A - 4.71}] 3.205 [expr {$A - 1.13}] 4.295
+        slicer_rect locali [expr {$A - $sn_start + 0.19}] 3.205 [expr {$A - 1.13}] 4.295
         foreach y {2.955 4.255} {
-            slicer_box [slicer_fx [expr {$A - 4.745}]] $y [slicer_fx [expr {$A - 4.435}]] [expr {$y + 0.29}]
+            slicer_box [slicer_fx [expr {$A - $sn_start + 0.155}]] $y [slicer_fx [expr {$A - $sn_start + 0.465}]] [expr {$y + 0.29}]
             paint metal1
         }
 
         # s between the set inverter's devices, its vss strip down to the rail
-        slicer_join [expr {$A - 6.4}] 3.205 [expr {$A - 4.95}] 4.295
-        slicer_v1 [expr {$A - 5.9}] 2.88
-        slicer_path metal2 0.14 [list [expr {$A - 5.9}] 2.88 [expr {$A - 5.9}] 0.25]
-        slicer_v1 [expr {$A - 5.9}] 0.25
-        slicer_v1 [expr {$A - 6.3}] 3.75
+        set xs [expr {$A - $sn_start - $wsn / 2.0}]
+        slicer_join [expr {$A - min($sn_end, $sp_end)}] 3.205 [expr {$A - max($sn_start, $sp_start)}] 4.295
+        slicer_v1 $xs 2.88
+        slicer_path metal2 0.14 [list $xs 2.88 $xs 0.25]
+        slicer_v1 $xs 0.25
+        slicer_v1 [expr {$A - $s_riser}] 3.75
 
         # on2's gates at the axis: cross-coupled pair, precharge and equaliser
         slicer_rect metal1 [expr {$A - 0.955}] 2.955 [expr {$A - 0.665}] 5.3
@@ -820,21 +865,22 @@ proc draw_slicer {} {
 
         # vdd: precharge strip to the pfet strip, straps to the rail
         slicer_rect metal1 [expr {$A - 1.335}] 4.6 [expr {$A - 1.105}] 5.2
-        foreach x {3.6 6.5 8.05} {
-            slicer_rect metal1 [expr {$A - $x}] 4.6 [expr {$A - $x + 0.3}] 7.8
+        foreach d [list [expr {1.1 + $w5 - 0.5}] [expr {$sp_end - 1.12}] [expr {$p3_start + $wp3 / 2.0 + 0.15}]] {
+            slicer_rect metal1 [expr {$A - $d}] 4.6 [expr {$A - $d + 0.3}] 7.8
         }
 
         # vss strip of the clocked switch
-        slicer_rect metal1 [expr {$A - 2.0}] 0.4 [expr {$A - 0.9}] 0.995
+        slicer_rect metal1 [expr {$A - $wt / 2.0 + 0.2}] 0.4 [expr {$A - 0.9}] 0.995
 
         # clock: the switch's gate to the inner precharge devices up the side
         # of the pair, and to the outer ones along the foot of the input rows
-        slicer_path metal1 0.14 [list [expr {$A - 2.275}] 1.1 [expr {$A - 8.74}] 1.1]
-        slicer_v1 [expr {$A - 2.275}] 1.1 v v
-        slicer_v1 [expr {$A - 8.74}] 1.1 v v
-        slicer_path metal2 0.14 [list [expr {$A - 8.74}] 1.1 [expr {$A - 8.74}] 4.4]
-        slicer_v1 [expr {$A - 8.74}] 4.4 v v
-        slicer_path metal2 0.14 [list [expr {$A - 2.275}] 1.1 [expr {$A - 2.275}] 7.42 [expr {$A - 1.0}] 7.42]
+        set xc [expr {$A - $clock_gate}]
+        slicer_path metal1 0.14 [list $xc 1.1 [expr {$A - $p3_gate}] 1.1]
+        slicer_v1 $xc 1.1 v v
+        slicer_v1 [expr {$A - $p3_gate}] 1.1 v v
+        slicer_path metal2 0.14 [list [expr {$A - $p3_gate}] 1.1 [expr {$A - $p3_gate}] 4.4]
+        slicer_v1 [expr {$A - $p3_gate}] 4.4 v v
+        slicer_path metal2 0.14 [list $xc 1.1 $xc 7.42 [expr {$A - 1.0}] 7.42]
         slicer_v1 [expr {$A - 1.0}] 7.42 h h
     }
     slicer_frame 0 0 0 0
@@ -859,16 +905,16 @@ proc draw_slicer {} {
     # inp sees the x1 half as inn sees the x2 half, and a vss track between
     # them keeps their coupling, which counts twice in the summer's load, low.
     set yin {inp 1.95 inn 3.25 trimp 1.25 trimn 0.6}
-    set xend [expr {$A + 9.505}]
+    set xend [expr {$A + $k_gate + 0.36}]
     foreach {x y0 y1 dir} [list [expr {$A - 0.475}] 2.1 1.95 h [expr {$A + 0.475}] 2.1 1.95 v \
-                               [expr {$A + 9.145}] 3.1 3.25 h [expr {$A - 7.525}] 2.1 1.25 h \
-                               [expr {$A + 7.525}] 2.1 0.6 h] {
+                               [expr {$A + $k_gate}] 3.1 3.25 h [expr {$A - $a_gate}] 2.1 1.25 h \
+                               [expr {$A + $a_gate}] 2.1 0.6 h] {
         slicer_v1 $x $y0 v h
         slicer_path metal2 0.14 [list $x $y0 $x $y1]
         slicer_v2 $x $y1 $dir
     }
-    slicer_v1 [expr {$A - 9.145}] 3.1 v v
-    slicer_rect metal2 0.015 2.94 [expr {$A - 9.015}] 3.26
+    slicer_v1 [expr {$A - $k_gate}] 3.1 v v
+    slicer_rect metal2 0.015 2.94 [expr {$A - $k_gate + 0.13}] 3.26
     slicer_rect metal3 0 1.8 [expr {$A - 0.05}] 2.1
     slicer_path metal3 0.3 [list [expr {$A - 0.2}] 1.95 [expr {$A - 0.2}] 3.25 $xend 3.25]
     slicer_rect metal3 0 3.1 [expr {$A - 1.0}] 3.4
@@ -876,7 +922,7 @@ proc draw_slicer {} {
     slicer_path metal4 0.3 [list [expr {$A - 1.0}] 3.25 [expr {$A + 0.5}] 3.25 [expr {$A + 0.5}] 1.95]
     slicer_v3 [expr {$A + 0.5}] 1.95
     slicer_rect metal3 [expr {$A + 0.25}] 1.8 $xend 2.1
-    foreach {net y} [lrange $yin 4 end] x [list [expr {$A - 7.525}] [expr {$A + 7.525}]] {
+    foreach {net y} [lrange $yin 4 end] x [list [expr {$A - $a_gate}] [expr {$A + $a_gate}]] {
         slicer_rect metal3 0 [expr {$y - 0.15}] [expr {$x + 0.36}] [expr {$y + 0.15}]
     }
     foreach {net y} $yin { slicer_v2 0.2 $y }
@@ -884,7 +930,7 @@ proc draw_slicer {} {
     # vss track between the inputs, tied to the set and reset inverters' vss
     slicer_rect metal3 0 2.45 [expr {$A - 1.55}] 2.75
     slicer_rect metal3 [expr {$A + 1.55}] 2.45 $xend 2.75
-    foreach x [list [expr {$A - 5.9}] [expr {$A + 5.9}]] {
+    foreach x [list [expr {$A - $sn_start - $wsn / 2.0}] [expr {$A + $sn_start + $wsn / 2.0}]] {
         slicer_v2 $x 2.6
         slicer_rect metal2 [expr {$x - 0.185}] 2.46 [expr {$x + 0.185}] 3.01
     }
@@ -893,6 +939,11 @@ proc draw_slicer {} {
     set partner {XMsbn XMrbn XMsbp XMrbp XMsdn XMrdn XMsdp XMrdp XMqd XMbd
                  XMqu_0 XMbu_0 XMqu_1 XMbu_1 XMkqd2 XMkbd2 XMkbd1 XMkqd1
                  XMgn XMfn XMgp XMfp XMkqu2 XMkbu2 XMkbu1 XMkqu1}
+    foreach {var name} {wsbn XMsbn wsbp XMsbp wsdn XMsdn wsdp XMsdp wgn XMgn wgp XMgp} {
+        set $var [slicer_width $name]
+    }
+    set kqd_gate [expr {$kqd_start + $wkeep + 0.275}]
+    set kbd_gate [expr {$kbd_start + $wkeep + 0.275}]
     foreach my {0 1} {
         slicer_frame 0 0 $my $Ya
         set name [dict create]
@@ -901,63 +952,64 @@ proc draw_slicer {} {
         set y1 [expr {$Ya + 2.3}]
         set y2 [expr {$Ya + 3.3}]
 
-        slicer_dev [dict get $name XMsbn] [expr {$P1 + 1.775}] $yn L
-        slicer_dev [dict get $name XMsbp] [expr {$P1 + 0.82}] $y1 L
-        slicer_dev [dict get $name XMsdn] [expr {$P2 + 0.775}] $yn L
-        slicer_dev [dict get $name XMsdp] [expr {$P2 + 0.72}] $y1 L
-        slicer_dev [dict get $name XMqd] [expr {$P3 + 1.275}] $yn L
-        slicer_dev [dict get $name XMqu_0] [expr {$P3 + 2.32}] $y1 L
-        slicer_dev [dict get $name XMqu_1] [expr {$P3 + 2.32}] $y2 L
-        slicer_dev [dict get $name XMkqd2] [expr {$P3 + 2.955}] $yn R
-        slicer_dev [dict get $name XMkbd1] [expr {$P3 + 4.16}] $yn R
-        slicer_dev [dict get $name XMgn] [expr {$P4 + 0.775}] $yn L
-        slicer_dev [dict get $name XMgp] [expr {$P4 + 1.32}] $y1 L
+        slicer_dev [dict get $name XMsbn] [expr {$P1 + 0.275 + $wsbn / 2.0}] $yn L
+        slicer_dev [dict get $name XMsbp] [expr {$P1 + 0.32 + $wsbp / 2.0}] $y1 L
+        slicer_dev [dict get $name XMsdn] [expr {$P2 + 0.275 + $wsdn / 2.0}] $yn L
+        slicer_dev [dict get $name XMsdp] [expr {$P2 + 0.32 + $wsdp / 2.0}] $y1 L
+        slicer_dev [dict get $name XMqd] [expr {$P3 + 0.275 + $wqd / 2.0}] $yn L
+        slicer_dev [dict get $name XMqu_0] [expr {$P3 + 0.32 + $wqu / 2.0}] $y1 L
+        slicer_dev [dict get $name XMqu_1] [expr {$P3 + 0.32 + $wqu / 2.0}] $y2 L
+        slicer_dev [dict get $name XMkqd2] [expr {$kqd_start + $wkeep / 2.0}] $yn R
+        slicer_dev [dict get $name XMkbd1] [expr {$kbd_start + $wkeep / 2.0}] $yn R
+        slicer_dev [dict get $name XMgn] [expr {$P4 + 0.275 + $wgn / 2.0}] $yn L
+        slicer_dev [dict get $name XMgp] [expr {$P4 + 0.32 + $wgp / 2.0}] $y1 L
         slicer_dev [dict get $name XMkqu2] [expr {$K1 + 0.53}] $y2 L
         slicer_dev [dict get $name XMkbu1] [expr {$K1 + 1.46}] $y2 R
 
         # set inverter: gate bar, output sb, rails
         slicer_rect metal1 [expr {$P1 - 0.115}] [expr {$Ya + 0.855}] [expr {$P1 + 0.115}] [expr {$Ya + 2.445}]
-        slicer_join [expr {$P1 + 0.32}] [expr {$Ya + 1.105}] [expr {$P1 + 1.275}] [expr {$Ya + 2.195}]
-        slicer_rect metal1 [expr {$P1 + 0.275}] [expr {$Ya + 0}] [expr {$P1 + 3.275}] [expr {$Ya + 0.895}]
+        slicer_join [expr {$P1 + 0.32}] [expr {$Ya + 1.105}] [expr {$P1 + 0.275 + $wsbp}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$P1 + 0.275}] [expr {$Ya + 0}] [expr {$P1 + 0.275 + $wsbn}] [expr {$Ya + 0.895}]
         slicer_rect metal1 [expr {$K1 + 0.9}] [expr {$Ya + 2.405}] [expr {$K1 + 1.05}] [expr {$Ya + 3.95}]
 
         # delayed copy: sb to its gates, output sd, rails
-        slicer_rect metal1 [expr {$P1 + 3.2}] [expr {$Ya + 1.105}] $P2 [expr {$Ya + 1.335}]
+        slicer_rect metal1 [expr {$P1 + 0.2 + $wsbn}] [expr {$Ya + 1.105}] $P2 [expr {$Ya + 1.335}]
         slicer_rect metal1 [expr {$P2 - 0.115}] [expr {$Ya + 0.855}] [expr {$P2 + 0.115}] [expr {$Ya + 2.445}]
-        slicer_join [expr {$P2 + 0.32}] [expr {$Ya + 1.105}] [expr {$P2 + 1.075}] [expr {$Ya + 2.195}]
-        slicer_rect metal1 [expr {$P2 + 0.275}] [expr {$Ya + 0}] [expr {$P2 + 1.275}] [expr {$Ya + 0.895}]
-        slicer_rect metal1 [expr {$P2 + 0.32}] [expr {$Ya + 2.405}] [expr {$P2 + 1.12}] [expr {$Ya + 3.95}]
+        slicer_join [expr {$P2 + 0.32}] [expr {$Ya + 1.105}] [expr {$P2 + 0.075 + $wsdn}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$P2 + 0.275}] [expr {$Ya + 0}] [expr {$P2 + 0.275 + $wsdn}] [expr {$Ya + 0.895}]
+        slicer_rect metal1 [expr {$P2 + 0.32}] [expr {$Ya + 2.405}] [expr {$P2 + 0.32 + $wsdp}] [expr {$Ya + 3.95}]
 
         # sb to the pull-up's gates and to the keeper's nfet
         slicer_v1 $P2 [expr {$Ya + 2.3}] v h
         slicer_path metal2 0.14 [list $P2 [expr {$Ya + 2.3}] $P3 [expr {$Ya + 2.3}]]
         slicer_v1 $P3 [expr {$Ya + 2.3}] v h
         slicer_rect metal1 [expr {$P3 - 0.115}] [expr {$Ya + 2.155}] [expr {$P3 + 0.115}] [expr {$Ya + 3.445}]
-        slicer_path metal2 0.14 [list $P3 [expr {$Ya + 2.3}] $P3 [expr {$Ya + 1.65}] [expr {$P3 + 3.44}] [expr {$Ya + 1.65}] [expr {$P3 + 3.44}] [expr {$Ya + 1.0}]]
-        slicer_v1 [expr {$P3 + 3.44}] [expr {$Ya + 1.0}] v v
+        slicer_path metal2 0.14 [list $P3 [expr {$Ya + 2.3}] $P3 [expr {$Ya + 1.65}] $kqd_gate [expr {$Ya + 1.65}] $kqd_gate [expr {$Ya + 1.0}]]
+        slicer_v1 $kqd_gate [expr {$Ya + 1.0}] v v
 
         # q: pull-down, pull-up and keeper strips, the bar at the right end
         # that also gates the buffer and the other half's keeper
-        slicer_join [expr {$P3 + 0.275}] [expr {$Ya + 1.105}] [expr {$P3 + 3.165}] [expr {$Ya + 2.195}]
-        slicer_rect metal1 [expr {$P3 + 0.275}] [expr {$Ya + 0}] [expr {$P3 + 2.275}] [expr {$Ya + 0.895}]
-        slicer_rect metal1 [expr {$P3 + 4.25}] [expr {$Ya + 1.965}] [expr {$P4 + 0.115}] [expr {$Ya + 2.195}]
-        slicer_rect metal1 [expr {$P3 + 4.25}] [expr {$Ya + 3.405}] [expr {$P4 + 0.115}] [expr {$Ya + 3.635}]
+        set qu_end [expr {$P3 + 0.32 + $wqu}]
+        slicer_join [expr {$P3 + 0.275}] [expr {$Ya + 1.105}] [expr {$kqd_start + $wkeep}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$P3 + 0.275}] [expr {$Ya + 0}] [expr {$P3 + 0.275 + $wqd}] [expr {$Ya + 0.895}]
+        slicer_rect metal1 [expr {$qu_end - 0.07}] [expr {$Ya + 1.965}] [expr {$P4 + 0.115}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$qu_end - 0.07}] [expr {$Ya + 3.405}] [expr {$P4 + 0.115}] [expr {$Ya + 3.635}]
         slicer_rect metal1 [expr {$P4 - 0.115}] [expr {$Ya + 0.855}] [expr {$P4 + 0.115}] [expr {$Ya + 3.635}]
-        slicer_rect metal1 [expr {$P3 + 4.645}] [expr {$Ya + 0.9}] $P4 [expr {$Ya + 1.1}]
-        slicer_rect metal1 [expr {$P3 + 3.95}] [expr {$Ya + 0}] [expr {$P3 + 4.37}] [expr {$Ya + 0.895}]
+        slicer_rect metal1 $kbd_gate [expr {$Ya + 0.9}] $P4 [expr {$Ya + 1.1}]
+        slicer_rect metal1 $kbd_start [expr {$Ya + 0}] [expr {$kbd_start + $wkeep}] [expr {$Ya + 0.895}]
 
         # vdd between the two pull-up devices, up over q to the rail
-        slicer_join [expr {$P3 + 0.32}] [expr {$Ya + 2.405}] [expr {$P3 + 4.32}] [expr {$Ya + 3.195}]
-        foreach dx {1.6 3.4} {
-            slicer_v1 [expr {$P3 + $dx}] [expr {$Ya + 2.8}]
-            slicer_path metal2 0.14 [list [expr {$P3 + $dx}] [expr {$Ya + 2.8}] [expr {$P3 + $dx}] [expr {$Ya + 4.2}]]
-            slicer_v1 [expr {$P3 + $dx}] [expr {$Ya + 4.2}]
+        slicer_join [expr {$P3 + 0.32}] [expr {$Ya + 2.405}] $qu_end [expr {$Ya + 3.195}]
+        foreach x [list [expr {$P3 + 1.6}] [expr {$qu_end - 0.92}]] {
+            slicer_v1 $x [expr {$Ya + 2.8}]
+            slicer_path metal2 0.14 [list $x [expr {$Ya + 2.8}] $x [expr {$Ya + 4.2}]]
+            slicer_v1 $x [expr {$Ya + 4.2}]
         }
 
         # buffer
-        slicer_rect metal1 [expr {$P4 + 0.275}] [expr {$Ya + 0}] [expr {$P4 + 1.275}] [expr {$Ya + 0.895}]
-        slicer_join [expr {$P4 + 0.32}] [expr {$Ya + 1.105}] [expr {$P4 + 1.275}] [expr {$Ya + 2.195}]
-        slicer_rect metal1 [expr {$P4 + 0.32}] [expr {$Ya + 2.405}] [expr {$P4 + 2.32}] [expr {$Ya + 3.95}]
+        slicer_rect metal1 [expr {$P4 + 0.275}] [expr {$Ya + 0}] [expr {$P4 + 0.275 + $wgn}] [expr {$Ya + 0.895}]
+        slicer_join [expr {$P4 + 0.32}] [expr {$Ya + 1.105}] [expr {$P4 + 0.275 + $wgn}] [expr {$Ya + 2.195}]
+        slicer_rect metal1 [expr {$P4 + 0.32}] [expr {$Ya + 2.405}] [expr {$P4 + 0.32 + $wgp}] [expr {$Ya + 3.95}]
 
         # keepers' pfets by the set inverter: q, vdd, and q on the gate
         slicer_rect metal1 [expr {$K1 + 1.25}] [expr {$Ya + 3.405}] [expr {$K1 + 1.67}] [expr {$Ya + 3.95}]
@@ -970,8 +1022,8 @@ proc draw_slicer {} {
         # outputs
         slicer_v1 $P4 [expr {$Ya + 3.0}] v h
         slicer_path metal2 0.14 [list $P4 [expr {$Ya + 3.0}] $xr [expr {$Ya + 3.0}]]
-        slicer_v1 [expr {$P4 + 0.775}] [expr {$Ya + 1.65}]
-        slicer_path metal2 0.14 [list [expr {$P4 + 0.775}] [expr {$Ya + 1.65}] $xr [expr {$Ya + 1.65}]]
+        slicer_v1 [expr {$P4 + 0.275 + $wgn / 2.0}] [expr {$Ya + 1.65}]
+        slicer_path metal2 0.14 [list [expr {$P4 + 0.275 + $wgn / 2.0}] [expr {$Ya + 1.65}] $xr [expr {$Ya + 1.65}]]
     }
     slicer_frame 0 0 0 0
 
@@ -988,8 +1040,8 @@ proc draw_slicer {} {
     slicer_v2 $P3 [expr {$Ya + 1.0}]
 
     # keeper nodes between the halves: kqd on met2, kbd on met3
-    set xa [expr {$P3 + 2.955}]
-    set xb [expr {$P3 + 4.16}]
+    set xa [expr {$kqd_start + $wkeep / 2.0}]
+    set xb [expr {$kbd_start + $wkeep / 2.0}]
     slicer_v1 $xa [expr {$Ya + 0.78}]
     slicer_path metal2 0.14 [list $xa [expr {$Ya + 0.78}] $xa [expr {$Ya - 0.3}] $xb [expr {$Ya - 0.3}] $xb [expr {$Ya - 1.22}]]
     slicer_v1 $xb [expr {$Ya - 1.22}]
@@ -1020,18 +1072,18 @@ proc draw_slicer {} {
     # the gate bars, away from sb and rb, and r crosses s on met3.
     set xsv [expr {$P1 - 0.55}]
     set xrv [expr {$P1 - 1.75}]
-    slicer_path metal2 0.14 [list [expr {$A - 6.3}] 3.75 [expr {$A - 6.3}] 7.4]
-    slicer_v2 [expr {$A - 6.3}] 7.4
-    slicer_path metal3 0.34 [list [expr {$A - 6.3}] 7.4 $xsv 7.4]
+    slicer_path metal2 0.14 [list [expr {$A - $s_riser}] 3.75 [expr {$A - $s_riser}] 7.4]
+    slicer_v2 [expr {$A - $s_riser}] 7.4
+    slicer_path metal3 0.34 [list [expr {$A - $s_riser}] 7.4 $xsv 7.4]
     slicer_v2 $xsv 7.4
     slicer_path metal2 0.14 [list $xsv 7.4 $xsv [expr {$Ya + 1.65}] $P1 [expr {$Ya + 1.65}]]
     slicer_v1 $P1 [expr {$Ya + 1.65}] v v
     slicer_path metal2 0.14 [list $xsv [expr {$Ya - 3.3}] $K1 [expr {$Ya - 3.3}]]
     slicer_v1 $K1 [expr {$Ya - 3.3}] v v
-    slicer_v1 [expr {$A + 5.1}] 3.75
-    slicer_path metal2 0.14 [list [expr {$A + 5.1}] 3.75 [expr {$A + 5.1}] 8.1]
-    slicer_v2 [expr {$A + 5.1}] 8.1
-    slicer_path metal3 0.34 [list [expr {$A + 5.1}] 8.1 $xrv 8.1]
+    slicer_v1 [expr {$A + $r_riser}] 3.75
+    slicer_path metal2 0.14 [list [expr {$A + $r_riser}] 3.75 [expr {$A + $r_riser}] 8.1]
+    slicer_v2 [expr {$A + $r_riser}] 8.1
+    slicer_path metal3 0.34 [list [expr {$A + $r_riser}] 8.1 $xrv 8.1]
     slicer_v2 $xrv 8.1
     slicer_path metal2 0.14 [list $xrv 8.1 $xrv [expr {$Ya + 3.3}] $K1 [expr {$Ya + 3.3}]]
     slicer_v1 $K1 [expr {$Ya + 3.3}] v v
@@ -1061,7 +1113,7 @@ proc draw_slicer {} {
     }
 
     # clock down to the bottom edge
-    slicer_path metal2 0.14 [list [expr {$A - 2.275}] 1.1 [expr {$A - 2.275}] 0]
+    slicer_path metal2 0.14 [list [expr {$A - $clock_gate}] 1.1 [expr {$A - $clock_gate}] 0]
 
     slicer_mcons
 
@@ -1073,8 +1125,8 @@ proc draw_slicer {} {
     foreach {net y} [list q [expr {$Ya + 3.0}] qb [expr {$Ya - 3.0}] qbufb [expr {$Ya + 1.65}] qbuf [expr {$Ya - 1.65}]] {
         dict set ports $net [list metal2 [expr {$xr - 0.3}] [expr {$y - 0.07}] $xr [expr {$y + 0.07}]]
     }
-    dict set ports clk [list metal2 [expr {$A - 2.275 - 0.185}] 0 [expr {$A - 2.275 + 0.185}] 0.31]
-    slicer_rect metal2 [expr {$A - 2.275 - 0.185}] 0 [expr {$A - 2.275 + 0.185}] 0.31
+    dict set ports clk [list metal2 [expr {$A - $clock_gate - 0.185}] 0 [expr {$A - $clock_gate + 0.185}] 0.31]
+    slicer_rect metal2 [expr {$A - $clock_gate - 0.185}] 0 [expr {$A - $clock_gate + 0.185}] 0.31
     foreach {net y} $yin { slicer_rect metal2 0 [expr {$y - 0.07}] 0.3 [expr {$y + 0.07}] }
     dict set ports vdd [list metal1 0 [expr {$Ya + 3.95}] $xr $ytop]
     dict set ports vss [list metal1 0 0 $xr 0.5]

@@ -573,11 +573,11 @@ proc slicer_tap {kind x0 x1 y} {
 }
 
 # device cell from the kit's generator, and the centre of its diffusion
-proc slicer_device_cell {model w l topc botc} {
+proc slicer_device_cell {model w l nf topc botc} {
     set top [cellname list self]
     box values 0 0 0 0
     magic::gencell sky130::$model slicer_probe \
-        w $w l $l nf 1 guard 0 topc $topc botc $botc viasrc 0 viadrn 0
+        w $w l $l nf $nf guard 0 topc $topc botc $botc viasrc 0 viadrn 0
     set def [instance list celldef slicer_probe]
     select cell slicer_probe
     delete
@@ -589,7 +589,8 @@ proc slicer_device_cell {model w l topc botc} {
     load $top
     set dy [expr {0.0025 * ([lindex $contacts 1] + [lindex $contacts 3])}]
     set half [expr {0.0025 * ([lindex $contacts 3] - [lindex $contacts 1])}]
-    return [list $def $dy $half]
+    set pitch [expr {(0.005 * ([lindex $contacts 2] - [lindex $contacts 0]) - 0.17) / $nf}]
+    return [list $def $dy $half $pitch]
 }
 
 # mcon wherever a met1 shape lands on a source or drain strip or on an li
@@ -703,15 +704,17 @@ proc slicer_width {name} {
 }
 
 # One generated device in the frame, sized as the schematic's device of the
-# same name (a finger of it for a name ending in _0 or _1). A device with its
-# gate contact at the left or right end (pad L or R, LR for both) lies on its
-# side, with its source and drain as strips along x at cy -/+ 0.22; pad T or B
-# stands upright with strips along y at cx -/+ 0.22. cx cy is the centre of
-# the diffusion.
+# same name, or one finger of it for a name ending in _0 or _1. A device with
+# its gate contact at the left or right end (pad L or R, LR for both) lies on
+# its side, with its source and drain as strips along x at cy -/+ 0.22; pad T
+# or B stands upright with strips along y at cx -/+ 0.22. cx cy is the centre
+# of the diffusion. Note that the generator gives a short device of two
+# fingers one gate contact at each end, whatever the pad.
 proc slicer_dev {inst cx cy pad} {
-    regsub {_[01]$} $inst {} name
+    set finger [regsub {_[01]$} $inst {} name]
     lassign [dict get $::sizes rx_slicer $name] model w l nf
     set w [expr {$w / double($nf)}]
+    if {$finger} { set nf 1 }
     lassign $::slicer_fr mx ax my ay
     set cx [slicer_fx $cx]
     set cy [slicer_fy $cy]
@@ -720,14 +723,15 @@ proc slicer_dev {inst cx cy pad} {
     if {$pad eq "RL"} { set pad LR }
     set topc [expr {$pad ne "B"}]
     set botc [expr {$pad in {B LR}}]
-    set key $model/$w/$l/$topc/$botc
+    set key $model/$w/$l/$nf/$topc/$botc
     if {![dict exists $::slicer_defs $key]} {
-        dict set ::slicer_defs $key [slicer_device_cell $model $w $l $topc $botc]
+        dict set ::slicer_defs $key [slicer_device_cell $model $w $l $nf $topc $botc]
     }
-    lassign [dict get $::slicer_defs $key] def dy half
+    lassign [dict get $::slicer_defs $key] def dy half pitch
 
     # the li strips, 0.17 um wide and as long as the contacts
-    foreach side {-0.22 0.22} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set side [expr {($k - $nf / 2.0) * $pitch}]
         if {$pad in {R L LR}} {
             lappend ::slicer_li [list [expr {$cx - $half}] [expr {$cy + $side - 0.085}] \
                 [expr {$cx + $half}] [expr {$cy + $side + 0.085}]]
@@ -937,7 +941,7 @@ proc draw_slicer {} {
 
     # latch, by the q half's names
     set partner {XMsbn XMrbn XMsbp XMrbp XMsdn XMrdn XMsdp XMrdp XMqd XMbd
-                 XMqu_0 XMbu_0 XMqu_1 XMbu_1 XMkqd2 XMkbd2 XMkbd1 XMkqd1
+                 XMqu XMbu XMkqd2 XMkbd2 XMkbd1 XMkqd1
                  XMgn XMfn XMgp XMfp XMkqu2 XMkbu2 XMkbu1 XMkqu1}
     foreach {var name} {wsbn XMsbn wsbp XMsbp wsdn XMsdn wsdp XMsdp wgn XMgn wgp XMgp} {
         set $var [slicer_width $name]
@@ -957,8 +961,7 @@ proc draw_slicer {} {
         slicer_dev [dict get $name XMsdn] [expr {$P2 + 0.275 + $wsdn / 2.0}] $yn L
         slicer_dev [dict get $name XMsdp] [expr {$P2 + 0.32 + $wsdp / 2.0}] $y1 L
         slicer_dev [dict get $name XMqd] [expr {$P3 + 0.275 + $wqd / 2.0}] $yn L
-        slicer_dev [dict get $name XMqu_0] [expr {$P3 + 0.32 + $wqu / 2.0}] $y1 L
-        slicer_dev [dict get $name XMqu_1] [expr {$P3 + 0.32 + $wqu / 2.0}] $y2 L
+        slicer_dev [dict get $name XMqu] [expr {$P3 + 0.32 + $wqu / 2.0}] [expr {$Ya + 2.8}] L
         slicer_dev [dict get $name XMkqd2] [expr {$kqd_start + $wkeep / 2.0}] $yn R
         slicer_dev [dict get $name XMkbd1] [expr {$kbd_start + $wkeep / 2.0}] $yn R
         slicer_dev [dict get $name XMgn] [expr {$P4 + 0.275 + $wgn / 2.0}] $yn L
@@ -977,47 +980,55 @@ proc draw_slicer {} {
         slicer_rect metal1 [expr {$P2 - 0.115}] [expr {$Ya + 0.855}] [expr {$P2 + 0.115}] [expr {$Ya + 2.445}]
         slicer_join [expr {$P2 + 0.32}] [expr {$Ya + 1.105}] [expr {$P2 + 0.075 + $wsdn}] [expr {$Ya + 2.195}]
         slicer_rect metal1 [expr {$P2 + 0.275}] [expr {$Ya + 0}] [expr {$P2 + 0.275 + $wsdn}] [expr {$Ya + 0.895}]
-        slicer_rect metal1 [expr {$P2 + 0.32}] [expr {$Ya + 2.405}] [expr {$P2 + 0.32 + $wsdp}] [expr {$Ya + 3.95}]
+        foreach x [list [expr {$P2 + 0.32 + 0.25 * $wsdp}] [expr {$P2 + 0.32 + 0.75 * $wsdp}]] {
+            slicer_rect metal1 [expr {$x - 0.15}] [expr {$Ya + 2.405}] [expr {$x + 0.15}] [expr {$Ya + 3.95}]
+        }
 
-        # sb to the pull-up's gates and to the keeper's nfet
+        # sb to the pull-up's gates, one at each end, and to the keeper's nfet
+        set qu_end [expr {$P3 + 0.32 + $wqu}]
+        set qu_gate [expr {$qu_end + 0.32}]
         slicer_v1 $P2 [expr {$Ya + 2.3}] v h
         slicer_path metal2 0.14 [list $P2 [expr {$Ya + 2.3}] $P3 [expr {$Ya + 2.3}]]
         slicer_v1 $P3 [expr {$Ya + 2.3}] v h
         slicer_rect metal1 [expr {$P3 - 0.115}] [expr {$Ya + 2.155}] [expr {$P3 + 0.115}] [expr {$Ya + 3.445}]
-        slicer_path metal2 0.14 [list $P3 [expr {$Ya + 2.3}] $P3 [expr {$Ya + 1.65}] $kqd_gate [expr {$Ya + 1.65}] $kqd_gate [expr {$Ya + 1.0}]]
+        slicer_rect metal1 [expr {$qu_gate - 0.115}] [expr {$Ya + 2.35}] [expr {$qu_gate + 0.115}] [expr {$Ya + 3.2}]
+        slicer_path metal2 0.14 [list $P3 [expr {$Ya + 2.3}] $P3 [expr {$Ya + 1.4}] $kqd_gate [expr {$Ya + 1.4}] $kqd_gate [expr {$Ya + 1.0}]]
         slicer_v1 $kqd_gate [expr {$Ya + 1.0}] v v
+        slicer_path metal2 0.14 [list $qu_gate [expr {$Ya + 1.4}] $qu_gate [expr {$Ya + 2.6}]]
+        slicer_v1 $qu_gate [expr {$Ya + 2.6}] v v
 
-        # q: pull-down, pull-up and keeper strips, the bar at the right end
-        # that also gates the buffer and the other half's keeper
-        set qu_end [expr {$P3 + 0.32 + $wqu}]
-        slicer_join [expr {$P3 + 0.275}] [expr {$Ya + 1.105}] [expr {$kqd_start + $wkeep}] [expr {$Ya + 2.195}]
+        # q: pull-down and keeper strips on one plate, the pull-up's shared
+        # drain down to it and up to the keepers' pfets, and the bar at the
+        # right end that also gates the buffer and the other half's keeper
+        set xq [expr {$P3 + 0.32 + $wqu / 2.0}]
+        slicer_join [expr {$P3 + 0.275}] [expr {$Ya + 1.105}] [expr {$kqd_start + $wkeep}] [expr {$Ya + 2.095}]
         slicer_rect metal1 [expr {$P3 + 0.275}] [expr {$Ya + 0}] [expr {$P3 + 0.275 + $wqd}] [expr {$Ya + 0.895}]
-        slicer_rect metal1 [expr {$qu_end - 0.07}] [expr {$Ya + 1.965}] [expr {$P4 + 0.115}] [expr {$Ya + 2.195}]
-        slicer_rect metal1 [expr {$qu_end - 0.07}] [expr {$Ya + 3.405}] [expr {$P4 + 0.115}] [expr {$Ya + 3.635}]
+        slicer_v1 $xq [expr {$Ya + 2.8}]
+        slicer_v1 $xq [expr {$Ya + 1.75}]
+        slicer_path metal2 0.14 [list $xq [expr {$Ya + 1.75}] $xq [expr {$Ya + 3.7}] [expr {$K1 + 0.53}] [expr {$Ya + 3.7}] [expr {$K1 + 0.53}] [expr {$Ya + 3.52}]]
+        slicer_v1 [expr {$K1 + 0.53}] [expr {$Ya + 3.52}]
+        slicer_rect metal1 [expr {$qu_end - 0.07}] [expr {$Ya + 1.8}] [expr {$P4 + 0.115}] [expr {$Ya + 2.03}]
         slicer_rect metal1 [expr {$P4 - 0.115}] [expr {$Ya + 0.855}] [expr {$P4 + 0.115}] [expr {$Ya + 3.635}]
         slicer_rect metal1 $kbd_gate [expr {$Ya + 0.9}] $P4 [expr {$Ya + 1.1}]
         slicer_rect metal1 $kbd_start [expr {$Ya + 0}] [expr {$kbd_start + $wkeep}] [expr {$Ya + 0.895}]
 
-        # vdd between the two pull-up devices, up over q to the rail
-        slicer_join [expr {$P3 + 0.32}] [expr {$Ya + 2.405}] $qu_end [expr {$Ya + 3.195}]
-        foreach x [list [expr {$P3 + 1.6}] [expr {$qu_end - 0.92}]] {
-            slicer_v1 $x [expr {$Ya + 2.8}]
-            slicer_path metal2 0.14 [list $x [expr {$Ya + 2.8}] $x [expr {$Ya + 4.2}]]
-            slicer_v1 $x [expr {$Ya + 4.2}]
+        # vdd: the pull-up's outer strips joined on met2, the upper one to the rail
+        foreach x [list [expr {$P3 + 1.0}] [expr {$qu_end - 0.72}]] {
+            slicer_v1 $x [expr {$Ya + 2.32}]
+            slicer_v1 $x [expr {$Ya + 3.28}]
+            slicer_path metal2 0.14 [list $x [expr {$Ya + 2.32}] $x [expr {$Ya + 3.28}]]
+            slicer_rect metal1 [expr {$x - 0.15}] [expr {$Ya + 3.2}] [expr {$x + 0.15}] [expr {$Ya + 3.95}]
         }
 
         # buffer
         slicer_rect metal1 [expr {$P4 + 0.275}] [expr {$Ya + 0}] [expr {$P4 + 0.275 + $wgn}] [expr {$Ya + 0.895}]
         slicer_join [expr {$P4 + 0.32}] [expr {$Ya + 1.105}] [expr {$P4 + 0.275 + $wgn}] [expr {$Ya + 2.195}]
-        slicer_rect metal1 [expr {$P4 + 0.32}] [expr {$Ya + 2.405}] [expr {$P4 + 0.32 + $wgp}] [expr {$Ya + 3.95}]
+        slicer_rect metal1 [expr {$P4 + 0.02 + $wgp}] [expr {$Ya + 2.405}] [expr {$P4 + 0.32 + $wgp}] [expr {$Ya + 3.95}]
 
         # keepers' pfets by the set inverter: q, vdd, and q on the gate
         slicer_rect metal1 [expr {$K1 + 1.25}] [expr {$Ya + 3.405}] [expr {$K1 + 1.67}] [expr {$Ya + 3.95}]
-        slicer_v1 [expr {$P3 + 0.5}] [expr {$Ya + 3.52}]
-        slicer_path metal2 0.14 [list [expr {$P3 + 0.5}] [expr {$Ya + 3.52}] [expr {$K1 + 0.53}] [expr {$Ya + 3.52}]]
-        slicer_v1 [expr {$K1 + 0.53}] [expr {$Ya + 3.52}]
         slicer_v1 [expr {$K1 + 1.99}] [expr {$Ya + 3.3}] v v
-        slicer_path metal2 0.14 [list [expr {$K1 + 1.99}] [expr {$Ya + 3.3}] [expr {$K1 + 1.99}] [expr {$Ya + 3.52}]]
+        slicer_path metal2 0.14 [list [expr {$K1 + 1.99}] [expr {$Ya + 3.3}] [expr {$K1 + 1.99}] [expr {$Ya + 3.7}]]
 
         # outputs
         slicer_v1 $P4 [expr {$Ya + 3.0}] v h
@@ -1178,7 +1189,7 @@ proc group_spines {section side} {
 # track between them, because their coupling counts twice in the differential
 # load, and the outputs have vss between them.
 proc summer_rows {} {
-    set apart {{up outp} 0 {up vss} 1 {up outn} 2 {down dp} 0 {down dn} 2}
+    set apart {{up outp} 0 {up vss} 1 {up outn} 2 {down dn} 0 {down dp} 2}
     set rows [dict create]
 
     # Output row: every device on the summer outputs except the loads, so
@@ -1204,8 +1215,8 @@ proc summer_rows {} {
             [dev m2 rx_dfe_summer/XM2 sn inn outp]] \
         [list ring \
             [dev ap rx_dfe_tap1/XMap sa1 dp outp] \
-            [dev an rx_dfe_tap1/XMan sa1 dn outn] \
             [dev bp rx_dfe_tap1/XMbp sb1 dp outn] \
+            [dev an rx_dfe_tap1/XMan sa1 dn outn] \
             [dev bn rx_dfe_tap1/XMbn sb1 dn outp]]]
     dict set rows out [list rx_dfe_out $devices {inp inn dp2 dn2 dp3 dn3 dp dn} $apart {inp vgap inn vgan} top]
 
@@ -1714,26 +1725,43 @@ proc draw_top {half gap} {
     }
 
     # tap-1 wires: each slicer's latch outputs to the other half's steering quad
-    # Two pairs with a wide gap between them, each pairing a wire of one
-    # half with a wire of the other half that runs beside it for the same
-    # length, so that no wire runs beside its complement and the
-    # complements see alike neighbours.
+    # The true wires of both halves stand on one side of a vss shield and the
+    # complements on the other. A wire and its complement run side by side
+    # over their whole length and switch against each other, so their
+    # coupling counts twice, while wires of the two halves meet only near
+    # the axis.
     set slicer_right [lindex [lsearch -inline -index 0 $items rx_dfe_slicer] 2]
     set out_right [lindex [lsearch -inline -index 0 $items rx_dfe_out] 2]
     set x [expr {max($slicer_right + 0.9, $out_right + 0.5)}]
-    foreach {from to sign} {q dp -1 qb dn 1 q dp 1 qb dn -1} {
-        if {$from eq "q" && $sign == 1} { set x [expr {$x + 1.0}] }
+    foreach {from to sign} {q dp -1 q dp 1 qb dn 1 qb dn -1} {
         lassign [dict get $pins slicer_$from] layer x1 y1 x2 y2
         set qy [expr {-$sign * (($y1 + $y2) / 2.0 + $gap)}]
         lassign [dict get $pins $to] side px py
         set dy [expr {$sign * ($py + $gap)}]
         rect m2 [expr {$x2 - 0.3}] [expr {$qy - 0.07}] [expr {$x + 0.2}] [expr {$qy + 0.07}]
-        via2_at $x $qy h
-        rect m3 [expr {$x - 0.15}] [expr {min($qy, $dy) - 0.2}] [expr {$x + 0.15}] [expr {max($qy, $dy) + 0.2}]
-        via2_at $x $dy h
+        rect m4 [expr {$x - 0.15}] [expr {min($qy, $dy) - 0.2}] [expr {$x + 0.15}] [expr {max($qy, $dy) + 0.2}]
+        foreach y [list $qy $dy] {
+            via2_at $x $y h
+            centred m3 $x $y 0.5 0.5
+            via3_at $x $y
+        }
         rect m2 [expr {$px - 0.18}] [expr {$dy - 0.13}] [expr {$x + 0.2}] [expr {$dy + 0.13}]
         via1_at $px $dy h h
-        set x [expr {$x + 1.4}]
+        if {$from eq "q" && $sign == 1} { set shield [expr {$x + 1.2}] }
+        set x [expr {$x + ($from eq "q" && $sign == 1 ? 2.4 : 1.4)}]
+    }
+
+    # shield, tied to the slicers' lower rails
+    lassign [dict get $pins slicer_qb] layer x1 y1 x2 y2
+    set reach [expr {($y1 + $y2) / 2.0 + $gap + 0.5}]
+    rect m4 [expr {$shield - 0.15}] [expr {-$reach}] [expr {$shield + 0.15}] $reach
+    lassign [dict get $pins slicer_vss] layer x1 y1 x2 y2
+    foreach sign {1 -1} {
+        set ry [expr {$sign * (($y1 + $y2) / 2.0 + $gap)}]
+        rect m1 [expr {$x2 - 0.3}] [expr {$ry - 0.13}] [expr {$shield + 0.2}] [expr {$ry + 0.13}]
+        stack13 $shield $ry
+        centred m3 $shield $ry 0.5 0.5
+        via3_at $shield $ry
     }
     set out_top [lindex [lsearch -inline -index 0 $items rx_dfe_out] 4]
     lappend items [list tap1_wires R [expr {$x - 1.4}] 0.0 $out_top]

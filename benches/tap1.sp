@@ -4,6 +4,11 @@
 .csparam vddv = {vdd}
 .csparam vcmv = {vcm}
 
+* The mismatch row reads the largest tap-1 step alone, so it sets sweep_only = 1
+* and its runs stop after the tap-1 sweeps and print only the tap-1 figures.
+.param sweep_only = 0
+.csparam sweep_only = {sweep_only}
+
 * supplies; the core has its own so that its current reads alone
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
@@ -157,36 +162,39 @@ let settle_down_ps = 0
 let settle_ps = 0
 
 * small-signal gain and bandwidth at the typical codes, both halves decided one
-ac dec 40 1e6 3e10
-let side = 0
-while side < 2
-  if side = 0
-    let gdiff = vdb(sep, sen)
-  else
-    let gdiff = vdb(sop, son)
+if sweep_only = 0
+  ac dec 40 1e6 3e10
+  let side = 0
+  while side < 2
+    if side = 0
+      let gdiff = vdb(sep, sen)
+    else
+      let gdiff = vdb(sop, son)
+    end
+    meas ac gain_db find gdiff at=1e7
+    let g3 = gain_db - 3
+    meas ac bandwidth_hz when gdiff = g3 fall = 1
+    if 10^(gain_db / 20) < gain
+      let gain = 10^(gain_db / 20)
+    end
+    if bandwidth_hz / 1e9 < bandwidth_ghz
+      let bandwidth_ghz = bandwidth_hz / 1e9
+    end
+    let side = side + 1
   end
-  meas ac gain_db find gdiff at=1e7
-  let g3 = gain_db - 3
-  meas ac bandwidth_hz when gdiff = g3 fall = 1
-  if 10^(gain_db / 20) < gain
-    let gain = 10^(gain_db / 20)
-  end
-  if bandwidth_hz / 1e9 < bandwidth_ghz
-    let bandwidth_ghz = bandwidth_hz / 1e9
-  end
-  let side = side + 1
+  destroy
 end
-destroy
 alter rhold_qe = 1e15
 alter rhold_qbe = 1e15
 alter rhold_qo = 1e15
 alter rhold_qbo = 1e15
 
-* One transient holds each state for 1 us and reads the summers at its end,
+* One transient holds each state for 200 ns and reads the summers at its end,
 * where gear integration has taken them to their DC value. Operating points
 * cannot serve: a latch has no decision of its own in one and lands at
 * mid-rail (R19), and after a code step the output keeps moving for tens of
 * nanoseconds, so a few nanoseconds a code read the steps up to 0.1 mV off.
+* At 200 ns every reading is within 0.002 mV of the one at 1 us.
 * The tap-1 decisions are set by clocking the data slicers once with the codes
 * at zero and held with the clocks low (R19).
 *   window 0       codes 0, -100 mV a side, both clocks pulse: both decisions zero
@@ -204,7 +212,7 @@ alter rhold_qbo = 1e15
 * The sets use 100 mV a side, not 10: the untrimmed slicer offset reaches
 * 29 mV in 20 samples, the drawn slicer adds about 16 mV of its own, and at
 * full code the input must also outweigh taps 2 and 3 (about 58 mV).
-let tw = 1e-6
+let tw = 200e-9
 let tedge = 1e-9
 let nseg = 81
 let code1 = vector(nseg) * 0
@@ -247,32 +255,56 @@ let deco[80] = 0
 * The code and decision wires change at the start of windows 0 to 78, 3 ns
 * into window 78 and 1.5 ns into window 80.
 let tstart = vector(nseg) * tw
-let tstart[79] = 78e-6 + 3e-9
-let tstart[80] = 80e-6 + 1.5e-9
+let tstart[79] = 78 * tw + 3e-9
+let tstart[80] = 80 * tw + 1.5e-9
 
-* code and decision wires, from their level in each window
+* code and decision wires, four PWL points a window: its start, the level
+* before, the end of the edge and its own level; each window's codes are
+* first spread onto the second and fourth of its points
 let npt = 4 * nseg
-let pts = vector(npt) * 0
+let times = vector(npt) * 0
+let spread1 = vector(npt) * 0
+let spread2 = vector(npt) * 0
+let spread3 = vector(npt) * 0
+let spreade = vector(npt) * 0
+let spreado = vector(npt) * 0
 let i = 0
 while i < nseg
+  let before = i - 1
+  if i = 0
+    let before = 0
+  end
   let idx = 4 * i
-  let pts[idx] = tstart[i]
-  let idx = 4 * i + 2
-  let pts[idx] = tstart[i] + tedge
+  let times[idx] = tstart[i]
+  let idx = idx + 1
+  let spread1[idx] = code1[before]
+  let spread2[idx] = code2[before]
+  let spread3[idx] = code3[before]
+  let spreade[idx] = dece[before]
+  let spreado[idx] = deco[before]
+  let idx = idx + 1
+  let times[idx] = tstart[i] + tedge
+  let idx = idx + 1
+  let spread1[idx] = code1[i]
+  let spread2[idx] = code2[i]
+  let spread3[idx] = code3[i]
+  let spreade[idx] = dece[i]
+  let spreado[idx] = deco[i]
   let i = i + 1
 end
+let odd = vector(npt) - 2 * floor(vector(npt) / 2)
 let wire = 0
 while wire < 52
   let tap = 1 + floor(wire / 16)
   let j = wire - 16 * (tap - 1) - 1
   if tap = 1
-    let wirecode = code1
+    let wirecode = spread1
   end
   if tap = 2
-    let wirecode = code2
+    let wirecode = spread2
   end
   if tap = 3
-    let wirecode = code3
+    let wirecode = spread3
   end
   if j < 0
     let level = vddv * (wirecode lt 0)
@@ -280,30 +312,19 @@ while wire < 52
     let level = vddv * (abs(wirecode) gt j)
   end
   if wire = 48
-    let level = vddv * dece
+    let level = vddv * spreade
   end
   if wire = 49
-    let level = vddv * (1 - dece)
+    let level = vddv * (1 - spreade)
   end
   if wire = 50
-    let level = vddv * deco
+    let level = vddv * spreado
   end
   if wire = 51
-    let level = vddv * (1 - deco)
+    let level = vddv * (1 - spreado)
   end
-  let i = 0
-  while i < nseg
-    let idx = 4 * i + 1
-    let before = i - 1
-    if i = 0
-      let before = 0
-    end
-    let pts[idx] = level[before]
-    let idx = 4 * i + 3
-    let pts[idx] = level[i]
-    let i = i + 1
-  end
-  let start = level[0]
+  let pts = times + odd * level
+  let start = level[1]
   if wire < 48
     if j < 0
       alter @vt{$&tap}s[pwl] = pts
@@ -341,10 +362,12 @@ while wire < 52
 end
 
 * input: the changes of each side from the common mode, 50 ps edges
-compose tchange values 0 1.5e-9 32e-6 1.5e-9 76e-6 77e-6 78e-6 3e-9 80e-6 1.5e-9
-let tchange[3] = tchange[3] + 32e-6
-let tchange[7] = tchange[7] + 78e-6
-let tchange[9] = tchange[9] + 80e-6
+compose tchange values 0 0 32 32 76 77 78 78 80 80
+let tchange = tchange * tw
+let tchange[1] = tchange[1] + 1.5e-9
+let tchange[3] = tchange[3] + 1.5e-9
+let tchange[7] = tchange[7] + 3e-9
+let tchange[9] = tchange[9] + 1.5e-9
 let side = vector(10) * 0
 let side[0] = -0.1
 let side[2] = 0.1
@@ -385,14 +408,16 @@ while run < 2
   if run = 0
     compose rise values 0.5e-9 0.5e-9 2e-9 0.5e-9
     compose fall values 0.9e-9 0.9e-9 2.4e-9 0.9e-9
-    compose offset values 0 32e-6 78e-6 80e-6
+    compose offset values 0 32 78 80
   else
     compose rise values 0.5e-9 0.5e-9 2e-9 0 0
-    compose fall values 0.9e-9 0.9e-9 2.4e-9 1e-6 1e-6
-    compose offset values 0 32e-6 78e-6 79e-6 81e-6
+    compose fall values 0.9e-9 0.9e-9 2.4e-9 0 0
+    let fall[3] = tw
+    let fall[4] = tw
+    compose offset values 0 32 78 79 81
   end
-  let rise = rise + offset
-  let fall = fall + offset
+  let rise = rise + offset * tw
+  let fall = fall + offset * tw
   let npulse = length(rise)
   let wave = vector(8 * npulse) * 0
   let i = 0
@@ -424,15 +449,22 @@ let wave = vector(160) * 0
 let i = 0
 while i < 80
   let idx = 2 * i
-  let wave[idx] = 79e-6 + 2e-6 * (i ge 40) + 20e-12 * (i - 40 * (i ge 40))
+  let wave[idx] = (79 + 2 * (i ge 40)) * tw + 20e-12 * (i - 40 * (i ge 40))
   let idx = idx + 1
   let wave[idx] = 1e-3 * (i - 2 * floor(i / 2))
   let i = i + 1
 end
 alter @vgrid[pwl] = wave
 
+let nrun = nseg + 1
+let nchecked = 9
+if sweep_only
+  let nrun = 64
+  let nchecked = 4
+end
+let tstop = nrun * tw
 option method=gear
-tran 1u 82u 0 1u
+tran $&tw $&tstop 0 $&tw
 set transient = $curplot
 linearize v(sep) v(sen) v(sop) v(son) v(db_e) v(db_o) i(vdd)
 
@@ -441,7 +473,7 @@ compose checked values 1 32 33 64 78 79 80 81 82
 compose want_e values 0 0 1 1 1 1 1 0 0
 compose want_o values 0 0 1 1 1 1 0 0 1
 let i = 0
-while i < 9
+while i < nchecked
   let idx = checked[i]
   if (v(db_e)[idx] gt half) ne want_e[i]
     let decision_errors = decision_errors + 1
@@ -503,82 +535,91 @@ while side < 2
     let nonmonotonic_steps = count
   end
 
-  * taps 2 and 3: the ends, 30 codes apart, with either decision
-  let step2 = (out[65] - out[67] + out[70] - out[68]) / 60
-  let step3 = (out[71] - out[73] + out[76] - out[74]) / 60
-  if step2 > tap2_step_mv
-    let tap2_step_mv = step2
-  end
-  if step3 > tap3_step_mv
-    let tap3_step_mv = step3
-  end
+  if sweep_only = 0
+    * taps 2 and 3: the ends, 30 codes apart, with either decision
+    let step2 = (out[65] - out[67] + out[70] - out[68]) / 60
+    let step3 = (out[71] - out[73] + out[76] - out[74]) / 60
+    if step2 > tap2_step_mv
+      let tap2_step_mv = step2
+    end
+    if step3 > tap3_step_mv
+      let tap3_step_mv = step3
+    end
 
-  * common mode at zero codes and over the tap sweeps
-  if cm[1] < cm_mv
-    let cm_mv = cm[1]
-  end
-  let swept = cm[2,32]
-  if vecmin(swept) < cm_lo
-    let cm_lo = vecmin(swept)
-  end
-  if vecmax(swept) > cm_hi
-    let cm_hi = vecmax(swept)
-  end
-  let swept = cm[34,76]
-  if vecmin(swept) < cm_lo
-    let cm_lo = vecmin(swept)
-  end
-  if vecmax(swept) > cm_hi
-    let cm_hi = vecmax(swept)
-  end
+    * common mode at zero codes and over the tap sweeps
+    if cm[1] < cm_mv
+      let cm_mv = cm[1]
+    end
+    let swept = cm[2,32]
+    if vecmin(swept) < cm_lo
+      let cm_lo = vecmin(swept)
+    end
+    if vecmax(swept) > cm_hi
+      let cm_hi = vecmax(swept)
+    end
+    let swept = cm[34,76]
+    if vecmin(swept) < cm_lo
+      let cm_lo = vecmin(swept)
+    end
+    if vecmax(swept) > cm_hi
+      let cm_hi = vecmax(swept)
+    end
 
-  * large-signal gain at 500 mVppd
-  if (out[77] - out[78]) / 500 < gain_large
-    let gain_large = (out[77] - out[78]) / 500
+    * large-signal gain at 500 mVppd
+    if (out[77] - out[78]) / 500 < gain_large
+      let gain_large = (out[77] - out[78]) / 500
+    end
   end
   let side = side + 1
 end
 let lsb_mv = range_mv / 15
-
-setplot $transient
-
-* tap-1 settling of the even summer at full code, from the first of the odd
-* latch's outputs to cross mid-rail to the last time the output is a LSB from
-* its final value; the odd clock stays high meanwhile, so that its precharge
-* does not kick the latch
-let vout = 1000 * (v(sep) - v(sen))
-meas tran final_up find vout at=79.999e-6
-meas tran final_down find vout at=81.999e-6
-let err_up = abs(vout - final_up) * (time gt 79e-6) * (time lt 79.999e-6)
-let err_down = abs(vout - final_down) * (time gt 81e-6) * (time lt 81.999e-6)
-meas tran up_q trig v(xdfe.dq_o) val=$&half td=79e-6 cross=1 targ err_up val=$&lsb_mv cross=last
-meas tran up_qb trig v(xdfe.dqb_o) val=$&half td=79e-6 cross=1 targ err_up val=$&lsb_mv cross=last
-meas tran down_q trig v(xdfe.dq_o) val=$&half td=81e-6 cross=1 targ err_down val=$&lsb_mv cross=last
-meas tran down_qb trig v(xdfe.dqb_o) val=$&half td=81e-6 cross=1 targ err_down val=$&lsb_mv cross=last
-let settle_up_ps = 1e12 * up_q
-if up_qb > up_q
-  let settle_up_ps = 1e12 * up_qb
-end
-let settle_down_ps = 1e12 * down_q
-if down_qb > down_q
-  let settle_down_ps = 1e12 * down_qb
-end
-let settle_ps = settle_up_ps
-if settle_down_ps > settle_ps
-  let settle_ps = settle_down_ps
-end
-
-setplot const
 
 * A wrong decision leaves the tap rows without a figure rather than with a wrong one.
 print decision_errors
 if decision_errors = 0
   print range_mv step_max_mv nonmonotonic_steps
 end
-print step_min_mv lsb_mv tap2_step_mv tap3_step_mv
-print gain gain_large bandwidth_ghz
-print cm_mv cm_lo cm_hi supply_ua
-print settle_up_ps settle_down_ps settle_ps
+print step_min_mv lsb_mv
+
+if sweep_only = 0
+  setplot $transient
+
+  * tap-1 settling of the even summer at full code, from the first of the odd
+  * latch's outputs to cross mid-rail to the last time the output is a LSB from
+  * its final value; the odd clock stays high meanwhile, so that its precharge
+  * does not kick the latch
+  let up_start = 79 * tw
+  let up_end = 80 * tw - 1e-9
+  let down_start = 81 * tw
+  let down_end = 82 * tw - 1e-9
+  let vout = 1000 * (v(sep) - v(sen))
+  meas tran final_up find vout at=$&up_end
+  meas tran final_down find vout at=$&down_end
+  let err_up = abs(vout - final_up) * (time gt up_start) * (time lt up_end)
+  let err_down = abs(vout - final_down) * (time gt down_start) * (time lt down_end)
+  meas tran up_q trig v(xdfe.dq_o) val=$&half td=$&up_start cross=1 targ err_up val=$&lsb_mv cross=last
+  meas tran up_qb trig v(xdfe.dqb_o) val=$&half td=$&up_start cross=1 targ err_up val=$&lsb_mv cross=last
+  meas tran down_q trig v(xdfe.dq_o) val=$&half td=$&down_start cross=1 targ err_down val=$&lsb_mv cross=last
+  meas tran down_qb trig v(xdfe.dqb_o) val=$&half td=$&down_start cross=1 targ err_down val=$&lsb_mv cross=last
+  let settle_up_ps = 1e12 * up_q
+  if up_qb > up_q
+    let settle_up_ps = 1e12 * up_qb
+  end
+  let settle_down_ps = 1e12 * down_q
+  if down_qb > down_q
+    let settle_down_ps = 1e12 * down_qb
+  end
+  let settle_ps = settle_up_ps
+  if settle_down_ps > settle_ps
+    let settle_ps = settle_down_ps
+  end
+
+  setplot const
+  print tap2_step_mv tap3_step_mv
+  print gain gain_large bandwidth_ghz
+  print cm_mv cm_lo cm_hi supply_ua
+  print settle_up_ps settle_down_ps settle_ps
+end
 .endc
 
 .end

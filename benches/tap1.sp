@@ -444,12 +444,13 @@ while run < 2
   let run = run + 1
 end
 
-* 20 ps corners for 800 ps after each odd clock edge that is timed
-let wave = vector(160) * 0
+* 20 ps corners for 500 ps after each odd clock edge that is timed; the
+* summer is within a LSB about 320 ps after the edge at ss_cold
+let wave = vector(100) * 0
 let i = 0
-while i < 80
+while i < 50
   let idx = 2 * i
-  let wave[idx] = (79 + 2 * (i ge 40)) * tw + 20e-12 * (i - 40 * (i ge 40))
+  let wave[idx] = (79 + 2 * (i ge 25)) * tw + 20e-12 * (i - 25 * (i ge 25))
   let idx = idx + 1
   let wave[idx] = 1e-3 * (i - 2 * floor(i / 2))
   let i = i + 1

@@ -14,10 +14,17 @@ Vmc ibc ibc1 0
 * quadrature 800 MHz clocks, 1.0 to 1.5 V, 100 ps edges, 50 ohm
 * Every line starts at its 1.25 V midpoint so that the operating point is the
 * balanced one and the clock buffer's coupling needs no long settling.
-Vip sip 0 pwl(0 1.25 50p 1.5 575p 1.5 675p 1.0 1200p 1.0 1300p 1.5) r=50p
-Vin sin 0 pwl(0 1.25 50p 1.0 575p 1.0 675p 1.5 1200p 1.5 1300p 1.0) r=50p
-Vqp sqp 0 pwl(0 1.25 262.5p 1.25 362.5p 1.5 887.5p 1.5 987.5p 1.0 1512.5p 1.0 1612.5p 1.5) r=362.5p
-Vqn sqn 0 pwl(0 1.25 262.5p 1.25 362.5p 1.0 887.5p 1.0 987.5p 1.5 1512.5p 1.5 1612.5p 1.0) r=362.5p
+* The lines are B sources that fold time into one period, not PWL sources: a
+* PWL corner is a breakpoint, and the eight corners a period cut the step to
+* 2 to 10 ps each time, which cost the run about a fifth of its iterations.
+Bip sip 0 V = pwl((time < 50p) ? time - 50p : time - 50p - 1.25n * floor((time - 50p) / 1.25n),
++ -50p, 1.25, 0, 1.5, 525p, 1.5, 625p, 1.0, 1150p, 1.0, 1250p, 1.5)
+Bin sin 0 V = pwl((time < 50p) ? time - 50p : time - 50p - 1.25n * floor((time - 50p) / 1.25n),
++ -50p, 1.25, 0, 1.0, 525p, 1.0, 625p, 1.5, 1150p, 1.5, 1250p, 1.0)
+Bqp sqp 0 V = pwl((time < 362.5p) ? time - 362.5p : time - 362.5p - 1.25n * floor((time - 362.5p) / 1.25n),
++ -362.5p, 1.25, -100p, 1.25, 0, 1.5, 525p, 1.5, 625p, 1.0, 1150p, 1.0, 1250p, 1.5)
+Bqn sqn 0 V = pwl((time < 362.5p) ? time - 362.5p : time - 362.5p - 1.25n * floor((time - 362.5p) / 1.25n),
++ -362.5p, 1.25, -100p, 1.25, 0, 1.0, 525p, 1.0, 625p, 1.5, 1150p, 1.5, 1250p, 1.0)
 Rip sip ip 50
 Rin sin in 50
 Rqp sqp qp 50

@@ -445,7 +445,8 @@ while run < 2
 end
 
 * 20 ps corners for 500 ps after each odd clock edge that is timed; the
-* summer is within a LSB about 320 ps after the edge at ss_cold
+* summer is within a LSB of its final value about 300 ps after the edge at
+* ss_cold and 250 ps at ff_hot
 let wave = vector(100) * 0
 let i = 0
 while i < 50

@@ -14,9 +14,9 @@ Vmc ibc ibc1 0
 * quadrature 800 MHz clocks, 1.0 to 1.5 V, 100 ps edges, 50 ohm
 * Every line starts at its 1.25 V midpoint so that the operating point is the
 * balanced one and the clock buffer's coupling needs no long settling.
-* The lines are B sources that fold time into one period, not PWL sources: a
-* PWL corner is a breakpoint, and the eight corners a period cut the step to
-* 2 to 10 ps each time, which cost the run about a fifth of its iterations.
+* The lines are B sources that fold time into one period. Each PWL corner is
+* a breakpoint where ngspice cuts the step and then doubles it back, and with
+* eight corners a period that cost about a fifth of the run's iterations.
 Bip sip 0 V = pwl((time < 50p) ? time - 50p : time - 50p - 1.25n * floor((time - 50p) / 1.25n),
 + -50p, 1.25, 0, 1.5, 525p, 1.5, 625p, 1.0, 1150p, 1.0, 1250p, 1.5)
 Bin sin 0 V = pwl((time < 50p) ? time - 50p : time - 50p - 1.25n * floor((time - 50p) / 1.25n),

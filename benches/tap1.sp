@@ -4,8 +4,8 @@
 .csparam vddv = {vdd}
 .csparam vcmv = {vcm}
 
-* The mismatch row reads the largest tap-1 step alone, so it sets sweep_only = 1
-* and its runs stop after the tap-1 sweeps and print only the tap-1 figures.
+* The mismatch row reads only the largest tap-1 step. It sets sweep_only = 1,
+* and its runs then stop after the tap-1 sweeps and print the tap-1 figures.
 .param sweep_only = 0
 .csparam sweep_only = {sweep_only}
 

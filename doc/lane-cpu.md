@@ -63,6 +63,33 @@ Runs N are `signoff sim signoff/nipe.toml lane --corner C -j 1` on commit 542068
 
 Every row holds at both corners, within the 1500 CPU s (about 1450 with F). The eye is 3.9 % lower at tt and 3.6 % lower at ss_cold, of which about 2.6 % is the shorter settling and 1 % the solver setting. The model's eye falls less than the lane's, so the model agreement rises by about 2 points, of which the settling alone gives 0.8 at tt (8.7 % on run R's own waveforms from bit 16). The fast corners ran too. At ff_hot (commit c26c736, setting H) every row held, with 0 errors in 131 bits, 11 word-clock edges, no word bit of 720 wrong, a 203.3 mVppd eye of 0.869 UI (209.5 mVppd in run E3), the model 10.7 % above it, and 1432.9 CPU s. At ff_cold setting H failed as above after 1748 CPU s. With F (commit 8d467f4) every row held at ff_cold, with 0 errors in 131 bits, 11 edges, no word bit of 720 wrong, a 180.8 mVppd eye of 0.825 UI (185.5 mVppd in run E3) and the model 8.0 % above it, but the bench took 1688.5 CPU s, over the 1500. Its block decks cost 429 CPU s there against about 300 at the other corners, most of it in the retiming and AC decks' gmin-stepped operating points (`model_bench_cpu` in `signoff/pending`), and its transient 7.61 CPU s a bit. ss_hot was not run. The lane's `minutes` is now 60, a little over twice the ff_cold run (28 minutes of wall time).
 
+## The tap-1 and interpolator-step benches
+
+Both benches spend nearly all of their CPU in transients, so we counted time points and Newton iterations with ngspice's `rusage` before changing anything (the failure notes "The tap-1 bench's transient did not halve with shorter holds" and "The interpolator step bench would not take a coarser time step" have the counts). A `tap1` run on the schematic at ss_cold spent about 7 s loading the deck, 0.7 s in the operating point, 2 s in the AC run and 100 s in its transient. Each code window there costs about 17 time points, because ngspice restarts at about 37 ps after every code edge and at most doubles its step, and the windows where the clocks pulse cost 85 to 200 points each. A `pi_step` transient is 67.45 ns long, and the measurement fixes that length. The step sat at 13.4 ps on average under its 20 ps limit, because the eight corners a period of the PWL clock lines are breakpoints.
+
+The changes are these:
+
+- `tap1` holds each code for 200 ns instead of 1 us, which moved no reading by more than 0.001 mV.
+- The fine time grid after each timed clock edge of `tap1` covers 500 ps instead of 800 ps. The summer is within a LSB of its final value about 300 ps after the edge.
+- `tap1_step_mismatch` sets `sweep_only = 1`, so its 20 runs stop after the tap-1 sweeps (window 63) and skip the AC run, taps 2 and 3, the large-signal gain and the settling part. They print only the tap-1 figures and the decisions.
+- The quadrature clock lines of `pi_step` are B sources that fold time into one period, so they carry the same waveform without breakpoints and the step stays near its limit. This saved 22 % of the iterations of one transient.
+
+Runs U are `signoff sim signoff/nipe.toml BENCH --corner C --samples 0 -j 1`, with `--schematic` for `tap1` so that both sides use the same netlist while the core's layout was being redrawn. `pi_step` uses no drawn block. The mismatch runs are the same at ff_hot with `--samples 3`. Before is commit 707ce50 and after is commit 34810e5, and every figure is from the schematic. CPU s is the user time of the whole command, signoff's own work included, on the shared 8-core machine with at most two of these runs at once.
+
+| Run | CPU s before | CPU s after | Figures before | Figures after |
+|---|---|---|---|---|
+| `tap1`, ss_cold | 107.1 | 82.3 | range 98.40657 mV, largest step 6.582672 mV, 0 steps not rising, settling 115.38 ps | 98.40598 mV, 6.582653 mV, 0, 114.39 ps |
+| `tap1`, ff_hot | 117.2 | 93.3 | 102.8988 mV, 6.875443 mV, 0, 104.09 ps | 102.8978 mV, 6.875474 mV, 0, 102.91 ps |
+| `tap1`, ff_hot and 3 mismatch samples | 459.7 | 293.3 | samples 7.159591, 7.032702, 7.091867 mV | 7.158879, 7.032715, 7.091873 mV |
+| `pi_step`, ss_cold | 797.0 | 555.0 | largest edge move 21.14 ps, 0 miscounts, code steps 10.33 to 13.37 ps | 21.14 ps, 0, 10.32 to 13.39 ps |
+| `pi_step`, ff_cold | 953.7 | 689.8 | 10.57 ps, 0, 9.05 to 10.91 ps | 11.37 ps, 0, 8.74 to 11.18 ps |
+
+The other figures that `tap1` prints (gain, bandwidth, taps 2 and 3, common mode, supply current) are the same to the printed digits at both corners. The settling time is about 1 ps shorter since the holds changed, and no row reads it. With the corner run's own cost taken off the mismatch runs (117 s before, 93 s after), a mismatch sample costs about 67 CPU s against 114 s before, and a corner run costs about 78 % of what it did. Part of that is load, because the transient's iteration count fell by only 7 % (9144 against 9842 at ss_cold). `pi_step`'s edges moved by up to 1 ps, which is about the spread we saw between solver settings. At ff_cold the largest edge move rose by 0.8 ps, which is 3 % of its 28 ps margin.
+
+Neither bench reached half. What is left of `tap1` is the 62 sweep windows and the two windows where the decisions are set, and every run needs them. `pi_step` sits at its step limit, and a larger limit moved the edges by up to 4 ps. In transition 2 at ff_cold, the first word-clock edge falls within 1 ps of the 4 ns where the divider check starts, so in run U before it was found 10 ns later and after it was found at 3.999 ns. The divider check covers one period more or less there, and it counted no miscount either way.
+
+`pi_step`'s `minutes` is now 30, over twice its slowest run (11.6 minutes of wall time at ff_cold). `tap1` keeps 8, four times its slowest schematic run, because the extracted core costs about twice as much.
+
 ## CI booking
 
 `make test` builds the GDS, runs pytest and then both configurations at once. signoff starts a configuration's runs in the order of its rows, as many at once as `-j`, and plants its faults only after every row has run. The table books every run in CPU seconds.
@@ -73,11 +100,11 @@ Every row holds at both corners, within the 1500 CPU s (about 1450 with F). The 
 | `model` | 460 | 494 | 472 | 631 | 576 | 5 | 44 | run M of `doc/datasheet.md` and 4 % more, as the extracted core's blocks cost (464 to 630 s on commit 2e40c63) |
 | `model` under the trim-sign fault | 281 | 302 | 289 | 385 | 352 | 5 | 27 | 281 s at tt (run F of `doc/modelbench.md`), the other corners scaled as run M |
 | `model` under the CDR fault | 449 | 482 | 461 | 616 | 562 | 5 | 43 | 449 s at tt (run B2, below), the other corners scaled as run M |
-| `tap1` | 210 | 195 | 215 | 208 | 212 | 5 | 17 | run T |
-| `tap1`, 20 mismatch samples | | | | | 212 each | 20 | 71 | run T's ff_hot figure a sample |
+| `tap1` | 164 | 150 | 168 | 162 | 169 | 5 | 14 | run T, scaled by runs U (0.77 at ss_cold, 0.80 at ff_hot, 0.78 elsewhere) |
+| `tap1`, 20 mismatch samples | | | | | 124 each | 20 | 41 | run T's ff_hot figure, scaled by the samples of runs U (67 against 114 CPU s) |
 | `slicer`, nominal and 20 samples at tt | 47 each | 47 | 47 | 47 | 47 | 25 | 20 | run B3, 984 s for the 21 runs at tt |
 | `pi` | | 287 | 287 | | | 2 | 10 | run B4 at ss_cold |
-| `pi_step` | | 924 | 924 | 924 | 924 | 4 | 62 | run B1 at ss_cold |
+| `pi_step` | | 643 | 643 | 668 | 668 | 4 | 44 | run B1 at ss_cold, scaled by runs U (0.70 at ss_cold, 0.72 at ff_cold); the hot corners as the cold ones |
 | `retime` | | 390 | 390 | 390 | 390 | 4 | 26 | 6 to 7 minutes a corner (runs D and X2 of `doc/datasheet.md`) |
 | `logic` | 48 | | | | | 1 | 1 | run L2 |
 | `rx_dfe`: DRC, LVS and extraction | 31 | | | | | 1 | 0.5 | about 31 s (`doc/layout.md`) |
@@ -85,9 +112,9 @@ Every row holds at both corners, within the 1500 CPU s (about 1450 with F). The 
 | `rx_dfe`: layout fault (LVS) | 15 | | | | | 1 | 0.3 | estimated from the LVS above |
 | pytest, `make layout` | 90 | | | | | | 1.5 | run B5, 83 s of wall time, and about 7 s |
 
-Runs B1 to B5 are booking runs on commit 1f14fd4: `signoff sim signoff/nipe.toml pi_step --corner ss_cold -j 1` (924 CPU s), `model --corner tt` in a copy of the project with `tests/faults/cdr_votes_swapped.patch` applied (449 CPU s as the bench printed it, 466 s in all), `slicer --corner tt` (its nominal run and 20 samples, 984 CPU s), `pi --corner ss_cold` (287 CPU s) and `python3 -m pytest -q` (316 tests, 83 s of wall time). `pi_step` and `pi` at their other corners are booked at their ss_cold figures.
+Runs B1 to B5 are booking runs on commit 1f14fd4: `signoff sim signoff/nipe.toml pi_step --corner ss_cold -j 1` (924 CPU s), `model --corner tt` in a copy of the project with `tests/faults/cdr_votes_swapped.patch` applied (449 CPU s as the bench printed it, 466 s in all), `slicer --corner tt` (its nominal run and 20 samples, 984 CPU s), `pi --corner ss_cold` (287 CPU s) and `python3 -m pytest -q` (316 tests, 83 s of wall time). `pi` at its other corner is booked at its ss_cold figure, and `pi_step` as its row says.
 
-In all the two configurations come to about 456 CPU minutes, against about 555 with the 250-bit lane. To turn that into a wall time we played the booked runs through signoff's order (the lane's five corners first, the 20 `tap1` samples near the end, the ten faulted model runs last) on 8 cores shared evenly when more jobs than cores run. The same count gives 85 minutes for the configurations one after the other with the old lane, where the last full CI run took 90, so it reads about 5 % short.
+In all the two configurations come to about 405 CPU minutes, against 456 before runs U and about 555 with the 250-bit lane. The wall times below were counted with the 456. To turn that into a wall time we played the booked runs through signoff's order (the lane's five corners first, the 20 `tap1` samples near the end, the ten faulted model runs last) on 8 cores shared evenly when more jobs than cores run. The same count gives 85 minutes for the configurations one after the other with the old lane, where the last full CI run took 90, so it reads about 5 % short.
 
 | `make test` on 8 cores | Expected minutes |
 |---|---|
@@ -101,17 +128,17 @@ A split of 2 and 6 leaves two cores idle once the core's configuration has finis
 
 ## What still holds CI above 45 minutes
 
-The lane alone cannot bring CI to 45 minutes. Even if every core were busy all the time, 456 CPU minutes take 57 minutes on 8 cores, and the faults add a tail because they start only after the last row. The benches that hold it up, and what each would need, are these:
+The lane alone cannot bring CI to 45 minutes. Even if every core were busy all the time, 405 CPU minutes take 51 minutes on 8 cores, and the faults add a tail because they start only after the last row. The benches that hold it up, and what each would need, are these:
 
 | Bench | CPU min now | What it would need | Expected `make test` alone |
 |---|---|---|---|
 | the CDR fault, five model runs | 43 | aimed at `logic_bench` (48 s) once that row passes (R31) | 60 min |
-| `tap1`, 25 runs | 88 | the bench at half its 210 s a run | 63 min |
-| `pi_step`, four corners | 62 | the bench at half its 924 s a corner | 64 min |
+| `tap1`, 25 runs | 55 (88 before runs U) | the bench at half its 210 s a run | 63 min |
+| `pi_step`, four corners | 44 (62 before runs U) | the bench at half its 924 s a corner | 64 min |
 | the trim-sign fault, five model runs | 27 | aimed at a row of a bench of about a minute | 64 min |
 | all four together | | | 46 min |
 | all four, and the model bench under its 8 minutes at every corner | | | 45 min |
 
 Since the count read about 5 % short against the last CI run, even all of these would land near 47 minutes, so a little more is needed besides, for example from the block decks that the lane and model benches repeat at the fast corners.
 
-The 20 `tap1` mismatch samples are the largest single item, and `tap1_step_mismatch` asks for all 20, so the bench itself has to get faster. The lane's own block decks (about 300 CPU s a corner, 429 at ff_cold) repeat the model bench's decks at the same corners, because benches share no results. The lane transient itself is now about 1100 CPU s a corner, and the settings table above shows that the solver offers little more.
+The expected minutes in that table were counted before runs U, which took `tap1` and `pi_step` to about 62 % and 70 % of their CPU and were not played through signoff's order again. The 20 `tap1` mismatch samples are still the largest single item after the lane, at 41 CPU minutes, and `tap1_step_mismatch` asks for all 20. The lane's own block decks (about 300 CPU s a corner, 429 at ff_cold) repeat the model bench's decks at the same corners, because benches share no results. The lane transient itself is now about 1100 CPU s a corner, and the settings table above shows that the solver offers little more.

@@ -86,7 +86,7 @@ Runs U are `signoff sim signoff/nipe.toml BENCH --corner C --samples 0 -j 1`, wi
 
 The other figures that `tap1` prints (gain, bandwidth, taps 2 and 3, common mode, supply current) are the same to the printed digits at both corners. The settling time is about 1 ps shorter since the holds changed, and no row reads it. With the corner run's own cost taken off the mismatch runs (117 s before, 93 s after), a mismatch sample costs about 67 CPU s against 114 s before, and a corner run costs about 78 % of what it did. Part of that is load, because the transient's iteration count fell by only 7 % (9144 against 9842 at ss_cold). The edges that `pi_step`'s figures use moved by -0.6 to +1.2 ps at both corners, which is about the spread we saw between solver settings. At ff_cold the largest edge move rose by 0.8 ps, which is 3 % of its 28 ps margin.
 
-Neither bench reached half. What is left of `tap1` is the 62 sweep windows and the two windows where the decisions are set, and every run needs them. `pi_step` sits at its step limit, and a larger limit moved the edges by up to 4 ps. In transition 2 at ff_cold, the first word-clock edge falls within 1 ps of the 4 ns where the divider check starts, so in run U before it was found 10 ns later and after it was found at 3.999 ns. The divider check covers one period more or less there, and it counted no miscount either way. In the same way, the first edge after the start of an edge search (`e0a`) lies within 10 ps of that start in some toggles at ss_cold, so it moved by 2 to 4 ps or by a whole clock between the runs. The bench then takes the second edge (`e0b`) as the old code's edge, so no figure moved with it.
+Neither bench reached half. What is left of `tap1` is the 62 sweep windows and the two windows where the decisions are set, and every run needs them. `pi_step` sits at its step limit, and a larger limit moved the edges by up to 4 ps. In transition 2 at ff_cold, the first word-clock edge falls within 1 ps of the 4 ns where the divider check starts, so in run U before it was found 10 ns later and after it was found at 3.999 ns. The divider check covers one period more or less there, and it counted no miscount either way. In the same way, the first edge after the start of an edge search (`e0a`) lies within 10 ps of that start in some toggles at ss_cold, so it moved by 2 to 4 ps or by a whole clock between the runs. The bench takes the last edge before the toggle from `e0a` and `e0b`, which was the same edge in both runs, so no figure moved with it.
 
 `pi_step`'s `minutes` is now 30, over twice its slowest run (11.6 minutes of wall time at ff_cold). `tap1` keeps 8, four times its slowest schematic run, because the extracted core costs about twice as much.
 

@@ -193,7 +193,7 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - Built: ``tap1`` (``benches/tap1.sp``) and the core's tap-1 loop bench
        (``benches/tap1_loop_core.sp``) run ``rx_dfe`` and write the other half's decision by
        clocking its slicer once with the input well past its offset and holding its clock low.
-       ``tap1`` holds each code for 1 us and reads the summers at their DC values, and its AC
+       ``tap1`` holds each code for 200 ns and reads the summers at their DC values, and its AC
        run holds the tap-1 wires through 100 ohm, because an operating point leaves the latches
        balanced at mid-rail (``doc/failures/tap1-core-operating-point.md``). Both run the
        extracted core in CI.

@@ -7,3 +7,5 @@ Fix: the transient holds each set of codes for 1 us under gear integration with 
 The settling measurement at the end of the same run needed two more changes. A `meas ... when` result is kept to seven significant digits, which is 10 ps at 80 us, so the bench takes the time from a `trig ... targ` pair, which keeps the difference. With the step size left to the error control, the settling read 120.9 and 117.6 ps against 75.0 and 80.7 ps with the step held near 5 ps, so a dummy source has corners every 20 ps for 800 ps after each timed clock edge (74.6 and 80.1 ps, and 74.8 and 80.5 ps with 10 ps corners).
 
 Figures in this note: schematic, copies of `benches/tap1.sp` under change, run with `signoff sim` on the block netlists of commit 7175b7f at tt, one or two runs at once beside other simulations; those runs' logs were not kept.
+
+The holds were later cut to 200 ns (`doc/failures/tap1-bench-cpu.md`), where every reading is within 0.002 mV of the one at 1 us.

@@ -43,6 +43,9 @@ PI_DELAY_GUESS_PS = 550.0
 
 SUMMER_GAIN = 9
 
+# the deciding slicer's input in the tap step deck, the schematic bench's +-20 mV a side
+TAP_STEP_MARGIN_MV = 40.0
+
 # the error clock's first edge after its start is lost, so bit 3 is the first with a decision before it
 RETIME_BIT = 3
 
@@ -73,6 +76,7 @@ class Run:
         except KeyError as missing:
             raise SystemExit(f"blocks: {missing} is not set; run this bench through signoff")
         self.cpu = {}
+        self.sources = netlist_sources(Path(self.netlist).read_text())
 
     def spice(self, name, body):
         deck = self.dir / f"{name}.sp"
@@ -91,6 +95,51 @@ class Run:
 
     def path(self, name):
         return str(self.dir / name)
+
+
+# the cells whose own circuits each group of figures characterises; the benches around them are
+# the lane's other blocks
+FIGURE_CELLS = {
+    "frontend": ("rx_frontend",), "vga": ("rx_vga",), "summer": ("rx_dfe",),
+    "taps": ("rx_dfe",), "tap_update": ("rx_dfe",), "tap_timing": ("rx_dfe", "rx_deser"),
+    "aperture": ("rx_dfe", "rx_clkbuf"), "trim": ("rx_slicer", "rx_trimdac"),
+    "pi": ("rx_pi", "rx_clkbuf"), "clock_paths": ("rx_pi", "rx_clkbuf"),
+    "retime": ("rx_slicer", "rx_scanmux", "rx_deser"),
+}
+
+HEADING = re.compile(r"^\* (rx_\w+)(?:, (.+))?$")
+
+
+def netlist_sources(text):
+    """Each cell of signoff's netlist file with the netlist it came from, "schematic" or
+    "extracted", read from the heading line that signoff writes above the cell's first .subckt."""
+    lines = text.splitlines()
+    sources = {}
+    for number, line in enumerate(lines):
+        found = HEADING.match(line)
+        if not found or number + 1 == len(lines) or not lines[number + 1].lower().startswith(".subckt"):
+            continue
+        cell, note = found.groups()
+        if note is None:
+            sources[cell] = "schematic"
+        elif note.startswith("extracted"):
+            sources[cell] = "extracted"
+        else:
+            raise SpiceError(f"netlist: cell {cell} comes from {note!r}, which is neither schematic nor extracted")
+    if not sources:
+        raise SpiceError("netlist: no cell heading found")
+    return sources
+
+
+def figure_netlists(sources):
+    """For each group of figures, its cells and the netlist that each came from."""
+    netlists = {}
+    for figure, cells in FIGURE_CELLS.items():
+        missing = [cell for cell in cells if cell not in sources]
+        if missing:
+            raise SpiceError(f"netlist: {', '.join(missing)} not supplied, which the {figure} figures need")
+        netlists[figure] = ", ".join(f"{cell} {sources[cell]}" for cell in cells)
+    return netlists
 
 
 def log_trouble(log):
@@ -247,48 +296,83 @@ def measure_taps(run, points, vga_cm):
     """Tap weights at the corner and the grid points, and each tap's update time at the corner."""
     corner_states = [(tap, code) for tap, tap_codes in TAP_CORNER_CODES.items() for code in tap_codes]
     grid_states = [(tap, code) for tap, tap_codes in TAP_GRID_CODES.items() for code in tap_codes]
-    log = run.spice("taps", decks.tap_dc_deck(points, vga_cm, corner_states, grid_states))
-    rows = echoed(log, "tapdc", 5)
-    expected = 2 * (len(corner_states) + len(grid_states) * (len(points) - 1))
-    if len(rows) != expected:
-        raise SpiceError(f"taps: {len(rows)} operating points, {expected} expected")
+    run.spice("taps", decks.tap_dc_deck(points, vga_cm, corner_states, grid_states))
+    rows = []
+    for index, (vdd, _) in enumerate(points):
+        _, reads, _, start = decks.tap_dc_schedule(corner_states if index == 0 else grid_states,
+                                                   update=index == 0)
+        names = decks.TAP_NODES + (decks.TAP_UPDATE_NODES if index == 0 else [])
+        t, v = measure.read_wrdata(run.path(f"taps.p{index}"), names)
+        rows += tap_rows(t * 1e12, v, reads, index, vdd)
+        if index == 0:
+            update = tap_update(t * 1e12, v, start)
     table = corner_tap_table(tap_weights(rows, 0, TAP_CORNER_CODES))
     grid = []
     for index in range(len(points)):
         weights = tap_weights(rows, index, TAP_GRID_CODES if index else TAP_CORNER_CODES)
         grid.append({tap: {"codes": list(codes), "weight_mv": [weights[tap, c] for c in codes]}
                      for tap, codes in TAP_GRID_CODES.items()})
-    return {"weight_mv": table.tolist()}, grid, tap_update(run)
+    return {"weight_mv": table.tolist()}, grid, update
 
 
-def tap_update(run):
-    """Each tap's change after one of its code wires steps: the delay from the wire's 50 % point to the
-    output's first 50 % crossing, and the time from its first 10 % crossing until it stays within 10 %
-    of the new level, in ps. The cell's switching kicks the output past its new level first, so the
-    second figure stands for the whole settling and not for a 10-90 % edge."""
-    names = ["sp", "sn"] + [f"t{tap}c8" for tap in (1, 2, 3)]
-    t, v = measure.read_wrdata(run.path("tapupdate.txt"), names)
-    t = t * 1e12
-    out = (v["sp"] - v["sn"]) * 1e3
+def tap_rows(t_ps, v, reads, point, vdd):
+    """(point, tap, code, decision, output in V) for each state of the tap DC deck at one point.
+
+    The odd summer holds a one on every tap and the even summer a zero, so a state gives both
+    rows, each taken against its own summer at code zero (the first read). Both data slicers must
+    still hold the decisions written into them.
+    """
+    if t_ps[-1] < reads[-1].at_ps:
+        raise SpiceError(f"taps: point {point} ends at {t_ps[-1]:.0f} ps, before its last read")
+    if (reads[0].tap, reads[0].code) != (0, 0):
+        raise SpiceError(f"taps: point {point} has no read at code zero")
+    outputs = []
+    for read in reads:
+        for node, written in (("db_e", 1), ("db_o", 0)):
+            held = int(np.interp(read.at_ps, t_ps, v[node]) > vdd / 2)
+            if held != written:
+                raise SpiceError(f"taps: point {point}, tap {read.tap} at {read.code:+d}: {node} holds "
+                                 f"{held} where {written} was written")
+        outputs.append([np.interp(read.at_ps, t_ps, v[p] - v[n]) for p, n in (("sop", "son"), ("sep", "sen"))])
+    ones, zeros = outputs[0]
+    rows = []
+    for read, (odd, even) in zip(reads[1:], outputs[1:]):
+        rows += [[point, read.tap, read.code, 1, float(odd - ones)], [point, read.tap, read.code, 0, float(even - zeros)]]
+    return rows
+
+
+def tap_update(t_ps, v, start_ps):
+    """Each tap's change after one of its code wires steps, from start_ps on: the delay from the wire's
+    50 % point to the output's first 50 % crossing, and the time from its first 10 % crossing until
+    it stays within 10 % of the new level, in ps. The cell's switching kicks the output past its new
+    level first, so the second figure stands for the whole settling and not for a 10-90 % edge."""
+    (before_from, before_to), (after_from, after_to) = decks.TAP_UPDATE_BEFORE, decks.TAP_UPDATE_AFTER
+    keep = t_ps >= start_ps
     delays, rises = [], []
     for tap in (1, 2, 3):
-        wire = v[f"t{tap}c8"]
-        start = crossings(t, wire, wire.max() / 2)
+        wire = v[f"t{tap}c{decks.TAP_UPDATE_WIRE}"][keep]
+        start = crossings(t_ps[keep], wire, wire.max() / 2)
         if start.size != 1:
             raise SpiceError(f"tapupdate: wire of tap {tap} crossed {start.size} times, once expected")
         start = start[0]
-        before = np.median(out[(t > start - 300) & (t < start)])
-        after = np.median(out[(t > start + 900) & (t < start + 1150)])
+
+        # long integration steps leave the flat parts with few points, so the output is resampled
+        t = np.arange(start + before_from, start + after_to, 1.0)
+        if t[-1] > t_ps[-1]:
+            raise SpiceError(f"tapupdate: the run ends before tap {tap} has settled")
+        out = np.interp(t, t_ps, (v["sep"] - v["sen"]) * 1e3)
+        before = np.median(out[t < start + before_to])
+        after = np.median(out[t > start + after_from])
         if abs(after - before) < 2:
             raise SpiceError(f"tapupdate: tap {tap} moved {after - before:.2f} mV for one cell")
         share = (out - before) / (after - before)
-        late = (t > start - 50) & (t < start + 1150)
+        late = t > start - 50
         first = [crossings(t[late], share[late], level) for level in (0.1, 0.5)]
         if any(found.size == 0 for found in first):
             raise SpiceError(f"tapupdate: tap {tap} never reached half its step")
         away = t[late][np.abs(share[late] - 1) > 0.1]
-        delays.append(first[1][0] - start)
-        rises.append(away[-1] - first[0][0])
+        delays.append(float(first[1][0] - start))
+        rises.append(float(away[-1] - first[0][0]))
     return {"delay": delays, "rise": rises}
 
 
@@ -505,62 +589,111 @@ def measure_calibration(run, clocks, clock_rise, summer_cm, vga_cm):
                    - clock_rise) % PERIOD for name in names}
 
 
-def measure_aperture(run, summer_cm, clocks, clock_rise):
-    """Sampling instant after the slicer's clock edge, with the lane's data-clock load and the input at
-    the summer's common mode. The clock buffer alone delays the bench clock by 100 to 900 ps at every
-    corner, so its second edge lies in that window after the bench's second crossing."""
+def measure_aperture(run, vga_cm, summer_cm, clocks, clock_rise):
+    """Sampling instant after the data slicer's clock edge, with the lane's data-clock load and the
+    input at the summer's common mode, and the clock edge found in the window, both in ps. The clock
+    buffer alone delays the bench clock by 100 to 900 ps at every corner, so its second edge lies in
+    that window after the bench's second crossing."""
     second = clock_rise + PERIOD
-    log = run.spice("aperture", decks.aperture_deck(clocks, run.vdd, summer_cm, (second + 100, second + 900)))
+    log = run.spice("aperture", decks.aperture_deck(clocks, run.vdd, vga_cm, summer_cm,
+                                                    (second + 100, second + 900)))
     return aperture_from(echoed(log, "aperture", 3))
 
 
 def aperture_from(rows):
-    """Sampling instant after the clock edge in ps from the aperture deck's (edge, low, high) line."""
+    """Sampling instant after the clock edge and the edge itself, in ps, from the aperture deck's
+    (edge, low, high) line."""
     if len(rows) != 1:
         raise SpiceError(f"aperture: {len(rows)} results, one expected")
-    _, low, high = rows[0]
+    edge, low, high = rows[0]
     # the search spans +-150 ps, so an end of the bracket there means the decision never changed
     if not 0 < high - low <= 5e-12 or max(abs(low), abs(high)) > 149.9e-12:
         raise SpiceError(f"aperture: bisection ended at {low * 1e12:.1f} to {high * 1e12:.1f} ps")
-    return 0.5 * (low + high) * 1e12
+    return 0.5 * (low + high) * 1e12, edge * 1e12
 
 
-def measure_tap_timing(run, clocks, clock_rise):
-    """Delay and rise of each tap's step on the odd summer after the clock edge that decided it.
+def summer_dc_gain(summer):
+    """The summer's gain at the lowest measured frequency, which must be real and positive."""
+    gain = complex(summer["h_re"][0], summer["h_im"][0])
+    if not gain.real > 0 or abs(gain.imag) > 0.05 * gain.real:
+        raise SpiceError(f"summer: gain {gain:.3f} at {summer['freq_hz'][0]:.3g} Hz is not a DC gain")
+    return gain.real
 
-    The even slicer's input flips four clock periods after the clocks start, so the decision before it
-    has reached tap 3 through the deserialiser's flip-flops and the latch's power-up state has gone.
+
+def tap_step_plan(edge_ps, weights_mv, gain, margin_mv=TAP_STEP_MARGIN_MV):
+    """The tap step deck's two transients, from a data-clock edge of the aperture deck (same clocks,
+    same buffer and load), each tap's weight at code +15 and the summer's gain.
+
+    The input is set from the weights so that the deciding slicer sees margin_mv at its edge, as the
+    schematic bench's separate slicer inputs did, and so that the rest of the core keeps its
+    decisions. With taps 1 and 3 on, the even decisions go from one to zero at the flip and the odd
+    ones stay one, so the odd summer takes tap 1's step and, three bits on, tap 3's. Tap 2 alone
+    would push its own half back, so it has a transient of its own, where the input changes sign
+    and both halves follow it. Each flip comes after the previous edge of the half whose decision
+    must not change yet, and as early as that allows, so the summer has settled from the input
+    before the step is read.
     """
-    even_edge = clock_rise + 4 * PERIOD
-    even_flip = even_edge - UI / 2
-    odd_flip = even_edge + 2 * PERIOD + UI / 2 - UI
-    stop = even_edge + 2 * PERIOD + UI / 2 + 2200.0
-    run.spice("tapstep", decks.tap_step_deck(clocks, even_flip, odd_flip, stop, "tapstep.txt"))
-    t, v = measure.read_wrdata(run.path("tapstep.txt"), ["ck", "ckb", "sp", "sn"])
-    t = t * 1e12
-    out = (v["sp"] - v["sn"]) * 1e3
-    even_deciding = rising_after(t, v["ck"], run.vdd / 2, even_flip, "tapstep ck")
-    odd_deciding = rising_after(t, v["ckb"], run.vdd / 2, odd_flip, "tapstep ckb")
-    # (tap, deciding edge, window for the level before, window for the level after) in ps after the edge
-    steps = [(1, even_deciding, (-300, 0), (500, 900)), (3, even_deciding, (500, 900), (1900, 2300)),
-             (2, odd_deciding, (-300, 0), (1100, 1500))]
+    w1, w2, w3 = (float(weights_mv[tap]) for tap in (1, 2, 3))
+    if min(w1, w2, w3) <= margin_mv or gain <= 0:
+        raise SpiceError(f"tapstep: weights {w1:.1f}/{w2:.1f}/{w3:.1f} mV and gain {gain:.3f} leave no margin")
+    even = edge_ps + 2 * PERIOD
+    odd = even + UI
+    taps_1_3 = decks.TapStepSection(
+        codes=(15, 0, 15), inputs=((w1 + w3 + margin_mv) / gain * 1e-3, (w1 + w3 - margin_mv) / gain * 1e-3),
+        flip_ps=even - UI + 150, stop_ps=even + 2400,
+        steps=[(1, even, (-100, 0), (800, 1200)), (3, even, (800, 1200), (1900, 2300))],
+        checks=[("db_e", even - 250, 1), ("db_e", even + 1000, 0), ("db_o", even + 375, 1), ("db_o", even + 1625, 1)])
+    tap_2 = decks.TapStepSection(
+        codes=(0, 15, 0), inputs=((w2 + margin_mv) / gain * 1e-3, -(w2 + margin_mv) / gain * 1e-3),
+        flip_ps=odd - PERIOD + UI / 2, stop_ps=odd + 1600,
+        steps=[(2, odd, (-300, 0), (1100, 1500))],
+        checks=[("db_o", odd - 250, 1), ("db_o", odd + 1000, 0)])
+    return [taps_1_3, tap_2]
+
+
+def measure_tap_timing(run, clocks, edge_ps, weights_mv, gain, vga_cm):
+    """Delay and rise of each tap's step on the odd summer after the clock edge that decided it."""
+    sections = tap_step_plan(edge_ps, weights_mv, gain)
+    run.spice("tapstep", decks.tap_step_deck(clocks, run.vdd, run.temp, vga_cm, sections))
     delays, rises = [0.0] * 3, [0.0] * 3
-    for tap, deciding, before_window, after_window in steps:
-        before = np.median(out[(t > deciding + before_window[0]) & (t < deciding + before_window[1])])
-        after = np.median(out[(t > deciding + after_window[0]) & (t < deciding + after_window[1])])
+    for index, section in enumerate(sections):
+        t, v = measure.read_wrdata(run.path(f"tapstep.{index}"), ["ckd", "ckdb", "sop", "son", "db_e", "db_o"])
+        for tap, delay, rise in tap_steps(t * 1e12, v, section, run.vdd):
+            delays[tap - 1], rises[tap - 1] = delay, rise
+    return delays, rises
+
+
+def tap_steps(t, v, section, vdd):
+    """(tap, delay, rise) in ps for each step of one tap step transient: the delay from the deciding
+    edge to the odd summer's 50 % point, and the rise from its 10 % to its 90 % point."""
+    for node, at, level in section.checks:
+        held = int(np.interp(at, t, v[node]) > vdd / 2)
+        if held != level:
+            raise SpiceError(f"tapstep: {node} is {held} at {at:.0f} ps where the plan needs {level}")
+    out = (v["sop"] - v["son"]) * 1e3
+    results = []
+    for tap, planned, before_window, after_window in section.steps:
+        clock = v["ckd"] if tap != 2 else v["ckdb"]
+        deciding = rising_after(t, clock, vdd / 2, section.flip_ps, f"tapstep tap {tap}")
+        if abs(deciding - planned) > 100:
+            raise SpiceError(f"tapstep: tap {tap}'s deciding edge came at {deciding:.0f} ps, "
+                             f"{planned:.0f} ps planned")
+        grid = np.arange(deciding + before_window[0], deciding + after_window[1], 1.0)
+        wave = np.interp(grid, t, out)
+        before = np.median(wave[grid < deciding + before_window[1]])
+        after = np.median(wave[grid > deciding + after_window[0]])
         if abs(after - before) < 20:
             raise SpiceError(f"tapstep: tap {tap} made no step ({after - before:.1f} mV)")
-        share = (out - before) / (after - before)
-        window = (t > deciding + before_window[1]) & (t < deciding + after_window[0])
+        share = (wave - before) / (after - before)
+        window = (grid > deciding + before_window[1]) & (grid < deciding + after_window[0])
         marks = []
         for level in (0.1, 0.5, 0.9):
-            found = crossings(t[window], share[window], level)
+            found = crossings(grid[window], share[window], level)
             if found.size == 0:
                 raise SpiceError(f"tapstep: tap {tap} never crossed {level:.0%} of its step")
             marks.append(found[0])
-        delays[tap - 1] = marks[1] - deciding
-        rises[tap - 1] = marks[2] - marks[0]
-    return delays, rises
+        results.append((tap, marks[1] - deciding, marks[2] - marks[0]))
+    return results
 
 
 def measure_retime(run, summer_cm, clocks, clock_rise):
@@ -642,7 +775,8 @@ def measure_blocks(run, t0_ps):
     started = time.process_time()
 
     blocks = {"corner": run.corner, "vdd": run.vdd, "temp": run.temp, "bit_rate": 1.6e9,
-              "bench": {"t0_ps": t0_ps, "clock_i_rise_ps": clock_rise}}
+              "bench": {"t0_ps": t0_ps, "clock_i_rise_ps": clock_rise},
+              "netlists": figure_netlists(run.sources)}
     corner, isolation_db, ac_grid, freq, common_modes = measure_ac(run, points)
     blocks.update(corner)
     blocks["vga_mute_isolation_db"] = isolation_db
@@ -659,12 +793,15 @@ def measure_blocks(run, t0_ps):
     blocks["clock_skew_ps"] = {"edge": lane_clocks["cke"] - lane_clocks["ckd"],
                                "error": lane_clocks["ckr"] - lane_clocks["ckd"]}
 
+    aperture, edge = measure_aperture(run, vga_cm[0], summer_cm[0], clocks, clock_rise)
     blocks["slicer"] = {
         "trim_codes": trim[0]["codes"], "trim_threshold_mv": trim[0]["threshold_mv"],
         "trim_tau_ns": measure_trim_settling(run, summer_cm[0]),
-        "aperture_ps": measure_aperture(run, summer_cm[0], clocks, clock_rise),
+        "aperture_ps": aperture,
     }
-    blocks["tap_delay_ps"], blocks["tap_rise_ps"] = measure_tap_timing(run, clocks, clock_rise)
+    weights = {tap: blocks["taps"]["weight_mv"][tap - 1][-1] for tap in (1, 2, 3)}
+    blocks["tap_delay_ps"], blocks["tap_rise_ps"] = measure_tap_timing(
+        run, clocks, edge, weights, summer_dc_gain(blocks["summer"]), vga_cm[0])
     blocks["retime_window_ps"] = measure_retime(run, summer_cm[0], clocks, clock_rise)
 
     blocks["grid"] = {
@@ -679,25 +816,32 @@ def measure_blocks(run, t0_ps):
 
 
 def report(blocks, bench="lane"):
-    """The block figures and each deck's CPU time, as log lines that carry no figure for signoff."""
+    """The block figures, the netlists they came from and each deck's CPU time, as log lines that carry
+    no figure for signoff."""
+    netlists = blocks["netlists"]
     slicer = blocks["slicer"]
     steps = ", ".join(f"{code:+d}: {mv:.2f}" for code, mv in zip(slicer["trim_codes"], slicer["trim_threshold_mv"]))
-    lines = [f"trim threshold shift by code, mV (schematic): {steps}",
-             f"trim DAC time constant (schematic): {slicer['trim_tau_ns']:.2f} ns",
-             f"sampling instant after the clock edge (schematic): {slicer['aperture_ps']:.1f} ps",
-             f"VGA mute isolation (schematic): {blocks['vga_mute_isolation_db']:.1f} dB",
-             "error retiming window, rswap low (schematic): "
+    lines = ["netlists: " + "; ".join(f"{figure} {cells}" for figure, cells in netlists.items()),
+             f"trim threshold shift by code, mV ({netlists['trim']}): {steps}",
+             f"trim DAC time constant ({netlists['trim']}): {slicer['trim_tau_ns']:.2f} ns",
+             f"sampling instant after the clock edge ({netlists['aperture']}): {slicer['aperture_ps']:.1f} ps",
+             f"VGA mute isolation ({netlists['vga']}): {blocks['vga_mute_isolation_db']:.1f} dB",
+             f"error retiming window, rswap low ({netlists['retime']}): "
              + window_text(blocks["retime_window_ps"]["plain"], "plain"),
-             "error retiming window, rswap high (schematic): "
+             f"error retiming window, rswap high ({netlists['retime']}): "
              + window_text(blocks["retime_window_ps"]["swapped"], "swapped"),
-             "tap update delay and settling (schematic): " + ", ".join(
+             f"tap update delay and settling ({netlists['tap_update']}): " + ", ".join(
                  f"tap {k + 1} {d:.0f}/{r:.0f} ps" for k, (d, r) in
-                 enumerate(zip(blocks["tap_update_ps"]["delay"], blocks["tap_update_ps"]["rise"])))]
+                 enumerate(zip(blocks["tap_update_ps"]["delay"], blocks["tap_update_ps"]["rise"]))),
+             f"tap delay and rise after the deciding edge ({netlists['tap_timing']}): " + ", ".join(
+                 f"tap {k + 1} {d:.0f}/{r:.0f} ps" for k, (d, r) in
+                 enumerate(zip(blocks["tap_delay_ps"], blocks["tap_rise_ps"])))]
     for point in blocks["grid"]["points"]:
         trim = ", ".join(f"{mv:.2f}" for mv in point["trim"]["threshold_mv"])
-        lines.append(f"grid {point['vdd']:.2f} V {point['temp']:.0f} C (schematic): tap 1 at +15 "
-                     f"{point['taps']['1']['weight_mv'][-1]:.2f} mV, trim at {point['trim']['codes']} "
-                     f"{trim} mV, data clock at code 0 {point['pi']['code0_ps']:.1f} ps")
+        lines.append(f"grid {point['vdd']:.2f} V {point['temp']:.0f} C: tap 1 at +15 "
+                     f"{point['taps']['1']['weight_mv'][-1]:.2f} mV ({netlists['taps']}), trim at "
+                     f"{point['trim']['codes']} {trim} mV ({netlists['trim']}), data clock at code 0 "
+                     f"{point['pi']['code0_ps']:.1f} ps ({netlists['pi']})")
     lines.append("block decks, CPU s: " + ", ".join(f"{name} {cpu:.1f}" for name, cpu in blocks["cpu_s"].items())
                  + f"; total {sum(blocks['cpu_s'].values()):.0f}")
     for line in lines:

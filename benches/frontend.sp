@@ -19,16 +19,18 @@ Vmn mn padn 0
 * frontend with the VGA at full gain, and the VGA's own load, behind it
 Xfront padp padn inp inn cm vdd 0 rx_frontend
 Xvga inp inn cm outp outn hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo ib_vga vdd 0 rx_vga
-Xsum0 outp outn sum0p sum0n
+Xdfe outp outn sep sen sop son db_e dbb_e db_o dbb_o
++ hi lo hi lo hi lo hi lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ hi lo hi lo hi lo ib_sum0 vdd 0 rx_summer
-Xsum1 outp outn sum1p sum1n
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ hi lo hi lo hi lo ib_sum1 vdd 0 rx_summer
++ trim trim trim trim lo lo ib_sum0 ib_sum1 vdd 0 rx_dfe
+
+* the core's tap-1 latches held at a decision, which an operating point leaves balanced
+Rhold_qe xdfe.dq_e hi 100
+Rhold_qbe xdfe.dqb_e lo 100
+Rhold_qo xdfe.dq_o hi 100
+Rhold_qbo xdfe.dqb_o lo 100
 Xedge0 outp outn trim trim hi e0q e0qb e0qbuf e0qbufb vdd 0 rx_slicer
 Xedge1 outp outn trim trim hi e1q e1qb e1qbuf e1qbufb vdd 0 rx_slicer
 Vtrim trim 0 1.4

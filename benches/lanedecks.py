@@ -3,6 +3,8 @@
 import os
 from dataclasses import dataclass, field
 
+import numpy as np
+
 UI_PS = 625.0
 CLOCK_PERIOD_PS = 2 * UI_PS
 SLICERS = ("de", "do", "re", "ro", "ee", "eo")
@@ -171,6 +173,60 @@ class Pins:
         return lines
 
 
+class Schedule:
+    """Levels of a deck's sources over one transient, written as PWL sources.
+
+    A logic source holds 0 or 1 and sits at the supply in force when high; an analog source holds
+    volts about a base that each point gives. A PWL level cannot follow the vdd parameter once the
+    deck is read, so alters() rewrites every source's corners for each supply.
+    """
+
+    def __init__(self, logic, analog=None, edge_ps=50.0):
+        self.analog = set(analog or {})
+        self.changes = {net: [(0.0, level, 0.0)] for net, level in {**logic, **(analog or {})}.items()}
+        self.edge_ps = edge_ps
+
+    def set(self, time_ps, levels, edge_ps=None):
+        edge_ps = self.edge_ps if edge_ps is None else edge_ps
+        for net, level in levels.items():
+            if net not in self.changes:
+                raise KeyError(f"deck has no source on {net}")
+            last_ps, last, last_edge = self.changes[net][-1]
+            if level == last:
+                continue
+            if time_ps < last_ps + last_edge:
+                raise ValueError(f"{net} changes at {time_ps:.0f} ps, within its edge from {last_ps:.0f} ps")
+            self.changes[net].append((time_ps, level, edge_ps))
+
+    def level(self, net, time_ps):
+        """Level of a source once the edges that start by time_ps have ended."""
+        return [level for start, level, _ in self.changes[net] if start <= time_ps][-1]
+
+    def sources(self):
+        return [f"Vpin_{net} {net} 0 pwl(0 0 1 0)" for net in sorted(self.changes)]
+
+    def corners(self, net, vdd, base=0.0):
+        """(time_ps, volts) corners of one source."""
+        scale, offset = (1.0, base) if net in self.analog else (vdd, 0.0)
+        changes = self.changes[net]
+        points = [(0.0, offset + scale * changes[0][1])]
+        for (time_ps, level, edge_ps), (_, before, _) in zip(changes[1:], changes):
+            points += [(time_ps, offset + scale * before), (time_ps + edge_ps, offset + scale * level)]
+        return points
+
+    def alters(self, vdd, bases=None):
+        """Control lines that rewrite every source for supply vdd; bases gives the analog ones' levels."""
+        bases = bases or {}
+        missing = self.analog - set(bases)
+        if missing:
+            raise KeyError(f"no base level for {sorted(missing)}")
+        lines = ["setplot const"]
+        for net in sorted(self.changes):
+            flat = " ".join(f"{t * 1e-12:.6e} {v:.6f}" for t, v in self.corners(net, vdd, bases.get(net, 0.0)))
+            lines += [f"compose pwl_{net} values {flat}", f"alter @vpin_{net}[pwl] = pwl_{net}"]
+        return lines
+
+
 def gain_levels(code):
     return {f"g{i}": w for i, w in enumerate(gain_wires(code))}
 
@@ -192,12 +248,6 @@ def pi_levels(prefix, code):
     levels = {f"{prefix}c{j}": w for j, w in enumerate(wires[:16])}
     levels[f"{prefix}si"], levels[f"{prefix}sq"] = wires[16], wires[17]
     return levels
-
-
-def summer_instance(name, inputs, outputs, decisions, ibias):
-    """rx_summer with its taps wired to the bench's code pins t1s, t1c0 and so on."""
-    pins = [*inputs, *outputs, *SUMMER_CODE_PINS, *decisions, ibias, "vdd", "0"]
-    return f"X{name} " + " ".join(pins) + " rx_summer"
 
 
 def dfe_instance(decisions, trims, clocks=("0", "0"), outputs=("db_e", "dbb_e", "db_o", "dbb_o")):
@@ -275,57 +325,147 @@ def ac_deck(points, out_prefix):
     return "\n".join(lines) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def tap_dc_deck(points, input_cm, corner_states, grid_states, update_code=8):
-    """One summer with its two slicers as load, its input at the VGA's common mode at each point; the
-    output at each listed (tap, code) with the decision at 1 and at 0.
+def error_slicer_loads():
+    """The error slicers on the summer outputs with their trims at code zero and their clocks low,
+    and the wires from the core's edge, as rx_lane loads the core."""
+    return "\n".join([
+        "Xtrim_r 0 0 0 0 0 0 0 tr_r_p tr_r_n ib_dac5 vdd 0 rx_trimdac",
+        "Xsl_re sep sen tr_r_p tr_r_n 0 rq_e rqb_e rb_e rbb_e vdd 0 rx_slicer",
+        "Xsl_ro sop son tr_r_p tr_r_n 0 rq_o rqb_o rb_o rbb_o vdd 0 rx_slicer",
+        "Cw_sep sep 0 5f", "Cw_sen sen 0 5f", "Cw_sop sop 0 5f", "Cw_son son 0 5f",
+        "Cw_dbe db_e 0 10f", "Cw_dbo db_o 0 10f",
+    ])
 
-    At the first point a short transient then adds one cell to each tap in turn (the wires t1c, t2c
-    and t3c at update_code), for the time a tap takes to follow its code.
+
+def core_clock_load(ck, ckb):
+    """What the data clock buffer drives in the lane besides the core's own data slicers: the
+    deserialisers' and the divider's clock pins (rx_ckload stands for them in the lane too) and the wire."""
+    return "\n".join([f"Xld {ck} {ckb} 0 rx_ckload",
+                      f"Cw_{ck} {ck} 0 20f $ wire to two slicers, three deserialisers and the divider, as in rx_lane",
+                      f"Cw_{ckb} {ckb} 0 20f"])
+
+
+def core_bench(pins):
+    """The DFE core with its bias, data-slicer trims at code zero and the lane's error slicers as load,
+    clocked on ckd and ckdb; pins gives the levels of the code and decision pins held by sources."""
+    return "\n".join([
+        bias_instance({"ib_sum0": "ib_sum0", "ib_sum1": "ib_sum1", "ib_cb0": "ib_cb", "ib_dac0": "ib_dac0",
+                       "ib_dac1": "ib_dac1", "ib_dac5": "ib_dac5"}),
+        dfe_instance(TAP_DECISION_PINS, ["tr_de_p", "tr_de_n", "tr_do_p", "tr_do_n"], ("ckd", "ckdb")),
+        "Xtrim_d 0 0 0 0 0 0 0 tr_de_p tr_de_n ib_dac0 vdd 0 rx_trimdac",
+        "Xtrim_o 0 0 0 0 0 0 0 tr_do_p tr_do_n ib_dac1 vdd 0 rx_trimdac",
+        error_slicer_loads(), pin_sources(pins),
+    ])
+
+
+# The tap DC deck writes opposite tap-1 decisions into the two halves by clocking each data slicer
+# once with the codes at zero, then holds the clocks low and steps through the codes. Times in ps.
+TAP_SET_MV = 200.0
+TAP_WINDOW_PS = 40000.0
+TAP_CODE_EDGE_PS = 1000.0
+TAP_SET_EDGE_PS = (500.0, 100.0)
+TAP_UPDATE_WIRE = 8
+TAP_UPDATE_AT = (500.0, 6500.0, 12500.0)
+TAP_UPDATE_BEFORE = (-300.0, 0.0)
+TAP_UPDATE_AFTER = (4500.0, 5500.0)
+TAP_GRID_SPAN = (-100.0, 3000.0)
+TAP_GRID_PS = 200.0
+TAP_DECISION_PINS = ["t2e", "t2eb", "t3e", "t3eb", "t2o", "t2ob", "t3o", "t3ob"]
+
+
+@dataclass
+class TapRead:
+    tap: int
+    code: int
+    at_ps: float
+
+
+def half_decisions(even, odd):
+    """Levels of the tap-2 and tap-3 decision pins that each half's summer takes."""
+    return {"t2e": even, "t2eb": 1 - even, "t3e": even, "t3eb": 1 - even,
+            "t2o": odd, "t2ob": 1 - odd, "t3o": odd, "t3ob": 1 - odd}
+
+
+def tap_dc_schedule(states, update=False):
+    """Source levels of the tap DC deck at one point, the reads and the stop time.
+
+    With the codes at zero the even data slicer is clocked on a positive input and the odd one on a
+    negative input, so the odd summer takes a one on tap 1 and the even summer a zero, and the
+    tap-2 and tap-3 pins follow. The input goes back to its common mode and the clocks stay low. A
+    window at code zero comes first, then one a state, each read at its end. With update, every
+    tap then goes to code TAP_UPDATE_WIRE for a window and takes one more cell at each of
+    TAP_UPDATE_AT after it. Returns the schedule, the TapReads (tap 0 for code zero), the stop
+    time and the time from which TAP_UPDATE_AT counts (None without update).
     """
-    decisions = ["d1p", "d1n", "d2p", "d2n", "d3p", "d3n"]
-    pins = Pins({**{pin: 0 for pin in SUMMER_CODE_PINS}, **decision_levels(1, 1), **decision_levels(2, 1),
-                 **decision_levels(3, 1)})
-    stepped = [f"t{tap}c{update_code}" for tap in (1, 2, 3)]
-    step_at = [0.4, 1.6, 2.8]
-    sources = []
-    for net, level in sorted(pins.levels.items()):
-        if net in stepped:
-            start = step_at[stepped.index(net)]
-            sources.append(f"Vpin_{net} {net} 0 dc 0 pwl(0 0 {start}n 0 {start + 0.05:.2f}n {{vdd}})")
-        else:
-            sources.append(f"Vpin_{net} {net} 0 dc {{{'vdd' if level else '0'}}}")
-    body = [
-        bias_instance({"ib_sum0": "ib"}),
-        summer_instance("sum", ["vinp", "vinn"], ["sp", "sn"], decisions, "ib"),
-        "Xload1 sp sn 0 0 0 q1 qb1 b1 bb1 vdd 0 rx_slicer",
-        "Xload2 sp sn 0 0 0 q2 qb2 b2 bb2 vdd 0 rx_slicer",
-        "Cw_sp sp 0 10f", "Cw_sn sn 0 10f",
-        supplies(), "\n".join(sources),
-        "Vinp vinp 0 dc 1.4", "Vinn vinn 0 dc 1.4",
-    ]
+    half = TAP_SET_MV / 2e3
+    logic = {pin: 0 for pin in SUMMER_CODE_PINS}
+    logic.update({**half_decisions(0, 1), "ckd": 0, "ckdb": 0})
+    schedule = Schedule(logic, analog={"vgap": half, "vgan": -half})
+    slow = TAP_CODE_EDGE_PS
+    input_edge, clock_edge = TAP_SET_EDGE_PS
+    schedule.set(1000, {"ckd": 1}, clock_edge)
+    schedule.set(1500, {"ckd": 0}, clock_edge)
+    schedule.set(2000, {"vgap": -half, "vgan": half}, input_edge)
+    schedule.set(3000, {"ckdb": 1}, clock_edge)
+    schedule.set(3500, {"ckdb": 0}, clock_edge)
+    schedule.set(4000, {"vgap": 0.0, "vgan": 0.0}, input_edge)
+    t = 5000.0
+    reads = [TapRead(0, 0, t + TAP_WINDOW_PS)]
+    t += TAP_WINDOW_PS
+    zero = {pin: 0 for pin in SUMMER_CODE_PINS}
+    for tap, code in states:
+        schedule.set(t, {**zero, **tap_levels(tap, code)}, slow)
+        reads.append(TapRead(tap, code, t + TAP_WINDOW_PS))
+        t += TAP_WINDOW_PS
+    if not update:
+        return schedule, reads, t, None
+    codes = dict(zero)
+    for tap in (1, 2, 3):
+        codes.update(tap_levels(tap, TAP_UPDATE_WIRE))
+    schedule.set(t, codes, slow)
+    start = t + TAP_WINDOW_PS
+    for tap, offset in zip((1, 2, 3), TAP_UPDATE_AT):
+        schedule.set(start + offset, {f"t{tap}c{TAP_UPDATE_WIRE}": 1})
+    return schedule, reads, start + TAP_UPDATE_AT[-1] + TAP_UPDATE_AFTER[1] + 50, start
+
+
+TAP_NODES = ["sep", "sen", "sop", "son", "db_e", "db_o"]
+TAP_UPDATE_NODES = [f"t{tap}c{TAP_UPDATE_WIRE}" for tap in (1, 2, 3)]
+
+
+def time_grid(spans, step_ps):
+    """A PWL source whose corners put a time point every step_ps over each (start, stop) span."""
+    corners = sorted({round(t, 3) for start, stop in spans for t in np.arange(start, stop + step_ps / 2, step_ps)})
+    values = " ".join(f"{t * 1e-12:.6e} {1e-3 * (number % 2):g}" for number, t in enumerate(corners))
+    return f"Vgrid grid 0 pwl(0 0 {values})\nRgrid grid 0 1k"
+
+
+def tap_dc_deck(points, input_cm, corner_states, grid_states, out_prefix="taps", max_step_ps=20000):
+    """The DFE core on a DC input at the VGA's common mode, loaded as in the lane; its summer outputs
+    at each listed (tap, code) with the decisions at 0 and at 1, and at the first point each tap's
+    change after one of its cell wires steps. One transient a point, timed by tap_dc_schedule.
+
+    The tap-1 decisions are the other half's latch, which an operating point leaves at mid-rail,
+    so each phase writes them by a clock pulse. After a code change the DAC's inner nodes settle
+    over tens of nanoseconds, so each state holds for TAP_WINDOW_PS under gear integration with
+    long steps, and a grid source keeps the steps short around the update's wire steps. Writes
+    OUT_PREFIX.pN with TAP_NODES, and the first point's file adds TAP_UPDATE_NODES.
+    """
+    plans = [tap_dc_schedule(corner_states if index == 0 else grid_states, update=index == 0)
+             for index in range(len(points))]
+    update = plans[0][3]
+    spans = [(update + at + TAP_GRID_SPAN[0], update + at + TAP_GRID_SPAN[1]) for at in TAP_UPDATE_AT]
+    body = [core_bench({}), supplies(), *plans[0][0].sources(), time_grid(spans, TAP_GRID_PS)]
     control = []
-    for index, (vdd, temp) in enumerate(points):
-        control += pins.point(vdd, temp)
-        control += [f"alter Vinp dc = {input_cm[index]:.6f}", f"alter Vinn dc = {input_cm[index]:.6f}"]
-        for tap, code in corner_states if index == 0 else grid_states:
-            changes = {pin: 0 for pin in SUMMER_CODE_PINS}
-            changes.update(tap_levels(tap, code))
-            control += pins.set(changes)
-            for level in (1, 0):
-                control += pins.set(decision_levels(tap, level))
-                control += ["op"] + echo(f"tapdc {index} {tap} {code} {level}", "v(sp) - v(sn)")
-            control += pins.set(decision_levels(tap, 1))
-        if index == 0:
-            # the stepped wires follow their PWL in the transient, so their DC levels are dropped
-            changes = {pin: 0 for pin in SUMMER_CODE_PINS}
-            for tap in (1, 2, 3):
-                changes.update(tap_levels(tap, update_code))
-            changes.update({net: 0 for net in stepped})
-            control += pins.set(changes)
-            control += ["tran 5p 4n", "wrdata tapupdate.txt v(sp) v(sn) " + " ".join(f"v({net})" for net in stepped)]
-    # A sixth of these operating points fail by plain iteration. Going to gmin stepping at once
-    # took a quarter fewer iterations over all of them at ss_cold.
-    return "\n".join(body) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
+    for index, ((vdd, temp), (schedule, _, stop, _)) in enumerate(zip(points, plans)):
+        control += [f"option temp={temp:g}", f"alter Vdd dc = {vdd:g}"]
+        control += schedule.alters(vdd, {"vgap": input_cm[index], "vgan": input_cm[index]})
+        nodes = TAP_NODES + (TAP_UPDATE_NODES if index == 0 else [])
+        control += [f"tran 10p {stop:.0f}p 0 {max_step_ps}p",
+                    f"wrdata {out_prefix}.p{index} " + " ".join(f"v({node})" for node in nodes),
+                    "destroy all"]
+    return ("\n".join(body) + "\n.options noopiter method=gear\n.control\n" + "\n".join(control)
+            + "\n.endc\n")
 
 
 def slicer_loads(name):
@@ -490,75 +630,107 @@ def pi_deck(clock_text, points, input_cm, codes, change_ps, table_stop_ps, grid_
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def aperture_deck(clock_text, vdd, input_cm, edge_window_ps, trials=7, span_ps=150.0):
-    """The data slicer behind its clock buffer with the lane's data-clock load; its input steps from
-    -10 to +10 mV and the step is bisected against the second clock edge in edge_window_ps.
+def aperture_deck(clock_text, vdd, vga_cm, summer_cm, edge_window_ps, trials=7, span_ps=150.0, step_mv=10.0,
+                  max_step_ps=20):
+    """The core's even data slicer behind the data clock buffer with the lane's data-clock load; its
+    input, the even summer's output, is pulled through 50 ohm from -step_mv to +step_mv once a clock
+    period, and the step is bisected against that period's rising edge.
 
-    A first run with the step held off finds that edge. Prints "aperture EDGE LOW HIGH" in seconds:
-    the sampling instant lies between edge + LOW and edge + HIGH.
+    One transient holds every trial: it pauses at each step and at each decision, and the control
+    section moves the input and picks the next step. The source is scaled so that the step is
+    step_mv at the node against the summer's 840 ohm. The first trial is on the edge after the one
+    in edge_window_ps. Prints "aperture EDGE LOW HIGH" in seconds: the sampling instant lies between
+    LOW and HIGH after a rising edge, EDGE being the one in the window.
     """
-    lines = [bias_instance({"ib_cb0": "ib_cb", "ib_dac0": "ib_dac"}),
-             "Xcb ckip ckin ck ckb ib_cb vdd 0 rx_clkbuf",
-             "Xtrim 0 0 0 0 0 0 0 trp trn ib_dac vdd 0 rx_trimdac",
-             data_clock_load("ck", "ckb", ("inp", "inn"), ("trp", "trn")),
-             ".param tstep=1u",
-             f"Vinp inp_s 0 pwl(0 {input_cm - 0.005:.6f} {{tstep}} {input_cm - 0.005:.6f} {{tstep+5p}} {input_cm + 0.005:.6f})",
-             f"Vinn inn_s 0 pwl(0 {input_cm + 0.005:.6f} {{tstep}} {input_cm + 0.005:.6f} {{tstep+5p}} {input_cm - 0.005:.6f})",
-             "Rinp inp_s inp 50", "Rinn inn_s inn 50",
+    swing = step_mv / 2e3 * (SUMMER_OHM + 50) / SUMMER_OHM
+    low, high = (summer_cm - swing, summer_cm + swing), (summer_cm + swing, summer_cm - swing)
+    first, last = edge_window_ps
+    stop = last + trials * CLOCK_PERIOD_PS + 1100
+    lines = [core_bench({**{pin: 0 for pin in SUMMER_CODE_PINS}, **half_decisions(1, 1)}),
+             "Xcb ckip ckin ckd ckdb ib_cb vdd 0 rx_clkbuf", core_clock_load("ckd", "ckdb"),
+             f"Vvgap vgap 0 dc {vga_cm:.6f}", f"Vvgan vgan 0 dc {vga_cm:.6f}",
+             f"Vsp sp_s 0 dc {low[0]:.6f}", f"Vsn sn_s 0 dc {low[1]:.6f}", "Rsp sp_s sep 50", "Rsn sn_s sen 50",
              supplies(), clock_text]
-    low, high = edge_window_ps
-    control = [f"tran {TRAN_STEP_PS}p {high * 1e-3 + 0.6:.3f}n",
-               f"meas tran edge when v(ck)={vdd / 2:g} rise=1 from={low:.0f}p to={high:.0f}p",
-               'set edge_s = "$&edge"', "destroy", "setplot const", "let edge = $edge_s",
-               f"let lo = {-span_ps * 1e-12:.4e}", f"let hi = {span_ps * 1e-12:.4e}", f"repeat {trials}",
-               "let mid = (lo + hi) / 2", "let at = edge + mid", "let stop = edge + 5e-10",
-               "alterparam tstep = $&at", "reset", "tran 5p $&stop",
-               "let decided = v(q_e)[length(time) - 1]", 'set decided_s = "$&decided"',
-               "destroy", "setplot const", "let decided = $decided_s",
+    half = vdd / 2
+
+    # the slicer decides in about 450 ps at ss, so each decision is read 1 ns after its edge, and
+    # each step is placed against the edge before it plus a period
+    control = [f"stop when time > {last:.0f}p", f"tran {max_step_ps}p {stop:.0f}p",
+               f"meas tran edge when v(ckd)={half:g} rise=1 from={first:.0f}p to={last:.0f}p",
+               "let this_edge = edge",
+               f"let lo = {-span_ps * 1e-12:.4e}", f"let hi = {span_ps * 1e-12:.4e}",
+               f"repeat {trials}",
+               f"let at = this_edge + {CLOCK_PERIOD_PS * 1e-12:.4e} + (lo + hi) / 2",
+               "delete all", "stop when time > $&at", "resume",
+               "let stepped = time[length(time) - 1]",
+               f"alter Vsp dc = {high[0]:.6f}", f"alter Vsn dc = {high[1]:.6f}",
+               f"let read = this_edge + {(CLOCK_PERIOD_PS + 1000) * 1e-12:.4e}",
+               "delete all", "stop when time > $&read", "resume",
+               f"let from = this_edge + {(CLOCK_PERIOD_PS - 100) * 1e-12:.4e}",
+               f"meas tran this_edge when v(ckd)={half:g} rise=1 from=$&from",
+               "let offset = stepped - this_edge",
+               "let decided = v(db_e)[length(time) - 1]",
+               f"alter Vsp dc = {low[0]:.6f}", f"alter Vsn dc = {low[1]:.6f}",
                # a one means the input had already risen at the sampling instant
-               f"if decided > {vdd / 2:g}", "let lo = mid", "else", "let hi = mid", "end", "end"]
+               f"if decided > {half:g}", "if offset > lo", "let lo = offset", "end",
+               "else", "if offset < hi", "let hi = offset", "end", "end",
+               "end", "delete all", "resume"]
     control += echo("aperture", "edge", "lo", "hi")
     # every operating point here fails by plain iteration and is found by gmin stepping, so
     # the plain iteration is skipped
     return "\n".join(lines) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def tap_step_deck(clock_text, even_flip_ps, odd_flip_ps, stop_ps, out_file):
-    """Both data slicers, the data deserialiser and the odd summer with taps 1, 2 and 3 at code 15.
+@dataclass
+class TapStepSection:
+    """One transient of the tap step deck: tap codes, the differential input before and after its one
+    flip (volts), the flip and stop times (ps), the steps read, as (tap, deciding edge, window of
+    the level before, window of the level after) with the windows in ps after the edge, and the
+    decisions checked, as (node, time in ps, level)."""
+    codes: tuple
+    inputs: tuple
+    flip_ps: float
+    stop_ps: float
+    steps: list
+    checks: list
 
-    The even slicer's input changes sign once at even_flip_ps, which steps tap 1 and, three bits on,
-    tap 3 of the odd summer; the odd slicer's input changes sign at odd_flip_ps, which steps tap 2.
-    """
+
+def tap_step_deck(clock_text, vdd, temp, vga_cm, sections, out_prefix="tapstep"):
+    """The DFE core behind the data clock buffer, with the data deserialiser and the divider on its
+    clocks and the deserialiser's tap-2 and tap-3 decisions wired back to it as in rx_lane, and a
+    DC input at the VGA's common mode that flips once. One transient a TapStepSection, each from
+    its own operating point with its codes; writes OUT_PREFIX.N."""
+    def code_levels_of(section):
+        levels = {}
+        for tap, code in zip((1, 2, 3), section.codes):
+            levels.update(tap_levels(tap, code))
+        return levels
+
+    schedules = []
+    for section in sections:
+        before, after = section.inputs
+        schedule = Schedule({}, analog={"vgap": before / 2, "vgan": -before / 2}, edge_ps=20.0)
+        schedule.set(section.flip_ps, {"vgap": after / 2, "vgan": -after / 2})
+        schedules.append(schedule)
+    pins = Pins(code_levels_of(sections[0]))
     lines = [
-        bias_instance({"ib_sum1": "ib_sum", "ib_cb0": "ib_cb", "ib_dac0": "ib_dac0", "ib_dac1": "ib_dac1"}),
-        "Xcb ckip ckin ck ckb ib_cb vdd 0 rx_clkbuf",
-        "Cw_ck ck 0 20f $ wire to two slicers, three deserialisers and the divider, as in rx_lane",
-        "Cw_ckb ckb 0 20f",
-        "Cdes_ck ck 0 30f $ clock pins of the other two deserialisers, estimated as half of rx_ckload",
-        "Cdes_ckb ckb 0 30f",
-        "Xtrim_e 0 0 0 0 0 0 0 tep ten ib_dac0 vdd 0 rx_trimdac",
-        "Xtrim_o 0 0 0 0 0 0 0 top ton ib_dac1 vdd 0 rx_trimdac",
-        "Xsl_e ep en tep ten ck dq_e dqb_e db_e dbb_e vdd 0 rx_slicer",
-        "Xsl_o op on top ton ckb dq_o dqb_o db_o dbb_o vdd 0 rx_slicer",
-        "Cw_dbe db_e 0 10f", "Cw_dbo db_o 0 10f",
-        "Xdes db_e db_o ck ckb ck4 q0 q1 q2 q3 q4 q5 q6 q7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd 0 rx_deser",
-        "Xdiv ck vdd ck4 ck8 vdd 0 rx_clkdiv",
-        summer_instance("sum", ["vinp", "vinn"], ["sp", "sn"], ["dq_e", "dqb_e", "t2o", "t2ob", "t3o", "t3ob"],
-                        "ib_sum"),
-        "Xload1 sp sn 0 0 0 l1 lb1 lbb1 lbbb1 vdd 0 rx_slicer",
-        "Xload2 sp sn 0 0 0 l2 lb2 lbb2 lbbb2 vdd 0 rx_slicer",
-        "Cw_sp sp 0 10f", "Cw_sn sn 0 10f",
-        "Cw_dqe dq_e 0 15f", "Cw_dqbe dqb_e 0 15f", "Cw_t2o t2o 0 15f", "Cw_t2ob t2ob 0 15f",
-        "Cw_t3o t3o 0 15f", "Cw_t3ob t3ob 0 15f",
-        "Vinp vinp 0 dc 1.4", "Vinn vinn 0 dc 1.4",
-        f"Vep ep 0 pwl(0 1.38 {even_flip_ps:.1f}p 1.38 {even_flip_ps + 20:.1f}p 1.42)",
-        f"Ven en 0 pwl(0 1.42 {even_flip_ps:.1f}p 1.42 {even_flip_ps + 20:.1f}p 1.38)",
-        f"Vop op 0 pwl(0 1.38 {odd_flip_ps:.1f}p 1.38 {odd_flip_ps + 20:.1f}p 1.42)",
-        f"Von on 0 pwl(0 1.42 {odd_flip_ps:.1f}p 1.42 {odd_flip_ps + 20:.1f}p 1.38)",
+        core_bench({}), pins.sources(), *schedules[0].sources(),
+        "Xcb ckip ckin ckd ckdb ib_cb vdd 0 rx_clkbuf",
+        "Cw_ckd ckd 0 20f $ wire to two slicers, three deserialisers and the divider, as in rx_lane",
+        "Cw_ckdb ckdb 0 20f",
+        "Cdes_ckd ckd 0 30f $ clock pins of the other two deserialisers, estimated as half of rx_ckload",
+        "Cdes_ckdb ckdb 0 30f",
+        "Xdes db_e db_o ckd ckdb ck4 q0 q1 q2 q3 q4 q5 q6 q7 " + " ".join(TAP_DECISION_PINS) + " vdd 0 rx_deser",
+        "Xdiv ckd vdd ck4 ck8 vdd 0 rx_clkdiv",
+        *[f"Cw_{pin} {pin} 0 15f $ wire from the deserialiser to the core" for pin in TAP_DECISION_PINS],
         supplies(), clock_text,
-        pin_sources({pin: int(not pin.endswith("s")) for pin in SUMMER_CODE_PINS}),
     ]
-    control = [f"tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p", f"wrdata {out_file} v(ck) v(ckb) v(sp) v(sn)"]
+    control = pins.point(vdd, temp)
+    for index, (section, schedule) in enumerate(zip(sections, schedules)):
+        control += pins.set(code_levels_of(section))
+        control += schedule.alters(vdd, {"vgap": vga_cm, "vgan": vga_cm})
+        control += [f"tran {2 * TRAN_STEP_PS}p {section.stop_ps:.0f}p",
+                    f"wrdata {out_prefix}.{index} v(ckd) v(ckdb) v(sop) v(son) v(db_e) v(db_o)", "destroy all"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 

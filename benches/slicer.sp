@@ -41,7 +41,7 @@ Vc0 code0 0 0
 Xtrim code6 code5 code4 code3 code2 code1 code0 trimp trimn ib vdd vss rx_trimdac
 Xdut inp inn trimp trimn clk q qb qbuf qbufb vdd vss rx_slicer
 
-* q and qb: the other half's tap-1 steering quad as drawn in rx_summer, at tap-1 code +5
+* q and qb: the other half's tap-1 steering quad as drawn in the core's summer (rx_dfe_tap1), at tap-1 code +5
 Cw_q q vss 15f $ wire across to the other summer
 Cw_qb qb vss 15f $ wire
 XRlp vdd sump vss sky130_fd_pr__res_high_po w=2.85 l=6.1

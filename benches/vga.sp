@@ -54,18 +54,21 @@ Vg13 g13 0 0
 Vg14 g14 0 0
 Vmute mute 0 0
 
-* next stage: both summers and both edge slicers, taps at zero
-* Slicers are held in evaluation, where their input pairs load the VGA most.
-Xsum0 outp outn sum0p sum0n
+* next stage: the DFE core and both edge slicers, taps at zero
+* Edge slicers are held in evaluation, where their input pairs load the VGA most.
+Xdfe outp outn sep sen sop son db_e dbb_e db_o dbb_o
++ hi lo hi lo hi lo hi lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ hi lo hi lo hi lo ib_sum0 vddb 0 rx_summer
-Xsum1 outp outn sum1p sum1n
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ hi lo hi lo hi lo ib_sum1 vddb 0 rx_summer
++ trim trim trim trim lo lo ib_sum0 ib_sum1 vddb 0 rx_dfe
+
+* An operating point leaves the core's tap-1 latches balanced at mid-rail, so
+* they are held at a decision through 100 ohm by their names inside the core.
+Rhold_qe xdfe.dq_e hi 100
+Rhold_qbe xdfe.dqb_e lo 100
+Rhold_qo xdfe.dq_o hi 100
+Rhold_qbo xdfe.dqb_o lo 100
 Xedge0 outp outn trim trim hi e0q e0qb e0qbuf e0qbufb vddb 0 rx_slicer
 Xedge1 outp outn trim trim hi e1q e1qb e1qbuf e1qbufb vddb 0 rx_slicer
 Vhi hi 0 {vdd}

@@ -1,7 +1,7 @@
 * DFE core: both summers with their tap DACs, both data slicers and the tap-1 wires between the halves
-* This is the drawn block (layout/rx_dfe.tcl). It holds no wire capacitor: extraction brings the wiring.
-* Its summer is rx_summer's circuit without rx_summer's estimated wire loads, which the lane's schematic
-* summer keeps; LVS refuses a plain capacitor, so the two stay apart until the lane runs the drawn core.
+* This is the drawn block (layout/rx_dfe.tcl) and the only summer circuit in blocks/, so a bench that
+* needs a summer, even as a load, instantiates the core. It holds no wire capacitor, because LVS
+* refuses a plain capacitor and extraction brings the wiring.
 * Each half's tap-1 decision comes from the other half's data slicer, so the
 * wires dq_e/dqb_e and dq_o/dqb_o cross between the halves inside the cell.
 

@@ -21,6 +21,7 @@ FEXT_PHASE_UI = 0.3
 
 # A code change reaches the wires half a UI before the first sample of the word.
 CODE_CHANGE_UI = 0.5
+WORD_BITS = 16
 
 # reach of the sample path's instants from the cursor: the data sample, the edge sample half a UI
 # before it and the error sample up to about 30 scan codes away, with jitter and the aggressor's lag
@@ -172,9 +173,10 @@ def tap_update(blocks):
         rise = np.broadcast_to(np.asarray(update["rise"], dtype=float), (3,)).copy()
     except (KeyError, TypeError, ValueError):
         raise ValueError("blocks tap_update_ps must hold a delay and a rise in ps, one or three of each") from None
+    # the sample path lands a code change within the word that sets it
     if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(rise))) or np.any(delay < 0) \
-            or np.any(rise <= 0) or np.any(delay + rise > 2 * UI_PS):
-        raise ValueError(f"blocks tap_update_ps delay {delay} and rise {rise} are not short steps")
+            or np.any(rise <= 0) or np.any(delay + rise > WORD_BITS * UI_PS):
+        raise ValueError(f"blocks tap_update_ps delay {delay} and rise {rise} do not settle within a word")
     return delay, rise
 
 

@@ -217,49 +217,211 @@ def test_settling_that_is_not_one_pole_fails():
         blocks.fit_settling(t, np.zeros_like(t), 1.0, 0.0)
 
 
+# tap DC deck
+
+def tap_waves(weights_mv, offsets_mv=(3.0, -2.0), held=(1, 0), states=((1, 15), (2, -8)), vdd=1.8):
+    """The tap DC deck's output at one point: the odd summer holds a one and the even summer a zero,
+    each with its own offset, stepped through states as tap_dc_schedule times them."""
+    _, reads, stop, _ = lanedecks.tap_dc_schedule(list(states))
+    t = np.arange(0.0, stop + 1000.0, 500.0)
+    odd, even = np.full(t.size, offsets_mv[0]), np.full(t.size, offsets_mv[1])
+    for read in reads[1:]:
+        here = (t > read.at_ps - lanedecks.TAP_WINDOW_PS) & (t <= read.at_ps)
+        weight = weights_mv[read.tap, read.code]
+        odd[here] -= weight
+        even[here] += weight
+    v = {"sop": 0.9 + odd / 2e3, "son": 0.9 - odd / 2e3, "sep": 0.9 + even / 2e3, "sen": 0.9 - even / 2e3,
+         "db_e": np.full(t.size, vdd * held[0]), "db_o": np.full(t.size, vdd * held[1])}
+    return t, v, reads
+
+
+def test_tap_rows_give_each_weight_against_code_zero():
+    weights = {(1, 15): 102.9, (2, -8): -58.4}
+    t, v, reads = tap_waves(weights)
+    rows = blocks.tap_rows(t, v, reads, 0, 1.8)
+    found = blocks.tap_weights(rows, 0, {1: (15,), 2: (-8,)})
+    assert found == pytest.approx(weights, abs=1e-6)
+
+
+def test_tap_rows_keep_a_swapped_sign():
+    t, v, reads = tap_waves({(1, 15): -102.9, (2, -8): 58.4})
+    found = blocks.tap_weights(blocks.tap_rows(t, v, reads, 0, 1.8), 0, {1: (15,), 2: (-8,)})
+    assert found[1, 15] == pytest.approx(-102.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("held", [(0, 0), (1, 1), (0, 1)])
+def test_tap_rows_fail_when_a_decision_is_lost(held):
+    t, v, reads = tap_waves({(1, 15): 102.9, (2, -8): -58.4}, held=held)
+    with pytest.raises(SpiceError, match="holds"):
+        blocks.tap_rows(t, v, reads, 0, 1.8)
+
+
+def test_tap_rows_fail_on_a_short_run():
+    t, v, reads = tap_waves({(1, 15): 102.9, (2, -8): -58.4})
+    keep = t < reads[-1].at_ps - 1000
+    with pytest.raises(SpiceError, match="before its last read"):
+        blocks.tap_rows(t[keep], {k: x[keep] for k, x in v.items()}, reads, 0, 1.8)
+
+
+def test_tap_dc_schedule_writes_both_halves_then_steps_the_codes():
+    schedule, reads, stop, update = lanedecks.tap_dc_schedule([(1, 15), (3, -8)], update=True)
+    assert [(r.tap, r.code) for r in reads] == [(0, 0), (1, 15), (3, -8)]
+    set_at = reads[0].at_ps - lanedecks.TAP_WINDOW_PS
+    # even slicer clocked on a positive input, odd on a negative one, both before the windows
+    assert schedule.level("ckd", 1200) == 1 and schedule.level("ckdb", 3200) == 1
+    assert schedule.level("vgap", 1200) > 0 > schedule.level("vgap", 3200)
+    assert schedule.level("ckd", set_at) == schedule.level("ckdb", set_at) == 0
+    last = reads[2].at_ps - 1
+    assert schedule.level("t3s", last) == 1 and schedule.level("t3c7", last) == 1
+    assert schedule.level("t3c8", last) == 0 and schedule.level("t1c0", last) == 0
+    assert schedule.level("t2e", set_at) == 0 and schedule.level("t2o", set_at) == 1
+    assert schedule.level("t1c8", update + lanedecks.TAP_UPDATE_AT[0] + 100) == 1
+    assert schedule.level("t2c8", update + lanedecks.TAP_UPDATE_AT[0] + 100) == 0
+    assert stop > update + lanedecks.TAP_UPDATE_AT[-1] + lanedecks.TAP_UPDATE_AFTER[1]
+
+
 # tap update time
 
-class Folder:
-    def __init__(self, path):
-        self.dir = path
-
-    def path(self, name):
-        return str(self.dir / name)
-
-
-def write_update(folder, delays_ps, steps_mv, settle_ps=60.0):
-    """tapupdate.txt with each wire stepping at its time and the output following after delays_ps."""
-    t = np.arange(0.0, 4000.0, 1.0)
-    starts = [400.0, 1600.0, 2800.0]
+def update_waves(delays_ps, steps_mv, settle_ps=60.0, start=1000.0):
+    """The tap DC deck's update: each wire steps at its time after start and the output follows after
+    delays_ps, sampled unevenly as long integration steps leave it."""
+    t = np.concatenate((np.arange(0.0, start, 400.0), np.arange(start, start + 20000.0, 7.0)))
     out = np.zeros_like(t)
-    wires = []
-    for start, delay, step in zip(starts, delays_ps, steps_mv):
-        wires.append(1.8 * np.clip((t - start + 25.0) / 50.0, 0, 1))
-        out += step * 1e-3 * np.clip((t - start - delay) / settle_ps + 0.5, 0, 1)
-    columns = [t * 1e-12]
-    for values in [0.9 + out / 2, 0.9 - out / 2] + wires:
-        columns += [t * 1e-12, values]
-    table = np.column_stack(columns[1:])
-    np.savetxt(folder / "tapupdate.txt", table)
+    v = {}
+    for tap, at, delay, step in zip((1, 2, 3), lanedecks.TAP_UPDATE_AT, delays_ps, steps_mv):
+        wire_at = start + at
+        v[f"t{tap}c{lanedecks.TAP_UPDATE_WIRE}"] = 1.8 * np.clip((t - wire_at + 25.0) / 50.0, 0, 1)
+        out += step * 1e-3 * np.clip((t - wire_at - delay) / settle_ps + 0.5, 0, 1)
+    v["sep"], v["sen"] = 0.9 + out / 2, 0.9 - out / 2
+    return t, v, start
 
 
-def test_tap_update_delay_and_settling(tmp_path):
-    write_update(tmp_path, [120.0, 90.0, 60.0], [-7.3, -7.2, 7.1])
-    result = blocks.tap_update(Folder(tmp_path))
-    assert result["delay"] == pytest.approx([120.0, 90.0, 60.0], abs=1.5)
+def test_tap_update_delay_and_settling():
+    result = blocks.tap_update(*update_waves([850.0, 90.0, 270.0], [-7.3, -7.2, 7.1]))
+    assert result["delay"] == pytest.approx([850.0, 90.0, 270.0], abs=1.5)
     # 10 % to within 10 % of a linear 60 ps edge
     assert result["rise"] == pytest.approx([48.0, 48.0, 48.0], abs=2.0)
 
 
-def test_tap_update_without_a_step_fails(tmp_path):
-    write_update(tmp_path, [120.0, 90.0, 60.0], [-7.3, 0.5, 7.1])
+def test_tap_update_without_a_step_fails():
     with pytest.raises(SpiceError, match="tap 2"):
-        blocks.tap_update(Folder(tmp_path))
+        blocks.tap_update(*update_waves([120.0, 90.0, 60.0], [-7.3, 0.5, 7.1]))
 
 
-def test_tap_update_missing_file_fails(tmp_path):
-    with pytest.raises(OSError):
-        blocks.tap_update(Folder(tmp_path))
+def test_tap_update_run_that_ends_early_fails():
+    t, v, start = update_waves([120.0, 90.0, 60.0], [-7.3, -7.2, 7.1])
+    keep = t < start + lanedecks.TAP_UPDATE_AT[-1] + 1000
+    with pytest.raises(SpiceError, match="ends before"):
+        blocks.tap_update(t[keep], {k: x[keep] for k, x in v.items()}, start)
+
+
+# tap step timing
+
+def test_tap_step_plan_sets_the_deciding_slicer_at_its_margin():
+    taps_1_3, tap_2 = blocks.tap_step_plan(1600.0, {1: 100.0, 2: 110.0, 3: 105.0}, 0.9, margin_mv=40.0)
+    assert taps_1_3.codes == (15, 0, 15) and tap_2.codes == (0, 15, 0)
+    # the even summer sees the input less taps 1 and 3 of the odd ones: +40 mV, then -40 mV
+    assert [0.9 * x * 1e3 - 205.0 for x in taps_1_3.inputs] == pytest.approx([40.0, -40.0])
+    assert [0.9 * x * 1e3 for x in tap_2.inputs] == pytest.approx([150.0, -150.0])
+    even = 1600.0 + 2 * blocks.PERIOD
+    assert taps_1_3.steps[0][:2] == (1, even) and tap_2.steps[0][:2] == (2, even + blocks.UI)
+    # each flip falls between the edge before and the deciding edge
+    assert even - blocks.UI < taps_1_3.flip_ps < even - 300
+    assert even + blocks.UI - blocks.PERIOD < tap_2.flip_ps < even
+
+
+@pytest.mark.parametrize("weights,gain", [({1: 30.0, 2: 110.0, 3: 105.0}, 0.9), ({1: 100.0, 2: 110.0, 3: 105.0}, 0.0)])
+def test_tap_step_plan_without_margin_fails(weights, gain):
+    with pytest.raises(SpiceError, match="margin"):
+        blocks.tap_step_plan(1600.0, weights, gain)
+
+
+def step_waves(section, edge_ps, delays, rises, vdd=1.8, steps_mv=(210.0, 215.0)):
+    """A tap step transient: data clocks with a rising ckd at edge_ps, the odd summer stepping by
+    steps_mv after each planned step, and the decisions that the plan checks."""
+    t = np.arange(0.0, section.stop_ps, 2.0)
+    phase = (t - edge_ps) % blocks.PERIOD
+    ckd = vdd * (phase < blocks.UI)
+    ckdb = vdd - ckd
+    out = np.zeros_like(t)
+    for (tap, planned, _, _), delay, rise, step in zip(section.steps, delays, rises, steps_mv):
+        # the rising edge of the deciding clock nearest the planned one
+        first = edge_ps + (blocks.UI if tap == 2 else 0.0)
+        deciding = first + blocks.PERIOD * round((planned - first) / blocks.PERIOD)
+        out += step * np.clip((t - deciding - delay) / (rise / 0.8) + 0.5, 0, 1)
+    v = {"ckd": ckd, "ckdb": ckdb, "sop": 0.9 + out / 2e3, "son": 0.9 - out / 2e3}
+    for node in ("db_e", "db_o"):
+        v[node] = np.full(t.size, vdd)
+    for node, at, level in section.checks:
+        if level == 0:
+            v[node] = np.where(t >= at - 200, 0.0, v[node])
+    return t, v
+
+
+def test_tap_steps_delay_and_rise():
+    taps_1_3, _ = blocks.tap_step_plan(1600.0, {1: 100.0, 2: 110.0, 3: 105.0}, 0.9)
+    t, v = step_waves(taps_1_3, 1590.0, [450.0, 1480.0], [200.0, 220.0])
+    found = blocks.tap_steps(t, v, taps_1_3, 1.8)
+    assert [tap for tap, _, _ in found] == [1, 3]
+    assert [delay for _, delay, _ in found] == pytest.approx([450.0, 1480.0], abs=2.0)
+    assert [rise for _, _, rise in found] == pytest.approx([200.0, 220.0], abs=3.0)
+
+
+def test_tap_steps_fail_when_the_core_decides_otherwise():
+    taps_1_3, _ = blocks.tap_step_plan(1600.0, {1: 100.0, 2: 110.0, 3: 105.0}, 0.9)
+    t, v = step_waves(taps_1_3, 1590.0, [450.0, 1480.0], [200.0, 220.0])
+    v["db_o"] = np.where(t > taps_1_3.flip_ps + 500, 0.0, v["db_o"])
+    with pytest.raises(SpiceError, match="db_o"):
+        blocks.tap_steps(t, v, taps_1_3, 1.8)
+
+
+def test_tap_steps_fail_on_an_edge_far_from_the_plan():
+    taps_1_3, _ = blocks.tap_step_plan(1600.0, {1: 100.0, 2: 110.0, 3: 105.0}, 0.9)
+    t, v = step_waves(taps_1_3, 1600.0 + 300.0, [450.0, 1480.0], [200.0, 220.0])
+    with pytest.raises(SpiceError):
+        blocks.tap_steps(t, v, taps_1_3, 1.8)
+
+
+def test_summer_dc_gain():
+    assert blocks.summer_dc_gain({"freq_hz": [1e7], "h_re": [0.91], "h_im": [0.002]}) == pytest.approx(0.91)
+    for re, im in ((-0.91, 0.0), (0.91, 0.2)):
+        with pytest.raises(SpiceError, match="not a DC gain"):
+            blocks.summer_dc_gain({"freq_hz": [1e7], "h_re": [re], "h_im": [im]})
+
+
+# netlists
+
+NETLIST = """* The cells of bench model
+* rx_dfe, extracted by Magic
+.subckt rx_dfe a b vdd vss
+C0 a vss 1f
+.ends
+* rx_slicer
+.subckt rx_slicer inp inn vdd vss
+* rx_summer's circuit
+.ends
+"""
+
+
+def test_netlist_sources_from_the_headings():
+    assert blocks.netlist_sources(NETLIST) == {"rx_dfe": "extracted", "rx_slicer": "schematic"}
+
+
+@pytest.mark.parametrize("text", ["* rx_dfe, drawn by hand\n.subckt rx_dfe a b\n.ends\n", ".subckt rx_dfe a b\n.ends\n"])
+def test_netlist_sources_unknown_or_missing_fail(text):
+    with pytest.raises(SpiceError):
+        blocks.netlist_sources(text)
+
+
+def test_figure_netlists_name_each_cell_and_fail_on_a_missing_one():
+    sources = {cell: "schematic" for cells in blocks.FIGURE_CELLS.values() for cell in cells}
+    sources["rx_dfe"] = "extracted"
+    netlists = blocks.figure_netlists(sources)
+    assert netlists["taps"] == "rx_dfe extracted"
+    assert netlists["tap_timing"] == "rx_dfe extracted, rx_deser schematic"
+    del sources["rx_pi"]
+    with pytest.raises(SpiceError, match="rx_pi"):
+        blocks.figure_netlists(sources)
 
 
 # retiming window
@@ -289,8 +451,8 @@ def test_retime_limits_outside_or_garbled_fail(upper, lower):
 
 # aperture
 
-def test_aperture_midpoint():
-    assert blocks.aperture_from([[1.5e-9, 30.5e-12, 32.8e-12]]) == pytest.approx(31.65)
+def test_aperture_midpoint_and_edge():
+    assert blocks.aperture_from([[1.5e-9, 30.5e-12, 32.8e-12]]) == pytest.approx((31.65, 1500.0))
 
 
 @pytest.mark.parametrize("rows", [[], [[1.5e-9, 30e-12, 40e-12]], [[1.5e-9, 147.7e-12, 150e-12]],
@@ -389,3 +551,26 @@ def test_pins_move_with_the_supply():
     assert pins.set({"g1": 1, "g0": 1}) == ["alter Vpin_g1 dc = 1.71"]
     with pytest.raises(KeyError):
         pins.set({"g5": 1})
+
+
+def test_schedule_corners_follow_the_supply_and_the_base():
+    schedule = lanedecks.Schedule({"ck": 0}, analog={"vin": 0.1})
+    schedule.set(1000, {"ck": 1, "vin": -0.1})
+    schedule.set(3000, {"ck": 0}, edge_ps=500)
+    assert schedule.corners("ck", 1.71) == [(0.0, 0.0), (1000, 0.0), (1050, 1.71), (3000, 1.71), (3500, 0.0)]
+    assert np.array(schedule.corners("vin", 1.71, base=1.3)) == pytest.approx(
+        np.array([(0.0, 1.4), (1000, 1.4), (1050, 1.2)]))
+    assert schedule.level("ck", 2000) == 1 and schedule.level("vin", 500) == 0.1
+    lines = schedule.alters(1.71, {"vin": 1.3})
+    assert "alter @vpin_ck[pwl] = pwl_ck" in lines and lines[0] == "setplot const"
+
+
+def test_schedule_refuses_a_change_within_an_edge_or_an_unknown_source():
+    schedule = lanedecks.Schedule({"ck": 0}, analog={"vin": 0.0})
+    schedule.set(1000, {"ck": 1}, edge_ps=500)
+    with pytest.raises(ValueError, match="within its edge"):
+        schedule.set(1200, {"ck": 0})
+    with pytest.raises(KeyError):
+        schedule.set(2000, {"nowhere": 1})
+    with pytest.raises(KeyError, match="vin"):
+        schedule.alters(1.8)

@@ -1,158 +1,0 @@
-* DFE summer: degenerated CML pair and three sign-and-magnitude tap DACs
-
-* DAC unit cell
-* The cell current goes to the tap's steering pair when enabled and to the
-* split pair when not, so the load current and the output common mode do not
-* depend on the code.
-.subckt rx_summer_cell c s m vb vdd vss
-XMsrc x vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.12 nf=1 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ 9.3 uA, 0.37 of the bias diode
-XMon s c x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep s light
-XMoff m cb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-XMinn cb c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-XMinp cb c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
-.ends rx_summer_cell
-
-* taps 2 and 3: 15 cells, a straight and a crossed steering pair, and the split pair
-* The sign picks the pair that gets the current, so the decision drives gates
-* and no logic, and each output sees one rising and one falling gate.
-.subckt rx_summer_tap outp outn sgn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 dp dn vb vdd vss
-Xc0 c0 s m vb vdd vss rx_summer_cell
-Xc1 c1 s m vb vdd vss rx_summer_cell
-Xc2 c2 s m vb vdd vss rx_summer_cell
-Xc3 c3 s m vb vdd vss rx_summer_cell
-Xc4 c4 s m vb vdd vss rx_summer_cell
-Xc5 c5 s m vb vdd vss rx_summer_cell
-Xc6 c6 s m vb vdd vss rx_summer_cell
-Xc7 c7 s m vb vdd vss rx_summer_cell
-Xc8 c8 s m vb vdd vss rx_summer_cell
-Xc9 c9 s m vb vdd vss rx_summer_cell
-Xc10 c10 s m vb vdd vss rx_summer_cell
-Xc11 c11 s m vb vdd vss rx_summer_cell
-Xc12 c12 s m vb vdd vss rx_summer_cell
-Xc13 c13 s m vb vdd vss rx_summer_cell
-Xc14 c14 s m vb vdd vss rx_summer_cell
-Cw_s s vss 4f $ wire along 15 cells
-Cw_m m vss 4f $ wire along 15 cells
-
-* sign select
-XMinn sgnb sgn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-XMinp sgnb sgn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
-XMsa sa sgnb s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 mV at 140 uA
-XMsb sb sgn s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 mV at 140 uA
-
-* steering pairs, decision on the gates
-XMap outp dp sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=2 ad=0.22 as=0.44 pd=2.08 ps=4.16 $ small drain on the output
-XMan outn dn sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=2 ad=0.22 as=0.44 pd=2.08 ps=4.16 $ small drain on the output
-XMbp outn dp sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=2 ad=0.22 as=0.44 pd=2.08 ps=4.16 $ crossed for a negative sign
-XMbn outp dn sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=2 ad=0.22 as=0.44 pd=2.08 ps=4.16 $ crossed for a negative sign
-
-* split pair for disabled cells
-XMmp outp vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 70 uA, long for output resistance
-XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to 70 uA, long for output resistance
-.ends rx_summer_tap
-
-* tap-1 unit cell, which picks the straight or crossed pair itself
-* A sign switch in series with the pair's common source would add its channel
-* capacitance to that node and slow tap-1 settling, so the sign is decoded here.
-.subckt rx_summer_cell1 c sgn sgnb sa sb m vb vdd vss
-* The source is two L = 1 devices in series with four times the area of a
-* tap-2 cell, so the step's spread from mismatch halves.
-XMsrc x vb xs vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ a quarter of the replica diode
-XMsrc2 xs vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.16 nf=1 ad=0.63 as=0.63 pd=4.9 ps=4.9 $ a quarter of the replica diode
-XMa sa ea x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sa light
-XMb sb eb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size to keep sb light
-XMoff m cb x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-XMinn cb c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-XMinp cb c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
-
-* ea = c and not sgn, eb = c and sgn
-XMan1 ea cb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NOR
-XMan2 ea sgn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NOR
-XMap1 pa cb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum NOR
-XMap2 ea sgn pa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum NOR
-XMbn1 eb cb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NOR
-XMbn2 eb sgnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum NOR
-XMbp1 pb cb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum NOR
-XMbp2 eb sgnb pb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum NOR
-.ends rx_summer_cell1
-
-* tap 1: as the others, but with the sign chosen in each cell
-.subckt rx_summer_tap1 outp outn sgn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 dp dn vb vdd vss
-
-* gate of the unit sources
-* A stack of two sources does not follow the single bias diode over the
-* corners, because its upper device stands on the lower one's drain. The cells
-* therefore take their gate from a stacked diode of their own shape, fed with
-* four cells' current through one L = 1 device on the bias diode, as every
-* other current in the summer is.
-XMrn rg vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4.36 nf=4 ad=0.63 as=0.63 pd=5.54 ps=5.54 $ 36 uA, four cells of about 9 uA, a 6.4 to 7 mV step over the corners
-XMrp1 rg rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 % sigma on the four cells' current
-XMrp2 vbs rg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 % sigma on the four cells' current
-XMrd1 vbs vbs rds vss sky130_fd_pr__nfet_01v8 L=1 W=8.64 nf=4 ad=1.25 as=1.25 pd=10.48 ps=10.48 $ four unit sources in parallel
-XMrd2 rds vbs vss vss sky130_fd_pr__nfet_01v8 L=1 W=8.64 nf=4 ad=1.25 as=1.25 pd=10.48 ps=10.48 $ four unit sources in parallel
-Xc0 c0 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc1 c1 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc2 c2 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc3 c3 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc4 c4 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc5 c5 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc6 c6 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc7 c7 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc8 c8 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc9 c9 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc10 c10 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc11 c11 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc12 c12 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc13 c13 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Xc14 c14 sgn sgnb sa sb m vbs vdd vss rx_summer_cell1
-Cw_sa sa vss 4f $ wire along 15 cells
-Cw_sb sb vss 4f $ wire along 15 cells
-Cw_m m vss 4f $ wire along 15 cells
-XMinn sgnb sgn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-XMinp sgnb sgn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
-
-* steering pairs
-* The slicer's latch raises one decision before it drops the other, so these
-* devices need not be wide to hold the common source. They are kept small
-* because both pairs load each decision wire and each output.
-XMap outp dp sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gate load on the latch output near 10 fF
-XMan outn dn sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gate load on the latch output near 10 fF
-XMbp outn dp sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ crossed for a negative sign
-XMbn outp dn sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ crossed for a negative sign
-
-* split pair for disabled cells
-* Near full code the pair carries one or two cells' current in weak inversion,
-* where its Vth mismatch tips most of that current to one side. The pair is
-* therefore long and wide, so the last steps keep their size under mismatch.
-XMmp outp vdd m vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sigma Vth 1.2 mV, W/L as before
-XMmn outn vdd m vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sigma Vth 1.2 mV, W/L as before
-.ends rx_summer_tap1
-
-.subckt rx_summer inp inn outp outn
-+ t1s t1c0 t1c1 t1c2 t1c3 t1c4 t1c5 t1c6 t1c7 t1c8 t1c9 t1c10 t1c11 t1c12 t1c13 t1c14
-+ t2s t2c0 t2c1 t2c2 t2c3 t2c4 t2c5 t2c6 t2c7 t2c8 t2c9 t2c10 t2c11 t2c12 t2c13 t2c14
-+ t3s t3c0 t3c1 t3c2 t3c3 t3c4 t3c5 t3c6 t3c7 t3c8 t3c9 t3c10 t3c11 t3c12 t3c13 t3c14
-+ d1p d1n d2p d2n d3p d3n ibias vdd vss
-
-* bias
-XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ three 1 um fingers, as the cells and tails
-
-* loads
-XRlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.1 $ 840 ohm, 7.3 mV a cell and 0.4 V drop
-XRln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.1 $ 840 ohm
-
-* main pair, resistively degenerated
-XM1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low Vth for tail headroom at 1.3 V input
-XM2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low Vth for tail headroom at 1.3 V input
-XRs sp sn vss sky130_fd_pr__res_high_po w=1.41 l=2.2 $ 790 ohm, gain 0.92
-XMtp sp ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=33 nf=33 ad=4.93 as=4.93 pd=43.86 ps=43.86 $ 33 fingers, 270 uA
-XMtn sn ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=33 nf=33 ad=4.93 as=4.93 pd=43.86 ps=43.86 $ 33 fingers, 270 uA
-
-* taps
-Xtap1 outp outn t1s t1c0 t1c1 t1c2 t1c3 t1c4 t1c5 t1c6 t1c7 t1c8 t1c9 t1c10 t1c11 t1c12 t1c13 t1c14 d1p d1n ibias vdd vss rx_summer_tap1
-Xtap2 outp outn t2s t2c0 t2c1 t2c2 t2c3 t2c4 t2c5 t2c6 t2c7 t2c8 t2c9 t2c10 t2c11 t2c12 t2c13 t2c14 d2p d2n ibias vdd vss rx_summer_tap
-Xtap3 outp outn t3s t3c0 t3c1 t3c2 t3c3 t3c4 t3c5 t3c6 t3c7 t3c8 t3c9 t3c10 t3c11 t3c12 t3c13 t3c14 d3p d3n ibias vdd vss rx_summer_tap
-
-Cw_outp outp vss 5f $ wire across the three DACs
-Cw_outn outn vss 5f $ wire
-.ends rx_summer

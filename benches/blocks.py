@@ -583,10 +583,19 @@ def measure_calibration(run, clocks, clock_rise, summer_cm, vga_cm):
     stop = PI_SETTLED_PS + PERIOD + 100.0
     run.spice("calibration", decks.clock_tree_deck(codes, clocks, summer_cm, vga_cm, "calibration.txt", stop))
     names = ["ckd", "ckdb", "cke", "ckeb", "ckr", "ckrb"]
-    t, v = measure.read_wrdata(run.path("calibration.txt"), names)
+    t, v = measure.read_wrdata(run.path("calibration.txt"), names + ["bias_loop"])
+    bias_started(v["bias_loop"][-1], "calibration")
     t = t * 1e12
     return {name: (rising_after(t, v[name], run.vdd / 2, PI_SETTLED_PS, f"calibration {name}")
                    - clock_rise) % PERIOD for name in names}
+
+
+def bias_started(loop_v, name, reference_v=0.6, tolerance_v=0.02):
+    """rx_bias regulates its reference loop to the 0.6 V reference once started; a loop still short of
+    it leaves every bias current, and so every clock delay, off."""
+    if not abs(loop_v - reference_v) <= tolerance_v:
+        raise SpiceError(f"{name}: the bias block's reference loop sits at {loop_v:.3f} V against "
+                         f"{reference_v:.3f} V, so the bias has not started up")
 
 
 def measure_aperture(run, vga_cm, summer_cm, clocks, clock_rise):

@@ -740,9 +740,11 @@ def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps):
     share one trim DAC at code zero. Clock delays at the slicers.
 
     At ss_cold the operating point fails by gmin and by source stepping, which cost more than the
-    rest of the run, so the deck goes straight to a 200 ns transient operating point. The supplies
-    ramp up over its first 20 ns as at power-up: without the ramp it failed at ff_cold, and at
-    ss_hot its clock edges came 62 ps ahead of those after a plain operating point.
+    rest of the run, so the deck skips source stepping and falls back on a 200 ns transient operating
+    point. The supplies ramp up over its first 20 ns as at power-up: without the ramp it failed at
+    ff_cold. At ss_hot gmin stepping must come first, because the transient operating point leaves
+    the bias block short of its start-up there and the clock edges 57 ps late and still drifting.
+    The bias block's reference loop is written beside the clocks, so that such a start fails.
     """
     pins = {net: level for net, level in code_levels(codes).items() if net[:2] in ("pd", "pe", "pr")}
     lines = [
@@ -784,8 +786,8 @@ def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps):
         "Xdiv ckd vdd ck4 ck8 vdd 0 rx_clkdiv",
         supplies(), pin_sources(pins), clock_text,
     ]
-    control = ["optran 1 0 0 1n 200n 20n", f"tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p",
-               f"wrdata {out_file} v(ckd) v(ckdb) v(cke) v(ckeb) v(ckr) v(ckrb)"]
+    control = ["optran 1 1 0 1n 200n 20n", f"tran {2 * TRAN_STEP_PS}p {stop_ps:.0f}p",
+               f"wrdata {out_file} v(ckd) v(ckdb) v(cke) v(ckeb) v(ckr) v(ckrb) v(xbias.x)"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 

@@ -382,6 +382,13 @@ def test_tap_steps_fail_on_an_edge_far_from_the_plan():
         blocks.tap_steps(t, v, taps_1_3, 1.8)
 
 
+def test_bias_started_at_its_reference_only():
+    blocks.bias_started(0.5979, "calibration")
+    for loop_v in (0.377, float("nan")):
+        with pytest.raises(SpiceError, match="not started"):
+            blocks.bias_started(loop_v, "calibration")
+
+
 def test_summer_dc_gain():
     assert blocks.summer_dc_gain({"freq_hz": [1e7], "h_re": [0.91], "h_im": [0.002]}) == pytest.approx(0.91)
     for re, im in ((-0.91, 0.0), (0.91, 0.2)):

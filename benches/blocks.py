@@ -337,7 +337,8 @@ def tap_rows(t_ps, v, reads, point, vdd):
     ones, zeros = outputs[0]
     rows = []
     for read, (odd, even) in zip(reads[1:], outputs[1:]):
-        rows += [[point, read.tap, read.code, 1, float(odd - ones)], [point, read.tap, read.code, 0, float(even - zeros)]]
+        rows += [[point, read.tap, read.code, 1, float(odd - ones)],
+                 [point, read.tap, read.code, 0, float(even - zeros)]]
     return rows
 
 
@@ -584,7 +585,7 @@ def measure_calibration(run, clocks, clock_rise, summer_cm, vga_cm):
     run.spice("calibration", decks.clock_tree_deck(codes, clocks, summer_cm, vga_cm, "calibration.txt", stop))
     names = ["ckd", "ckdb", "cke", "ckeb", "ckr", "ckrb"]
     t, v = measure.read_wrdata(run.path("calibration.txt"), names + ["bias_loop"])
-    bias_started(v["bias_loop"][-1], "calibration")
+    bias_started(v["bias_loop"], "calibration")
     t = t * 1e12
     return {name: (rising_after(t, v[name], run.vdd / 2, PI_SETTLED_PS, f"calibration {name}")
                    - clock_rise) % PERIOD for name in names}
@@ -592,9 +593,11 @@ def measure_calibration(run, clocks, clock_rise, summer_cm, vga_cm):
 
 def bias_started(loop_v, name, reference_v=0.6, tolerance_v=0.02):
     """rx_bias regulates its reference loop to the 0.6 V reference once started; a loop still short of
-    it leaves every bias current, and so every clock delay, off."""
-    if not abs(loop_v - reference_v) <= tolerance_v:
-        raise SpiceError(f"{name}: the bias block's reference loop sits at {loop_v:.3f} V against "
+    it anywhere in the run leaves every bias current, and so every delay, off."""
+    loop_v = np.atleast_1d(np.asarray(loop_v, dtype=float))
+    worst = loop_v[np.argmax(np.abs(loop_v - reference_v))] if loop_v.size else np.nan
+    if not abs(worst - reference_v) <= tolerance_v:
+        raise SpiceError(f"{name}: the bias block's reference loop sits at {worst:.3f} V against "
                          f"{reference_v:.3f} V, so the bias has not started up")
 
 
@@ -666,7 +669,9 @@ def measure_tap_timing(run, clocks, edge_ps, weights_mv, gain, vga_cm):
     run.spice("tapstep", decks.tap_step_deck(clocks, run.vdd, run.temp, vga_cm, sections))
     delays, rises = [0.0] * 3, [0.0] * 3
     for index, section in enumerate(sections):
-        t, v = measure.read_wrdata(run.path(f"tapstep.{index}"), ["ckd", "ckdb", "sop", "son", "db_e", "db_o"])
+        t, v = measure.read_wrdata(run.path(f"tapstep.{index}"),
+                                   ["ckd", "ckdb", "sop", "son", "db_e", "db_o", "bias_loop"])
+        bias_started(v["bias_loop"], f"tapstep {index}")
         for tap, delay, rise in tap_steps(t * 1e12, v, section, run.vdd):
             delays[tap - 1], rises[tap - 1] = delay, rise
     return delays, rises

@@ -725,12 +725,17 @@ def tap_step_deck(clock_text, vdd, temp, vga_cm, sections, out_prefix="tapstep")
         *[f"Cw_{pin} {pin} 0 15f $ wire from the deserialiser to the core" for pin in TAP_DECISION_PINS],
         supplies(), clock_text,
     ]
-    control = pins.point(vdd, temp)
+    # At ff_cold gmin and source stepping failed for one of the two operating points and took more
+    # than the rest of the run, so a failed first iteration goes straight to the ramped transient
+    # operating point. The bias block's reference loop is written beside the outputs, so that a bias
+    # left short of its start-up fails the run.
+    control = ["optran 1 0 0 1n 200n 20n"] + pins.point(vdd, temp)
     for index, (section, schedule) in enumerate(zip(sections, schedules)):
         control += pins.set(code_levels_of(section))
         control += schedule.alters(vdd, {"vgap": vga_cm, "vgan": vga_cm})
         control += [f"tran {2 * TRAN_STEP_PS}p {section.stop_ps:.0f}p",
-                    f"wrdata {out_prefix}.{index} v(ckd) v(ckdb) v(sop) v(son) v(db_e) v(db_o)", "destroy all"]
+                    f"wrdata {out_prefix}.{index} v(ckd) v(ckdb) v(sop) v(son) v(db_e) v(db_o) v(xbias.x)",
+                    "destroy all"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
@@ -739,12 +744,12 @@ def clock_tree_deck(codes, clock_text, summer_cm, vga_cm, out_file, stop_ps):
     and the data path left out: the slicers' inputs sit at the summer's and the VGA's common mode and
     share one trim DAC at code zero. Clock delays at the slicers.
 
-    At ss_cold the operating point fails by gmin and by source stepping, which cost more than the
-    rest of the run, so the deck skips source stepping and falls back on a 200 ns transient operating
-    point. The supplies ramp up over its first 20 ns as at power-up: without the ramp it failed at
-    ff_cold. At ss_hot gmin stepping must come first, because the transient operating point leaves
-    the bias block short of its start-up there and the clock edges 57 ps late and still drifting.
-    The bias block's reference loop is written beside the clocks, so that such a start fails.
+    Source stepping cost more than the rest of the run at ss_cold, so the deck skips it and falls
+    back on a 200 ns transient operating point, whose supplies ramp up over its first 20 ns as at
+    power-up (without the ramp it failed at ff_cold). Gmin stepping must come first: at ss_hot the
+    transient operating point leaves the bias block short of its start-up and the clock edges 57 ps
+    late and still drifting. The bias block's reference loop is written beside the clocks, so that
+    such a start fails the run.
     """
     pins = {net: level for net, level in code_levels(codes).items() if net[:2] in ("pd", "pe", "pr")}
     lines = [

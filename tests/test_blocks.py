@@ -383,8 +383,8 @@ def test_tap_steps_fail_on_an_edge_far_from_the_plan():
 
 
 def test_bias_started_at_its_reference_only():
-    blocks.bias_started(0.5979, "calibration")
-    for loop_v in (0.377, float("nan")):
+    blocks.bias_started(np.array([0.5979, 0.5982]), "calibration")
+    for loop_v in (np.array([0.377, 0.385]), np.array([0.598, 0.56]), np.array([np.nan]), np.array([])):
         with pytest.raises(SpiceError, match="not started"):
             blocks.bias_started(loop_v, "calibration")
 
@@ -414,7 +414,8 @@ def test_netlist_sources_from_the_headings():
     assert blocks.netlist_sources(NETLIST) == {"rx_dfe": "extracted", "rx_slicer": "schematic"}
 
 
-@pytest.mark.parametrize("text", ["* rx_dfe, drawn by hand\n.subckt rx_dfe a b\n.ends\n", ".subckt rx_dfe a b\n.ends\n"])
+@pytest.mark.parametrize("text", ["* rx_dfe, drawn by hand\n.subckt rx_dfe a b\n.ends\n",
+                                  ".subckt rx_dfe a b\n.ends\n"])
 def test_netlist_sources_unknown_or_missing_fail(text):
     with pytest.raises(SpiceError):
         blocks.netlist_sources(text)

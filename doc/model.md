@@ -29,31 +29,60 @@ The sample path that the logic's benches close their loops through does the same
 | input impedance, VGA transfer at gain codes 0, 3, 6, 9, 12, 15 (the rest interpolated), summer transfer | `ac_deck`, one AC run a code, 10 points a decade | corner | `frontend`, `vga`, `summer` |
 | VGA transfer at codes 0, 6, 9, 15 and summer transfer | `ac_deck` | every grid point | `grid.points[].vga`, `.summer` |
 | mute isolation, the least over the band to 1.6 GHz | `ac_deck`, muted at code 9 | corner | `vga_mute_isolation_db` |
-| tap weights at codes ±8 and ±15 of each tap, with the decision at 1 and 0 | `tap_dc_deck`, operating points | corner | `taps.weight_mv` (interpolated through 0) |
-| tap weights at ±15 (tap 1) and +15 (taps 2, 3) | `tap_dc_deck` | every grid point | `grid.points[].taps` |
-| each tap's update time after one cell wire steps | `tap_dc_deck`, short transient | corner | `tap_update_ps` |
+| tap weights at codes ±8 and ±15 of each tap, with the decision at 1 and 0 | `tap_dc_deck`, on the core, one transient holding each code | corner | `taps.weight_mv` (interpolated through 0) |
+| tap weights at ±15 (tap 1) and +15 (taps 2, 3) | `tap_dc_deck`, on the core | every grid point | `grid.points[].taps` |
+| each tap's update time after one cell wire steps | `tap_dc_deck`, on the core, at the end of the corner's transient | corner | `tap_update_ps` |
 | threshold shift at trim codes -32, -8, +8, +32 against code 0 | `trim_deck`, successive approximation in one transient | corner and every grid point | `slicer.trim_codes`, `slicer.trim_threshold_mv`, `grid.points[].trim` |
 | trim DAC time constant after a step from 0 to +32 | `trim_settling_deck` | corner | `slicer.trim_tau_ns` |
 | interpolator table at the 32 even codes, the odd ones interpolated | `pi_deck`, the code stepped by two once a period after settling | corner | `pi.small_deck_ps` |
 | data-clock delay at code 0 | `pi_deck` | every grid point | `grid.points[].pi.code0_ps` |
 | clock delays at code 0 in the lane's clock paths with every block they clock | `clock_tree_deck` | corner | shift onto `pi.data_ck_ps`, `clock_skew_ps` |
-| sampling instant after the clock edge | `aperture_deck`, bisected | corner | `slicer.aperture_ps` |
-| each tap's delay and rise after its deciding edge | `tap_step_deck` | corner | `tap_delay_ps`, `tap_rise_ps` |
+| sampling instant after the clock edge | `aperture_deck`, the core's even data slicer, bisected in one transient | corner | `slicer.aperture_ps` |
+| each tap's delay and rise after its deciding edge | `tap_step_deck`, on the core, two transients | corner | `tap_delay_ps`, `tap_rise_ps` |
+| the netlist that each group of figures came from | read from the netlist file that signoff supplies | | `netlists` |
 | error retiming window through `rx_scanmux` with `rswap` low and high, checked beyond the offsets the logic sets | `retime_deck`, one trial an end | corner | `retime_window_ps.plain`, `.swapped` |
 
 The gain cells are unit-weighted, so the VGA's response is smooth in the code: interpolating the codes between every third one in log-magnitude and phase moves the pulse response by at most 0.26 mV of its 151 mV peak and the eye at 1e-12 by 0.15 mV at tt, against a run of every code.
 
-The decks load each block as the lane does. The data clock buffer carries both data slicers, `rx_ckload` (the lane's stand-in for the deserialisers' and the divider's clock pins) and 20 fF of wire, about 110 fF in all, and slicer inputs sit at the summer's common mode at that point (R24). Slicers are driven from the summer's 840 ohm output resistance, which adds the slicers' kickback to the trim step: at tt a code moves the threshold 4.66 mV through 840 ohm against 4.1 mV through 50 ohm.
+The decks load each block as the lane does. The data clock buffer carries both data slicers, `rx_ckload` (the lane's stand-in for the deserialisers' and the divider's clock pins) and 20 fF of wire, about 110 fF in all, and slicer inputs sit at the summer's common mode at that point (R24). In the aperture and tap step decks the two data slicers are the core's own. The trim, interpolator, clock-path and retiming decks still put `rx_slicer` on the data clock, and the interpolator deck's table matched the lane's own data clock within 0.6 ps at ss_hot (`doc/failures/model-agreement-clock-calibration.md`). Slicers in the trim deck are driven from the summer's 840 ohm output resistance, which adds the slicers' kickback to the trim step: at tt a code moves the threshold 4.66 mV through 840 ohm against 4.1 mV through 50 ohm.
 
 The interpolator table is read after the clock path has settled (R25). The clocks start at their midpoints, the code holds 0 for three periods, and then each code step toggles one wire half a UI after the edge it follows, so every code's edge comes a whole settled period later. At ss_cold the table lies 10.1 ps later on average than the `pi` bench's, whose load is lighter, and its code-dependent part within 3.8 ps of it (schematic, this deck and the `pi` bench run once each at ss_cold with their delays printed). The table only reaches the model shifted onto the whole lane's clock, so the constant part does not matter. The deck steps the code by two, so it measures the 32 even codes in half the time, and each odd code is taken from a cubic through the measured codes of its own quadrant and both the quadrant's ends, where a sign wire changes. Against a table measured at every code this is within 1.6 ps at tt (the blocks of the run in the table under Supply and temperature).
 
-The clock delays that the table is shifted onto come from the lane's three clock paths, each with every block that it clocks and the wires of `rx_lane`, but without the data path, whose slicer inputs sit at the measured common modes. Against the whole lane this gave the same delays within 0.2 ps at tt and 0.6 ps at ss_cold, in 44 and 45 CPU s against 55 and 79 CPU s (schematic, local runs of both decks). At ss_cold the operating point of either deck fails by plain iteration and by gmin and source stepping, so the deck goes straight to a 200 ns transient operating point (`doc/failures/lane-calibration-op-ss-cold.md`), whose supplies ramp up over its first 20 ns (`doc/failures/lane-calibration-op-ff-cold.md`).
+The clock delays that the table is shifted onto come from the lane's three clock paths, each with every block that it clocks and the wires of `rx_lane`, but without the data path, whose slicer inputs sit at the measured common modes. Against the whole lane this gave the same delays within 0.2 ps at tt and 0.6 ps at ss_cold, in 44 and 45 CPU s against 55 and 79 CPU s (schematic, local runs of both decks). The deck skips source stepping, which cost more than the rest of the run at ss_cold, and falls back on a 200 ns transient operating point (`doc/failures/lane-calibration-op-ss-cold.md`) whose supplies ramp up over its first 20 ns (`doc/failures/lane-calibration-op-ff-cold.md`). Gmin stepping comes first, because at ss_hot the transient operating point left the bias block short of its start-up and put the model's clocks 57 ps later than the lane's (`doc/failures/model-agreement-clock-calibration.md`). The deck writes the bias block's reference loop beside the clocks, and the run fails unless the loop sits within 20 mV of the 0.6 V reference.
 
 The trim DAC is measured, not assumed (R20). The model interpolates the threshold shift through the four measured codes and zero and carries the outer segments on to ±63, so a DAC with its sign wired the wrong way reaches the model as a falling table. `Lane.trim_threshold_mv(code)` gives the table and `Lane.trim_code(mv)` its inverse, and `Lane.trim_mv` is the small-signal step around code 0.
 
 The measured step moves the lane's own figures. With dLev at 32 codes, the gain loop now holds the level of ones at 149 mV instead of the 128 mV that 4.0 mV a code gave, so at tt the reference adaptation ends at gain 11 and taps 5/3/2 instead of gain 9 and taps 5/2/2, and the lane bench's summer eye is 212.7 mVppd and 0.874 UI instead of 176.4 mVppd and 0.876 UI, with no bit error in 172 and the model within 6.6 % of it instead of 6.8 % (schematic and model, `signoff sim signoff/nipe.toml lane --corner tt` on commit 8e4b1f1 against the same command on commit 5059d38 with a change to the model alone).
 
 A blocks file written before this change still loads: without the new keys the trim is a straight line at `slicer.trim_mv_per_code`, taps change at once, every error bit is retimed right and the plant has no grid to drift on.
+
+## The DFE core in the decks
+
+The lane runs the drawn core `rx_dfe`, so every deck that characterises the summer, its taps or the data slicer runs the core as well: the AC deck, the tap DC deck with its update transient, the tap step deck and the aperture deck. They take whatever netlist signoff supplies for `rx_dfe`, which in `signoff/nipe.toml` is the extracted one, since the core has a layout. `benches/blocks.py` reads the cell headings of that netlist file and writes the source of each group of figures into the blocks file, for example `"netlists": {"taps": "rx_dfe extracted", "trim": "rx_slicer schematic, rx_trimdac schematic", ...}`, and the block report prints it beside each figure. With `--schematic` signoff heads the core as a plain schematic cell, as a run of the front-end bench showed, and the blocks file then says `rx_dfe schematic`.
+
+Inside the core each half's tap-1 decision is the other half's latch, and an operating point leaves a latch balanced at mid-rail (R19). So the tap DC deck runs one transient at each point. With the codes at zero it clocks the even data slicer once with +100 mV a side at the input and the odd one once with -100 mV, and then holds both clocks low. The odd summer then takes a one on tap 1 and the even summer a zero, and the tap-2 and tap-3 pins of the two halves are set to match. Each code state is held for 40 ns and read at its end, and a weight is half the difference between the two summers, each taken against its own output in a first window at code zero. The halves are the same circuit, and the reference at code zero takes out any offset between them. After a code change the DAC's inner nodes take tens of nanoseconds to settle, so the deck integrates with gear and steps of up to 20 ns. It also checks at every read that both latches still hold what was written into them.
+
+The tap step deck puts the core behind the data clock buffer, with the data deserialiser and the divider on its clocks and the deserialiser's tap-2 and tap-3 decisions wired back as in `rx_lane`. The halves share one input, so the input is set from the tap weights and the summer's gain that the earlier decks measured (`tap_step_plan` in `benches/blocks.py`). With taps 1 and 3 at +15 the input drops once, so that the even slicer sees -40 mV at its edge while the odd slicer keeps deciding one, and the odd summer takes tap 1's step and, three bits on, tap 3's. The old bench gave each slicer an input of its own at 40 mV. Tap 2 on its own would push its half back, so it has a second transient at +15 in which the input changes sign. Each flip comes just after the edge of the half that must not change yet, so the main path has settled before a step is read, and the deck checks every decision that the plan relies on. The deciding edges are planned from the aperture deck, which runs the same clocks, buffer and load.
+
+The aperture deck pulls the even summer's output through 50 ohm, so the step reaches the slicer's input as sharply as before, and the source is scaled for the summer's 840 ohm. It bisects the step in one transient, one trial a clock period, pausing at each step and each decision to move the input. The drawn slicer takes about 450 ps to decide at ss, so each decision is read 1 ns after its edge.
+
+The core moves the timing figures and leaves the weights nearly alone, because extraction adds capacitance and no resistance.
+
+| Figure | ss_hot, summer and slicer | ss_hot, core | tt, summer and slicer | tt, core |
+|---|---|---|---|---|
+| sampling instant after the clock edge, ps | 50.4 | 61.3 | 31.6 | 39.7 |
+| tap 1, delay and 10-90 % rise after the deciding edge, ps | 316 / 83 | 446 / 202 | 244 / 59 | 340 / 144 |
+| tap 2, ps | 821 / 141 | 865 / 179 | 777 / 103 | 814 / 143 |
+| tap 3, ps | 1438 / 119 | 1484 / 223 | 1396 / 90 | 1439 / 182 |
+| tap update, delay and settling within 10 %, tap 1, ps | 181 / 246 | 867 / 1580 | 133 / 179 | 650 / 1324 |
+| tap update, taps 2 and 3, ps | 119 / 200, 119 / 205 | 875 / 2432, 275 / 1938 | 87 / 134, 87 / 134 | 686 / 1990, 184 / 1331 |
+| tap 1 weight at +15, mV | 101.96 | 102.93 | 101.54 | 101.53 |
+
+The ss_hot columns come from the model bench (`signoff sim signoff/nipe.toml model --corner ss_hot`) on commit bbc8039, with the schematic summer `rx_summer` (which this change removes) and stand-alone `rx_slicer`s, and on commit d9492ac, with the extracted core. The tt columns are `tests/cases/blocks_tt.json` (schematic, commit 69d5b80) and the lane bench at tt on commit d9492ac (extracted core).
+
+Tap 1 passes through the data slicer, its latch and the other half's summer. The drawn slicer decides about 100 ps later than the schematic one, and the summer outputs carry 36 fF of wiring where 15 fF was estimated (`doc/layout.md`), so tap 1 arrives 96 to 130 ps later and rises about 2.4 times as slowly. The aperture moves 8 to 11 ps with the slicer. Taps 2 and 3 come from the deserialiser's flip-flops, so only the heavier outputs move them, by 37 to 46 ps.
+
+The tap update is much slower on the core. A tap-1 unit cell decodes its sign behind a minimum inverter and a minimum NOR, which take about 0.8 ns at ss_hot to turn a cell's switch on through the drawn cell's wiring. The last part of each tap's step then creeps in over about 2 ns, together with the tap's split node (seen on tap 2 at ss_hot). The old deck read the new level 1 ns after the wire and so missed the creep, and it ran the schematic summer, whose cells switch faster. The sample-level path takes a code change to land within the word that sets it (`tap_update` in `model/lane.py`), which these figures do.
 
 ## Supply and temperature
 
@@ -76,7 +105,7 @@ At tt (schematic, the lane bench's final run of this change):
 `SamplePath.run(codes, count, error_codes=...)` gives the data, edge and error decisions of the next samples from the codes in force. Between calls it keeps what the circuits keep:
 
 - each of the six trim DACs settles towards a new code with the measured time constant (17.6 ns at tt), so a threshold change reaches its slicer over the following words;
-- a tap reaches its new weight after its update time, counted from half a UI before the word's first sample (at tt the change is half done 123 ps after the wire and settles within 10 % 154 ps after its 10 % point for tap 1, 85 and 130 ps for taps 2 and 3, whose cells kick the output past its new level first);
+- a tap reaches its new weight after its update time, counted from half a UI before the word's first sample (on the extracted core at tt the change is half done 650 ps after the wire and settles within 10 % 1.32 ns after its 10 % point for tap 1, and 686 ps and 1.99 ns, 184 ps and 1.33 ns for taps 2 and 3, from the lane bench on commit 05f228c);
 - an error bit sampled outside the retiming window comes out as that slicer's previous decision. The window is a range of error-sample offsets against the data sample, with a 1 mV slicer input, one for each setting of `rswap`.
 
 The retiming deck holds the error slicers, `rx_scanmux` and the error deserialiser as the lane wires them. The model only has to know that each window holds every offset that the logic can set with that `rswap`, which is -24 codes up to 0 with `rswap` low and 0 to +24 codes with it high, because the scanner changes `rswap` at offset 0. So each end is checked by one trial just beyond that reach, with the error clock +50 or -650 ps from the data clock with `rswap` low and +550 or -100 ps with it high, and the window in the blocks file runs between the offsets that the trials measured. It is a bound, narrower than the circuit's own window, and the model takes an error bit outside it as late. A trial that fails stops the bench, because the window then no longer covers what the scanner uses. The windows themselves are measured by the `retime` bench (see the datasheet's error retiming window).
@@ -133,3 +162,21 @@ The plant's block parameters move in steps of 1/200 of a grid segment, about 0.3
 The figures are CPU seconds of each deck in the model bench (`signoff sim signoff/nipe.toml model --corner CORNER`). The lane bench measures the blocks with the same decks. tt has two grid points besides the corner and the other corners three. Every run shared the machine with other simulations (load 4 to 6 on 8 cores), and the same deck can take a third longer from one run to the next, as the interpolator did at tt. Two changes account for the difference. The retiming deck checks each end with one trial instead of bisecting it in two, so it runs four transients instead of eight. The tap, aperture and retiming decks go to gmin stepping at once, because their operating points fail by plain iteration (all of them in the aperture and retiming decks, a sixth in the tap deck). By ngspice's own iteration counts that saves a quarter of the tap deck's operating-point iterations at ss_cold and a sixth at ff_cold, and a twentieth of all the retiming deck's at ss_cold.
 
 The fast corners cost more. At ff_cold every operating point of the retiming deck fails by dynamic gmin stepping too and is found by true gmin stepping after about 2700 iterations, 10 CPU s, against 180 iterations at ss_cold. The four operating points then take about half of the deck's time (a local run of the deck, 48 CPU s, 10,600 of its 20,200 iterations). Source stepping finds one in 1050 iterations, and the transient operating point in 1200 to 2100, but each leaves the latches of the clock buffer and the deserialiser in other states than gmin stepping does, so neither is used. Each deck also spends 1 to 10 CPU s reading the kit and expanding the cells before it solves anything (10 s for the clock paths, 2.5 s for the retiming deck).
+
+Moving the tap DC, tap step and aperture decks onto the core, and the clock-path deck's change of operating point, changed these figures as follows (CPU s of each deck; the tt run is the lane bench, which ran at the same time as the lane bench at ss_hot on a 2-core machine).
+
+| Deck | ss_hot, commit bbc8039 | ss_hot, commit d9492ac | ss_hot, commit 05f228c | tt, commit 05f228c |
+|---|---|---|---|---|
+| AC (corner and the grid points) | 43.8 | 42.4 | 36.2 | 37.4 |
+| tap DC, with the tap update | 35.0 | 102.3 | 97.2 | 84.8 |
+| trim thresholds | 57.3 | 48.3 | 53.2 | 44.9 |
+| trim DAC settling | 2.6 | 2.5 | 2.4 | 2.4 |
+| interpolator (table and grid points) | 34.7 | 30.4 | 38.0 | 41.1 |
+| clock paths | 42.6 | 44.2 | 31.1 | 40.5 |
+| aperture | 11.8 | 58.3 | 59.2 | 59.8 |
+| tap step timing | 36.9 | 70.5 | 84.4 | 83.5 |
+| retiming window | 45.3 | 37.5 | 36.7 | 38.7 |
+| total, with the bench's own Python | 311 | 438 | 440 | 434 |
+| whole model bench | 576 | 679 | 663 | |
+
+On the core every Newton iteration solves the core's 920 devices and 5,196 capacitors, about 13 to 17 ms an iteration at ss_hot, so the three decks on it take two to five times as long as on the schematic summer. The tap DC deck also holds each code for 40 ns where an operating point served before, and follows each update step for 6 ns. The clock-path deck took less at ss_hot with gmin stepping than with the transient operating point. Run alone by hand, it took 43, 76 and 61 CPU s at tt, ff_cold and ff_hot, where dynamic gmin stepping fails and true gmin stepping finds the operating point, about 20 s more than before at the fast corners. The model bench at ss_hot is now further over its 8 minutes.

@@ -725,11 +725,11 @@ def tap_step_deck(clock_text, vdd, temp, vga_cm, sections, out_prefix="tapstep")
         *[f"Cw_{pin} {pin} 0 15f $ wire from the deserialiser to the core" for pin in TAP_DECISION_PINS],
         supplies(), clock_text,
     ]
-    # At ff_cold gmin and source stepping failed for one of the two operating points and took more
-    # than the rest of the run, so a failed first iteration goes straight to the ramped transient
-    # operating point. The bias block's reference loop is written beside the outputs, so that a bias
-    # left short of its start-up fails the run.
-    control = ["optran 1 0 0 1n 200n 20n"] + pins.point(vdd, temp)
+    # The ramped transient operating point would save a minute at ff_cold, where gmin and source
+    # stepping fail, but at ss_hot it left the bias short of its start-up, so ngspice keeps its own
+    # order. The bias block's reference loop is written beside the outputs, so that such a start
+    # fails the run.
+    control = pins.point(vdd, temp)
     for index, (section, schedule) in enumerate(zip(sections, schedules)):
         control += pins.set(code_levels_of(section))
         control += schedule.alters(vdd, {"vgap": vga_cm, "vgan": vga_cm})

@@ -26,4 +26,6 @@ The calibration deck tries gmin stepping before the transient operating point (`
 
 The calibration deck alone was also run at tt, ss_cold, ff_cold and ff_hot. Dynamic gmin stepping failed at each and true gmin stepping found the operating point, in 43 CPU s at tt, 69 CPU s at ss_cold (a run of 12 ns instead of 5.25 ns) and 76 and 61 CPU s at ff_cold and ff_hot. At ss_cold the edge that the deck reads came 3.4 ps earlier than after the transient operating point, and both runs settled within 2 ps of each other over the next edges. The lane and model benches were not run at ss_cold, ff_cold or ff_hot with this change.
 
+The same start-up fault showed in the tap step deck. There the first iteration fails at every corner tried, and ngspice's own order (gmin stepping, source stepping, then a 10 us transient operating point) took 184 of the deck's CPU s at ff_cold, where only the last method succeeded for one of its two operating points. Going straight to the ramped transient operating point after the first iteration cut that to 107 CPU s with the bias started at ff_cold (a local run), but the lane bench at ss_hot on commit 0f53475 then stopped in the same deck with the bias block's reference loop at 0.366 V. The deck now keeps ngspice's own order, which found the bias started at ss_hot, tt, ss_cold and ff_cold, and it writes the reference loop and fails the run unless the bias has started, as the calibration deck does.
+
 Figures in this note: `signoff sim signoff/nipe.toml lane --corner C` at ss_hot and tt on commits d9492ac and 05f228c (extracted core and model, the two corners run at once on 2 cores), their waveforms and blocks files read sample by sample with the model in a local script, and the calibration deck run by hand with each run's kit header and netlists.

@@ -9,6 +9,8 @@ CROSSED := benches/crossed/crossed.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 CROSSED_BENCHES := frontend vga bias tap1 slicer pi clkbuf deser clkdiv retime
 JOBS ?= 3
+CORE_JOBS ?= 1
+LANE_JOBS ?= 8
 
 .PHONY: setup lane blocks model modeltests logic synth plots test crossed layout layout-plot
 
@@ -57,17 +59,24 @@ plots:
 	$(PYTHON) channel/plot_loss.py
 
 # what CI runs
+# Both configurations run at once, each into its own log, which is printed when both have ended.
+# The core's configuration needs about 12 CPU minutes, so it takes one core beside the lane's eight and the
+# machine runs nine jobs for its first quarter of an hour (doc/lane-cpu.md).
 test: layout
 	$(PYTHON) -m pytest -q
-	status=0; \
-	$(SIGNOFF) run signoff/rx_dfe.toml || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	exit $$status
+	mkdir -p build
+	$(SIGNOFF) run signoff/rx_dfe.toml -j $(CORE_JOBS) > build/signoff-rx_dfe.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j $(LANE_JOBS) > build/signoff-nipe.log 2>&1; lane=$$?; \
+	wait $$core; core=$$?; \
+	echo "== signoff/rx_dfe.toml"; cat build/signoff-rx_dfe.log; \
+	echo "== $(CONFIG)"; cat build/signoff-nipe.log; \
+	test $$core -eq 0 && test $$lane -eq 0
 
 # the drawn DFE core: GDS from the Magic script into build/gds (never committed)
 layout: build/gds/rx_dfe.gds
 
-build/gds/rx_dfe.gds: layout/rx_dfe.tcl
+# the script reads its device sizes from the core's schematics
+build/gds/rx_dfe.gds: layout/rx_dfe.tcl blocks/rx_dfe.spice blocks/rx_slicer.spice
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/rx_dfe.tcl rx_dfe.gds > magic.log 2>&1 || { tail -20 magic.log; exit 1; }

@@ -9,12 +9,15 @@ UI_PS = 625.0
 CLOCK_PERIOD_PS = 2 * UI_PS
 SLICERS = ("de", "do", "re", "ro", "ee", "eo")
 
-# largest internal step of the lane transient; the truncation-error control takes smaller ones at edges
+# largest internal step of the measurement decks; the truncation-error control takes smaller ones at edges
 TRAN_STEP_PS = 10
 
 # The lane's supply net must not be called vdd: on an instance line of more than about a hundred
 # nodes, ngspice takes a node named like a parameter (vdd is one) for that parameter.
 LANE_SUPPLY = "avdd"
+# rx_lane's supply pins in order, one for each group of blocks
+LANE_DOMAINS = ("bias", "front", "vga", "dfe", "slicer", "trim", "pi", "clock", "deser", "div")
+DOMAIN_CURRENTS = [f"i(vi_{domain})" for domain in LANE_DOMAINS]
 
 
 @dataclass
@@ -80,7 +83,7 @@ def lane_pins():
     pins += ["ck4", "ck8"]
     for byte in ("qd", "qe", "qr"):
         pins += [f"{byte}{k}" for k in range(8)]
-    return pins + [LANE_SUPPLY, "0"]
+    return pins + [f"{LANE_SUPPLY}_{domain}" for domain in LANE_DOMAINS] + ["0"]
 
 
 def code_levels(codes):
@@ -910,6 +913,15 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
     return "\n".join(lines) + "\n.options noopiter\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
+# Lane transient settings. Against a 10 ps step they take about a third less CPU a bit at tt,
+# with every data and edge decision the same and the summer eye under 1 % lower. A few error-slicer
+# decisions change, each where the summer sits within a few millivolts of the error threshold
+# (doc/lane-cpu.md). Beyond 20 ps the truncation-error control sets the step and saves little more.
+# Only the truncation-error bound is loosened: with reltol=2e-3 as well the operating point at
+# ff_cold failed gmin stepping and met a singular matrix in source stepping.
+LANE_STEP_PS = 20
+LANE_OPTIONS = "trtol=14"
+
 LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap", "xlane.vgan",
                "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "xlane.ckr", "xlane.ckrb"]
 LANE_DIGITAL = (["ck4", "ck8"] + [f"qd{k}" for k in range(8)] + [f"qe{k}" for k in range(8)]
@@ -932,6 +944,11 @@ def lane_deck(codes, driver_text, clock_text, root, por_release_ps, stop_ps, out
                         f"X{pin}_root {pin} 0 0 vlogic vlogic {pin}_tree sky130_fd_sc_hd__{buffer}",
                         f"C{pin}_tree {pin}_tree 0 {tree_ff}f"]
     clock_roots = "\n".join(clock_roots)
+
+    # one zero-volt source a supply group, whose current books that group's energy; each faces the
+    # way the supply does, so a group that draws power shows a negative current as Vdd does
+    meters = "\n".join(f"Vi_{domain} {LANE_SUPPLY}_{domain} {LANE_SUPPLY} dc 0" for domain in LANE_DOMAINS)
+    currents = " ".join(DOMAIN_CURRENTS)
     return f"""
 .include {root}/channel/backplane.param
 .include {root}/channel/backplane.spice
@@ -942,11 +959,13 @@ Xchn txn padn backplane
 {lane_instance()}
 {clock_roots}
 {supplies(por_release_ps, node=LANE_SUPPLY)}
+{meters}
 {pin_sources(code_levels(codes))}
 {clock_text}
+.options {LANE_OPTIONS}
 .control
-save {saves} i(Vdd)
-tran {TRAN_STEP_PS}p {stop_ps * 1e-3:.3f}n
-wrdata {out_file} {saves} i(Vdd)
+save {saves} i(Vdd) {currents}
+tran {LANE_STEP_PS}p {stop_ps * 1e-3:.3f}n
+wrdata {out_file} {saves} i(Vdd) {currents}
 .endc
 """

@@ -1,6 +1,7 @@
 """Deck text for the lane bench: code wires, bench sources and the block measurement decks."""
 
 import os
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -127,8 +128,28 @@ def supplies(por_release_ps=None, node="vdd"):
 
 SUMMER_CODE_PINS = tap_pins(1) + tap_pins(2) + tap_pins(3)
 
+
+def summer_load_ohm(path=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                      "blocks", "rx_dfe.spice")):
+    """The core summer's load resistor in ohms, as its comment in the schematic states it."""
+    inside = False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == [".subckt", "rx_dfe_summer"]:
+                inside = True
+            elif words[:1] == [".ends"]:
+                inside = False
+            elif inside and line.startswith("XR") and words[1:3] == ["vdd", "outp"]:
+                found = re.search(r"\$\s*(\d+(?:\.\d+)?) ohm", line)
+                if found:
+                    return float(found.group(1))
+                raise ValueError(f"{path}: the summer load line states no value in ohms: {line.strip()}")
+    raise ValueError(f"{path}: no load resistor from vdd to outp in rx_dfe_summer")
+
+
 # summer output resistance, the source of every slicer input in the lane
-SUMMER_OHM = 840
+SUMMER_OHM = summer_load_ohm()
 
 # VGA gain codes measured at the corner and away from it; the model interpolates the rest
 CORNER_GAINS = (0, 3, 6, 9, 12, 15)
@@ -521,7 +542,7 @@ def trim_deck(points, input_cm, corner_cycles=11, grid_cycles=6, codes=TRIM_CODE
                   f"Xsl{i} inp{i} inn{i} trp{i} trn{i} ck_{i} q_{i} qb_{i} b_{i} bb_{i} vdd 0 rx_slicer",
                   slicer_loads(str(i)),
                   f"Vinp{i} sinp{i} 0 dc 1.4", f"Vinn{i} sinn{i} 0 dc 1.4",
-                  f"Rinp{i} sinp{i} inp{i} {SUMMER_OHM}", f"Rinn{i} sinn{i} inn{i} {SUMMER_OHM}",
+                  f"Rinp{i} sinp{i} inp{i} {SUMMER_OHM:g}", f"Rinn{i} sinn{i} inn{i} {SUMMER_OHM:g}",
                   f"Cw_inp{i} inp{i} 0 10f", f"Cw_inn{i} inn{i} 0 10f"]
     lines += [supplies(), pins.sources()]
 
@@ -641,7 +662,7 @@ def aperture_deck(clock_text, vdd, vga_cm, summer_cm, edge_window_ps, trials=7, 
 
     One transient holds every trial: it pauses at each step and at each decision, and the control
     section moves the input and picks the next step. The source is scaled so that the step is
-    step_mv at the node against the summer's 840 ohm. The first trial is on the edge after the one
+    step_mv at the node against the summer's load (SUMMER_OHM). The first trial is on the edge after the one
     in edge_window_ps. Prints "aperture EDGE LOW HIGH" in seconds: the sampling instant lies between
     LOW and HIGH after a rising edge, EDGE being the one in the window.
     """
@@ -844,8 +865,8 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
         "Xdes rm_e rm_o ckd ckdb 0 q0 q1 q2 q3 q4 q5 q6 q7 t2e t2eb t3e t3eb t2o t2ob t3o t3ob vdd 0 rx_deser",
         f"Vdinp dinp 0 dc {input_cm:.6f}", f"Vdinn dinn 0 dc {input_cm:.6f}",
         "Rrp ckrp_s ckrp 50", "Rrn ckrn_s ckrn 50",
-        f"Rep rinp_s rinp {SUMMER_OHM}", f"Ren rinn_s rinn {SUMMER_OHM}",
-        f"Rop rinp_o_s rinp_o {SUMMER_OHM}", f"Ron rinn_o_s rinn_o {SUMMER_OHM}",
+        f"Rep rinp_s rinp {SUMMER_OHM:g}", f"Ren rinn_s rinn {SUMMER_OHM:g}",
+        f"Rop rinp_o_s rinp_o {SUMMER_OHM:g}", f"Ron rinn_o_s rinn_o {SUMMER_OHM:g}",
         supplies(), data_clock_text,
     ]
 

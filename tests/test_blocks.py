@@ -405,7 +405,7 @@ C0 a vss 1f
 .ends
 * rx_slicer
 .subckt rx_slicer inp inn vdd vss
-* rx_summer's circuit
+* the slicer's circuit
 .ends
 """
 
@@ -582,3 +582,35 @@ def test_schedule_refuses_a_change_within_an_edge_or_an_unknown_source():
         schedule.set(2000, {"nowhere": 1})
     with pytest.raises(KeyError, match="vin"):
         schedule.alters(1.8)
+
+
+# summer load
+
+SUMMER_LOADS = """.subckt rx_dfe_cell c s m vb vdd vss
+XRx vdd outp vss sky130_fd_pr__res_high_po w=1 l=1 $ 999 ohm, not the summer
+.ends rx_dfe_cell
+.subckt rx_dfe_summer inp inn outp outn vdd vss
+XRlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=3.65 $ 560 ohm, 7.3 mV a cell
+XRln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=3.65 $ 560 ohm
+.ends rx_dfe_summer
+"""
+
+
+def test_summer_load_read_from_the_summer_only(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(SUMMER_LOADS)
+    assert lanedecks.summer_load_ohm(str(path)) == 560.0
+
+
+def test_summer_load_of_the_schematic_is_the_deck_source():
+    assert lanedecks.SUMMER_OHM == lanedecks.summer_load_ohm()
+    assert 200 < lanedecks.SUMMER_OHM < 2000
+
+
+@pytest.mark.parametrize("text", [SUMMER_LOADS.replace("$ 560 ohm, 7.3", "$ 7.3"),
+                                  SUMMER_LOADS.replace("XRlp vdd outp", "XRlp vdd outn")])
+def test_summer_load_unstated_or_missing_fails(tmp_path, text):
+    path = tmp_path / "core.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        lanedecks.summer_load_ohm(str(path))

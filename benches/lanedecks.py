@@ -159,9 +159,10 @@ MUTE_GAIN = 9
 # trim codes whose threshold shift the model interpolates, with code 0 as reference
 TRIM_CODES = (-32, -8, 0, 8, 32)
 
-# the threshold search spans +-250 mV at the corner and 3 mV and 12 % either side of that elsewhere
+# The threshold search spans +-250 mV at the corner and 3 mV and 20 % either side of that elsewhere.
+# Behind the core's 560 ohm the trim step grows by more than 14 % from 125 to -40 C at ss_hot.
 TRIM_CORNER_SPAN_MV = 250.0
-TRIM_GRID_SPAN = (3.0, 0.12)
+TRIM_GRID_SPAN = (3.0, 0.2)
 
 AC_NODES = ["padp", "padn", "srcp", "srcn", "vgap", "vgan", "sep", "sen", "sop", "son"]
 
@@ -512,7 +513,7 @@ def data_clock_load(ck, ckb, inputs, trim, tag=""):
     ])
 
 
-def trim_deck(points, input_cm, corner_cycles=11, grid_cycles=6, codes=TRIM_CODES):
+def trim_deck(points, input_cm, corner_cycles=11, grid_cycles=7, codes=TRIM_CODES):
     """Slicers behind their own trim DACs at the given codes, each input searched for its threshold.
 
     One transient a point runs a successive approximation: the control section pauses it after every
@@ -654,14 +655,16 @@ def pi_deck(clock_text, points, input_cm, codes, change_ps, table_stop_ps, grid_
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def aperture_deck(clock_text, vdd, vga_cm, summer_cm, edge_window_ps, trials=7, span_ps=150.0, step_mv=10.0,
+def aperture_deck(clock_text, vdd, vga_cm, summer_cm, edge_window_ps, trials=9, span_ps=150.0, step_mv=10.0,
                   max_step_ps=20):
     """The core's even data slicer behind the data clock buffer with the lane's data-clock load; its
     input, the even summer's output, is pulled through 50 ohm from -step_mv to +step_mv once a clock
     period, and the step is bisected against that period's rising edge.
 
     One transient holds every trial: it pauses at each step and at each decision, and the control
-    section moves the input and picks the next step. The source is scaled so that the step is
+    section moves the input and picks the next step. A pause lands up to a time step past its
+    target, so a trial can shrink the bracket by less than half. Nine trials are run where seven
+    would reach 2.3 ps without that. The source is scaled so that the step is
     step_mv at the node against the summer's load (SUMMER_OHM). The first trial is on the edge after the one
     in edge_window_ps. Prints "aperture EDGE LOW HIGH" in seconds: the sampling instant lies between
     LOW and HIGH after a rising edge, EDGE being the one in the window.

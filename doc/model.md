@@ -44,7 +44,7 @@ The sample path that the logic's benches close their loops through does the same
 
 The gain cells are unit-weighted, so the VGA's response is smooth in the code: interpolating the codes between every third one in log-magnitude and phase moves the pulse response by at most 0.26 mV of its 151 mV peak and the eye at 1e-12 by 0.15 mV at tt, against a run of every code.
 
-The decks load each block as the lane does. The data clock buffer carries both data slicers, `rx_ckload` (the lane's stand-in for the deserialisers' and the divider's clock pins) and 20 fF of wire, about 110 fF in all, and slicer inputs sit at the summer's common mode at that point (R24). In the aperture and tap step decks the two data slicers are the core's own. The trim, interpolator, clock-path and retiming decks still put `rx_slicer` on the data clock, and the interpolator deck's table matched the lane's own data clock within 0.6 ps at ss_hot (`doc/failures/model-agreement-clock-calibration.md`). Slicers in the trim deck are driven from the summer's 840 ohm output resistance, which adds the slicers' kickback to the trim step: at tt a code moves the threshold 4.66 mV through 840 ohm against 4.1 mV through 50 ohm.
+The decks load each block as the lane does. The data clock buffer carries both data slicers, `rx_ckload` (the lane's stand-in for the deserialisers' and the divider's clock pins) and 20 fF of wire, about 110 fF in all, and slicer inputs sit at the summer's common mode at that point (R24). In the aperture and tap step decks the two data slicers are the core's own. The trim, interpolator, clock-path and retiming decks still put `rx_slicer` on the data clock, and the interpolator deck's table matched the lane's own data clock within 0.6 ps at ss_hot (`doc/failures/model-agreement-clock-calibration.md`). Slicers in the trim deck are driven from the summer's load resistance, which the decks read from the core's schematic (560 ohm now). That adds the slicers' kickback to the trim step: at tt a code moves the threshold 4.4 mV through 560 ohm (the lane bench on commit 2cafadd), against 4.66 mV through the earlier 840 ohm and 4.1 mV through 50 ohm. The grid points search 3 mV and 20 % either side of the corner's thresholds, because at ss_hot the step at -40 °C lies 14 % beyond the one at 125 °C (`doc/failures/model-decks-redesigned-core.md`).
 
 The interpolator table is read after the clock path has settled (R25). The clocks start at their midpoints, the code holds 0 for three periods, and then each code step toggles one wire half a UI after the edge it follows, so every code's edge comes a whole settled period later. At ss_cold the table lies 10.1 ps later on average than the `pi` bench's, whose load is lighter, and its code-dependent part within 3.8 ps of it (schematic, this deck and the `pi` bench run once each at ss_cold with their delays printed). The table only reaches the model shifted onto the whole lane's clock, so the constant part does not matter. The deck steps the code by two, so it measures the 32 even codes in half the time, and each odd code is taken from a cubic through the measured codes of its own quadrant and both the quadrant's ends, where a sign wire changes. Against a table measured at every code this is within 1.6 ps at tt (the blocks of the run in the table under Supply and temperature).
 
@@ -64,25 +64,27 @@ Inside the core each half's tap-1 decision is the other half's latch, and an ope
 
 The tap step deck puts the core behind the data clock buffer, with the data deserialiser and the divider on its clocks and the deserialiser's tap-2 and tap-3 decisions wired back as in `rx_lane`. The halves share one input, so the input is set from the tap weights and the summer's gain that the earlier decks measured (`tap_step_plan` in `benches/blocks.py`). With taps 1 and 3 at +15 the input drops once, so that the even slicer sees -40 mV at its edge while the odd slicer keeps deciding one, and the odd summer takes tap 1's step and, three bits on, tap 3's. The old bench gave each slicer an input of its own at 40 mV. Tap 2 on its own would push its half back, so it has a second transient at +15 in which the input changes sign. Each flip comes just after the edge of the half that must not change yet, so the main path has settled before a step is read, and the deck checks every decision that the plan relies on. The deciding edges are planned from the aperture deck, which runs the same clocks, buffer and load.
 
-The aperture deck pulls the even summer's output through 50 ohm, so the step reaches the slicer's input as sharply as before, and the source is scaled for the summer's 840 ohm. It bisects the step in one transient, one trial a clock period, pausing at each step and each decision to move the input. The drawn slicer takes about 450 ps to decide at ss, so each decision is read 1 ns after its edge.
+The aperture deck pulls the even summer's output through 50 ohm, so the step reaches the slicer's input as sharply as before, and the source is scaled for the summer's own load. It bisects the step in one transient, nine trials of one clock period each, pausing at each step and each decision to move the input. A pause lands up to a time step past its target, so seven trials could leave a bracket wider than the 5 ps that the bench accepts. Each decision is read 1 ns after its edge, which leaves room for the slowest slicer.
 
 The core moves the timing figures and leaves the weights nearly alone, because extraction adds capacitance and no resistance.
 
-| Figure | ss_hot, summer and slicer | ss_hot, core | tt, summer and slicer | tt, core |
-|---|---|---|---|---|
-| sampling instant after the clock edge, ps | 50.4 | 61.3 | 31.6 | 39.7 |
-| tap 1, delay and 10-90 % rise after the deciding edge, ps | 316 / 83 | 446 / 202 | 244 / 59 | 340 / 144 |
-| tap 2, ps | 821 / 141 | 865 / 179 | 777 / 103 | 814 / 143 |
-| tap 3, ps | 1438 / 119 | 1484 / 223 | 1396 / 90 | 1439 / 182 |
-| tap update, delay and settling within 10 %, tap 1, ps | 181 / 246 | 867 / 1580 | 133 / 179 | 650 / 1324 |
-| tap update, taps 2 and 3, ps | 119 / 200, 119 / 205 | 875 / 2432, 275 / 1938 | 87 / 134, 87 / 134 | 686 / 1990, 184 / 1331 |
-| tap 1 weight at +15, mV | 101.96 | 102.93 | 101.54 | 101.53 |
+| Figure | ss_hot, summer and slicer | ss_hot, first core | ss_hot, core now | tt, summer and slicer | tt, first core | tt, core now |
+|---|---|---|---|---|---|---|
+| sampling instant after the clock edge, ps | 50.4 | 61.3 | 45.1 | 31.6 | 39.7 | 30.1 |
+| tap 1, delay and 10-90 % rise after the deciding edge, ps | 316 / 83 | 446 / 202 | 332 / 112 | 244 / 59 | 340 / 144 | 254 / 89 |
+| tap 2, ps | 821 / 141 | 865 / 179 | 866 / 159 | 777 / 103 | 814 / 143 | 814 / 126 |
+| tap 3, ps | 1438 / 119 | 1484 / 223 | 1486 / 175 | 1396 / 90 | 1439 / 182 | 1445 / 139 |
+| tap update, delay and settling within 10 %, tap 1, ps | 181 / 246 | 867 / 1580 | 849 / 1103 | 133 / 179 | 650 / 1324 | 635 / 856 |
+| tap update, taps 2 and 3, ps | 119 / 200, 119 / 205 | 875 / 2432, 275 / 1938 | 255 / 857, 185 / 962 | 87 / 134, 87 / 134 | 686 / 1990, 184 / 1331 | 173 / 558, 122 / 601 |
+| tap 1 weight at +15, mV | 101.96 | 102.93 | 102.35 | 101.54 | 101.53 | 101.31 |
 
-The ss_hot columns come from the model bench (`signoff sim signoff/nipe.toml model --corner ss_hot`) on commit bbc8039, with the schematic summer `rx_summer` (which this change removes) and stand-alone `rx_slicer`s, and on commit d9492ac, with the extracted core. The tt columns are `tests/cases/blocks_tt.json` (schematic, commit 69d5b80) and the lane bench at tt on commit d9492ac (extracted core).
+The first two ss_hot columns come from the model bench (`signoff sim signoff/nipe.toml model --corner ss_hot`) on commit bbc8039, with the schematic summer `rx_summer` (since removed) and stand-alone `rx_slicer`s, and on commit d9492ac, with the first extracted core. The first two tt columns are `tests/cases/blocks_tt.json` (schematic, commit 69d5b80) and the lane bench at tt on commit d9492ac (first extracted core). The columns for the core now come from the lane bench at each corner on commit 2cafadd, with the extracted core as redesigned for 560 ohm loads at one and a half times the currents and a faster slicer.
 
-Tap 1 passes through the data slicer, its latch and the other half's summer. The drawn slicer decides about 100 ps later than the schematic one, and the summer outputs carry 36 fF of wiring where 15 fF was estimated (`doc/layout.md`), so tap 1 arrives 96 to 130 ps later and rises about 2.4 times as slowly. The aperture moves 8 to 11 ps with the slicer. Taps 2 and 3 come from the deserialiser's flip-flops, so only the heavier outputs move them, by 37 to 46 ps.
+Tap 1 passes through the data slicer, its latch and the other half's summer. On the first core the drawn slicer decided about 100 ps later than the schematic one, and the summer outputs carried 36 fF of wiring where 15 fF was estimated (`doc/layout.md`), so tap 1 arrived 96 to 130 ps later and rose about 2.4 times as slowly. The aperture moved 8 to 11 ps with the slicer. Taps 2 and 3 come from the deserialiser's flip-flops, so only the heavier outputs moved them, by 37 to 46 ps.
 
-The tap update is much slower on the core. A tap-1 unit cell decodes its sign behind a minimum inverter and a minimum NOR, which take about 0.8 ns at ss_hot to turn a cell's switch on through the drawn cell's wiring. The last part of each tap's step then creeps in over about 2 ns, together with the tap's split node (seen on tap 2 at ss_hot). The old deck read the new level 1 ns after the wire and so missed the creep, and it ran the schematic summer, whose cells switch faster. The sample-level path takes a code change to land within the word that sets it (`tap_update` in `model/lane.py`), which these figures do.
+The redesigned core brings tap 1 back to within 16 ps of the schematic summer and slicer at ss_hot and 10 ps at tt, with a rise 1.3 to 1.5 times as slow, and puts the sampling instant 1.5 to 5.3 ps earlier than they did.
+
+The tap update is much slower on the core. A tap-1 unit cell decodes its sign behind a minimum inverter and a minimum NOR, which take about 0.8 ns at ss_hot to turn a cell's switch on through the drawn cell's wiring. On the first core the last part of each tap's step then crept in over about 2 ns, together with the tap's split node (seen on tap 2 at ss_hot). The old deck read the new level 1 ns after the wire and so missed the creep, and it ran the schematic summer, whose cells switch faster. The sample-level path takes a code change to land within the word that sets it (`tap_update` in `model/lane.py`), which these figures do.
 
 ## Supply and temperature
 
@@ -105,7 +107,7 @@ At tt (schematic, the lane bench's final run of this change):
 `SamplePath.run(codes, count, error_codes=...)` gives the data, edge and error decisions of the next samples from the codes in force. Between calls it keeps what the circuits keep:
 
 - each of the six trim DACs settles towards a new code with the measured time constant (17.6 ns at tt), so a threshold change reaches its slicer over the following words;
-- a tap reaches its new weight after its update time, counted from half a UI before the word's first sample (on the extracted core at tt the change is half done 650 ps after the wire and settles within 10 % 1.32 ns after its 10 % point for tap 1, and 686 ps and 1.99 ns, 184 ps and 1.33 ns for taps 2 and 3, from the lane bench on commit 05f228c);
+- a tap reaches its new weight after its update time, counted from half a UI before the word's first sample (on the extracted core at tt the change is half done 635 ps after the wire and settles within 10 % 856 ps after its 10 % point for tap 1, and 173 ps and 558 ps, 122 ps and 601 ps for taps 2 and 3, from the lane bench on commit 2cafadd);
 - an error bit sampled outside the retiming window comes out as that slicer's previous decision. The window is a range of error-sample offsets against the data sample, with a 1 mV slicer input, one for each setting of `rswap`.
 
 The retiming deck holds the error slicers, `rx_scanmux` and the error deserialiser as the lane wires them. The model only has to know that each window holds every offset that the logic can set with that `rswap`, which is -24 codes up to 0 with `rswap` low and 0 to +24 codes with it high, because the scanner changes `rswap` at offset 0. So each end is checked by one trial just beyond that reach, with the error clock +50 or -650 ps from the data clock with `rswap` low and +550 or -100 ps with it high, and the window in the blocks file runs between the offsets that the trials measured. It is a bound, narrower than the circuit's own window, and the model takes an error bit outside it as late. A trial that fails stops the bench, because the window then no longer covers what the scanner uses. The windows themselves are measured by the `retime` bench (see the datasheet's error retiming window).

@@ -165,20 +165,22 @@ The figures are CPU seconds of each deck in the model bench (`signoff sim signof
 
 The fast corners cost more. At ff_cold every operating point of the retiming deck fails by dynamic gmin stepping too and is found by true gmin stepping after about 2700 iterations, 10 CPU s, against 180 iterations at ss_cold. The four operating points then take about half of the deck's time (a local run of the deck, 48 CPU s, 10,600 of its 20,200 iterations). Source stepping finds one in 1050 iterations, and the transient operating point in 1200 to 2100, but each leaves the latches of the clock buffer and the deserialiser in other states than gmin stepping does, so neither is used. Each deck also spends 1 to 10 CPU s reading the kit and expanding the cells before it solves anything (10 s for the clock paths, 2.5 s for the retiming deck).
 
-Moving the tap DC, tap step and aperture decks onto the core, and the clock-path deck's change of operating point, changed these figures as follows (CPU s of each deck; the tt column is the lane bench, and every run shared a 2-core machine with one other bench).
+Moving the tap DC, tap step and aperture decks onto the core, and the clock-path deck's change of operating point, changed these figures as follows (CPU s of each deck). The first three columns are the model bench, and the last two the lane bench on the redesigned core, which measures the blocks with the same decks. Every run shared its 2 cores with one other bench.
 
-| Deck | ss_hot, commit bbc8039 | ss_hot, commit d9492ac | ss_hot, commit af85b8b | tt, commit af85b8b |
-|---|---|---|---|---|
-| AC (corner and the grid points) | 43.8 | 42.4 | 42.3 | TT_AC |
-| tap DC, with the tap update | 35.0 | 102.3 | 95.8 | TT_TAPS |
-| trim thresholds | 57.3 | 48.3 | 44.6 | TT_TRIM |
-| trim DAC settling | 2.6 | 2.5 | 2.3 | TT_SETTLE |
-| interpolator (table and grid points) | 34.7 | 30.4 | 29.7 | TT_PI |
-| clock paths | 42.6 | 44.2 | 32.2 | TT_CAL |
-| aperture | 11.8 | 58.3 | 52.8 | TT_AP |
-| tap step timing | 36.9 | 70.5 | 76.7 | TT_TS |
-| retiming window | 45.3 | 37.5 | 30.3 | TT_RT |
-| total, with the bench's own Python | 311 | 438 | 408 | TT_TOTAL |
-| whole model bench | 576 | 679 | 632 | |
+| Deck | ss_hot, commit bbc8039 | ss_hot, commit d9492ac | ss_hot, commit af85b8b | ss_hot, commit 2cafadd | tt, commit 2cafadd |
+|---|---|---|---|---|---|
+| AC (corner and the grid points) | 43.8 | 42.4 | 42.3 | 51.5 | 41.6 |
+| tap DC, with the tap update | 35.0 | 102.3 | 95.8 | 95.8 | 82.4 |
+| trim thresholds | 57.3 | 48.3 | 44.6 | 46.5 | 25.8 |
+| trim DAC settling | 2.6 | 2.5 | 2.3 | 2.3 | 2.3 |
+| interpolator (table and grid points) | 34.7 | 30.4 | 29.7 | 31.0 | 30.4 |
+| clock paths | 42.6 | 44.2 | 32.2 | 29.8 | 31.9 |
+| aperture | 11.8 | 58.3 | 52.8 | 65.0 | 66.5 |
+| tap step timing | 36.9 | 70.5 | 76.7 | 79.0 | 83.9 |
+| retiming window | 45.3 | 37.5 | 30.3 | 26.0 | 33.0 |
+| total, with the bench's own Python | 311 | 438 | 408 | 428 | 399 |
+| whole bench | 576 | 679 | 632 | 1494 | 1518 |
 
-On the core every Newton iteration solves the core's 920 devices and 5,196 capacitors, about 13 to 17 ms an iteration at ss_hot, so the three decks on it take two to five times as long as on the schematic summer. The tap DC deck also holds each code for 40 ns where an operating point served before, and follows each update step for 6 ns. The clock-path deck took less at ss_hot with gmin stepping than with the transient operating point. Run alone by hand, it took 43, 76 and 61 CPU s at tt, ff_cold and ff_hot, where dynamic gmin stepping fails and true gmin stepping finds the operating point, about 20 s more than before at the fast corners. The fast corners cost more in the tap step deck as well: a local run of all the block decks at ff_cold on commit 05f228c, whose decks differ from those of af85b8b only in the bias checks, took 661 CPU s, 184 of them in the tap step deck, where one of its two operating points was found only by ngspice's transient operating point after gmin and source stepping failed. The model bench at ss_hot is now further over its 8 minutes.
+In the lane bench the whole figure also holds the lane transient, about 1050 CPU s at ss_hot and 1100 at tt. The aperture deck runs nine trials on commit 2cafadd instead of seven, and the trim deck seven steps at each grid point instead of six (`doc/failures/model-decks-redesigned-core.md`). The trim deck at tt took 36.1 CPU s in an earlier run of the same commit, whose lane transient was ended by a signal from outside the bench, so its 25.8 s is at the low end of its spread.
+
+On the first core every Newton iteration solved the core's 920 devices and 5,196 capacitors, about 13 to 17 ms an iteration at ss_hot, so the three decks on it took two to five times as long as on the schematic summer. The redesigned core's extracted netlist has 1,182 devices and 6,906 capacitors, and its decks cost about the same as the first core's. The tap DC deck also holds each code for 40 ns where an operating point served before, and follows each update step for 6 ns. The clock-path deck took less at ss_hot with gmin stepping than with the transient operating point. Run alone by hand, it took 43, 76 and 61 CPU s at tt, ff_cold and ff_hot, where dynamic gmin stepping fails and true gmin stepping finds the operating point, about 20 s more than before at the fast corners. The fast corners cost more in the tap step deck as well: a local run of all the block decks at ff_cold on commit 05f228c, whose decks differ from those of af85b8b only in the bias checks, took 661 CPU s, 184 of them in the tap step deck, where one of its two operating points was found only by ngspice's transient operating point after gmin and source stepping failed. The model bench at ss_hot is now further over its 8 minutes.

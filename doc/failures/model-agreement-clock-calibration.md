@@ -7,8 +7,9 @@ In run E3 the model's summer eye at ss_hot was 26.4 % above the lane's (196.7 ag
 | run E3, decks on the schematic summer (4f9c853) | 155.6, 196.7 mVppd, 26.4 % | 204.1, 220.1 mVppd, 7.9 % |
 | 1: tap DC, tap step and aperture decks on the core (d9492ac) | 162.9, 199.6 mVppd, 22.6 % | 193.6, 213.5 mVppd, 10.2 % |
 | 2: and the clock calibration with its bias started (05f228c) | 171.4, 190.6 mVppd, 11.2 % | 193.6, 213.3 mVppd, 10.1 % |
+| after the core's redesign for 560 ohm loads and a faster slicer (2cafadd) | 169.0, 191.0 mVppd, 13.0 % | 177.7, 198.2 mVppd, 11.5 % |
 
-Every other row of the lane held in both attempts at both corners: no bit error in 172, no word bit that differed from its slicer, eye widths of 0.752 to 0.825 UI and 10.22 to 12.29 pJ/bit.
+Every other row of the lane held in both attempts at both corners: no bit error in 172, no word bit that differed from its slicer, eye widths of 0.752 to 0.825 UI and 10.22 to 12.29 pJ/bit. The last row is no attempt of its own. It is the lane bench on the redesigned core, with the lane shortened to 169 bits (no bit error in 132 compared, no word bit of 720 that differed, eye widths of 0.865 and 0.869 UI, 11.40 and 13.70 pJ/bit at ss_hot and tt). Its decks read the summer's load from the core's schematic (560 ohm) and needed the two changes of `model-decks-redesigned-core.md` to run.
 
 ## Attempt 1
 

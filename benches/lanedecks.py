@@ -37,7 +37,7 @@ class Codes:
 # code wires
 
 def tap_pins(tap):
-    """A tap's sign pin then its 15 unit-cell pins, as rx_summer and rx_lane order them."""
+    """A tap's sign pin then its 15 unit-cell pins, as rx_dfe and rx_lane order them."""
     return [f"t{tap}s"] + [f"t{tap}c{i}" for i in range(15)]
 
 

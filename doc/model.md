@@ -165,21 +165,21 @@ The figures are CPU seconds of each deck in the model bench (`signoff sim signof
 
 The fast corners cost more. At ff_cold every operating point of the retiming deck fails by dynamic gmin stepping too and is found by true gmin stepping after about 2700 iterations, 10 CPU s, against 180 iterations at ss_cold. The four operating points then take about half of the deck's time (a local run of the deck, 48 CPU s, 10,600 of its 20,200 iterations). Source stepping finds one in 1050 iterations, and the transient operating point in 1200 to 2100, but each leaves the latches of the clock buffer and the deserialiser in other states than gmin stepping does, so neither is used. Each deck also spends 1 to 10 CPU s reading the kit and expanding the cells before it solves anything (10 s for the clock paths, 2.5 s for the retiming deck).
 
-Moving the tap DC, tap step and aperture decks onto the core, and the clock-path deck's change of operating point, changed these figures as follows (CPU s of each deck). The first three columns are the model bench, and the last two the lane bench on the redesigned core, which measures the blocks with the same decks. Every run shared its 2 cores with one other bench.
+Moving the tap DC, tap step and aperture decks onto the core, and the clock-path deck's change of operating point, changed these figures as follows (CPU s of each deck). The first three columns and the last are the model bench, and the two columns of commit 2cafadd the lane bench on the redesigned core, which measures the blocks with the same decks. Commit df81442 differs from 2cafadd only in notes and a docstring. Every run but the one on commit df81442 shared its 2 cores with one other bench.
 
-| Deck | ss_hot, commit bbc8039 | ss_hot, commit d9492ac | ss_hot, commit af85b8b | ss_hot, commit 2cafadd | tt, commit 2cafadd |
-|---|---|---|---|---|---|
-| AC (corner and the grid points) | 43.8 | 42.4 | 42.3 | 51.5 | 41.6 |
-| tap DC, with the tap update | 35.0 | 102.3 | 95.8 | 95.8 | 82.4 |
-| trim thresholds | 57.3 | 48.3 | 44.6 | 46.5 | 25.8 |
-| trim DAC settling | 2.6 | 2.5 | 2.3 | 2.3 | 2.3 |
-| interpolator (table and grid points) | 34.7 | 30.4 | 29.7 | 31.0 | 30.4 |
-| clock paths | 42.6 | 44.2 | 32.2 | 29.8 | 31.9 |
-| aperture | 11.8 | 58.3 | 52.8 | 65.0 | 66.5 |
-| tap step timing | 36.9 | 70.5 | 76.7 | 79.0 | 83.9 |
-| retiming window | 45.3 | 37.5 | 30.3 | 26.0 | 33.0 |
-| total, with the bench's own Python | 311 | 438 | 408 | 428 | 399 |
-| whole bench | 576 | 679 | 632 | 1494 | 1518 |
+| Deck | ss_hot, commit bbc8039 | ss_hot, commit d9492ac | ss_hot, commit af85b8b | ss_hot, commit 2cafadd | tt, commit 2cafadd | ss_hot, commit df81442 |
+|---|---|---|---|---|---|---|
+| AC (corner and the grid points) | 43.8 | 42.4 | 42.3 | 51.5 | 41.6 | 54.1 |
+| tap DC, with the tap update | 35.0 | 102.3 | 95.8 | 95.8 | 82.4 | 109.5 |
+| trim thresholds | 57.3 | 48.3 | 44.6 | 46.5 | 25.8 | 51.7 |
+| trim DAC settling | 2.6 | 2.5 | 2.3 | 2.3 | 2.3 | 2.6 |
+| interpolator (table and grid points) | 34.7 | 30.4 | 29.7 | 31.0 | 30.4 | 38.2 |
+| clock paths | 42.6 | 44.2 | 32.2 | 29.8 | 31.9 | 35.5 |
+| aperture | 11.8 | 58.3 | 52.8 | 65.0 | 66.5 | 68.7 |
+| tap step timing | 36.9 | 70.5 | 76.7 | 79.0 | 83.9 | 78.9 |
+| retiming window | 45.3 | 37.5 | 30.3 | 26.0 | 33.0 | 24.3 |
+| total, with the bench's own Python | 311 | 438 | 408 | 428 | 399 | 465 |
+| whole bench | 576 | 679 | 632 | 1494 | 1518 | 659 |
 
 In the lane bench the whole figure also holds the lane transient, about 1050 CPU s at ss_hot and 1100 at tt. The aperture deck runs nine trials on commit 2cafadd instead of seven, and the trim deck seven steps at each grid point instead of six (`doc/failures/model-decks-redesigned-core.md`). The trim deck at tt took 36.1 CPU s in an earlier run of the same commit, whose lane transient was ended by a signal from outside the bench, so its 25.8 s is at the low end of its spread.
 

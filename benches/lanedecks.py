@@ -943,8 +943,11 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
 # (doc/lane-cpu.md). Beyond 20 ps the truncation-error control sets the step and saves little more.
 # Only the truncation-error bound is loosened: with reltol=2e-3 as well the operating point at
 # ff_cold failed gmin stepping and met a singular matrix in source stepping.
+# The operating point gets more Newton iterations a step: with the redesigned core at ss_cold
+# gmin stepping failed at the default limits, and ngspice then ran its 10 us transient operating
+# point, which took the lane bench past its time-out. itl1 and itl2 act on the operating point alone.
 LANE_STEP_PS = 20
-LANE_OPTIONS = "trtol=14"
+LANE_OPTIONS = "trtol=14 itl1=500 itl2=200"
 
 LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap", "xlane.vgan",
                "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "xlane.ckr", "xlane.ckrb"]

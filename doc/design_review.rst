@@ -48,10 +48,9 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - The slicer's SR latch switches both outputs together and drives only the other half's
        tap-1 switches. A buffer carries every other load.
      - ``tap1_loop`` at ss_cold and ss_hot (``tap1_loop.loop_ps``, at most 545 ps) held on the
-       schematic (387 and 427 ps, run D). On the extracted DFE core (``tap1_loop`` of
-       ``signoff/rx_dfe.toml``) it is open after four attempts at the slicer's layout and two at
-       the summer's wiring: the drawn slicer takes 446 to 459 ps and the summer is still 8 to
-       19 mV from its final value when the other half samples (``doc/layout.md``).
+       schematic (387 and 427 ps, run D). On the extracted DFE core it took the circuit change
+       of R28 and a redraw, and is now 514.1 and 435.1 ps (``tap1_loop`` of
+       ``signoff/rx_dfe.toml``, run P5 of ``doc/layout.md``).
    * - R5
      - Sharp bench clock edges into a fast PI summing node gave 19 to 30 degrees of INL.
      - medium

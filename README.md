@@ -66,8 +66,8 @@ The figures in bold miss their rows, which stay open in `signoff/pending`. At ss
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
-| tap-1 loop, clock edge to summer within 1 LSB | 387 ps ss_cold, 427 ps ss_hot | at most 545 ps | schematic, `tap1_loop`, run D |
-| tap-1 loop on the extracted core | **not settled by the other half's sampling edge**: 8.3 to 18.7 mV left, slicer 446 to 459 ps | at most 545 ps | extracted, `tap1_loop` of `signoff/rx_dfe.toml` on commit 4f9c853 (pending) |
+| tap-1 loop, clock edge to summer within 1 LSB | 387 ps ss_cold, 427 ps ss_hot (circuit before commit 79cf1cc) | at most 545 ps | schematic, `tap1_loop`, run D |
+| tap-1 loop on the extracted core, the even slicer driven by the core's own summer | 514.1 ps ss_cold, 435.1 ps ss_hot (slicer 326 to 329 ps at 10 mV) | at most 545 ps | extracted, `tap1_loop` of `signoff/rx_dfe.toml`, run P5 |
 | slicer offset after trim, worst of 20 samples at tt | 2.69 mV (29.2 mV before trim) | at most 12 mV | schematic, `slicer`, run D |
 | slicer threshold's change with the previous decision (R22) | under 0.05 mV at tt, 0.14 mV at ss_cold | at most 1 mV (project) | schematic, `slicer`, run D |
 | drift of the trimmed threshold over supply and temperature, worst of 20 samples at tt (R15) | 6.06 mV | at most 8 mV (project) | schematic, `slicer`, run D |

@@ -241,7 +241,8 @@ def report(run, lane, codes, bits, t, v, lane_cpu):
     print(f"eye_height_error_pct = {100 * abs(model_eye.height_mv - eye.height_mv) / abs(eye.height_mv):.1f}")
     plots.eye_plot(run.dir / "summer_eye.png", t, 1e3 * (v["xlane.sep"] - v["xlane.sen"]),
                    data_times[keep & (half == 0)],
-                   f"Even summer output, schematic, lane bench at {run.corner} (benches/lane.py)")
+                   f"Even summer output, {run.sources.get('rx_dfe', 'schematic')} DFE core, "
+                   f"lane bench at {run.corner} (benches/lane.py)")
 
     # energy of the whole IP over the compared bits
     window_bits = int((t[-1] - UI - (T0_PS + SETTLING_BITS * UI)) // UI)
@@ -252,6 +253,7 @@ def report(run, lane, codes, bits, t, v, lane_cpu):
                                                   (window[0] * 1e-12, window[1] * 1e-12))
                 for domain, current in zip(decks.LANE_DOMAINS, decks.DOMAIN_CURRENTS)}
     print("lane: " + energy_text(by_group))
+    print(f"cpu_s_per_bit = {lane_cpu / LANE_BITS:.2f}")
 
 
 def energy_text(by_group):
@@ -265,7 +267,6 @@ def energy_text(by_group):
              ("deserialisers and scan mux", by_group["deser"]), ("divider", by_group["div"])]
     listed = ", ".join(f"{name} {value:.2f}" for name, value in parts)
     return f"energy by block, pJ/bit: {listed}; sum of the groups {sum(by_group.values()):.2f}"
-    print(f"cpu_s_per_bit = {lane_cpu / LANE_BITS:.2f}")
 
 
 if __name__ == "__main__":

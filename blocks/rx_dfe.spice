@@ -171,7 +171,7 @@ XRln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=3.65 $ 560 ohm
 * main pair, resistively degenerated
 XM1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low Vth for tail headroom at 1.3 V input
 XM2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low Vth for tail headroom at 1.3 V input
-XRs sp sn vss sky130_fd_pr__res_high_po w=2.85 l=2.1 $ 380 ohm, gain 0.94 as with the 840 ohm loads
+XRs sp sn vss sky130_fd_pr__res_high_po w=2.85 l=2.1 $ 380 ohm, gain 0.94 as with the earlier 840 ohm loads
 XMtp sp ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=50 nf=50 ad=7.25 as=7.54 pd=64.5 ps=67.08 $ 50 fingers, 410 uA
 XMtn sn ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=50 nf=50 ad=7.25 as=7.54 pd=64.5 ps=67.08 $ 50 fingers, 410 uA
 

@@ -3,7 +3,8 @@ Design review
 
 The lane plan was reviewed before design work by reading and hand calculation, and a second
 reading of the plan and the specification added R11 to R15. A review of the plan's logic and model
-sections and of the first lane's runs added R16 to R25. Each finding below gives the failing
+sections and of the first lane's runs added R16 to R25, and a review of the drawn core in the lane
+added R26 to R32, of which R26, R28 and R31 are taken up below. Each finding below gives the failing
 case, its severity, the fix that the design carries and the test or run that covers it. A finding
 whose covering test belongs to a part that is not built yet says so and stands in
 ``signoff/pending``.
@@ -224,7 +225,7 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - high
      - Each trial evaluates twice, the first with ±50 mV to set the previous decision, and the
        larger threshold is reported. The latch drives the summer's steering devices and the input
-       comes from 840 ohm.
+       comes from the summer's 560 ohm load.
      - ``slicer`` rows, and the project row ``slicer_hysteresis`` at tt and ss_cold (under 0.05
        and 0.14 mV against 1 mV, schematic, run D).
    * - R23
@@ -251,3 +252,38 @@ whose covering test belongs to a part that is not built yet says so and stands i
      - At ss_cold the table's code-dependent part lay within 3.8 ps of the ``pi`` bench's delays
        (schematic, both decks run once at ss_cold, ``doc/model.md``). No row repeats this
        comparison in CI.
+   * - R26
+     - The model measured the schematic summer and slicer while the lane ran the drawn core, so
+       at ss_hot the model's summer eye was 26.4 % above the lane's (run E3).
+     - high
+     - The model's tap DC, tap update, tap timing and aperture decks run ``rx_dfe`` and set each
+       half's tap-1 decision by clocking the other half's data slicer (R19). ``blocks.json``
+       records which netlist each figure came from, read from signoff's netlist file. The
+       schematic summer ``rx_summer`` is gone, and the VGA and front-end benches load the core.
+     - ``model_agreement`` at every corner on the extracted core: 13.0 % at ss_hot and 11.5 % at
+       tt on the redesigned core (lane bench, commit 2cafadd, ``doc/model.md``); the other
+       corners in CI.
+   * - R28
+     - The tap-1 loop did not close on the extracted core: the drawn slicer took 446 and 459 ps
+       at 10 mV and the summer was 8 to 19 mV from its final value at the other half's sampling
+       edge, and the row was judged only at ``/schematic``.
+     - high
+     - 560 ohm summer loads at 1.5 times the currents with a 380 ohm degeneration; in the slicer
+       a 7 um tail, low-threshold regenerative pair and set and reset nfets, 4 and 4.5 um
+       predrivers and 4 um pull-downs (``doc/failures/tap1loop-extracted-circuit.md``). The core
+       was redrawn for them with each tap-1 wire shielded from its complement
+       (``doc/failures/layout-dfe-redesigned-circuit.md``). ``signoff/rx_dfe.toml`` lists
+       ``rx_dfe`` alone, and the loop bench drives the even slicer from the core's own summer,
+       prints the error left at the sampling edge and ends its search there.
+     - ``tap1_loop_time`` at ss_cold and ss_hot on the extracted core: 514.1 and 435.1 ps against
+       545 ps (run P5 of ``doc/layout.md``).
+   * - R31
+     - CI took 82 to 90 minutes on 8 cores, with a 250-bit lane transient where the row needs
+       127 compared bits.
+     - high
+     - The lane runs 169 bits from an operating point taken with the codes loaded, at a 20 ps step
+       limit and ``trtol=14``; both configurations run at once; ``tap1`` holds each code for
+       200 ns and its mismatch samples run only the tap-1 sweeps; ``pi_step`` drives its clocks
+       without breakpoints (``doc/lane-cpu.md``).
+     - The CI time recorded in ``README.md`` (Run time) and the lane's CPU a bit in each lane run.
+       CI is still over its 45 minutes, which ``signoff/pending`` lists as ``ci_time``.

@@ -20,7 +20,7 @@ Every block is a subcircuit in `blocks/NAME.spice` with exactly the port order g
 |---|---|
 | `rx_frontend` | `padp padn inp inn cm vdd vss` |
 | `rx_vga` | `inp inn cm outp outn g0 ... g14 mute ibias vdd vss` |
-| `rx_summer` | `inp inn outp outn t1s t1c0 ... t1c14 t2s t2c0 ... t2c14 t3s t3c0 ... t3c14 d1p d1n d2p d2n d3p d3n ibias vdd vss` |
+| `rx_dfe` | `vgap vgan sep sen sop son db_e dbb_e db_o dbb_o t2e t2eb t3e t3eb t2o t2ob t3o t3ob`, the tap wires `t1s t1c0 ... t1c14` then taps 2 and 3 alike, then `tr_de_p tr_de_n tr_do_p tr_do_n ckd ckdb ib_sum0 ib_sum1 vdd vss`; both summers (`rx_dfe_summer`), both data slicers and the tap-1 wires between the halves, drawn |
 | `rx_slicer` | `inp inn trimp trimn clk q qb qbuf qbufb vdd vss` |
 | `rx_trimdac` | `code6 code5 code4 code3 code2 code1 code0 trimp trimn ibias vdd vss` |
 | `rx_pi` | `ip in qp qn c0 ... c15 si sq outp outn ibias vdd vss` |
@@ -56,7 +56,7 @@ The VGA output drives both summers and both edge slicers. Each summer output dri
 so `tks` = 0 cancels a positive post-cursor. The step is 6 to 8 mV differential at the summer output (±90 to ±120 mV over 15 cells) for tap 1, and the same DAC serves taps 2 and 3. `dkp` carries the decision and `dkn` its complement, CMOS.
 A sign changes only while c is zero.
 
-**Trim DAC and slicer threshold.** The offset code is sign (`code6`, 1 = negative) and magnitude (`code5` to `code0`, binary). A code of value v moves the slicer's threshold up by about 4.3 to 4.8 mV a code, depending on the corner (4.64 mV at tt, schematic, the trim deck of the lane bench through the summer's 840 ohm, run G in README.md), and the step is not exactly constant over the codes, so the model takes the threshold from a table measured at codes -32, -8, +8 and +32 with every lane and model run. The error slicer's level dLev is a code too. The DAC's output is filtered well below the word rate.
+**Trim DAC and slicer threshold.** The offset code is sign (`code6`, 1 = negative) and magnitude (`code5` to `code0`, binary). A code of value v moves the slicer's threshold up by about 4.3 to 4.8 mV a code, depending on the corner (4.64 mV at tt, schematic, the trim deck of the lane bench through the summer's 840 ohm of the circuit before, run G in README.md), and the step is not exactly constant over the codes, so the model takes the threshold from a table measured at codes -32, -8, +8 and +32 with every lane and model run. The error slicer's level dLev is a code too. The DAC's output is filtered well below the word rate.
 
 **Slicer.** A StrongARM evaluates on the rising edge of `clk` and precharges while `clk` is low. `q` = 1 when `inp - inn` was above the threshold. `q`/`qb` come from an SR latch whose outputs switch together and drive only the other half's tap-1 switches (on the error slicers, which feed no tap, `qb` drives the scan mux). `qbuf`/`qbufb` carry every other load.
 

@@ -946,8 +946,12 @@ def retime_deck(data_clock_text, vdd, input_cm, bench_rise_ps, error_clock_point
 # The operating point gets more Newton iterations a step: with the redesigned core at ss_cold
 # gmin stepping failed at the default limits, and ngspice then ran its 10 us transient operating
 # point, which took the lane bench past its time-out. itl1 and itl2 act on the operating point alone.
+# At ff_cold gmin and source stepping still fail, so the transient operating point that follows
+# them is cut to 200 ns with the supplies ramped over the first 20 ns (LANE_OPTRAN); it leaves the
+# bias loop at 0.596 V there, started.
 LANE_STEP_PS = 20
 LANE_OPTIONS = "trtol=14 itl1=500 itl2=200"
+LANE_OPTRAN = "optran 1 1 1 1n 200n 20n"
 
 LANE_ANALOG = ["xlane.sep", "xlane.sen", "xlane.sop", "xlane.son", "xlane.vgap", "xlane.vgan",
                "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "xlane.ckr", "xlane.ckrb"]
@@ -992,6 +996,7 @@ Xchn txn padn backplane
 .options {LANE_OPTIONS}
 .control
 save {saves} i(Vdd) {currents}
+{LANE_OPTRAN}
 tran {LANE_STEP_PS}p {stop_ps * 1e-3:.3f}n
 wrdata {out_file} {saves} i(Vdd) {currents}
 .endc

@@ -29,6 +29,8 @@ def test_lane_deck_takes_the_lane_settings(monkeypatch):
                                "lane.txt").splitlines()
     assert [line for line in deck if line.startswith("tran ")] == [f"tran {lanedecks.LANE_STEP_PS}p {stop * 1e-3:.3f}n"]
     assert f".options {lanedecks.LANE_OPTIONS}" in deck
+    # the bounded transient operating point is set before the transient that it serves
+    assert deck.index(lanedecks.LANE_OPTRAN) < next(i for i, line in enumerate(deck) if line.startswith("tran "))
 
 
 def test_energy_by_block_splits_the_core():

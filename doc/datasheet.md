@@ -22,10 +22,13 @@ The runs named below:
 - **Run T**: `signoff sim signoff/nipe.toml tap1 --corner C --samples 0` once at each corner on commit b185700 (the layout of run P2), with `tap1` on the extracted core (R19), 2026-12-21.
 - **Run E2**: `signoff sim signoff/nipe.toml lane --corner C` once at each corner on commit 962ce98 (slicer in two bands, the summer's first wiring pass), lane on the extracted core, five at once on 8 cores, 2026-12-21.
 - **Run E3**: the same on commit 4f9c853 (the layout of run P2), five at once on 8 cores, 2026-12-21.
+- **Run P5**: `signoff run signoff/rx_dfe.toml --only drc,lvs,pex,faults -j 1` on the layout of commit 6d68eb5 (the core redrawn for the faster slicer and summer of commit 79cf1cc), and `signoff sim signoff/rx_dfe.toml tap1_loop --corner C -j 1` at ss_cold and ss_hot on it, 2026-12-21.
+- **Run S2**: `.ci/run` on a clean clone of commit d72041b with an empty HOME, 8 cores, 2026-12-21: `signoff run` on `signoff/rx_dfe.toml` and `signoff/nipe.toml` at once, every bench at its corners, the lane on the extracted core of run P5 (169 bits a corner, 132 compared), `tap1` with 20 mismatch samples at ff_hot and the slicer with 20 at tt. The lane at ff_cold timed out in its operating point there (`doc/failures/lane-op-ss-cold-redesigned-core.md`).
+- **Run F2**: `signoff sim signoff/nipe.toml lane --corner ff_cold -j 1` on commit FC_COMMIT, with the lane's transient operating point cut to 200 ns, 2026-12-21.
 
 ## Lane
 
-PRBS7 through the bench driver, the backplane and the pads, 250 bits a corner, started from the power-on pin (run G, `benches/lane.py`). At each corner the bench measures the blocks, builds the model from them, runs `rx_logic` in Icarus from power-on on that model until it tracks, and loads the codes that it reads back from the logic's registers into the transistor lane as bench levels at the IP's digital pins. The transistor lane has no device noise, and a few hundred bits prove no low error rate. Run G ran the schematic core. The lane now runs the extracted DFE core, and its figures there are in the section Drawn DFE core (run E3).
+PRBS7 through the bench driver, the backplane and the pads, 250 bits a corner, started from the power-on pin (run G, `benches/lane.py`). At each corner the bench measures the blocks, builds the model from them, runs `rx_logic` in Icarus from power-on on that model until it tracks, and loads the codes that it reads back from the logic's registers into the transistor lane as bench levels at the IP's digital pins. The transistor lane has no device noise, and a few hundred bits prove no low error rate. Run G ran the schematic core and is kept as the reference for the extracted runs. The lane now runs the extracted DFE core, and its figures there are in the section Drawn DFE core (run S2, and the earlier core in run E3).
 
 | Lane bench, run G | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -46,7 +49,7 @@ PRBS7 through the bench driver, the backplane and the pads, 250 bits a corner, s
 | CPU seconds a bit, lane transient | 7.26 | 7.09 | 7.28 | 8.61 | 7.08 |  |
 | CPU seconds, whole lane bench | 2076 | 2059 | 2118 | 2586 | 2086 |  |
 
-The dLev row compares the error slicers' thresholds at the codes that the lane loads (their trims plus dLev), measured behind their trim DACs, with the model's thresholds at the same codes. At ff_cold it is 0.08 steps with the trim deck's own clock driver for each slicer; the other corners ran before that change, with one driver for all the deck's slicers (`doc/failures/lane-dlev-clock-load.md`). The eye at tt is `doc/plots/summer_eye_tt.png` and the logic's training at tt is `doc/plots/training_tt.png`, both from run G.
+The dLev row compares the error slicers' thresholds at the codes that the lane loads (their trims plus dLev), measured behind their trim DACs, with the model's thresholds at the same codes. At ff_cold it is 0.08 steps with the trim deck's own clock driver for each slicer; the other corners ran before that change, with one driver for all the deck's slicers (`doc/failures/lane-dlev-clock-load.md`). The plots `doc/plots/summer_eye_tt.png`, `doc/plots/summer_eye_ss_hot.png` and `doc/plots/training_tt.png` are from run S2, on the extracted core.
 
 Run S (first lane, codes from the model's reference adaptation) sent PRBS7 with no error at every corner, with summer eyes of 169.4 to 192.3 mVppd (schematic) and the model within 5.5 to 7.8 % of them. Run L repeated it at tt with the scan mux, the stacked tap-1 sources and the logic's clock roots: no error, a 167 mVppd eye, 11.99 pJ/bit. The logic settles one to two gain codes higher than the reference adaptation did, so the eyes of run G are larger.
 
@@ -71,30 +74,61 @@ The figures in bold miss their rows and are open in `signoff/pending`. At ss_hot
 
 Run L2, `signoff sim signoff/nipe.toml logic` on commit f3a64fe (model of the typical corner from `tests/cases/blocks_tt.json`): 61 checks, `failures = 1`, `calibration_fault_flagged = 1` (limit at least 1), `unknown_output_bits = 0` (limit 0), 48 CPU s. The missed check and the cases are in `doc/logic.md`. The logic synthesises in Yosys for sky130hd with no latch, no inferred memory and no warning, 79,521 µm² of cells before placement (`make synth` on commit 9207fe7).
 
+## Power at tt
+
+The lane has one supply pin for each group of blocks, and the lane bench meters each through its own zero-volt source, so the energy a bit can be traced to its blocks. The figures are the lane at tt in run S2 (`signoff sim` of the lane inside `signoff run signoff/nipe.toml`, commit d72041b, extracted core and the other blocks on their schematics), averaged over the window of the compared bits at 1.6 Gb/s. The core's summers and data slicers share one pin, so the two data slicers are taken as half of the four error and edge slicers, and the summers as the rest of that pin.
+
+| Block group | pJ/bit | mW |
+|---|---|---|
+| bias (`rx_bias`) | 0.47 | 0.75 |
+| pads and termination (`rx_frontend`) | 0.00 | 0.00 |
+| VGA (`rx_vga`) | 1.29 | 2.06 |
+| summers (`rx_dfe`, two) | 3.61 | 5.78 |
+| data slicers (`rx_dfe`, two, estimated) | 0.35 | 0.56 |
+| error and edge slicers (`rx_slicer`, four) | 0.70 | 1.12 |
+| trim DACs (`rx_trimdac`, six) | 0.60 | 0.96 |
+| phase interpolators (`rx_pi`, three) | 3.65 | 5.84 |
+| clock buffers (`rx_clkbuf`, three) | 2.42 | 3.87 |
+| deserialisers and scan mux (`rx_deser`, `rx_scanmux`) | 0.51 | 0.82 |
+| divider (`rx_clkdiv`) | 0.10 | 0.16 |
+| whole IP | 13.69 | 21.9 |
+
+The budget is 14 pJ/bit at tt with the clock buffers, and the stretch row `energy` asks at most 32. The termination draws nothing from the IP's supply, because the line's common mode comes from the far end. Over the corners the whole IP takes 11.39 (ss_hot) to 16.51 pJ/bit (ff_hot) in run S2. The interpolators and the summers are the largest items, and the summers grew from about 2.4 to 3.6 pJ/bit (1.08 against 1.60 mA each at tt, from the AC deck's operating point) when their loads went from 840 to 560 ohm at 1.5 times the current for the tap-1 loop (`doc/failures/tap1loop-extracted-circuit.md`).
+
 ## Drawn DFE core
 
-`rx_dfe` is drawn by `layout/rx_dfe.tcl` (`doc/layout.md`). Run P2, extracted: no DRC violation (Magic's full rules and the kit's KLayout deck), LVS matched (920 devices, 76 ports), 8,084 fF of wiring, 95,863 µm² (116.5 by 822.9 µm). Wire resistance is not extracted.
+`rx_dfe` is drawn by `layout/rx_dfe.tcl` (`doc/layout.md`). Run P5, extracted: no DRC violation (Magic's full rules and the kit's KLayout deck), LVS matched (920 devices, 76 ports), 6,737 fF of wiring, 77,723 µm² (165.2 by 470.6 µm), and the layout fault fails LVS. Wire resistance is not extracted. The circuit is that of commit 79cf1cc (560 ohm summer loads, the faster slicer).
 
-| Net (extracted) | Schematic estimate, fF | Run P (3a27b24), fF | Run P2 (4f9c853), fF |
-|---|---|---|---|
-| tap-1 wires `dq_e`, `dqb_e`, `dq_o`, `dqb_o` | 15 each | 28.8, 26.4, 26.9, 27.7 | 15.3, 14.9, 15.3, 14.4 |
-| summer outputs, each half | 15 each | 51.9, 62.0 | 35.9, 35.8 |
-| tap-1 steering sources `sa`, `sb` of each half | 4 each | 126, 143 | 64.8, 71.7 |
+| Net (extracted) | Schematic estimate, fF | Run P (3a27b24), fF | Run P2 (4f9c853), fF | Run P5 (6d68eb5), fF |
+|---|---|---|---|---|
+| tap-1 wires `dq_e`, `dqb_e`, `dq_o`, `dqb_o` | 15 each | 28.8, 26.4, 26.9, 27.7 | 15.3, 14.9, 15.3, 14.4 | 14.5, 14.3, 15.7, 15.0 |
+| summer outputs, each half | 15 each | 51.9, 62.0 | 35.9, 35.8 | 25.8, 26.0 |
+| tap-1 steering sources `sa`, `sb` of each half | 4 each | 126, 143 | 64.8, 71.7 | 50.5, 65.2 |
 
-| `tap1` on the extracted core, run T | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+| `tap1` on the extracted core, run S2 | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| tap-1 range, mV | 101.5 | 99.2 | 103.0 | 100.2 | 102.8 | at least 90 |
-| largest tap-1 step, mV | 6.79 | 6.64 | 6.89 | 6.71 | 6.88 | at most 8 |
+| tap-1 range, mV | 101.3 | 99.0 | 102.3 | 100.2 | 102.5 | at least 90 |
+| largest tap-1 step, mV | 6.77 | 6.63 | 6.84 | 6.71 | 6.86 | at most 8 |
+| largest tap-1 step, 20 samples, mV | | | | | 6.74 to 7.30 | at most 8 (project) |
+| tap-1 range, 20 samples, mV | | | | | 96.1 to 104.9 | |
 | non-monotonic steps | 0 | 0 | 0 | 0 | 0 | 0 |
-| summer bandwidth, GHz | 3.37 | 3.13 | 2.74 | 4.11 | 3.55 | |
-| tap-1 settling after a code step, ps | 207.6 | 248.5 | 281.9 | 160.0 | 195.2 | |
-| CPU seconds | 210 | 195 | 215 | 208 | 212 | |
+| summer bandwidth, GHz | 6.02 | 5.68 | 4.93 | 7.36 | 6.37 | |
+| tap-1 settling after a code step, ps | 230 | 247 | 263 | 187 | 215 | |
+| core supply with its bias, µA | 1529 | 1385 | 1227 | 1853 | 1688 | |
 
-On the schematic the same bench gave the same range and steps to within 1.5 mV and 0.1 mV (run C), and a summer bandwidth of 4.1 to 6.4 GHz. The 20-sample row at ff_hot (R23) runs in CI and is not in run T.
+The core's own tap-1 loop (`tap1_loop` of `signoff/rx_dfe.toml`, the even slicer driven from the core's own summer) is 514.1 ps at ss_cold and 435.1 ps at ss_hot against 545 ps (run P5, and the same in run S2). At 10 mV the slicer takes 326.4 and 329.3 ps from the clock to its latch output, and the odd summer settles within 1 LSB (6.5 and 6.7 mV) 190.9 and 106.1 ps later, 1.0 to 1.6 mV from its final value at the odd sampling edge. Every attempt is in the section Tap-1 loop on the extracted core of `doc/layout.md`. On the first drawn core (run T, commit b185700, the circuit before) `tap1` gave a range of 99.2 to 103.0 mV, a largest step of 6.89 mV and summer bandwidths of 2.74 to 4.11 GHz.
 
-The core's own tap-1 loop (`tap1_loop` of `signoff/rx_dfe.toml`) is not met on the extracted core: at 10 mV the drawn slicer takes 445.8 ps from clock to latch output at ss_cold and 458.5 ps at ss_hot, and the odd summer is still 8.3 to 11.5 mV and 14.2 to 18.7 mV from its final value (one LSB is 7.18 mV at ss_cold) when the odd half samples it, 623 ps after the clock, so no time within 545 ps is found. Every attempt is in the section Tap-1 loop on the extracted core of `doc/layout.md`.
+| Lane on the extracted core, run S2 (ff_cold run F2) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| bit errors, of bits compared | 0 of 132 | 0 of 132 | 0 of 132 | FC_ERR | 0 of 131 | 0 |
+| word bits that differ from the slicers' decisions, of 720 | 0 | 0 | 0 | FC_WORDM | 0 | 0 |
+| summer eye height, worse half, mVppd | 177.6 | 166.2 | 168.6 | FC_EYE | 176.7 | at least 70 at the slow corners |
+| summer eye width, UI | 0.869 | 0.855 | 0.866 | FC_WIDTH | 0.869 | at least 0.35 at the slow corners |
+| model against the lane, eye height, % | 11.6 | 15.0 | 13.3 | FC_PCT | 11.0 | at most 20 |
+| energy of the whole IP, pJ/bit | 13.69 | 11.75 | 11.39 | FC_ENERGY | 16.51 | |
+| CPU seconds a bit, lane transient | 6.79 | 6.76 | 6.63 | FC_CPB | 6.60 | |
 
-| Lane on the extracted core | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+| Lane on the first drawn core | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | run E3 (4f9c853): bit errors, of bits compared | 0 of 172 | 0 of 172 | 0 of 172 | 0 of 171 | 0 of 171 | 0 |
 | run E3: word bits that differ from the slicers' decisions, of 1200 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -108,7 +142,7 @@ The core's own tap-1 loop (`tap1_loop` of `signoff/rx_dfe.toml`) is not met on t
 | run E2: model against the lane, eye height, % | 2.4 | 8.4 | **20.9** | 6.8 | 10.3 | at most 20 |
 | run E (1295bb4): bit errors, of bits compared | 0 of 172 | no alignment | no alignment | 0 of 171 | 0 of 171 | 0 |
 
-Figures in bold miss their rows. The lane in `signoff/nipe.toml` runs the layout of run E3. The model's miss at ss_hot is traced in `doc/failures/lane-extracted-model-agreement.md`, and run E's loss of data at the slow corners, with the first drawn slicer, in `doc/failures/layout-dfe-extracted-lane.md`. The lane and tap rows in the tables below that are marked schematic come from the runs on the schematic core, before the lane ran the drawn one.
+Figures in bold miss their rows. The lane in `signoff/nipe.toml` now runs the layout of run P5; runs E3, E2 and E were on the first drawn core and the circuit before commit 79cf1cc. The model's miss at ss_hot is traced in `doc/failures/lane-extracted-model-agreement.md`, and run E's loss of data at the slow corners, with the first drawn slicer, in `doc/failures/layout-dfe-extracted-lane.md`. The lane and tap rows in the tables below that are marked schematic come from the runs on the schematic core, before the lane ran the drawn one.
 
 ## Blocks
 
@@ -122,34 +156,34 @@ Figures in bold miss their rows. The lane in `signoff/nipe.toml` runs the layout
 | rx_vga | supply, mA | 1.15 | 1.02 | 0.97 | 1.37 | 1.30 | B |
 | rx_vga | mute isolation, pads to output up to 3.2 GHz, dB | 84.8 | | | | | B |
 | rx_bias | each 25 µA output, µA | 25.2 | 22.7 | 21.2 | 30.0 | 28.0 | B |
-| rx_summer | tap-1 range, mV | 101.5 | 97.8 | 102.0 | 101.4 | 103.7 | C |
-| rx_summer | largest tap-1 step, mV (limit 8) | 6.79 | 6.55 | 6.82 | 6.79 | 6.94 | C |
-| rx_summer | largest tap-1 step, 20 samples, mV (limit 8) | | | | | 6.91 to 7.37 | C |
-| rx_summer | tap-1 range, 20 samples, mV | | | | | 101.4 to 105.7 | C |
-| rx_summer | non-monotonic tap-1 steps | 0 | 0 | 0 | 0 | 0 | C |
-| rx_summer | supply, µA | 1014 | 901 | 838 | 1224 | 1140 | C |
-| rx_slicer + rx_trimdac | worst offset after trim, 20 samples, mV (limit 12) | 2.69 | | | | | D |
-| rx_slicer | worst offset before trim, 20 samples, mV | 29.2 | | | | | D |
-| rx_slicer | threshold change with the previous decision, mV (project limit 1) | under 0.05 | 0.14 | | | | D |
-| rx_slicer + rx_trimdac | drift of the trimmed threshold over the supply and temperature grid, mV (project limit 8) | 6.06, worst of 20 samples | 0.09 | | | | D |
-| rx_slicer | lowest point of the StrongARM output that ends high, above its inverter's trip point, 1 mV input, mV (project limit 20) | 59.4; 32.0, worst of 20 samples | 86.1 | 68.4 | 54.7 | 82.2 | D |
-| tap-1 loop | clock edge to odd summer within 1 LSB, ps (limit 545) | | 387 | 427 | | | D |
-| rx_pi | codes, non-monotonic steps | | 64, 0 | 64, 0 | | | S |
-| rx_pi | INL, degrees | | 4.77 | 3.34 | | | S |
-| rx_pi + rx_clkbuf | largest edge move while the code steps, ps (limit 39) | | 21.2 | 15.1 | 10.6 | 10.8 | S |
-| rx_pi + rx_clkdiv | divider miscounts while the code steps | | 0 | 0 | 0 | 0 | S |
+| rx_dfe, summers | tap-1 range, mV (extracted) | 101.3 | 99.0 | 102.3 | 100.2 | 102.5 | S2 |
+| rx_dfe, summers | largest tap-1 step, mV (limit 8, extracted) | 6.77 | 6.63 | 6.84 | 6.71 | 6.86 | S2 |
+| rx_dfe, summers | largest tap-1 step, 20 samples, mV (limit 8, extracted) | | | | | 6.74 to 7.30 | S2 |
+| rx_dfe, summers | tap-1 range, 20 samples, mV (extracted) | | | | | 96.1 to 104.9 | S2 |
+| rx_dfe, summers | non-monotonic tap-1 steps (extracted) | 0 | 0 | 0 | 0 | 0 | S2 |
+| rx_dfe | supply with its bias, µA (extracted) | 1529 | 1385 | 1227 | 1853 | 1688 | S2 |
+| rx_slicer + rx_trimdac | worst offset after trim, 20 samples, mV (limit 12) | 2.20 | | | | | S2 |
+| rx_slicer | worst offset before trim, 20 samples, mV | 23.7 | | | | | S2 |
+| rx_slicer | threshold change with the previous decision, mV (project limit 1) | 0.016; 0.016 in 20 samples | 0.016 | 0.016 | 0.016 | 0.047 | S2 |
+| rx_slicer + rx_trimdac | drift of the trimmed threshold over the supply and temperature grid, mV (project limit 8) | 3.31, worst of 20 samples | 0.06 | 0.06 | 0.06 | 0.03 | S2 |
+| rx_slicer | lowest point of the StrongARM output that ends high, above its inverter's trip point, 1 mV input, mV (project limit 20) | 58.3; 32.3, worst of 20 samples | 66.8 | 61.1 | 53.3 | 83.8 | S2 |
+| tap-1 loop | clock edge to odd summer within 1 LSB, ps (limit 545, extracted) | | 514.1 | 435.1 | | | P5, S2 |
+| rx_pi | codes, non-monotonic steps | | 64, 0 | 64, 0 | | | S2 |
+| rx_pi | INL, degrees | | 4.77 | 3.36 | | | S2 |
+| rx_pi + rx_clkbuf | largest edge move while the code steps, ps (limit 39) | | 21.1 | 15.0 | 11.4 | 10.3 | S2 |
+| rx_pi + rx_clkdiv | divider miscounts while the code steps | | 0 | 0 | 0 | 0 | S2 |
 | rx_clkbuf | delay, ps | 216 | 402 | 312 | 149 | 153 | B |
 | rx_clkbuf | true-to-complement skew, ps | 9.2 | 2.2 | 9.9 | 6.5 | 5.4 | B |
 | rx_clkbuf | duty cycle, % | 50.6 | 50.1 | 50.6 | 50.4 | 50.3 | B |
 | rx_clkbuf | supply, mA | 0.75 | 0.65 | 0.68 | 0.85 | 0.94 | B |
 | rx_deser | byte errors | 0 | 0 | 0 | 0 | 0 | B |
 | rx_deser | byte valid before / after ck4 rising, ns | 2.24 / 2.70 | 2.11 / 2.79 | 2.13 / 2.76 | 2.30 / 2.66 | 2.29 / 2.66 | B |
-| rx_deser + rx_scanmux | retimed bits wrong, of 180 | | 0 | 0 | 0 | 0 | D |
+| rx_deser + rx_scanmux | retimed bits wrong, of 180 | | 0 | 0 | 0 | 0 | S2 |
 | rx_deser + rx_scanmux | error decision ahead of its capture edge, worst, ps (data path in brackets) | | 31.7 (51.5) | 97.7 (117.3) | 337.0 (330.2) | 306.5 (301.8) | D |
 | rx_clkdiv | ck4 delay after the data clock, ps | 253 | 328 | 330 | 196 | 209 | B |
 | rx_clkdiv | word-clock edges after reset release, of 4 | 4 | 4 | 4 | 4 | 4 | B |
 
-The tap-1 loop was 586 ps at ss_cold and 604 ps at ss_hot with the first latch; the cause and the fix are in `doc/failures/tap1loop-latch-crossing.md`. The PI's INL at tt is 4.43 degrees, 64 codes, monotonic (`signoff sim signoff/nipe.toml pi --corner tt` on commit a21e1c9, schematic).
+The blocks marked S2 were run in CI on the slicer and summer of commit 79cf1cc; the rows marked B are from before that change, and the VGA, whose load is the summer, then had 2.31 GHz at its highest gain at tt against 2.07 GHz with the redesigned extracted core (`signoff sim signoff/nipe.toml vga --corner tt` on commit 2cafadd). On the schematic circuit before commit 79cf1cc the tap-1 loop was 387 ps at ss_cold and 427 ps at ss_hot (run D), and with the first latch 586 and 604 ps; the cause and the fix are in `doc/failures/tap1loop-latch-crossing.md`. The PI's INL at tt is 4.43 degrees, 64 codes, monotonic (`signoff sim signoff/nipe.toml pi --corner tt` on commit a21e1c9, schematic).
 
 The slicer's figures come from a bench that evaluates twice for every trial: the first edge decides +50 or -50 mV, and the second the trial input, so each threshold is found after a previous one and after a previous zero, and the larger is reported. The slicer drives the summer's tap-1 steering quad as drawn and is driven through the summer's 840 ohm load resistor. Its trimmed code is then held at 1.71 and 1.89 V by -40 and 125 °C, and the drift is the largest move of either threshold from its value at the corner. Each threshold is bisected to 1/32 mV at the corner and 1/16 mV on the grid, and a search whose answer can be predicted (the threshold after the other previous decision, the trimmed code, a grid point's second threshold) starts from that prediction and widens its step until the threshold is bracketed. The worst drift, 6.06 mV, is a sample trimmed to code -4 whose threshold moves by +6.1 mV at 1.89 V and -40 °C. The other 19 samples stay within 3.6 mV, with a standard deviation of 1.4 mV over the 20. The project row bounds the drift at 8 mV, which leaves 2 mV above the worst sample, and the model applies that bound to a data slicer and an error slicer in opposite directions. Before this bench, with one evaluation a trial, a 50 ohm source and a lighter load on `q` and `qb`, the worst offset after trim was 2.03 mV and before trim 32.9 mV (run S).
 

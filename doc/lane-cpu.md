@@ -96,8 +96,8 @@ Neither bench reached half. What is left of `tap1` is the 62 sweep windows and t
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Runs | CPU min | Source |
 |---|---|---|---|---|---|---|---|---|
-| `lane` | 1450 | 1440 | 1440 | 1689 | 1455 | 5 | 125 | ff_cold measured with F; tt, ss_cold and ff_hot measured with H and 2 % added for F; ss_hot as ss_cold |
-| `model` | 460 | 494 | 472 | 631 | 576 | 5 | 44 | run M of `doc/datasheet.md` and 4 % more, as the extracted core's blocks cost (464 to 630 s on commit 2e40c63) |
+| `lane` | 1615 | 1676 | 1626 | 1708 | 1708 | 5 | 139 | run S2 (CI on commit d72041b) on the redesigned extracted core; ff_cold booked as ff_hot, since it timed out in its operating point there |
+| `model` | 596 | 671 | 643 | 837 | 754 | 5 | 58 | run S2, with the tap, timing and aperture decks on the redesigned extracted core |
 | `model` under the trim-sign fault | 281 | 302 | 289 | 385 | 352 | 5 | 27 | 281 s at tt (run F of `doc/modelbench.md`), the other corners scaled as run M |
 | `model` under the CDR fault | 449 | 482 | 461 | 616 | 562 | 5 | 43 | 449 s at tt (run B2, below), the other corners scaled as run M |
 | `tap1` | 164 | 150 | 168 | 162 | 169 | 5 | 14 | run T, scaled by runs U (0.77 at ss_cold, 0.80 at ff_hot, 0.78 elsewhere) |
@@ -108,7 +108,7 @@ Neither bench reached half. What is left of `tap1` is the 62 sweep windows and t
 | `retime` | | 390 | 390 | 390 | 390 | 4 | 26 | 6 to 7 minutes a corner (runs D and X2 of `doc/datasheet.md`) |
 | `logic` | 48 | | | | | 1 | 1 | run L2 |
 | `rx_dfe`: DRC, LVS and extraction | 31 | | | | | 1 | 0.5 | about 31 s (`doc/layout.md`) |
-| `rx_dfe`: `tap1_loop` | | 346 | 319 | | | 2 | 11 | 319 to 346 s on commit 4f9c853 |
+| `rx_dfe`: `tap1_loop` | | 302 | 304 | | | 2 | 10 | run P5 of `doc/layout.md` |
 | `rx_dfe`: layout fault (LVS) | 15 | | | | | 1 | 0.3 | estimated from the LVS above |
 | pytest, `make layout` | 90 | | | | | | 1.5 | run B5, 83 s of wall time, and about 7 s |
 

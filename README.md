@@ -116,7 +116,9 @@ CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `sig
 
 ## Run time
 
-CPU time is booked per bench, with one ngspice or simulator thread a run. Measured in the runs above: the lane bench 2059 to 2586 CPU s a corner (run G), of which 250 to 420 s measure the blocks and the rest is the 250-bit transient at 7.1 to 8.6 CPU s a bit; the model bench 442 to 607 CPU s a corner (run M); the logic bench 48 CPU s (run L2); the `retime` bench 6 to 7 minutes a corner and the `slicer` bench under a minute a run (runs D and X2, timed from their run folders). Each of the two planted faults in `signoff/nipe.toml` reruns the model bench at all five corners. On the extracted core the lane bench took 2572 to 2885 CPU s a corner (run E3, 9.1 to 9.7 CPU s a bit), and `tap1` 195 to 215 CPU s a run (run T), so its 20 mismatch samples at ff_hot come to about 70 CPU minutes. The drawn core's configuration adds little: `make layout` draws the GDS in about 7 s, DRC, LVS and extraction take about 31 s, its planted fault reruns LVS, and its tap-1 loop bench took 319 to 346 CPU s a corner on the extracted core (commit 4f9c853). `signoff run` runs as many benches at once as it has cores, so CI on 8 cores takes at least as long as the slowest lane corner, about 48 minutes, and from the figures above we estimate about 500 CPU minutes in all. The last full CI run on record, `.ci/run` on a clean clone of commit d92cdaa with both configurations and an empty HOME, took 90 minutes on 8 cores (68 minutes on commit 372f827, before the lane ran the extracted core and `tap1` its 20 samples on it). Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
+CPU time is booked per bench, with one ngspice or simulator thread a run (`doc/lane-cpu.md`). In run S2 the lane bench took 1615 to 1708 CPU s a corner on the extracted core, of which 448 to 683 s measure the blocks and the rest is the 169-bit transient at 6.6 to 6.8 CPU s a bit; the model bench 596 to 837 CPU s a corner; the logic bench 43 CPU s. `tap1` holds each code for 200 ns and its 20 mismatch samples run only the tap-1 sweeps, and `pi_step` drives its clocks without breakpoints (runs U of `doc/lane-cpu.md`). The drawn core's configuration adds little: `make layout` draws the GDS in about 7 s, DRC, LVS and extraction take about 96 s, its planted fault reruns LVS, and its tap-1 loop bench takes about 300 CPU s a corner. `make test` runs the two configurations at once, `signoff/rx_dfe.toml` on one core beside `signoff/nipe.toml` on eight.
+
+The last full CI run on record is run S2, `.ci/run` on a clean clone of commit d72041b with an empty HOME: 86 minutes on 8 cores, and SIGNOFF FAIL, because the lane at ff_cold ran into ngspice's 10 µs transient operating point and hit its 60-minute time-out. That held the spec phase to 60 minutes; the faults' ten model runs, which start only after every row, took 24 minutes more. The lane's transient operating point has since been cut to 200 ns (run F2), and without the time-out we expect CI near 70 minutes. That is over the 45 minutes that CI is budgeted, and `signoff/pending` lists it as `ci_time`. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
 
 ## Layout of the repository
 

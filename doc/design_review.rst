@@ -210,9 +210,9 @@ whose covering test belongs to a part that is not built yet says so and stands i
        lane bench, run G of ``README.md``). The fault
        ``tests/faults/trim_sign_inverted.patch`` swaps the trim DAC's sign and must fail
        ``drift_taps_at_rail`` (at tt it printed ``drift_codes_at_rail = 10`` and 388 CDR slips, run F of
-       ``doc/modelbench.md``). Because ``drift_taps_at_rail`` is itself open at ff_cold and
-       ff_hot, the fault's entry names ``drift_cdr_slips``, which it also fails and which holds
-       without it.
+       ``doc/modelbench.md``). Because ``drift_taps_at_rail`` was open at ff_cold and ff_hot
+       until the model's decks ran the redesigned core (met at every corner in run S2), the
+       fault's entry names ``drift_cdr_slips``, which it also fails and which holds without it.
    * - R21
      - A PI fault planted in one of the upper cells moved the INL by only 2 to 3 degrees and
        escaped.

@@ -18,27 +18,27 @@ The SystemVerilog logic `rx_logic` brings the lane up and keeps it adapted: it t
 
 ### Lane on the logic's codes
 
-Run S2 is the full CI run, `.ci/run` on a clean clone of commit d72041b with an empty HOME (both configurations, 8 cores). Its lane bench, `signoff sim` of `lane` at each corner, ran the extracted DFE core of run P5 with the other blocks on their schematics. At each corner the bench measures the blocks, builds the model from them, runs `rx_logic` in Icarus from power-on on that model until it tracks, and loads the codes that it reads back from the logic's registers into the transistor lane. PRBS7 then runs through the bench driver, the backplane and the pads, 169 bits a corner, of which 132 are compared after the settling bits and the byte boundary. At ff_cold the lane's operating point ran into ngspice's 10 µs transient fallback in run S2 and the bench timed out (`doc/failures/lane-op-ss-cold-redesigned-core.md`), so that column is run F2, the same bench alone on commit FC_COMMIT with the fallback cut to 200 ns. The transistor lane has no device noise, and a few hundred bits prove no low error rate.
+Run S2 is the full CI run, `.ci/run` on a clean clone of commit d72041b with an empty HOME (both configurations, 8 cores). Its lane bench, `signoff sim` of `lane` at each corner, ran the extracted DFE core of run P5 with the other blocks on their schematics. At each corner the bench measures the blocks, builds the model from them, runs `rx_logic` in Icarus from power-on on that model until it tracks, and loads the codes that it reads back from the logic's registers into the transistor lane. PRBS7 then runs through the bench driver, the backplane and the pads, 169 bits a corner, of which 132 are compared after the settling bits and the byte boundary. At ff_cold the lane's operating point ran into ngspice's 10 µs transient fallback in run S2 and the bench timed out (`doc/failures/lane-op-ss-cold-redesigned-core.md`), so that column is run F2, the same bench alone on commit 0c1042a with the fallback cut to 200 ns. The transistor lane has no device noise, and a few hundred bits prove no low error rate.
 
 | Lane bench, extracted core | tt | ss_cold | ss_hot | ff_cold (run F2) | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| bit errors after alignment, of bits compared | 0 of 132 | 0 of 132 | 0 of 132 | FC_ERR | 0 of 131 | 0, at least 127 bits |
-| word bits checked against the slicers' decisions, mismatches | 720, 0 | 720, 0 | 720, 0 | FC_WORD | 720, 0 | 0 |
-| word-clock edges after the power-on pin | 11 | 11 | 11 | FC_EDGES | 11 | at least 10 |
-| summer eye height, worse half, mVppd | 177.6 | 166.2 | 168.6 | FC_EYE | 176.7 | at least 70 at the slow corners |
-| summer eye width, UI | 0.869 | 0.855 | 0.866 | FC_WIDTH | 0.869 | at least 0.35 at the slow corners |
-| summer eye height of the model, same bits and codes, mVppd (model) | 198.2 | 191.1 | 191.0 | FC_MODEL | 196.2 |  |
-| model against the lane, eye height, % | 11.6 | 15.0 | 13.3 | FC_PCT | 11.0 | at most 20 |
-| error slicer at its loaded code, lane against model, trim steps (R20) | 0.30 | 0.08 | 0.05 | FC_DLEV | 0.09 | at most 1 (project) |
-| energy of the whole IP, pJ/bit | 13.69 | 11.75 | 11.39 | FC_ENERGY | 16.51 | at most 32 at tt (stretch); 14 at tt budgeted |
-| codes from rx_logic on the model: gain; taps 1/2/3; dLev; PI data/edge/error | 10; 5/3/2; 32; 10/26/10 | 8; 6/3/2; 32; 63/15/63 | 10; 5/3/2; 32; 3/19/3 | FC_CODES | 13; 6/3/1; 32; 50/2/50 |  |
-| trims from rx_logic: data, error and edge slicers, even then odd | 0 0 1 0 0 0 | 0 0 1 0 0 0 | 0 1 1 0 0 0 | FC_TRIMS | 1 0 0 0 0 0 |  |
-| words from reset to tracking (model) | 2389 | 2246 | 2438 | FC_WORDS | 2326 |  |
-| fault flags after training (model) | none | none | none | FC_FLAGS | none | none |
-| CPU seconds a bit, lane transient | 6.79 | 6.76 | 6.63 | FC_CPB | 6.60 |  |
-| CPU seconds, whole lane bench | 1615 | 1676 | 1626 | FC_CPU | 1708 | under 1500 (budget) |
+| bit errors after alignment, of bits compared | 0 of 132 | 0 of 132 | 0 of 132 | 0 of 131 | 0 of 131 | 0, at least 127 bits |
+| word bits checked against the slicers' decisions, mismatches | 720, 0 | 720, 0 | 720, 0 | 720, 0 | 720, 0 | 0 |
+| word-clock edges after the power-on pin | 11 | 11 | 11 | 11 | 11 | at least 10 |
+| summer eye height, worse half, mVppd | 177.6 | 166.2 | 168.6 | 185.4 | 176.7 | at least 70 at the slow corners |
+| summer eye width, UI | 0.869 | 0.855 | 0.866 | 0.857 | 0.869 | at least 0.35 at the slow corners |
+| summer eye height of the model, same bits and codes, mVppd (model) | 198.2 | 191.1 | 191.0 | 202.0 | 196.2 |  |
+| model against the lane, eye height, % | 11.6 | 15.0 | 13.3 | 8.9 | 11.0 | at most 20 |
+| error slicer at its loaded code, lane against model, trim steps (R20) | 0.30 | 0.08 | 0.05 | 0.20 | 0.09 | at most 1 (project) |
+| energy of the whole IP, pJ/bit | 13.69 | 11.75 | 11.39 | 16.49 | 16.51 | at most 32 at tt (stretch); 14 at tt budgeted |
+| codes from rx_logic on the model: gain; taps 1/2/3; dLev; PI data/edge/error | 10; 5/3/2; 32; 10/26/10 | 8; 6/3/2; 32; 63/15/63 | 10; 5/3/2; 32; 3/19/3 | 11; 5/3/1; 32; 50/2/50 | 13; 6/3/1; 32; 50/2/50 |  |
+| trims from rx_logic: data, error and edge slicers, even then odd | 0 0 1 0 0 0 | 0 0 1 0 0 0 | 0 1 1 0 0 0 | 1 0 0 0 0 0 | 1 0 0 0 0 0 |  |
+| words from reset to tracking (model) | 2389 | 2246 | 2438 | 2326 | 2326 |  |
+| fault flags after training (model) | none | none | none | none | none | none |
+| CPU seconds a bit, lane transient | 6.79 | 6.76 | 6.63 | 13.66, with the operating point | 6.60 |  |
+| CPU seconds, whole lane bench | 1615 | 1676 | 1626 | 2937 | 1708 | under 1500 (budget) |
 
-Every row of the lane is met at every corner on the extracted core. The model is 11.0 to 15.0 % above the lane, where it was 26.4 % at ss_hot with the first drawn core (run E3 below), because the model's tap and aperture decks now run the core (R26). The summer eyes are 5 to 23 % smaller than on the schematic core of run G (178.0 to 215.7 mVppd there), with the drawn wiring on the summer outputs and the tap-1 wires, and the logic settling at the same gain code or one lower. The energy by block is in `doc/datasheet.md` (Power at tt). The lane bench takes 1615 to 1708 CPU s a corner, over the 1500 s it is budgeted, of which 448 to 683 s are the block measurements.
+Every row of the lane is met at every corner on the extracted core. The model is 8.9 to 15.0 % above the lane, where it was 26.4 % at ss_hot with the first drawn core (run E3 below), because the model's tap and aperture decks now run the core (R26). The summer eyes are 5 to 23 % smaller than on the schematic core of run G (178.0 to 215.7 mVppd there), with the drawn wiring on the summer outputs and the tap-1 wires, and the logic settling at the same gain code or one lower. The energy by block is in `doc/datasheet.md` (Power at tt). The lane bench takes 1615 to 1708 CPU s a corner, and 2937 s at ff_cold, where its operating point needs the bounded transient after gmin and source stepping fail, over the 1500 s it is budgeted; 448 to 683 s of each are the block measurements.
 
 ### Model bench
 
@@ -116,7 +116,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `sig
 
 ## Run time
 
-CPU time is booked per bench, with one ngspice or simulator thread a run (`doc/lane-cpu.md`). In run S2 the lane bench took 1615 to 1708 CPU s a corner on the extracted core, of which 448 to 683 s measure the blocks and the rest is the 169-bit transient at 6.6 to 6.8 CPU s a bit; the model bench 596 to 837 CPU s a corner; the logic bench 43 CPU s. `tap1` holds each code for 200 ns and its 20 mismatch samples run only the tap-1 sweeps, and `pi_step` drives its clocks without breakpoints (runs U of `doc/lane-cpu.md`). The drawn core's configuration adds little: `make layout` draws the GDS in about 7 s, DRC, LVS and extraction take about 96 s, its planted fault reruns LVS, and its tap-1 loop bench takes about 300 CPU s a corner. `make test` runs the two configurations at once, `signoff/rx_dfe.toml` on one core beside `signoff/nipe.toml` on eight.
+CPU time is booked per bench, with one ngspice or simulator thread a run (`doc/lane-cpu.md`). In run S2 the lane bench took 1615 to 1708 CPU s a corner on the extracted core (2937 s at ff_cold in run F2, with its operating point from the bounded transient), of which 448 to 683 s measure the blocks and the rest is the 169-bit transient at 6.6 to 6.8 CPU s a bit; the model bench 596 to 837 CPU s a corner; the logic bench 43 CPU s. `tap1` holds each code for 200 ns and its 20 mismatch samples run only the tap-1 sweeps, and `pi_step` drives its clocks without breakpoints (runs U of `doc/lane-cpu.md`). The drawn core's configuration adds little: `make layout` draws the GDS in about 7 s, DRC, LVS and extraction take about 96 s, its planted fault reruns LVS, and its tap-1 loop bench takes about 300 CPU s a corner. `make test` runs the two configurations at once, `signoff/rx_dfe.toml` on one core beside `signoff/nipe.toml` on eight.
 
 The last full CI run on record is run S2, `.ci/run` on a clean clone of commit d72041b with an empty HOME: 86 minutes on 8 cores, and SIGNOFF FAIL, because the lane at ff_cold ran into ngspice's 10 µs transient operating point and hit its 60-minute time-out. That held the spec phase to 60 minutes; the faults' ten model runs, which start only after every row, took 24 minutes more. The lane's transient operating point has since been cut to 200 ns (run F2), and without the time-out we expect CI near 70 minutes. That is over the 45 minutes that CI is budgeted, and `signoff/pending` lists it as `ci_time`. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
 

@@ -24,7 +24,7 @@ The runs named below:
 - **Run E3**: the same on commit 4f9c853 (the layout of run P2), five at once on 8 cores, 2026-12-21.
 - **Run P5**: `signoff run signoff/rx_dfe.toml --only drc,lvs,pex,faults -j 1` on the layout of commit 6d68eb5 (the core redrawn for the faster slicer and summer of commit 79cf1cc), and `signoff sim signoff/rx_dfe.toml tap1_loop --corner C -j 1` at ss_cold and ss_hot on it, 2026-12-21.
 - **Run S2**: `.ci/run` on a clean clone of commit d72041b with an empty HOME, 8 cores, 2026-12-21: `signoff run` on `signoff/rx_dfe.toml` and `signoff/nipe.toml` at once, every bench at its corners, the lane on the extracted core of run P5 (169 bits a corner, 132 compared), `tap1` with 20 mismatch samples at ff_hot and the slicer with 20 at tt. The lane at ff_cold timed out in its operating point there (`doc/failures/lane-op-ss-cold-redesigned-core.md`).
-- **Run F2**: `signoff sim signoff/nipe.toml lane --corner ff_cold -j 1` on commit FC_COMMIT, with the lane's transient operating point cut to 200 ns, 2026-12-21.
+- **Run F2**: `signoff sim signoff/nipe.toml lane --corner ff_cold -j 1` on commit 0c1042a, with the lane's transient operating point cut to 200 ns, 2026-12-21.
 
 ## Lane
 
@@ -120,13 +120,13 @@ The core's own tap-1 loop (`tap1_loop` of `signoff/rx_dfe.toml`, the even slicer
 
 | Lane on the extracted core, run S2 (ff_cold run F2) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| bit errors, of bits compared | 0 of 132 | 0 of 132 | 0 of 132 | FC_ERR | 0 of 131 | 0 |
-| word bits that differ from the slicers' decisions, of 720 | 0 | 0 | 0 | FC_WORDM | 0 | 0 |
-| summer eye height, worse half, mVppd | 177.6 | 166.2 | 168.6 | FC_EYE | 176.7 | at least 70 at the slow corners |
-| summer eye width, UI | 0.869 | 0.855 | 0.866 | FC_WIDTH | 0.869 | at least 0.35 at the slow corners |
-| model against the lane, eye height, % | 11.6 | 15.0 | 13.3 | FC_PCT | 11.0 | at most 20 |
-| energy of the whole IP, pJ/bit | 13.69 | 11.75 | 11.39 | FC_ENERGY | 16.51 | |
-| CPU seconds a bit, lane transient | 6.79 | 6.76 | 6.63 | FC_CPB | 6.60 | |
+| bit errors, of bits compared | 0 of 132 | 0 of 132 | 0 of 132 | 0 of 131 | 0 of 131 | 0 |
+| word bits that differ from the slicers' decisions, of 720 | 0 | 0 | 0 | 0 | 0 | 0 |
+| summer eye height, worse half, mVppd | 177.6 | 166.2 | 168.6 | 185.4 | 176.7 | at least 70 at the slow corners |
+| summer eye width, UI | 0.869 | 0.855 | 0.866 | 0.857 | 0.869 | at least 0.35 at the slow corners |
+| model against the lane, eye height, % | 11.6 | 15.0 | 13.3 | 8.9 | 11.0 | at most 20 |
+| energy of the whole IP, pJ/bit | 13.69 | 11.75 | 11.39 | 16.49 | 16.51 | |
+| CPU seconds a bit, lane transient | 6.79 | 6.76 | 6.63 | 13.66, with the operating point | 6.60 | |
 
 | Lane on the first drawn core | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|

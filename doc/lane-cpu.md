@@ -96,7 +96,7 @@ Neither bench reached half. What is left of `tap1` is the 62 sweep windows and t
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Runs | CPU min | Source |
 |---|---|---|---|---|---|---|---|---|
-| `lane` | 1615 | 1676 | 1626 | 1708 | 1708 | 5 | 139 | run S2 (CI on commit d72041b) on the redesigned extracted core; ff_cold booked as ff_hot, since it timed out in its operating point there |
+| `lane` | 1615 | 1676 | 1626 | 2937 | 1708 | 5 | 160 | run S2 (CI on commit d72041b) on the redesigned extracted core; ff_cold from run F2 (commit 0c1042a), whose operating point takes the bounded transient after gmin and source stepping fail |
 | `model` | 596 | 671 | 643 | 837 | 754 | 5 | 58 | run S2, with the tap, timing and aperture decks on the redesigned extracted core |
 | `model` under the trim-sign fault | 281 | 302 | 289 | 385 | 352 | 5 | 27 | 281 s at tt (run F of `doc/modelbench.md`), the other corners scaled as run M |
 | `model` under the CDR fault | 449 | 482 | 461 | 616 | 562 | 5 | 43 | 449 s at tt (run B2, below), the other corners scaled as run M |

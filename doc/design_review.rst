@@ -260,9 +260,9 @@ whose covering test belongs to a part that is not built yet says so and stands i
        half's tap-1 decision by clocking the other half's data slicer (R19). ``blocks.json``
        records which netlist each figure came from, read from signoff's netlist file. The
        schematic summer ``rx_summer`` is gone, and the VGA and front-end benches load the core.
-     - ``model_agreement`` at every corner on the extracted core: 13.0 % at ss_hot and 11.5 % at
-       tt on the redesigned core (lane bench, commit 2cafadd, ``doc/model.md``); the other
-       corners in CI.
+     - ``model_agreement`` at every corner on the extracted core: 8.9 to 15.0 % on the
+       redesigned core (lane bench in the CI run S2 at four corners and run F2 at ff_cold,
+       ``doc/datasheet.md``).
    * - R28
      - The tap-1 loop did not close on the extracted core: the drawn slicer took 446 and 459 ps
        at 10 mV and the summer was 8 to 19 mV from its final value at the other half's sampling

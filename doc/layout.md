@@ -94,7 +94,7 @@ Every run decided both ways with no decision error, except the first, and each t
 
 `rx_lane` instantiates `rx_dfe`, and signoff supplies its extracted netlist to the lane, the lane's AC deck and `tap1` (`signoff/nipe.toml`), with the other blocks on their schematics. The lane's remaining wire estimates are those outside the core (the VGA outputs to the core's edge and the edge slicers, the summer outputs to the error slicers, the decisions to the deserialisers). The lane's AC deck holds the tap-1 decisions through 100 ohm by their names inside the core, because an operating point leaves the latches balanced.
 
-The lane of the full CI run S2 of `doc/datasheet.md` (commit d72041b) ran the layout of run P5. It had no bit error and no word bit that differed from its slicer's decision at tt, ss_cold, ss_hot and ff_hot, with summer eyes of 177.6, 166.2, 168.6 and 176.7 mVppd and widths of 0.855 to 0.869 UI, and the model within 11.0 to 15.0 % of the lane. At ff_cold its operating point fell into ngspice's 10 µs transient fallback and the bench timed out; run F2 is that corner alone with the fallback cut to 200 ns (`doc/failures/lane-op-ss-cold-redesigned-core.md`).
+The lane of the full CI run S2 of `doc/datasheet.md` (commit d72041b) ran the layout of run P5. It had no bit error and no word bit that differed from its slicer's decision at tt, ss_cold, ss_hot and ff_hot, with summer eyes of 177.6, 166.2, 168.6 and 176.7 mVppd and widths of 0.855 to 0.869 UI, and the model within 11.0 to 15.0 % of the lane. At ff_cold its operating point fell into ngspice's 10 µs transient fallback and the bench timed out; run F2 is that corner alone with the fallback cut to 200 ns (`doc/failures/lane-op-ss-cold-redesigned-core.md`), with no bit error in 131, a 185.4 mVppd eye and the model 8.9 % above it.
 
 Run E3 is the lane bench once at each corner on the layout of run P2 (the first drawn core, commit 4f9c853), with the circuit before commit 79cf1cc. It had no bit error and no word bit that differed from its slicer's decision at any corner, with summer eyes of 204.1, 223.5, 155.6, 185.5 and 209.5 mVppd (tt, ss_cold, ss_hot, ff_cold, ff_hot) and widths of 0.789 to 0.847 UI. The model's eye was within 7.0 to 8.1 % of the lane's except at ss_hot, where it was 26.4 % above it, because the model's decks still ran the schematic summer (`doc/failures/lane-extracted-model-agreement.md`). Run E2, on the layout before the summer's second wiring pass and the slicer's li strips (commit 962ce98), also had no bit error, but one word bit of 1200 differed at ss_cold and the model missed by 20.9 % at ss_hot. Run E, with the first drawn slicer, lost its data at the slow corners (`doc/failures/layout-dfe-extracted-lane.md`). The figures are in `doc/datasheet.md`.
 

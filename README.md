@@ -118,7 +118,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `sig
 
 CPU time is booked per bench, with one ngspice or simulator thread a run (`doc/lane-cpu.md`). In run S2 the lane bench took 1615 to 1708 CPU s a corner on the extracted core (2937 s at ff_cold in run F2, with its operating point from the bounded transient), of which 448 to 683 s measure the blocks and the rest is the 169-bit transient at 6.6 to 6.8 CPU s a bit; the model bench 596 to 837 CPU s a corner; the logic bench 43 CPU s. `tap1` holds each code for 200 ns and its 20 mismatch samples run only the tap-1 sweeps, and `pi_step` drives its clocks without breakpoints (runs U of `doc/lane-cpu.md`). The drawn core's configuration adds little: `make layout` draws the GDS in about 7 s, DRC, LVS and extraction take about 96 s, its planted fault reruns LVS, and its tap-1 loop bench takes about 300 CPU s a corner. `make test` runs the two configurations at once, `signoff/rx_dfe.toml` on one core beside `signoff/nipe.toml` on eight.
 
-The last full CI run on record is run S2, `.ci/run` on a clean clone of commit d72041b with an empty HOME: 86 minutes on 8 cores, and SIGNOFF FAIL, because the lane at ff_cold ran into ngspice's 10 µs transient operating point and hit its 60-minute time-out. That held the spec phase to 60 minutes; the faults' ten model runs, which start only after every row, took 24 minutes more. The lane's transient operating point has since been cut to 200 ns (run F2), and without the time-out we expect CI near 70 minutes. That is over the 45 minutes that CI is budgeted, and `signoff/pending` lists it as `ci_time`. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
+The last full CI run on record is run S2, `.ci/run` on a clean clone of commit d72041b with an empty HOME: 86 minutes on 8 cores, and SIGNOFF FAIL, because the lane at ff_cold ran into ngspice's 10 µs transient operating point and hit its 60-minute time-out. That held the spec phase to 60 minutes; the faults' ten model runs, which start only after every row, took 24 minutes more. The lane's transient operating point has since been cut to 200 ns. The lane at ff_cold then finishes, but in 2937 CPU s alone (run F2, about 50 minutes), so we expect the spec phase to stay near an hour and CI near 85 minutes. That is over the 45 minutes that CI is budgeted, and `signoff/pending` lists it as `ci_time`. Each bench's `minutes` in `signoff/nipe.toml` is a time-out of at least twice its slowest timed run.
 
 ## Layout of the repository
 

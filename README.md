@@ -38,7 +38,7 @@ Run S2 is the full CI run, `.ci/run` on a clean clone of commit d72041b with an 
 | CPU seconds a bit, lane transient | 6.79 | 6.76 | 6.63 | 13.66, with the operating point | 6.60 |  |
 | CPU seconds, whole lane bench | 1615 | 1676 | 1626 | 2937 | 1708 | under 1500 (budget) |
 
-Every row of the lane is met at every corner on the extracted core. The model is 8.9 to 15.0 % above the lane, where it was 26.4 % at ss_hot with the first drawn core (run E3 below), because the model's tap and aperture decks now run the core (R26). The summer eyes are 5 to 23 % smaller than on the schematic core of run G (178.0 to 215.7 mVppd there), with the drawn wiring on the summer outputs and the tap-1 wires, and the logic settling at the same gain code or one lower. The energy by block is in `doc/datasheet.md` (Power at tt). The lane bench takes 1615 to 1708 CPU s a corner, and 2937 s at ff_cold, where its operating point needs the bounded transient after gmin and source stepping fail, over the 1500 s it is budgeted; 448 to 683 s of each are the block measurements.
+Every row of the lane is met at every corner on the extracted core. The model is 8.9 to 15.0 % above the lane, where it was 26.4 % at ss_hot with the first drawn core (run E3 of `doc/datasheet.md`), because the model's tap and aperture decks now run the core (R26). The summer eyes are 5 to 23 % smaller than on the schematic core of run G (178.0 to 215.7 mVppd there), with the drawn wiring on the summer outputs and the tap-1 wires, and the logic settling at the same gain code or one lower. The energy by block is in `doc/datasheet.md` (Power at tt). The lane bench takes 1615 to 1708 CPU s a corner, and 2937 s at ff_cold, where its operating point needs the bounded transient after gmin and source stepping fail, over the 1500 s it is budgeted; 448 to 683 s of each are the block measurements.
 
 ### Model bench
 

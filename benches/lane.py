@@ -247,10 +247,10 @@ def report(run, lane, codes, bits, t, v, lane_cpu):
     # energy of the whole IP over the compared bits
     window_bits = int((t[-1] - UI - (T0_PS + SETTLING_BITS * UI)) // UI)
     window = (T0_PS + SETTLING_BITS * UI, T0_PS + (SETTLING_BITS + window_bits) * UI)
-    energy = measure.energy_pj_per_bit(t * 1e-12, v["i(vdd)"], vdd, 1.6e9, (window[0] * 1e-12, window[1] * 1e-12))
+    window_s = (window[0] * 1e-12, window[1] * 1e-12)
+    energy = measure.energy_pj_per_bit(t * 1e-12, v["i(vdd)"], vdd, 1.6e9, window_s)
     print(f"energy_pj_per_bit = {energy:.2f}")
-    by_group = {domain: measure.energy_pj_per_bit(t * 1e-12, v[current], vdd, 1.6e9,
-                                                  (window[0] * 1e-12, window[1] * 1e-12))
+    by_group = {domain: measure.energy_pj_per_bit(t * 1e-12, v[current], vdd, 1.6e9, window_s)
                 for domain, current in zip(decks.LANE_DOMAINS, decks.DOMAIN_CURRENTS)}
     print("lane: " + energy_text(by_group))
     print(f"cpu_s_per_bit = {lane_cpu / LANE_BITS:.2f}")

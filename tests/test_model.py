@@ -648,19 +648,23 @@ def test_tap_change_reaches_the_summer_after_its_update_time():
     assert abs(difference) <= np.sum(np.abs(new_kernel - old_kernel)) + 1e-9
 
 
-def test_tap_update_of_a_few_nanoseconds_lands_within_the_word():
+def changed_and_settled(update, words):
+    """The summer just after tap 1 goes from 4 to 10, and with 10 loaded long before."""
     blocks = synthetic_blocks()
-    blocks["tap_update_ps"] = {"delay": [870.0, 880.0, 270.0], "rise": [1580.0, 2430.0, 1940.0]}
+    blocks["tap_update_ps"] = update
     lane = Lane.from_blocks(blocks, TwoPoleChannel(), driver=driver)
     bits = np.resize(prbs7(127), 400)
-    codes = Codes(gain=8, tap1=4, pi_data=40)
     changed = Codes(gain=8, tap1=10, pi_data=40)
     slow = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0)
-    slow.run(codes, 64)
-    first = slow.run(changed, 16)
+    slow.run(Codes(gain=8, tap1=4, pi_data=40), 64)
+    first = slow.run(changed, words)
     quick = SamplePath(lane, bits, noise_mv=0.0, jitter_ps=0.0)
     quick.run(changed, 64)
-    again = quick.run(changed, 16)
+    return first, quick.run(changed, words)
+
+
+def test_tap_update_of_a_few_nanoseconds_lands_within_the_word():
+    first, again = changed_and_settled({"delay": [870.0, 880.0, 270.0], "rise": [1580.0, 2430.0, 1940.0]}, 16)
     assert abs(first["summer_mv"][0] - again["summer_mv"][0]) > 1.0
     assert first["summer_mv"][15] == pytest.approx(again["summer_mv"][15], abs=1e-9)
 
